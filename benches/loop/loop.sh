@@ -40,16 +40,8 @@ ln -sfn "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 "$root/benches/loop/stimulus.sh" "$period" "$band" > stimulus.spice
 
 cp "$root/benches/loop/loop.sp" loop.sp
-if ! /usr/bin/time -o cpu.txt -f "%U %e" ngspice -b loop.sp > ngspice.log 2>&1; then
-    tail -20 ngspice.log >&2
-    echo "loop bench: ngspice failed" >&2
-    exit 1
-fi
-if grep -qiE "^(error|.*fatal)" ngspice.log; then
-    grep -iE "^(error|.*fatal)" ngspice.log | head >&2
-    exit 1
-fi
-read -r cpu wall < cpu.txt
+"$root/benches/run_ngspice.sh" loop.sp ngspice.log
+read -r cpu wall < ngspice.log.time
 echo "loop bench: corner $corner band $band, ngspice ${cpu} s CPU, ${wall} s wall" >&2
 echo "ngspice_cpu_s = $cpu"
 
