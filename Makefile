@@ -11,9 +11,12 @@ include benches/cosim/cosim.mk
 
 all: loop
 
-# main job: the typical closed-loop run, printing its figures
+# main job: the typical closed-loop run, printing its figures and the rows' state
+# A missed row is not an error here, only a run that measured nothing; make check gives the verdict.
 loop: measure cosim
-	signoff sim signoff/dll.toml loop --corner tt
+	@signoff sim signoff/dll.toml loop --corner tt || \
+	    { grep -q '^lock_typical,tt,' $(BUILD)/signoff/dll.sim.loop/spec/values.csv && \
+	      echo "loop: not every row above is met; make check gives the verdict"; }
 
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

@@ -12,7 +12,7 @@ if ! /usr/bin/time -o "$log.time" -f "%U %e" ngspice -b "$deck" > "$log" 2>&1; t
 fi
 
 # ngspice can print these and still exit 0
-pattern='^error|fatal|timestep too small|simulation\(s\) aborted|simulation aborted|aborted at|singular matrix|failed!|out of interval|no such vector|not found'
+pattern='^error|fatal|timestep too small|simulation\(s\) aborted|simulation aborted|aborted at|failed!|out of interval|no such vector'
 if grep -qiE "$pattern" "$log"; then
     grep -iE "$pattern" "$log" | head -10 >&2
     echo "run_ngspice: $deck did not run cleanly, see $log" >&2

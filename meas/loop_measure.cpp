@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,7 +13,9 @@ struct Options {
     std::string file;
     double period = 0;
     double vdd = 0;
+    bool bypass = false;
     double lock_limit = 50e-12;
+    double settle_limit = 2e-12;
     std::size_t figure_cycles = 64;
     std::size_t lock_cycles = 128;
 };
@@ -33,11 +36,16 @@ Options parse(int argc, char** argv) {
             options.file = flag;
             continue;
         }
+        if (flag == "--bypass") {
+            options.bypass = true;
+            continue;
+        }
         if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
         const char* value = argv[++i];
         if (flag == "--period") options.period = number(value, flag);
         else if (flag == "--vdd") options.vdd = number(value, flag);
         else if (flag == "--lock-limit") options.lock_limit = number(value, flag);
+        else if (flag == "--settle-limit") options.settle_limit = number(value, flag);
         else if (flag == "--figure-cycles") options.figure_cycles = static_cast<std::size_t>(number(value, flag));
         else if (flag == "--lock-cycles") options.lock_cycles = static_cast<std::size_t>(number(value, flag));
         else throw meas::MeasureError("unknown option " + flag);
@@ -55,6 +63,37 @@ std::vector<T> tail(const std::vector<T>& values, std::size_t count) {
     return std::vector<T>(values.end() - count, values.end());
 }
 
+// delay from each reference edge to the next edge of a tap, as a share of the period
+std::vector<double> tap_phase(const std::vector<double>& reference, const std::vector<double>& tap,
+                              double period) {
+    std::vector<double> phase;
+    for (double start : reference) {
+        auto next = std::upper_bound(tap.begin(), tap.end(), start);
+        if (next == tap.end()) throw meas::MeasureError("tap has no edge after a reference edge");
+        phase.push_back(std::fmod(*next - start, period) / period);
+    }
+    return phase;
+}
+
+double worst_distance(const std::vector<double>& values, double target) {
+    double worst = 0;
+    for (double v : values) worst = std::max(worst, std::fabs(v - target));
+    return worst;
+}
+
+// share of the samples inside [start, stop] at which a logic flag is high
+double high_share(const std::vector<double>& time, const std::vector<double>& flag, double level, double start,
+                  double stop) {
+    std::size_t inside = 0, high = 0;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < start || time[i] > stop) continue;
+        ++inside;
+        if (flag[i] > level) ++high;
+    }
+    if (inside == 0) throw meas::MeasureError("no flag samples inside the lock window");
+    return static_cast<double>(high) / inside;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -62,23 +101,52 @@ int main(int argc, char** argv) {
         Options options = parse(argc, argv);
         meas::Waveform wave = meas::Waveform::read(options.file);
         const auto& time = wave.time();
+        double half = options.vdd / 2;
+        auto rising = [&](const std::string& name, double level) {
+            return meas::crossings(time, wave.column(name), level, meas::Edge::rising);
+        };
 
-        // static phase error at the differential crossings of tap0 and tap8
-        auto tap0 = meas::crossings(time, wave.column("d0"), 0.0, meas::Edge::rising);
-        auto tap8 = meas::crossings(time, wave.column("d8"), 0.0, meas::Edge::rising);
-        auto phase = meas::pair_one_period(tap0, tap8, options.period);
+        // phase error at the CMOS taps that the PFD and the interpolators use
+        auto tap0 = rising("tap0", half);
+        auto phase = meas::pair_one_period(tap0, rising("tap8", half), options.period);
         if (phase.error.size() < options.lock_cycles)
             throw meas::MeasureError("only " + std::to_string(phase.error.size()) +
                                      " paired cycles, fewer than the lock window");
         auto lock_window = tail(phase.error, options.lock_cycles);
+        auto lock_reference = tail(phase.reference, options.lock_cycles);
         auto figure_window = tail(phase.error, options.figure_cycles);
+        double lock_start = lock_reference.front();
         double start = phase.reference[phase.reference.size() - options.figure_cycles];
-        double stop = phase.reference.back() + options.period;
-        if (stop > time.back()) stop = time.back();
+        double stop = std::min(phase.reference.back() + options.period, time.back());
 
-        // read strobe over the same cycles
-        double half = options.vdd / 2;
-        auto strobe_rise = meas::crossings(time, wave.column("dqs"), half, meas::Edge::rising);
+        // the same at the differential outputs of stage0 and stage8
+        auto differential = meas::pair_one_period(rising("d0", 0.0), rising("d8", 0.0), options.period);
+        if (differential.error.size() < options.figure_cycles)
+            throw meas::MeasureError("too few paired differential cycles");
+        double differential_offset = meas::mean(tail(differential.error, options.figure_cycles));
+
+        // D near one period: tap2 a quarter and tap4 half a period after tap0
+        double tap2_miss = worst_distance(tap_phase(lock_reference, rising("tap2", half), options.period), 0.25);
+        double tap4_miss = worst_distance(tap_phase(lock_reference, rising("tap4", half), options.period), 0.5);
+        bool one_period = tap2_miss <= 1.0 / 16 && tap4_miss <= 1.0 / 16;
+
+        // the logic's own view through the whole lock window
+        double logic_locked = high_share(time, wave.column("locked"), half, lock_start, stop);
+        double cal_fail = high_share(time, wave.column("cal_fail"), half, lock_start, stop);
+        double canceller_on = high_share(time, wave.column("cancel_en"), half, lock_start, stop);
+        bool logic_good = logic_locked == 1 && cal_fail == 0 && (options.bypass || canceller_on == 1);
+
+        // settled: the error no longer drifts across the lock window
+        std::size_t quarter = options.lock_cycles / 4;
+        double drift = meas::mean(tail(lock_window, quarter)) -
+                       meas::mean(std::vector<double>(lock_window.begin(), lock_window.begin() + quarter));
+        bool settled = std::fabs(drift) <= options.settle_limit;
+
+        double worst = meas::worst_magnitude(lock_window);
+        bool inside = worst <= options.lock_limit;
+
+        // read strobe over the figure window
+        auto strobe_rise = rising("dqs", half);
         auto strobe_fall = meas::crossings(time, wave.column("dqs"), half, meas::Edge::falling);
         std::vector<double> strobe_window;
         for (double t : strobe_rise)
@@ -90,13 +158,19 @@ int main(int argc, char** argv) {
         double duty = meas::duty_cycle(strobe_rise, strobe_fall, start, stop);
         double power = meas::time_average(time, wave.column("psup"), start, stop);
 
-        double worst = meas::worst_magnitude(lock_window);
-        std::printf("locked = %d\n", worst <= options.lock_limit ? 1 : 0);
+        std::printf("locked = %d\n", inside && one_period && logic_good && settled ? 1 : 0);
         std::printf("lock_error_max_ps = %.3f\n", worst * 1e12);
+        std::printf("settle_drift_ps = %.3f\n", drift * 1e12);
+        std::printf("tap2_phase_miss_deg = %.2f\n", tap2_miss * 360);
+        std::printf("tap4_phase_miss_deg = %.2f\n", tap4_miss * 360);
+        std::printf("logic_locked_share = %.4f\n", logic_locked);
+        std::printf("logic_cal_fail_share = %.4f\n", cal_fail);
+        std::printf("canceller_on_share = %.4f\n", canceller_on);
         // the row bounds the size of the error; its sign is printed apart (negative: fb early)
         double offset = meas::mean(figure_window);
         std::printf("static_phase_error_ps = %.3f\n", std::fabs(offset) * 1e12);
         std::printf("static_phase_offset_ps = %.3f\n", offset * 1e12);
+        std::printf("static_phase_offset_differential_ps = %.3f\n", differential_offset * 1e12);
         std::printf("strobe_dj_pp_ps = %.3f\n", meas::peak_to_peak(tie) * 1e12);
         std::printf("strobe_duty_error_pct = %.3f\n", std::fabs(duty - 0.5) * 100);
         std::printf("power_mw = %.4f\n", power * 1e3);

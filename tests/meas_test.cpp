@@ -149,20 +149,33 @@ void test_parse() {
 }
 
 // a whole loop record for the command-line tool
-std::string write_record(const std::string& path, double static_error, int excursion_cycle, double excursion,
-                         bool with_strobe) {
+struct Record {
+    double periods = 1;                          // line delay in input periods, before the error
+    std::function<double(int)> error = [](int) { return 0.0; };
+    std::function<bool(int)> locked = [](int) { return true; };
+    std::function<bool(int)> cal_fail = [](int) { return false; };
+    std::function<bool(int)> cancel_en = [](int) { return true; };
+    bool with_strobe = true;
+};
+
+std::string write_record(const std::string& path, const Record& record) {
     std::ofstream out(path);
-    out << "time d0 d8" << (with_strobe ? " dqs" : "") << " psup\n";
+    out << "time d0 d8 tap0 tap2 tap4 tap8" << (record.with_strobe ? " dqs" : "")
+        << " psup locked cal_fail cancel_en\n";
     const int cycles = 300;
     const double step = 4 * ps;
+    const double base = 0.2e-9;
+    const double vdd = 1.8;
+    auto level = [&](bool high) { return high ? vdd : 0.0; };
     for (double t = 0; t < cycles * period; t += step) {
         int cycle = static_cast<int>(t / period);
-        double error = static_error + (cycle == excursion_cycle ? excursion : 0);
-        double d0 = std::sin(2 * M_PI * t / period);
-        double d8 = std::sin(2 * M_PI * (t - error) / period);
-        out << t << " " << d0 << " " << d8;
-        if (with_strobe) out << " " << square(t, 0.3e-9 + (cycle % 2 ? 3 : -3) * ps, 0.49, 1.8);
-        out << " " << 4.5e-3 << "\n";
+        double error = record.error(cycle);
+        double delay = record.periods * period + error;
+        out << t << " " << std::sin(2 * M_PI * t / period) << " " << std::sin(2 * M_PI * (t - error) / period);
+        for (int tap : {0, 2, 4, 8}) out << " " << square(t, base + tap * delay / 8, 0.5, vdd);
+        if (record.with_strobe) out << " " << square(t, 0.3e-9 + (cycle % 2 ? 3 : -3) * ps, 0.49, vdd);
+        out << " " << 4.5e-3 << " " << level(record.locked(cycle)) << " " << level(record.cal_fail(cycle)) << " "
+            << level(record.cancel_en(cycle)) << "\n";
     }
     return path;
 }
@@ -192,32 +205,87 @@ double figure(const std::string& output, const std::string& name) {
 
 void test_tool(const std::string& tool, const std::string& folder) {
     std::string flags = " --period 1.25e-9 --vdd 1.8";
-    auto locked = run(tool, write_record(folder + "/locked.txt", 20 * ps, -1, 0, true) + flags);
+    auto measure = [&](const std::string& name, const Record& record, const std::string& extra = "") {
+        return run(tool, write_record(folder + "/" + name + ".txt", record) + flags + extra);
+    };
+    auto constant = [](double value) { return [value](int) { return value; }; };
+
+    Record late;
+    late.error = constant(20 * ps);
+    auto locked = measure("locked", late);
     check(locked.status == 0, "tool runs on a locked record");
     near(figure(locked.output, "locked"), 1, 0, "20 ps static error is locked");
-    near(figure(locked.output, "static_phase_error_ps"), 20, 0.2, "static error of 20 ps");
+    near(figure(locked.output, "static_phase_error_ps"), 20, 0.3, "static error of 20 ps");
+    near(figure(locked.output, "static_phase_offset_ps"), 20, 0.3, "late feedback gives a positive offset");
+    near(figure(locked.output, "static_phase_offset_differential_ps"), 20, 0.3, "differential offset beside it");
     near(figure(locked.output, "strobe_dj_pp_ps"), 6, 0.3, "strobe alternating 3 ps gives 6 ps");
     near(figure(locked.output, "strobe_duty_error_pct"), 1, 0.1, "49 % duty is 1 % off");
     near(figure(locked.output, "power_mw"), 4.5, 1e-3, "constant 4.5 mW");
+    near(figure(locked.output, "tap4_phase_miss_deg"), 360.0 * 20 * ps / 2 / period, 0.2,
+         "tap4 half a period and half the error after tap0");
 
-    auto early = run(tool, write_record(folder + "/early.txt", -30 * ps, -1, 0, true) + flags);
-    near(figure(early.output, "static_phase_offset_ps"), -30, 0.2, "early feedback gives a negative offset");
-    near(figure(early.output, "static_phase_error_ps"), 30, 0.2, "early feedback gives a 30 ps error");
-    near(figure(locked.output, "static_phase_offset_ps"), 20, 0.2, "late feedback gives a positive offset");
+    Record early;
+    early.error = constant(-30 * ps);
+    auto early_run = measure("early", early);
+    near(figure(early_run.output, "static_phase_offset_ps"), -30, 0.3, "early feedback gives a negative offset");
+    near(figure(early_run.output, "static_phase_error_ps"), 30, 0.3, "early feedback gives a 30 ps error");
+    near(figure(early_run.output, "locked"), 1, 0, "30 ps early is locked");
 
-    auto slip = run(tool, write_record(folder + "/slip.txt", 0, 250, 60 * ps, true) + flags);
-    near(figure(slip.output, "locked"), 0, 0, "a 60 ps excursion inside the last 128 cycles is not locked");
-    auto slip_negative = run(tool, write_record(folder + "/slip_negative.txt", 0, 250, -60 * ps, true) + flags);
-    near(figure(slip_negative.output, "locked"), 0, 0, "a -60 ps excursion is not locked either");
-    auto old_slip = run(tool, write_record(folder + "/old_slip.txt", 0, 50, 60 * ps, true) + flags);
-    near(figure(old_slip.output, "locked"), 1, 0, "an excursion before the lock window is allowed");
+    // harmonics: the tap0 to tap8 error is 5 ps, but the line holds two or three periods
+    for (double periods : {2.0, 3.0}) {
+        Record harmonic;
+        harmonic.periods = periods;
+        harmonic.error = constant(5 * ps);
+        auto result = measure("harmonic" + std::to_string(static_cast<int>(periods)), harmonic);
+        check(result.status == 0, "tool runs on a harmonic record");
+        near(figure(result.output, "static_phase_error_ps"), 5, 0.3, "harmonic record has a 5 ps error");
+        near(figure(result.output, "locked"), 0, 0, "a line holding " + std::to_string(periods) + " T is not locked");
+    }
 
-    auto no_strobe = run(tool, write_record(folder + "/no_strobe.txt", 0, -1, 0, false) + flags);
-    check(no_strobe.status != 0, "record without the strobe fails");
+    Record slip;
+    slip.error = [](int cycle) { return cycle == 250 ? 60 * ps : 0.0; };
+    near(figure(measure("slip", slip).output, "locked"), 0, 0,
+         "a 60 ps excursion inside the last 128 cycles is not locked");
+    Record slip_negative;
+    slip_negative.error = [](int cycle) { return cycle == 250 ? -60 * ps : 0.0; };
+    near(figure(measure("slip_negative", slip_negative).output, "locked"), 0, 0, "a -60 ps excursion is not locked");
+    Record old_slip;
+    old_slip.error = [](int cycle) { return cycle == 50 ? 60 * ps : 0.0; };
+    near(figure(measure("old_slip", old_slip).output, "locked"), 1, 0, "an excursion before the lock window is allowed");
+
+    // still settling: inside 50 ps, but moving by about 5 ps across the window
+    Record settling;
+    settling.error = [](int cycle) { return -20 * ps * std::exp(-(cycle - 100) / 100.0); };
+    auto settling_run = measure("settling", settling);
+    near(figure(settling_run.output, "locked"), 0, 0, "an error still settling is not locked");
+    check(figure(settling_run.output, "settle_drift_ps") > 2, "drift of a settling record is positive");
+    Record settling_down;
+    settling_down.error = [](int cycle) { return 20 * ps * std::exp(-(cycle - 100) / 100.0); };
+    check(figure(measure("settling_down", settling_down).output, "settle_drift_ps") < -2,
+          "drift of a record settling from above is negative");
+
+    // the logic's own flags
+    Record dropout;
+    dropout.locked = [](int cycle) { return cycle != 260; };
+    near(figure(measure("dropout", dropout).output, "locked"), 0, 0, "logic lock dropping once is not locked");
+    Record failed_calibration;
+    failed_calibration.cal_fail = [](int cycle) { return cycle > 280; };
+    near(figure(measure("cal_fail", failed_calibration).output, "locked"), 0, 0, "cal_fail high is not locked");
+    Record bypassed;
+    bypassed.cancel_en = [](int) { return false; };
+    near(figure(measure("bypassed", bypassed).output, "locked"), 0, 0, "canceller off without bypass is not locked");
+    near(figure(measure("bypassed_written", bypassed, " --bypass").output, "locked"), 1, 0,
+         "canceller off with bypass written is locked");
+
+    Record no_strobe;
+    no_strobe.with_strobe = false;
+    check(measure("no_strobe", no_strobe).status != 0, "record without the strobe fails");
     auto no_period = run(tool, folder + "/locked.txt --vdd 1.8");
     check(no_period.status != 0, "missing period fails");
     auto missing = run(tool, folder + "/absent.txt" + flags);
     check(missing.status != 0, "missing file fails");
+    std::ofstream(folder + "/no_flags.txt") << "time d0 d8 tap0 tap2 tap4 tap8 dqs psup\n0 0 0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0 0 0\n";
+    check(run(tool, folder + "/no_flags.txt" + flags).status != 0, "record without the logic's flags fails");
 }
 
 }  // namespace

@@ -18,9 +18,9 @@ rsup supply vdd 2
 vlogic logic_supply 0 {vdd}
 rlogic logic_supply vdd_logic 2
 
-* DRAM clock, 50 ohm per side, 80 ps edges
-vck_p ck_p_source 0 pulse(0.7 1.1 0 80p 80p {period/2-80p} {period})
-vck_n ck_n_source 0 pulse(1.1 0.7 0 80p 80p {period/2-80p} {period})
+* DRAM clock at 0.75 V common mode, 200 mV on each side, 50 ohm per side, 80 ps edges
+vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
+vck_n ck_n_source 0 pulse(0.85 0.65 0 80p 80p {period/2-80p} {period})
 rck_p ck_p_source ck_p 50
 rck_n ck_n_source ck_n 50
 
@@ -44,15 +44,20 @@ xdqs_load dqs 0 0 vdd_logic vdd_logic dqs_buffered sky130_fd_sc_hd__clkbuf_4
 set num_threads=1
 set xtrtol=7
 save v(xdll.xline.d0p) v(xdll.xline.d0n) v(xdll.xline.d8p) v(xdll.xline.d8n) v(dqs) v(wck)
++ v(xdll.tap0) v(xdll.tap2) v(xdll.tap4) v(xdll.tap8)
 + v(supply) i(vsup) v(xdll.vctl) v(line_reset) v(arm) v(cancel_en) v(clk_en) v(locked) v(cal_fail)
 + v(b0) v(b1) v(b2) v(clk_div)
 tran $&step $&stop 0 $&step
 let d0 = v(xdll.xline.d0p) - v(xdll.xline.d0n)
 let d8 = v(xdll.xline.d8p) - v(xdll.xline.d8n)
 let psup = -v(supply) * i(vsup)
+let tap0 = v(xdll.tap0)
+let tap2 = v(xdll.tap2)
+let tap4 = v(xdll.tap4)
+let tap8 = v(xdll.tap8)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt d0 d8 dqs psup
+wrdata loop.txt d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en
 wrdata trace.txt v(xdll.vctl) line_reset arm cancel_en clk_en locked cal_fail b0 b1 b2 wck clk_div
 quit
 .endc
