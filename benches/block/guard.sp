@@ -1,30 +1,27 @@
-guard testbench: coarse thermometer against line delay, early and late windows
+guard testbench: coarse thermometer against line delay, sampling aperture, early and late windows, power
 * run from the repository root: ngspice -b benches/block/guard.sp
+* other corners: sed 's/corner\/tt/corner\/ss/' benches/block/guard.sp > build/run/guard_ss.sp, then run that copy from the root
 
 .include build/corner/tt.spice
 .include spice/guard.spice
 
-.param period=1.25n
-.param ratio=1.0
-.param skew_ps=0
 .param start=0.5n
 .param edge=80p
-.param high={period/2-edge}
 
 * supply through 2 ohm
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 2
 vground vss 0 0
 
-* taps at k*D/8 after ref, each through 50 ohm
-vtap0 src0 0 pulse(0 {vdd} {start} {edge} {edge} {high} {period})
-vtap1 src1 0 pulse(0 {vdd} {start+1*ratio*period/8} {edge} {edge} {high} {period})
-vtap2 src2 0 pulse(0 {vdd} {start+2*ratio*period/8} {edge} {edge} {high} {period})
-vtap3 src3 0 pulse(0 {vdd} {start+3*ratio*period/8} {edge} {edge} {high} {period})
-vtap5 src5 0 pulse(0 {vdd} {start+5*ratio*period/8} {edge} {edge} {high} {period})
-vtap6 src6 0 pulse(0 {vdd} {start+6*ratio*period/8} {edge} {edge} {high} {period})
-vtap7 src7 0 pulse(0 {vdd} {start+7*ratio*period/8} {edge} {edge} {high} {period})
-vtap8 src8 0 pulse(0 {vdd} {start+ratio*period+skew_ps*1p} {edge} {edge} {high} {period})
+* taps at k*D/8 after ref, each through 50 ohm, set in the control section
+vtap0 src0 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap1 src1 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap2 src2 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap3 src3 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap5 src5 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap6 src6 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap7 src7 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
+vtap8 src8 0 pulse(0 {vdd} {start} {edge} {edge} 545p 1.25n)
 rtap0 src0 ref 50
 rtap1 src1 tap1 50
 rtap2 src2 tap2 50
@@ -65,115 +62,216 @@ cwirel late 0 10f
 .option method=trap
 .control
 set num_threads=1
+set wrong = 0
+let levels = @vtap0[pulse]
+let vh = levels[1]
+set vh = "$&vh"
 
-* coarse thermometer, read over the sixth cycle
-foreach d 0.5 0.7 0.9 1.0 1.3 2.0
-  alterparam ratio=$d
-  alterparam skew_ps=0
-  reset
-  tran 5p 8.5n 0 5p
-  let vhalf = 0.5*v(vdd)[0]
-  let from_t = 0.5e-9 + 5*1.25e-9 + 0.3e-9
-  let to_t = 0.5e-9 + 6*1.25e-9
-  let code = 0
-  let unstable = 0
-  foreach bit coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late
-    meas tran high_$bit max v($bit) from=$&from_t to=$&to_t
-    meas tran low_$bit min v($bit) from=$&from_t to=$&to_t
-  end
-  let b5 = high_coarse5 gt vhalf
-  let b4 = high_coarse4 gt vhalf
-  let b3 = high_coarse3 gt vhalf
-  let b2 = high_coarse2 gt vhalf
-  let b1 = high_coarse1 gt vhalf
-  let b0 = high_coarse0 gt vhalf
-  let be = high_early gt vhalf
-  let bl = high_late gt vhalf
-  let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
-  let unstable = ((high_coarse5 gt vhalf) & (low_coarse5 lt vhalf)) + ((high_coarse4 gt vhalf) & (low_coarse4 lt vhalf)) + ((high_coarse3 gt vhalf) & (low_coarse3 lt vhalf)) + ((high_coarse2 gt vhalf) & (low_coarse2 lt vhalf)) + ((high_coarse1 gt vhalf) & (low_coarse1 lt vhalf)) + ((high_coarse0 gt vhalf) & (low_coarse0 lt vhalf)) + ((high_early gt vhalf) & (low_early lt vhalf)) + ((high_late gt vhalf) & (low_late lt vhalf))
-  let label = 100*$d
-  echo "delay $d T reads coarse $&b5$&b4$&b3$&b2$&b1$&b0 early $&be late $&bl"
-  echo "coarse_code_d$&label = $&code"
-  echo "early_d$&label = $&be"
-  echo "late_d$&label = $&bl"
-  echo "unstable_bits_d$&label = $&unstable"
-  if $d = 1.0
-    meas tran supply_current avg i(vsupply) from=2.375e-9 to=7.375e-9
-    let power = -supply_current*v(vdd_source)[0]*1e3
-    echo "power_mw_800 = $&power"
+* coarse thermometer, read at the end of the sixth high phase
+* short: 000000 000001 000011, good: 000111, long: 000110 001100 001000, anything else is taken as harmonic
+foreach mhz 800 400
+  foreach d 0.6 0.75 0.85 1.0 1.1 1.2 1.3 1.5 1.65 2.0
+    let per = 1e-6/$mhz
+    let ratio = $d
+    let offset = 0
+    let skew = 0
+    let hi = per/2 - 80e-12
+    let td = 0.5e-9
+    alter @vtap0[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 1*ratio*per/8
+    alter @vtap1[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 2*ratio*per/8
+    alter @vtap2[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 3*ratio*per/8 + 1e-12*offset
+    alter @vtap3[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 5*ratio*per/8
+    alter @vtap5[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 6*ratio*per/8
+    alter @vtap6[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 7*ratio*per/8
+    alter @vtap7[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + ratio*per + 1e-12*skew
+    alter @vtap8[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let tstop = 0.5e-9 + 6*per
+    let tstep = per/250
+    tran $&tstep $&tstop 0 $&tstep
+    let per = 1e-6/$mhz
+    let vhalf = 0.5*$vh
+    let t_read = 0.5e-9 + 5.45*per
+    let t_from = 0.5e-9 + 5.2*per
+    let code = 0
+    let unstable = 0
+    let weight = 32
+    foreach bit coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
+      meas tran level find v($bit) at=$&t_read
+      meas tran top max v($bit) from=$&t_from to=$&t_read
+      meas tran bottom min v($bit) from=$&t_from to=$&t_read
+      let code = code + weight*(level gt vhalf)
+      let unstable = unstable + ((top gt vhalf) & (bottom lt vhalf))
+      let weight = weight/2
+    end
+    let is_short = (code eq 0) | (code eq 1) | (code eq 3)
+    let is_good = code eq 7
+    let is_long = (code eq 6) | (code eq 12) | (code eq 8)
+    let is_harmonic = 1 - is_short - is_good - is_long
+    let expected_ok = is_short*($d lt 0.8) + is_good*(($d gt 0.8) & ($d le 1.14)) + is_long*(($d gt 1.14) & ($d lt 1.7)) + is_harmonic*($d ge 1.7)
+    let wrong = $wrong + (1 - expected_ok) + unstable
+    set wrong = "$&wrong"
+    let label = 100*$d
+    if $mhz = 800
+      echo "coarse_800mhz_d$&label = $&code"
+    else
+      echo "coarse_400mhz_d$&label = $&code"
+    end
   end
 end
 
-* fb skew sweep at D = T, read after the third ref edge
-set early_edge = 999
-set late_edge = 999
-foreach skew -200 -180 -160 -140 -120 -100 -80 -60 -40 -20 0 20 40 60 80 100 120 140 160 180 200
-  alterparam ratio=1.0
-  alterparam skew_ps=$skew
-  reset
-  tran 5p 4.15n 0 5p
-  let vhalf = 0.5*v(vdd)[0]
-  meas tran early_level find v(early) at=4.1e-9
-  meas tran late_level find v(late) at=4.1e-9
-  let be = early_level gt vhalf
-  let bl = late_level gt vhalf
-  echo "skew $skew ps reads early $&be late $&bl"
-  if be gt 0.5
-    set early_edge = $skew
-  end
-  if bl lt 0.5
-    set late_edge = $skew
-  end
-end
-
-* bisection of each switching point to under 1 ps
-if $early_edge = 999
-  echo "delta_early_ps = 0"
-else
-  let lower = $early_edge
-  let upper = $early_edge + 20
-  set lower = "$&lower"
-  set upper = "$&upper"
-  repeat 5
+* sampling aperture of the coarse flops at 800 MHz, D = T, bisection on coarse3 with tap3 moved alone
+* rise: tap3 rises the probed time after ref, fall: it falls then
+foreach polarity 0 1
+  set lower = -150
+  set upper = 150
+  repeat 9
     let middle = ($lower + $upper)/2
     set middle = "$&middle"
-    alterparam skew_ps=$middle
-    reset
-    tran 5p 4.15n 0 5p
-    meas tran early_level find v(early) at=4.1e-9
-    let be = early_level gt 0.5*v(vdd)[0]
-    if be gt 0.5
+    let per = 1.25e-9
+    let ratio = 1
+    let offset = $middle - 468.75 + $polarity*625
+    let skew = 0
+    let hi = per/2 - 80e-12
+    let td = 0.5e-9
+    alter @vtap0[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 1*ratio*per/8
+    alter @vtap1[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 2*ratio*per/8
+    alter @vtap2[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 3*ratio*per/8 + 1e-12*offset
+    alter @vtap3[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 5*ratio*per/8
+    alter @vtap5[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 6*ratio*per/8
+    alter @vtap6[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 7*ratio*per/8
+    alter @vtap7[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + ratio*per + 1e-12*skew
+    alter @vtap8[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    tran 5p 3.6n 0 5p
+    meas tran level find v(coarse3) at=3.5e-9
+    let captured = level gt 0.5*$vh
+    let low_side = ($polarity eq 0)*captured + ($polarity eq 1)*(1 - captured)
+    if low_side > 0.5
       set lower = $middle
     else
       set upper = $middle
     end
   end
-  let delta = -($lower + $upper)/2
-  echo "delta_early_ps = $&delta"
+  let aperture = ($lower + $upper)/2
+  if $polarity = 0
+    set aperture_rise = "$&aperture"
+  else
+    set aperture_fall = "$&aperture"
+  end
 end
-if $late_edge = 999
-  echo "delta_late_ps = 0"
-else
-  let lower = $late_edge
-  let upper = $late_edge + 20
-  set lower = "$&lower"
-  set upper = "$&upper"
-  repeat 5
+echo "aperture_rise_ps = $aperture_rise"
+echo "aperture_fall_ps = $aperture_fall"
+
+* margin at 800 MHz against the nearest tap edges of the delays read above
+* a falling tap 15.6 ps before ref (1.3 T) must read low, one 31.2 ps after ref (0.6 T) must read high
+* a rising tap 31.2 ps before ref (1.3 T) must read high, one 39.1 ps after ref (1.65 T) must read low
+let margins = vector(4)
+let margins[0] = $aperture_fall + 15.6
+let margins[1] = 31.2 - $aperture_fall
+let margins[2] = $aperture_rise + 31.2
+let margins[3] = 39.1 - $aperture_rise
+let aperture_margin = vecmin(margins)
+echo "aperture_margin_800_ps = $&aperture_margin"
+
+* early and late windows: fb skew against ref at D = T, bisection on each flag
+foreach late_flag 0 1
+  set lower = -300
+  set upper = 0
+  if $late_flag = 1
+    set lower = 0
+    set upper = 300
+  end
+  repeat 9
     let middle = ($lower + $upper)/2
     set middle = "$&middle"
-    alterparam skew_ps=$middle
-    reset
+    let per = 1.25e-9
+    let ratio = 1
+    let offset = 0
+    let skew = $middle
+    let hi = per/2 - 80e-12
+    let td = 0.5e-9
+    alter @vtap0[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 1*ratio*per/8
+    alter @vtap1[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 2*ratio*per/8
+    alter @vtap2[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 3*ratio*per/8 + 1e-12*offset
+    alter @vtap3[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 5*ratio*per/8
+    alter @vtap5[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 6*ratio*per/8
+    alter @vtap6[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + 7*ratio*per/8
+    alter @vtap7[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+    let td = 0.5e-9 + ratio*per + 1e-12*skew
+    alter @vtap8[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
     tran 5p 4.15n 0 5p
-    meas tran late_level find v(late) at=4.1e-9
-    let bl = late_level gt 0.5*v(vdd)[0]
-    if bl lt 0.5
+    meas tran level_early find v(early) at=4.1e-9
+    meas tran level_late find v(late) at=4.1e-9
+    let flagged = (level_early gt 0.5*$vh)*($late_flag eq 0) + (level_late gt 0.5*$vh)*($late_flag eq 1)
+    let low_side = flagged*($late_flag eq 0) + (1 - flagged)*($late_flag eq 1)
+    if low_side > 0.5
       set lower = $middle
     else
       set upper = $middle
     end
   end
-  let delta = ($lower + $upper)/2
-  echo "delta_late_ps = $&delta"
+  let window_edge = ($lower + $upper)/2
+  if $late_flag = 0
+    let window_edge = -window_edge
+    echo "delta_early_ps = $&window_edge"
+  else
+    echo "delta_late_ps = $&window_edge"
+  end
 end
+
+* power at D = T
+foreach mhz 800 400
+  let per = 1e-6/$mhz
+  let ratio = 1
+  let offset = 0
+  let skew = 0
+  let hi = per/2 - 80e-12
+  let td = 0.5e-9
+  alter @vtap0[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 1*ratio*per/8
+  alter @vtap1[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 2*ratio*per/8
+  alter @vtap2[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 3*ratio*per/8 + 1e-12*offset
+  alter @vtap3[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 5*ratio*per/8
+  alter @vtap5[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 6*ratio*per/8
+  alter @vtap6[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + 7*ratio*per/8
+  alter @vtap7[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+  let td = 0.5e-9 + ratio*per + 1e-12*skew
+  alter @vtap8[pulse] = [ 0 $vh $&td 80e-12 80e-12 $&hi $&per ]
+let tstop = 0.5e-9 + 7*per
+  let tstep = per/250
+  tran $&tstep $&tstop 0 $&tstep
+  let per = 1e-6/$mhz
+  let t_from = 0.5e-9 + 2*per
+  let t_to = 0.5e-9 + 6*per
+  meas tran supply_current avg i(vsupply) from=$&t_from to=$&t_to
+  let power = -supply_current*v(vdd_source)[0]*1e3
+  echo "power_mw_$mhz = $&power"
+end
+
+echo "wrong_readings = $wrong"
 .endc
 .end
