@@ -94,10 +94,9 @@ xno20 coarse0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * fb through the early delay
 xpf1 fbb tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as xpc1, so ref and tap8 carry equal loads
 xnf1 fbb tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ same as xnc1
-xre fbb fbr vss sky130_fd_pr__res_xhigh_po_0p35 l=4.8 $ with xce sets the early window
-xce vss fbr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitance, which moves far less over corners than a mim
-xpf2 fbd fbr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge, one flop load
-xnf2 fbd fbr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge, one flop load
+xre fbb fbr vss sky130_fd_pr__res_xhigh_po_0p35 l=2.85 $ into the gates of xpf2 and xnf2, sets the early window
+xpf2 fbd fbr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge, its gate area is the capacitance of the early RC
+xnf2 fbd fbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xpf2
 
 * early clock
 * A rising fb is captured on refbb, a slow inverter after refi, so the gate delays of the fb path are matched and the window follows the RC.
@@ -105,10 +104,9 @@ xpc3 refbb refi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218
 xnc3 refbb refi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xpc3
 
 * late clock
-xrl refb refr vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1 $ with xcl sets the late window
-xcl vss refr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xce
-xpl1 refli refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge, one flop load
-xnl1 refli refr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the edge, one flop load
+xrl refb refr vss sky130_fd_pr__res_xhigh_po_0p35 l=3.4 $ into the gates of xpl1 and xnl1, sets the late window
+xpl1 refli refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge, its gate area is the capacitance of the late RC
+xnl1 refli refr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xpl1
 xpl2 reflb refli vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one flop load
 xnl2 reflb refli vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one flop load
 
