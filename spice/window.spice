@@ -40,15 +40,11 @@ xdb db da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * hysteresis
 * While asserted, about 7 % of the tail current is drawn from db, so vctl must rise past the reference by the hysteresis to release.
 xhs hs nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the hysteresis against the tail
-xhw db nb hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xhw db out hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 
 * output
-xp1 nb db vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel limits crowbar current on a slow db
-xn1 nb db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xp1
-xp2 pb nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xn2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xp3 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives a synchronizer input and its wire
-xn3 out pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xp3
+xp1 out db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives a synchronizer input, half-micron channel limits crowbar current on a slow db
+xn1 out db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xp1
 
 .ends window_below
 
