@@ -8,8 +8,8 @@ xnc2 refi refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * tap1 sampled
 * The slave node is dynamic while ref is low, so each output is refreshed on every ref edge and drifts if ref stops low.
-xpm15 mp5 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sized with xpm2 for the falling-data aperture
-xpm25 m5 refi mp5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clock pfet, closes the master on a falling tap
+xpm15 mp5 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sized with xpm2 for the falling-data aperture
+xpm25 m5 refi mp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock pfet, closes the master on a falling tap
 xnm25 m5 refb mn5 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ clock nfet, closes the master on a rising tap
 xnm15 mn5 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ sized with xnm2 for the rising-data aperture
 xps15 sp5 m5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the master node
@@ -22,8 +22,8 @@ xpo25 coarse5 sb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xno25 coarse5 sb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives a synchronizer and its wire
 
 * tap2 sampled
-xpm14 mp4 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm24 m4 refi mp4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm14 mp4 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm24 m4 refi mp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm24 m4 refb mn4 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm14 mn4 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps14 sp4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -36,8 +36,8 @@ xpo24 coarse4 sb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xno24 coarse4 sb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 
 * tap3 sampled
-xpm13 mp3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm23 m3 refi mp3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm13 mp3 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm23 m3 refi mp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm23 m3 refb mn3 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm13 mn3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps13 sp3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -50,8 +50,8 @@ xpo23 coarse3 sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xno23 coarse3 sb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 
 * tap5 sampled
-xpm12 mp2 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm22 m2 refi mp2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm12 mp2 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm22 m2 refi mp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm22 m2 refb mn2 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm12 mn2 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps12 sp2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -64,8 +64,8 @@ xpo22 coarse2 sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xno22 coarse2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 
 * tap6 sampled
-xpm11 mp1 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm21 m1 refi mp1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm11 mp1 tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm21 m1 refi mp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm21 m1 refb mn1 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm11 mn1 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps11 sp1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -78,8 +78,8 @@ xpo21 coarse1 sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xno21 coarse1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 
 * tap7 sampled
-xpm10 mp0 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm20 m0 refi mp0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm10 mp0 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm20 m0 refi mp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm20 m0 refb mn0 vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm10 mn0 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps10 sp0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -94,7 +94,7 @@ xno20 coarse0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * fb through the early delay
 xpf1 fbb tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as xpc1, so ref and tap8 carry equal loads
 xnf1 fbb tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ same as xnc1
-xre fbb fbr vss sky130_fd_pr__res_xhigh_po_0p35 l=2.85 $ into the gates of xpf2 and xnf2, sets the early window
+xre fbb fbr vss sky130_fd_pr__res_high_po_0p35 l=17.5 $ into the gates of xpf2 and xnf2, sets the early window
 xpf2 fbd fbr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge, its gate area is the capacitance of the early RC
 xnf2 fbd fbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xpf2
 
@@ -104,15 +104,15 @@ xpc3 refbb refi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218
 xnc3 refbb refi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xpc3
 
 * late clock
-xrl refb refr vss sky130_fd_pr__res_xhigh_po_0p35 l=3.4 $ into the gates of xpl1 and xnl1, sets the late window
+xrl refb refr vss sky130_fd_pr__res_high_po_0p35 l=20 $ into the gates of xpl1 and xnl1, sets the late window
 xpl1 refli refr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge, its gate area is the capacitance of the late RC
 xnl1 refli refr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.45 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xpl1
 xpl2 reflb refli vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one flop load
 xnl2 reflb refli vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one flop load
 
 * delayed fb sampled by ref
-xpm1e mpe fbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm2e me refi mpe vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm1e mpe fbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm2e me refi mpe vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm2e me refbb mne vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm1e mne fbd vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps1e spe me vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
@@ -126,8 +126,8 @@ xno2e early sbe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * inverted fb sampled by the delayed ref
 * Late is high while fbb is still high at the delayed ref edge.
-xpm1l mpl fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as coarse5
-xpm2l ml refli mpl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as coarse5
+xpm1l mpl fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as coarse5
+xpm2l ml refli mpl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5
 xnm2l ml reflb mnl vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xnm1l mnl fbb vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as coarse5
 xps1l spl ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as coarse5

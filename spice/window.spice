@@ -1,20 +1,21 @@
 .subckt window vctl vctl_low vctl_high margin_low margin_high vdd vss
 
 * reference string
-xr0 vss ref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=26.95 $ 0.55 V, lengths in proportion to the tap steps
-xr1 ref_low ref_mlow vss sky130_fd_pr__res_xhigh_po_0p35 l=2.94 $ 0.61 V
-xr2 ref_mlow ref_mhigh vss sky130_fd_pr__res_xhigh_po_0p35 l=23.5 $ 1.09 V
-xr3 ref_mhigh ref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=2.94 $ 1.15 V
-xr4 ref_high vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=31.85 $ about 3 uA in the string
+xr0 vss ref_low vss sky130_fd_pr__res_high_po_0p35 l=183.1 $ 0.55 V, lengths in proportion to the tap steps after the head resistance
+xr1 ref_low ref_mlow vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 0.61 V
+xr2 ref_mlow ref_mhigh vss sky130_fd_pr__res_high_po_0p35 l=159.5 $ 1.09 V
+xr3 ref_mhigh ref_high vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 1.15 V
+xr4 ref_high vdd vss sky130_fd_pr__res_high_po_0p35 l=216.4 $ about 3 uA in the string
 xc0 ref_low vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the tap while a comparator output swings
 xc1 ref_mlow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xc0
 xc2 ref_mhigh vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xc0
 xc3 ref_high vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xc0
 
 * bias
-xrb vdd nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ about 2 uA
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, copied by every nfet tail and the hysteresis sinks
-xnpb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 into the pfet bias
+* res_xhigh_po is avoided in this block, because its voltage coefficient overflows during gmin stepping of the loop deck.
+xrb vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=262 $ about 4 uA
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the tail width, so every copy carries half the reference current
+xnpb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:2 into the pfet bias
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, copied by every pfet tail and the hysteresis sources
 
 * comparators
