@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop check test lint logic-cases measure headers dev-behavioural clean
+.PHONY: all loop check test lint logic-cases measure interp-measure headers dev-behavioural clean
 
 all: loop
 
@@ -18,9 +18,11 @@ loop: measure cosim
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure lint logic-cases
+test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
+      lint logic-cases
 	mkdir -p $(BUILD)/test
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
+	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -39,6 +41,16 @@ MEAS_HEADERS := meas/waveform.hpp
 $(BUILD)/bin/loop_measure: meas/loop_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loop_measure.cpp $(MEAS_SOURCES)
+
+interp-measure: $(BUILD)/bin/interp_measure
+
+$(BUILD)/bin/interp_measure: meas/interp_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/interp_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/interp_measure_test: tests/interp_measure_test.cpp meas/interp_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/interp_measure_test.cpp $(MEAS_SOURCES)
 
 $(BUILD)/bin/meas_test: tests/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)

@@ -1,0 +1,380 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "waveform.hpp"
+
+namespace interp {
+
+using meas::MeasureError;
+
+constexpr int codes = 64;
+
+// edges inside this many periods after a code change belong to the step
+constexpr double step_cycles = 3;
+
+struct Hold {
+    double start = 0;
+    int write_code = 0;
+    int strobe_code = 0;
+};
+
+struct Schedule {
+    double period = 0;
+    double origin = 0;
+    double enable = -1;
+    double stop = -1;
+    std::vector<Hold> holds;
+    std::vector<std::pair<double, double>> disabled;
+};
+
+double field_number(std::istringstream& row, const std::string& where) {
+    std::string text;
+    if (!(row >> text)) throw MeasureError(where + ": missing number");
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+        throw MeasureError(where + ": not a number: " + text);
+    return value;
+}
+
+int field_code(std::istringstream& row, const std::string& where) {
+    double value = field_number(row, where);
+    if (value != std::floor(value) || value < 0 || value >= codes)
+        throw MeasureError(where + ": code out of range");
+    return static_cast<int>(value);
+}
+
+Schedule parse_schedule(std::istream& in, const std::string& origin) {
+    Schedule schedule;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream row(line);
+        std::string key;
+        if (!(row >> key)) continue;
+        std::string where = origin + ":" + std::to_string(number);
+        if (key == "period") schedule.period = field_number(row, where);
+        else if (key == "origin") schedule.origin = field_number(row, where);
+        else if (key == "enable") schedule.enable = field_number(row, where);
+        else if (key == "stop") schedule.stop = field_number(row, where);
+        else if (key == "hold") {
+            Hold hold;
+            hold.start = field_number(row, where);
+            hold.write_code = field_code(row, where);
+            hold.strobe_code = field_code(row, where);
+            if (!schedule.holds.empty() && hold.start <= schedule.holds.back().start)
+                throw MeasureError(where + ": holds out of order");
+            schedule.holds.push_back(hold);
+        } else if (key == "disabled") {
+            double start = field_number(row, where);
+            double stop = field_number(row, where);
+            if (stop <= start) throw MeasureError(where + ": empty disabled interval");
+            schedule.disabled.emplace_back(start, stop);
+        } else {
+            throw MeasureError(where + ": unknown key " + key);
+        }
+        std::string extra;
+        if (row >> extra) throw MeasureError(where + ": trailing field " + extra);
+    }
+    if (schedule.period <= 0) throw MeasureError(origin + ": no period");
+    if (schedule.enable < 0 || schedule.stop <= schedule.enable)
+        throw MeasureError(origin + ": enable and stop missing or out of order");
+    if (schedule.holds.size() < 2) throw MeasureError(origin + ": fewer than two holds");
+    if (schedule.holds.front().start < schedule.enable)
+        throw MeasureError(origin + ": first hold starts before the enable");
+    return schedule;
+}
+
+Schedule read_schedule(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw MeasureError("cannot open " + path);
+    return parse_schedule(in, path);
+}
+
+struct Edges {
+    std::vector<double> rising;
+    std::vector<double> falling;
+};
+
+Edges edges_of(const meas::Waveform& wave, const std::string& column, double level) {
+    const auto& value = wave.column(column);
+    return {meas::crossings(wave.time(), value, level, meas::Edge::rising),
+            meas::crossings(wave.time(), value, level, meas::Edge::falling)};
+}
+
+std::vector<double> inside(const std::vector<double>& times, double start, double stop) {
+    std::vector<double> result;
+    for (double t : times)
+        if (t >= start && t < stop) result.push_back(t);
+    return result;
+}
+
+double wrap_near(double phase, double reference, double period) {
+    return phase + period * std::round((reference - phase) / period);
+}
+
+// mean phase against the clock origin of the edges in a window, each wrapped onto the first
+double settled_phase(const std::vector<double>& times, double start, double stop, const Schedule& schedule) {
+    auto edges = inside(times, start, stop);
+    if (edges.size() < 2)
+        throw MeasureError("fewer than two settled edges between " + std::to_string(start * 1e9) + " and " +
+                           std::to_string(stop * 1e9) + " ns");
+    double first = edges.front() - schedule.origin;
+    double sum = 0;
+    for (double t : edges) sum += wrap_near(t - schedule.origin, first, schedule.period);
+    return sum / edges.size();
+}
+
+// end of a hold: the next code change, a disabled interval or the end of the record
+double hold_end(const Schedule& schedule, std::size_t index) {
+    double end = index + 1 < schedule.holds.size() ? schedule.holds[index + 1].start : schedule.stop;
+    for (const auto& interval : schedule.disabled)
+        if (interval.first > schedule.holds[index].start) end = std::min(end, interval.first);
+    return end;
+}
+
+struct Settled {
+    double rise = 0;
+    double fall = 0;
+    double duty = 0;
+};
+
+double duty_in(const Edges& edges, double start, double stop, double period) {
+    auto rising = inside(edges.rising, start, stop);
+    double high = 0;
+    int cycles = 0;
+    for (std::size_t n = 0; n + 1 < rising.size(); ++n) {
+        auto fall = std::upper_bound(edges.falling.begin(), edges.falling.end(), rising[n]);
+        if (fall == edges.falling.end() || *fall > rising[n + 1]) throw MeasureError("cycle without a falling edge");
+        high += *fall - rising[n];
+        ++cycles;
+    }
+    if (cycles == 0) throw MeasureError("no complete settled cycle");
+    return high / cycles / period;
+}
+
+std::vector<Settled> settle_holds(const Edges& edges, const Schedule& schedule) {
+    std::vector<Settled> result;
+    double settle = step_cycles * schedule.period;
+    for (std::size_t m = 0; m < schedule.holds.size(); ++m) {
+        double start = schedule.holds[m].start + settle;
+        double stop = hold_end(schedule, m);
+        Settled settled;
+        settled.rise = settled_phase(edges.rising, start, stop, schedule);
+        settled.fall = settled_phase(edges.falling, start, stop, schedule);
+        settled.duty = duty_in(edges, start, stop, schedule.period);
+        result.push_back(settled);
+    }
+    return result;
+}
+
+struct Linearity {
+    double inl = 0;
+    double dnl = 0;
+};
+
+// phases by code, one period of codes, against a line of slope period/64 with a fitted offset
+Linearity linearity(const std::vector<double>& phase_by_code, double period) {
+    if (phase_by_code.size() != codes) throw MeasureError("linearity needs all 64 codes");
+    double step = period / codes;
+    std::vector<double> residual(codes);
+    for (int c = 0; c < codes; ++c) {
+        double phase = wrap_near(phase_by_code[c], phase_by_code[0] + c * step, period);
+        residual[c] = phase - c * step;
+    }
+    double offset = meas::mean(residual);
+    Linearity result;
+    for (int c = 0; c < codes; ++c) {
+        result.inl = std::max(result.inl, std::fabs(residual[c] - offset) / step);
+        double next = c + 1 < codes ? residual[c + 1] : residual[0];
+        // a plain difference of residuals is the step error, wrap included
+        double error = next - residual[c];
+        if (c + 1 == codes) error = wrap_near(error, 0, period);
+        result.dnl = std::max(result.dnl, std::fabs(error) / step);
+    }
+    return result;
+}
+
+std::vector<double> phase_by_code(const std::vector<Settled>& settled, const Schedule& schedule, bool strobe) {
+    std::vector<double> sum(codes, 0);
+    std::vector<int> count(codes, 0);
+    double reference = 0;
+    bool first = true;
+    for (std::size_t m = 0; m < settled.size(); ++m) {
+        int code = strobe ? schedule.holds[m].strobe_code : schedule.holds[m].write_code;
+        double phase = settled[m].rise;
+        if (first) {
+            reference = phase - code * schedule.period / codes;
+            first = false;
+        }
+        phase = wrap_near(phase, reference + code * schedule.period / codes, schedule.period);
+        sum[code] += phase;
+        ++count[code];
+    }
+    std::vector<double> result(codes);
+    for (int c = 0; c < codes; ++c) {
+        if (count[c] == 0) throw MeasureError("code " + std::to_string(c) + " never held");
+        result[c] = sum[c] / count[c];
+    }
+    return result;
+}
+
+bool covers_all_codes(const Schedule& schedule, bool strobe) {
+    std::vector<bool> seen(codes, false);
+    for (const auto& hold : schedule.holds) seen[strobe ? hold.strobe_code : hold.write_code] = true;
+    return std::all_of(seen.begin(), seen.end(), [](bool s) { return s; });
+}
+
+// distance of a step-cycle edge outside the span from the old to the new settled phase
+double displacement(const std::vector<double>& times, const std::vector<double>& settled_old,
+                    const std::vector<double>& settled_new, const std::vector<double>& step_start,
+                    const Schedule& schedule) {
+    double worst = 0;
+    double window = step_cycles * schedule.period;
+    for (std::size_t m = 0; m < step_start.size(); ++m) {
+        double old_phase = settled_old[m];
+        double new_phase = wrap_near(settled_new[m], old_phase, schedule.period);
+        double low = std::min(old_phase, new_phase);
+        double high = std::max(old_phase, new_phase);
+        for (double t : inside(times, step_start[m], step_start[m] + window)) {
+            double phase = wrap_near(t - schedule.origin, old_phase, schedule.period);
+            worst = std::max(worst, std::max(low - phase, phase - high));
+        }
+    }
+    return worst;
+}
+
+struct Displacement {
+    double rise = 0;
+    double fall = 0;
+};
+
+Displacement step_displacement(const Edges& edges, const std::vector<Settled>& settled, const Schedule& schedule) {
+    std::vector<double> rise_old, rise_new, fall_old, fall_new, start;
+    for (std::size_t m = 1; m < schedule.holds.size(); ++m) {
+        const auto& before = schedule.holds[m - 1];
+        const auto& after = schedule.holds[m];
+        // a hold that starts a new enable interval is not a step
+        if (hold_end(schedule, m - 1) < after.start) continue;
+        if (before.write_code == after.write_code && before.strobe_code == after.strobe_code) continue;
+        rise_old.push_back(settled[m - 1].rise);
+        rise_new.push_back(settled[m].rise);
+        fall_old.push_back(settled[m - 1].fall);
+        fall_new.push_back(settled[m].fall);
+        start.push_back(after.start);
+    }
+    if (start.empty()) throw MeasureError("no code step in the schedule");
+    return {displacement(edges.rising, rise_old, rise_new, start, schedule),
+            displacement(edges.falling, fall_old, fall_new, start, schedule)};
+}
+
+// complete high and low pulses inside [start, stop] shorter than the limit
+int short_pulses(const Edges& edges, double start, double stop, double limit) {
+    std::vector<std::pair<double, int>> transitions;
+    for (double t : inside(edges.rising, start, stop)) transitions.emplace_back(t, 1);
+    for (double t : inside(edges.falling, start, stop)) transitions.emplace_back(t, 0);
+    std::sort(transitions.begin(), transitions.end());
+    int count = 0;
+    for (std::size_t n = 1; n < transitions.size(); ++n) {
+        if (transitions[n].second == transitions[n - 1].second) throw MeasureError("two like edges in a row");
+        if (transitions[n].first - transitions[n - 1].first < limit) ++count;
+    }
+    return count;
+}
+
+// rising edges after the output should have stopped
+int stray_pulses(const Edges& edges, const Schedule& schedule) {
+    int count = 0;
+    for (const auto& interval : schedule.disabled)
+        count += static_cast<int>(inside(edges.rising, interval.first + 2 * schedule.period, interval.second).size());
+    return count;
+}
+
+struct Figures {
+    double inl = -1;
+    double dnl = -1;
+    int glitches = 0;
+    int stray = 0;
+    Displacement displacement;
+    double strobe_duty_error = 0;
+    double power = -1;
+};
+
+Figures measure_run(const meas::Waveform& wave, const Schedule& schedule, double vdd) {
+    if (!(vdd > 0)) throw MeasureError("vdd must be positive");
+    Figures figures;
+    double half = vdd / 2;
+    bool linear = covers_all_codes(schedule, false) && covers_all_codes(schedule, true);
+    for (const std::string output : {"wck", "dqs"}) {
+        Edges edges = edges_of(wave, output, half);
+        auto settled = settle_holds(edges, schedule);
+        bool strobe = output == "dqs";
+        if (linear) {
+            auto result = linearity(phase_by_code(settled, schedule, strobe), schedule.period);
+            figures.inl = std::max(figures.inl, result.inl);
+            figures.dnl = std::max(figures.dnl, result.dnl);
+        }
+        auto moved = step_displacement(edges, settled, schedule);
+        figures.displacement.rise = std::max(figures.displacement.rise, moved.rise);
+        figures.displacement.fall = std::max(figures.displacement.fall, moved.fall);
+        figures.glitches += short_pulses(edges, wave.time().front(), schedule.stop, schedule.period / 3);
+        figures.stray += stray_pulses(edges, schedule);
+        if (strobe)
+            for (const auto& s : settled)
+                figures.strobe_duty_error = std::max(figures.strobe_duty_error, std::fabs(s.duty - 0.5) * 100);
+    }
+    double end = std::min(hold_end(schedule, schedule.holds.size() - 1), wave.time().back());
+    figures.power = meas::time_average(wave.time(), wave.column("pint"), schedule.holds.front().start, end);
+    if (!(figures.power > 0)) throw MeasureError("interpolator power is not positive");
+    return figures;
+}
+
+}  // namespace interp
+
+#ifndef INTERP_MEASURE_LIBRARY
+int main(int argc, char** argv) {
+    try {
+        if (argc != 6)
+            throw meas::MeasureError(
+                "usage: interp_measure VDD FAST_WAVEFORM FAST_SCHEDULE SLOW_WAVEFORM SLOW_SCHEDULE");
+        char* end = nullptr;
+        double vdd = std::strtod(argv[1], &end);
+        if (end == argv[1] || *end != '\0') throw meas::MeasureError("VDD is not a number");
+
+        auto fast_schedule = interp::read_schedule(argv[3]);
+        auto slow_schedule = interp::read_schedule(argv[5]);
+        if (!(slow_schedule.period > fast_schedule.period))
+            throw meas::MeasureError("the slow run must have the longer period");
+        auto fast = interp::measure_run(meas::Waveform::read(argv[2]), fast_schedule, vdd);
+        auto slow = interp::measure_run(meas::Waveform::read(argv[4]), slow_schedule, vdd);
+        if (fast.inl < 0) throw meas::MeasureError("the fast run does not hold all 64 codes on both outputs");
+
+        double worst = std::max({fast.displacement.rise, fast.displacement.fall, slow.displacement.rise,
+                                 slow.displacement.fall});
+        std::printf("inl_steps = %.3f\n", fast.inl);
+        std::printf("dnl_steps = %.3f\n", fast.dnl);
+        std::printf("glitches = %d\n", fast.glitches + slow.glitches);
+        std::printf("pulses_while_disabled = %d\n", fast.stray + slow.stray);
+        std::printf("edge_displacement_ps = %.3f\n", worst * 1e12);
+        std::printf("edge_displacement_rise_800_ps = %.3f\n", fast.displacement.rise * 1e12);
+        std::printf("edge_displacement_fall_800_ps = %.3f\n", fast.displacement.fall * 1e12);
+        std::printf("edge_displacement_rise_400_ps = %.3f\n", slow.displacement.rise * 1e12);
+        std::printf("edge_displacement_fall_400_ps = %.3f\n", slow.displacement.fall * 1e12);
+        std::printf("duty_error_pct = %.3f\n", fast.strobe_duty_error);
+        std::printf("duty_error_400_pct = %.3f\n", slow.strobe_duty_error);
+        std::printf("interp_power_mw = %.4f\n", fast.power * 1e3);
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "interp_measure: " << error.what() << "\n";
+        return 1;
+    }
+}
+#endif
