@@ -1,0 +1,41 @@
+* supplies through 2 ohm, the interpolators metered apart
+vsup supply 0 {vdd}
+rsup supply vdd 2
+vinterp vdd vdd_interp 0
+vload load_supply 0 {vdd}
+
+* DRAM clock, 50 ohm per side, 80 ps edges
+vck_p ck_p_source 0 pulse(0.65 0.85 {clock_delay} 80p 80p {period/2-80p} {period})
+vck_n ck_n_source 0 pulse(0.85 0.65 {clock_delay} 80p 80p {period/2-80p} {period})
+rck_p ck_p_source ck_p 50
+rck_n ck_n_source ck_n 50
+
+* receiver and line
+xrx ck_p ck_n line_p line_n vdd 0 rx
+xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ pump_bn pump_bp vdd 0 delay_line
+
+* write and read-strobe interpolators
+xwck tap8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 wg0 wg1 wg2 wg3 wg4 wg5 en wck vdd_interp 0 interp
+xdqs tap8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 rg0 rg1 rg2 rg3 rg4 rg5 en dqs vdd_interp 0 interp
+
+* outputs into the chip's clock buffers
+cwck wck 0 30f
+xwck_load wck 0 0 load_supply load_supply wck_buffered sky130_fd_sc_hd__clkbuf_4
+cdqs dqs 0 30f
+xdqs_load dqs 0 0 load_supply load_supply dqs_buffered sky130_fd_sc_hd__clkbuf_4
+
+* estimated wire loads, as in the closed loop
+cw_tap0 tap0 0 10f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_line_p line_p 0 3f
+cw_line_n line_n 0 3f
+cw_pump_bn pump_bn 0 5f
+cw_pump_bp pump_bp 0 5f

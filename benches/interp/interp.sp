@@ -1,0 +1,147 @@
+cobalt-strobe interpolators on the line
+* run by benches/interp/interp.sh inside a run folder that holds header.spice, cells.spice,
+* stimulus.spice and links to the project's spice/ and benches/
+
+.include header.spice
+.include cells.spice
+.include spice/delay_line.spice
+.include stdcells.spice
+.include stimulus.spice
+.include benches/interp/dut.spice
+.option method=trap klu
+
+.control
+set num_threads=1
+* Each tran makes a new current plot, so the search keeps its numbers in the const plot.
+save v(tap0) v(tap8) v(wck) v(dqs) v(vdd_interp) i(vinterp)
+let half = supply/2
+let target = period
+
+* first band whose delay at mid-window reaches the period
+let band = 0
+let previous = 0
+let delay = 0
+while band < 8
+  alterparam band_set = $&band
+  alterparam vctl_set = 0.85
+  reset
+  tran 2p $&search_stop 0 $&search_step
+  let tap0_edge = -1
+  let tap8_edge = -1
+  let tap0_next = -1
+  let tap8_next = -1
+  meas tran tap0_edge when v(tap0)=$&half rise=3
+  meas tran tap8_edge when v(tap8)=$&half rise=3
+  meas tran tap0_next when v(tap0)=$&half rise=4
+  meas tran tap8_next when v(tap8)=$&half rise=4
+  set first = "$&tap0_edge"
+  set last = "$&tap8_edge"
+  set first_next = "$&tap0_next"
+  set last_next = "$&tap8_next"
+  setplot const
+  let tap0_edge = $first
+  let tap8_edge = $last
+  let tap0_next = $first_next
+  let tap8_next = $last_next
+  if tap0_next < 0 or tap8_next < 0
+    echo "error: the line gives no edges in band $&band"
+    quit
+  end
+  let delay = (tap8_edge - tap0_edge + tap8_next - tap0_next)/2
+  if delay >= target
+    break
+  end
+  let previous = delay
+  let band = band + 1
+end
+if band > 7
+  echo "error: no band reaches the period at mid-window"
+  quit
+end
+
+* the band whose mid-window delay is nearer the period, by ratio
+if band > 0
+  if target/previous < delay/target
+    let band = band - 1
+    let delay = previous
+  end
+end
+
+* secant search on vctl, a higher vctl is a faster line
+let vctl_old = 0.85
+let delay_old = delay
+let vctl = 0.95
+if delay < target
+  let vctl = 0.75
+end
+let best_vctl = vctl_old
+let best_delay = delay_old
+let tries = 0
+while tries < 8
+  alterparam band_set = $&band
+  alterparam vctl_set = $&vctl
+  reset
+  tran 2p $&search_stop 0 $&search_step
+  let tap0_edge = -1
+  let tap8_edge = -1
+  let tap0_next = -1
+  let tap8_next = -1
+  meas tran tap0_edge when v(tap0)=$&half rise=3
+  meas tran tap8_edge when v(tap8)=$&half rise=3
+  meas tran tap0_next when v(tap0)=$&half rise=4
+  meas tran tap8_next when v(tap8)=$&half rise=4
+  set first = "$&tap0_edge"
+  set last = "$&tap8_edge"
+  set first_next = "$&tap0_next"
+  set last_next = "$&tap8_next"
+  setplot const
+  let tap0_edge = $first
+  let tap8_edge = $last
+  let tap0_next = $first_next
+  let tap8_next = $last_next
+  if tap0_next < 0 or tap8_next < 0
+    echo "error: the line gives no edges at vctl $&vctl"
+    quit
+  end
+  let delay = (tap8_edge - tap0_edge + tap8_next - tap0_next)/2
+  if abs(delay - target) < abs(best_delay - target)
+    let best_delay = delay
+    let best_vctl = vctl
+  end
+  if abs(delay - target) < 0.3e-12
+    break
+  end
+  let slope = (delay - delay_old)/(vctl - vctl_old)
+  let vctl_old = vctl
+  let delay_old = delay
+  let vctl = vctl - (delay - target)/slope
+  if vctl < 0.4
+    let vctl = 0.4
+  end
+  if vctl > 1.4
+    let vctl = 1.4
+  end
+  let tries = tries + 1
+end
+let vctl = best_vctl
+let line_delay_error_ps = (best_delay - target)*1e12
+if abs(line_delay_error_ps) > 1
+  echo "error: the vctl search ended $&line_delay_error_ps ps from the period"
+  quit
+end
+echo "line_band = $&band"
+echo "line_vctl_v = $&vctl"
+echo "line_delay_error_ps = $&line_delay_error_ps"
+
+* code sweep and enable sequence at that point
+alterparam band_set = $&band
+alterparam vctl_set = $&vctl
+reset
+tran 10p $&stop 0 $&step_max
+let pint = v(vdd_interp)*i(vinterp)
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt wck dqs pint
+quit
+.endc
+.end

@@ -1,0 +1,96 @@
+#!/usr/bin/env bash
+# code, enable, band and vctl sources of one interp run, and its schedule for interp_measure
+# usage: stimulus.sh fast|slow PERIOD SCHEDULE > stimulus.spice
+set -euo pipefail
+mode=$1
+period=$2
+schedule=$3
+
+case "$mode" in
+    fast) write_first=0 write_last=63 events=1 ;;
+    slow) write_first=16 write_last=32 events=0 ;;
+    *) echo "stimulus: unknown mode $mode" >&2; exit 1 ;;
+esac
+
+awk -v mode="$mode" -v period="$period" -v write_first="$write_first" -v write_last="$write_last" \
+    -v events="$events" -v schedule="$schedule" '
+function bit(n, k) { return int(n / 2 ^ k) % 2 }
+function gray(n,    k, g) { g = 0; for (k = 0; k < 6; k++) g += ((bit(n, k) + bit(n, k + 1)) % 2) * 2 ^ k; return g }
+function level(v) { return v ? "{vdd}" : "0" }
+function launch(cycle) { return origin + cycle * period + period / 16 }
+function toggle(name, t, from, to) { points[name] = points[name] sprintf(" %.5e %s %.5e %s", t, from, t + edge, to) }
+BEGIN {
+    edge = 100e-12
+    delay = 100e-12
+    origin = delay + 40e-12
+    strobe_first = write_last
+    strobe_last = write_first
+    steps = write_last - write_first
+
+    printf ".param period=%.6e clock_delay=%.6e\n", period, delay
+    printf ".param vctl_set=0.85 band_set=0 vctl_top=1.15\n"
+    printf ".param band_alt={band_set < 7 ? band_set+1 : band_set-1}\n"
+    printf ".param bit0={band_set-2*floor(band_set/2)} bit1={floor(band_set/2)-2*floor(band_set/4)} bit2={floor(band_set/4)}\n"
+    printf ".param alt0={band_alt-2*floor(band_alt/2)} alt1={floor(band_alt/2)-2*floor(band_alt/4)} alt2={floor(band_alt/4)}\n"
+
+    # start-up with en low, then one step a clk_div cycle at eight launch phases
+    enable = launch(5)
+    write = write_first
+    strobe = strobe_first
+    for (k = 0; k < 6; k++) {
+        points["w" k] = sprintf("0 %s", level(bit(gray(write), k)))
+        points["r" k] = sprintf("0 %s", level(bit(gray(strobe), k)))
+    }
+    points["en"] = "0 0"
+    toggle("en", enable, 0, "{vdd}")
+    printf "period %.6e\norigin %.6e\nenable %.6e\n", period, origin, enable + edge / 2 > schedule
+    printf "hold %.6e %d %d\n", enable + edge / 2, write, strobe > schedule
+    for (m = 1; m <= steps; m++) {
+        t = launch(16 + 8 * (m - 1)) + ((m - 1) % 8) * period / 8
+        next_write = write + 1
+        next_strobe = strobe - 1
+        for (k = 0; k < 6; k++) {
+            if (bit(gray(write), k) != bit(gray(next_write), k))
+                toggle("w" k, t, level(bit(gray(write), k)), level(bit(gray(next_write), k)))
+            if (bit(gray(strobe), k) != bit(gray(next_strobe), k))
+                toggle("r" k, t, level(bit(gray(strobe), k)), level(bit(gray(next_strobe), k)))
+        }
+        write = next_write
+        strobe = next_strobe
+        printf "hold %.6e %d %d\n", t + edge / 2, write, strobe > schedule
+    }
+    finish = launch(16 + 8 * steps)
+
+    # band change and line reset with en low, as the control logic sequences them
+    vctl = "0 {vctl_set}"
+    for (k = 0; k < 3; k++) points["b" k] = sprintf("0 {vdd*bit%d}", k)
+    if (events) {
+        stop_time = finish
+        toggle("en", stop_time, "{vdd}", 0)
+        change = stop_time + 16 * period
+        for (k = 0; k < 3; k++) toggle("b" k, change, "{vdd*bit" k "}", "{vdd*alt" k "}")
+        reset = stop_time + 24 * period
+        vctl = vctl sprintf(" %.5e {vctl_set} %.5e {vctl_top}", reset, reset + 1e-9)
+        restore = stop_time + 32 * period
+        for (k = 0; k < 3; k++) toggle("b" k, restore, "{vdd*alt" k "}", "{vdd*bit" k "}")
+        vctl = vctl sprintf(" %.5e {vctl_top} %.5e {vctl_set}", restore, restore + 1e-9)
+        restart = stop_time + 40 * period
+        toggle("en", restart, 0, "{vdd}")
+        printf "disabled %.6e %.6e\n", stop_time + edge / 2, restart + edge / 2 > schedule
+        finish = stop_time + 56 * period
+    }
+    printf "stop %.6e\n", finish > schedule
+
+    printf ".csparam period={period}\n.csparam supply={vdd}\n"
+    printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, period / 25
+    printf ".csparam search_stop=%.6e\n.csparam search_step=%.6e\n", 5.5 * period, period / 200
+
+    printf "vvctl vctl 0 pwl(%s)\n", vctl
+    for (k = 0; k < 3; k++) printf "vb%d b%d 0 pwl(%s)\n", k, k, points["b" k]
+    printf "ven en 0 pwl(%s)\n", points["en"]
+    # code lines from the control logic, with a short route
+    for (k = 0; k < 6; k++) {
+        printf "vw%d wg%d_drive 0 pwl(%s)\nrw%d wg%d_drive wg%d 500\ncw%d wg%d 0 20f\n", k, k, points["w" k], k, k, k, k, k
+        printf "vr%d rg%d_drive 0 pwl(%s)\nrr%d rg%d_drive rg%d 500\ncr%d rg%d 0 20f\n", k, k, points["r" k], k, k, k, k, k
+    }
+}'
