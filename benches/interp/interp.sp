@@ -111,6 +111,9 @@ while tries < 8
   if abs(delay - target) < 0.3e-12
     break
   end
+  if abs(vctl - vctl_old) < 1e-6
+    break
+  end
   let slope = (delay - delay_old)/(vctl - vctl_old)
   let vctl_old = vctl
   let delay_old = delay
@@ -126,7 +129,7 @@ end
 let vctl = best_vctl
 let line_delay_error_ps = (best_delay - target)*1e12
 if abs(line_delay_error_ps) > 1
-  echo "error: the vctl search ended $&line_delay_error_ps ps from the period"
+  echo "error: the vctl search in band $&band ended at $&vctl V, $&line_delay_error_ps ps from the period"
   quit
 end
 echo "line_band = $&band"
