@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop check test lint logic-cases measure headers dev-behavioural clean
+.PHONY: all loop check test lint logic-cases measure line-measure headers dev-behavioural clean
 
 all: loop
 
@@ -18,9 +18,10 @@ loop: measure cosim
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure lint logic-cases
-	mkdir -p $(BUILD)/test
+test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure lint logic-cases
+	mkdir -p $(BUILD)/test $(BUILD)/test/line
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
+	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -39,6 +40,16 @@ MEAS_HEADERS := meas/waveform.hpp
 $(BUILD)/bin/loop_measure: meas/loop_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loop_measure.cpp $(MEAS_SOURCES)
+
+line-measure: $(BUILD)/bin/line_measure
+
+$(BUILD)/bin/line_measure: meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/line_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -DLINE_MEASURE_NO_MAIN -o $@ tests/line_measure_test.cpp meas/line_measure.cpp $(MEAS_SOURCES)
 
 $(BUILD)/bin/meas_test: tests/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)

@@ -1,4 +1,5 @@
-.subckt delay_line line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 pump_bn pump_bp vdd vss
+.subckt delay_line line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd vss
 
 xbias vctl vbn vbp pump_bn pump_bp vdd vss replica_bias
 
@@ -14,18 +15,18 @@ xstage7 d6p d6n vbn vbp b0 b1 b2 d7p d7n vdd vss delay_stage
 xstage8 d7p d7n vbn vbp b0 b1 b2 d8p d8n vdd vss delay_stage
 xstage9 d8p d8n vbn vbp b0 b1 b2 d9p d9n vdd vss delay_stage
 
-* taps
-xtap0 d0p d0n tap0 vdd vss tap_buf
-xtap1 d1p d1n tap1 vdd vss tap_buf
-xtap2 d2p d2n tap2 vdd vss tap_buf
-xtap3 d3p d3n tap3 vdd vss tap_buf
-xtap4 d4p d4n tap4 vdd vss tap_buf
-xtap5 d5p d5n tap5 vdd vss tap_buf
-xtap6 d6p d6n tap6 vdd vss tap_buf
-xtap7 d7p d7n tap7 vdd vss tap_buf
-xtap8 d8p d8n tap8 vdd vss tap_buf
+* taps, ref and fb from the loop outputs of tap0 and tap8
+xtap0 d0p d0n tap0 phase0 ref vdd vss tap_buf
+xtap1 d1p d1n tap1 phase1 loop1 vdd vss tap_buf
+xtap2 d2p d2n tap2 phase2 loop2 vdd vss tap_buf
+xtap3 d3p d3n tap3 phase3 loop3 vdd vss tap_buf
+xtap4 d4p d4n tap4 phase4 loop4 vdd vss tap_buf
+xtap5 d5p d5n tap5 phase5 loop5 vdd vss tap_buf
+xtap6 d6p d6n tap6 phase6 loop6 vdd vss tap_buf
+xtap7 d7p d7n tap7 phase7 loop7 vdd vss tap_buf
+xtap8 d8p d8n tap8 phase8 fb vdd vss tap_buf
 
-* The stage9 tap output is left open, so stage9 loads stage8 like every other stage.
-xtap9 d9p d9n tap9 vdd vss tap_buf
+* The stage9 tap outputs are left open, so stage9 loads stage8 like every other stage.
+xtap9 d9p d9n tap9 phase9 loop9 vdd vss tap_buf
 
 .ends delay_line

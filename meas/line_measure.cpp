@@ -1,0 +1,356 @@
+#include "line_measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <sys/stat.h>
+
+namespace line {
+
+namespace {
+
+double first_after(const std::vector<double>& times, double start) {
+    auto found = std::upper_bound(times.begin(), times.end(), start);
+    if (found == times.end()) throw meas::MeasureError("no edge after " + std::to_string(start * 1e9) + " ns");
+    return *found;
+}
+
+}  // namespace
+
+Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outputs, double level,
+                std::size_t first_rise, bool previous) {
+    if (first_rise == 0) throw meas::MeasureError("edges count from 1");
+    if (outputs.size() != taps) throw meas::MeasureError("an edge is tracked over nine outputs");
+    const auto& time = wave.time();
+    Edge edge;
+    auto first = meas::crossings(time, wave.column(outputs[0]), level, meas::Edge::rising);
+    if (first.size() < first_rise)
+        throw meas::MeasureError(outputs[0] + " has " + std::to_string(first.size()) + " rising edges, " +
+                                 std::to_string(first_rise) + " needed");
+    edge.tap.push_back(first[first_rise - 1]);
+    for (int k = 1; k < taps; ++k) {
+        auto rising = meas::crossings(time, wave.column(outputs[k]), level, meas::Edge::rising);
+        edge.tap.push_back(first_after(rising, edge.tap.back()));
+        if (previous && k == taps - 1) {
+            auto found = std::lower_bound(rising.begin(), rising.end(), edge.tap[1]);
+            if (found == rising.begin())
+                throw meas::MeasureError(outputs[k] + " has no edge before " + outputs[1] + "'s");
+            edge.previous_last = *(found - 1);
+        }
+    }
+    return edge;
+}
+
+std::vector<std::string> loop_outputs() {
+    return {"ref", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"};
+}
+
+std::vector<std::string> phase_outputs() {
+    return {"ref", "phase1", "phase2", "phase3", "phase4", "phase5", "phase6", "phase7", "phase8"};
+}
+
+std::vector<double> spacing_errors(const Edge& edge, double period) {
+    if (period <= 0) throw meas::MeasureError("period must be positive");
+    if (edge.tap.size() != taps) throw meas::MeasureError("an edge needs nine tap times");
+    double step = period / 8;
+    std::vector<double> errors;
+    errors.push_back((edge.tap[1] - edge.previous_last - step) / step * 100);
+    for (int k = 1; k < 8; ++k) errors.push_back((edge.tap[k + 1] - edge.tap[k] - step) / step * 100);
+    return errors;
+}
+
+double worst_signed(const std::vector<double>& values) {
+    if (values.empty()) throw meas::MeasureError("worst of no values");
+    double worst = values.front();
+    for (double v : values)
+        if (std::fabs(v) > std::fabs(worst)) worst = v;
+    return worst;
+}
+
+double Band::at(double v) const {
+    for (std::size_t i = 0; i < vctl.size(); ++i)
+        if (std::fabs(vctl[i] - v) < 1e-6) return delay[i];
+    throw meas::MeasureError("no point at vctl " + std::to_string(v));
+}
+
+double Band::gain(double from, double to) const {
+    return -(at(to) - at(from)) / (to - from);
+}
+
+bool Band::holds(double target, double low, double high) const {
+    return at(high) <= target && target <= at(low);
+}
+
+double Band::vctl_for(double target, double low, double high) const {
+    for (std::size_t i = 0; i + 1 < vctl.size(); ++i) {
+        if (vctl[i] < low - 1e-6 || vctl[i + 1] > high + 1e-6) continue;
+        double d0 = delay[i], d1 = delay[i + 1];
+        if ((d0 - target) * (d1 - target) > 0) continue;
+        if (d0 == d1) return vctl[i];
+        return vctl[i] + (target - d0) / (d1 - d0) * (vctl[i + 1] - vctl[i]);
+    }
+    throw meas::MeasureError("the band does not hold the target delay");
+}
+
+Plan choose_band(const std::vector<Band>& bands, double target, double low, double high) {
+    Plan plan;
+    double middle = (low + high) / 2, best = 1e9;
+    for (std::size_t b = 0; b < bands.size(); ++b) {
+        if (!bands[b].holds(target, low, high)) continue;
+        double v = bands[b].vctl_for(target, low, high);
+        if (std::fabs(v - middle) < best) {
+            best = std::fabs(v - middle);
+            plan.band = static_cast<int>(b);
+            plan.vctl = v;
+        }
+    }
+    if (plan.band < 0) throw meas::MeasureError("no band holds the target delay inside the window");
+    return plan;
+}
+
+double band_overlap(const std::vector<Band>& bands, double low, double high) {
+    if (bands.size() < 2) throw meas::MeasureError("overlap needs two bands");
+    double least = 1e9;
+    for (std::size_t b = 0; b + 1 < bands.size(); ++b) {
+        double next_min = bands[b + 1].at(high);
+        least = std::min(least, (bands[b].at(low) - next_min) / next_min * 100);
+    }
+    return least;
+}
+
+Search search_result(const std::vector<double>& vctl, const std::vector<double>& delay, double target) {
+    if (vctl.size() != delay.size() || vctl.size() < 2)
+        throw meas::MeasureError("a search result needs two iterations");
+    // the two iterations nearest the target that differ in vctl
+    std::vector<std::size_t> order(vctl.size());
+    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+        return std::fabs(delay[a] - target) < std::fabs(delay[b] - target);
+    });
+    std::size_t first = order[0];
+    for (std::size_t n = 1; n < order.size(); ++n) {
+        std::size_t other = order[n];
+        if (std::fabs(vctl[other] - vctl[first]) < 0.5e-3) continue;
+        Search result;
+        result.gain = -(delay[other] - delay[first]) / (vctl[other] - vctl[first]);
+        if (result.gain <= 0) throw meas::MeasureError("delay does not fall as vctl rises");
+        result.vctl = vctl[first] + (delay[first] - target) / result.gain;
+        return result;
+    }
+    throw meas::MeasureError("the search never moved vctl");
+}
+
+double buffer_delay(const meas::Waveform& wave, const std::string& differential, const std::string& output,
+                    double level, double near) {
+    const auto& time = wave.time();
+    auto out = meas::crossings(time, wave.column(output), level, meas::Edge::rising);
+    auto in = meas::crossings(time, wave.column(differential), 0.0, meas::Edge::rising);
+    if (out.empty() || in.empty()) throw meas::MeasureError("no rising edge on " + output + " or " + differential);
+    double best = out.front();
+    for (double t : out)
+        if (std::fabs(t - near) < std::fabs(best - near)) best = t;
+    auto before = std::lower_bound(in.begin(), in.end(), best);
+    if (before == in.begin()) throw meas::MeasureError(differential + " has no crossing before " + output);
+    return best - *(before - 1);
+}
+
+}  // namespace line
+
+#ifndef LINE_MEASURE_NO_MAIN
+namespace {
+
+const double window_low = 0.55;
+const double window_high = 1.15;
+const double table_vctl[] = {0.45, 0.55, 0.85, 1.15, 1.25};
+const double tolerance = 1e-3;
+
+struct Options {
+    std::string mode, folder, start;
+    double period = 0, vdd = 0;
+    int conditions = 1;
+    bool spacing_only = false;
+};
+
+double number(const std::string& text, const std::string& flag) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+        throw meas::MeasureError(flag + " needs a number, got " + text);
+    return value;
+}
+
+Options parse(int argc, char** argv) {
+    Options options;
+    if (argc < 2) throw meas::MeasureError("usage: line_measure sweep|lock --period S --vdd V [options] FOLDER");
+    options.mode = argv[1];
+    if (options.mode != "sweep" && options.mode != "lock") throw meas::MeasureError("unknown mode " + options.mode);
+    for (int i = 2; i < argc; ++i) {
+        std::string flag = argv[i];
+        if (flag.rfind("--", 0) != 0) {
+            options.folder = flag;
+            continue;
+        }
+        if (flag == "--spacing-only") {
+            options.spacing_only = true;
+            continue;
+        }
+        if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
+        std::string value = argv[++i];
+        if (flag == "--period") options.period = number(value, flag);
+        else if (flag == "--vdd") options.vdd = number(value, flag);
+        else if (flag == "--conditions") options.conditions = static_cast<int>(number(value, flag));
+        else if (flag == "--start") options.start = value;
+        else throw meas::MeasureError("unknown option " + flag);
+    }
+    if (options.folder.empty()) throw meas::MeasureError("no run folder given");
+    if (options.period <= 0) throw meas::MeasureError("--period must be positive");
+    if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");
+    if (options.conditions < 1 || options.conditions > 9) throw meas::MeasureError("--conditions must be 1 to 9");
+    return options;
+}
+
+bool exists(const std::string& path) {
+    struct stat info;
+    return stat(path.c_str(), &info) == 0;
+}
+
+void print(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+std::string label(double vctl) {
+    char text[8];
+    std::snprintf(text, sizeof text, "v%03d", static_cast<int>(std::lround(vctl * 100)));
+    return text;
+}
+
+double constant(const meas::Waveform& wave, const std::string& name) {
+    const auto& values = wave.column(name);
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    if (*high - *low > 1e-6) throw meas::MeasureError(name + " is not constant in the run");
+    return values.front();
+}
+
+void sweep(const Options& options) {
+    std::vector<line::Band> bands;
+    for (int b = 0; b < 8; ++b) {
+        line::Band band;
+        for (int p = 0; p < 10; ++p) {
+            std::string path = options.folder + "/sweep_1" + std::to_string(b) + std::to_string(p);
+            if (!exists(path)) continue;
+            auto wave = meas::Waveform::read(path);
+            auto edge = line::track_edge(wave, line::loop_outputs(), options.vdd / 2, 1);
+            band.vctl.push_back(constant(wave, "vctl"));
+            band.delay.push_back(edge.delay());
+        }
+        if (band.vctl.size() < 7) throw meas::MeasureError("band " + std::to_string(b) + " has too few sweep points");
+        std::vector<std::size_t> order(band.vctl.size());
+        for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+        std::sort(order.begin(), order.end(), [&](auto x, auto y) { return band.vctl[x] < band.vctl[y]; });
+        line::Band sorted;
+        for (auto i : order) {
+            sorted.vctl.push_back(band.vctl[i]);
+            sorted.delay.push_back(band.delay[i]);
+        }
+        bands.push_back(sorted);
+    }
+
+    double shortest = 1e9, longest = 0;
+    for (std::size_t b = 0; b < bands.size(); ++b) {
+        std::string name = "b" + std::to_string(b);
+        for (double v : table_vctl) print("d_" + name + "_" + label(v) + "_ns", bands[b].at(v) * 1e9);
+        print("d_" + name + "_low_ns", bands[b].at(window_low) * 1e9);
+        print("d_" + name + "_high_ns", bands[b].at(window_high) * 1e9);
+        print("kdl_" + name + "_low_ns_per_v", bands[b].gain(window_low, 0.60) * 1e9);
+        print("kdl_" + name + "_high_ns_per_v", bands[b].gain(1.10, window_high) * 1e9);
+        shortest = std::min(shortest, bands[b].at(window_high));
+        longest = std::max(longest, bands[b].at(window_low));
+    }
+    print("delay_min_ns", shortest * 1e9);
+    print("delay_max_ns", longest * 1e9);
+    print("band_overlap_pct", line::band_overlap(bands, window_low, window_high));
+
+    auto plan = line::choose_band(bands, options.period, window_low, window_high);
+    if (!options.start.empty()) {
+        std::ofstream out(options.start);
+        out << ".csparam start_band=" << plan.band << "\n.csparam start_vctl=" << plan.vctl << "\n";
+        if (!out) throw meas::MeasureError("cannot write " + options.start);
+    }
+}
+
+void lock(const Options& options) {
+    double level = options.vdd / 2;
+    double worst = 0, worst_signed = 0;
+    for (int c = 0; c < options.conditions; ++c) {
+        std::vector<double> vctl, delay;
+        std::string last;
+        for (int i = 0; i < 10; ++i) {
+            std::string path = options.folder + "/lock_1" + std::to_string(c) + std::to_string(i);
+            if (!exists(path)) break;
+            auto wave = meas::Waveform::read(path);
+            vctl.push_back(constant(wave, "vctl"));
+            delay.push_back(line::track_edge(wave, line::loop_outputs(), level, 3).delay());
+            last = path;
+        }
+        if (last.empty()) throw meas::MeasureError("no search record for input " + std::to_string(c));
+        auto wave = meas::Waveform::read(last);
+        auto edge = line::track_edge(wave, line::loop_outputs(), level, 3);
+        auto phases = line::track_edge(wave, line::phase_outputs(), level, 3, true);
+        if (std::fabs(edge.delay() - options.period) > tolerance * options.period)
+            throw meas::MeasureError("the search ended " + std::to_string((edge.delay() - options.period) * 1e12) +
+                                     " ps from one period for input " + std::to_string(c));
+        auto errors = line::spacing_errors(phases, options.period);
+        double signed_error = line::worst_signed(errors);
+        if (std::fabs(signed_error) > worst) {
+            worst = std::fabs(signed_error);
+            worst_signed = signed_error;
+        }
+        if (options.spacing_only) {
+            if (c == 0) print("lock_vctl_v", vctl.back());
+            continue;
+        }
+        print("tap_spacing_input" + std::to_string(c) + "_pct", signed_error);
+        if (c != 0) continue;
+
+        for (std::size_t k = 0; k < errors.size(); ++k) print("tap_step" + std::to_string(k) + "_error_pct", errors[k]);
+        auto result = line::search_result(vctl, delay, options.period);
+        print("lock_vctl_v", result.vctl);
+        print("lock_delay_ns", edge.delay() * 1e9);
+        print("kdl_lock_ns_per_v", result.gain * 1e9);
+        double ref = line::buffer_delay(wave, "d0", "ref", level, edge.tap[0]);
+        double fb = line::buffer_delay(wave, "d8", "fb", level, edge.tap[8]);
+        print("buffer_delay_phase8_ps", line::buffer_delay(wave, "d8", "phase8", level, phases.tap[8]) * 1e12);
+        print("buffer_delay_ref_ps", ref * 1e12);
+        print("buffer_delay_fb_ps", fb * 1e12);
+        print("buffer_skew_ps", (fb - ref) * 1e12);
+
+        const auto& time = wave.time();
+        const auto& supply = wave.column("supply");
+        const auto& current = wave.column("current");
+        std::vector<double> power(time.size());
+        for (std::size_t n = 0; n < time.size(); ++n) power[n] = supply[n] * current[n];
+        double stop = time.back();
+        print("line_power_mw", meas::time_average(time, power, stop - 2 * options.period, stop) * 1e3);
+    }
+    print("tap_spacing_error_pct", worst);
+    print("tap_spacing_signed_pct", worst_signed);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        auto options = parse(argc, argv);
+        if (options.mode == "sweep") sweep(options);
+        else lock(options);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "line_measure: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}
+#endif

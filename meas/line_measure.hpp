@@ -1,0 +1,66 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "waveform.hpp"
+
+namespace line {
+
+constexpr int taps = 9;
+
+// rising crossings of one edge at nine outputs, followed stage by stage from the given rise of the
+// first, and the edge of the last output one cycle earlier when asked for
+struct Edge {
+    std::vector<double> tap;
+    double previous_last = 0;
+    double delay() const { return tap.at(taps - 1) - tap.at(0); }
+};
+
+Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outputs, double level,
+                std::size_t first_rise, bool previous = false);
+
+// the loop's ref, taps 1 to 7 and fb, and the interpolator phases after ref
+std::vector<std::string> loop_outputs();
+std::vector<std::string> phase_outputs();
+
+// error of the eight steps from the previous edge of the last output through outputs 1 to 8,
+// against period / 8, in percent
+std::vector<double> spacing_errors(const Edge& edge, double period);
+
+// the value of largest magnitude, with its sign
+double worst_signed(const std::vector<double>& values);
+
+// delay of one band at a set of vctl values, sorted by vctl
+struct Band {
+    std::vector<double> vctl;
+    std::vector<double> delay;
+    double at(double v) const;                         // the point at exactly this vctl
+    double gain(double from, double to) const;          // -(D(to) - D(from)) / (to - from)
+    bool holds(double target, double low, double high) const;
+    double vctl_for(double target, double low, double high) const;  // piecewise linear
+};
+
+struct Plan {
+    int band = -1;
+    double vctl = 0;
+};
+
+// the band whose vctl for the target delay lies nearest the middle of the window
+Plan choose_band(const std::vector<Band>& bands, double target, double low, double high);
+
+// least overlap of adjacent bands, in percent of the faster band's slow end
+double band_overlap(const std::vector<Band>& bands, double low, double high);
+
+// vctl at the target delay from the iterations of a search, and the delay gain there
+struct Search {
+    double vctl = 0;
+    double gain = 0;
+};
+Search search_result(const std::vector<double>& vctl, const std::vector<double>& delay, double target);
+
+// delay from the differential stage output crossing to the next rising edge of a cmos output
+double buffer_delay(const meas::Waveform& wave, const std::string& differential, const std::string& output,
+                    double level, double near);
+
+}  // namespace line

@@ -1,0 +1,284 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "../meas/line_measure.hpp"
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& what) {
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+    check(std::fabs(value - expected) <= tolerance,
+          what + ": got " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+void throws(const std::function<void()>& body, const std::string& what) {
+    try {
+        body();
+        check(false, what + ": no error raised");
+    } catch (const meas::MeasureError&) {
+        check(true, what);
+    }
+}
+
+const double ps = 1e-12;
+const double period = 1.25e-9;
+const double vdd = 1.8;
+
+// a 50 % clock with 40 ps linear edges whose first rising edge starts at delay
+double clock(double t, double delay, double clock_period) {
+    double phase = std::fmod(t - delay + 100 * clock_period, clock_period);
+    double edge = 40 * ps;
+    if (phase < edge) return vdd * phase / edge;
+    if (phase < clock_period / 2) return vdd;
+    if (phase < clock_period / 2 + edge) return vdd * (1 - (phase - clock_period / 2) / edge);
+    return 0;
+}
+
+// output k (ref, tap1 to tap7, fb) rises at start + k * step + extra[k], and phase k a further
+// phase_delay + phase_extra[k] later (half-level crossings 20 ps after the edge starts)
+struct Record {
+    double start = 1e-9;
+    double step = period / 8;
+    double clock_period = period;
+    double vctl = 0.85;
+    std::vector<double> extra = std::vector<double>(9, 0.0);
+    std::vector<double> phase_extra = std::vector<double>(9, 0.0);
+    double phase_delay = 30 * ps;
+    double stop = 6e-9;
+    double buffer = 0;  // differential crossing this long before ref and fb
+};
+
+std::string write(const std::string& path, const Record& r) {
+    std::ofstream out(path);
+    out << "time ref";
+    for (int k = 1; k < 8; ++k) out << " tap" << k;
+    out << " fb";
+    for (int k = 1; k < 9; ++k) out << " phase" << k;
+    out << " d0 d8 vctl supply current\n";
+    for (double t = 0; t <= r.stop + 0.5 * ps; t += 2 * ps) {
+        out << t;
+        for (int k = 0; k < 9; ++k) out << " " << clock(t, r.start + k * r.step + r.extra[k], r.clock_period);
+        for (int k = 1; k < 9; ++k)
+            out << " " << clock(t, r.start + k * r.step + r.extra[k] + r.phase_delay + r.phase_extra[k], r.clock_period);
+        double d0 = clock(t + r.buffer, r.start + r.extra[0], r.clock_period) - vdd / 2;
+        double d8 = clock(t + r.buffer, r.start + 8 * r.step + r.extra[8], r.clock_period) - vdd / 2;
+        out << " " << d0 << " " << d8 << " " << r.vctl << " " << vdd << " " << 1e-3 << "\n";
+    }
+    return path;
+}
+
+std::map<std::string, double> run(const std::string& command, int& status) {
+    std::map<std::string, double> figures;
+    FILE* pipe = popen((command + " 2>/dev/null").c_str(), "r");
+    if (!pipe) {
+        status = -1;
+        return figures;
+    }
+    char text[256];
+    while (std::fgets(text, sizeof text, pipe)) {
+        std::istringstream line(text);
+        std::string name, equals;
+        double value;
+        if (line >> name >> equals >> value && equals == "=") figures[name] = value;
+    }
+    status = pclose(pipe);
+    return figures;
+}
+
+void test_spacing(const std::string& base) {
+    std::string folder = base + "/unit";
+    std::system(("mkdir -p " + folder).c_str());
+    auto loop = line::loop_outputs();
+    auto phases = line::phase_outputs();
+    Record r;
+    r.phase_extra[3] = 10 * ps;  // phase3 late: step 2 is 10 ps long, step 3 10 ps short
+    auto wave = meas::Waveform::read(write(folder + "/late3", r));
+    auto edge = line::track_edge(wave, loop, vdd / 2, 1);
+    near(edge.tap[0], r.start + 20 * ps, 0.1 * ps, "ref crosses half way up its edge");
+    near(edge.delay(), period, 0.1 * ps, "delay of an even line is one period");
+    auto phase_edge = line::track_edge(wave, phases, vdd / 2, 2, true);
+    near(phase_edge.tap[8] - phase_edge.previous_last, period, 0.1 * ps, "the previous phase8 edge is one period back");
+    auto errors = line::spacing_errors(phase_edge, period);
+    check(errors.size() == 8, "eight steps, wrap included");
+    near(errors[2], 10 * ps / (period / 8) * 100, 0.05, "a late phase lengthens the step before it");
+    near(errors[3], -10 * ps / (period / 8) * 100, 0.05, "and shortens the step after it");
+    near(errors[0], 0, 0.05, "other steps are even");
+
+    // the wrap step runs from the previous phase8 edge to phase1, so a late phase8 shortens it
+    Record wrap;
+    wrap.phase_extra[8] = 30 * ps;
+    auto wrapped = line::spacing_errors(
+        line::track_edge(meas::Waveform::read(write(folder + "/wrap", wrap)), phases, vdd / 2, 2, true), period);
+    near(wrapped[0], -30 * ps / (period / 8) * 100, 0.05, "a late phase8 shortens the wrap step");
+    near(wrapped[7], 30 * ps / (period / 8) * 100, 0.05, "and lengthens the step into it");
+
+    // a line slower than one period still pairs each tap with the same edge
+    Record slow;
+    slow.step = 1.5 * period / 8;
+    slow.stop = 8e-9;
+    auto slow_edge = line::track_edge(meas::Waveform::read(write(folder + "/slow", slow)), loop, vdd / 2, 2);
+    near(slow_edge.delay(), 1.5 * period, 0.1 * ps, "delay beyond one period is tracked tap by tap");
+
+    check(line::worst_signed({1.0, -3.0, 2.0}) == -3.0, "worst keeps a negative sign");
+    check(line::worst_signed({-1.0, 3.0, -2.0}) == 3.0, "worst keeps a positive sign");
+    check(line::worst_signed({4.0, -3.0}) == 4.0 && line::worst_signed({-3.0, 4.0}) == 4.0,
+          "worst is found in either order");
+    throws([] { line::worst_signed({}); }, "worst of nothing fails");
+
+    Record short_record;
+    short_record.stop = 1.1e-9;
+    throws([&] { line::track_edge(meas::Waveform::read(write(folder + "/short", short_record)), loop, vdd / 2, 1); },
+           "a record that ends before fb fails");
+}
+
+line::Band band_of(std::vector<double> delay) {
+    line::Band band;
+    band.vctl = {0.45, 0.55, 0.60, 0.85, 1.10, 1.15, 1.25};
+    band.delay = delay;
+    return band;
+}
+
+void test_bands() {
+    // delays in ns, falling with vctl
+    auto fast = band_of({1.6e-9, 1.4e-9, 1.3e-9, 1.0e-9, 0.8e-9, 0.75e-9, 0.7e-9});
+    auto slow = band_of({2.4e-9, 2.1e-9, 1.95e-9, 1.5e-9, 1.2e-9, 1.1e-9, 1.0e-9});
+    near(fast.gain(0.55, 0.60) * 1e9, 2.0, 1e-9, "gain at the low end is 0.1 ns over 50 mV");
+    near(fast.gain(1.10, 1.15) * 1e9, 1.0, 1e-9, "gain at the high end is 0.05 ns over 50 mV");
+    check(fast.gain(0.55, 0.60) > 0, "gain is positive when the line speeds up with vctl");
+    near(line::band_overlap({fast, slow}, 0.55, 1.15), (1.4 - 1.1) / 1.1 * 100, 1e-9, "overlap of two bands");
+    near(line::band_overlap({fast, slow, band_of({3e-9, 2.8e-9, 2.6e-9, 2.2e-9, 1.9e-9, 1.38e-9, 1.3e-9})}, 0.55, 1.15),
+         (2.1 - 1.38) / 1.38 * 100 < (1.4 - 1.1) / 1.1 * 100 ? (2.1 - 1.38) / 1.38 * 100 : (1.4 - 1.1) / 1.1 * 100,
+         1e-9, "least overlap is taken over every pair");
+    auto gap = band_of({1.1e-9, 0.9e-9, 0.88e-9, 0.8e-9, 0.7e-9, 0.65e-9, 0.6e-9});
+    check(line::band_overlap({gap, slow}, 0.55, 1.15) < 0, "bands that leave a gap give a negative overlap");
+
+    auto plan = line::choose_band({fast, slow}, 1.25e-9, 0.55, 1.15);
+    check(plan.band == 0, "1.25 ns sits nearer mid-window in the faster band");
+    near(plan.vctl, 0.60 + (1.3 - 1.25) / (1.3 - 1.0) * 0.25, 1e-9, "vctl by interpolation");
+    auto plan_slow = line::choose_band({slow, fast}, 1.25e-9, 0.55, 1.15);
+    check(plan_slow.band == 1, "the choice follows the band, not its position");
+    throws([&] { line::choose_band({fast, slow}, 3e-9, 0.55, 1.15); }, "no band holding the target fails");
+    throws([&] { fast.at(0.7); }, "a vctl that was not swept fails");
+
+    auto found = line::search_result({0.80, 0.86, 0.85}, {1.30e-9, 1.238e-9, 1.2505e-9}, 1.25e-9);
+    near(found.gain * 1e9, (1.2505 - 1.238) / 0.01, 1e-6, "gain from the two iterations nearest the target");
+    near(found.vctl, 0.85 + 0.0005e-9 / found.gain, 1e-9, "vctl moved by the residual over the gain");
+    throws([] { line::search_result({0.85, 0.85}, {1.2e-9, 1.2e-9}, 1.25e-9); }, "a search that never moved fails");
+    throws([] { line::search_result({0.80, 0.90}, {1.2e-9, 1.3e-9}, 1.25e-9); }, "a delay rising with vctl fails");
+}
+
+void test_tool(const std::string& tool, const std::string& base) {
+    int status = 0;
+    // sweep folder: two identical bands would give no overlap, so band b scales by 1.46^b
+    std::string sweep = base + "/sweep";
+    std::system(("rm -rf " + sweep + " && mkdir -p " + sweep).c_str());
+    std::vector<double> vctl = {0.45, 0.55, 0.60, 0.85, 1.10, 1.15, 1.25};
+    std::vector<double> mid = {1.8, 1.55, 1.45, 1.0, 0.8, 0.77, 0.72};  // times 0.6 ns a band step
+    for (int b = 0; b < 8; ++b) {
+        for (int p = 0; p < 7; ++p) {
+            Record r;
+            r.clock_period = 20e-9;
+            r.start = 0.5e-9;
+            r.step = 0.6e-9 * mid[p] * std::pow(1.46, b) / 8;
+            r.vctl = vctl[p];
+            std::string path = sweep + "/sweep_1" + std::to_string(b) + std::to_string(p);
+            // one edge only, as in the sweep
+            r.stop = r.start + 8 * r.step + 0.1e-9;
+            write(path, r);
+        }
+    }
+    auto figures = run(tool + " sweep --period 1.25e-9 --vdd 1.8 --start " + sweep + "/start.spice " + sweep, status);
+    check(status == 0, "sweep runs");
+    near(figures["d_b0_v085_ns"], 0.6, 0.002, "band 0 mid-window delay");
+    near(figures["d_b2_v055_ns"], 0.6 * 1.55 * 1.46 * 1.46, 0.005, "band 2 delay at the low end");
+    near(figures["d_b1_high_ns"], 0.6 * 0.77 * 1.46, 0.003, "window high end is 1.15 V");
+    near(figures["kdl_b0_low_ns_per_v"], 0.6 * 0.10 / 0.05, 0.01, "gain at the low end, positive");
+    near(figures["kdl_b0_high_ns_per_v"], 0.6 * 0.03 / 0.05, 0.01, "gain at the high end");
+    near(figures["delay_min_ns"], 0.6 * 0.77, 0.003, "fastest band at the top of the window");
+    near(figures["delay_max_ns"], 0.6 * 1.55 * std::pow(1.46, 7), 0.05, "slowest band at the bottom");
+    near(figures["band_overlap_pct"], (1.55 / 1.46 / 0.77 - 1) * 100, 0.5, "overlap of equal bands");
+    std::ifstream start(sweep + "/start.spice");
+    std::string text((std::istreambuf_iterator<char>(start)), std::istreambuf_iterator<char>());
+    check(text.find("start_band=2") != std::string::npos, "1.25 ns sits nearest mid-window in band 2");
+
+    // lock folder: a search of three iterations ending on D = T, phase4 3 ps late and phase5 8 ps early
+    std::string lock = base + "/lock";
+    std::system(("rm -rf " + lock + " && mkdir -p " + lock).c_str());
+    std::vector<double> steps = {1.30e-9 / 8, 1.24e-9 / 8, period / 8};
+    std::vector<double> levels = {0.80, 0.86, 0.852};
+    for (int i = 0; i < 3; ++i) {
+        Record r;
+        r.step = steps[i];
+        r.vctl = levels[i];
+        r.phase_extra[4] = 3 * ps;
+        r.phase_extra[5] = -8 * ps;
+        r.buffer = 150 * ps;
+        r.stop = 5.6e-9;
+        write(lock + "/lock_10" + std::to_string(i), r);
+    }
+    figures = run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + lock, status);
+    check(status == 0, "lock runs");
+    near(figures["tap_spacing_error_pct"], 11 * ps / (period / 8) * 100, 0.05, "worst step is a magnitude");
+    near(figures["tap_spacing_signed_pct"], -11 * ps / (period / 8) * 100, 0.05, "the worst step is short");
+    near(figures["tap_step3_error_pct"], 3 * ps / (period / 8) * 100, 0.05, "a late phase4 lengthens step 3");
+    near(figures["tap_step5_error_pct"], 8 * ps / (period / 8) * 100, 0.05, "an early phase5 lengthens step 5");
+    near(figures["lock_delay_ns"], 1.25, 0.0005, "delay at the end of the search");
+    near(figures["kdl_lock_ns_per_v"], (1.24 - 1.25) / (0.852 - 0.86) , 0.01, "gain near the lock point");
+    near(figures["buffer_delay_ref_ps"], 150, 0.5, "ref buffer delay");
+    near(figures["buffer_skew_ps"], 0, 0.5, "equal buffers give no skew");
+    near(figures["buffer_delay_phase8_ps"], 180, 0.5, "the phase output lags fb by the phase driver");
+    near(figures["line_power_mw"], 1.8, 1e-6, "power from supply and current");
+
+    // missing and garbled records
+    figures = run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 2 " + lock, status);
+    check(status != 0, "a missing input condition fails");
+    {
+        std::ofstream garbled(lock + "/lock_102");
+        garbled << "time tap0 tap1\n0 0 x\n";
+    }
+    run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + lock, status);
+    check(status != 0, "a garbled record fails");
+    std::system(("rm -f " + lock + "/lock_102").c_str());
+    run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + base + "/nothing", status);
+    check(status != 0, "an empty folder fails");
+    run(tool + " lock --period 1.0e-9 --vdd 1.8 --conditions 1 " + lock, status);
+    check(status != 0, "a search that did not reach one period fails");
+    std::system(("rm -f " + sweep + "/sweep_135").c_str());
+    run(tool + " sweep --period 1.25e-9 --vdd 1.8 " + sweep, status);
+    check(status != 0, "a missing sweep point fails");
+    run(tool + " sweep --vdd 1.8 " + sweep, status);
+    check(status != 0, "a missing period fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: line_measure_test LINE_MEASURE FOLDER\n");
+        return 2;
+    }
+    std::string base = argv[2];
+    test_spacing(base);
+    test_bands();
+    test_tool(argv[1], base);
+    std::printf("line_measure_test: %d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
