@@ -81,6 +81,14 @@ double Band::gain(double from, double to) const {
     return -(at(to) - at(from)) / (to - from);
 }
 
+double Band::slope_at(double v, double low, double high) const {
+    for (std::size_t i = 0; i + 1 < vctl.size(); ++i) {
+        if (vctl[i] < low - 1e-6 || vctl[i + 1] > high + 1e-6) continue;
+        if (v >= vctl[i] - 1e-9 && v <= vctl[i + 1] + 1e-9) return gain(vctl[i], vctl[i + 1]);
+    }
+    throw meas::MeasureError("vctl " + std::to_string(v) + " is outside the window");
+}
+
 bool Band::holds(double target, double low, double high) const {
     return at(high) <= target && target <= at(low);
 }
@@ -277,7 +285,9 @@ void sweep(const Options& options) {
     auto plan = line::choose_band(bands, options.period, window_low, window_high);
     if (!options.start.empty()) {
         std::ofstream out(options.start);
-        out << ".csparam start_band=" << plan.band << "\n.csparam start_vctl=" << plan.vctl << "\n";
+        double gain = bands[plan.band].slope_at(plan.vctl, window_low, window_high);
+        out << ".csparam start_band=" << plan.band << "\n.csparam start_vctl=" << plan.vctl
+            << "\n.csparam start_gain=" << gain << "\n";
         if (!out) throw meas::MeasureError("cannot write " + options.start);
     }
 }
@@ -293,13 +303,13 @@ void lock(const Options& options) {
             if (!exists(path)) break;
             auto wave = meas::Waveform::read(path);
             vctl.push_back(constant(wave, "vctl"));
-            delay.push_back(line::track_edge(wave, line::loop_outputs(), level, 3).delay());
+            delay.push_back(line::track_edge(wave, line::loop_outputs(), level, 6).delay());
             last = path;
         }
         if (last.empty()) throw meas::MeasureError("no search record for input " + std::to_string(c));
         auto wave = meas::Waveform::read(last);
-        auto edge = line::track_edge(wave, line::loop_outputs(), level, 3);
-        auto phases = line::track_edge(wave, line::phase_outputs(), level, 3, true);
+        auto edge = line::track_edge(wave, line::loop_outputs(), level, 6);
+        auto phases = line::track_edge(wave, line::phase_outputs(), level, 6, true);
         if (std::fabs(edge.delay() - options.period) > tolerance * options.period)
             throw meas::MeasureError("the search ended " + std::to_string((edge.delay() - options.period) * 1e12) +
                                      " ps from one period for input " + std::to_string(c));

@@ -37,6 +37,7 @@ struct Band {
     std::vector<double> delay;
     double at(double v) const;                         // the point at exactly this vctl
     double gain(double from, double to) const;          // -(D(to) - D(from)) / (to - from)
+    double slope_at(double v, double low, double high) const;  // gain of the window segment holding v
     bool holds(double target, double low, double high) const;
     double vctl_for(double target, double low, double high) const;  // piecewise linear
 };

@@ -1,16 +1,17 @@
 .subckt tap_buf in_p in_n tap phase loop vdd vss
 
 * input inverter
-* long and wide, its threshold offset over the slow starved edge sets much of the tap spacing mismatch
-xpa mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.3 ad=1.044 as=1.044 pd=7.78 ps=7.78
-* long and wide, as xpa
-xna mid in_p vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Its threshold offset over the slow starved edge sets most of the tap spacing mismatch, but
+* four times this area slows the fastest band by 40 %, so it stays small until the stage is stronger.
+xpa mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* a third of the pfet
+xna mid in_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * dummy on in_n
 * same as the input inverter, so in_p and in_n see the same gate load
-xpd dummy in_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.3 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xpd dummy in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * same as the input inverter
-xnd dummy in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnd dummy in_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * tap driver, guard, canceller and divider inputs
 * about 20 fF of gates and route
@@ -25,10 +26,10 @@ xpp phase mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 * half the pfet
 xnp phase mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* loop driver, one pfd input
+* loop driver, one pfd input, strong so the small load difference between the pfd inputs moves it little
 * ref and fb come from this output on tap0 and tap8, so both carry exactly one pfd input
-xpl loop mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpl loop mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * half the pfet
-xnl loop mid vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xnl loop mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends tap_buf

@@ -186,6 +186,7 @@ void test_bands() {
 }
 
 void test_tool(const std::string& tool, const std::string& base) {
+    auto fast = band_of({1.6e-9, 1.4e-9, 1.3e-9, 1.0e-9, 0.8e-9, 0.75e-9, 0.7e-9});
     int status = 0;
     // sweep folder: two identical bands would give no overlap, so band b scales by 1.46^b
     std::string sweep = base + "/sweep";
@@ -218,6 +219,8 @@ void test_tool(const std::string& tool, const std::string& base) {
     std::ifstream start(sweep + "/start.spice");
     std::string text((std::istreambuf_iterator<char>(start)), std::istreambuf_iterator<char>());
     check(text.find("start_band=2") != std::string::npos, "1.25 ns sits nearest mid-window in band 2");
+    check(text.find("start_gain=") != std::string::npos, "the start point carries its delay gain");
+    near(fast.slope_at(0.7, 0.55, 1.15) * 1e9, (1.3 - 1.0) / 0.25, 1e-9, "gain of the window segment");
 
     // lock folder: a search of three iterations ending on D = T, phase4 3 ps late and phase5 8 ps early
     std::string lock = base + "/lock";
@@ -231,7 +234,7 @@ void test_tool(const std::string& tool, const std::string& base) {
         r.phase_extra[4] = 3 * ps;
         r.phase_extra[5] = -8 * ps;
         r.buffer = 150 * ps;
-        r.stop = 5.6e-9;
+        r.stop = 9e-9;
         write(lock + "/lock_10" + std::to_string(i), r);
     }
     figures = run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + lock, status);

@@ -27,7 +27,7 @@ rm -f sweep_1?? lock_1??
 cpu_total=0
 run_deck() {
     cp "$root/benches/line/$1" "$1"
-    "$root/benches/run_ngspice.sh" "$1" "$2"
+    "$root/benches/run_ngspice.sh" "$1" "$2" || return 1
     read -r cpu wall < "$2.time"
     echo "line bench: $1 at $corner, ngspice ${cpu} s CPU, ${wall} s wall" >&2
     cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
@@ -35,7 +35,8 @@ run_deck() {
 
 # A mismatch sample measures only the spacing at the default input, from the middle of band 1.
 if [ -n "${SIGNOFF_SEED:-}" ]; then
-    printf '.csparam start_band=1\n.csparam start_vctl=0.85\n.csparam conditions=1\n' > start.spice
+    printf '.csparam start_band=1\n.csparam start_vctl=0.85\n.csparam start_gain=1e-9\n' > start.spice
+    printf '.csparam first_condition=0\n.csparam conditions=1\n' >> start.spice
     run_deck line_lock.sp lock.log
     "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --spacing-only .
     echo "ngspice_cpu_s = $cpu_total"
@@ -43,8 +44,16 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
 fi
 
 run_deck line_sweep.sp sweep.log
-"$measure" sweep --period "$period" --vdd "$vdd" --start start.spice .
-echo ".csparam conditions=5" >> start.spice
+"$measure" sweep --period "$period" --vdd "$vdd" --start plan.spice .
+
+# default input, then the corners of the input range in a run of their own
+{ cat plan.spice; printf '.csparam first_condition=0\n.csparam conditions=1\n'; } > start.spice
 run_deck line_lock.sp lock.log
+{ cat plan.spice; printf '.csparam first_condition=1\n.csparam conditions=5\n'; } > start.spice
+if ! run_deck line_lock.sp corners.log; then
+    "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 . >&2 || true
+    echo "line bench: the line did not lock at every corner of the input range, see corners.log" >&2
+    exit 1
+fi
 "$measure" lock --period "$period" --vdd "$vdd" --conditions 5 .
 echo "ngspice_cpu_s = $cpu_total"

@@ -16,12 +16,13 @@ line bench, vctl search for a delay of one period at 800 MHz, then the taps at t
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* bench input first, then the corners of the input range (common mode, swing on each side)
 compose cmlist values 0.75 0.6 0.6 0.9 0.9
 compose swinglist values 0.2 0.2 0.4 0.2 0.4
 let half = vddc/2
 let band = start_band
 let vc = start_vctl
-let condition = 0
+let condition = first_condition
 let iteration = 0
 let moves = 0
 let bit0 = 0
@@ -64,10 +65,11 @@ while condition < conditions
     let level = bit2*vddc
     alter vb2 dc = $&level
     alter vvctl dc = $&vc
-    tran 10p 5.6n 0 10p
+    tran 10p 9n 0 10p
 
-    * the third ref edge, tracked tap by tap to fb
-    meas tran tk when v(ref)=$&half rise=3
+    * The line and its bias take about five cycles to settle after the operating point,
+    * so the sixth ref edge is tracked.
+    meas tran tk when v(ref)=$&half rise=6
     let t0 = tk
     let k = 1
     while k < 8
@@ -89,7 +91,7 @@ while condition < conditions
     wrdata lock_$&index ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 d0 d8 vctl supply current
 
     * a band whose mid-window delay is more than a band step from T is left first
-    if condition = 0 & iteration = 0 & moves < 4 & abs(vc - 0.85) < 0.01
+    if iteration = 0 & moves < 4 & abs(vc - 0.85) < 0.01
       if err < -0.2 & band < 7
         let band = band + 1
         let moves = moves + 1
@@ -103,10 +105,10 @@ while condition < conditions
     end
 
     * regula falsi with the Illinois step, delay falls as vctl rises
-    * The first step assumes 1 ns/V for the far end of the bracket.
+    * The first step takes the delay gain of the start point for both ends of the bracket.
     if lastside = 0
-      let elo = err + (vc - vlo)*1e-9/periodc
-      let ehi = err - (vhi - vc)*1e-9/periodc
+      let elo = err + (vc - vlo)*start_gain/periodc
+      let ehi = err - (vhi - vc)*start_gain/periodc
     end
     if err > 0
       let vlo = vc
@@ -123,7 +125,7 @@ while condition < conditions
       end
       let lastside = -1
     end
-    if abs(err) < 1e-4
+    if abs(err) < 2e-4
       break
     end
     if vc > 1.2499 & err > 0
