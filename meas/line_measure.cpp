@@ -35,6 +35,9 @@ Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outp
     for (int k = 1; k < taps; ++k) {
         auto rising = meas::crossings(time, wave.column(outputs[k]), level, meas::Edge::rising);
         edge.tap.push_back(first_after(rising, edge.tap.back()));
+        // a stage that lost the edge would hand the tracker the next one, a cycle later
+        if (first.size() > first_rise && edge.tap.back() - edge.tap[k - 1] > first[first_rise] - first[first_rise - 1])
+            throw meas::MeasureError(outputs[k] + " lags " + outputs[k - 1] + " by more than a cycle");
         if (previous && k == taps - 1) {
             auto found = std::lower_bound(rising.begin(), rising.end(), edge.tap[1]);
             if (found == rising.begin())

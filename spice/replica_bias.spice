@@ -1,32 +1,33 @@
 .subckt replica_bias vctl vbn vbp pump_bn pump_bp vdd vss
 
 * degenerated v-to-i
-* long channel, so the source resistor sets the transconductance
-xnvi ref vctl deg vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* degeneration, sets G
-xrdeg deg vss vss sky130_fd_pr__res_high_po_0p35 l=4.27
+* long channel, so the source resistor sets the transconductance; half width at half the current
+xnvi ref vctl deg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* degeneration, twice the length for half the reference current, G at the stages unchanged
+xrdeg deg vss vss sky130_fd_pr__res_high_po_0p35 l=8.54
 
 * reference mirror
 * long channel for matching with xpm
-xpref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as xpref, one to one
-xpm vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* a third of a stage nfet starver, so a stage side runs at three times the reference current
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.3 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-* floor current straight into the diode, so the line keeps running with vctl low
-xrfloor vdd vbn vss sky130_fd_pr__res_high_po_0p35 l=21.33
+xpm vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a sixth of a stage nfet starver, so a stage side runs at six times the reference current
+xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* floor current straight into the diode, so the line keeps running with vctl low; twice the length for the narrower diode
+xrfloor vdd vbn vss sky130_fd_pr__res_high_po_0p35 l=42.66
 
 * replica half-stage
 * The stack is diode-connected at its midpoint, so vbp settles where the pfet starver passes exactly the nfet starver current.
-* The half-stage is a full copy of one stage side rather than a scaled one, because its transconductance alone drives the 20 pfet starver gates on vbp and must keep that pole above 100 MHz.
-* same as a stage pfet starver
-xprs rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* same as a stage pfet, held on
-xprw vbp vss rps vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* same as a stage nfet, held on
-xnrw vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as a stage nfet starver
-xnrs rns vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The half-stage is half of one stage side, which halves its current. Its transconductance alone
+* drives the 20 pfet starver gates on vbp, and by estimate half a stage side keeps that pole near 100 MHz.
+* half a stage pfet starver
+xprs rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* half a stage pfet, held on
+xprw vbp vss rps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* half a stage nfet, held on
+xnrw vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* half a stage nfet starver
+xnrs rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * pump reference, I_cp = m I_stage
 * 0.047 of a stage pfet starver, repeated to set m

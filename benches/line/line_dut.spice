@@ -1,5 +1,3 @@
-* receiver, line and the tap loads of strobe_dll, shared by the line decks
-
 * supplies through 2 ohm, the line on its own so its power is read apart
 vsrx srx 0 {vdd}
 rsrx srx vrx 2

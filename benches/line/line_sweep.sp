@@ -4,7 +4,7 @@ line bench, delay of the line against band and vctl
 .include header.spice
 .include cells.spice
 .include spice/delay_line.spice
-.param cm=0.75 swing=0.2 period=5n
+.param cm=0.75 swing=0.2 period=10n
 .include benches/line/line_dut.spice
 .option method=trap klu
 .csparam vddc={vdd}
@@ -31,7 +31,7 @@ let k = 0
 let d = 0
 let index = 0
 
-* The clock runs at 200 MHz here, because a starved stage slower than half an 800 MHz
+* The clock runs at 100 MHz here, because a starved stage slower than half an 800 MHz
 * period swallows pulses. Each point times the first rising edge through a settled line.
 while band < 8
   let bit0 = band - 2*floor(band/2)
@@ -48,7 +48,7 @@ while band < 8
   while point >= 0
     let vc = vlist[point]
     alter vvctl dc = $&vc
-    let stop = 0.6e-9 + 1.2*dguess
+    let stop = 1e-9 + 1.6*dguess
     tran 10p $&stop 0 10p
 
     * track the edge tap by tap, only to size the next run
