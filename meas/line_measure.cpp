@@ -155,17 +155,17 @@ Search search_result(const std::vector<double>& vctl, const std::vector<double>&
     throw meas::MeasureError("the search never moved vctl");
 }
 
-double buffer_delay(const meas::Waveform& wave, const std::string& differential, const std::string& output,
+double buffer_delay(const meas::Waveform& wave, const std::string& input, const std::string& output,
                     double level, double near) {
     const auto& time = wave.time();
     auto out = meas::crossings(time, wave.column(output), level, meas::Edge::rising);
-    auto in = meas::crossings(time, wave.column(differential), 0.0, meas::Edge::rising);
-    if (out.empty() || in.empty()) throw meas::MeasureError("no rising edge on " + output + " or " + differential);
+    auto in = meas::crossings(time, wave.column(input), level, meas::Edge::rising);
+    if (out.empty() || in.empty()) throw meas::MeasureError("no rising edge on " + output + " or " + input);
     double best = out.front();
     for (double t : out)
         if (std::fabs(t - near) < std::fabs(best - near)) best = t;
     auto before = std::lower_bound(in.begin(), in.end(), best);
-    if (before == in.begin()) throw meas::MeasureError(differential + " has no crossing before " + output);
+    if (before == in.begin()) throw meas::MeasureError(input + " has no crossing before " + output);
     return best - *(before - 1);
 }
 

@@ -60,8 +60,9 @@ struct Search {
 };
 Search search_result(const std::vector<double>& vctl, const std::vector<double>& delay, double target);
 
-// delay from the differential stage output crossing to the next rising edge of a cmos output
-double buffer_delay(const meas::Waveform& wave, const std::string& differential, const std::string& output,
+// delay from the rising edge of a stage output to the rising edge of a cmos output nearest a time,
+// both at the same level
+double buffer_delay(const meas::Waveform& wave, const std::string& input, const std::string& output,
                     double level, double near);
 
 }  // namespace line

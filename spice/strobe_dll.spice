@@ -19,7 +19,8 @@ xwck phase8 phase1 phase2 phase3 phase4 phase5 phase6 phase7 wg0 wg1 wg2 wg3 wg4
 xdqs phase8 phase1 phase2 phase3 phase4 phase5 phase6 phase7 rg0 rg1 rg2 rg3 rg4 rg5 clk_en dqs vdd vss interp
 
 * logic clock and false-lock guard
-xdiv tap0 clk_div vdd vss div8
+* The divider runs from tap4, so tap0 carries only the guard clock and its buffer matches tap8's.
+xdiv tap4 clk_div vdd vss div8
 xguard tap0 tap1 tap2 tap3 tap5 tap6 tap7 tap8 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + early late vdd vss guard
 .ends strobe_dll

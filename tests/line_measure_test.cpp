@@ -63,7 +63,8 @@ struct Record {
     std::vector<double> phase_extra = std::vector<double>(9, 0.0);
     double phase_delay = 30 * ps;
     double stop = 6e-9;
-    double buffer = 0;  // differential crossing this long before ref and fb
+    double buffer = 0;   // stage outputs d0 and d8 this long before ref and fb
+    double fb_skew = 0;  // and d8 this much earlier again
 };
 
 std::string write(const std::string& path, const Record& r) {
@@ -78,8 +79,8 @@ std::string write(const std::string& path, const Record& r) {
         for (int k = 0; k < 9; ++k) out << " " << clock(t, r.start + k * r.step + r.extra[k], r.clock_period);
         for (int k = 1; k < 9; ++k)
             out << " " << clock(t, r.start + k * r.step + r.extra[k] + r.phase_delay + r.phase_extra[k], r.clock_period);
-        double d0 = clock(t + r.buffer, r.start + r.extra[0], r.clock_period) - vdd / 2;
-        double d8 = clock(t + r.buffer, r.start + 8 * r.step + r.extra[8], r.clock_period) - vdd / 2;
+        double d0 = clock(t + r.buffer, r.start + r.extra[0], r.clock_period);
+        double d8 = clock(t + r.buffer + r.fb_skew, r.start + 8 * r.step + r.extra[8], r.clock_period);
         out << " " << d0 << " " << d8 << " " << r.vctl << " " << vdd << " " << 1e-3 << "\n";
     }
     return path;
@@ -234,6 +235,7 @@ void test_tool(const std::string& tool, const std::string& base) {
         r.phase_extra[4] = 3 * ps;
         r.phase_extra[5] = -8 * ps;
         r.buffer = 150 * ps;
+        r.fb_skew = 4 * ps;
         r.stop = 9e-9;
         write(lock + "/lock_10" + std::to_string(i), r);
     }
@@ -246,8 +248,9 @@ void test_tool(const std::string& tool, const std::string& base) {
     near(figures["lock_delay_ns"], 1.25, 0.0005, "delay at the end of the search");
     near(figures["kdl_lock_ns_per_v"], (1.24 - 1.25) / (0.852 - 0.86) , 0.01, "gain near the lock point");
     near(figures["buffer_delay_ref_ps"], 150, 0.5, "ref buffer delay");
-    near(figures["buffer_skew_ps"], 0, 0.5, "equal buffers give no skew");
-    near(figures["buffer_delay_phase8_ps"], 180, 0.5, "the phase output lags fb by the phase driver");
+    near(figures["buffer_delay_fb_ps"], 154, 0.5, "fb buffer delay");
+    near(figures["buffer_skew_ps"], 4, 0.5, "a slower fb buffer gives a positive skew");
+    near(figures["buffer_delay_phase8_ps"], 184, 0.5, "the phase output lags fb by the phase driver");
     near(figures["line_power_mw"], 1.8, 1e-6, "power from supply and current");
 
     // missing and garbled records

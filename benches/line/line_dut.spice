@@ -54,9 +54,9 @@ cw_line_p line_p 0 3f
 cw_line_n line_n 0 3f
 
 * input gates of the tap consumers, copied from their first devices
-* divider and guard clock on tap0
-xdiv_p1 vload tap0 vload vload sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
-xdiv_n1 0 tap0 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
+* divider on tap4, guard clock on tap0
+xdiv_p1 vload tap4 vload vload sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xdiv_n1 0 tap4 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
 xgref_p vload tap0 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgref_n 0 tap0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -82,8 +82,8 @@ while condition < conditions
     let err = (tk - t0 - periodc)/periodc
     echo "search input $&condition band $&band vctl $&vc error $&err"
 
-    let d0 = v(xline.d0p) - v(xline.d0n)
-    let d8 = v(xline.d8p) - v(xline.d8n)
+    let d0 = v(xline.d0p)
+    let d8 = v(xline.d8p)
     let vctl = v(vctl)
     let supply = v(vline)
     let current = -i(vsline)
