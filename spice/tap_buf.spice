@@ -1,21 +1,49 @@
-.subckt tap_buf in_p in_n tap vdd vss
+.subckt tap_buf in_p in_n tap phase loop vdd vss
 
 * input inverter
-* small, so the starved stage output carries little extra load
-xpa mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* small, so the starved stage output carries little extra load
-xna mid in_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* output driver
-* sized for a 60 fF tap load, pfet wider because the loop and the guard time rising edges
-xpb tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* sized for a 60 fF tap load
-xnb tap mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Its threshold offset over the slow starved edge sets most of the tap spacing mismatch. Twice the
+* length and an nfet twice as wide halve that offset for a small loss of speed in the fastest band.
+* twice minimum length
+xpa mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* two thirds of the pfet, because the nfet offset dominates
+xna mid in_p vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * dummy on in_n
 * same as the input inverter, so in_p and in_n see the same gate load
-xpd dummy in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xpd dummy in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * same as the input inverter
-xnd dummy in_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnd dummy in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* pre-driver
+* The input inverter sees only this small gate. Loads on the three outputs then reach the
+* slow input node only through two fast stages, so a code change in the interpolators
+* cannot move ref or fb.
+* small, the input inverter's only load
+xpq pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half the pfet
+xnq pre mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fanout of about four into the three drivers
+xpr drive pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half the pfet
+xnr drive pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* tap driver, guard, canceller and divider inputs
+* about 15 fF of gates and 10 fF of route
+xpt tap drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half the pfet
+xnt tap drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase driver, both interpolators
+* The interpolator's tap mux moves 20 to 150 fF onto its input with the code, so the
+* interpolators get a driver of their own.
+xpp phase drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half the pfet, edges near 100 ps into 55 fF
+xnp phase drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loop driver, one pfd input, strong so the small load difference between the pfd inputs moves it little
+* ref and fb come from this output on tap0 and tap8, so both carry exactly one pfd input
+xpl loop drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half the pfet
+xnl loop drive vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends tap_buf
