@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop check test lint logic-cases measure headers dev-behavioural clean
+.PHONY: all loop check test lint logic-cases measure pump-measure headers dev-behavioural clean
 
 all: loop
 
@@ -18,9 +18,11 @@ loop: measure cosim
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure lint logic-cases
+test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure \
+      lint logic-cases
 	mkdir -p $(BUILD)/test
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
+	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -33,12 +35,22 @@ logic-cases:
 
 measure: $(BUILD)/bin/loop_measure
 
+pump-measure: $(BUILD)/bin/pump_measure
+
 MEAS_SOURCES := meas/waveform.cpp
 MEAS_HEADERS := meas/waveform.hpp
 
 $(BUILD)/bin/loop_measure: meas/loop_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loop_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/pump_measure: meas/pump_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/pump_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
 
 $(BUILD)/bin/meas_test: tests/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)

@@ -1,0 +1,91 @@
+pump and canceller in the closed loop, bypassed then on
+* run by benches/pump/pump.sh inside a run folder that holds header.spice, cells.spice,
+* loop_stimulus.spice and a link to the project's spice/
+
+.include header.spice
+.include cells.spice
+.include spice/delay_line.spice
+.include loop_stimulus.spice
+.option method=trap klu
+
+* supplies through 2 ohm
+* The PFD, pump and canceller take their own supply pins behind zero-volt
+* sources, so their current is read apart from the line's.
+vsup supply 0 {vdd}
+rsup supply vdd 2
+vpfd_pin vdd vdd_pfd 0
+vpump_pin vdd vdd_pump 0
+vcanceller_pin vdd vdd_canceller 0
+
+* DRAM clock, 50 ohm per side, 80 ps edges
+vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
+vck_n ck_n_source 0 pulse(0.85 0.65 0 80p 80p {period/2-80p} {period})
+rck_p ck_p_source ck_p 50
+rck_n ck_n_source ck_n 50
+
+* control inputs with 100 ps edges
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+vline_reset line_reset 0 0
+varm arm 0 pwl(0 0 {arm_time} 0 {arm_time+100p} {vdd})
+vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
+
+* loop
+xrx ck_p ck_n line_p line_n vdd 0 rx
+xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ pump_bn pump_bp vdd 0 delay_line
+xpfd tap0 tap8 arm up upb dn dnb vdd_pfd 0 pfd
+xpump up upb dn dnb pump_bn pump_bp pump_out vdd_pump 0 pump
+xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd_canceller 0 canceller
+xwindow vctl vctl_low vctl_high margin_low margin_high vdd 0 window
+
+* tap loads
+* Each tap carries about 100 um of route and the inputs of both interpolators,
+* the guard and div8 in strobe_dll. Those are estimated here as 40 fF a tap,
+* equal on tap0 and tap8, so the offset read here is the PFD's, the pump's and
+* the canceller's alone.
+ctap0 tap0 0 40f
+ctap1 tap1 0 40f
+ctap2 tap2 0 40f
+ctap3 tap3 0 40f
+ctap4 tap4 0 40f
+ctap5 tap5 0 40f
+ctap6 tap6 0 40f
+ctap7 tap7 0 40f
+ctap8 tap8 0 40f
+
+* wire loads of the loop nodes, as in the loop run
+cw_vctl vctl 0 5f
+cw_pump_out pump_out 0 3f
+cw_up up 0 2f
+cw_upb upb 0 2f
+cw_dn dn 0 2f
+cw_dnb dnb 0 2f
+cw_pump_bn pump_bn 0 5f
+cw_pump_bp pump_bp 0 5f
+cw_vctl_low vctl_low 0 5f
+cw_vctl_high vctl_high 0 5f
+cw_margin_low margin_low 0 5f
+cw_margin_high margin_high 0 5f
+
+* start near the lock point with the canceller capacitors tracking vctl
+.ic v(vctl)={vctl_start} v(pump_out)={vctl_start} v(xcanceller.n13)={vctl_start} v(xcanceller.n2)={vctl_start}
+
+.control
+set num_threads=1
+save v(vctl) v(tap0) v(tap8) v(cancel_en) i(vpfd_pin) i(vpump_pin) i(vcanceller_pin) v(vdd)
+tran $&step $&stop 0 $&step
+let control = v(vctl)
+let ref = v(tap0)
+let fb = v(tap8)
+let enable = v(cancel_en)
+let p_pfd = v(vdd) * i(vpfd_pin)
+let p_pump = v(vdd) * i(vpump_pin)
+let p_canceller = v(vdd) * i(vcanceller_pin)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt control ref fb enable p_pfd p_pump p_canceller
+quit
+.endc
+.end
