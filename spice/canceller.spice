@@ -7,12 +7,12 @@ xcl1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcl2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * canceller capacitors
-* 67 um^2, one third of the 200 um^2 budget
-xc1 n13 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+* 25 um^2, small so the transfer settles within phi4
+xc1 n13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * same as xc1
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * same as xc1
-xc3 n13 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xc3 n13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * enable retiming
 * C2MOS master and slave clocked by tap7 and tap3, which are in antiphase, so en changes only at the tap7 rising edge that ends phi4.
@@ -94,58 +94,76 @@ xpji join join_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnji join join_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * phase 4, tap4 to tap7, held on while bypassed
-* aoi21 pull-up
-xpp4e p4e en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* aoi21 pull-up, wide so that phi4 ends before the pump pulse starts at ss
+xpp4e p4e en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as xpp4e
-xpp4a phi4_early tap3 p4e vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpp4a phi4_early tap3 p4e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as xpp4e
-xpp4b phi4_early tap4 p4e vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpp4b phi4_early tap4 p4e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * series pull-down, twice the single width
-xnp4a phi4_early tap3 p4x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp4a phi4_early tap3 p4x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as xnp4a
-xnp4b p4x tap4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp4b p4x tap4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * single pull-down for the bypass term
-xnp4e phi4_early en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* Both gates of the transfer switch come from inverters in a row, one stage apart, because the dummies leave a charge doublet on vctl as long as that skew.
-* drives the transfer nfet, the dummy pfet, the second inverter and the phase 1 interlock
-xpp4i phi4 phi4_early vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnp4e phi4_early en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The transfer switch gates must cross together, or the switch and its dummies leave a charge doublet on vctl.
+* phi4 comes through a pass gate and one inverter and phi4b through two inverters, and a weak cross-coupled pair pulls the two crossings together.
+* first inverter of the phi4b path
+xpp4i phi4x phi4_early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half the pfet width
-xnp4i phi4 phi4_early vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* drives the transfer pfet and the dummy nfet
-xpp4j phi4b phi4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp4i phi4x phi4_early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass gate with the delay of xpp4i and xnp4i
+xnp4d phi4d vdd phi4_early vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet of the pass gate, twice the nfet
+xpp4d phi4d vss phi4_early vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both drivers are small. Slow gate edges spread the charge that the switch and its dummies exchange with vctl, which lowers the doublet left by their unequal thresholds.
+* drives the transfer nfet, the dummy pfet and the phase 1 interlock
+xpp4k phi4 phi4d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * half the pfet width
-xnp4j phi4b phi4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp4k phi4 phi4d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* drives the transfer pfet and the dummy nfet, same as xpp4k
+xpp4j phi4b phi4x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* half the pfet width
+xnp4j phi4b phi4x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* weak cross-coupled pair, phi4b to phi4
+xpx4a phi4 phi4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, loses to the drivers
+xnx4a phi4 phi4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak cross-coupled pair, phi4 to phi4b
+xpx4b phi4b phi4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum size, loses to the drivers
+xnx4b phi4b phi4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pump switch, phase 1
-* passes 100 uA pulses with under 0.1 V drop
+* passes 100 uA pulses with under 0.1 V drop over the window
 xns13 in phi1 n13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the nfet for a flat resistance over the window
-xps13 in phi1b n13 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three times the nfet, since the pfet carries the pulse near the top of the window
+xps13 in phi1b n13 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sample switch, phase 2
-* only the charge of the pump node parasitics moves here
-xnsam in phi2 n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* moves the charge of a pulse that outlasts phase 1 from the pump node to C2
+xnsam in phi2 n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice the nfet
-xpsam in phi2b n2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsam in phi2b n2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * join switch, phases 3 and 4
-* C2 settles onto C1 and C3 within phase 3
+* C2 settles onto C1 and C3 within phases 3 and 4
 xnj n2 join n13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the nfet
-xpj n2 join_b n13 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four times the nfet, since the pfet carries the join near the top of the window
+xpj n2 join_b n13 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * transfer switch, phase 4
-* small for low injection, phase 4 is 135 degrees long
+* kept narrow, the nfet adds injection and little conductance near the top of the window
 xnt13 n13 phi4 vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the nfet
-xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* five times the nfet, settles C1 to C3 onto vctl within phase 4 over the window
+xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dummies on vctl
 * Half-width devices with drain and source on vctl, clocked in antiphase, take back the channel charge that the transfer switch leaves on vctl.
 * Switch pfet wells stay on vdd. A well tied to vctl or n13 couples the gate swing into that node through the gate-to-well capacitance.
 xndum vctl phi4b vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half of xpt13
-xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * bypass switch
 * wide, the pump sees vctl through about 300 ohm

@@ -61,8 +61,11 @@ cw_pump_bp pump_bp 0 5f
 set num_threads=1
 save v(vctl)
 let period = 1.25e-9
+* vctl is read a quarter period into the cycle after the kick, because phi4 of
+* the kicked cycle ends past the next ref edge at ss. Both runs are open loop
+* and alike after the kick, so the bypassed difference holds until then.
 let sample_before = 8*period - 50e-12
-let sample_after = 9*period - 50e-12
+let sample_after = 9*period + period/4
 
 * vctl step of one 20 ps kick over the step without it, both canceller states, both window ends
 let starts = vector(2)

@@ -19,11 +19,12 @@ flock "$root/build/.build.lock" make -s -C "$root" pump-measure >&2
 period=1.25e-9
 enable_time=150e-9
 stop=450e-9
-# band that holds 1.25 ns and its lock point, from this bench at each corner
+# band that holds 1.25 ns, and vctl 25 to 40 mV above its lock point, since the
+# start gate's first DN pulse lasts nearly a period
 case "$corner" in
-    tt) band=1 vctl=0.895 ;;
-    ss) band=0 vctl=0.85 ;;
-    ff) band=2 vctl=0.88 ;;
+    tt) band=1 vctl=0.94 ;;
+    ss) band=0 vctl=0.99 ;;
+    ff) band=2 vctl=0.91 ;;
     *) echo "pump bench: no band chosen for corner $corner" >&2; exit 1 ;;
 esac
 
@@ -45,7 +46,7 @@ END
 
 cat > gain_stimulus.spice <<END
 .param period=$period
-.csparam stop=11.2e-9
+.csparam stop=12e-9
 .csparam low_start=0.59
 .csparam high_start=1.19
 END
