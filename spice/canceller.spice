@@ -1,10 +1,10 @@
 .subckt canceller in vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd vss
 
 * loop capacitor
-* two plates of 250 um^2 give about 1 pF
-xcl1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* two plates of 149 um^2, about 0.6 pF, so vctl carries about 1.1 pF while bypassed at tt
+xcl1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * second half of the loop capacitor
-xcl2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcl2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * canceller capacitors
 * 25 um^2, small so the transfer settles within phi4

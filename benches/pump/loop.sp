@@ -6,7 +6,9 @@ pump and canceller in the closed loop, bypassed then on
 .include cells.spice
 .include spice/delay_line.spice
 .include loop_stimulus.spice
-.option method=trap klu
+* Default solver, because KLU fails the first time step from some operating
+* points of this deck.
+.option method=trap
 
 * supplies through 2 ohm
 * The PFD, pump and canceller take their own supply pins behind zero-volt
@@ -69,8 +71,8 @@ cw_vctl_high vctl_high 0 5f
 cw_margin_low margin_low 0 5f
 cw_margin_high margin_high 0 5f
 
-* start near the lock point with the canceller capacitors tracking vctl
-.ic v(vctl)={vctl_start} v(pump_out)={vctl_start} v(xcanceller.n13)={vctl_start} v(xcanceller.n2)={vctl_start}
+* start near the lock point, the canceller's capacitors follow through its held switches
+.ic v(vctl)={vctl_start}
 
 .control
 set num_threads=1
