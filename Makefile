@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop check test lint logic-cases measure interp-measure line-measure headers dev-behavioural clean
+.PHONY: all loop check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
 
 all: loop
 
@@ -22,11 +22,13 @@ check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
-      $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure lint logic-cases
+      $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases
 	mkdir -p $(BUILD)/test $(BUILD)/test/line
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
+	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -38,6 +40,8 @@ logic-cases:
 	vvp -n $(BUILD)/lint/review_cases.vvp
 
 measure: $(BUILD)/bin/loop_measure
+
+pump-measure: $(BUILD)/bin/pump_measure
 
 MEAS_SOURCES := meas/waveform.cpp
 MEAS_HEADERS := meas/waveform.hpp
@@ -64,6 +68,16 @@ $(BUILD)/bin/line_measure: meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SO
 $(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DLINE_MEASURE_NO_MAIN -o $@ tests/line_measure_test.cpp meas/line_measure.cpp $(MEAS_SOURCES)
+
+pump-measure: $(BUILD)/bin/pump_measure
+
+$(BUILD)/bin/pump_measure: meas/pump_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/pump_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
 
 $(BUILD)/bin/meas_test: tests/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
