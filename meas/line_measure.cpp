@@ -183,6 +183,7 @@ struct Options {
     std::string mode, folder, start;
     double period = 0, vdd = 0;
     int conditions = 1;
+    std::size_t edge = 6;
     bool spacing_only = false;
 };
 
@@ -214,6 +215,7 @@ Options parse(int argc, char** argv) {
         if (flag == "--period") options.period = number(value, flag);
         else if (flag == "--vdd") options.vdd = number(value, flag);
         else if (flag == "--conditions") options.conditions = static_cast<int>(number(value, flag));
+        else if (flag == "--edge") options.edge = static_cast<std::size_t>(number(value, flag));
         else if (flag == "--start") options.start = value;
         else throw meas::MeasureError("unknown option " + flag);
     }
@@ -221,6 +223,7 @@ Options parse(int argc, char** argv) {
     if (options.period <= 0) throw meas::MeasureError("--period must be positive");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");
     if (options.conditions < 1 || options.conditions > 9) throw meas::MeasureError("--conditions must be 1 to 9");
+    if (options.edge < 1) throw meas::MeasureError("--edge counts from 1");
     return options;
 }
 
@@ -306,13 +309,13 @@ void lock(const Options& options) {
             if (!exists(path)) break;
             auto wave = meas::Waveform::read(path);
             vctl.push_back(constant(wave, "vctl"));
-            delay.push_back(line::track_edge(wave, line::loop_outputs(), level, 6).delay());
+            delay.push_back(line::track_edge(wave, line::loop_outputs(), level, options.edge).delay());
             last = path;
         }
         if (last.empty()) throw meas::MeasureError("no search record for input " + std::to_string(c));
         auto wave = meas::Waveform::read(last);
-        auto edge = line::track_edge(wave, line::loop_outputs(), level, 6);
-        auto phases = line::track_edge(wave, line::phase_outputs(), level, 6, true);
+        auto edge = line::track_edge(wave, line::loop_outputs(), level, options.edge);
+        auto phases = line::track_edge(wave, line::phase_outputs(), level, options.edge, true);
         if (std::fabs(edge.delay() - options.period) > tolerance * options.period)
             throw meas::MeasureError("the search ended " + std::to_string((edge.delay() - options.period) * 1e12) +
                                      " ps from one period for input " + std::to_string(c));

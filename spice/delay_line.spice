@@ -3,8 +3,10 @@
 
 xbias vctl vbn vbp pump_bn pump_bp vdd vss replica_bias
 
-* stages, stage0 and stage9 dummies
-xstage0 line_p line_n vbn vbp b0 b1 b2 d0p d0n vdd vss delay_stage
+* stages, lead, stage0 and stage9 dummies
+* The receiver's rail-to-rail edges are faster than a starved stage's, so a lead stage shapes them before stage0 and tap0 sees the edge of every later tap.
+xlead line_p line_n vbn vbp b0 b1 b2 dlp dln vdd vss delay_stage
+xstage0 dlp dln vbn vbp b0 b1 b2 d0p d0n vdd vss delay_stage
 xstage1 d0p d0n vbn vbp b0 b1 b2 d1p d1n vdd vss delay_stage
 xstage2 d1p d1n vbn vbp b0 b1 b2 d2p d2n vdd vss delay_stage
 xstage3 d2p d2n vbn vbp b0 b1 b2 d3p d3n vdd vss delay_stage

@@ -13,11 +13,11 @@ rck_n ck_n_source ck_n 50
 * receiver and line
 xrx ck_p ck_n line_p line_n vdd 0 rx
 xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ pump_bn pump_bp vdd 0 delay_line
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
 
 * write and read-strobe interpolators
-xwck tap8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 wg0 wg1 wg2 wg3 wg4 wg5 en wck vdd_interp 0 interp
-xdqs tap8 tap1 tap2 tap3 tap4 tap5 tap6 tap7 rg0 rg1 rg2 rg3 rg4 rg5 en dqs vdd_interp 0 interp
+xwck phase8 phase1 phase2 phase3 phase4 phase5 phase6 phase7 wg0 wg1 wg2 wg3 wg4 wg5 en wck vdd_interp 0 interp
+xdqs phase8 phase1 phase2 phase3 phase4 phase5 phase6 phase7 rg0 rg1 rg2 rg3 rg4 rg5 en dqs vdd_interp 0 interp
 
 * outputs into the chip's clock buffers
 cwck wck 0 30f
@@ -35,6 +35,16 @@ cw_tap5 tap5 0 10f
 cw_tap6 tap6 0 10f
 cw_tap7 tap7 0 10f
 cw_tap8 tap8 0 10f
+cw_phase1 phase1 0 10f
+cw_phase2 phase2 0 10f
+cw_phase3 phase3 0 10f
+cw_phase4 phase4 0 10f
+cw_phase5 phase5 0 10f
+cw_phase6 phase6 0 10f
+cw_phase7 phase7 0 10f
+cw_phase8 phase8 0 10f
+cw_ref ref 0 3f
+cw_fb fb 0 3f
 cw_line_p line_p 0 3f
 cw_line_n line_n 0 3f
 cw_pump_bn pump_bn 0 5f

@@ -13,7 +13,7 @@ cobalt-strobe interpolators on the line
 .control
 set num_threads=1
 * Each tran makes a new current plot, so the search keeps its numbers in the const plot.
-save v(tap0) v(tap8) v(wck) v(dqs) v(vdd_interp) i(vinterp)
+save v(ref) v(fb) v(wck) v(dqs) v(vdd_interp) i(vinterp)
 let half = supply/2
 let target = period
 
@@ -30,10 +30,10 @@ while band < 8
   let tap8_edge = -1
   let tap0_next = -1
   let tap8_next = -1
-  meas tran tap0_edge when v(tap0)=$&half rise=3
-  meas tran tap8_edge when v(tap8)=$&half rise=3
-  meas tran tap0_next when v(tap0)=$&half rise=4
-  meas tran tap8_next when v(tap8)=$&half rise=4
+  meas tran tap0_edge when v(ref)=$&half rise=3
+  meas tran tap8_edge when v(fb)=$&half rise=3
+  meas tran tap0_next when v(ref)=$&half rise=4
+  meas tran tap8_next when v(fb)=$&half rise=4
   set first = "$&tap0_edge"
   set last = "$&tap8_edge"
   set first_next = "$&tap0_next"
@@ -86,10 +86,10 @@ while tries < 8
   let tap8_edge = -1
   let tap0_next = -1
   let tap8_next = -1
-  meas tran tap0_edge when v(tap0)=$&half rise=3
-  meas tran tap8_edge when v(tap8)=$&half rise=3
-  meas tran tap0_next when v(tap0)=$&half rise=4
-  meas tran tap8_next when v(tap8)=$&half rise=4
+  meas tran tap0_edge when v(ref)=$&half rise=3
+  meas tran tap8_edge when v(fb)=$&half rise=3
+  meas tran tap0_next when v(ref)=$&half rise=4
+  meas tran tap8_next when v(fb)=$&half rise=4
   set first = "$&tap0_edge"
   set last = "$&tap8_edge"
   set first_next = "$&tap0_next"

@@ -38,7 +38,7 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     printf '.csparam start_band=1\n.csparam start_vctl=0.85\n.csparam start_gain=1e-9\n' > start.spice
     printf '.csparam first_condition=0\n.csparam conditions=1\n' >> start.spice
     run_deck line_lock.sp lock.log
-    "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --spacing-only .
+    "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --edge 20 --spacing-only .
     echo "ngspice_cpu_s = $cpu_total"
     exit 0
 fi
@@ -51,9 +51,9 @@ run_deck line_sweep.sp sweep.log
 run_deck line_lock.sp lock.log
 { cat plan.spice; printf '.csparam first_condition=1\n.csparam conditions=5\n'; } > start.spice
 if ! run_deck line_lock.sp corners.log; then
-    "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 . >&2 || true
+    "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --edge 20 . >&2 || true
     echo "line bench: the line did not lock at every corner of the input range, see corners.log" >&2
     exit 1
 fi
-"$measure" lock --period "$period" --vdd "$vdd" --conditions 5 .
+"$measure" lock --period "$period" --vdd "$vdd" --conditions 5 --edge 20 .
 echo "ngspice_cpu_s = $cpu_total"

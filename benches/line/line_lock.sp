@@ -65,11 +65,11 @@ while condition < conditions
     let level = bit2*vddc
     alter vb2 dc = $&level
     alter vvctl dc = $&vc
-    tran 10p 9n 0 10p
+    tran 10p 30n 0 10p
 
-    * The line and its bias take about five cycles to settle after the operating point,
-    * so the sixth ref edge is tracked.
-    meas tran tk when v(ref)=$&half rise=6
+    * The receiver's common-mode loop takes about 20 ns to settle after the clock starts,
+    * so the twentieth ref edge is tracked, and the measurement is told the same.
+    meas tran tk when v(ref)=$&half rise=20
     let t0 = tk
     let k = 1
     while k < 8

@@ -44,17 +44,18 @@ xdqs_load dqs 0 0 vdd_logic vdd_logic dqs_buffered sky130_fd_sc_hd__clkbuf_4
 set num_threads=1
 set xtrtol=7
 save v(xdll.xline.d0p) v(xdll.xline.d0n) v(xdll.xline.d8p) v(xdll.xline.d8n) v(dqs) v(wck)
-+ v(xdll.tap0) v(xdll.tap2) v(xdll.tap4) v(xdll.tap8)
++ v(xdll.ref) v(xdll.tap2) v(xdll.tap4) v(xdll.fb)
 + v(supply) i(vsup) v(xdll.vctl) v(line_reset) v(arm) v(cancel_en) v(clk_en) v(locked) v(cal_fail)
 + v(b0) v(b1) v(b2) v(clk_div)
 tran $&step $&stop 0 $&step
 let d0 = v(xdll.xline.d0p) - v(xdll.xline.d0n)
 let d8 = v(xdll.xline.d8p) - v(xdll.xline.d8n)
 let psup = -v(supply) * i(vsup)
-let tap0 = v(xdll.tap0)
+* tap0 and tap8 are read where the PFD takes them
+let tap0 = v(xdll.ref)
 let tap2 = v(xdll.tap2)
 let tap4 = v(xdll.tap4)
-let tap8 = v(xdll.tap8)
+let tap8 = v(xdll.fb)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en

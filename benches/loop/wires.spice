@@ -9,6 +9,18 @@ cw_tap5 xdll.tap5 0 10f
 cw_tap6 xdll.tap6 0 10f
 cw_tap7 xdll.tap7 0 10f
 cw_tap8 xdll.tap8 0 10f
+* phases run to both interpolators (about 100 um each)
+cw_phase1 xdll.phase1 0 10f
+cw_phase2 xdll.phase2 0 10f
+cw_phase3 xdll.phase3 0 10f
+cw_phase4 xdll.phase4 0 10f
+cw_phase5 xdll.phase5 0 10f
+cw_phase6 xdll.phase6 0 10f
+cw_phase7 xdll.phase7 0 10f
+cw_phase8 xdll.phase8 0 10f
+* ref and fb run the same short length to the PFD
+cw_ref xdll.ref 0 3f
+cw_fb xdll.fb 0 3f
 * receiver to line, short and local
 cw_line_p xdll.line_p 0 3f
 cw_line_n xdll.line_n 0 3f

@@ -36,17 +36,15 @@ vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
 * loop
 xrx ck_p ck_n line_p line_n vdd 0 rx
 xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ pump_bn pump_bp vdd 0 delay_line
-xpfd tap0 tap8 arm up upb dn dnb vdd_pfd 0 pfd
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
+xpfd ref fb arm up upb dn dnb vdd_pfd 0 pfd
 xpump up upb dn dnb pump_bn pump_bp pump_out vdd_pump 0 pump
 xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd_canceller 0 canceller
 xwindow vctl vctl_low vctl_high margin_low margin_high vdd 0 window
 
 * tap loads
-* Each tap carries about 100 um of route and the inputs of both interpolators,
-* the guard and div8 in strobe_dll. Those are estimated here as 40 fF a tap,
-* equal on tap0 and tap8, so the offset read here is the PFD's, the pump's and
-* the canceller's alone.
+* The taps carry the guard, the canceller and div8, the phases both interpolators, each
+* estimated as 40 fF with its route. ref and fb carry the PFD alone.
 ctap0 tap0 0 40f
 ctap1 tap1 0 40f
 ctap2 tap2 0 40f
@@ -56,6 +54,16 @@ ctap5 tap5 0 40f
 ctap6 tap6 0 40f
 ctap7 tap7 0 40f
 ctap8 tap8 0 40f
+cphase1 phase1 0 40f
+cphase2 phase2 0 40f
+cphase3 phase3 0 40f
+cphase4 phase4 0 40f
+cphase5 phase5 0 40f
+cphase6 phase6 0 40f
+cphase7 phase7 0 40f
+cphase8 phase8 0 40f
+cw_ref ref 0 3f
+cw_fb fb 0 3f
 
 * wire loads of the loop nodes, as in the loop run
 cw_vctl vctl 0 5f
@@ -76,11 +84,9 @@ cw_margin_high margin_high 0 5f
 
 .control
 set num_threads=1
-save v(vctl) v(tap0) v(tap8) v(cancel_en) i(vpfd_pin) i(vpump_pin) i(vcanceller_pin) v(vdd)
+save v(vctl) v(ref) v(fb) v(cancel_en) i(vpfd_pin) i(vpump_pin) i(vcanceller_pin) v(vdd)
 tran $&step $&stop 0 $&step
 let control = v(vctl)
-let ref = v(tap0)
-let fb = v(tap8)
 let enable = v(cancel_en)
 let p_pfd = v(vdd) * i(vpfd_pin)
 let p_pump = v(vdd) * i(vpump_pin)
