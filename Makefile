@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
 
 all: loop
 
@@ -17,6 +17,16 @@ loop: measure cosim
 	@signoff sim signoff/dll.toml loop --corner tt || \
 	    { grep -q '^lock_typical,tt,' $(BUILD)/signoff/dll.sim.loop/spec/values.csv && \
 	      echo "loop: not every row above is met; make check gives the verdict"; }
+
+# committed plots, from the typical loop run and the typical line bench
+LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
+LINE_RUN := $(BUILD)/signoff/dll.sim.line/spec/line/tt
+plots:
+	python3 -m pip install --quiet matplotlib numpy || \
+	    python3 -m pip install --quiet --break-system-packages matplotlib numpy
+	test -f $(LOOP_RUN)/loop.txt || $(MAKE) loop
+	test -f $(LINE_RUN)/command.log || signoff sim signoff/dll.toml line --corner tt --samples 0
+	python3 doc/plots/plots.py $(LOOP_RUN) $(LINE_RUN)/command.log doc
 
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

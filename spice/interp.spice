@@ -1,7 +1,7 @@
 .subckt interp p0 p1 p2 p3 p4 p5 p6 p7 g0 g1 g2 g3 g4 g5 en clk vdd vss
 
 * cell bias
-xrbias vdd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=6.5 $ about 20 uA into the reference
+xrbias vdd vbn vss sky130_fd_pr__res_high_po_0p35 l=46.8 $ about 20 uA into the reference, res_high_po because res_xhigh_po overflows in gmin stepping
 xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, long for matching
 
 * unit current sources, grouped 4, 2, 1, 1 as single wide devices

@@ -19,10 +19,10 @@ xptail tail_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 p
 
 * common-mode loop
 * The loop holds the mean of amp_p and amp_n at the trip point of an inverter replica, because the pair alone moves it by 0.3 V over the input range and the inverters below would then skew the duty cycle.
-* about 39 kohm, light against the pair output
-xrsp amp_p sense vss sky130_fd_pr__res_xhigh_po_0p35 l=6
+* about 44 kohm, light against the pair output; res_xhigh_po is avoided, its voltage coefficient overflows in gmin stepping
+xrsp amp_p sense vss sky130_fd_pr__res_high_po_0p35 l=43.2
 * same as xrsp
-xrsn amp_n sense vss sky130_fd_pr__res_xhigh_po_0p35 l=6
+xrsn amp_n sense vss sky130_fd_pr__res_high_po_0p35 l=43.2
 * replica of the mid inverters at their 2 to 1 ratio, scaled down for its standing current
 xptrip trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half of xptrip, the mid inverter ratio

@@ -125,7 +125,7 @@ while condition < conditions
       end
       let lastside = -1
     end
-    if abs(err) < 2e-4
+    if abs(err) < 2e-4 & iteration > 0
       break
     end
     if vc > 1.2499 & err > 0
@@ -140,6 +140,10 @@ while condition < conditions
     end
     if vc < 0.45
       let vc = 0.45
+    end
+    * a start already on target still takes a second point 5 mV away, for the delay gain
+    if iteration = 0 & abs(err) < 2e-4
+      let vc = vc + 0.005
     end
     let iteration = iteration + 1
   end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: plots.py LOOP_RUN_FOLDER DELAY_LINE_LOG OUTPUT_FOLDER"""
+"""usage: plots.py LOOP_RUN_FOLDER LINE_BENCH_LOG OUTPUT_FOLDER"""
 import re
 import sys
 from pathlib import Path
@@ -30,8 +30,8 @@ def lock_transient(run, output):
     loop = columns(run / "loop.txt")
     trace = columns(run / "trace.txt")
     period = 1.25e-9
-    tap0 = rising(loop["time"], loop["d0"], 0.0)
-    tap8 = rising(loop["time"], loop["d8"], 0.0)
+    tap0 = rising(loop["time"], loop["tap0"], 0.9)
+    tap8 = rising(loop["time"], loop["tap8"], 0.9)
     errors = []
     for start in tap0:
         nearest = tap8[np.argmin(np.abs(tap8 - start - period))]
@@ -62,9 +62,9 @@ def lock_transient(run, output):
 def tuning_curves(log, output):
     table = {}
     for line in open(log):
-        match = re.match(r"\s*delay_ns_b(\d)_v([\d.]+)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*d_b(\d)_v(\d+)_ns\s*=\s*(\S+)", line)
         if match and float(match.group(3)) > 0:
-            table.setdefault(int(match.group(1)), []).append((float(match.group(2)), float(match.group(3))))
+            table.setdefault(int(match.group(1)), []).append((int(match.group(2)) / 100, float(match.group(3))))
     figure, axis = plt.subplots(figsize=(6, 4))
     for band, points in sorted(table.items()):
         points.sort()
