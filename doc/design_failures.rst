@@ -262,3 +262,267 @@ The loop bench first printed the signed mean of tap8 − tap0 − T as the stati
 phase error, which a bound of 50 ps meets by sign alone when fb is early. The
 row's figure is now the magnitude, and the signed value is printed apart as
 ``static_phase_offset_ps``.
+
+Receiver common mode at 0.6 V input
+-----------------------------------
+
+A complementary pair with tails self-biased from its own outputs moved its
+output common mode from 0.80 to 1.10 V as the input common mode fell from
+0.9 to 0.6 V at tt. At 0.6 V with 200 mV the inverters after it latched and
+line_n stayed high. A second complementary stage moved the error to 0.5 V
+and left a duty-cycle error of 9.4 %. The receiver now holds the mean of the
+pair outputs at the trip point of an inverter replica through an error
+amplifier that drives both tails.
+
+Receiver common-mode loop oscillation
+-------------------------------------
+
+The first common-mode loop, with an error amplifier at about 10 uA and
+128 fF on ``cmfb``, oscillated near 270 MHz and moved the common mode between
+0.79 and 1.0 V from cycle to cycle. A minimum-size amplifier at about 1 uA,
+a small mirror and 290 fF make the loop settle without overshoot within
+about 20 ns of the clock's start.
+
+Receiver skew from unequal edges
+--------------------------------
+
+With a cross-coupled pair at half the strength of its drivers, line_p and
+line_n were 9 to 22 ps apart at ss, because the pair's rising and falling
+outputs are not alike. Cross-coupling as strong as the drivers at the middle
+nodes, and at half strength at the outputs, brought it under 2.5 ps. A
+constant 6 to 10 ps remained at tt and ff from outputs crossing below
+mid-supply, and a 4.2 um output pfet against a 2 um nfet removed it.
+
+First tap spacing behind a fast receiver
+----------------------------------------
+
+With rail-to-rail receiver edges of 40 to 80 ps, stage0's output edge was
+about 233 ps against about 252 ps for the later stages, so the first spacing
+was 3.0 to 3.6 % short of D/8 while the others stayed inside -1.5 to +1.9 %
+(development deck of rx and the line, 800 MHz, five input conditions).
+Slower receiver edges traded this for skew or failed across corners. A lead
+dummy stage before stage0 gave -0.06 % at tt in the same deck and is now in
+``delay_line``.
+
+Receiver at ss and -40 C
+------------------------
+
+At ss, -40 C and 1.71 V, the complementary pair and the error amplifier's
+tail, which is biased from the trip voltage, are nearly off. The common mode
+sits 64 mV high, the pair swings only 0.62 to 1.17 V and the middle inverters
+never switch. This crossing is open and listed in ``signoff/pending``.
+
+Tap spacing with mismatch
+-------------------------
+
+The tap buffer's input inverter senses a slow starved edge, so its threshold
+offset becomes time. Four times its area halves the spacing error with the
+kit's mismatch models but slows the fastest band by 25 to 40 %, which breaks
+the delay range at ss. The input inverter now has twice the length and an
+nfet twice as wide, and the worst of 20 samples at tt (0.9 V common mode,
+development harness) fell from 20.6 to 15.1 %, still over the specification's
+8 %. Stronger starvers, a stronger latch and sensing both rails through a
+latch gave nothing.
+
+Line bench measuring before the line settled
+--------------------------------------------
+
+The first line bench searched vctl on the third input edge, before the line
+and its bias had settled. The delay drifts by about 2 % over the first five
+cycles, which left a 9 % error on the first tap step. The search now uses the
+sixth edge.
+
+Interpolator loads moving ref and fb
+------------------------------------
+
+The interpolator's tap mux moves 20 to 150 fF onto its input with the code.
+While every output driver of a tap buffer shared the input inverter's slow
+node, that load moved ref and fb too, and leaving phase0 unloaded against
+55 fF on phase8 gave 4.3 ps of skew. A pre-driver now isolates that node, the
+PFD takes ref and fb from outputs of their own, and the skew is 2 ps or less
+at every corner.
+
+Band overlap at ss
+------------------
+
+The band overlap at ss was 6.7 to 7.7 %, because one band step (about 1.28)
+was larger than the window's delay ratio at ss. The band capacitors are now
+smaller, so a step is about 1.2 and the overlap at ss is 12.8 % at 0.9 V
+common mode.
+
+Window comparator hysteresis from a cross-coupled load
+------------------------------------------------------
+
+A latch-style cross-coupled load moved its output continuously over about
+40 mV instead of snapping. Its hysteresis depended on the inversion level of
+the input pair: 49 mV on the pfet pair at a width ratio of 1.25, and 3 to
+4 mV on the nfet pair at 1.5. Most of what a slow ramp read was response lag,
+17.8 mV at 0.05 mV/ns against 7.8 mV at 0.01 mV/ns. Each comparator now has a
+mirror load, and its output switches about 7 % of the tail current onto the
+output node. The flag asserts at the reference and releases 14 to 20 mV
+inside it, with two edges per crossing under 3 mV of 800 MHz ripple at every
+corner.
+
+Window thresholds follow the supply
+-----------------------------------
+
+The references are taps of a poly string across vdd. They hold the assert
+levels within 0.6 mV of 0.55, 0.61, 1.09 and 1.15 V when scaled to a 1.8 V
+supply. In absolute terms they move by -28 to -58 mV at 1.71 V and +27 to
++59 mV at 1.89 V. The pump's compliance moves with the supply in the same
+direction, so the window stays ratiometric. The devices allowed here hold no
+bandgap element for an absolute reference.
+
+Guard aperture measured with every tap moving
+---------------------------------------------
+
+Moving all taps together in the aperture sweep coupled the data inputs into
+the shared clock lines. A flop then needed a tap that rose 36.6 ps before
+ref, while in the thermometer it took one that rose 31.2 ps before. The
+aperture is now measured with tap3 moved alone.
+
+Guard windows from poly and MIM
+-------------------------------
+
+res_xhigh_po and a small MIM both scale with the corner like gate delays.
+4 um of resistor measured 29.3, 33.6 and 24.9 kOhm at tt, ss and ff, and a
+1.5 um MIM 5.4, 6.8 and 4.3 fF, so the early window spread from 72 to 173 ps.
+The RC capacitance is now gate area, which moves by under 6 %, and the early
+flop captures on a slow inverter after refi, so the gate delays of the fb
+path cancel. The windows are 92 to 127 ps over the three corners.
+
+Guard clock pfet width
+----------------------
+
+Widening the masters' pfets from 0.6 to 0.7 um moved the falling-data
+aperture later (12.6 to 26.1 ps at tt), because the heavier load on refi
+delayed the close more than the stronger pull-up sped the master. The clock
+pfet is now 0.42 um with a 0.7 um data pfet.
+
+res_xhigh_po in the loop operating point
+----------------------------------------
+
+During dynamic gmin stepping of the loop deck, the voltage-coefficient
+expression of res_xhigh_po overflowed ("out of range for ^"), or the solver
+reported a singular matrix at the guard's refb, although true gmin stepping
+then converged. The window and guard now use res_high_po.
+
+Code latch not written
+----------------------
+
+Once weak keepers were added to the interpolator's code latches, the code
+never changed. The sampling pulse generator had a 1 um pull-up in series and
+a 2 um pull-down, so pulse_b only reached 0.34 V and the latch pass gates
+opened partly. The keeper restored the old value after each partial write.
+The NAND pull-down is now 4 um and the pull-ups 4 and 6 um, which gives a
+full pulse of about 230 ps at tt, 306 ps at ss and 177 ps at ff.
+
+Interpolator power-up
+---------------------
+
+Without .ic the first-cut interpolator gave no output at codes 2, 4 and 6 and
+a wrong phase at code 5 in 18 power-ups (ideal taps, tt), because its dynamic
+code latches started near mid-rail. The latches now have weak keepers and are
+held open while en is low, so the bus is loaded before any sampling edge
+depends on the held code. All 18 power-ups are correct with en held high, and
+the interp bench starts without .ic.
+
+Sampling on tap k+2
+-------------------
+
+From tap k+2 the code reaches the steering 280 to 380 ps later at tt and up
+to 500 ps at ss, which at 800 MHz lands on the falling edge. The interp bench
+at tt showed 15.7 ps of falling-edge displacement on the 3 to 4 step. The
+interpolator samples on the later tap of the pair instead, and a separate
+pair unit with cascoded mux pairs makes pair changes move one unit directly.
+Displacement is still 6 to 17 ps at tt on the line and 2.9 to 4.6 ps with
+ideal taps, against the 2 ps wanted.
+
+Skewed code drivers
+-------------------
+
+Drivers that pull up hard and down weakly were tried so that steering
+switches make before they break. On the largest weight changes they
+stretched the steering change, and one falling edge moved by 51 ps at tt.
+The balanced drivers were restored.
+
+Canceller transfer doublets, second pass
+----------------------------------------
+
+With phi4 and phi4b taken from two inverters in a row, the closed loop still
+showed spikes of about 1 mV at both phi4 edges, and the ripple with the
+canceller on was 2.22 mV against 2.06 mV bypassed at tt (pump bench). phi4
+now comes through a pass gate and one inverter and phi4b through two
+inverters. A weak cross-coupled pair pulls the two crossings within about
+5 ps, and small final drivers slow both edges.
+
+Threshold timing of the transfer dummies at ss
+----------------------------------------------
+
+At ss with vctl near 1 V only the pfets of the transfer switch and its dummy
+conduct. The dummy's channel changes when phi4 is near 0.3 V, early in its
+rise and late in its fall, while the switch's channel changes when phi4b is
+near 0.3 V. Each phi4 edge therefore leaves a hump of about 1.2 mV lasting
+150 to 200 ps, which aligned mid-rail crossings do not remove. The ripple
+ratio at ss stays open. Driving each dummy from an inverter whose threshold
+matches its switch's turn-on voltage is the next step.
+
+Charge gain at the top of the window
+------------------------------------
+
+The one-cycle charge gain was 0.165 at 1.14 V at tt. The 4 um transfer pfet
+barely conducts with its well on vdd, and the 67 um^2 capacitors settle
+slowly through it. C1 to C3 are now 25 um^2, and the transfer, join and
+phase 1 pfets are 10, 8 and 6 um, which gives 0.58 to 0.78 at tt. Wider
+nfets balanced in channel charge raised the gain to 0.85, but the ripple
+ratio at tt rose to 0.65, so they were not kept.
+
+Pump node charge left after phase 1
+-----------------------------------
+
+A pulse that outlasts phase 1 leaves its tail on the pump node, about 50 fF
+with the bypass switch, and that charge reaches vctl only a cycle later. At
+ss the PFD's DN pulse outlasts phase 1 by up to 150 ps, and the one-cycle
+gain there is 0.39 to 0.43. The phase 2 switch was widened to 2/4 um so that
+C2 takes part of the tail. The gain deck reads vctl a quarter period into the
+next cycle, because phi4 ends 150 to 250 ps after tap7 at ss. The gain at ss
+stays under 0.5 and is open.
+
+Bypass switch and the bypassed ripple
+-------------------------------------
+
+The bypassed ripple depends on the bypass switch. At tt it was 2.20, 1.47
+and 0.79 mV with switches of 4/8, 2/4 and 1/2 um, because the switch
+resistance filters the pump's doublet before it reaches vctl. The switch
+stays at 4/8 um (about 300 ohm), so that the bypassed loop has the pump on
+vctl as the ripple row intends.
+
+Stronger DN pull-down in the PFD
+--------------------------------
+
+Doubling the DN driver's pull-down from 0.75 to 1.5 um moved the bypassed
+offset at tt from +13 to +5 ps. It also raised the ripple with the canceller
+on from 0.81 to 1.13 mV and moved the enabled offset to -10 ps, so it was not
+kept.
+
+Pump bench start
+----------------
+
+The start gate's first DN pulse lasts nearly a period and drops vctl by 30 to
+45 mV, so the bench presets vctl above the lock point. Some presets left an
+operating point from which the first time step failed under KLU: ss at
+1.01 V, and tt at 0.94 V once the loop capacitor was reduced. The pump
+bench's loop deck uses the default solver and presets vctl alone, and it
+starts at every corner.
+
+Loop gain spread over corners
+-----------------------------
+
+With the loop capacitor cut from 1 to 0.6 pF, vctl carries about 1.1 pF at tt
+while bypassed, and the per-cycle gain a at 800 MHz is 0.048 to 0.057 at tt
+and 0.023 at ss bypassed, 0.010 at ss with the canceller on, against 0.226
+at 400 MHz at ff (pump bench and a held-vctl line deck, schematic). The
+line's delay gain at the lock point spreads about 6 times between ss and ff,
+so even a charge gain of 1 would leave a ratio of 9.8 between the extremes
+against the 10.3 that 0.03 and 0.31 allow. The spread of the V-to-I gain
+must come down before the canceller's gain can close R13.

@@ -80,12 +80,15 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - For the pair (k, k+1) the code is registered on tap k+2, 90 degrees
        from both output edges, and the mux swaps only while both candidate
        taps are high.
-     - Not met as planned. The first-cut ``interp`` takes about 275 ps at tt
-       from its sampling tap to the new weights, so it samples on tap k+1,
-       which lands the code change near 125 degrees at 800 MHz (85 degrees at
-       400 MHz, 150 degrees at ss). Its block deck shows up to 10 ps of edge
-       shift on step cycles at tt. A faster register path on tap k+2 is
-       listed in ``signoff/pending``, and the interp bench is not built yet.
+     - Not met as planned. From tap k+2 the code reaches the steering 280 to
+       380 ps later at tt and up to 500 ps at ss, which at 800 MHz lands on
+       the falling edge (15.7 ps of falling-edge displacement at tt on the
+       interp bench). The interpolator samples on tap k+1, and a separate
+       pair unit with cascoded mux pairs makes pair changes move one unit
+       directly. The interp bench prints the rising and falling edge
+       displacement on step cycles at 800 and 400 MHz, which is 6 to 17 ps
+       at tt against the 2 ps wanted, and this stays in
+       ``signoff/pending``.
    * - R7
      - The binary code bus crossed into a tap-clocked register unsynchronised,
        so RCODE 31 to 32 captured mid-change could load any code.
@@ -160,3 +163,119 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        cycles after ``clk_en`` falls on leaving TRACK, and the interp block
        deck shows clean stops and restarts at tt. The transistor run that
        counts glitches through an abort and relock is not built yet.
+   * - R11
+     - ``tap8`` drove the PFD's fb, the guard and the p0 inputs of both
+       interpolators, while ``tap0`` drove the PFD's ref, ``div8`` and the
+       guard clock. The tap buffer delay was 204.5 ps on tap0 and 226.1 ps on
+       tap8 at tt (+21.5 ps) and 241.0 and 269.8 ps at ss (+28.9 ps), about
+       three times the 10 ps given to the tap0 to tap8 path.
+     - major
+     - Each ``tap_buf`` has a pre-driver that feeds three outputs: ``loop``
+       (the PFD alone), ``tap`` (guard, canceller, ``div8``) and ``phase``
+       (both interpolators). ref and fb are the loop outputs of tap0 and tap8,
+       so each carries exactly one PFD input, and ``div8`` moved to tap4. The
+       loop figure is read at ref and fb, with the differential figure
+       printed beside it.
+     - The line bench prints ``buffer_skew_ps``, the ref to fb buffer delay
+       difference (-1.4 ps at tt, line bench). The loop bench reads
+       ``static_phase_error_ps`` at ref and fb at every corner.
+   * - R12
+     - The loop's ``locked`` figure paired each tap0 edge with the nearest tap8
+       edge one period later, so records with D = 2T + 5 ps or 3T + 5 ps gave
+       ``locked = 1``, and the logic's ``locked``, ``cal_fail`` and
+       ``cancel_en`` were never read. The bench's log check passed a
+       transient aborted by 'Timestep too small'.
+     - major
+     - ``locked`` is 1 only when, through the last 128 cycles, the error at the
+       CMOS taps stays inside 50 ps, tap2 and tap4 sit a quarter and half a
+       period after tap0 within a sixteenth of a period, the logic's
+       ``locked`` is high, ``cal_fail`` low and ``cancel_en`` high (unless
+       bypass was written), and the mean error of the last 32 cycles is within
+       2 ps of that of the first 32. Every bench runs ngspice through
+       ``benches/run_ngspice.sh``, which fails on an error, an aborted
+       transient or a failed measure.
+     - ``make test``: records at 2T and 3T with a 5 ps error, a settling
+       error, a logic lock that drops once, ``cal_fail`` high and the
+       canceller off all give 0, and a record without the logic's flags
+       fails. The runner fails on a deck whose measure fails.
+   * - R13
+     - The per-cycle gain was set for C_L = 1 pF, but vctl carries 1.33 to
+       1.46 pF at tt and 1.45 to 1.54 pF at ss while bypassed. So a was about
+       0.05 at tt, 0.028 at ss, and about 0.011 at ss with the canceller on.
+       The ss loop run drifted from -62.7 to -73.7 ps after the canceller's
+       enable and ended before it settled.
+     - major
+     - The loop capacitor is cut from 1 to 0.6 pF, so vctl carries about
+       1.1 pF at tt while bypassed, and the canceller's capacitors and
+       switches were resized for its charge gain. The per-cycle gain with the
+       canceller on is 0.035 to 0.037 at tt and 0.084 to 0.096 at ff, and
+       0.226 bypassed at 400 MHz at ff, inside 0.31. At ss it is 0.010, not
+       0.03: the line's delay gain at lock spreads about six times between ss
+       and ff, which leaves too little of the allowed spread for the
+       canceller's gain. Not fixed, and listed in ``signoff/pending``.
+     - The pump bench's ``charge_gain`` at both window ends, the line
+       bench's K_dl at both window ends of every band, and the loop run at ss.
+       The model's ``bandwidth_ratio`` is not built yet.
+   * - R14
+     - The ripple ratio of 2.0 to 2.3 came from ideal UP and DN sources with a
+       10 ps DN lag. In the transistor loop the canceller barely acted: 2.14
+       against 2.40 mV at tt, 2.01 against 2.02 mV at ss and 2.40 against
+       3.40 mV at ff, with spikes of about 1 mV at the phi4 edges.
+     - critical
+     - The pump bench measures both canceller states in a closed loop of the
+       real receiver, line, PFD, pump, canceller and window. phi4 now comes
+       through a pass gate and one inverter, phi4b through two inverters, a
+       weak cross-coupled pair aligns their crossings within about 5 ps, and
+       slow final drivers spread the dummies' charge exchange. The ratio is
+       met at tt and ff. At ss only the pfets of the transfer switch and its
+       dummy conduct near 1 V, and their turn-on points differ, so the ss
+       ratio stays open.
+     - The pump bench's ``ripple_off_mv``, ``ripple_on_mv`` and
+       ``ripple_ratio`` at every corner in sign-off.
+   * - R15
+     - Run to 1200 ns, the ss loop settled at -77.7 ps with the canceller on
+       and -44.8 ps bypassed: about 33 ps from the canceller's enable, 29 ps
+       of tap buffer skew and 16 ps from the PFD and pump, against shares of
+       10, 10 and 15 ps.
+     - critical
+     - The tap buffer skew share is removed by R11 (ref and fb within 2 ps
+       of each other at every corner, line bench). The pump and canceller
+       shares are measured apart by the pump bench in both canceller states.
+       The pump share is still 16 ps at tt and 28 ps at ff against 15 ps, and
+       the canceller's enable still costs 18 ps at ss against 10 ps. Both are
+       listed in ``signoff/pending``.
+     - The pump bench's ``static_offset_off_ps`` and
+       ``static_offset_on_ps``, and the loop run's ``static_phase_error_ps``
+       at every corner.
+   * - R16
+     - At tt and 800 MHz with 200 mV on each side at 0.75 V common mode, the
+       loop ended with the differential error at -102.9 ps while the logic
+       reported lock, because stage0 followed the receiver's weak output.
+       With the CMOS lock figure of R12 the same run reads tap2 30.8 degrees
+       off its place and gives ``locked = 0``.
+     - critical
+     - The receiver is a complementary n and p input pair whose output
+       common mode is held at the trip point of an inverter replica by a slow
+       common-mode loop, followed by cross-coupled regeneration, so it gives
+       full complementary edges from 0.6 to 0.9 V common mode and 200 to
+       400 mV on each side. A lead dummy stage before stage0 gives tap0 the
+       edge shape of the later taps. Every bench now drives 0.75 V with
+       200 mV on each side.
+     - The line bench measures the tap spacing at the bench input and at the
+       four corners of the input range at every corner. The loop run at
+       0.75 V with 200 mV reads the static error at ref and fb and checks
+       that tap2 and tap4 sit in their places. The receiver does not toggle
+       at ss and -40 C, a crossing outside CI, listed in ``signoff/pending``.
+   * - R17
+     - With the kit's mismatch models at tt, the worst tap spacing error was
+       10.3 to 19.7 % over six seeds, against -1.5 % without mismatch and the
+       8 % limit, dominated by the tap buffer's small input inverter.
+     - critical
+     - The tap buffer's input inverter has twice the length and an nfet twice
+       as wide, which with a weaker stage latch brings the worst of 20
+       mismatch samples at tt from 20.6 to 15.1 % in a development harness at
+       0.9 V common mode. Four times the sensing area gives about 6 % but
+       slows the fastest band so far that the delay range at ss fails. Not
+       fixed, and listed in ``signoff/pending``.
+     - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
+       in sign-off.

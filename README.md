@@ -5,58 +5,72 @@ cobalt-strobe is a multiphase delay-locked loop for the DRAM interface of a memo
 Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`, `pfet_01v8`, poly resistors and `cap_mim_m3_1`, one block a file under `spice/`. The logic is `rtl/dll_ctrl.sv`.
 
 ```
- ck_p/ck_n -> rx -> stage0 (dummy) -> stage1 .. stage8 -> stage9 (dummy)
-                      | tap0 = ref         ^ vbn vbp     | tap8 = fb, taps 1..8 through tap_buf
-                      +--> pfd <-- fb -----+-------------+
-                      |     | up dn        | replica_bias <-- vctl      +--> interp --> wck
-                      |     v              |   | pump bias              +--> interp --> dqs
+ ck_p/ck_n -> rx -> lead (dummy) -> stage0 (dummy) -> stage1 .. stage8 -> stage9 (dummy)
+                                     | d0 -> tap_buf: ref, tap0    ^ vbn vbp    | d1..d8 -> tap_buf: tap, phase, fb
+                      +--> pfd (ref, fb) ------------------------------------------+
+                      |     | up dn               | replica_bias <-- vctl          +--> interp (phase1..8) --> wck
+                      |     v                     |   | pump bias                  +--> interp (phase1..8) --> dqs
                       |    pump --> canceller --> vctl --> window --> vctl_low/high, margin_low/high
                       |              ^ phases from tap7 tap2 tap3 tap4
-                      +--> guard <-- taps --> coarse[5:0] early late
-                      +--> div8 --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
+                      +--> guard <-- tap0..tap8 --> coarse[5:0] early late
+                      +--> div8 (tap4) --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
 ```
+
+Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD alone (tap0 and tap8), `tap` for the guard, the canceller and the divider, and `phase` for the two interpolators. The PFD's inputs therefore carry equal loads whatever the interpolator codes do.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The closed-loop figures come from the loop bench of `signoff run signoff/dll.toml` at each corner (800 MHz, the whole transistor loop with `dll_ctrl` in d_cosim). The block figures come from the block decks under `benches/block`, and say so. The sign-off benches line, interp, pump, model, noise, logic and flow are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise, logic and flow benches are not built yet, so their rows stand in `signoff/pending`.
 
-| figure | tt | ss | ff | specification | run |
+| figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| locked (error inside 50 ps through the last 128 cycles) | 1 | 0 | 1 | 1 | loop bench |
-| static phase error, tap0 to tap8 (ps) | 6.9 (fb late) | 72.9 (fb early) | 11.5 (fb late) | ≤ 50 | loop bench |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.16 | 0.69 | 0.11 | ≤ 12 | loop bench |
-| read-strobe duty-cycle error (%) | 1.15 | 1.07 | 2.42 | ≤ 2 (stretch) | loop bench |
-| power at 800 MHz (mW) | 8.11 | 6.70 | 9.50 | ≤ 8 at tt | loop bench |
-| line delay inside the window (ns) | 0.83 to 4.34 | 1.09 to 4.80 | 0.64 to 3.51 | covers 1.25 to 2.5 | `benches/block/delay_line.sp` |
-| least band overlap (%) | 22.6 | 11.6 | 34.1 | ≥ 10 | `benches/block/delay_line.sp` |
-| worst tap spacing error at 800 MHz, no mismatch (%) | −1.5 | −1.2 | −1.7 | ≤ 8 | `benches/block/delay_line_tran.sp` |
-| interpolator INL at 800 MHz (steps) | 0.73 | 0.75 | 0.88 | ≤ 1.5 | `benches/block/interp.sp` |
-| ripple with canceller on over bypassed | 2.1 to 2.2 | 2.0 | 2.2 to 2.3 | ≤ 0.5 | `benches/block/canceller.sp`, ideal pump stand-in |
+| line delay inside the window (ns) | 0.898 to 3.778 | 1.183 to 4.626 | 0.691 to 2.994 | covers 1.25 to 2.5 | line |
+| least band overlap (%) | 26.6 | 12.8 | 41.3 | ≥ 10 | line |
+| worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.91 | 1.42 | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 13.4 | | | ≤ 8 | line |
+| ref to fb buffer skew (ps) | −1.4 | −2.6 | | 10 (tap0/tap8 share) | line |
+| interpolator INL at 800 MHz (steps) | INL_TT | INL_SS | INL_FF | ≤ 1.5 | interp |
+| interpolator glitches | GL_TT | GL_SS | GL_FF | 0 | interp |
+| ripple bypassed / canceller on (mV) | 3.24 / 0.86 | 3.91 / 2.73 | 5.19 / 1.75 | | pump |
+| ripple ratio | 0.266 | 0.698 | 0.337 | ≤ 0.5 (0.33 stretch) | pump |
+| one-cycle charge gain, low / high vctl | 0.78 / 0.58 | 0.38 / 0.43 | 0.96 / 0.54 | 0.5 to 1 | pump |
+| static offset bypassed / on (ps) | +19.7 / +10.7 | −9.3 / −9.2 | +30.2 / +29.1 | | pump |
+| locked | 1 | 0 (still settling) | 1 | 1 | loop |
+| static phase error at ref and fb (ps) | 8.9 (fb late) | 18.4 (fb early, drifting) | 32.0 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | 10.6 | −16.4 | 32.9 | | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.20 | 4.37 | 0.20 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.47 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.234 | 7.125 | 9.531 | ≤ 8 at tt | loop |
 
-The loop locks and holds lock at tt and ff, through the canceller's enable. At ss it ends 72.9 ps early: the start from the top of the window settles slowly there, the pump's zero-skew charge is about 30 ps of offset, and enabling the canceller adds to it. Power at tt is 1.3 % over the specification's 8 mW. The first-cut canceller adds ripple instead of removing it (its phi4 switch leaves charge doublets on vctl). These misses, and every open block finding, are listed with their figures in `signoff/pending`.
+The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the ripple ratio at ss also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The plots under `doc/` are generated by `doc/plots/plots.py` from the tt loop run folder and the tt log of `benches/block/delay_line.sp`.
+The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
+
+| bench | contents | CPU a corner |
+|---|---|---|
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, vctl search for D = T at five input conditions; a mismatch sample searches and measures the spacing alone | 250 to 330 s, 10 to 47 s a sample |
+| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | INTERP_CPU |
+| pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
+| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
+
+The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded.
 
 ## Loop design
 
-The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_L, where g_c is the canceller's charge gain (1 when bypassed). The pump current is a fixed fraction m of the stage current through `replica_bias`, so a depends mainly on the period, g_c and the V-to-I transconductance.
+The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a fixed fraction m of the stage current through `replica_bias`, so a depends mainly on the period, g_c and the V-to-I transconductance.
 
-The loop was first closed on behavioural blocks (`make dev-behavioural`) to choose C_L and the pump current. With C_L = 1 pF and I_cp of about 100 µA, that deck gives a = 0.078 at 800 MHz and 0.158 at 400 MHz, and settling to within 5 ps in 41 cycles at 800 MHz. C_L = 0.5 pF gives a = 0.32 at 400 MHz, above the 0.31 that a bandwidth of f_in/20 allows, so C_L is 1 pF.
+The loop capacitor is 0.6 pF, so vctl carries about 1.1 pF at tt while bypassed (C1 to C3 follow vctl then). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and a held-vctl line deck's K_dl (schematic):
 
-The transistor line was then measured with `benches/block/delay_line_tran.sp`, and the loop is designed from those figures (schematic):
+| corner, input | band, vctl at lock | K_dl (ns/V) | a bypassed | a with the canceller on |
+|---|---|---|---|---|
+| tt, 800 MHz | 1, 0.909 V | 0.86 | 0.057 | 0.037 |
+| ss, 800 MHz | 0, 0.967 V | 0.47 | 0.023 | 0.010 |
+| ff, 800 MHz | 2, 0.879 V | 1.34 | 0.144 | 0.096 |
+| ff, 400 MHz | 5, 0.702 V | 2.43 | 0.226 | |
 
-| corner, input | band, vctl at D = T | K_dl (ns/V) | I_cp DN / UP (µA) | I_cp · K_dl | a bypassed, C_L = 1 pF |
-|---|---|---|---|---|---|
-| tt, 800 MHz | 1, 0.847 V | 1.136 | 67.0 / 62.8 | 76 fF | 0.076 |
-| ss, 800 MHz | 0, 0.824 V | 0.787 | 53.4 / 49.9 | 42 fF | 0.042 |
-| ff, 800 MHz | 2, 0.860 V | 1.444 | 84.0 / 79.3 | 121 fF | 0.121 |
-| tt, 400 MHz | 4, 0.747 V | 2.872 | 59.9 / 56.0 | 172 fF | 0.172 |
-
-The pump ratio m is 0.28 by device widths, and 0.33 measured at the tt lock point. K_dl is not flat inside a band: it falls by about 2.5 from the bottom to the top of the control window, because the starving devices are nearly fully on at the top. The start from the top of the window after RESET is therefore slower than the lock point's a suggests (a ≈ 0.03 there at tt).
-
-The delay per band at tt (`benches/block/delay_line.sp`, schematic) covers 0.83 to 4.34 ns inside the window with at least 22.6 % overlap between adjacent bands, 1.09 to 4.80 ns at ss (11.6 %) and 0.64 to 3.51 ns at ff (34.1 %).
+At most 0.31 everywhere keeps the bandwidth under f_in/20. At least 0.03 with the canceller on is not reached at ss, where the line's delay gain at lock is about a third of that at ff. K_dl also falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`).
 
 ![delay line tuning](doc/tuning_curves.png)
 
@@ -66,20 +80,21 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 
 | command | what it does |
 |---|---|
-| `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures (10 to 35 minutes, by machine) |
+| `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures and the state of its rows (15 to 35 minutes, by machine); a missed row does not fail it |
+| `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
 | `make check` | runs the tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
 
-The block decks run from the repository root, for example `ngspice -b benches/block/pump.sp`, after `make headers`.
+The development decks under `benches/block` (PFD, pump, canceller, window, guard and divider) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`.
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, which is a phase error of about −200 ps at tt. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
-The loop deck holds 997 transistors: 893 in `strobe_dll` (257 in the line, 318 in the two interpolators, 104 in the guard, 60 in the canceller, 46 in the window and the rest in rx, PFD, pump and divider), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. The tt run took 1817 s of CPU in one `signoff run` and 2072 s in a later one on a clean clone (1767 to 2020 s at ss and 1907 to 2126 s at ff, the three corners running side by side), at and above the 30-minute mark from which the specification's two-run form serves. The same deck, giving the same figures to the last digit, took 603 s at tt, 598 s at ss and 636 s at ff in a later clean-clone `.ci/run` on a faster machine of the same kind with 8 cores, where the whole CI run took about 11 minutes. The CPU time therefore depends on the machine by a factor of about 3, and the slower figure is the one the design is held to. Most of that is device evaluation at about 27 ms a time point. Loading the kit models and expanding the netlist takes about 40 s of it.
+`locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop was first closed on behavioural blocks, then the transistor blocks went in together rather than one at a time. Each block was first checked on its own deck.
+The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Files
 
@@ -88,10 +103,12 @@ The loop was first closed on behavioural blocks, then the transistor blocks went
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
+| `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
+| `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
-| `benches/block/` | development decks of each block |
+| `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
-| `meas/` | measurement code of the loop bench (edge times, phase error, jitter, duty cycle, power) |
+| `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
