@@ -54,9 +54,10 @@ while band < 8
   let previous = delay
   let band = band + 1
 end
+* the slowest band may reach the period only below mid-window, which the search allows
 if band > 7
-  echo "error: no band reaches the period at mid-window"
-  quit
+  let band = 7
+  let delay = previous
 end
 
 * the band whose mid-window delay is nearer the period, by ratio

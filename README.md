@@ -29,8 +29,10 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.91 | 1.42 | ≤ 8 | line |
 | worst tap spacing error, 20 mismatch samples (%) | 13.4 | | | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −1.4 | −2.6 | | 10 (tap0/tap8 share) | line |
-| interpolator INL at 800 MHz (steps) | INL_TT | INL_SS | INL_FF | ≤ 1.5 | interp |
-| interpolator glitches | GL_TT | GL_SS | GL_FF | 0 | interp |
+| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | no figure (see below) | ≤ 1.5 | interp |
+| interpolator glitches | 0 | 0 | no figure (see below) | 0 | interp |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | | | interp |
+| power of both interpolators (mW) | 1.67 | 1.36 | | 1.8 share at tt | interp |
 | ripple bypassed / canceller on (mV) | 3.24 / 0.86 | 3.91 / 2.73 | 5.19 / 1.75 | | pump |
 | ripple ratio | 0.266 | 0.698 | 0.337 | ≤ 0.5 (0.33 stretch) | pump |
 | one-cycle charge gain, low / high vctl | 0.78 / 0.58 | 0.38 / 0.43 | 0.96 / 0.54 | 0.5 to 1 | pump |
@@ -42,7 +44,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | read-strobe duty-cycle error (%) | 2.47 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.234 | 7.125 | 9.531 | ≤ 8 at tt | loop |
 
-The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the ripple ratio at ss also miss. Each miss stands in `signoff/pending` with its figures.
+The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window, and gave no figure; the bench now lets the slowest band search below mid-window, which has not been run yet outside sign-off. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -51,7 +53,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | bench | contents | CPU a corner |
 |---|---|---|
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, vctl search for D = T at five input conditions; a mismatch sample searches and measures the spacing alone | 250 to 330 s, 10 to 47 s a sample |
-| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | INTERP_CPU |
+| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
 
