@@ -66,7 +66,7 @@ $(BUILD)/bin/interp_measure: meas/interp_measure.cpp $(MEAS_SOURCES) $(MEAS_HEAD
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/interp_measure.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/interp_measure_test: tests/interp_measure_test.cpp meas/interp_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BUILD)/bin/interp_measure_test: tests/interp_measure_test.cpp tests/check.hpp meas/interp_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/interp_measure_test.cpp $(MEAS_SOURCES)
 line-measure: $(BUILD)/bin/line_measure
@@ -75,7 +75,7 @@ $(BUILD)/bin/line_measure: meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SO
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/line_measure.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp tests/check.hpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DLINE_MEASURE_NO_MAIN -o $@ tests/line_measure_test.cpp meas/line_measure.cpp $(MEAS_SOURCES)
 
@@ -85,11 +85,11 @@ $(BUILD)/bin/pump_measure: meas/pump_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/pump_measure.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp
+$(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
 
-$(BUILD)/bin/meas_test: tests/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
 

@@ -9,34 +9,10 @@
 #include <vector>
 
 #include "../meas/line_measure.hpp"
+#include "check.hpp"
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& what) {
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what) {
-    check(std::fabs(value - expected) <= tolerance,
-          what + ": got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void throws(const std::function<void()>& body, const std::string& what) {
-    try {
-        body();
-        check(false, what + ": no error raised");
-    } catch (const meas::MeasureError&) {
-        check(true, what);
-    }
-}
 
 const double ps = 1e-12;
 const double period = 1.25e-9;
@@ -285,6 +261,5 @@ int main(int argc, char** argv) {
     test_spacing(base);
     test_bands();
     test_tool(argv[1], base);
-    std::printf("line_measure_test: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return finish("line_measure_test");
 }

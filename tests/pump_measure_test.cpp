@@ -7,24 +7,10 @@
 #include <functional>
 #include <string>
 
+#include "check.hpp"
+
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& what) {
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what) {
-    check(std::fabs(value - expected) <= tolerance,
-          what + ": got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
 
 const double ps = 1e-12;
 const double period = 1.25e-9;
@@ -69,31 +55,6 @@ std::string write_record(const std::string& path, const Record& record) {
         out << " " << 100e-6 << " " << record.pump_power << " " << 50e-6 << "\n";
     }
     return path;
-}
-
-struct Result {
-    int status;
-    std::string output;
-};
-
-Result run(const std::string& tool, const std::string& arguments) {
-    std::string command = tool + " " + arguments + " 2>/dev/null";
-    Result result{0, ""};
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe) return {-1, ""};
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe)) result.output += buffer;
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return result;
-}
-
-double figure(const std::string& output, const std::string& name) {
-    auto at = output.find("\n" + name + " = ");
-    if (at == std::string::npos && output.rfind(name + " = ", 0) == 0) at = 0;
-    else if (at != std::string::npos) ++at;
-    else return NAN;
-    return std::strtod(output.c_str() + at + name.size() + 3, nullptr);
 }
 
 void test_tool(const std::string& tool, const std::string& folder) {
@@ -157,6 +118,5 @@ int main(int argc, char** argv) {
         return 2;
     }
     test_tool(argv[1], argv[2]);
-    std::printf("pump_measure: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return finish("pump_measure");
 }

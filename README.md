@@ -63,7 +63,7 @@ The CPU times were taken with eight runs sharing an 8-core machine, which is abo
 
 The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a fixed fraction m of the stage current through `replica_bias`, so a depends mainly on the period, g_c and the V-to-I transconductance.
 
-The loop capacitor is 0.6 pF, so vctl carries about 1.1 pF at tt while bypassed (C1 to C3 follow vctl then). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and a held-vctl line deck's K_dl (schematic):
+The loop capacitor is 0.6 pF, so vctl carries about 1.1 pF at tt while bypassed (C1 to C3 follow vctl then). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and the K_dl of a held-vctl line deck run during the canceller's design, since replaced by the line bench (schematic):
 
 | corner, input | band, vctl at lock | K_dl (ns/V) | a bypassed | a with the canceller on |
 |---|---|---|---|---|
