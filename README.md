@@ -27,10 +27,10 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | line delay inside the window (ns) | 0.898 to 3.778 | 1.183 to 4.626 | 0.691 to 2.994 | covers 1.25 to 2.5 | line |
 | least band overlap (%) | 26.6 | 12.8 | 41.3 | ≥ 10 | line |
 | worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.91 | 1.42 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 13.4 | | | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 8.06 (1 of 20 over) | | | ≤ 8 | line, full sign-off run |
 | ref to fb buffer skew (ps) | −1.4 | −2.6 | | 10 (tap0/tap8 share) | line |
-| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | no figure (see below) | ≤ 1.5 | interp |
-| interpolator glitches | 0 | 0 | no figure (see below) | 0 | interp |
+| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | 2.96 (full sign-off run) | ≤ 1.5 | interp |
+| interpolator glitches | 0 | 0 | 0 (full sign-off run) | 0 | interp |
 | edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | | | interp |
 | power of both interpolators (mW) | 1.67 | 1.36 | | 1.8 share at tt | interp |
 | ripple bypassed / canceller on (mV) | 3.24 / 0.86 | 3.91 / 2.73 | 5.19 / 1.75 | | pump |
@@ -46,7 +46,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The loop, pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
 
-The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window, and gave no figure; the bench now lets the slowest band search below mid-window, which has not been run yet outside sign-off. Each miss stands in `signoff/pending` with its figures.
+The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -59,7 +59,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
 
-The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded.
+The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
 
 ## Loop design
 
