@@ -187,14 +187,6 @@ struct Options {
     bool spacing_only = false;
 };
 
-double number(const std::string& text, const std::string& flag) {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
-        throw meas::MeasureError(flag + " needs a number, got " + text);
-    return value;
-}
-
 Options parse(int argc, char** argv) {
     Options options;
     if (argc < 2) throw meas::MeasureError("usage: line_measure sweep|lock --period S --vdd V [options] FOLDER");
@@ -212,10 +204,10 @@ Options parse(int argc, char** argv) {
         }
         if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
         std::string value = argv[++i];
-        if (flag == "--period") options.period = number(value, flag);
-        else if (flag == "--vdd") options.vdd = number(value, flag);
-        else if (flag == "--conditions") options.conditions = static_cast<int>(number(value, flag));
-        else if (flag == "--edge") options.edge = static_cast<std::size_t>(number(value, flag));
+        if (flag == "--period") options.period = meas::option_number(value, flag);
+        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
+        else if (flag == "--conditions") options.conditions = static_cast<int>(meas::option_number(value, flag));
+        else if (flag == "--edge") options.edge = static_cast<std::size_t>(meas::option_number(value, flag));
         else if (flag == "--start") options.start = value;
         else throw meas::MeasureError("unknown option " + flag);
     }

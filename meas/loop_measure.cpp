@@ -20,14 +20,6 @@ struct Options {
     std::size_t lock_cycles = 128;
 };
 
-double number(const char* text, const std::string& flag) {
-    char* end = nullptr;
-    double value = std::strtod(text, &end);
-    if (end == text || *end != '\0' || !std::isfinite(value))
-        throw meas::MeasureError(flag + " needs a number, got " + text);
-    return value;
-}
-
 Options parse(int argc, char** argv) {
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -42,12 +34,12 @@ Options parse(int argc, char** argv) {
         }
         if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
         const char* value = argv[++i];
-        if (flag == "--period") options.period = number(value, flag);
-        else if (flag == "--vdd") options.vdd = number(value, flag);
-        else if (flag == "--lock-limit") options.lock_limit = number(value, flag);
-        else if (flag == "--settle-limit") options.settle_limit = number(value, flag);
-        else if (flag == "--figure-cycles") options.figure_cycles = static_cast<std::size_t>(number(value, flag));
-        else if (flag == "--lock-cycles") options.lock_cycles = static_cast<std::size_t>(number(value, flag));
+        if (flag == "--period") options.period = meas::option_number(value, flag);
+        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
+        else if (flag == "--lock-limit") options.lock_limit = meas::option_number(value, flag);
+        else if (flag == "--settle-limit") options.settle_limit = meas::option_number(value, flag);
+        else if (flag == "--figure-cycles") options.figure_cycles = static_cast<std::size_t>(meas::option_number(value, flag));
+        else if (flag == "--lock-cycles") options.lock_cycles = static_cast<std::size_t>(meas::option_number(value, flag));
         else throw meas::MeasureError("unknown option " + flag);
     }
     if (options.file.empty()) throw meas::MeasureError("no waveform file given");

@@ -18,14 +18,6 @@ struct Options {
     std::size_t cycles = 16;
 };
 
-double number(const char* text, const std::string& flag) {
-    char* end = nullptr;
-    double value = std::strtod(text, &end);
-    if (end == text || *end != '\0' || !std::isfinite(value))
-        throw meas::MeasureError(flag + " needs a number, got " + text);
-    return value;
-}
-
 Options parse(int argc, char** argv) {
     Options options;
     for (int i = 1; i < argc; ++i) {
@@ -36,10 +28,10 @@ Options parse(int argc, char** argv) {
         }
         if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
         const char* value = argv[++i];
-        if (flag == "--period") options.period = number(value, flag);
-        else if (flag == "--vdd") options.vdd = number(value, flag);
-        else if (flag == "--enable-time") options.enable_time = number(value, flag);
-        else if (flag == "--cycles") options.cycles = static_cast<std::size_t>(number(value, flag));
+        if (flag == "--period") options.period = meas::option_number(value, flag);
+        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
+        else if (flag == "--enable-time") options.enable_time = meas::option_number(value, flag);
+        else if (flag == "--cycles") options.cycles = static_cast<std::size_t>(meas::option_number(value, flag));
         else throw meas::MeasureError("unknown option " + flag);
     }
     if (options.file.empty()) throw meas::MeasureError("no waveform file given");

@@ -154,4 +154,12 @@ double time_average(const std::vector<double>& time, const std::vector<double>& 
     return area / (stop - start);
 }
 
+double option_number(const std::string& text, const std::string& flag) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+        throw MeasureError(flag + " needs a number, got " + text);
+    return value;
+}
+
 }  // namespace meas

@@ -56,4 +56,7 @@ double duty_cycle(const std::vector<double>& rising, const std::vector<double>& 
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double start,
                     double stop);
 
+// value of a numeric command-line option, finite and with nothing after it
+double option_number(const std::string& text, const std::string& flag);
+
 }  // namespace meas

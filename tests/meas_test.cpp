@@ -124,6 +124,14 @@ void test_parse() {
     throws([] { meas::Waveform::read("/nonexistent/loop.txt"); }, "missing file is refused");
 }
 
+void test_option_number() {
+    near(meas::option_number("1.25e-9", "--period"), 1.25e-9, 0, "option in exponent form");
+    near(meas::option_number("-3", "--offset"), -3, 0, "negative option");
+    throws([] { meas::option_number("", "--vdd"); }, "empty option is refused");
+    throws([] { meas::option_number("1.8V", "--vdd"); }, "option with a trailing unit is refused");
+    throws([] { meas::option_number("inf", "--vdd"); }, "infinite option is refused");
+}
+
 // a whole loop record for the command-line tool
 struct Record {
     double periods = 1;                          // line delay in input periods, before the error
@@ -254,6 +262,7 @@ int main(int argc, char** argv) {
     test_tie();
     test_duty_and_average();
     test_parse();
+    test_option_number();
     test_tool(argv[1], argv[2]);
     return finish("meas");
 }
