@@ -1,20 +1,14 @@
 #!/usr/bin/env bash
 # pfd, pump and canceller in the closed loop at 800 MHz, at the corner signoff names
 set -euo pipefail
-
-root=$(pwd)
-run=${SIGNOFF_DIR:?}
-corner=${SIGNOFF_CORNER:?}
-vdd=${SIGNOFF_VDD:?}
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+source benches/common.sh
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "pump bench: no mismatch samples are defined" >&2
     exit 1
 fi
 
-mkdir -p "$root/build"
-flock "$root/build/.build.lock" make -s -C "$root" pump-measure >&2
+bench_build pump-measure
 
 period=1.25e-9
 enable_time=150e-9
@@ -28,12 +22,7 @@ case "$corner" in
     *) echo "pump bench: no band chosen for corner $corner" >&2; exit 1 ;;
 esac
 
-cd "$run"
-for pair in "$SIGNOFF_HEADER header.spice" "$SIGNOFF_NETLIST cells.spice"; do
-    read -r source target <<<"$pair"
-    [ "$(realpath "$source")" = "$(realpath -m "$target")" ] || cp "$source" "$target"
-done
-ln -sfn "$root/spice" spice
+bench_folder "$run"
 
 cat > loop_stimulus.spice <<END
 .param period=$period
@@ -51,15 +40,10 @@ cat > gain_stimulus.spice <<END
 .csparam high_start=1.19
 END
 
-cp "$root/benches/pump/gain.sp" gain.sp
-"$root/benches/run_ngspice.sh" gain.sp gain.log
-cp "$root/benches/pump/loop.sp" loop.sp
-"$root/benches/run_ngspice.sh" loop.sp loop.log
-
-read -r gain_cpu gain_wall < gain.log.time
-read -r loop_cpu loop_wall < loop.log.time
-echo "pump bench: corner $corner band $band, ngspice ${gain_cpu} + ${loop_cpu} s CPU" >&2
-echo "ngspice_cpu_s = $(awk -v a="$gain_cpu" -v b="$loop_cpu" 'BEGIN { print a + b }')"
+echo "pump bench: band $band" >&2
+bench_ngspice pump gain.sp gain.log
+bench_ngspice pump loop.sp loop.log
+echo "ngspice_cpu_s = $cpu_total"
 
 names='gain_vctl_low|gain_vctl_high|bypass_step_low_mv|bypass_step_high_mv|charge_gain_low|charge_gain_high|charge_gain'
 found=$(grep -cE "^($names) = " gain.log || true)
