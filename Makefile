@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure model headers dev-behavioural clean
 
 all: loop
 
@@ -33,12 +33,13 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test lint logic-cases
 	mkdir -p $(BUILD)/test $(BUILD)/test/line
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
+	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -92,6 +93,13 @@ $(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
+
+MODEL_SOURCES := model/fit.cpp
+MODEL_HEADERS := model/fit.hpp
+
+$(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/model_test.cpp $(MODEL_SOURCES)
 
 # corner headers for the block decks under benches/block
 headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice

@@ -1,0 +1,278 @@
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace strobe {
+
+const std::vector<std::string> leaf_cells = {"rx",   "delay_stage", "replica_bias", "tap_buf",
+                                             "pfd",  "pump",        "canceller",    "window",
+                                             "interp", "div8",      "guard"};
+
+namespace {
+
+std::size_t segment(const std::vector<double>& x, double at) {
+    std::size_t i = 0;
+    while (i + 2 < x.size() && at > x[i + 1]) ++i;
+    return i;
+}
+
+struct Entry {
+    int line;
+    std::vector<std::string> values;
+};
+
+class Reader {
+public:
+    Reader(std::istream& input, const std::string& name) : name_(name) {
+        std::string text;
+        int number = 0;
+        while (std::getline(input, text)) {
+            ++number;
+            auto hash = text.find('#');
+            if (hash != std::string::npos) text.erase(hash);
+            std::istringstream words(text);
+            std::string key, equals;
+            if (!(words >> key)) continue;
+            if (!(words >> equals) || equals != "=")
+                fail(number, "expected 'key = value', got '" + trim(text) + "'");
+            Entry entry{number, {}};
+            std::string value;
+            while (words >> value) entry.values.push_back(value);
+            if (entry.values.empty()) fail(number, "key " + key + " has no value");
+            if (entries_.count(key)) fail(number, "key " + key + " repeated (first on line " +
+                                                      std::to_string(entries_[key].line) + ")");
+            entries_[key] = entry;
+        }
+        if (input.bad()) throw FitError(name_ + ": read error");
+    }
+
+    const Entry& take(const std::string& key) {
+        auto found = entries_.find(key);
+        if (found == entries_.end()) throw FitError(name_ + ": missing key " + key);
+        used_.insert(key);
+        return found->second;
+    }
+
+    std::string text(const std::string& key) {
+        const Entry& entry = take(key);
+        if (entry.values.size() != 1) fail(entry.line, key + " takes one value");
+        return entry.values[0];
+    }
+
+    double number(const std::string& key) {
+        const Entry& entry = take(key);
+        if (entry.values.size() != 1) fail(entry.line, key + " takes one value");
+        return parse(entry, entry.values[0], key);
+    }
+
+    std::vector<double> list(const std::string& key, std::size_t length) {
+        const Entry& entry = take(key);
+        if (entry.values.size() != length)
+            fail(entry.line, key + " has " + std::to_string(entry.values.size()) + " values, its grid " +
+                                 std::to_string(length));
+        return numbers(entry, key);
+    }
+
+    std::vector<double> grid(const std::string& key, std::size_t least) {
+        const Entry& entry = take(key);
+        auto values = numbers(entry, key);
+        if (values.size() < least)
+            fail(entry.line, key + " needs at least " + std::to_string(least) + " points");
+        for (std::size_t i = 1; i < values.size(); ++i)
+            if (!(values[i] > values[i - 1])) fail(entry.line, key + " is not ascending");
+        return values;
+    }
+
+    void require(bool condition, const std::string& key, const std::string& what) {
+        if (!condition) fail(entries_.at(key).line, key + " " + what);
+    }
+
+    void finish() {
+        for (const auto& [key, entry] : entries_)
+            if (!used_.count(key)) fail(entry.line, "unknown key " + key);
+    }
+
+private:
+    [[noreturn]] void fail(int line, const std::string& what) const {
+        throw FitError(name_ + ":" + std::to_string(line) + ": " + what);
+    }
+
+    static std::string trim(const std::string& text) {
+        auto first = text.find_first_not_of(" \t\r");
+        auto last = text.find_last_not_of(" \t\r");
+        return first == std::string::npos ? "" : text.substr(first, last - first + 1);
+    }
+
+    double parse(const Entry& entry, const std::string& value, const std::string& key) const {
+        errno = 0;
+        char* end = nullptr;
+        double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            fail(entry.line, key + ": '" + value + "' is not a number");
+        return result;
+    }
+
+    std::vector<double> numbers(const Entry& entry, const std::string& key) const {
+        std::vector<double> values;
+        for (const auto& value : entry.values) values.push_back(parse(entry, value, key));
+        return values;
+    }
+
+    std::string name_;
+    std::map<std::string, Entry> entries_;
+    std::set<std::string> used_;
+};
+
+}  // namespace
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at, Ends ends) {
+    if (x.size() < 2 || x.size() != y.size()) throw FitError("interpolate: grid needs two points and equal lengths");
+    if (ends == Ends::clamp) {
+        if (at <= x.front()) return y.front();
+        if (at >= x.back()) return y.back();
+    }
+    std::size_t i = segment(x, at);
+    return y[i] + (y[i + 1] - y[i]) * (at - x[i]) / (x[i + 1] - x[i]);
+}
+
+double slope(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    if (x.size() < 2 || x.size() != y.size()) throw FitError("slope: grid needs two points and equal lengths");
+    std::size_t i = segment(x, at);
+    return (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+}
+
+double Fit::delay_ns(int band, double vctl_v) const {
+    if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
+    const auto& delay = line_delay_ns[band];
+    // A straight extension above the grid would reach zero delay, so hold it at half the band's
+    // smallest delay. The stage current saturates there in the circuit as well.
+    double floor = 0.5 * *std::min_element(delay.begin(), delay.end());
+    return std::max(floor, interpolate(line_vctl_v, delay, vctl_v, Ends::extend));
+}
+
+double Fit::kdl_ns_per_v(int band, double vctl_v) const {
+    if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
+    return -slope(line_vctl_v, line_delay_ns[band], vctl_v);
+}
+
+double Fit::up_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_up_ua, vctl_v, Ends::clamp); }
+double Fit::dn_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_dn_ua, vctl_v, Ends::clamp); }
+
+double Fit::zero_skew_fc(double vctl_v) const {
+    return interpolate(pump_vctl_v, pump_zero_skew_fc, vctl_v, Ends::clamp);
+}
+
+double Fit::charge_gain(double vctl_v) const {
+    return interpolate(canceller_vctl_v, canceller_charge_gain, vctl_v, Ends::clamp);
+}
+
+double Fit::pedestal_fc(double vctl_v) const {
+    return interpolate(canceller_vctl_v, canceller_pedestal_fc, vctl_v, Ends::clamp);
+}
+
+double Fit::vctl_for_delay(int band, double target_ns) const {
+    double low = line_vctl_v.front();
+    double high = line_vctl_v.back();
+    double slow = delay_ns(band, low);
+    double fast = delay_ns(band, high);
+    if (target_ns > slow || target_ns < fast) return NAN;
+    for (int step = 0; step < 80; ++step) {
+        double middle = 0.5 * (low + high);
+        if (delay_ns(band, middle) > target_ns) low = middle;
+        else high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+Fit parse_fit(std::istream& input, const std::string& name) {
+    Reader reader(input, name);
+    Fit fit;
+
+    fit.corner = reader.text("corner");
+    fit.vdd_v = reader.number("vdd_v");
+    reader.require(fit.vdd_v > 0, "vdd_v", "must be positive");
+
+    fit.line_vctl_v = reader.grid("line.vctl_v", 5);
+    reader.require(fit.line_vctl_v.front() < window_low_v && fit.line_vctl_v.back() > window_high_v,
+                   "line.vctl_v", "must reach beyond the control window on both sides");
+    for (int band = 0; band < band_count; ++band) {
+        std::string key = "line.delay_ns.b" + std::to_string(band);
+        fit.line_delay_ns[band] = reader.list(key, fit.line_vctl_v.size());
+        for (double delay : fit.line_delay_ns[band]) reader.require(delay > 0, key, "must be positive");
+    }
+    fit.line_reset_vctl_v = reader.number("line.reset_vctl_v");
+    fit.line_reset_settle_ns = reader.number("line.reset_settle_ns");
+    reader.require(fit.line_reset_vctl_v > 0.45, "line.reset_vctl_v", "must lie above 0.45 V");
+    reader.require(fit.line_reset_settle_ns > 0, "line.reset_settle_ns", "must be positive");
+
+    fit.pump_vctl_v = reader.grid("pump.vctl_v", 5);
+    std::size_t points = fit.pump_vctl_v.size();
+    fit.pump_up_ua = reader.list("pump.up_ua", points);
+    fit.pump_dn_ua = reader.list("pump.dn_ua", points);
+    fit.pump_zero_skew_fc = reader.list("pump.zero_skew_fc", points);
+    for (std::size_t i = 0; i < points; ++i) {
+        reader.require(fit.pump_up_ua[i] > 0, "pump.up_ua", "must be positive");
+        reader.require(fit.pump_dn_ua[i] > 0, "pump.dn_ua", "must be positive (a magnitude)");
+    }
+    fit.pfd_reset_ps = reader.number("pfd.reset_ps");
+    reader.require(fit.pfd_reset_ps > 0, "pfd.reset_ps", "must be positive");
+
+    fit.cap_bypass_pf = reader.number("vctl.cap_bypass_pf");
+    fit.cap_on_pf = reader.number("vctl.cap_on_pf");
+    reader.require(fit.cap_bypass_pf > 0, "vctl.cap_bypass_pf", "must be positive");
+    reader.require(fit.cap_on_pf > 0, "vctl.cap_on_pf", "must be positive");
+
+    fit.canceller_vctl_v = reader.grid("canceller.vctl_v", 2);
+    fit.canceller_charge_gain = reader.list("canceller.charge_gain", fit.canceller_vctl_v.size());
+    fit.canceller_pedestal_fc = reader.list("canceller.pedestal_fc", fit.canceller_vctl_v.size());
+    for (double gain : fit.canceller_charge_gain)
+        reader.require(gain > 0, "canceller.charge_gain", "must be positive");
+
+    fit.guard_early_ps = reader.number("guard.early_ps");
+    fit.guard_late_ps = reader.number("guard.late_ps");
+    reader.require(fit.guard_early_ps > 0, "guard.early_ps", "must be positive");
+    reader.require(fit.guard_late_ps > 0, "guard.late_ps", "must be positive");
+
+    fit.window_low_v = reader.number("window.low_v");
+    fit.window_margin_low_v = reader.number("window.margin_low_v");
+    fit.window_margin_high_v = reader.number("window.margin_high_v");
+    fit.window_high_v = reader.number("window.high_v");
+    fit.window_hysteresis_mv = reader.number("window.hysteresis_mv");
+    reader.require(fit.window_low_v < fit.window_margin_low_v && fit.window_margin_low_v < fit.window_margin_high_v &&
+                       fit.window_margin_high_v < fit.window_high_v,
+                   "window.high_v", "thresholds must ascend from low_v through margin_low_v and margin_high_v");
+    reader.require(fit.window_hysteresis_mv >= 0, "window.hysteresis_mv", "must not be negative");
+
+    double ratio = reader.number("div8.ratio");
+    reader.require(ratio >= 1 && ratio == std::floor(ratio) && ratio <= 64, "div8.ratio", "must be a whole number");
+    fit.div8_ratio = static_cast<int>(ratio);
+
+    double sum = 0;
+    for (const auto& cell : leaf_cells) {
+        std::string key = "area." + cell + "_um2";
+        double area = reader.number(key);
+        reader.require(area > 0, key, "must be positive");
+        fit.area_um2[cell] = area;
+        sum += area;
+    }
+    fit.block_area_um2 = reader.number("area.block_um2");
+    reader.require(std::fabs(fit.block_area_um2 - sum) <= 1e-3 * sum, "area.block_um2",
+                   "differs from the sum of the leaves (" + std::to_string(sum) + ")");
+
+    reader.finish();
+    return fit;
+}
+
+Fit read_fit(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw FitError(path + ": cannot open");
+    return parse_fit(input, path);
+}
+
+}  // namespace strobe

@@ -1,0 +1,87 @@
+#pragma once
+
+#include <array>
+#include <istream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace strobe {
+
+class FitError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int band_count = 8;
+
+// the specification's control window
+constexpr double window_low_v = 0.55;
+constexpr double window_high_v = 1.15;
+
+// leaf cells of signoff/dll.toml [library], one area key each
+extern const std::vector<std::string> leaf_cells;
+
+// beyond the grid: extend the end segment or hold the end value
+enum class Ends { extend, clamp };
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at, Ends ends);
+
+// slope of the segment that holds at (end segments beyond the grid)
+double slope(const std::vector<double>& x, const std::vector<double>& y, double at);
+
+struct Fit {
+    std::string corner;
+    double vdd_v = 0;
+
+    std::vector<double> line_vctl_v;
+    std::array<std::vector<double>, band_count> line_delay_ns;
+    double line_reset_vctl_v = 0;
+    double line_reset_settle_ns = 0;
+
+    std::vector<double> pump_vctl_v;
+    std::vector<double> pump_up_ua;
+    std::vector<double> pump_dn_ua;
+    std::vector<double> pump_zero_skew_fc;
+    double pfd_reset_ps = 0;
+
+    double cap_bypass_pf = 0;
+    double cap_on_pf = 0;
+    std::vector<double> canceller_vctl_v;
+    std::vector<double> canceller_charge_gain;
+    std::vector<double> canceller_pedestal_fc;
+
+    double guard_early_ps = 0;
+    double guard_late_ps = 0;
+
+    double window_low_v = 0;
+    double window_margin_low_v = 0;
+    double window_margin_high_v = 0;
+    double window_high_v = 0;
+    double window_hysteresis_mv = 0;
+
+    int div8_ratio = 0;
+
+    std::map<std::string, double> area_um2;
+    double block_area_um2 = 0;
+
+    // line, extended beyond the grid
+    double delay_ns(int band, double vctl_v) const;
+    double kdl_ns_per_v(int band, double vctl_v) const;
+
+    // pump and canceller, clamped at the grid ends
+    double up_ua(double vctl_v) const;
+    double dn_ua(double vctl_v) const;
+    double zero_skew_fc(double vctl_v) const;
+    double charge_gain(double vctl_v) const;
+    double pedestal_fc(double vctl_v) const;
+
+    // vctl at which the band's delay equals delay_ns, searched inside the grid; NAN when out of reach
+    double vctl_for_delay(int band, double delay_ns) const;
+};
+
+Fit parse_fit(std::istream& input, const std::string& name);
+Fit read_fit(const std::string& path);
+
+}  // namespace strobe
