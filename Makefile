@@ -94,12 +94,28 @@ $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(ME
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
 
-MODEL_SOURCES := model/fit.cpp
-MODEL_HEADERS := model/fit.hpp
+# event model of the loop around the Verilated dll_ctrl
+VERILATOR ?= verilator
+MODEL_OBJ := $(BUILD)/model/obj
+MODEL_LOGIC := $(MODEL_OBJ)/libVdll_ctrl.a $(MODEL_OBJ)/libverilated.a
+MODEL_SOURCES := model/fit.cpp model/loop.cpp
+MODEL_HEADERS := model/fit.hpp model/loop.hpp
+MODEL_FLAGS = -isystem $(MODEL_OBJ) -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 
-$(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+model: $(BUILD)/bin/model_run
+
+$(MODEL_LOGIC) &: rtl/dll_ctrl.sv
+	rm -rf $(MODEL_OBJ)
+	mkdir -p $(MODEL_OBJ)
+	$(VERILATOR) --cc --build -j 2 --Mdir $(MODEL_OBJ) rtl/dll_ctrl.sv
+
+$(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tests/model_test.cpp $(MODEL_SOURCES)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
+
+$(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ tests/model_test.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
 
 # corner headers for the block decks under benches/block
 headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice

@@ -208,7 +208,7 @@ Fit parse_fit(std::istream& input, const std::string& name) {
     }
     fit.line_reset_vctl_v = reader.number("line.reset_vctl_v");
     fit.line_reset_settle_ns = reader.number("line.reset_settle_ns");
-    reader.require(fit.line_reset_vctl_v > 0.45, "line.reset_vctl_v", "must lie above 0.45 V");
+    reader.require(fit.line_reset_vctl_v > 0.47, "line.reset_vctl_v", "must lie above the 0.45 V start of its settling");
     reader.require(fit.line_reset_settle_ns > 0, "line.reset_settle_ns", "must be positive");
 
     fit.pump_vctl_v = reader.grid("pump.vctl_v", 5);
