@@ -33,13 +33,14 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test lint logic-cases
-	mkdir -p $(BUILD)/test $(BUILD)/test/line
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run \
+      lint logic-cases
+	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
-	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml
+	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -98,8 +99,8 @@ $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(ME
 VERILATOR ?= verilator
 MODEL_OBJ := $(BUILD)/model/obj
 MODEL_LOGIC := $(MODEL_OBJ)/libVdll_ctrl.a $(MODEL_OBJ)/libverilated.a
-MODEL_SOURCES := model/fit.cpp model/loop.cpp
-MODEL_HEADERS := model/fit.hpp model/loop.hpp
+MODEL_SOURCES := model/fit.cpp model/loop.cpp model/figures.cpp
+MODEL_HEADERS := model/fit.hpp model/loop.hpp model/figures.hpp
 MODEL_FLAGS = -isystem $(MODEL_OBJ) -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 
 model: $(BUILD)/bin/model_run

@@ -29,7 +29,7 @@ struct Edge {
     double last_ns = 0;
     std::array<double, taps> crossed;
     bool divided = false;
-    bool transferred = false;
+    bool retimed = false;
     bool compared = false;
 };
 
@@ -281,7 +281,7 @@ struct Loop::State {
         edge.last_ns = now;
         edge.crossed.fill(NAN);
         edge.crossed[0] = now;
-        edge.divided = edge.transferred = edge.compared = true;
+        edge.divided = edge.retimed = edge.compared = true;
         edges.push_back(edge);
         clock_high = false;
         next_fall = none;
@@ -311,25 +311,28 @@ struct Loop::State {
         if (callback) callback(cycle);
     }
 
-    // end of phase 4: the canceller hands its packet to the loop capacitor
+    // phase 4 opens on tap4: the canceller hands its packet to the loop capacitor
+    void transfer() {
+        if (!cancel_on) return;
+        double charge = fit.charge_gain(vctl) * packet_fc + fit.pedestal_fc(vctl);
+        packet_fc = 0;
+        set_vctl(vctl + charge / fit.cap_on_pf * 1e-3);
+    }
+
+    // cancel_en takes effect at the end of phase 4
     void on_tap7(Edge& edge) {
-        edge.transferred = true;
-        if (cancel_on) {
-            double charge = fit.charge_gain(vctl) * packet_fc + fit.pedestal_fc(vctl);
+        edge.retimed = true;
+        if (cancel_en() == cancel_on) return;
+        if (cancel_on && packet_fc != 0) {
+            set_vctl(vctl + packet_fc / fit.cap_bypass_pf * 1e-3);
             packet_fc = 0;
-            set_vctl(vctl + charge / fit.cap_on_pf * 1e-3);
         }
-        if (cancel_en() != cancel_on) {
-            if (cancel_on && packet_fc != 0) {
-                set_vctl(vctl + packet_fc / fit.cap_bypass_pf * 1e-3);
-                packet_fc = 0;
-            }
-            cancel_on = cancel_en();
-        }
+        cancel_on = cancel_en();
     }
 
     void on_tap4(Edge& edge) {
         edge.divided = true;
+        transfer();
         divider_count = (divider_count + 1) % fit.div8_ratio;
         if (divider_count == 0) {
             bool armed = arm();
@@ -366,7 +369,7 @@ struct Loop::State {
             if (!edge.rising) continue;
             if (!edge.compared) consider(crossing(edge, 8, delay), fb, &edge);
             if (!edge.divided) consider(crossing(edge, 4, delay), tap4, &edge);
-            if (!edge.transferred) consider(crossing(edge, 7, delay), tap7, &edge);
+            if (!edge.retimed) consider(crossing(edge, 7, delay), tap7, &edge);
         }
         if (kind == nothing || when > limit) {
             if (limit == none) throw std::runtime_error("the model has no event left to run");

@@ -1,13 +1,17 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <regex>
 #include <sstream>
 #include <string>
 #include <vector>
 
+#include "../model/figures.hpp"
 #include "../model/fit.hpp"
+#include "../model/loop.hpp"
 #include "check.hpp"
 
 namespace {
@@ -131,11 +135,280 @@ void test_leaf_list(const std::string& config) {
     check(names == strobe::leaf_cells, "area keys follow the library cells of " + config);
 }
 
+
+void test_decay_gain() {
+    std::vector<double> rising, falling;
+    for (int k = 0; k < 200; ++k) {
+        rising.push_back(0.005 + 0.030 * std::pow(0.9, k));
+        falling.push_back(-0.002 - 0.040 * std::pow(0.95, k));
+    }
+    near(strobe::decay_gain(rising, 0.005), 0.10, 1e-9, "decay of a late step");
+    near(strobe::decay_gain(falling, -0.002), 0.05, 1e-9, "decay of an early step");
+
+    auto refused_decay = [](const std::vector<double>& error, const std::string& what) {
+        try {
+            strobe::decay_gain(error, 0);
+            check(false, what + ": accepted");
+        } catch (const strobe::FigureError&) {
+            check(true, what);
+        }
+    };
+    refused_decay(std::vector<double>(50, 0.0), "no step");
+    refused_decay({0.03, 0.02, 0.01}, "too few cycles");
+    std::vector<double> growing;
+    for (int k = 0; k < 50; ++k) growing.push_back(0.001 * std::pow(1.1, k));
+    refused_decay(growing, "a growing error");
+    auto broken = rising;
+    broken[10] = NAN;
+    refused_decay(broken, "a missing sample");
+}
+
+// line held at band 1 and 0.85 V (a grid point, 1.2346 ns) with the pump off
+struct Held {
+    strobe::Fit fit;
+    std::unique_ptr<strobe::Loop> loop;
+
+    Held(const strobe::Fit& source, double period_ns, bool armed) : fit(source) {
+        strobe::Start start;
+        start.frequency_hz = 1e9 / period_ns;
+        start.vctl_v = 0.85;
+        loop = std::make_unique<strobe::Loop>(fit, start);
+        loop->set_override(strobe::Override{1, armed, false, false});
+        loop->set_drift([](double) { return strobe::Drift{1, 0}; });
+        loop->set_vctl(0.85);
+    }
+};
+
+void test_guard() {
+    auto fit = parse(fit_text);
+    const double delay = 1.2346;
+    struct Case {
+        double ratio;
+        std::vector<int> codes;
+        const char* name;
+    };
+    for (const auto& item : std::vector<Case>{{0.5, {0b000000}, "D = 0.5 T"},
+                                              {1.0, {0b000111}, "D = T"},
+                                              {1.3, {0b000110}, "D = 1.3 T"},
+                                              {2.0, {0b001001, 0b011011}, "D = 2 T"}}) {
+        Held held(fit, delay / item.ratio, false);
+        held.loop->run_cycles(40);
+        near(held.loop->delay_ns(), delay, 1e-9, std::string("line held for ") + item.name);
+        int coarse = held.loop->guard().coarse;
+        check(std::find(item.codes.begin(), item.codes.end(), coarse) != item.codes.end(),
+              std::string("coarse code at ") + item.name + ": got " + std::to_string(coarse));
+        if (item.ratio == 1.0) check(!held.loop->guard().early && !held.loop->guard().late, "neither early nor late at D = T");
+    }
+
+    // fb 150 ps late, then 150 ps early, against windows of 100 and 105 ps
+    Held late(fit, delay - 0.150, false);
+    late.loop->run_cycles(40);
+    check(late.loop->guard().late && !late.loop->guard().early, "fb late by 150 ps reads late");
+    Held early(fit, delay + 0.150, false);
+    early.loop->run_cycles(40);
+    check(early.loop->guard().early && !early.loop->guard().late, "fb early by 150 ps reads early");
+    Held inside(fit, delay - 0.090, false);
+    inside.loop->run_cycles(40);
+    check(!inside.loop->guard().late && !inside.loop->guard().early, "fb late by 90 ps reads neither");
+}
+
+struct Pulses {
+    std::vector<double> up, dn;
+    char first = 0;
+};
+
+// widths of the UP and DN pulses after arm rises
+Pulses watch_pfd(strobe::Loop& loop, long cycles) {
+    Pulses pulses;
+    bool up = loop.up(), dn = loop.dn();
+    double up_since = 0, dn_since = 0;
+    loop.run_until(
+        [&](const strobe::Loop& l) {
+            if (l.up() != up) {
+                if (l.up()) {
+                    up_since = l.time_ns();
+                    if (!pulses.first) pulses.first = 'u';
+                } else {
+                    pulses.up.push_back(l.time_ns() - up_since);
+                }
+                up = l.up();
+            }
+            if (l.dn() != dn) {
+                if (l.dn()) {
+                    dn_since = l.time_ns();
+                    if (!pulses.first) pulses.first = 'd';
+                } else {
+                    pulses.dn.push_back(l.time_ns() - dn_since);
+                }
+                dn = l.dn();
+            }
+            return false;
+        },
+        cycles);
+    return pulses;
+}
+
+void test_pfd() {
+    auto fit = parse(fit_text);
+    const double delay = 1.2346;
+    for (double skew : {+0.030, -0.030}) {
+        std::string name = skew > 0 ? "fb late by 30 ps" : "fb early by 30 ps";
+        Held held(fit, delay - skew, false);
+        held.loop->run_cycles(20);
+        check(!held.loop->up() && !held.loop->dn(), name + ": both flops clear while arm is low");
+        held.loop->set_override(strobe::Override{1, true, false, false});
+        auto pulses = watch_pfd(*held.loop, 20);
+        check(pulses.first == 'd', name + ": DN is released first after arm rises");
+        check(pulses.up.size() >= 15 && pulses.dn.size() >= 15, name + ": one pulse pair a cycle");
+        if (pulses.up.size() < 15 || pulses.dn.size() < 15) continue;
+        double up = pulses.up.back() * 1e3, dn = pulses.dn.back() * 1e3;
+        near(up, skew > 0 ? 210 : 180, 0.5, name + ": UP width in ps");
+        near(dn, skew > 0 ? 180 : 210, 0.5, name + ": DN width in ps");
+        // the first DN pulse runs from fb to the next ref edge
+        double gap = skew > 0 ? delay - 2 * skew : -skew;
+        near(pulses.dn.front() * 1e3, (gap + 0.180) * 1e3, 0.5, name + ": first DN pulse in ps");
+    }
+}
+
+
+// vctl step of one pulse against Q(e) of the fit, vctl sampled 0.35 T after each ref edge
+void test_charge() {
+    auto fit = parse(fit_text);
+    const double delay = 1.2346;
+    for (bool canceller : {false, true})
+        for (double skew : {+0.050, -0.050}) {
+            std::string name = std::string(canceller ? "canceller on" : "bypassed") + (skew > 0 ? ", fb late" : ", fb early");
+            strobe::Start start;
+            start.frequency_hz = 1e9 / (delay - skew);
+            start.vctl_v = 0.85;
+            strobe::Loop loop(fit, start);
+            loop.set_override(strobe::Override{1, true, canceller, false});
+            loop.run_cycles(4);
+            check(loop.canceller_on() == canceller, name + ": canceller state taken on tap7");
+            loop.set_vctl(0.85);
+            loop.run_cycles(2);
+
+            std::vector<double> vctl, error;
+            for (int i = 0; i < 4; ++i) {
+                loop.run_cycles(1);
+                loop.run_ns(0.35 * loop.period_ns());
+                vctl.push_back(loop.vctl_v());
+                error.push_back(loop.error_ns());
+            }
+            // bypassed, the pulse lands before the next sample; the canceller passes it on at tap4
+            double e = canceller ? error[1] : error[2];
+            double v = vctl[1];
+            check((e > 0) == (skew > 0) && std::fabs(e) > 0.02, name + ": phase error seen " + std::to_string(e));
+            double charge = fit.zero_skew_fc(v) + (e > 0 ? fit.up_ua(v) : fit.dn_ua(v)) * e;
+            double expected = canceller ? (fit.charge_gain(v) * charge + fit.pedestal_fc(v)) / fit.cap_on_pf
+                                        : charge / fit.cap_bypass_pf;
+            double step = (vctl[2] - vctl[1]) * 1e3;
+            check((step > 0) == (skew > 0), name + ": vctl moves " + (skew > 0 ? "up" : "down"));
+            near(step, expected, 0.01 * std::fabs(expected), name + ": vctl step in mV");
+        }
+}
+
+void test_port() {
+    auto fit = parse(fit_text);
+    strobe::Loop loop(fit);
+    loop.reset();
+    check(loop.read(strobe::reg::rcode) == 16, "RCODE resets to 16");
+    check(loop.read(strobe::reg::timing) == 0xf8, "TIMING resets to 0xf8");
+    loop.write(strobe::reg::wcode, 37);
+    check(loop.read(strobe::reg::wcode) == 37, "WCODE written and read back");
+    check(loop.status() == 0, "STATUS clear in IDLE");
+    check(!loop.logic().arm && !loop.logic().line_reset, "IDLE leaves arm and line_reset low");
+    loop.stop_clock();
+    loop.run_cycles(20);
+    try {
+        loop.write(strobe::reg::wcode, 5);
+        check(false, "a write with the clock stopped returns");
+    } catch (const std::runtime_error&) {
+        check(true, "a write with the clock stopped throws");
+    }
+}
+
+void test_lock_800() {
+    auto fit = parse(fit_text);
+    auto run = strobe::cold_start(fit, 800e6, 0, false);
+    check(run.locked && !run.cal_fail, "cold start at 800 MHz locks with the logic's flag");
+    check(run.lock_time_us > 0.3 && run.lock_time_us < 20, "lock at 800 MHz within 20 us: " + std::to_string(run.lock_time_us));
+    near(run.delay_ns / run.period_ns, 1.0, 0.04, "locked D near T at 800 MHz");
+    check(std::fabs(run.settled_error_ps) < 50, "settled error inside 50 ps: " + std::to_string(run.settled_error_ps));
+    check(!run.harmonic, "no harmonic at 800 MHz");
+
+    auto bypassed = strobe::cold_start(fit, 800e6, 3, true);
+    check(bypassed.locked, "bypassed cold start at 800 MHz locks");
+    // static error bypassed: zero-skew charge against the UP current
+    double vctl = fit.vctl_for_delay(bypassed.band, bypassed.period_ns);
+    near(bypassed.settled_error_ps, -fit.zero_skew_fc(vctl) / fit.up_ua(vctl) * 1e3, 1.0, "bypassed static error");
+}
+
+void test_gain() {
+    auto fit = parse(fit_text);
+    for (bool canceller : {false, true})
+        for (int band : {0, 1}) {
+            auto gain = strobe::measure_gain(fit, band, 800e6, canceller);
+            std::string name = std::string("a at 800 MHz, band ") + std::to_string(band) + (canceller ? ", canceller on" : ", bypassed");
+            check(std::fabs(gain.measured / gain.analytic - 1) < 0.10,
+                  name + ": measured " + std::to_string(gain.measured) + ", analytic " + std::to_string(gain.analytic));
+        }
+    auto bypassed = strobe::measure_gain(fit, 1, 800e6, false);
+    check(bypassed.measured > 0.04 && bypassed.measured < 0.08, "a bypassed near 0.06 at 800 MHz");
+    try {
+        strobe::measure_gain(fit, 0, 400e6, false);
+        check(false, "band 0 at 400 MHz accepted");
+    } catch (const strobe::FigureError&) {
+        check(true, "band 0 cannot hold 400 MHz");
+    }
+}
+
+void test_tool(const std::string& tool, const std::string& fit_path, const std::string& scratch) {
+    auto result = run(tool, fit_path);
+    check(result.status == 0, "model_run on the typical fit");
+    for (const char* name : {"lock_time_us", "bandwidth_ratio", "harmonic_locks", "lock_failures",
+                             "static_phase_error_max_ps", "block_area_um2", "area_canceller_um2"})
+        check(!std::isnan(figure(result.output, name)), std::string("model_run prints ") + name);
+    near(figure(result.output, "block_area_um2"), 1993.0, 1e-6, "block area passed through");
+    check(figure(result.output, "lock_time_us") < 20, "lock time inside the 20 us limit");
+    check(figure(result.output, "bandwidth_ratio") > 0.005 && figure(result.output, "bandwidth_ratio") < 0.05,
+          "bandwidth ratio between 0.005 and f/20");
+    near(figure(result.output, "harmonic_locks"), 0, 0, "no harmonic locks");
+    near(figure(result.output, "lock_failures"), 0, 0, "no lock failures");
+
+    check(run(tool, scratch + "/no_such_fit.txt").status != 0, "model_run fails on a missing fit");
+    check(run(tool, "").status != 0, "model_run fails without a fit");
+
+    // a line three times too slow: no band holds 800 MHz
+    std::string slow = fit_text;
+    std::regex line_key("(line\\.delay_ns\\.b[0-7] =)([^\n]*)");
+    std::string out;
+    auto begin = std::sregex_iterator(slow.begin(), slow.end(), line_key);
+    std::size_t last = 0;
+    for (auto it = begin; it != std::sregex_iterator(); ++it) {
+        out += slow.substr(last, it->position() - last) + (*it)[1].str();
+        std::istringstream values((*it)[2].str());
+        double value;
+        while (values >> value) out += " " + std::to_string(3 * value);
+        last = it->position() + it->length();
+    }
+    out += slow.substr(last);
+    std::string slow_path = scratch + "/fit_slow.txt";
+    std::ofstream(slow_path) << out;
+    auto slow_result = run(tool, slow_path);
+    check(slow_result.status != 0, "model_run fails when no band holds the period");
+    check(std::isnan(figure(slow_result.output, "bandwidth_ratio")), "and prints no bandwidth ratio");
+
+    std::string garbled_path = scratch + "/fit_garbled.txt";
+    std::ofstream(garbled_path) << replaced("pfd.reset_ps", "pfd.reset_ps = 18O");
+    check(run(tool, garbled_path).status != 0, "model_run fails on a garbled fit");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::printf("usage: model_test FIT_FILE SIGNOFF_CONFIG\n");
+    if (argc != 5) {
+        std::printf("usage: model_test FIT_FILE SIGNOFF_CONFIG MODEL_RUN SCRATCH_FOLDER\n");
         return 2;
     }
     fit_text = slurp(argv[1]);
@@ -143,5 +416,13 @@ int main(int argc, char** argv) {
     test_fit_reader();
     test_interpolation();
     test_leaf_list(argv[2]);
+    test_decay_gain();
+    test_guard();
+    test_pfd();
+    test_charge();
+    test_port();
+    test_lock_800();
+    test_gain();
+    test_tool(argv[3], argv[1], argv[4]);
     return finish("model");
 }

@@ -1,0 +1,156 @@
+#include "figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+
+#include "loop.hpp"
+
+namespace strobe {
+
+namespace {
+
+double mean_error_ps(const std::vector<Cycle>& cycles, std::size_t from, std::size_t to) {
+    double sum = 0;
+    for (std::size_t i = from; i < to; ++i) sum += cycles[i].error_ns;
+    return sum / (to - from) * 1e3;
+}
+
+}  // namespace
+
+double decay_gain(const std::vector<double>& error, double settled) {
+    std::size_t peak = 0;
+    double largest = 0;
+    for (std::size_t k = 0; k < error.size(); ++k) {
+        if (!std::isfinite(error[k])) throw FigureError("decay: error sample " + std::to_string(k) + " is not finite");
+        if (std::fabs(error[k] - settled) > largest) {
+            largest = std::fabs(error[k] - settled);
+            peak = k;
+        }
+    }
+    if (largest == 0) throw FigureError("decay: the error never leaves its settled value");
+    double sign = error[peak] > settled ? 1 : -1;
+
+    std::vector<double> index, logarithm;
+    for (std::size_t k = peak; k < error.size(); ++k) {
+        double deviation = sign * (error[k] - settled);
+        if (deviation < 0.05 * largest) break;
+        if (deviation > 0.9 * largest) continue;
+        index.push_back(static_cast<double>(k));
+        logarithm.push_back(std::log(deviation));
+    }
+    if (index.size() < 4) throw FigureError("decay: fewer than 4 cycles between 90 % and 5 % of the step");
+
+    double n = static_cast<double>(index.size());
+    double mean_index = std::accumulate(index.begin(), index.end(), 0.0) / n;
+    double mean_log = std::accumulate(logarithm.begin(), logarithm.end(), 0.0) / n;
+    double covariance = 0;
+    double variance = 0;
+    for (std::size_t i = 0; i < index.size(); ++i) {
+        covariance += (index[i] - mean_index) * (logarithm[i] - mean_log);
+        variance += (index[i] - mean_index) * (index[i] - mean_index);
+    }
+    double slope = covariance / variance;
+    if (!(slope < 0)) throw FigureError("decay: the error does not decay");
+    return 1 - std::exp(slope);
+}
+
+std::vector<int> bands_holding(const Fit& fit, double period_ns) {
+    std::vector<int> bands;
+    for (int band = 0; band < band_count; ++band)
+        if (fit.delay_ns(band, window_high_v) <= period_ns && period_ns <= fit.delay_ns(band, window_low_v))
+            bands.push_back(band);
+    return bands;
+}
+
+Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller, double step_ps) {
+    Gain gain;
+    gain.band = band;
+    gain.frequency_hz = frequency_hz;
+    gain.canceller = canceller;
+
+    Start start;
+    start.frequency_hz = frequency_hz;
+    Loop loop(fit, start);
+    double vctl = fit.vctl_for_delay(band, loop.period_ns());
+    if (std::isnan(vctl))
+        throw FigureError("band " + std::to_string(band) + " cannot hold " + std::to_string(loop.period_ns()) + " ns");
+    loop.set_override(Override{band, true, canceller, false});
+    loop.set_vctl(vctl);
+
+    // settle
+    loop.set_recording(true);
+    bool settled = false;
+    for (int round = 0; round < 20 && !settled; ++round) {
+        loop.clear_record();
+        loop.run_cycles(512);
+        const auto& cycles = loop.record();
+        std::size_t n = cycles.size();
+        if (n < 128) throw FigureError("gain: fewer fb edges than cycles while settling");
+        settled = std::fabs(mean_error_ps(cycles, n - 64, n) - mean_error_ps(cycles, n - 128, n - 64)) < 0.02;
+    }
+    if (!settled) throw FigureError("gain: the loop does not settle at band " + std::to_string(band));
+    const auto& before = loop.record();
+    double settled_ns = mean_error_ps(before, before.size() - 64, before.size()) * 1e-3;
+
+    // phase step by a vctl step, fb late
+    gain.vctl_v = loop.vctl_v();
+    double kdl = fit.kdl_ns_per_v(band, gain.vctl_v);
+    loop.set_vctl(gain.vctl_v - step_ps * 1e-3 / kdl);
+    loop.clear_record();
+    loop.run_cycles(1500);
+    std::vector<double> error;
+    for (const auto& cycle : loop.record()) error.push_back(cycle.error_ns);
+    gain.measured = decay_gain(error, settled_ns);
+
+    double charge_gain = canceller ? fit.charge_gain(gain.vctl_v) : 1.0;
+    double capacitance = canceller ? fit.cap_on_pf : fit.cap_bypass_pf;
+    gain.analytic = fit.up_ua(gain.vctl_v) * kdl * charge_gain / capacitance * 1e-3;
+    return gain;
+}
+
+StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles) {
+    StartRun run;
+    run.frequency_hz = frequency_hz;
+    run.phase = phase;
+    run.bypass = bypass;
+
+    Start start;
+    start.frequency_hz = frequency_hz;
+    start.clock_phase = phase / 8.0;
+    start.divider_phase = phase;
+    Loop loop(fit, start);
+    loop.reset();
+
+    // the specification's 20 us, in cycles of this start
+    long limit = static_cast<long>(std::ceil(20e-6 * frequency_hz));
+    double written = loop.time_ns();
+    long first = loop.cycles();
+    loop.write(reg::ctrl, ctrl::enable | (bypass ? ctrl::cancel_bypass : 0));
+    auto ended = [](const Loop& l) { return l.logic().locked || l.logic().cal_fail; };
+    long left = limit - (loop.cycles() - first);
+    bool reached = ended(loop) || (left > 0 && loop.run_until(ended, left));
+    run.lock_time_us = (loop.time_ns() - written) * 1e-3;
+    if (!reached || !loop.logic().locked) {
+        run.cal_fail = loop.logic().cal_fail;
+        run.band = loop.band();
+        return run;
+    }
+
+    loop.set_recording(true);
+    loop.run_cycles(settle_cycles);
+    const auto& cycles = loop.record();
+    if (cycles.size() < 64) throw FigureError("cold start: fewer than 64 fb edges after lock");
+    run.locked = loop.logic().locked;
+    run.cal_fail = loop.logic().cal_fail;
+    run.band = loop.band();
+    run.settled_error_ps = mean_error_ps(cycles, cycles.size() - 64, cycles.size());
+    double delay = 0;
+    for (std::size_t i = cycles.size() - 64; i < cycles.size(); ++i) delay += cycles[i].delay_ns;
+    run.delay_ns = delay / 64;
+    run.period_ns = loop.period_ns();
+    run.harmonic = run.locked && std::lround(run.delay_ns / run.period_ns) >= 2;
+    return run;
+}
+
+}  // namespace strobe
