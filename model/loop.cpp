@@ -124,11 +124,9 @@ struct Loop::State {
     }
 
     bool tap_level(int tap, double at) const {
-        for (auto edge = edges.rbegin(); edge != edges.rend(); ++edge) {
-            double when = std::isnan(edge->crossed[tap]) ? edge->last_ns + (tap / 8.0 - edge->progress) * line_delay()
-                                                         : edge->crossed[tap];
-            if (when <= at) return edge->rising;
-        }
+        double delay = line_delay();
+        for (auto edge = edges.rbegin(); edge != edges.rend(); ++edge)
+            if (crossing(*edge, tap, delay) <= at) return edge->rising;
         return settled_level[tap];
     }
 
@@ -151,6 +149,7 @@ struct Loop::State {
         }
     }
 
+    // The fit's thresholds are the switch points for rising vctl; falling ones sit one hysteresis lower.
     void update_window() {
         double hysteresis = fit.window_hysteresis_mv * 1e-3;
         auto below = [&](bool state, double threshold) {

@@ -62,8 +62,8 @@ struct Window {
     bool vctl_high = false;
 };
 
-// One record per fb edge. The delay is that of the edge launched by ref, against the input
-// period at launch, so error_ns is the e = D - T that the PFD sees on the next ref edge.
+// One record per fb edge: the delay of the edge that ref launched and the input period at its
+// launch. The PFD sees the same error on the next ref edge unless the input's phase moved.
 struct Cycle {
     long index = 0;
     double ref_ns = 0;

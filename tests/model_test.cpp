@@ -404,6 +404,80 @@ void test_tool(const std::string& tool, const std::string& fit_path, const std::
     check(run(tool, garbled_path).status != 0, "model_run fails on a garbled fit");
 }
 
+
+bool lock(strobe::Loop& loop) {
+    loop.reset();
+    loop.write(strobe::reg::ctrl, strobe::ctrl::enable);
+    return loop.run_until([](const strobe::Loop& l) { return l.logic().locked; }, 20000);
+}
+
+double worst_error_ps(strobe::Loop& loop, long cycles) {
+    double worst = 0;
+    loop.on_cycle([&](const strobe::Cycle& cycle) { worst = std::max(worst, std::fabs(cycle.error_ns) * 1e3); });
+    loop.run_cycles(cycles);
+    loop.on_cycle(nullptr);
+    return worst;
+}
+
+void test_tracking() {
+    auto fit = parse(fit_text);
+
+    // drift ramp: 4 % slower line and 20 % weaker pump over 8 us
+    strobe::Loop drifting(fit);
+    check(lock(drifting), "lock before the drift ramp");
+    drifting.run_cycles(2000);
+    double begin = drifting.time_ns();
+    drifting.set_drift([begin](double t) {
+        double ramp = std::clamp((t - begin) / 8000.0, 0.0, 1.0);
+        return strobe::Drift{1 + 0.04 * ramp, 1 - 0.2 * ramp};
+    });
+    double vctl = drifting.vctl_v();
+    double worst = worst_error_ps(drifting, 12000);
+    check(drifting.logic().locked, "still locked after the drift ramp");
+    check(worst < 50, "error inside 50 ps through the drift ramp: " + std::to_string(worst));
+    check(drifting.vctl_v() > vctl + 0.02, "vctl rises to meet a slower line");
+
+    // frequency step while locked
+    strobe::Loop stepped(fit);
+    check(lock(stepped), "lock before the frequency step");
+    stepped.run_cycles(2000);
+    stepped.set_frequency(790e6);
+    stepped.run_cycles(2000);
+    check(stepped.logic().locked, "locked after a 1.25 % frequency step");
+    near(stepped.last_cycle().period_ns, 1e9 / 790e6, 1e-9, "new period in the record");
+    check(std::fabs(stepped.error_ns()) < 0.05, "error settled after the frequency step");
+
+    // stopped clock freezes the logic, restart resumes it
+    strobe::Loop stopped(fit);
+    check(lock(stopped), "lock before the clock stops");
+    stopped.stop_clock();
+    stopped.run_cycles(10);
+    long edges = stopped.logic_cycles();
+    double held = stopped.vctl_v();
+    stopped.run_cycles(500);
+    check(stopped.logic_cycles() == edges, "clk_div stops with the input clock");
+    check(stopped.logic().locked, "status frozen while the clock is stopped");
+    near(stopped.vctl_v(), held, 1e-12, "vctl held while the clock is stopped");
+    stopped.start_clock();
+    stopped.run_cycles(100);
+    check(stopped.logic_cycles() > edges + 10, "clk_div runs again after the restart");
+
+    // a phase shift of the input reaches the line only through one PFD pulse
+    strobe::Loop shifted(fit);
+    check(lock(shifted), "lock before the phase shift");
+    shifted.run_cycles(2000);
+    shifted.shift_phase(0.3);
+    shifted.run_cycles(3);
+    check(std::fabs(shifted.error_ns()) < 0.05, "error three cycles after a phase shift of the input");
+
+    // reset from TRACK
+    strobe::Loop restarted(fit);
+    check(lock(restarted), "lock before reset");
+    restarted.reset();
+    check(!restarted.logic().locked && !restarted.logic().arm, "reset returns the logic to IDLE");
+    check(restarted.read(strobe::reg::ctrl) == 0, "reset clears CTRL");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -423,6 +497,7 @@ int main(int argc, char** argv) {
     test_port();
     test_lock_800();
     test_gain();
+    test_tracking();
     test_tool(argv[3], argv[1], argv[4]);
     return finish("model");
 }
