@@ -47,6 +47,21 @@ std::string replaced(const std::string& key, const std::string& line) {
     return result;
 }
 
+// fit text with every line delay scaled
+std::string scaled_line(double factor) {
+    std::regex line_key("(line\\.delay_ns\\.b[0-7] =)([^\n]*)");
+    std::string out;
+    std::size_t last = 0;
+    for (auto it = std::sregex_iterator(fit_text.begin(), fit_text.end(), line_key); it != std::sregex_iterator(); ++it) {
+        out += fit_text.substr(last, it->position() - last) + (*it)[1].str();
+        std::istringstream values((*it)[2].str());
+        double value;
+        while (values >> value) out += " " + std::to_string(factor * value);
+        last = it->position() + it->length();
+    }
+    return out + fit_text.substr(last);
+}
+
 void test_fit_reader() {
     auto fit = parse(fit_text);
     check(fit.corner == "tt", "corner read");
@@ -380,19 +395,7 @@ void test_tool(const std::string& tool, const std::string& fit_path, const std::
     check(run(tool, "").status != 0, "model_run fails without a fit");
 
     // a line three times too slow: no band holds 800 MHz
-    std::string slow = fit_text;
-    std::regex line_key("(line\\.delay_ns\\.b[0-7] =)([^\n]*)");
-    std::string out;
-    auto begin = std::sregex_iterator(slow.begin(), slow.end(), line_key);
-    std::size_t last = 0;
-    for (auto it = begin; it != std::sregex_iterator(); ++it) {
-        out += slow.substr(last, it->position() - last) + (*it)[1].str();
-        std::istringstream values((*it)[2].str());
-        double value;
-        while (values >> value) out += " " + std::to_string(3 * value);
-        last = it->position() + it->length();
-    }
-    out += slow.substr(last);
+    std::string out = scaled_line(3.0);
     std::string slow_path = scratch + "/fit_slow.txt";
     std::ofstream(slow_path) << out;
     auto slow_result = run(tool, slow_path);
@@ -478,6 +481,19 @@ void test_tracking() {
     check(restarted.read(strobe::reg::ctrl) == 0, "reset clears CTRL");
 }
 
+
+// band 0 slower than T at its fastest: the start gate pairs wrongly, the line runs to 2T and
+// the logic reads the harmonic pattern and never locks
+void test_harmonic() {
+    auto fit = parse(scaled_line(2.0));
+    strobe::Loop loop(fit);
+    check(!lock(loop), "no lock with band 0 beyond T");
+    near(loop.last_cycle().delay_ns / loop.period_ns(), 2.0, 0.1, "line ends near 2T");
+    check((loop.status() & strobe::status::harmonic) != 0, "the logic flags the harmonic");
+    auto run = strobe::cold_start(fit, 800e6, 0, false);
+    check(!run.locked && !run.harmonic, "the start counts as a lock failure, not a harmonic lock");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -498,6 +514,7 @@ int main(int argc, char** argv) {
     test_lock_800();
     test_gain();
     test_tracking();
+    test_harmonic();
     test_tool(argv[3], argv[1], argv[4]);
     return finish("model");
 }

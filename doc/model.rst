@@ -1,0 +1,195 @@
+Loop model
+==========
+
+The model is an event simulator of edges around the Verilated ``rtl/dll_ctrl.sv``.
+Its analog blocks are the fits of one corner, read from a fit file, and its
+logic is the RTL itself, clocked on the model's ``clk_div``. It is built by
+``make model`` into ``build/bin/model_run``, and the class ``strobe::Loop`` in
+``model/loop.hpp`` serves the logic bench. Times are in ns, voltages in V,
+currents in uA, charges in fC and capacitances in pF.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - block
+     - model
+   * - input clock
+     - 50 % duty, frequency and phase settable while running, can be stopped.
+       ``ref`` is the input clock (tap0).
+   * - line
+     - Every input edge, rising and falling, travels the line at the speed
+       1/D(band, vctl), where D comes from the fit, interpolated in vctl and
+       extended beyond the grid (never below half of the band's smallest
+       delay). Tap j is reached at progress j/8. A change of vctl, band or
+       drift acts on the rest of each edge's path, so an edge in flight sees
+       part of a vctl step.
+   * - PFD
+     - UP is set by a ``ref`` edge and DN by a ``fb`` (tap8) edge; both clear
+       ``pfd.reset_ps`` after both are high, and edges during the reset are
+       lost. While ``arm`` is low both are held clear, and a pulse in flight
+       when ``arm`` falls still lasts one reset delay. After ``arm`` rises, UP
+       is held until the first DN.
+   * - pump
+     - I_up(vctl) while UP is high, minus I_dn(vctl) while DN is high. Each
+       reset adds the fit's zero-skew charge less the (I_up − I_dn) share of
+       the overlap, so a pulse pair carries Q(e) of the fit.
+   * - canceller
+     - Bypassed, pump charge goes straight onto ``vctl.cap_bypass_pf``. On,
+       it is held as a packet and passed at each tap4 edge (start of φ4) as
+       (charge_gain · packet + pedestal) onto ``vctl.cap_on_pf``.
+       ``cancel_en`` takes effect at a tap7 edge (end of φ4).
+   * - line reset
+     - While ``line_reset`` is high, vctl relaxes exponentially towards
+       ``line.reset_vctl_v`` with the time constant that brings 0.45 V within
+       10 mV in ``line.reset_settle_ns``.
+   * - guard
+     - On each ``ref`` edge the levels of taps 1, 2, 3, 5, 6 and 7 give
+       coarse[5:0]. ``early`` is the level of ``fb`` ``guard.early_ps``
+       before the edge, ``late`` the inverted level of ``fb``
+       ``guard.late_ps`` after it, as in ``spice/guard.spice``.
+   * - window
+     - Four comparators on vctl. The fit's thresholds are the switch points
+       for rising vctl, and the falling ones lie ``window.hysteresis_mv``
+       lower.
+   * - div8
+     - One ``clk_div`` rising edge every ``div8.ratio`` tap4 rising edges.
+       The logic's inputs are driven from the guard flops and comparators at
+       that edge, and its outputs act on the analog blocks at once.
+   * - register port
+     - ``reg_write`` toggles. ``write()`` and ``read()`` hold the address and
+       data for 4 ``clk_div`` cycles. ``reset()`` pulses ``rst_n`` for 2
+       cycles, returns the toggle low and waits 4 cycles.
+
+``set_override()`` drives band, ``arm``, ``cancel_en`` and ``line_reset`` from
+the caller in place of the logic, which keeps running. ``set_drift()`` takes a
+function of time that scales D and the pump current.
+
+Each ``fb`` edge gives a record of the launching ``ref`` edge, the delay D,
+the input period T at launch, e = D − T, vctl, band and the logic's outputs.
+
+Fit file
+--------
+
+The fit file has one ``key = value [value ...]`` a line, and ``#`` starts a
+comment. Every key must appear exactly once. The reader refuses a missing,
+repeated, unknown or unparsable key, a list whose length differs from its
+grid, a grid that is not ascending and a block area that is not the sum of
+the leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - key
+     - values
+     - meaning
+   * - ``corner``
+     - name
+     - corner of the measurement
+   * - ``vdd_v``
+     - 1
+     - supply
+   * - ``line.vctl_v``
+     - N ≥ 5, ascending
+     - vctl grid of the line, reaching below 0.55 V and above 1.15 V
+   * - ``line.delay_ns.b0`` to ``b7``
+     - N each
+     - CMOS tap0 to tap8 delay of each band, vctl held
+   * - ``line.reset_vctl_v``
+     - 1
+     - vctl that ``line_reset`` drives to
+   * - ``line.reset_settle_ns``
+     - 1
+     - time from 0.45 V to within 10 mV of it
+   * - ``pump.vctl_v``
+     - M ≥ 5, ascending
+     - vctl grid of the pump
+   * - ``pump.up_ua``, ``pump.dn_ua``
+     - M each
+     - UP current into vctl, DN current out of it (magnitude)
+   * - ``pump.zero_skew_fc``
+     - M
+     - net charge a cycle with ``ref`` and ``fb`` aligned, bypassed
+   * - ``pfd.reset_ps``
+     - 1
+     - UP and DN width with aligned edges
+   * - ``vctl.cap_bypass_pf``, ``vctl.cap_on_pf``
+     - 1 each
+     - whole capacitance on vctl, bypassed and with the canceller on
+   * - ``canceller.vctl_v``
+     - K ≥ 2, ascending
+     - vctl points of the canceller
+   * - ``canceller.charge_gain``
+     - K
+     - share of a pump packet that reaches vctl in one 800 MHz cycle
+   * - ``canceller.pedestal_fc``
+     - K
+     - charge the canceller adds a cycle with no pump charge
+   * - ``guard.early_ps``, ``guard.late_ps``
+     - 1 each
+     - fb lead and lag beyond which early and late read 1
+   * - ``window.low_v``, ``window.margin_low_v``, ``window.margin_high_v``, ``window.high_v``
+     - 1 each
+     - comparator switch points, rising vctl
+   * - ``window.hysteresis_mv``
+     - 1
+     - largest hysteresis of the four
+   * - ``div8.ratio``
+     - 1
+     - input edges per ``clk_div`` period
+   * - ``area.LEAF_um2``, ``area.block_um2``
+     - 1 each
+     - device area of each leaf of ``signoff/dll.toml``, instances in
+       ``strobe_dll`` counted, and their sum
+
+The line is extended beyond its grid, and the pump and canceller are held at
+their end values. ``tests/cases/fit_tt.txt`` is a hand-made test set, not a
+measurement.
+
+Figures
+-------
+
+``model_run FIT_FILE`` prints each figure as ``name = number``, with notes on
+standard error. A figure that cannot be computed stops it with a non-zero
+exit and no line for that figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - figure
+     - run
+   * - ``lock_time_us``
+     - Cold start at 400 MHz after ``reset()``, default registers, CTRL
+       written with enable alone. Time from the write to the logic's
+       ``locked``.
+   * - ``bandwidth_ratio``
+     - Every band that holds T between 0.55 and 1.15 V, 400 to 800 MHz in
+       25 MHz steps, bypassed and with the canceller on. The loop is held at
+       the band with ``set_override()``, preset to D = T and settled, then
+       vctl is stepped for a 20 ps late phase step. The per-cycle gain a comes
+       from a log-linear fit of the decay of e between 90 % and 5 % of the
+       step. The figure is the largest a / 2π.
+   * - ``harmonic_locks``
+     - Cold starts over the same frequencies, 8 start phases each (the input
+       clock's first edge at 0 to 7/8 of T and the divider's first count
+       0 to 7), in both canceller states. Count of runs that hold the logic's
+       ``locked`` with D at 2T or a higher multiple, 4096 cycles after lock.
+   * - ``lock_failures``
+     - Count of the same starts that do not reach ``locked`` within 20 µs of
+       input cycles, or that end without ``locked`` or with ``cal_fail``.
+   * - ``static_phase_error_max_ps``
+     - Largest magnitude of the mean e over the last 64 of the 4096 cycles
+       after lock, over the same starts.
+   * - ``block_area_um2``, ``area_LEAF_um2``
+     - The fit's areas.
+
+The measured a exceeds the analytic a = I_up · K_dl · g / C by the loop's own
+latency. A vctl change reaches only the part of the line that an edge has not
+yet passed. With the canceller on, the charge lands at tap4, half a cycle
+after the pulse, so the measured a is about a + a²/2. On the hand-made set,
+the model's a lies within 10 % of the analytic value at 800 MHz.

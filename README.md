@@ -87,6 +87,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 | `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures and the state of its rows (15 to 35 minutes, by machine); a missed row does not fail it |
 | `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
 | `make check` | runs the tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make model` | builds the loop model `build/bin/model_run FIT_FILE`, which prints the model bench's figures from a fit file (`doc/model.rst`) |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
 
@@ -112,7 +113,8 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
+| `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader and `model_run` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code and the model, with the hand-made fit set `tests/cases/fit_tt.txt` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes and the model's reference |
