@@ -47,8 +47,8 @@ struct StartRun {
     bool harmonic = false;
 };
 
-// cold start from reset with the default registers, enable written (and cancel_bypass when
-// bypass is set); phase sets the input clock's start and the divider's first count
+// Cold start from reset with the default registers and enable written (with cancel_bypass when
+// bypass is set). The phase sets the input clock's first edge and the divider's first count.
 StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles = 4096);
 
 }  // namespace strobe

@@ -23,7 +23,7 @@ constexpr double window_high_v = 1.15;
 // leaf cells of signoff/dll.toml [library], one area key each
 extern const std::vector<std::string> leaf_cells;
 
-// beyond the grid: extend the end segment or hold the end value
+// beyond the grid, the end segment is extended or the end value held
 enum class Ends { extend, clamp };
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at, Ends ends);
@@ -77,7 +77,7 @@ struct Fit {
     double charge_gain(double vctl_v) const;
     double pedestal_fc(double vctl_v) const;
 
-    // vctl at which the band's delay equals delay_ns, searched inside the grid; NAN when out of reach
+    // vctl inside the grid at which the band's delay equals delay_ns, NAN when out of reach
     double vctl_for_delay(int band, double delay_ns) const;
 };
 

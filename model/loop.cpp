@@ -20,7 +20,7 @@ constexpr int taps = 9;
 // how long a passed edge is kept for the guard's look back at fb
 constexpr double history_ns = 5.0;
 
-// an input edge travelling down the line; tap j is reached at progress j/8
+// an input edge in the line, at tap j when its progress is j/8
 struct Edge {
     bool rising = true;
     double launch_ns = 0;
@@ -149,7 +149,7 @@ struct Loop::State {
         }
     }
 
-    // The fit's thresholds are the switch points for rising vctl; falling ones sit one hysteresis lower.
+    // The fit's thresholds are the switch points for rising vctl. Falling ones sit one hysteresis lower.
     void update_window() {
         double hysteresis = fit.window_hysteresis_mv * 1e-3;
         auto below = [&](bool state, double threshold) {
@@ -348,7 +348,7 @@ struct Loop::State {
         }
     }
 
-    // next event at or before limit; false when none comes before limit
+    // runs the next event before limit, or up to limit when there is none
     bool step(double limit) {
         enum Kind { nothing, pfd_reset, rise, fall, fb, tap4, tap7 } kind = nothing;
         double when = limit;

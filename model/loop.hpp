@@ -119,7 +119,7 @@ public:
     void run_logic_cycles(long cycles);
     bool run_until(const std::function<bool(const Loop&)>& done, long max_cycles);
 
-    // input clock, 50 % duty; a new frequency applies from the next rising edge
+    // input clock at 50 % duty, a new frequency applying from the next rising edge
     void set_frequency(double hz);
     void stop_clock();
     void start_clock();

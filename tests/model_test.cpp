@@ -310,7 +310,7 @@ void test_charge() {
                 vctl.push_back(loop.vctl_v());
                 error.push_back(loop.error_ns());
             }
-            // bypassed, the pulse lands before the next sample; the canceller passes it on at tap4
+            // The canceller passes a pulse on at tap4, after the next sample.
             double e = canceller ? error[1] : error[2];
             double v = vctl[1];
             check((e > 0) == (skew > 0) && std::fabs(e) > 0.02, name + ": phase error seen " + std::to_string(e));
