@@ -110,6 +110,22 @@ Stale band on leaving TRACK
 An exit from TRACK to FAIL could load an old band into the stop register.
 The stop band is now loaded with the current band on every exit from TRACK.
 
+Register write taken through reset
+----------------------------------
+
+A ``reg_write`` held high through reset was taken as a toggle and wrote
+whatever sat on the register port. For one cycle after the internal reset
+was released the synchroniser still showed its reset 0, and the two-stage
+``write_ready`` already allowed toggles, so ``write_last`` loaded that 0 and
+the first synchronised 1 looked like a toggle. The Icarus reset test
+(``tests/logic/reset_test.sv``) found it: with CTRL data on the port and
+``reg_write`` high through reset, the logic left IDLE and CTRL read back
+0x3F. ``write_ready`` now has three stages, so ``write_last`` holds a
+synchronised level before a toggle is looked for. A toggle must now be
+first sampled after the third ``clk_div`` edge that follows ``rst_n``, and
+the loop bench's writes moved one ``clk_div`` cycle later (50, 95 and
+140 ns).
+
 Behavioural deck, node names in measures
 ----------------------------------------
 

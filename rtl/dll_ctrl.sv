@@ -86,10 +86,12 @@ module dll_ctrl (
       sync_out;
 
   // write strobe
-  // The toggle level seen just after reset is taken as the starting level, so
-  // a chip that leaves reg_write high through reset does not cause a write.
+  // sync_out shows its reset 0 for one cycle after reset_n rises, so toggles are
+  // looked for only from the third cycle, once write_last holds a synchronised
+  // level. A reg_write held high through reset is then the starting level and
+  // writes nothing.
   logic       write_last;
-  logic [1:0] write_ready;
+  logic [2:0] write_ready;
   logic       write_pulse;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -98,11 +100,11 @@ module dll_ctrl (
       write_ready <= '0;
     end else begin
       write_last  <= write_s;
-      write_ready <= {write_ready[0], 1'b1};
+      write_ready <= {write_ready[1:0], 1'b1};
     end
   end
 
-  assign write_pulse = write_ready[1] && (write_s != write_last);
+  assign write_pulse = write_ready[2] && (write_s != write_last);
 
   logic write_ctrl, write_status;
   assign write_ctrl   = write_pulse && (reg_addr == ADDR_CTRL);

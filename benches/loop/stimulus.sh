@@ -7,7 +7,9 @@ band=$2
 timing=$(( (1 << 4) | 2 ))          # lock count 2, settle count 8
 counts=1                             # reset count 2
 ctrl=$(( 1 | (1 << 2) | (band << 3) ))   # enable, band_override, band
-writes=("40 4 $timing" "85 5 $counts" "130 0 $ctrl")
+# A toggle counts only when the synchroniser first samples it after the third
+# clk_div edge that follows rst_n (41.6 ns at tt), so the first one is at 50 ns.
+writes=("50 4 $timing" "95 5 $counts" "140 0 $ctrl")
 stop=600e-9
 
 cat <<END
