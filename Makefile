@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset measure interp-measure line-measure pump-measure headers dev-behavioural clean
 
 all: loop
 
@@ -33,7 +33,7 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases logic-reset
 	mkdir -p $(BUILD)/test $(BUILD)/test/line
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
@@ -48,6 +48,14 @@ logic-cases:
 	mkdir -p $(BUILD)/lint
 	iverilog -g2012 -o $(BUILD)/lint/review_cases.vvp tests/logic/review_cases.sv rtl/dll_ctrl.sv
 	vvp -n $(BUILD)/lint/review_cases.vvp
+
+# reset test of the control logic, in Icarus; fails on any unknown output bit or wrong reset value
+logic-reset:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/reset_test.vvp tests/logic/reset_test.sv rtl/dll_ctrl.sv
+	vvp -n $(BUILD)/logic/reset_test.vvp | tee $(BUILD)/logic/reset_test.log
+	grep -qx 'unknown_outputs = 0' $(BUILD)/logic/reset_test.log
+	grep -qx 'reset_failures = 0' $(BUILD)/logic/reset_test.log
 
 measure: $(BUILD)/bin/loop_measure
 

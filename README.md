@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise, logic and flow benches are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise and flow benches and the logic bench's cases around the model are not built yet, so their rows stand in `signoff/pending`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -58,6 +58,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
+| logic | Icarus reset test of `dll_ctrl`: every output bit and the register map after a reset with all inputs at 0, and after one from TRACK with `reg_write` held high and the guard and window inputs unknown | about 1 s |
 
 The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
 
@@ -86,7 +87,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 |---|---|
 | `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures and the state of its rows (15 to 35 minutes, by machine); a missed row does not fail it |
 | `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
-| `make check` | runs the tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make check` | runs the tests of the measurement code and the logic's Icarus tests, then `signoff run` on every configuration in `signoff/` |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
 
@@ -94,7 +95,7 @@ The development decks under `benches/block` (PFD, pump, canceller, window, guard
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
@@ -113,6 +114,6 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
