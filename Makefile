@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset measure interp-measure line-measure pump-measure headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset measure interp-measure line-measure pump-measure model headers dev-behavioural clean
 
 all: loop
 
@@ -33,12 +33,14 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases logic-reset
-	mkdir -p $(BUILD)/test $(BUILD)/test/line
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run \
+      lint logic-cases logic-reset
+	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
+	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -100,6 +102,29 @@ $(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
+
+# event model of the loop around the Verilated dll_ctrl
+VERILATOR ?= verilator
+MODEL_OBJ := $(BUILD)/model/obj
+MODEL_LOGIC := $(MODEL_OBJ)/libVdll_ctrl.a $(MODEL_OBJ)/libverilated.a
+MODEL_SOURCES := model/fit.cpp model/loop.cpp model/figures.cpp
+MODEL_HEADERS := model/fit.hpp model/loop.hpp model/figures.hpp
+MODEL_FLAGS = -isystem $(MODEL_OBJ) -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+
+model: $(BUILD)/bin/model_run
+
+$(MODEL_LOGIC) &: rtl/dll_ctrl.sv
+	rm -rf $(MODEL_OBJ)
+	mkdir -p $(MODEL_OBJ)
+	$(VERILATOR) --cc --build -j 2 --Mdir $(MODEL_OBJ) rtl/dll_ctrl.sv
+
+$(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
+
+$(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ tests/model_test.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
 
 # corner headers for the block decks under benches/block
 headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice
