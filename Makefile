@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset measure interp-measure line-measure pump-measure model headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure model headers dev-behavioural clean
 
 all: loop
 
@@ -33,7 +33,7 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run \
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run $(BUILD)/bin/logic_bench \
       lint logic-cases logic-reset
 	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
@@ -121,6 +121,13 @@ $(MODEL_LOGIC) &: rtl/dll_ctrl.sv
 $(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
+
+# logic bench around the model
+logic-bench: $(BUILD)/bin/logic_bench
+
+$(BUILD)/bin/logic_bench: benches/logic/logic_bench.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -Imodel -o $@ benches/logic/logic_bench.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
 
 $(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)

@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise and flow benches and the logic bench's cases around the model are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
-| logic | Icarus reset test of `dll_ctrl`: every output bit and the register map after a reset with all inputs at 0, and after one from TRACK with `reg_write` held high and the guard and window inputs unknown | about 1 s |
+| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1 s, and 1 minute for the first build |
 
 The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
 
@@ -101,6 +101,36 @@ The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS
 
 The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
 
+## Logic bench
+
+The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement.
+
+The reset test resets `dll_ctrl` at power-up with every input at 0, then again from TRACK with CTRL data on the port, `reg_write` held high and the guard and window inputs unknown. After each reset it checks every output bit and `reg_rdata` at all eight addresses for X or Z (`unknown_outputs`) and against the reset values of the register map (`reset_failures`). A write toggle is taken only when the synchroniser first samples it after the third `clk_div` edge that follows `rst_n`, so a level held through reset writes nothing.
+
+Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` cycle of every case the bench also checks that:
+
+- `clk_en` is high only while `locked` is high, and `locked` and `cal_fail` are never high together,
+- `line_reset` never rises and the band never changes less than two `clk_div` cycles after `clk_en` falls,
+- `wgray` and `rgray` change by at most one bit a cycle,
+- `locked` rises only with the phase error inside 50 ps and `vctl` inside the control window,
+- `locked` falls within 8 `clk_div` cycles once D is more than 14 % away from T.
+
+A lock counts when it holds for 512 input cycles with the mean error of the last 64 inside 50 ps, D within 5 % of T, `cancel_en` as CTRL asks and STATUS agreeing, within 20 µs. The results below come from the logic bench run through `signoff sim signoff/dll.toml logic` on the model with the hand-made sets.
+
+| case | stimulus | result |
+|---|---|---|
+| cold_start_400mhz, cold_start_600mhz, cold_start_800mhz | reset and CTRL enable, on the typical set at two start phases and on the ss-like and ff-like sets | pass |
+| edge_band_drift | typical set at the period that puts the lock point of band 1 between `window.low_v` and `window.margin_low_v`; after the move to band 2, line delay × 1.08 and pump × 0.9, then × 0.93 and × 1.1, in 20 µs legs | pass |
+| frequency_step_400_700mhz_ff | ff-like set, locked at 400 MHz, input stepped to 700 MHz | MISS |
+| clk_en_gated_through_abort | typical set, 800 to 600 MHz while locked in band 1, which cannot hold 1.67 ns | pass |
+| harmonic_start_aborts | typical set, 800 MHz, band_override at band 7, whose fastest delay is over 2T | pass |
+| no_calibration_200mhz | typical set, period beyond the slowest band; must end in `cal_fail`, never locked | pass |
+| no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | MISS |
+| loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
+| registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
+
+Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic pattern and aborts to band 0 again, so the search never ends in FAIL. After the step to 700 MHz, LOCKING returns to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING does not look at the window. That lock is lost 8 cycles later, and the lock that holds comes 3.75 µs after the step, in band 3.
+
 ## Files
 
 | path | contents |
@@ -108,12 +138,13 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
+| `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
-| `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), and planted faults (`tests/faults/`) |
+| `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
