@@ -3,7 +3,6 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
-#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
