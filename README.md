@@ -44,7 +44,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | read-strobe duty-cycle error (%) | 2.46 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.241 | 7.125 | 9.531 | ≤ 8 at tt | loop |
 
-The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later (2083 s of CPU, 2198 s of wall time, so it ran to its end with ngspice in the run folder of `signoff sim`, which stopped the bench at its 40 minutes). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
+The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
 
 The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
 
