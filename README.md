@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise, logic and flow benches are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -38,13 +38,13 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | one-cycle charge gain, low / high vctl | 0.78 / 0.58 | 0.38 / 0.43 | 0.96 / 0.54 | 0.5 to 1 | pump |
 | static offset bypassed / on (ps) | +19.7 / +10.7 | −9.3 / −9.2 | +30.2 / +29.1 | | pump |
 | locked | 1 | 0 (still settling) | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 8.9 (fb late) | 18.4 (fb early, drifting) | 32.0 (fb late) | ≤ 50 | loop |
+| static phase error at ref and fb (ps) | 8.8 (fb late) | 18.4 (fb early, drifting) | 32.0 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | 10.6 | −16.4 | 32.9 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.20 | 4.37 | 0.20 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.47 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.234 | 7.125 | 9.531 | ≤ 8 at tt | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.22 | 4.37 | 0.20 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.46 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.241 | 7.125 | 9.531 | ≤ 8 at tt | loop |
 
-The loop, pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
+The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
 
 The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
 
@@ -58,6 +58,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
+| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1 s, and 1 minute for the first build |
 
 The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
 
@@ -86,7 +87,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 |---|---|
 | `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures and the state of its rows (15 to 35 minutes, by machine); a missed row does not fail it |
 | `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
-| `make check` | runs the tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make check` | runs the tests of the measurement code and the logic's Icarus tests, then `signoff run` on every configuration in `signoff/` |
 | `make model` | builds the loop model `build/bin/model_run FIT_FILE`, which prints the model bench's figures from a fit file (`doc/model.rst`) |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
@@ -95,11 +96,41 @@ The development decks under `benches/block` (PFD, pump, canceller, window, guard
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
 The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
+
+## Logic bench
+
+The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement.
+
+The reset test resets `dll_ctrl` at power-up with every input at 0, then again from TRACK with CTRL data on the port, `reg_write` held high and the guard and window inputs unknown. After each reset it checks every output bit and `reg_rdata` at all eight addresses for X or Z (`unknown_outputs`) and against the reset values of the register map (`reset_failures`). A write toggle is taken only when the synchroniser first samples it after the third `clk_div` edge that follows `rst_n`, so a level held through reset writes nothing.
+
+Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` cycle of every case the bench also checks that:
+
+- `clk_en` is high only while `locked` is high, and `locked` and `cal_fail` are never high together,
+- `line_reset` never rises and the band never changes less than two `clk_div` cycles after `clk_en` falls,
+- `wgray` and `rgray` change by at most one bit a cycle,
+- `locked` rises only with the phase error inside 50 ps and `vctl` inside the control window,
+- `locked` falls within 8 `clk_div` cycles once D is more than 14 % away from T.
+
+A lock counts when it holds for 512 input cycles with the mean error of the last 64 inside 50 ps, D within 5 % of T, `cancel_en` as CTRL asks and STATUS agreeing, within 20 µs. The results below come from the logic bench run through `signoff sim signoff/dll.toml logic` on the model with the hand-made sets.
+
+| case | stimulus | result |
+|---|---|---|
+| cold_start_400mhz, cold_start_600mhz, cold_start_800mhz | reset and CTRL enable, on the typical set at two start phases and on the ss-like and ff-like sets | pass |
+| edge_band_drift | typical set at the period that puts the lock point of band 1 between `window.low_v` and `window.margin_low_v`; after the move to band 2, line delay × 1.08 and pump × 0.9, then × 0.93 and × 1.1, in 20 µs legs | pass |
+| frequency_step_400_700mhz_ff | ff-like set, locked at 400 MHz, input stepped to 700 MHz | MISS |
+| clk_en_gated_through_abort | typical set, 800 to 600 MHz while locked in band 1, which cannot hold 1.67 ns | pass |
+| harmonic_start_aborts | typical set, 800 MHz, band_override at band 7, whose fastest delay is over 2T | pass |
+| no_calibration_200mhz | typical set, period beyond the slowest band; must end in `cal_fail`, never locked | pass |
+| no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | MISS |
+| loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
+| registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
+
+Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic pattern and aborts to band 0 again, so the search never ends in FAIL. After the step to 700 MHz, LOCKING returns to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING does not look at the window. That lock is lost 8 cycles later, and the lock that holds comes 3.75 µs after the step, in band 3.
 
 ## Files
 
@@ -108,6 +139,7 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
+| `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
@@ -115,6 +147,6 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `benches/dev/` | the behavioural loop deck |
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader and `model_run` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
-| `tests/` | tests of the measurement code and the model, with the hand-made fit set `tests/cases/fit_tt.txt` |
+| `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table, design failure notes and the model's reference |
