@@ -126,6 +126,28 @@ first sampled after the third ``clk_div`` edge that follows ``rst_n``, and
 the loop bench's writes moved one ``clk_div`` cycle later (50, 95 and
 140 ns).
 
+Harmonic restart without end
+----------------------------
+
+At 1.5 GHz only 2T fits in the line, since the fastest delay of band 0 is
+longer than a period. Every DECIDE in band 0 read a long or harmonic pattern
+and aborted to band 0 again, so ``cal_fail`` never came (logic bench, case
+``no_calibration_1500mhz``, model on the hand-made typical set). A wrong
+reading in band 0 is now remembered, and a second one in a row ends in FAIL.
+An abort from a higher band still restarts the search at band 0 once.
+
+Lock taken outside the control window
+-------------------------------------
+
+After a step from 400 to 700 MHz (logic bench, case
+``frequency_step_400_700mhz_ff``, hand-made ff-like set) the loop dropped
+from TRACK to LOCKING, and LOCKING went back to TRACK in band 7 with vctl at
+1.74 V, far beyond ``vctl_high``, because LOCKING counted only the guard's
+samples. That lock fell again eight cycles later, and the lasting one came
+3.75 us after the step. LOCKING now counts a sample with ``vctl_low`` or
+``vctl_high`` as bad, and either flag held for eight cycles moves the band
+through RESET as in TRACK.
+
 Behavioural deck, node names in measures
 ----------------------------------------
 

@@ -177,6 +177,7 @@ module dll_ctrl (
   logic       lock_lost, lock_lost_next;
   logic       harmonic, harmonic_next;
   logic [1:0] margin_step, margin_step_next;
+  logic       band0_wrong, band0_wrong_next;
 
   // decide tallies
   logic [3:0] short_count, short_count_next;
@@ -229,6 +230,7 @@ module dll_ctrl (
     lock_lost_next   = lock_lost;
     harmonic_next    = harmonic;
     margin_step_next = margin_step;
+    band0_wrong_next = band0_wrong;
 
     if (write_status && clear_lost) lock_lost_next = 1'b0;
     if (write_status && clear_harmonic) harmonic_next = 1'b0;
@@ -252,9 +254,14 @@ module dll_ctrl (
       DECIDE: begin
         if (count == 7'(DECIDE_SAMPLES - 1)) begin
           if (wrong_sum > 4'(DECIDE_SAMPLES / 2)) begin
+            // a second wrong reading in band 0 means even its fastest delay is past T
             harmonic_next = 1'b1;
-            state_next    = RESET;
-            band_next     = 3'd0;
+            if (band_q == 3'd0 && band0_wrong) state_next = FAIL;
+            else begin
+              state_next       = RESET;
+              band_next        = 3'd0;
+              band0_wrong_next = (band_q == 3'd0);
+            end
           end else if (short_sum > 4'(DECIDE_SAMPLES / 2) || any_vlow) begin
             if (band_q == LAST_BAND) state_next = FAIL;
             else begin
@@ -293,8 +300,20 @@ module dll_ctrl (
       end
 
       LOCKING: begin
-        good_run_next = sample_bad ? 5'd0 : good_run + 5'd1;
-        if ({2'b00, good_run_next} >= lock_cycles) state_next = TRACK;
+        good_run_next = (sample_bad || vctl_low_s || vctl_high_s) ? 5'd0 : good_run + 5'd1;
+        if (low_run_step >= 4'd8) begin
+          if (band_q == LAST_BAND) state_next = FAIL;
+          else begin
+            state_next = RESET;
+            band_next  = band_q + 3'd1;
+          end
+        end else if (high_run_step >= 4'd8) begin
+          if (band_q == 3'd0) state_next = FAIL;
+          else begin
+            state_next = RESET;
+            band_next  = band_q - 3'd1;
+          end
+        end else if ({2'b00, good_run_next} >= lock_cycles) state_next = TRACK;
         else if (count == 7'(LOCK_TIMEOUT - 1)) begin
           state_next = RESET;
           band_next  = 3'd0;
@@ -366,8 +385,10 @@ module dll_ctrl (
     end
 
     if (state_next != state) count_next = '0;
-    if (state_next == TRACK || ((state == IDLE || state == FAIL) && state_next == RESET))
+    if (state_next == TRACK || ((state == IDLE || state == FAIL) && state_next == RESET)) begin
       margin_step_next = STEP_NONE;
+      band0_wrong_next = 1'b0;
+    end
     if (state_next == RESET) retries_next = '0;
   end
 
@@ -395,14 +416,15 @@ module dll_ctrl (
       seen_mhigh_next  = 1'b0;
     end
 
-    if (state == TRACK && state_next == TRACK) begin
-      bad_history_next = bad_shift;
-      low_run_next     = low_run_step;
-      high_run_next    = high_run_step;
+    if (state == TRACK && state_next == TRACK) bad_history_next = bad_shift;
+    else bad_history_next = '0;
+
+    if ((state == TRACK || state == LOCKING) && state_next == state) begin
+      low_run_next  = low_run_step;
+      high_run_next = high_run_step;
     end else begin
-      bad_history_next = '0;
-      low_run_next     = '0;
-      high_run_next    = '0;
+      low_run_next  = '0;
+      high_run_next = '0;
     end
   end
 
@@ -418,6 +440,7 @@ module dll_ctrl (
       lock_lost   <= 1'b0;
       harmonic    <= 1'b0;
       margin_step <= STEP_NONE;
+      band0_wrong <= 1'b0;
       short_count <= '0;
       good_count  <= '0;
       wrong_count <= '0;
@@ -439,6 +462,7 @@ module dll_ctrl (
       stop_target <= stop_target_next;
       stop_band   <= stop_band_next;
       margin_step <= margin_step_next;
+      band0_wrong <= band0_wrong_next;
       lock_lost   <= lock_lost_next;
       harmonic    <= harmonic_next;
       short_count <= short_count_next;
