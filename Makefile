@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases measure interp-measure line-measure pump-measure model-fit headers dev-behavioural clean
 
 all: loop
 
@@ -33,12 +33,15 @@ check: test cosim measure
 
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
-      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure lint logic-cases
+      $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure \
+      $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit lint logic-cases
 	mkdir -p $(BUILD)/test $(BUILD)/test/line
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
+	mkdir -p $(BUILD)/test/model_fit
+	$(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/test/model_fit
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -88,6 +91,16 @@ $(BUILD)/bin/pump_measure: meas/pump_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 $(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
+
+model-fit: $(BUILD)/bin/model_fit
+
+$(BUILD)/bin/model_fit: meas/model_fit.cpp meas/model_fit.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/model_fit.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/model_fit_test: tests/model_fit_test.cpp tests/check.hpp meas/model_fit.cpp meas/model_fit.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -DMODEL_FIT_NO_MAIN -o $@ tests/model_fit_test.cpp meas/model_fit.cpp $(MEAS_SOURCES)
 
 $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)

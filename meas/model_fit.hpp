@@ -1,0 +1,85 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "waveform.hpp"
+
+namespace fit {
+
+// "name = number" lines of an ngspice log; a name that repeats or holds no number fails when asked for
+std::map<std::string, double> read_figures(const std::string& path);
+double figure(const std::map<std::string, double>& figures, const std::string& name,
+              const std::string& origin);
+
+// first rising edge of ref, then the first rising edge of fb after it
+double line_delay(const meas::Waveform& wave, double vdd);
+
+// net charge per cycle, from the current integrated over whole cycles from start
+double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
+                        double period, int cycles);
+
+// mean width of the high pulses that start inside [start, stop]
+double pulse_width(const std::vector<double>& time, const std::vector<double>& value, double level,
+                   double start, double stop);
+
+// value at a time, linear between samples
+double sample(const std::vector<double>& time, const std::vector<double>& value, double at);
+
+// linear in x over an ascending table, clamped at its ends
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+
+// line reset: level reached and time to come within the band of it after line_reset rises
+struct Reset {
+    double level = 0;
+    double settle = 0;
+};
+Reset reset_settling(const meas::Waveform& wave, double vdd, double band);
+
+// one window end of the canceller runs: vctl steps over one cycle, each against the base run
+struct CancellerSteps {
+    double level = 0;          // vctl before the kick, base run bypassed
+    double kick_bypass = 0;    // step of the 20 ps kick, bypassed
+    double direct_bypass = 0;  // step of the known charge, bypassed
+    double kick_on = 0;
+    double direct_on = 0;
+    double idle_drift = 0;     // vctl change per cycle with the pump idle, canceller on
+};
+struct CancellerPoint {
+    double level = 0;
+    double cap_bypass = 0;
+    double cap_on = 0;
+    double charge_gain = 0;
+    double pedestal = 0;
+};
+CancellerPoint canceller_point(const CancellerSteps& steps, double charge);
+
+// vctl at which each comparator switches on the rising ramp, and the worst hysteresis
+struct Window {
+    double low = 0;
+    double margin_low = 0;
+    double margin_high = 0;
+    double high = 0;
+    double hysteresis = 0;
+};
+Window window_thresholds(const meas::Waveform& wave, double vdd);
+
+// ref edges in each clk_div period after the first, which must all agree
+int division_ratio(const meas::Waveform& wave, double vdd);
+
+// device area of every cell instantiated under the top, by leaf, in um2
+// This is the sum of W*L over the devices, never the layout area.
+struct Netlist {
+    struct Instance {
+        std::string model;
+        std::map<std::string, double> parameters;
+    };
+    std::map<std::string, std::vector<Instance>> cells;
+};
+Netlist read_netlist(const std::vector<std::string>& paths);
+double device_area(const Netlist& netlist, const std::string& cell);
+std::map<std::string, int> leaf_counts(const Netlist& netlist, const std::string& top,
+                                       const std::vector<std::string>& leaves);
+
+}  // namespace fit

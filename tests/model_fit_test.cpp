@@ -1,0 +1,229 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "../meas/model_fit.hpp"
+#include "check.hpp"
+
+namespace {
+
+const double ps = 1e-12;
+const double ns = 1e-9;
+const double vdd = 1.8;
+
+meas::Waveform wave(const std::string& text) {
+    std::istringstream in(text);
+    return meas::Waveform::parse(in, "test");
+}
+
+// a 0 to vdd step of 40 ps at the given time
+double step(double t, double at) {
+    if (t < at) return 0;
+    if (t > at + 40 * ps) return vdd;
+    return vdd * (t - at) / (40 * ps);
+}
+
+void test_line_delay() {
+    std::ostringstream text;
+    text << "time ref fb vctl\n";
+    for (double t = 0; t < 5 * ns; t += 5 * ps) {
+        // an fb pulse before ref must be skipped
+        double fb = step(t, 0.5 * ns) - step(t, 0.7 * ns) + step(t, 3.2 * ns);
+        text << t << " " << step(t, 1 * ns) << " " << fb << " 0.85\n";
+    }
+    near(fit::line_delay(wave(text.str()), vdd), 2.2 * ns, 0.5 * ps, "delay from ref to the fb edge after it");
+
+    std::ostringstream falling;
+    falling << "time ref fb\n";
+    for (double t = 0; t < 5 * ns; t += 5 * ps)
+        falling << t << " " << step(t, 1 * ns) << " " << vdd - step(t, 3.2 * ns) << "\n";
+    throws([&] { fit::line_delay(wave(falling.str()), vdd); }, "a falling fb is no delay");
+}
+
+void test_charge() {
+    // each cycle 50 uA for 100 ps up, then 20 uA for 50 ps down: 4 fC
+    const double period = 1.25 * ns;
+    std::vector<double> time, current;
+    for (double t = 0; t < 10 * period; t += 1 * ps) {
+        double into = std::fmod(t, period);
+        time.push_back(t);
+        current.push_back(into < 100 * ps ? 50e-6 : into < 150 * ps ? -20e-6 : 0);
+    }
+    near(fit::charge_per_cycle(time, current, 2.5 * period, period, 4), 4e-15, 0.02e-15, "net charge per cycle");
+    for (auto& value : current) value = -value;
+    near(fit::charge_per_cycle(time, current, 2.5 * period, period, 4), -4e-15, 0.02e-15, "sign of the charge");
+    throws([&] { fit::charge_per_cycle(time, current, 8.5 * period, period, 4); }, "window past the record");
+}
+
+void test_pulse_width() {
+    const double period = 1.25 * ns;
+    std::vector<double> time, value;
+    for (double t = 0; t < 8 * period; t += 2 * ps) {
+        double into = std::fmod(t, period);
+        time.push_back(t);
+        value.push_back(step(into, 100 * ps) - step(into, 300 * ps));
+    }
+    near(fit::pulse_width(time, value, vdd / 2, 2 * period, 6 * period), 200 * ps, 0.5 * ps, "pulse width");
+    throws([&] { fit::pulse_width(time, value, 2 * vdd, 0, 8 * period); }, "no pulse above the supply");
+}
+
+void test_reset() {
+    // from 0.45 V to 1.12 V with 2 ns, released at 2 ns: 10 mV is reached after 2 ns * ln(67)
+    std::ostringstream text;
+    text << "time vctl line_reset\n";
+    for (double t = 0; t < 40 * ns; t += 10 * ps) {
+        double vctl = t < 2 * ns ? 0.45 : 1.12 - 0.67 * std::exp(-(t - 2 * ns) / (2 * ns));
+        text << t << " " << vctl << " " << step(t, 2 * ns - 20 * ps) << "\n";
+    }
+    auto reset = fit::reset_settling(wave(text.str()), vdd, 10e-3);
+    near(reset.level, 1.12, 1e-4, "reset level");
+    near(reset.settle, 2 * ns * std::log(67.0), 20 * ps, "reset settling time");
+
+    std::ostringstream ramp;
+    ramp << "time vctl line_reset\n";
+    for (double t = 0; t < 40 * ns; t += 10 * ps)
+        ramp << t << " " << 0.45 + 0.02 * t / ns << " " << step(t, 2 * ns) << "\n";
+    throws([&] { fit::reset_settling(wave(ramp.str()), vdd, 10e-3); }, "a vctl still moving has not settled");
+}
+
+void test_canceller() {
+    // 10 fC on 1 pF bypassed and 0.8 pF on, a 1 fC packet of which 0.7 arrives, 0.08 fC of pedestal
+    fit::CancellerSteps steps;
+    steps.level = 0.55;
+    steps.direct_bypass = 10e-3;
+    steps.direct_on = 12.5e-3;
+    steps.kick_bypass = 1e-3;
+    steps.kick_on = 0.875e-3;
+    steps.idle_drift = 0.1e-3;
+    auto point = fit::canceller_point(steps, 10e-15);
+    near(point.cap_bypass, 1e-12, 1e-16, "bypassed capacitance");
+    near(point.cap_on, 0.8e-12, 1e-16, "capacitance with the canceller on");
+    near(point.charge_gain, 0.7, 1e-6, "charge gain");
+    near(point.pedestal, 0.08e-15, 1e-19, "pedestal");
+    steps.direct_on = -12.5e-3;
+    throws([&] { fit::canceller_point(steps, 10e-15); }, "a known charge that lowers vctl");
+}
+
+// vctl up from 0.4 to 1.3 V and back, flags switching at the given rising and falling levels
+std::string window_record(const double (&rising)[4], const double (&falling)[4]) {
+    std::ostringstream text;
+    text << "time vctl vctl_low margin_low margin_high vctl_high\n";
+    const double top = 1.3, bottom = 0.4, span = 10e-6;
+    bool below[2] = {true, true};
+    bool above[2] = {false, false};
+    for (int i = 0; i <= 20000; ++i) {
+        double t = span * i / 20000;
+        bool up = t <= span / 2;
+        double vctl = up ? bottom + (top - bottom) * t / (span / 2) : top - (top - bottom) * (t - span / 2) / (span / 2);
+        for (int k = 0; k < 2; ++k) {
+            if (up && vctl > rising[k]) below[k] = false;
+            if (!up && vctl < falling[k]) below[k] = true;
+            if (up && vctl > rising[k + 2]) above[k] = true;
+            if (!up && vctl < falling[k + 2]) above[k] = false;
+        }
+        text << t << " " << vctl << " " << (below[0] ? vdd : 0) << " " << (below[1] ? vdd : 0) << " "
+             << (above[0] ? vdd : 0) << " " << (above[1] ? vdd : 0) << "\n";
+    }
+    return text.str();
+}
+
+void test_window() {
+    const double rising[4] = {0.57, 0.63, 1.09, 1.15};
+    const double high_worst[4] = {0.55, 0.62, 1.08, 1.12};
+    auto window = fit::window_thresholds(wave(window_record(rising, high_worst)), vdd);
+    near(window.low, 0.57, 1e-3, "vctl_low releases on the rising ramp");
+    near(window.margin_low, 0.63, 1e-3, "margin_low releases on the rising ramp");
+    near(window.margin_high, 1.09, 1e-3, "margin_high asserts on the rising ramp");
+    near(window.high, 1.15, 1e-3, "vctl_high asserts on the rising ramp");
+    near(window.hysteresis, 0.03, 1e-3, "worst hysteresis at vctl_high");
+
+    const double low_worst[4] = {0.53, 0.62, 1.08, 1.12};
+    near(fit::window_thresholds(wave(window_record(rising, low_worst)), vdd).hysteresis, 0.04, 1e-3,
+         "worst hysteresis at vctl_low");
+
+    const double never[4] = {0.57, 0.63, 1.09, 1.4};
+    throws([&] { fit::window_thresholds(wave(window_record(never, high_worst)), vdd); },
+           "vctl_high that never asserts");
+}
+
+std::string divider_record(int ratio, int slip_cycle) {
+    const double period = 1.25 * ns;
+    std::ostringstream text;
+    text << "time ref clk_div\n";
+    for (double t = 0; t < 60 * period; t += 10 * ps) {
+        int cycle = static_cast<int>(std::floor(t / period));
+        double ref = std::fmod(t, period) < period / 2 ? vdd : 0;
+        int count = cycle >= slip_cycle ? cycle + 1 : cycle;
+        double divided = (count / (ratio / 2)) % 2 ? vdd : 0;
+        text << t << " " << ref << " " << divided << "\n";
+    }
+    return text.str();
+}
+
+void test_divider() {
+    check(fit::division_ratio(wave(divider_record(8, 1000)), vdd) == 8, "divide by 8");
+    check(fit::division_ratio(wave(divider_record(4, 1000)), vdd) == 4, "divide by 4");
+    throws([&] { fit::division_ratio(wave(divider_record(8, 29)), vdd); }, "a slipped divider is not a ratio");
+}
+
+void test_area(const std::string& cases) {
+    auto netlist = fit::read_netlist({cases + "/model_fit_area.spice"});
+    near(fit::device_area(netlist, "pair"), 104.5, 1e-9, "nfet, mim and resistor area");
+    near(fit::device_area(netlist, "doubled"), 0.3, 1e-9, "m multiplies a device");
+    auto counts = fit::leaf_counts(netlist, "top", {"pair", "doubled"});
+    check(counts["pair"] == 3, "pair counted through the middle level");
+    check(counts["doubled"] == 1, "doubled counted once");
+    throws([&] { fit::leaf_counts(netlist, "top", {"pair", "absent"}); }, "a leaf that is not instantiated");
+    throws([&] { fit::device_area(netlist, "absent"); }, "a cell that is not defined");
+    throws([] { fit::read_netlist({"/nonexistent/cells.spice"}); }, "a missing netlist");
+}
+
+void test_figures(const std::string& folder) {
+    std::string path = folder + "/figures.log";
+    std::ofstream(path) << "guard_early_ps = 130.2\nguard_late_ps = 8x7\ntk = 1\ntk = 2\n";
+    auto figures = fit::read_figures(path);
+    near(fit::figure(figures, "guard_early_ps", "log"), 130.2, 1e-9, "figure read");
+    throws([&] { fit::figure(figures, "guard_late_ps", "log"); }, "garbled number");
+    throws([&] { fit::figure(figures, "tk", "log"); }, "repeated name");
+    throws([&] { fit::figure(figures, "pfd_reset_ps", "log"); }, "missing name");
+    throws([&] { fit::read_figures(folder + "/absent.log"); }, "missing log");
+}
+
+void test_tool(const std::string& tool, const std::string& folder) {
+    std::string flags = " --corner tt --vdd 1.8 --period 1.25e-9 --charge 1e-14 --cycle 5 --cells pair"
+                        " --netlist tests/cases/model_fit_area.spice --top top --out " + folder + "/fit.txt";
+    auto empty = run(tool, folder + "/empty" + flags);
+    check(empty.status != 0, "a folder without the decks' output fails");
+    std::ifstream written(folder + "/fit.txt");
+    check(!written, "no fit file is left after a failure");
+
+    std::ofstream(folder + "/line.log") << "line_points = seven\n";
+    auto garbled = run(tool, folder + flags);
+    check(garbled.status != 0, "a garbled grid size fails");
+    auto unknown = run(tool, folder + flags + " --speed 2");
+    check(unknown.status != 0, "an unknown option fails");
+    auto missing = run(tool, folder + " --corner tt");
+    check(missing.status != 0, "missing options fail");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::printf("usage: model_fit_test MODEL_FIT FOLDER\n");
+        return 2;
+    }
+    test_line_delay();
+    test_charge();
+    test_pulse_width();
+    test_reset();
+    test_canceller();
+    test_window();
+    test_divider();
+    test_area("tests/cases");
+    test_figures(argv[2]);
+    test_tool(argv[1], argv[2]);
+    return finish("model_fit_test");
+}
