@@ -83,20 +83,33 @@ double charge_per_cycle(const std::vector<double>& time, const std::vector<doubl
     return meas::time_average(time, current, start, stop) * (stop - start) / cycles;
 }
 
-double pulse_width(const std::vector<double>& time, const std::vector<double>& value, double level, double start,
-                   double stop) {
-    auto rises = meas::crossings(time, value, level, Edge::rising);
-    auto falls = meas::crossings(time, value, level, Edge::falling);
+double reset_overlap(const std::vector<double>& time, const std::vector<double>& up, const std::vector<double>& down,
+                     double level, double start, double stop) {
+    auto up_rises = meas::crossings(time, up, level, Edge::rising);
+    auto up_falls = meas::crossings(time, up, level, Edge::falling);
+    auto down_rises = meas::crossings(time, down, level, Edge::rising);
+    auto down_falls = meas::crossings(time, down, level, Edge::falling);
+    auto next = [](const std::vector<double>& edges, double after) {
+        auto found = std::upper_bound(edges.begin(), edges.end(), after);
+        if (found == edges.end()) throw MeasureError("a pulse does not end inside the record");
+        return *found;
+    };
     double total = 0;
     int count = 0;
-    for (double rise : rises) {
+    for (double rise : up_rises) {
         if (rise < start || rise > stop) continue;
-        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
-        if (fall == falls.end()) throw MeasureError("a pulse does not end inside the record");
-        total += *fall - rise;
+        // the dn pulse that overlaps this up pulse
+        double up_fall = next(up_falls, rise);
+        auto partner = std::upper_bound(down_rises.begin(), down_rises.end(), up_fall);
+        if (partner == down_rises.begin()) throw MeasureError("no dn pulse before the end of an up pulse");
+        double down_rise = *(partner - 1);
+        double down_fall = next(down_falls, down_rise);
+        double overlap = std::min(up_fall, down_fall) - std::max(rise, down_rise);
+        if (!(overlap > 0)) throw MeasureError("up and dn pulses do not overlap");
+        total += overlap;
         ++count;
     }
-    if (count == 0) throw MeasureError("no pulse inside the window");
+    if (count == 0) throw MeasureError("no up pulse inside the window");
     return total / count;
 }
 
@@ -479,8 +492,7 @@ int run(const Options& options) {
         zero.push_back(fit::charge_per_cycle(wave.time(), wave.column("charge_current"), start, period, 4));
         if (point == pump_points / 2) {
             double stop = start + 4 * period;
-            reset_width = 0.5 * (fit::pulse_width(wave.time(), wave.column("up"), vdd / 2, start, stop) +
-                                 fit::pulse_width(wave.time(), wave.column("dn"), vdd / 2, start, stop));
+            reset_width = fit::reset_overlap(wave.time(), wave.column("up"), wave.column("dn"), vdd / 2, start, stop);
         }
     }
     require_ascending(pump_grid, "pump vctl grid");
@@ -520,6 +532,9 @@ int run(const Options& options) {
     if (!(ends[1].level > ends[0].level)) throw MeasureError("canceller window ends are not ascending");
     line("vctl.cap_bypass_pf", 0.5 * (ends[0].cap_bypass + ends[1].cap_bypass) * 1e12);
     line("vctl.cap_on_pf", 0.5 * (ends[0].cap_on + ends[1].cap_on) * 1e12);
+    std::vector<double> ratio;
+    for (const auto& end : ends) ratio.push_back(end.charge_gain * end.cap_bypass / end.cap_on);
+    out << "# one-cycle vctl step with the canceller on over the bypassed step: " << list(ratio, 1) << "\n";
     out << "canceller.vctl_v = " << list({ends[0].level, ends[1].level}, 1) << "\n";
     out << "canceller.charge_gain = " << list({ends[0].charge_gain, ends[1].charge_gain}, 1) << "\n";
     out << "canceller.pedestal_fc = " << list({ends[0].pedestal, ends[1].pedestal}, 1e15) << "\n";

@@ -20,9 +20,9 @@ double line_delay(const meas::Waveform& wave, double vdd);
 double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
                         double period, int cycles);
 
-// mean width of the high pulses that start inside [start, stop]
-double pulse_width(const std::vector<double>& time, const std::vector<double>& value, double level,
-                   double start, double stop);
+// mean time that up and dn are both high, for the up pulses that start inside [start, stop]
+double reset_overlap(const std::vector<double>& time, const std::vector<double>& up, const std::vector<double>& down,
+                     double level, double start, double stop);
 
 // value at a time, linear between samples
 double sample(const std::vector<double>& time, const std::vector<double>& value, double at);

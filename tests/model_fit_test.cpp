@@ -57,16 +57,33 @@ void test_charge() {
     throws([&] { fit::charge_per_cycle(time, current, 8.5 * period, period, 4); }, "window past the record");
 }
 
-void test_pulse_width() {
+// up from 100 to 300 ps and dn from the given start to 350 ps in every cycle
+std::vector<double> pulses(const std::vector<double>& time, double rise, double fall) {
     const double period = 1.25 * ns;
-    std::vector<double> time, value;
-    for (double t = 0; t < 8 * period; t += 2 * ps) {
+    std::vector<double> value;
+    for (double t : time) {
         double into = std::fmod(t, period);
-        time.push_back(t);
-        value.push_back(step(into, 100 * ps) - step(into, 300 * ps));
+        value.push_back(step(into, rise) - step(into, fall));
     }
-    near(fit::pulse_width(time, value, vdd / 2, 2 * period, 6 * period), 200 * ps, 0.5 * ps, "pulse width");
-    throws([&] { fit::pulse_width(time, value, 2 * vdd, 0, 8 * period); }, "no pulse above the supply");
+    return value;
+}
+
+void test_reset_overlap() {
+    const double period = 1.25 * ns;
+    std::vector<double> time;
+    for (double t = 0; t < 8 * period; t += 2 * ps) time.push_back(t);
+    auto up = pulses(time, 100 * ps, 300 * ps);
+    auto late_down = pulses(time, 120 * ps, 350 * ps);
+    auto early_down = pulses(time, 40 * ps, 350 * ps);
+    near(fit::reset_overlap(time, up, late_down, vdd / 2, 2 * period, 6 * period), 180 * ps, 0.5 * ps,
+         "overlap with dn late");
+    near(fit::reset_overlap(time, up, early_down, vdd / 2, 2 * period, 6 * period), 200 * ps, 0.5 * ps,
+         "overlap with dn early");
+    near(fit::reset_overlap(time, late_down, up, vdd / 2, 2 * period, 6 * period), 180 * ps, 0.5 * ps,
+         "overlap with the pulses swapped");
+    auto apart = pulses(time, 400 * ps, 500 * ps);
+    throws([&] { fit::reset_overlap(time, up, apart, vdd / 2, 2 * period, 6 * period); }, "pulses apart");
+    throws([&] { fit::reset_overlap(time, up, late_down, 2 * vdd, 0, 8 * period); }, "no pulse above the supply");
 }
 
 void test_reset() {
@@ -217,7 +234,7 @@ int main(int argc, char** argv) {
     }
     test_line_delay();
     test_charge();
-    test_pulse_width();
+    test_reset_overlap();
     test_reset();
     test_canceller();
     test_window();

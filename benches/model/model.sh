@@ -11,7 +11,7 @@ fi
 bench_build model-fit
 
 period=1.25e-9
-kick_cycle=5
+kick_cycle=8
 direct_current=100e-6
 direct_width=100e-12
 cells=$(awk '/^\[library\]/ { inside = 1; next } /^\[/ { inside = 0 }

@@ -52,7 +52,7 @@ let index = 0
 while point < points
   let vc = vlist[point]
   alter vvctl dc = $&vc
-  tran 5p 21n 0 5p
+  tran 10p 21n 0 10p
   let charge_current = i(vhold)
   let vctl = v(vctl)
   let index = 100 + point

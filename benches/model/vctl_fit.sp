@@ -97,7 +97,7 @@ while j < 2
       alterparam direct = $&charge
       alterparam armed = $&pump
       reset
-      tran 10p $&stop 0 10p
+      tran 5p $&stop 0 5p
       wrdata vctl_$&code vctl
       destroy all
       let run = run + 1 + (run eq 3)*(state eq 0)
