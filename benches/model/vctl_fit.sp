@@ -4,6 +4,7 @@ model fit, charge on vctl through the canceller, vctl capacitance, pedestal and 
 .include header.spice
 .include cells.spice
 .include vctl_stimulus.spice
+* line_reset rises only in the reset run, so elsewhere its rise is put at 1 s
 .param vctl_start=0.85 enable=0 kick=0 direct=0 armed=1 reset_time=1
 .option method=trap klu
 
