@@ -91,3 +91,40 @@ Area
 
 Fit runs
 --------
+
+The figures below come from ``signoff sim signoff/dll.toml model --corner C``
+at each corner on the schematic with estimated wire loads. ``model_run`` was
+not present, so each run stopped after writing ``fit.txt``. The ss and tt runs
+shared the machine with each other and with other work, and ff ran beside
+other work.
+
+==================================== ============== ============== ==============
+figure                               tt             ss             ff
+==================================== ============== ============== ==============
+line delay inside the window (ns)    0.900 to 3.779 1.185 to 4.627 0.691 to 2.995
+pump UP / DN current at 0.85 V (uA)  58.5 / 60.2    47.0 / 47.6    72.7 / 75.6
+zero-skew charge at 0.85 V (fC)      -1.06          -0.14          -2.24
+reset overlap of UP and DN (ps)      172.7          241.9          118.4
+vctl capacitance bypassed / on (pF)  0.943 / 0.830  1.064 / 0.900  0.821 / 0.728
+one-cycle step ratio, low / high end 0.785 / 0.584  0.381 / 0.433  0.958 / 0.535
+charge gain, low / high end          0.700 / 0.507  0.321 / 0.367  0.860 / 0.468
+line reset level (V)                 1.119          1.068          1.168
+line reset settling (ns)             5.6            7.1            4.3
+guard early / late (ps)              130.4 / 87.0   143.3 / 94.0   108.7 / 79.4
+window low / margin low (V)          0.567 / 0.629  0.540 / 0.597  0.594 / 0.659
+window margin high / high (V)        1.092 / 1.152  1.037 / 1.094  1.146 / 1.209
+worst window hysteresis (mV)         19.2           17.8           19.4
+device area of the IP (um2)          2132           2132           2132
+ngspice CPU of the fit decks (s)     390            422            501
+==================================== ============== ============== ==============
+
+The step ratios agree with the pump bench's one-cycle charge gain. The
+ngspice CPU is over the 300 s aimed for, and the line deck takes 223 to 260 s
+of it, because each of its 56 points needs its own operating point of about
+400 transistors.
+
+Because the window keys are read on the rising ramp, ``window.low_v`` and
+``window.margin_low_v`` are the release levels, which lie one hysteresis above
+the 0.55 V and 0.61 V at which those flags assert on a falling ``vctl``. The
+reset overlap at ff is 118 ps at half the supply, under the 120 ps that the
+architecture gives for the PFD's reset delay.
