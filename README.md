@@ -108,6 +108,7 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `rtl/dll_ctrl.sv` | control logic |
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
+| `benches/model/` | the model bench's script and its fit decks, one a leaf block or group (`doc/model_fit.rst`) |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
@@ -115,4 +116,4 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes and the model fit notes |
