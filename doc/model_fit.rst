@@ -1,0 +1,130 @@
+Model fit
+=========
+
+The model bench (``benches/model/model.sh``) measures every leaf block at the
+corner that ``signoff`` names, writes the fit file ``fit.txt`` in its run
+folder with ``build/bin/model_fit``, and then runs the model on it. Each deck
+reads the corner's header and cells from ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` and drives the real blocks with stimulus sources only at
+the boundary of the block being measured. No result is shared with another
+bench or kept between runs.
+
+Decks
+-----
+
+=================== ================================================ =====================================================
+deck                blocks                                           fit keys
+=================== ================================================ =====================================================
+``line_fit.sp``     rx, delay line, tap buffers, PFD, tap loads      ``line.vctl_v``, ``line.delay_ns.b0`` to ``b7``
+``pump_fit.sp``     replica_bias, two static pumps, PFD with pump    ``pump.*``, ``pfd.reset_ps``
+``vctl_fit.sp``     replica_bias, PFD, pump, canceller, window       ``vctl.*``, ``canceller.*``, ``line.reset_*``
+``guard_fit.sp``    guard with synchronizer input loads              ``guard.early_ps``, ``guard.late_ps``
+``window_fit.sp``   window with synchronizer input loads             ``window.*``
+``div8_fit.sp``     div8                                             ``div8.ratio``
+=================== ================================================ =====================================================
+
+The area keys do not come from a deck. ``model_fit`` sums the device area of
+each leaf in ``cells.spice`` and counts the instances under ``strobe_dll``
+through ``spice/delay_line.spice`` and ``spice/strobe_dll.spice``.
+
+Measurements
+------------
+
+Line delay
+    The line bench's circuit (``benches/line/line_dut.spice``) is driven at
+    100 MHz with ``vctl`` held by a source. D is the time from the first
+    rising edge of ``ref`` (the CMOS tap0) to the next rising edge of ``fb``
+    (the CMOS tap8) at half the supply. The grid is 0.35, 0.55, 0.70, 0.85,
+    1.00, 1.15 and 1.40 V, and the line passes edges at both ends in every
+    band at tt, ss and ff.
+
+Pump currents
+    Two pumps are held static, one with UP on and one with DN on, with their
+    outputs and the input of ``replica_bias`` on the same swept source. The
+    DC sweep runs from 0.3 to 1.45 V in 10 mV steps and is interpolated at
+    the grid of the zero-skew runs.
+
+Zero-skew charge and reset overlap
+    The PFD drives a pump whose output is held at the grid voltage, with
+    ``ref`` and ``fb`` aligned. The pump's bias takes about ten cycles after
+    ``arm`` to settle, so the net charge is integrated over cycles 12 to 16.
+    ``pfd.reset_ps`` is the time that UP and DN are both above half the
+    supply, averaged over the same cycles at 0.85 V.
+
+Capacitance and charge gain
+    Each window end (``vctl`` released at 0.59 V and 1.19 V) gets a base run,
+    a run with ``fb`` 20 ps late in one cycle, and a run with 10 fC placed
+    straight on ``vctl`` (100 uA for 100 ps, early in phase 2), bypassed and
+    with the canceller on. Steps are read from 50 ps before the kicked edge
+    to a quarter period into the next cycle, each against the base run. The
+    capacitance in each state is 10 fC over the step of the known charge,
+    and the two window ends are averaged. The charge gain is the charge that
+    the kick delivers with the canceller on over the charge it delivers
+    bypassed, so the step ratio that the pump bench reports equals
+    ``charge_gain * cap_bypass_pf / cap_on_pf``. ``model_fit`` prints that
+    ratio as a comment line.
+
+Pedestal
+    A further run with the canceller on keeps ``arm`` low, so the PFD sends
+    no pulse. The ``vctl`` change over the same cycle times ``cap_on_pf`` is
+    the pedestal.
+
+Line reset
+    ``line_reset`` rises 2 ns into a run that starts with ``vctl`` at 0.45 V,
+    the canceller bypassed and the pump idle. The level at 30 ns is
+    ``line.reset_vctl_v``, and the settling time ends at the last exit from
+    a 10 mV band around it. The last quarter of the record must lie within
+    2 mV of the level.
+
+Guard and window
+    The guard's taps are ideal edges through 50 ohm at D = T, and ``fb`` is
+    moved by bisection to the skew at which each flag changes (9 steps over
+    300 ps). The window sees a ``vctl`` ramp up and down that slows to
+    0.05 V/us across each pair of thresholds. A threshold is the ramp voltage
+    at which a flag crosses half the supply on the rising ramp, and the
+    hysteresis is the difference from the falling ramp.
+
+Area
+    The area is device area, never layout area: W times L times m for every
+    transistor and MIM capacitor, and width times length for every kit
+    resistor, where the width of ``res_high_po_0p35`` is 0.35 um.
+
+Fit runs
+--------
+
+The figures below come from ``signoff sim signoff/dll.toml model --corner C``
+at each corner on the schematic with estimated wire loads. ``model_run`` was
+not present, so each run stopped after writing ``fit.txt``. The ss and tt runs
+shared the machine with each other and with other work, and ff ran beside
+other work.
+
+==================================== ============== ============== ==============
+figure                               tt             ss             ff
+==================================== ============== ============== ==============
+line delay inside the window (ns)    0.900 to 3.779 1.185 to 4.627 0.691 to 2.995
+pump UP / DN current at 0.85 V (uA)  58.5 / 60.2    47.0 / 47.6    72.7 / 75.6
+zero-skew charge at 0.85 V (fC)      -1.06          -0.14          -2.24
+reset overlap of UP and DN (ps)      172.7          241.9          118.4
+vctl capacitance bypassed / on (pF)  0.943 / 0.830  1.064 / 0.900  0.821 / 0.728
+one-cycle step ratio, low / high end 0.785 / 0.584  0.381 / 0.433  0.958 / 0.535
+charge gain, low / high end          0.700 / 0.507  0.321 / 0.367  0.860 / 0.468
+line reset level (V)                 1.119          1.068          1.168
+line reset settling (ns)             5.6            7.1            4.3
+guard early / late (ps)              130.4 / 87.0   143.3 / 94.0   108.7 / 79.4
+window low / margin low (V)          0.567 / 0.629  0.540 / 0.597  0.594 / 0.659
+window margin high / high (V)        1.092 / 1.152  1.037 / 1.094  1.146 / 1.209
+worst window hysteresis (mV)         19.2           17.8           19.4
+device area of the IP (um2)          2132           2132           2132
+ngspice CPU of the fit decks (s)     390            422            501
+==================================== ============== ============== ==============
+
+The step ratios agree with the pump bench's one-cycle charge gain. The
+ngspice CPU is over the 300 s aimed for, and the line deck takes 223 to 260 s
+of it, because each of its 56 points needs its own operating point of about
+400 transistors.
+
+Because the window keys are read on the rising ramp, ``window.low_v`` and
+``window.margin_low_v`` are the release levels, which lie one hysteresis above
+the 0.55 V and 0.61 V at which those flags assert on a falling ``vctl``. The
+reset overlap at ff is 118 ps at half the supply, under the 120 ps that the
+architecture gives for the PFD's reset delay.

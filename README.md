@@ -141,6 +141,7 @@ Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic 
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
+| `benches/model/` | the model bench's script and its fit decks, one a leaf block or group (`doc/model_fit.rst`) |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
@@ -149,4 +150,4 @@ Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic 
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table, design failure notes and the model's reference |
+| `doc/` | design review table, design failure notes, the model's reference and the model fit notes |
