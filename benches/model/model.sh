@@ -48,12 +48,6 @@ echo "ngspice_cpu_s = $cpu_total"
     --out fit.txt
 echo "model bench: fit.txt written at $corner" >&2
 
-# for work on the decks and the fit alone; sign-off never sets it
-if [ -n "${MODEL_FIT_ONLY:-}" ]; then
-    echo "model bench: MODEL_FIT_ONLY is set, so the model was not run" >&2
-    exit 1
-fi
-
 bench_build model
 if [ ! -x "$root/build/bin/model_run" ]; then
     echo "model bench: build/bin/model_run is missing" >&2
