@@ -39,7 +39,15 @@ double decay_gain(const std::vector<double>& error, double settled) {
         index.push_back(static_cast<double>(k));
         logarithm.push_back(std::log(deviation));
     }
-    if (index.size() < 4) throw FigureError("decay: fewer than 4 cycles between 90 % and 5 % of the step");
+    if (index.size() < 4) {
+        // A loop that falls under 5 % within a few cycles is timed from its first cycle after the peak.
+        bool fell = false;
+        for (std::size_t k = peak + 1; k < error.size() && !fell; ++k)
+            fell = sign * (error[k] - settled) < 0.05 * largest;
+        if (!fell || peak + 1 >= error.size())
+            throw FigureError("decay: fewer than 4 cycles between 90 % and 5 % of the step");
+        return 1 - sign * (error[peak + 1] - settled) / largest;
+    }
 
     double n = static_cast<double>(index.size());
     double mean_index = std::accumulate(index.begin(), index.end(), 0.0) / n;
@@ -75,8 +83,11 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     double vctl = fit.vctl_for_delay(band, loop.period_ns());
     if (std::isnan(vctl))
         throw FigureError("band " + std::to_string(band) + " cannot hold " + std::to_string(loop.period_ns()) + " ns");
+    // Arm with D short of T, as after RESET, because the start gate pairs edges rightly only then.
+    double start_vctl = fit.vctl_for_delay(band, 0.8 * loop.period_ns());
+    if (std::isnan(start_vctl)) start_vctl = fit.line_vctl_v.back();
+    loop.set_vctl(start_vctl);
     loop.set_override(Override{band, true, canceller, false});
-    loop.set_vctl(vctl);
 
     // settle
     loop.set_recording(true);
@@ -93,8 +104,13 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     const auto& before = loop.record();
     double settled_ns = mean_error_ps(before, before.size() - 64, before.size()) * 1e-3;
 
-    // phase step by a vctl step, fb late
     gain.vctl_v = loop.vctl_v();
+    if (gain.vctl_v < fit.window_low_v || gain.vctl_v > fit.window_high_v) {
+        gain.outside_window = true;
+        return gain;
+    }
+
+    // phase step by a vctl step, fb late
     double kdl = fit.kdl_ns_per_v(band, gain.vctl_v);
     loop.set_vctl(gain.vctl_v - step_ps * 1e-3 / kdl);
     loop.clear_record();
@@ -109,7 +125,8 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     return gain;
 }
 
-StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles) {
+StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles,
+                    double limit_us) {
     StartRun run;
     run.frequency_hz = frequency_hz;
     run.phase = phase;
@@ -122,8 +139,7 @@ StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass,
     Loop loop(fit, start);
     loop.reset();
 
-    // the specification's 20 us, in cycles of this start
-    long limit = static_cast<long>(std::ceil(20e-6 * frequency_hz));
+    long limit = static_cast<long>(std::ceil(limit_us * 1e-6 * frequency_hz));
     double written = loop.time_ns();
     long first = loop.cycles();
     loop.write(reg::ctrl, ctrl::enable | (bypass ? ctrl::cancel_bypass : 0));

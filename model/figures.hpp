@@ -14,7 +14,7 @@ public:
 };
 
 // per-cycle gain a from e_k - settled = A (1 - a)^k, fitted where the deviation lies between
-// 5 % and 90 % of its largest value
+// 5 % and 90 % of its largest value, or from the first cycle after the peak when it falls faster
 double decay_gain(const std::vector<double>& error, double settled);
 
 struct Gain {
@@ -24,10 +24,11 @@ struct Gain {
     double vctl_v = 0;
     double measured = 0;
     double analytic = 0;
+    bool outside_window = false;  // settled beyond a window comparator, so no step was applied
 };
 
-// The loop is held at band with the logic's controls overridden, preset to D = T, settled, and
-// then given a phase step of step_ps by a vctl step.
+// The loop is held at band with the logic's controls overridden, armed with D short of T, settled,
+// and then given a phase step of step_ps by a vctl step.
 Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller, double step_ps = 20);
 
 // bands whose delay holds the period inside the control window
@@ -48,7 +49,9 @@ struct StartRun {
 };
 
 // Cold start from reset with the default registers and enable written (with cancel_bypass when
-// bypass is set). The phase sets the input clock's first edge and the divider's first count.
-StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles = 4096);
+// bypass is set). The phase sets the input clock's first edge and the divider's first count. A start
+// that has neither locked nor failed by limit_us ends there.
+StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles = 4096,
+                    double limit_us = 20);
 
 }  // namespace strobe

@@ -10,6 +10,7 @@
 namespace {
 
 constexpr int phases = 8;
+constexpr double cold_start_limit_us = 200;
 
 void print(const std::string& name, double value) {
     if (!std::isfinite(value)) throw strobe::FigureError(name + " has no value");
@@ -27,14 +28,20 @@ int main(int argc, char** argv) {
         strobe::Fit fit = strobe::read_fit(argv[1]);
         std::fprintf(stderr, "model_run: fit %s, corner %s\n", argv[1], fit.corner.c_str());
 
-        // cold start at 400 MHz
-        auto cold = strobe::cold_start(fit, 400e6, 0, false);
-        if (!cold.locked) throw strobe::FigureError("the cold start at 400 MHz does not lock within 20 us");
-        std::fprintf(stderr, "lock_time_us: CTRL write to locked, 400 MHz, band %d\n", cold.band);
+        // cold start at 400 MHz, given ten times the specification's 20 us so that a slow lock is timed
+        auto cold = strobe::cold_start(fit, 400e6, 0, false, 4096, cold_start_limit_us);
+        if (cold.locked)
+            std::fprintf(stderr, "lock_time_us: CTRL write to locked, 400 MHz, band %d\n", cold.band);
+        else
+            std::fprintf(stderr, "lock_time_us: no lock at 400 MHz within %.0f us (%s, band %d), so the time printed is a lower bound\n",
+                         cold_start_limit_us, cold.cal_fail ? "cal_fail" : "still searching", cold.band);
         print("lock_time_us", cold.lock_time_us);
 
         // loop gain over the sweep
         strobe::Gain worst;
+        strobe::Gain weakest;
+        weakest.measured = INFINITY;
+        int outside = 0;
         for (int step = 0; step <= 16; ++step) {
             double frequency = 400e6 + 25e6 * step;
             auto bands = strobe::bands_holding(fit, 1e9 / frequency);
@@ -43,13 +50,29 @@ int main(int argc, char** argv) {
             for (int band : bands)
                 for (bool canceller : {false, true}) {
                     auto gain = strobe::measure_gain(fit, band, frequency, canceller);
+                    if (gain.outside_window) {
+                        ++outside;
+                        std::fprintf(stderr, "bandwidth_ratio: band %d at %.0f MHz, canceller %s, settles at %.3f V, beyond the window\n",
+                                     band, frequency * 1e-6, canceller ? "on" : "bypassed", gain.vctl_v);
+                        continue;
+                    }
                     if (gain.measured > worst.measured) worst = gain;
+                    // the logic moves a lock beyond the margin comparators to the next band
+                    bool inside_margins = fit.window_margin_low_v <= gain.vctl_v && gain.vctl_v <= fit.window_margin_high_v;
+                    if (inside_margins && gain.measured < weakest.measured) weakest = gain;
                 }
         }
         std::fprintf(stderr, "bandwidth_ratio: largest a = %.4f (analytic %.4f) at band %d, %.0f MHz, canceller %s\n",
                      worst.measured, worst.analytic, worst.band, worst.frequency_hz * 1e-6,
                      worst.canceller ? "on" : "bypassed");
+        if (worst.measured == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
+        if (!std::isfinite(weakest.measured)) throw strobe::FigureError("no band settles inside the margin comparators");
+        std::fprintf(stderr, "loop_gain_min: smallest a inside the margins at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
+                     weakest.band, weakest.frequency_hz * 1e-6, weakest.vctl_v, weakest.canceller ? "on" : "bypassed");
         print("bandwidth_ratio", worst.measured / (2 * M_PI));
+        print("loop_gain_max", worst.measured);
+        print("loop_gain_min", weakest.measured);
+        print("gain_points_outside_window", outside);
 
         // cold starts over the sweep
         int runs = 0;
@@ -80,12 +103,15 @@ int main(int argc, char** argv) {
                     worst_error = std::max(worst_error, std::fabs(run.settled_error_ps));
                 }
         }
-        if (settled == 0) throw strobe::FigureError("no start of the sweep settled in lock");
         std::fprintf(stderr, "sweep: %d starts, 400 to 800 MHz in 25 MHz steps, %d start phases, both canceller states\n",
                      runs, phases);
         print("harmonic_locks", harmonic);
         print("lock_failures", failures);
-        print("static_phase_error_max_ps", worst_error);
+        // with no start in lock there is no static error to print, and its row is left unmeasured
+        if (settled > 0)
+            print("static_phase_error_max_ps", worst_error);
+        else
+            std::fprintf(stderr, "static_phase_error_max_ps: no start of the sweep settled in lock, so none is printed\n");
 
         print("block_area_um2", fit.block_area_um2);
         for (const auto& cell : strobe::leaf_cells) print("area_" + cell + "_um2", fit.area_um2.at(cell));

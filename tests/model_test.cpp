@@ -170,6 +170,13 @@ void test_decay_gain() {
     };
     refused_decay(std::vector<double>(50, 0.0), "no step");
     refused_decay({0.03, 0.02, 0.01}, "too few cycles");
+    std::vector<double> fast, ringing;
+    for (int k = 0; k < 20; ++k) {
+        fast.push_back(0.001 + 0.050 * std::pow(0.3, k));
+        ringing.push_back(-0.040 * std::pow(-0.2, k));
+    }
+    near(strobe::decay_gain(fast, 0.001), 0.7, 1e-9, "decay within a few cycles");
+    near(strobe::decay_gain(ringing, 0), 1.2, 1e-9, "decay that overshoots");
     std::vector<double> growing;
     for (int k = 0; k < 50; ++k) growing.push_back(0.001 * std::pow(1.1, k));
     refused_decay(growing, "a growing error");
