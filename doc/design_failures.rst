@@ -526,3 +526,89 @@ line's delay gain at the lock point spreads about 6 times between ss and ff,
 so even a charge gain of 1 would leave a ratio of 9.8 between the extremes
 against the 10.3 that 0.03 and 0.31 allow. The spread of the V-to-I gain
 must come down before the canceller's gain can close R13.
+
+Loop gain at ss with the canceller on
+-------------------------------------
+
+The per-cycle gain with the canceller on was about 0.010 at ss against the
+0.03 wanted. It is the bypassed gain (0.023) times the one-cycle charge gain
+(0.38 to 0.43). A DC sweep of ``replica_bias`` alone puts the ratio of the
+V-to-I gain G to the reference current at about 1.47 per volt at the ss lock
+point (0.97 V) and 1.6 per volt at the ff lock point (0.88 V), so the 2.85
+times spread of the delay gain between ss and ff does not come from G, and
+more degeneration cannot remove it. The pump fraction also falls with vctl,
+from 2.3 at 0.55 V to 1.7 at 0.97 V at ss, which adds about 1.3 times to the
+spread between ss at 800 MHz and ff at 400 MHz. The attempts below were made
+on the schematic with the decks of the pump bench.
+
+*Phase 1 held to the fall of tap7.* At ss the UP pulse ends about 450 ps and
+the DN pulse about 545 ps after the ref edge, but phase 1 closed about 420 ps
+after it, and phase 2 rose to only 1.07 V. The extra UP charge of a late fb
+edge, which comes at the end of the pulse, was left on the pump node until
+the next cycle. Phase 1 now ends at the fall of tap7 (135 degrees) instead
+of the rise of tap2, and it closes about 735 ps after the ref edge at ss and
+630 ps at ff. At ff, phi4 still starts 135 ps after phase 1 has closed.
+Phase 2 lies inside phase 1 and only joins C2 to the pump node earlier. The
+change was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - bypassed step, low / high vctl (mV)
+     - 0.725 / 1.009
+     - 0.725 / 1.008
+     - 1.461 / 2.391
+     - 1.474 / 2.378
+   * - charge gain, low / high vctl
+     - 0.38 / 0.43
+     - 0.68 / 0.56
+     - 0.96 / 0.53
+     - 0.83 / 0.53
+   * - ripple bypassed / on (mV)
+     - 3.91 / 2.73
+     - 3.96 / 2.72
+     - 5.19 / 1.75
+     - 5.15 / 1.76
+   * - ripple ratio
+     - 0.698
+     - 0.686
+     - 0.337
+     - 0.341
+   * - static offset bypassed / on (ps)
+     - −9.3 / −9.2
+     - −12.4 / −11.0
+     - +30.2 / +29.1
+     - +31.1 / +31.8
+
+The gains and steps before the change come from the gain deck on the previous
+canceller, and the ripple and offsets before it from the pump bench figures
+in the README. The full sign-off run gave ripple ratios of 0.695 at ss and
+0.323 at ff. With the charge gain at the ss lock point near 0.6,
+the gain with the canceller on at ss is about 0.014, still under 0.03. Tap2
+now carries only the phase 2 inverter, and the line bench's copy of the
+canceller's tap loads follows. The line bench at ss gave 1.183 to 4.626 ns,
+a band overlap of 12.8 % and a tap spacing error of 1.84 % over the five
+input conditions (1.91 % before). At ff it gave 0.690 to 2.994 ns and 41.3 %,
+as before, and 1.36 % at the default input. Its run of the other four input
+conditions at ff was stopped by the bench's 15 minute limit. The ripple ratio at ff rose from
+0.337 to 0.341 (0.323 in the full run), past the stretch of 0.33.
+
+Both ``signoff sim`` runs of the pump bench hit the bench's 15 minute limit
+with the machine full, after the gain deck had finished. The loop decks of
+the same run folders were run to their end with ngspice directly (540 s of
+CPU at ss and 607 s at ff), and the figures come from ``pump_measure`` on
+their output.
+
+*One more pump unit (m times 7/6).* A seventh unit of ``xpu`` on top of the
+phase 1 change raised the bypassed step at ss to 0.830 / 1.163 mV and at ff
+to 1.615 / 2.853 mV. The charge gain was 0.67 / 0.56 at ss, but fell to
+0.83 / 0.49 at ff, under the 0.5 that the canceller must hold. The cause of
+that fall was not examined. The ripple ratio was 0.694 at ss (3.77 / 2.62 mV) and
+0.288 at ff (6.07 / 1.75 mV). The gain with the canceller on at ss would be
+only about 0.015, and at ff at 400 MHz the bypassed gain would rise from
+0.226 to about 0.26. The change was not kept.

@@ -37,7 +37,7 @@ xpenb en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * half the pfet width for a centred threshold
 xnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* phase 1, tap7 to tap2
+* phase 1, tap7 rising to tap7 falling
 * parallel pull-up of the gated tap7 nand
 xpg7a g7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * same as xpg7a
@@ -47,16 +47,13 @@ xng7a g7 tap7 g7x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * same as xng7a
 xng7b g7x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Phase 1 also waits for phi4 to fall, so the pump node never meets vctl whatever the skew between tap3 and tap7.
-* three series pull-ups, wide enough for a sharp start
+* Phase 1 ends at the fall of tap7, not at tap2, because at ss the UP and DN pulses end 130 to 230 ps after tap2.
+* two series pull-ups, wide enough for a sharp start
 xpp1a p1a g7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * same as xpp1a
-xpp1b p1b tap2 p1a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* same as xpp1a
-xpp1c phi1 phi4 p1b vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* parallel pull-down ends phase 1 fast at tap2
+xpp1c phi1 phi4 p1a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* parallel pull-down
 xnp1a phi1 g7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* same as xnp1a
-xnp1b phi1 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * same as xnp1a
 xnp1c phi1 phi4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * drives the pfet of the pump switch
@@ -65,7 +62,7 @@ xpp1i phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnp1i phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * phase 2, tap2 to tap3
-* long channel delays the start of phase 2 past the end of phase 1
+* long channel delays the start of phase 2
 xpt2 t2b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * long channel, as xpt2
 xnt2 t2b tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -141,7 +138,7 @@ xns13 in phi1 n13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xps13 in phi1b n13 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sample switch, phase 2
-* moves the charge of a pulse that outlasts phase 1 from the pump node to C2
+* joins C2 to the pump node for the last part of phase 1
 xnsam in phi2 n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice the nfet
 xpsam in phi2b n2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -77,8 +77,8 @@ xg8_p vload tap8 vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xg8_n 0 tap8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * canceller phase logic on taps 2 3 4 7
-xc2_p vload tap2 vload vload sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=9.32 ps=9.32
-xc2_n 0 tap2 0 0 sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.27 as=0.27 pd=2.76 ps=2.76
+xc2_p vload tap2 vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc2_n 0 tap2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc3_p vload tap3 vload vload sky130_fd_pr__pfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=7.32 ps=7.32
 xc3_n 0 tap3 0 0 sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.41 as=0.41 pd=3.66 ps=3.66
 xc4_p vload tap4 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
