@@ -612,3 +612,12 @@ that fall was not examined. The ripple ratio was 0.694 at ss (3.77 / 2.62 mV) an
 0.288 at ff (6.07 / 1.75 mV). The gain with the canceller on at ss would be
 only about 0.015, and at ff at 400 MHz the bypassed gain would rise from
 0.226 to about 0.26. The change was not kept.
+
+*Phase 2 removed.* With phase 1 covering the whole pulse, the phase 2
+generator and its sample switch were taken out on top of the phase 1 change,
+to lower the capacitance of the pump node and save 10 transistors. C2 then
+joins the stack only through the join switch. The charge gain was
+0.69 / 0.58 at ss and 0.77 / 0.54 at ff. The ripple was 4.02 / 2.84 mV at ss
+(ratio 0.706) and 5.26 / 1.74 mV at ff (ratio 0.330), and the canceller drew
+0.246 mW at ff instead of 0.284 mW. The gain at ss rose by only 2 to 3 %,
+while the ripple ratio at ss became worse, so the change was not kept.
