@@ -604,6 +604,12 @@ the same run folders were run to their end with ngspice directly (540 s of
 CPU at ss and 607 s at ff), and the figures come from ``pump_measure`` on
 their output.
 
+At tt the gain deck gave a charge gain of 0.79 / 0.67 (0.78 / 0.58 before)
+and a bypassed step of 0.986 / 1.408 mV. The loop bench at ss was started
+on this change, but it had not finished when it reached its 40 minute limit,
+with the machine full, so the closed-loop settling at ss with the change is
+not known.
+
 *One more pump unit (m times 7/6).* A seventh unit of ``xpu`` on top of the
 phase 1 change raised the bypassed step at ss to 0.830 / 1.163 mV and at ff
 to 1.615 / 2.853 mV. The charge gain was 0.67 / 0.56 at ss, but fell to
