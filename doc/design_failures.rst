@@ -605,7 +605,10 @@ CPU at ss and 607 s at ff), and the figures come from ``pump_measure`` on
 their output.
 
 At tt the gain deck gave a charge gain of 0.79 / 0.67 (0.78 / 0.58 before)
-and a bypassed step of 0.986 / 1.408 mV. The loop bench at ss was started
+and a bypassed step of 0.986 / 1.408 mV. Its loop deck, also run directly
+after the bench's limit, gave a ripple of 3.23 / 0.93 mV (ratio 0.287, 0.266
+before), static offsets of +19.8 / +10.8 ps as before, and 0.826 mW in the
+PFD, pump and canceller. The loop bench at ss was started
 on this change, but it had not finished when it reached its 40 minute limit,
 with the machine full, so the closed-loop settling at ss with the change is
 not known.
