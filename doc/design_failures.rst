@@ -588,15 +588,16 @@ change was kept.
 The gains and steps before the change come from the gain deck on the previous
 canceller, and the ripple and offsets before it from the pump bench figures
 in the README. The full sign-off run gave ripple ratios of 0.695 at ss and
-0.323 at ff. With the charge gain at the ss lock point near 0.6,
-the gain with the canceller on at ss is about 0.014, still under 0.03. Tap2
-now carries only the phase 2 inverter, and the line bench's copy of the
+0.323 at ff, so the ratio at ff now misses the stretch of 0.33. With the
+charge gain at the ss lock point near 0.6, the gain with the canceller on at
+ss is about 0.014, still under 0.03.
+
+Tap2 now carries only the phase 2 inverter, and the line bench's copy of the
 canceller's tap loads follows. The line bench at ss gave 1.183 to 4.626 ns,
 a band overlap of 12.8 % and a tap spacing error of 1.84 % over the five
 input conditions (1.91 % before). At ff it gave 0.690 to 2.994 ns and 41.3 %,
 as before, and 1.36 % at the default input. Its run of the other four input
-conditions at ff was stopped by the bench's 15 minute limit. The ripple ratio at ff rose from
-0.337 to 0.341 (0.323 in the full run), past the stretch of 0.33.
+conditions at ff was stopped by the bench's 15 minute limit.
 
 Both ``signoff sim`` runs of the pump bench hit the bench's 15 minute limit
 with the machine full, after the gain deck had finished. The loop decks of
@@ -608,17 +609,16 @@ At tt the gain deck gave a charge gain of 0.79 / 0.67 (0.78 / 0.58 before)
 and a bypassed step of 0.986 / 1.408 mV. Its loop deck, also run directly
 after the bench's limit, gave a ripple of 3.23 / 0.93 mV (ratio 0.287, 0.266
 before), static offsets of +19.8 / +10.8 ps as before, and 0.826 mW in the
-PFD, pump and canceller. The loop bench at ss was started
-on this change, but it had not finished when it reached its 40 minute limit,
-with the machine full, so the closed-loop settling at ss with the change is
-not known.
+PFD, pump and canceller. The loop bench at ss was started on this change,
+but it had not finished when it reached its 40 minute limit with the machine
+full, so the closed-loop settling at ss with the change is not known.
 
 *One more pump unit (m times 7/6).* A seventh unit of ``xpu`` on top of the
 phase 1 change raised the bypassed step at ss to 0.830 / 1.163 mV and at ff
 to 1.615 / 2.853 mV. The charge gain was 0.67 / 0.56 at ss, but fell to
-0.83 / 0.49 at ff, under the 0.5 that the canceller must hold. The cause of
-that fall was not examined. The ripple ratio was 0.694 at ss (3.77 / 2.62 mV) and
-0.288 at ff (6.07 / 1.75 mV). The gain with the canceller on at ss would be
+0.83 / 0.49 at ff, under the 0.5 that the canceller must hold, and the
+cause of that fall was not examined. The ripple ratio was 0.694 at ss
+(3.77 / 2.62 mV) and 0.288 at ff (6.07 / 1.75 mV). The gain with the canceller on at ss would be
 only about 0.015, and at ff at 400 MHz the bypassed gain would rise from
 0.226 to about 0.26. The change was not kept.
 
