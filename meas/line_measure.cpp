@@ -192,25 +192,15 @@ Options parse(int argc, char** argv) {
     if (argc < 2) throw meas::MeasureError("usage: line_measure sweep|lock --period S --vdd V [options] FOLDER");
     options.mode = argv[1];
     if (options.mode != "sweep" && options.mode != "lock") throw meas::MeasureError("unknown mode " + options.mode);
-    for (int i = 2; i < argc; ++i) {
-        std::string flag = argv[i];
-        if (flag.rfind("--", 0) != 0) {
-            options.folder = flag;
-            continue;
-        }
-        if (flag == "--spacing-only") {
-            options.spacing_only = true;
-            continue;
-        }
-        if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
-        std::string value = argv[++i];
-        if (flag == "--period") options.period = meas::option_number(value, flag);
-        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
-        else if (flag == "--conditions") options.conditions = static_cast<int>(meas::option_number(value, flag));
-        else if (flag == "--edge") options.edge = static_cast<std::size_t>(meas::option_number(value, flag));
-        else if (flag == "--start") options.start = value;
-        else throw meas::MeasureError("unknown option " + flag);
-    }
+    auto line = meas::parse_command_line(argc, argv, 2, {"--period", "--vdd", "--conditions", "--edge", "--start"},
+                                         {"--spacing-only"});
+    options.folder = line.positional;
+    options.spacing_only = line.has("--spacing-only");
+    options.period = line.number("--period", options.period);
+    options.vdd = line.number("--vdd", options.vdd);
+    options.conditions = static_cast<int>(line.number("--conditions", options.conditions));
+    options.edge = static_cast<std::size_t>(line.number("--edge", options.edge));
+    options.start = line.text("--start", options.start);
     if (options.folder.empty()) throw meas::MeasureError("no run folder given");
     if (options.period <= 0) throw meas::MeasureError("--period must be positive");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");

@@ -21,27 +21,18 @@ struct Options {
 };
 
 Options parse(int argc, char** argv) {
+    auto line = meas::parse_command_line(
+        argc, argv, 1, {"--period", "--vdd", "--lock-limit", "--settle-limit", "--figure-cycles", "--lock-cycles"},
+        {"--bypass"});
     Options options;
-    for (int i = 1; i < argc; ++i) {
-        std::string flag = argv[i];
-        if (flag.rfind("--", 0) != 0) {
-            options.file = flag;
-            continue;
-        }
-        if (flag == "--bypass") {
-            options.bypass = true;
-            continue;
-        }
-        if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
-        const char* value = argv[++i];
-        if (flag == "--period") options.period = meas::option_number(value, flag);
-        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
-        else if (flag == "--lock-limit") options.lock_limit = meas::option_number(value, flag);
-        else if (flag == "--settle-limit") options.settle_limit = meas::option_number(value, flag);
-        else if (flag == "--figure-cycles") options.figure_cycles = static_cast<std::size_t>(meas::option_number(value, flag));
-        else if (flag == "--lock-cycles") options.lock_cycles = static_cast<std::size_t>(meas::option_number(value, flag));
-        else throw meas::MeasureError("unknown option " + flag);
-    }
+    options.file = line.positional;
+    options.bypass = line.has("--bypass");
+    options.period = line.number("--period", options.period);
+    options.vdd = line.number("--vdd", options.vdd);
+    options.lock_limit = line.number("--lock-limit", options.lock_limit);
+    options.settle_limit = line.number("--settle-limit", options.settle_limit);
+    options.figure_cycles = static_cast<std::size_t>(line.number("--figure-cycles", options.figure_cycles));
+    options.lock_cycles = static_cast<std::size_t>(line.number("--lock-cycles", options.lock_cycles));
     if (options.file.empty()) throw meas::MeasureError("no waveform file given");
     if (options.period <= 0) throw meas::MeasureError("--period must be positive");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");

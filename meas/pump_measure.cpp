@@ -19,21 +19,13 @@ struct Options {
 };
 
 Options parse(int argc, char** argv) {
+    auto line = meas::parse_command_line(argc, argv, 1, {"--period", "--vdd", "--enable-time", "--cycles"});
     Options options;
-    for (int i = 1; i < argc; ++i) {
-        std::string flag = argv[i];
-        if (flag.rfind("--", 0) != 0) {
-            options.file = flag;
-            continue;
-        }
-        if (i + 1 >= argc) throw meas::MeasureError(flag + " needs a value");
-        const char* value = argv[++i];
-        if (flag == "--period") options.period = meas::option_number(value, flag);
-        else if (flag == "--vdd") options.vdd = meas::option_number(value, flag);
-        else if (flag == "--enable-time") options.enable_time = meas::option_number(value, flag);
-        else if (flag == "--cycles") options.cycles = static_cast<std::size_t>(meas::option_number(value, flag));
-        else throw meas::MeasureError("unknown option " + flag);
-    }
+    options.file = line.positional;
+    options.period = line.number("--period", options.period);
+    options.vdd = line.number("--vdd", options.vdd);
+    options.enable_time = line.number("--enable-time", options.enable_time);
+    options.cycles = static_cast<std::size_t>(line.number("--cycles", options.cycles));
     if (options.file.empty()) throw meas::MeasureError("no waveform file given");
     if (options.period <= 0) throw meas::MeasureError("--period must be positive");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");

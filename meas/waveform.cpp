@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -160,6 +161,38 @@ double option_number(const std::string& text, const std::string& flag) {
     if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
         throw MeasureError(flag + " needs a number, got " + text);
     return value;
+}
+
+double CommandLine::number(const std::string& flag, double fallback) const {
+    auto found = values.find(flag);
+    return found == values.end() ? fallback : option_number(found->second, flag);
+}
+
+std::string CommandLine::text(const std::string& flag, const std::string& fallback) const {
+    auto found = values.find(flag);
+    return found == values.end() ? fallback : found->second;
+}
+
+CommandLine parse_command_line(int argc, const char* const* argv, int first,
+                               const std::set<std::string>& valued,
+                               const std::set<std::string>& switches) {
+    CommandLine line;
+    for (int i = first; i < argc; ++i) {
+        std::string flag = argv[i];
+        if (flag.rfind("--", 0) != 0) {
+            line.positional = flag;
+            continue;
+        }
+        if (switches.count(flag)) {
+            line.switches.insert(flag);
+            continue;
+        }
+        if (!valued.count(flag)) throw MeasureError("unknown option " + flag);
+        if (i + 1 >= argc || std::string(argv[i + 1]).rfind("--", 0) == 0)
+            throw MeasureError(flag + " needs a value");
+        line.values[flag] = argv[++i];
+    }
+    return line;
 }
 
 }  // namespace meas

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -58,5 +59,21 @@ double time_average(const std::vector<double>& time, const std::vector<double>& 
 
 // value of a numeric command-line option, finite and with nothing after it
 double option_number(const std::string& text, const std::string& flag);
+
+// command line of a measurement tool: --flag value pairs, bare switches and one positional argument
+struct CommandLine {
+    std::map<std::string, std::string> values;
+    std::set<std::string> switches;
+    std::string positional;
+
+    bool has(const std::string& flag) const { return switches.count(flag) != 0; }
+    double number(const std::string& flag, double fallback) const;
+    std::string text(const std::string& flag, const std::string& fallback) const;
+};
+
+// A repeated flag or a second positional argument replaces the earlier one.
+CommandLine parse_command_line(int argc, const char* const* argv, int first,
+                               const std::set<std::string>& valued,
+                               const std::set<std::string>& switches = {});
 
 }  // namespace meas

@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -130,6 +131,31 @@ void test_option_number() {
     throws([] { meas::option_number("", "--vdd"); }, "empty option is refused");
     throws([] { meas::option_number("1.8V", "--vdd"); }, "option with a trailing unit is refused");
     throws([] { meas::option_number("inf", "--vdd"); }, "infinite option is refused");
+}
+
+void test_command_line() {
+    const std::set<std::string> valued = {"--period", "--vdd", "--start"};
+    const std::set<std::string> switches = {"--bypass"};
+    auto parse = [&](std::vector<const char*> words) {
+        words.insert(words.begin(), "tool");
+        return meas::parse_command_line(static_cast<int>(words.size()), words.data(), 1, valued, switches);
+    };
+
+    auto line = parse({"--period", "1.25e-9", "--bypass", "run/loop.txt", "--vdd", "-1.8", "--start", "plan.spice"});
+    near(line.number("--period", 0), 1.25e-9, 0, "period from its pair");
+    near(line.number("--vdd", 0), -1.8, 0, "negative value after its flag");
+    check(line.text("--start", "") == "plan.spice", "text option kept as given");
+    check(line.has("--bypass"), "switch seen");
+    check(line.positional == "run/loop.txt", "positional argument between options");
+    near(parse({"--vdd", "1.71"}).number("--period", 2.5e-9), 2.5e-9, 0, "absent flag keeps its default");
+    check(!parse({"--vdd", "1.71"}).has("--bypass"), "absent switch is off");
+    check(parse({"--bypass", "run"}).positional == "run", "switch leaves the next word alone");
+    near(parse({"--vdd", "1.71", "--vdd", "1.89"}).number("--vdd", 0), 1.89, 0, "repeated flag keeps the last value");
+
+    throws([&] { parse({"--period", "1e-9", "--cycles", "16", "run"}); }, "unknown flag is refused");
+    throws([&] { parse({"run", "--period"}); }, "flag without its value at the end is refused");
+    throws([&] { parse({"--period", "--vdd", "1.8", "run"}); }, "flag followed by another flag is refused");
+    throws([&] { parse({"--vdd", "1.8V"}).number("--vdd", 0); }, "garbled value is refused when read");
 }
 
 // a whole loop record for the command-line tool
@@ -263,6 +289,7 @@ int main(int argc, char** argv) {
     test_duty_and_average();
     test_parse();
     test_option_number();
+    test_command_line();
     test_tool(argv[1], argv[2]);
     return finish("meas");
 }
