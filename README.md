@@ -100,6 +100,16 @@ The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS
 
 The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
 
+## Planted faults
+
+A planted fault is a patch in `tests/faults/` that `signoff run --only faults` applies to a copy of the project. The row it names must pass on the clean copy and fail on the patched one at the row's corners.
+
+| patch | slip | row | band overlap with the slip, tt / ss / ff (%) |
+|---|---|---|---|
+| `band_switch_gate.patch` | the switches of the four-unit band capacitors in `delay_stage` take their gate from b1 in place of b2 | `band_overlap` (at least 10 %) | −23.2 / −33.4 / −13.1 |
+
+With this slip b1 switches six units onto each output and b2 none, so band 2 starts well above the slowest delay of band 1. The figures come from the patched line bench on the schematic in the fault run, against 26.6, 12.8 and 41.3 % clean. With three corners side by side the patched bench took 15 to 17 minutes a corner, which is why the line bench is allowed 40 minutes. The pump-mirror, logic and layout faults are not built yet.
+
 ## Files
 
 | path | contents |
@@ -114,5 +124,6 @@ The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the l
 | `benches/dev/` | the behavioural loop deck |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code |
+| `tests/faults/` | planted faults, one patch each |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
