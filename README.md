@@ -108,7 +108,7 @@ A planted fault is a patch in `tests/faults/` that `signoff run --only faults` a
 |---|---|---|---|
 | `band_switch_gate.patch` | the switches of the four-unit band capacitors in `delay_stage` take their gate from b1 in place of b2 | `band_overlap` (at least 10 %) | −23.2 / −33.4 / −13.1 |
 
-With this slip b1 switches six units onto each output and b2 none, so band 2 starts well above the slowest delay of band 1. The figures come from the patched line bench on the schematic in the fault run, against 26.6, 12.8 and 41.3 % clean. With three corners side by side the patched bench took 15 to 17 minutes a corner, which is why the line bench is allowed 40 minutes. The pump-mirror, logic and layout faults are not built yet.
+With this slip b1 switches six units onto each output and b2 none, so band 2 starts well above the slowest delay of band 1. The figures come from the patched line bench on the schematic in the fault run, against 26.6, 12.8 and 41.3 % clean. With three corners side by side the patched bench took 15 to 17 minutes a corner, which is why the line bench is allowed 40 minutes. The fault check itself has not passed yet, because its clean copy reruns every row of the specification and had not finished after signoff's 60 minutes with three cores on a shared machine. The pump-mirror, logic and layout faults are not built yet.
 
 ## Files
 
