@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The model, noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -33,18 +33,24 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | interpolator glitches | 0 | 0 | 0 (full sign-off run) | 0 | interp |
 | edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | | | interp |
 | power of both interpolators (mW) | 1.67 | 1.36 | | 1.8 share at tt | interp |
-| ripple bypassed / canceller on (mV) | 3.24 / 0.86 | 3.91 / 2.73 | 5.19 / 1.75 | | pump |
-| ripple ratio | 0.266 | 0.698 | 0.337 | ≤ 0.5 (0.33 stretch) | pump |
-| one-cycle charge gain, low / high vctl | 0.78 / 0.58 | 0.38 / 0.43 | 0.96 / 0.54 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +19.7 / +10.7 | −9.3 / −9.2 | +30.2 / +29.1 | | pump |
+| ripple bypassed / canceller on (mV) | 3.23 / 0.93 | 3.96 / 2.72 | 5.15 / 1.76 | | pump |
+| ripple ratio | 0.287 | 0.686 | 0.341 | ≤ 0.5 (0.33 stretch) | pump |
+| one-cycle charge gain, low / high vctl | 0.79 / 0.67 | 0.68 / 0.56 | 0.83 / 0.53 | 0.5 to 1 | pump |
+| static offset bypassed / on (ps) | +19.8 / +10.8 | −12.4 / −11.0 | +31.1 / +31.8 | | pump |
 | locked | 1 | 0 (still settling) | 1 | 1 | loop |
 | static phase error at ref and fb (ps) | 8.8 (fb late) | 18.4 (fb early, drifting) | 32.0 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | 10.6 | −16.4 | 32.9 | | loop |
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.22 | 4.37 | 0.20 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.46 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.241 | 7.125 | 9.531 | ≤ 8 at tt | loop |
+| lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
+| loop bandwidth over input frequency, worst band and frequency | 0.026 | 0.012 | 0.045 | ≤ 0.05 | model |
+| harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
+| worst static phase error over the sweep, both canceller states (ps) | 26.6 | 11.8 | 38.6 | ≤ 50 | model |
+| device area of every block (µm²) | 2132 | | | reported | model |
+| logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
+The pump figures come from the pump bench's decks after the canceller's phase 1 was held to the fall of tap7 (`doc/design_failures.rst`, loop gain at ss), run with ngspice in the bench's run folders because the machine was full and `signoff sim` stopped the loop deck at the bench's limit; the ss loop has not been rerun since that change. The model figures come from `signoff sim signoff/dll.toml model` at each corner, on fits measured before that change, so the ss model figures still carry the old charge gain; the model is an event simulation of edges on those fits (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic figures come from `signoff sim signoff/dll.toml logic` after the two logic repairs noted below. The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
 
 The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
 
@@ -58,6 +64,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
+| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 463 s of ngspice, about 10 s of model |
 | logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1 s, and 1 minute for the first build |
 
 The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
@@ -66,7 +73,7 @@ The CPU times were taken with eight runs sharing an 8-core machine, which is abo
 
 The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a fixed fraction m of the stage current through `replica_bias`, so a depends mainly on the period, g_c and the V-to-I transconductance.
 
-The loop capacitor is 0.6 pF, so vctl carries about 1.1 pF at tt while bypassed (C1 to C3 follow vctl then). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and the K_dl of a held-vctl line deck run during the canceller's design, since replaced by the line bench (schematic):
+The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and the K_dl of a held-vctl line deck run during the canceller's design, since replaced by the line bench (schematic):
 
 | corner, input | band, vctl at lock | K_dl (ns/V) | a bypassed | a with the canceller on |
 |---|---|---|---|---|
@@ -122,15 +129,27 @@ A lock counts when it holds for 512 input cycles with the mean error of the last
 |---|---|---|
 | cold_start_400mhz, cold_start_600mhz, cold_start_800mhz | reset and CTRL enable, on the typical set at two start phases and on the ss-like and ff-like sets | pass |
 | edge_band_drift | typical set at the period that puts the lock point of band 1 between `window.low_v` and `window.margin_low_v`; after the move to band 2, line delay × 1.08 and pump × 0.9, then × 0.93 and × 1.1, in 20 µs legs | pass |
-| frequency_step_400_700mhz_ff | ff-like set, locked at 400 MHz, input stepped to 700 MHz | MISS |
+| frequency_step_400_700mhz_ff | ff-like set, locked at 400 MHz, input stepped to 700 MHz | pass |
 | clk_en_gated_through_abort | typical set, 800 to 600 MHz while locked in band 1, which cannot hold 1.67 ns | pass |
 | harmonic_start_aborts | typical set, 800 MHz, band_override at band 7, whose fastest delay is over 2T | pass |
 | no_calibration_200mhz | typical set, period beyond the slowest band; must end in `cal_fail`, never locked | pass |
-| no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | MISS |
+| no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | pass |
 | loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
 | registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
 
-Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic pattern and aborts to band 0 again, so the search never ends in FAIL. After the step to 700 MHz, LOCKING returns to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING does not look at the window. That lock is lost 8 cycles later, and the lock that holds comes 3.75 µs after the step, in band 3.
+The first run of the bench missed two cases, both in the logic, and `doc/design_failures.rst` has the notes. At 1.5 GHz every DECIDE in band 0 saw a harmonic pattern and aborted to band 0 again, so the search never ended in FAIL; a second wrong reading in band 0 in a row now ends in FAIL. After the step to 700 MHz, LOCKING returned to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING did not look at the window; it now counts a sample with a window flag as bad and moves the band when a flag is held for eight cycles, as TRACK does.
+
+## Planted faults
+
+A planted fault is a patch in `tests/faults/` that the `faults` check of `signoff run` applies to a copy of the project. The row it names must pass on the clean copy and fail on the patched one at one of the row's corners at least.
+
+| patch | slip | row | on the patched copy (schematic) |
+|---|---|---|---|
+| `band_switch_gate.patch` | the switches of the four-unit band capacitors in `delay_stage` take their gate from b1 in place of b2 | `band_overlap` (at least 10 %) | −23.2 / −33.4 / −13.1 % at tt / ss / ff (line bench) |
+| `pump_sink_length.patch` | the pump's sink mirror at the minimum length in place of 0.5 µm | `lock_time` (at most 20 µs) | no lock at 400 MHz within 200 µs at ff, and 272 of 272 starts of the sweep fail (model bench) |
+| `logic_harmonic_reset.patch` | the sticky harmonic flag loses its asynchronous reset | `logic_reset` (no unknown output) | one unknown output, STATUS bit 2 (reset test) |
+
+With the band slip the line bench took 15 to 17 minutes a corner with three corners side by side, so the line bench is allowed 40 minutes. The layout fault comes with the drawn pump.
 
 ## Files
 
@@ -148,6 +167,6 @@ Both misses are in the logic. At 1.5 GHz every DECIDE in band 0 sees a harmonic 
 | `benches/dev/` | the behavioural loop deck |
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader and `model_run` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
-| `tests/` | tests of the measurement code, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table, design failure notes, the model's reference and the model fit notes |
