@@ -48,9 +48,10 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | worst static phase error over the sweep, both canceller states (ps) | 26.6 | 11.8 | 38.6 | ≤ 50 | model |
 | device area of every block (µm²) | 2132 | | | reported | model |
+| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.026 (0.165) | 0.016 (0.075) | 0.053 (0.286) | 0.03 to 0.31 (architecture) | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-The pump figures come from the pump bench's decks after the canceller's phase 1 was held to the fall of tap7 (`doc/design_failures.rst`, loop gain at ss), run with ngspice in the bench's run folders because the machine was full and `signoff sim` stopped the loop deck at the bench's limit; the ss loop has not been rerun since that change. The model figures come from `signoff sim signoff/dll.toml model` at each corner, on fits measured before that change, so the ss model figures still carry the old charge gain; the model is an event simulation of edges on those fits (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic figures come from `signoff sim signoff/dll.toml logic` after the two logic repairs noted below. The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
+The pump figures come from the pump bench's decks after the canceller's phase 1 was held to the fall of tap7 (`doc/design_failures.rst`, loop gain at ss), run with ngspice in the bench's run folders because the machine was full and `signoff sim` stopped the loop deck at the bench's limit; the ss loop has not been rerun since that change. The model figures come from `signoff sim signoff/dll.toml model` at each corner, at ss after that change and at tt and ff on fits measured before it (it moves only the charge gain with the canceller on, and no figure of the table comes from that path at tt or ff); the model is an event simulation of edges on those fits (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic figures come from `signoff sim signoff/dll.toml logic` after the two logic repairs noted below. The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
 
 The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
 
