@@ -80,8 +80,7 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     Start start;
     start.frequency_hz = frequency_hz;
     Loop loop(fit, start);
-    double vctl = fit.vctl_for_delay(band, loop.period_ns());
-    if (std::isnan(vctl))
+    if (std::isnan(fit.vctl_for_delay(band, loop.period_ns())))
         throw FigureError("band " + std::to_string(band) + " cannot hold " + std::to_string(loop.period_ns()) + " ns");
     // Arm with D short of T, as after RESET, because the start gate pairs edges rightly only then.
     double start_vctl = fit.vctl_for_delay(band, 0.8 * loop.period_ns());

@@ -12,6 +12,10 @@ namespace {
 constexpr int phases = 8;
 constexpr double cold_start_limit_us = 200;
 
+// the sweep of the specification's rows, 400 to 800 MHz in 25 MHz steps
+constexpr int sweep_steps = 17;
+double sweep_frequency(int step) { return 400e6 + 25e6 * step; }
+
 void print(const std::string& name, double value) {
     if (!std::isfinite(value)) throw strobe::FigureError(name + " has no value");
     std::printf("%s = %.6g\n", name.c_str(), value);
@@ -42,8 +46,8 @@ int main(int argc, char** argv) {
         strobe::Gain weakest;
         weakest.measured = INFINITY;
         int outside = 0;
-        for (int step = 0; step <= 16; ++step) {
-            double frequency = 400e6 + 25e6 * step;
+        for (int step = 0; step < sweep_steps; ++step) {
+            double frequency = sweep_frequency(step);
             auto bands = strobe::bands_holding(fit, 1e9 / frequency);
             if (bands.empty())
                 throw strobe::FigureError("no band holds the period at " + std::to_string(frequency * 1e-6) + " MHz");
@@ -62,10 +66,10 @@ int main(int argc, char** argv) {
                     if (inside_margins && gain.measured < weakest.measured) weakest = gain;
                 }
         }
+        if (worst.measured == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
         std::fprintf(stderr, "bandwidth_ratio: largest a = %.4f (analytic %.4f) at band %d, %.0f MHz, canceller %s\n",
                      worst.measured, worst.analytic, worst.band, worst.frequency_hz * 1e-6,
                      worst.canceller ? "on" : "bypassed");
-        if (worst.measured == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
         if (!std::isfinite(weakest.measured)) throw strobe::FigureError("no band settles inside the margin comparators");
         std::fprintf(stderr, "loop_gain_min: smallest a inside the margins at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
                      weakest.band, weakest.frequency_hz * 1e-6, weakest.vctl_v, weakest.canceller ? "on" : "bypassed");
@@ -80,8 +84,8 @@ int main(int argc, char** argv) {
         int failures = 0;
         int settled = 0;
         double worst_error = 0;
-        for (int step = 0; step <= 16; ++step) {
-            double frequency = 400e6 + 25e6 * step;
+        for (int step = 0; step < sweep_steps; ++step) {
+            double frequency = sweep_frequency(step);
             for (int phase = 0; phase < phases; ++phase)
                 for (bool bypass : {false, true}) {
                     auto run = strobe::cold_start(fit, frequency, phase, bypass);
