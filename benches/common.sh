@@ -36,3 +36,57 @@ bench_ngspice() {
     echo "$bench bench: $deck at $corner, ngspice $cpu s CPU, $wall s wall" >&2
     cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
 }
+
+# Decks of a bench that do not depend on one another run side by side. The first always
+# starts; each further one waits until fewer ngspice runs than cores are going on the
+# machine, so a bench never takes a core that another bench of the same sign-off holds.
+# Every transistor bench runs ngspice through run_ngspice.sh, whose processes are counted
+# by their command line (their name is bash's).
+bench_jobs=()
+
+ngspice_running() {
+    grep -las 'benches/run_ngspice[.]sh' /proc/[0-9]*/cmdline | wc -l
+}
+
+own_running() {
+    local entry n=0
+    for entry in "${bench_jobs[@]}"; do
+        kill -0 "${entry%%|*}" 2>/dev/null && n=$((n + 1))
+    done
+    echo "$n"
+}
+
+# deck from the bench's folder, run in the background in FOLDER: "." or a new folder made like
+# the run folder. signoff sets OMP_NUM_THREADS=1, which nproc would take for the core count.
+bench_spawn() {
+    local bench=$1 deck=$2 log=$3 folder=$4 cores
+    cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+    while [ "$(own_running)" -ge 1 ] && [ "$(ngspice_running)" -ge "$cores" ]; do
+        sleep 2
+    done
+    # "." is the run folder, set up already, where other decks may be reading
+    [ "$folder" = . ] || (bench_folder "$folder")
+    cp "$root/benches/$bench/$deck" "$folder/$deck"
+    (cd "$folder" && exec "$root/benches/run_ngspice.sh" "$deck" "$log") &
+    bench_jobs+=("$!|$(realpath -m "$folder/$log")|$bench|$deck")
+    # long enough for the run to show in the count before the next one asks
+    sleep 0.2
+}
+
+# waits for every spawned deck; adds their CPU to cpu_total; fails if any failed
+bench_join() {
+    local entry pid path bench deck cpu wall failed=0
+    for entry in "${bench_jobs[@]}"; do
+        IFS='|' read -r pid path bench deck <<< "$entry"
+        if ! wait "$pid"; then
+            echo "$bench bench: $deck failed at $corner, see $path" >&2
+            failed=1
+            continue
+        fi
+        read -r cpu wall < "$path.time"
+        echo "$bench bench: $deck at $corner, ngspice $cpu s CPU, $wall s wall" >&2
+        cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
+    done
+    bench_jobs=()
+    return "$failed"
+}

@@ -20,17 +20,32 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 0
 fi
 
-bench_ngspice line line_sweep.sp sweep.log
+# one run a band, side by side; the fastest delay of band b is about 1.5 ns x (1 + 0.3 b) or
+# less at every corner, which sizes the first transient of each run
+rm -rf sweep_b? lock_c?
+for band in 0 1 2 3 4 5 6 7; do
+    mkdir -p "sweep_b$band"
+    printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
+        "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')" > "sweep_b$band/bands.spice"
+    bench_spawn line line_sweep.sp sweep.log "sweep_b$band"
+done
+bench_join
+mv sweep_b?/sweep_1?? .
 "$measure" sweep --period "$period" --vdd "$vdd" --start plan.spice .
 
-# default input, then the corners of the input range in a run of their own
-{ cat plan.spice; printf '.csparam first_condition=0\n.csparam conditions=1\n'; } > start.spice
-bench_ngspice line line_lock.sp lock.log
-{ cat plan.spice; printf '.csparam first_condition=1\n.csparam conditions=5\n'; } > start.spice
-if ! bench_ngspice line line_lock.sp corners.log; then
+# the default input (condition 0) and the four corners of the input range, one run each, side by side
+for condition in 0 1 2 3 4; do
+    mkdir -p "lock_c$condition"
+    { cat plan.spice; printf '.csparam first_condition=%d\n.csparam conditions=%d\n' "$condition" $((condition + 1)); } \
+        > "lock_c$condition/start.spice"
+    bench_spawn line line_lock.sp lock.log "lock_c$condition"
+done
+if ! bench_join; then
+    mv lock_c?/lock_1?? . 2>/dev/null || true
     "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --edge 20 . >&2 || true
-    echo "line bench: the line did not lock at every corner of the input range, see corners.log" >&2
+    echo "line bench: the line did not lock at every condition of the input range, see lock_c*/lock.log" >&2
     exit 1
 fi
+mv lock_c?/lock_1?? .
 "$measure" lock --period "$period" --vdd "$vdd" --conditions 5 --edge 20 .
 echo "ngspice_cpu_s = $cpu_total"

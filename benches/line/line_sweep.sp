@@ -1,5 +1,5 @@
 line bench, delay of the line against band and vctl
-* run by benches/line/line.sh in a run folder holding header.spice, cells.spice and a link to spice/
+* run by benches/line/line.sh in a run folder holding header.spice, cells.spice, bands.spice and a link to spice/
 
 .include header.spice
 .include cells.spice
@@ -8,6 +8,8 @@ line bench, delay of the line against band and vctl
 .include benches/line/line_dut.spice
 .option method=trap klu
 .csparam vddc={vdd}
+* first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay
+.include bands.spice
 
 .control
 set num_threads=1
@@ -15,8 +17,8 @@ set wr_singlescale
 set wr_vecnames
 compose vlist values 0.45 0.55 0.6 0.85 1.1 1.15 1.25
 let half = vddc/2
-let dfast = 1.5e-9
-let band = 0
+let dfast = dfast_start
+let band = first_band
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
@@ -33,7 +35,7 @@ let index = 0
 
 * The clock runs at 100 MHz here, because a starved stage slower than half an 800 MHz
 * period swallows pulses. Each point times the first rising edge through a settled line.
-while band < 8
+while band < last_band
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
   let bit2 = floor(band/4)

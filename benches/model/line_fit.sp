@@ -1,5 +1,5 @@
 model fit, line delay from tap0 to tap8 against band and vctl
-* run by benches/model/model.sh in a run folder holding header.spice, cells.spice and links to spice/ and benches/
+* run by benches/model/model.sh in a run folder holding header.spice, cells.spice, bands.spice and links to spice/ and benches/
 
 .include header.spice
 .include cells.spice
@@ -8,6 +8,8 @@ model fit, line delay from tap0 to tap8 against band and vctl
 .include benches/line/line_dut.spice
 .option method=trap klu
 .csparam vddc={vdd}
+* first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay
+.include bands.spice
 
 .control
 set num_threads=1
@@ -17,8 +19,8 @@ compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
 let points = length(vlist)
 echo line_points = $&points
 let half = vddc/2
-let dfast = 1.5e-9
-let band = 0
+let dfast = dfast_start
+let band = first_band
 let level = 0
 let point = 0
 let vc = 0
@@ -31,7 +33,7 @@ let d = 0
 let index = 0
 
 * 100 MHz input, so every point times one edge through a settled line
-while band < 8
+while band < last_band
   let level = vddc*(band - 2*floor(band/2))
   alter vb0 dc = $&level
   let level = vddc*(floor(band/2) - 2*floor(band/4))
