@@ -49,13 +49,13 @@ lint:
 # review cases of the control logic, in Icarus
 logic-cases:
 	mkdir -p $(BUILD)/lint
-	iverilog -g2012 -o $(BUILD)/lint/review_cases.vvp tests/logic/review_cases.sv rtl/dll_ctrl.sv
+	iverilog -g2012 -I tests/logic -o $(BUILD)/lint/review_cases.vvp tests/logic/review_cases.sv rtl/dll_ctrl.sv
 	vvp -n $(BUILD)/lint/review_cases.vvp
 
 # reset test of the control logic, in Icarus; fails on any unknown output bit or wrong reset value
 logic-reset:
 	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/reset_test.vvp tests/logic/reset_test.sv rtl/dll_ctrl.sv
+	iverilog -g2012 -I tests/logic -o $(BUILD)/logic/reset_test.vvp tests/logic/reset_test.sv rtl/dll_ctrl.sv
 	vvp -n $(BUILD)/logic/reset_test.vvp | tee $(BUILD)/logic/reset_test.log
 	grep -qx 'unknown_outputs = 0' $(BUILD)/logic/reset_test.log
 	grep -qx 'reset_failures = 0' $(BUILD)/logic/reset_test.log

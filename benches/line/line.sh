@@ -20,15 +20,9 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 0
 fi
 
-# one run a band, side by side; the fastest delay of band b is about 1.5 ns x (1 + 0.3 b) or
-# less at every corner, which sizes the first transient of each run
+# one run a band, side by side
 rm -rf sweep_b? lock_c?
-for band in 0 1 2 3 4 5 6 7; do
-    mkdir -p "sweep_b$band"
-    printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
-        "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')" > "sweep_b$band/bands.spice"
-    bench_spawn line line_sweep.sp sweep.log "sweep_b$band"
-done
+bench_spawn_bands line line_sweep.sp sweep.log sweep_b
 bench_join
 mv sweep_b?/sweep_1?? .
 "$measure" sweep --period "$period" --vdd "$vdd" --start plan.spice .

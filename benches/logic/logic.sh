@@ -9,7 +9,7 @@ figure() { sed -n "s/^$1 = \([0-9][0-9]*\)\$/\1/p" "$2"; }
 
 # reset test
 log="$run/reset_test.log"
-iverilog -g2012 -o "$run/reset_test.vvp" tests/logic/reset_test.sv rtl/dll_ctrl.sv
+iverilog -g2012 -I tests/logic -o "$run/reset_test.vvp" tests/logic/reset_test.sv rtl/dll_ctrl.sv
 if ! vvp -n "$run/reset_test.vvp" > "$log" 2>&1; then
     cat "$log" >&2
     echo "logic bench: the reset test did not finish" >&2

@@ -34,16 +34,10 @@ cat > vctl_stimulus.spice <<END
 .csparam high_start=1.19
 END
 
-# The line fit runs a band at a time (the fastest delay of band b is about 1.5 ns x (1 + 0.3 b)
-# or less at every corner, which sizes the first transient of each run); the other decks write
-# files of their own names in the run folder; all of them side by side.
+# The line fit runs a band at a time, and the other decks write files of their own names in the
+# run folder, so all of them run side by side.
 rm -rf line_b?
-for band in 0 1 2 3 4 5 6 7; do
-    mkdir -p "line_b$band"
-    printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
-        "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')" > "line_b$band/bands.spice"
-    bench_spawn model line_fit.sp line.log "line_b$band"
-done
+bench_spawn_bands model line_fit.sp line.log line_b
 bench_spawn model vctl_fit.sp vctl.log .
 bench_spawn model pump_fit.sp pump.log .
 bench_spawn model guard_fit.sp guard.log .

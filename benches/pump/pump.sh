@@ -41,8 +41,10 @@ cat > gain_stimulus.spice <<END
 END
 
 echo "pump bench: band $band" >&2
-bench_ngspice pump gain.sp gain.log
-bench_ngspice pump loop.sp loop.log
+# the gain deck and the closed loop write files of their own names, side by side
+bench_spawn pump gain.sp gain.log .
+bench_spawn pump loop.sp loop.log .
+bench_join
 echo "ngspice_cpu_s = $cpu_total"
 
 names='gain_vctl_low|gain_vctl_high|bypass_step_low_mv|bypass_step_high_mv|charge_gain_low|charge_gain_high|charge_gain'

@@ -1,18 +1,8 @@
 `timescale 1ns / 1ps
 
 module review_cases;
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [2:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_write = 1'b0;
-  logic [7:0] reg_rdata;
+  `include "dll_ctrl_port.svh"
   logic [5:0] coarse = 6'b000111;
-  logic       early = 1'b0, late = 1'b0;
-  logic       vctl_low = 1'b0, vctl_high = 1'b0, margin_low = 1'b0, margin_high = 1'b0;
-  logic [2:0] band;
-  logic       line_reset, arm, cancel_en, clk_en, locked, cal_fail;
-  logic [5:0] wgray, rgray;
 
   dll_ctrl dut (.*);
 
@@ -27,18 +17,6 @@ module review_cases;
       failed++;
       $display("FAIL %s (t = %0t)", what, $time);
     end
-  endtask
-
-  task automatic cycles(input int count);
-    repeat (count) @(posedge clk);
-  endtask
-
-  task automatic write(input logic [2:0] addr, input logic [7:0] data);
-    @(negedge clk);
-    reg_addr  = addr;
-    reg_wdata = data;
-    reg_write = ~reg_write;
-    cycles(6);
   endtask
 
   task automatic start(input logic [2:0] start_band);
