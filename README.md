@@ -20,55 +20,60 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the sign-off benches of `signoff/dll.toml` run one bench at a time with `signoff sim` at each corner, with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `cc883dc` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The benches have since been changed to run their independent decks side by side, and the line, model and pump benches then gave the same figures at tt under `signoff sim`. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| line delay inside the window (ns) | 0.898 to 3.778 | 1.183 to 4.626 | 0.691 to 2.994 | covers 1.25 to 2.5 | line |
+| line delay inside the window (ns) | 0.898 to 3.778 | 1.183 to 4.626 | 0.690 to 2.994 | covers 1.25 to 2.5 | line |
 | least band overlap (%) | 26.6 | 12.8 | 41.3 | ≥ 10 | line |
-| worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.91 | 1.42 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 8.06 (1 of 20 over) | | | ≤ 8 | line, full sign-off run |
-| ref to fb buffer skew (ps) | −1.4 | −2.6 | | 10 (tap0/tap8 share) | line |
-| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | 2.96 (full sign-off run) | ≤ 1.5 | interp |
-| interpolator glitches | 0 | 0 | 0 (full sign-off run) | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | | | interp |
-| power of both interpolators (mW) | 1.67 | 1.36 | | 1.8 share at tt | interp |
-| ripple bypassed / canceller on (mV) | 3.23 / 0.93 | 3.96 / 2.72 | 5.15 / 1.76 | | pump |
-| ripple ratio | 0.287 | 0.686 | 0.341 | ≤ 0.5 (0.33 stretch) | pump |
+| worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.84 | 1.42 | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 8.05 (1 of 20 over, best 3.41) | | | ≤ 8 | line |
+| ref to fb buffer skew (ps) | −1.4 | −2.6 | −0.8 | 10 (tap0/tap8 share) | line |
+| receiver, line and tap buffers (mW) | 4.60 | 4.07 | 5.20 | 4.3 share at tt | line |
+| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | 2.96 | ≤ 1.5 | interp |
+| interpolator glitches | 0 | 0 | 0 | 0 | interp |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | 7.4 / 6.9 | | interp |
+| power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp |
+| ripple bypassed / canceller on (mV) | 3.23 / 0.93 | 3.93 / 2.72 | 5.37 / 1.75 | | pump |
+| ripple ratio | 0.287 | 0.694 | 0.325 | ≤ 0.5 (0.33 stretch) | pump |
 | one-cycle charge gain, low / high vctl | 0.79 / 0.67 | 0.68 / 0.56 | 0.83 / 0.53 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +19.8 / +10.8 | −12.4 / −11.0 | +31.1 / +31.8 | | pump |
+| static offset bypassed / on (ps) | +19.8 / +10.8 | −9.6 / −8.2 | +28.9 / +29.7 | | pump |
 | locked | 1 | 0 (still settling) | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 8.8 (fb late) | 18.4 (fb early, drifting) | 32.0 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | 10.6 | −16.4 | 32.9 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.22 | 4.37 | 0.20 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.46 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.241 | 7.125 | 9.531 | ≤ 8 at tt | loop |
+| static phase error at ref and fb (ps) | 13.6 (fb late) | 15.4 (drifting by −5.7 ps over the last 128 cycles) | 31.5 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | 15.4 | −13.1 | 32.5 | | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.24 | 1.90 | 0.18 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.45 | 5.12 | 0.38 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.230 | 7.132 | 9.516 | ≤ 8 at tt | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
 | loop bandwidth over input frequency, worst band and frequency | 0.026 | 0.012 | 0.045 | ≤ 0.05 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 26.6 | 11.8 | 38.6 | ≤ 50 | model |
+| worst static phase error over the sweep, both canceller states (ps) | 26.9 | 11.8 | 38.6 | ≤ 50 | model |
 | device area of every block (µm²) | 2132 | | | reported | model |
-| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.026 (0.165) | 0.016 (0.075) | 0.053 (0.286) | 0.03 to 0.31 (architecture) | model |
+| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.030 (0.165) | 0.016 (0.075) | 0.053 (0.286) | 0.03 to 0.31 (architecture) | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-The pump figures come from the pump bench's decks after the canceller's phase 1 was held to the fall of tap7 (`doc/design_failures.rst`, loop gain at ss), run with ngspice in the bench's run folders because the machine was full and `signoff sim` stopped the loop deck at the bench's limit; the ss loop has not been rerun since that change. The model figures come from `signoff sim signoff/dll.toml model` at each corner, at ss after that change and at tt and ff on fits measured before it (it moves only the charge gain with the canceller on, and no figure of the table comes from that path at tt or ff); the model is an event simulation of edges on those fits (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic figures come from `signoff sim signoff/dll.toml logic` after the two logic repairs noted below. The loop figures at tt come from a run after the register writes moved one `clk_div` cycle later. A first `signoff sim` of it was stopped at the bench's 40 minutes, and the same deck then ran to its end with ngspice in that run folder (2083 s of CPU, 2198 s of wall time). The pump and line figures at tt were taken before the receiver's sense resistors and the interpolator's bias resistor moved from res_xhigh_po to res_high_po of the same value (the former overflows during gmin stepping). A later full sign-off run after that change gave ripple ratios of 0.266, 0.695 and 0.323 at tt, ss and ff.
+The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles to about −1 ps, but once the canceller is enabled at 352 ns the error moves on by about 0.1 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is about 0.010 there. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. The interp bench at ff first stopped in its band choice at 400 MHz, where no band reaches 2.5 ns at mid-window; it now lets the slowest band search below mid-window, and its ff figures come from the full sign-off run. Each miss stands in `signoff/pending` with its figures.
+The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles, but once the canceller is enabled the error moves on by about 0.05 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is only about 0.014 there. Holding the canceller's phase 1 to the fall of tap7 moved the tt static error from 8.8 to 13.6 ps. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
 
-| bench | contents | CPU a corner |
-|---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, vctl search for D = T at five input conditions; a mismatch sample searches and measures the spacing alone | 250 to 330 s, 10 to 47 s a sample |
-| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
-| pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
-| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
-| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 463 s of ngspice, about 10 s of model |
-| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1 s, and 1 minute for the first build |
+## Run time
 
-The CPU times were taken with eight runs sharing an 8-core machine, which is about 1.6 times slower per run than the same machine lightly loaded. The whole `.ci/run` on a clean clone took 38.5 minutes of wall time and 209 CPU-minutes on 8 cores, with the interp bench at ff (about 40 minutes) on the critical path.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in the full sign-off run of `cc883dc`, with eight runs sharing an 8-core machine, where the decks of each bench still ran one after another. The wall column is a `signoff sim` of the bench alone at tt on the same machine with helpers' runs beside it, after the change.
+
+| bench | contents | ngspice CPU a corner (s) | wall at tt, alone (min) |
+|---|---|---|---|
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 988 to 1217, and 73 to 206 a sample | 6.5 |
+| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz side by side | 1536 at ss, 1993 at tt, 4373 at ff | 18.7 |
+| pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 1005 to 1050 | 15 |
+| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 2326 to 2675 | about 40 |
+| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 476 of ngspice, about 10 of model | 2.5 |
+| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build | |
+
+That sign-off run spent 4967 s (83 minutes) in its `spec` check and 89 minutes in all before its `faults` check stopped on a malformed entry, with the interp bench at ff (4397 s of wall time, its two rates one after another) on the critical path. The 800 MHz run of the interp bench at ff alone takes about 2960 s, and the loop bench at ff about 2700 s, so these two now set the critical path, against the 30 minutes that CI aims at. The planted faults rerun the line, model and logic benches on patched copies after `spec`.
 
 ## Loop design
 
