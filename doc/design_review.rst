@@ -209,13 +209,17 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        1.1 pF at tt while bypassed, and the canceller's capacitors and
        switches were resized for its charge gain. The per-cycle gain with the
        canceller on is 0.035 to 0.037 at tt and 0.084 to 0.096 at ff, and
-       0.226 bypassed at 400 MHz at ff, inside 0.31. At ss it is 0.010, not
+       0.226 bypassed at 400 MHz at ff, inside 0.31. At ss it was 0.010, not
        0.03: the line's delay gain at lock spreads about six times between ss
        and ff, which leaves too little of the allowed spread for the
-       canceller's gain. Not fixed, and listed in ``signoff/pending``.
+       canceller's gain. Holding the canceller's phase 1 to the fall of tap7
+       raised the ss charge gain from 0.38/0.43 to 0.68/0.56, and the model
+       on the ss fit now gives 0.016 at least inside the margins (0.030 at
+       tt, 0.053 at ff). The ss loop run still drifts at its end. Not fixed,
+       and listed in ``signoff/pending``.
      - The pump bench's ``charge_gain`` at both window ends, the line
-       bench's K_dl at both window ends of every band, and the loop run at ss.
-       The model's ``bandwidth_ratio`` is not built yet.
+       bench's K_dl at both window ends of every band, the model bench's
+       ``bandwidth_ratio`` and ``loop_gain_min``, and the loop run at ss.
    * - R14
      - The ripple ratio of 2.0 to 2.3 came from ideal UP and DN sources with a
        10 ps DN lag. In the transistor loop the canceller barely acted: 2.14
@@ -275,7 +279,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        as wide, which with a weaker stage latch brings the worst of 20
        mismatch samples at tt from 20.6 to 15.1 % in a development harness at
        0.9 V common mode. Four times the sensing area gives about 6 % but
-       slows the fastest band so far that the delay range at ss fails. Not
-       fixed, and listed in ``signoff/pending``.
+       slows the fastest band so far that the delay range at ss fails. In
+       the last full sign-off run the worst of the 20 samples was 8.05 %, one
+       sample over, and the best 3.41 %. Not fixed, and listed in
+       ``signoff/pending``.
      - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
        in sign-off.
