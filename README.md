@@ -155,7 +155,7 @@ A planted fault is a patch in `tests/faults/` that the `faults` check of `signof
 | `pump_sink_length.patch` | the pump's sink mirror at the minimum length in place of 0.5 µm | `lock_time` (at most 20 µs) | no lock at 400 MHz within 200 µs at ff, and 272 of 272 starts of the sweep fail (model bench) |
 | `logic_harmonic_reset.patch` | the sticky harmonic flag loses its asynchronous reset | `logic_reset` (no unknown output) | one unknown output, STATUS bit 2 (reset test) |
 
-With the band slip the line bench took 15 to 17 minutes a corner with three corners side by side, so the line bench is allowed 40 minutes. The layout fault comes with the drawn pump.
+On patched copies under `signoff sim`, the line bench with the band slip took 4 minutes of wall time at ss, and the model bench with the pump slip 4 minutes at ff, each with its decks side by side. The layout fault comes with the drawn pump.
 
 ## Files
 
