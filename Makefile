@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure model model-fit headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure model model-fit settle headers dev-behavioural clean
 
 all: loop
 
@@ -34,14 +34,16 @@ check: test cosim measure
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
       $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run $(BUILD)/bin/logic_bench \
-      $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit lint logic-cases logic-reset
-	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit
+      $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare \
+      $(BUILD)/bin/model_settle lint logic-cases logic-reset
+	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit $(BUILD)/test/settle
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
 	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 	$(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/test/model_fit
+	$(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle tests/cases $(BUILD)/test/settle
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -110,6 +112,18 @@ $(BUILD)/bin/model_fit_test: tests/model_fit_test.cpp tests/check.hpp meas/model
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DMODEL_FIT_NO_MAIN -o $@ tests/model_fit_test.cpp meas/model_fit.cpp $(MEAS_SOURCES)
 
+# settling of the loop run's start, model against transistors
+SETTLE_SOURCES := meas/settle.cpp $(MEAS_SOURCES)
+SETTLE_HEADERS := meas/settle.hpp $(MEAS_HEADERS)
+
+$(BUILD)/bin/settle_compare: meas/settle_compare.cpp $(SETTLE_SOURCES) $(SETTLE_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/settle_compare.cpp $(SETTLE_SOURCES)
+
+$(BUILD)/bin/settle_test: tests/settle_test.cpp tests/check.hpp $(SETTLE_SOURCES) $(SETTLE_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ tests/settle_test.cpp $(SETTLE_SOURCES)
+
 $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
@@ -132,6 +146,12 @@ $(MODEL_LOGIC) &: rtl/dll_ctrl.sv
 $(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
+
+settle: $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle
+
+$(BUILD)/bin/model_settle: model/settle_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(SETTLE_SOURCES) $(SETTLE_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/settle_run.cpp $(MODEL_SOURCES) $(SETTLE_SOURCES) $(MODEL_LOGIC) -pthread
 
 # logic bench around the model
 logic-bench: $(BUILD)/bin/logic_bench

@@ -40,6 +40,7 @@ bench_ngspice() {
 # Decks of a bench that do not depend on one another run side by side. The first always
 # starts; each further one waits until fewer ngspice runs than cores are going on the
 # machine, so a bench never takes a core that another bench of the same sign-off holds.
+# BENCH_JOBS, when set, also caps the bench's own decks at once on a machine shared with others.
 # Every transistor bench runs ngspice through run_ngspice.sh, whose processes are counted
 # by their command line (their name is bash's).
 bench_jobs=()
@@ -61,7 +62,8 @@ own_running() {
 bench_spawn() {
     local bench=$1 deck=$2 log=$3 folder=$4 cores
     cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-    while [ "$(own_running)" -ge 1 ] && [ "$(ngspice_running)" -ge "$cores" ]; do
+    while [ "$(own_running)" -ge 1 ] &&
+        { [ "$(ngspice_running)" -ge "$cores" ] || [ "$(own_running)" -ge "${BENCH_JOBS:-$cores}" ]; }; do
         sleep 2
     done
     # "." is the run folder, set up already, where other decks may be reading

@@ -120,9 +120,7 @@ int main(int argc, char** argv) {
         bool logic_good = logic_locked == 1 && cal_fail == 0 && (options.bypass || canceller_on == 1);
 
         // settled: the error no longer drifts across the lock window
-        std::size_t quarter = options.lock_cycles / 4;
-        double drift = meas::mean(tail(lock_window, quarter)) -
-                       meas::mean(std::vector<double>(lock_window.begin(), lock_window.begin() + quarter));
+        double drift = meas::window_drift(lock_window, options.lock_cycles);
         bool settled = std::fabs(drift) <= options.settle_limit;
 
         double worst = meas::worst_magnitude(lock_window);

@@ -101,6 +101,14 @@ double mean(const std::vector<double>& values) {
     return sum / values.size();
 }
 
+double window_drift(const std::vector<double>& values, std::size_t window) {
+    if (window < 4 || values.size() < window) throw MeasureError("fewer values than the drift window");
+    std::size_t quarter = window / 4;
+    auto first = values.end() - window;
+    return mean(std::vector<double>(values.end() - quarter, values.end())) -
+           mean(std::vector<double>(first, first + quarter));
+}
+
 double peak_to_peak(const std::vector<double>& values) {
     if (values.empty()) throw MeasureError("peak to peak of no values");
     auto [low, high] = std::minmax_element(values.begin(), values.end());

@@ -46,6 +46,9 @@ double mean(const std::vector<double>& values);
 double peak_to_peak(const std::vector<double>& values);
 double worst_magnitude(const std::vector<double>& values);
 
+// mean of the last quarter of the last window values minus the mean of that window's first quarter
+double window_drift(const std::vector<double>& values, std::size_t window);
+
 // time interval error of rising edges against an ideal clock of the given period
 std::vector<double> time_interval_error(const std::vector<double>& rising, double period);
 

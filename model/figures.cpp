@@ -168,4 +168,41 @@ StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass,
     return run;
 }
 
+Replay replay_start(const Fit& fit, const RunStart& start) {
+    if (!(start.period_ns > 0)) throw FigureError("replay: the period must be positive");
+    if (!(start.span_ns > 0)) throw FigureError("replay: the run must go on after the rise of arm");
+    Start power_up;
+    power_up.frequency_hz = 1e9 / start.period_ns;
+    power_up.vctl_v = start.vctl_v;
+    Loop loop(fit, power_up);
+
+    double last = 0;
+    for (const auto& write : start.writes) {
+        if (write.time_ns < last) throw FigureError("replay: register writes out of time order");
+        last = write.time_ns;
+        loop.run_ns(write.time_ns - loop.time_ns());
+        if (loop.logic().arm) throw FigureError("replay: arm rises before the last register write");
+        loop.post_write(write.address, write.data);
+    }
+    auto armed = [](const Loop& l) { return l.logic().arm; };
+    if (!loop.run_until(armed, 4096)) throw FigureError("replay: arm does not rise within 4096 cycles");
+
+    Replay replay;
+    replay.arm_ns = loop.time_ns();
+    replay.reset_vctl_v = loop.vctl_v();
+    replay.band = loop.band();
+    if (start.arm_band >= 0 && replay.band != start.arm_band)
+        throw FigureError("replay: the model arms in band " + std::to_string(replay.band) + ", the run in band " +
+                          std::to_string(start.arm_band));
+    if (!std::isnan(start.arm_vctl_v)) loop.set_vctl(start.arm_vctl_v);
+
+    loop.set_recording(true);
+    loop.run_ns(start.span_ns);
+    for (const auto& cycle : loop.record())
+        if (cycle.ref_ns >= replay.arm_ns) replay.cycles.push_back(cycle);
+    if (replay.cycles.empty()) throw FigureError("replay: no cycle after the rise of arm");
+    return replay;
+}
+
 }  // namespace strobe
+

@@ -1,10 +1,12 @@
 #pragma once
 
+#include <cmath>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "fit.hpp"
+#include "loop.hpp"
 
 namespace strobe {
 
@@ -53,5 +55,33 @@ struct StartRun {
 // that has neither locked nor failed by limit_us ends there.
 StartRun cold_start(const Fit& fit, double frequency_hz, int phase, bool bypass, long settle_cycles = 4096,
                     double limit_us = 20);
+
+// register write of a transistor run, taken on the model's port from time_ns on
+struct RegisterWrite {
+    double time_ns = 0;
+    int address = 0;
+    int data = 0;
+};
+
+// the start of a transistor run, as the model needs it
+struct RunStart {
+    double period_ns = 0;
+    double vctl_v = 0;                // at time zero
+    std::vector<RegisterWrite> writes;
+    double arm_vctl_v = NAN;          // at the rise of arm, NAN keeps the model's own
+    int arm_band = -1;                // at the rise of arm, -1 skips the check
+    double span_ns = 0;               // from the rise of arm to the end of the run
+};
+
+struct Replay {
+    double arm_ns = 0;
+    double reset_vctl_v = 0;  // the model's own vctl at the rise of arm
+    int band = 0;
+    std::vector<Cycle> cycles;  // every cycle launched at or after the rise of arm
+};
+
+// The model from a transistor run's start: the same period, vctl and register writes, through
+// RESET and SETTLE to the rise of arm, where vctl is set to the run's own, then span_ns on.
+Replay replay_start(const Fit& fit, const RunStart& start);
 
 }  // namespace strobe

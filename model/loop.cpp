@@ -420,11 +420,15 @@ void Loop::reset() {
 }
 
 void Loop::write(int address, int data) {
+    post_write(address, data);
+    state_->run_logic(4);
+}
+
+void Loop::post_write(int address, int data) {
     auto& s = *state_;
     s.port_address = address;
     s.port_data = data;
     s.port_toggle = !s.port_toggle;
-    s.run_logic(4);
 }
 
 int Loop::read(int address) {

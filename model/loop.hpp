@@ -113,6 +113,9 @@ public:
     void write(int address, int data);
     int read(int address);
 
+    // write() without the wait: the address and data stay on the port until the next access
+    void post_write(int address, int data);
+
     // cycles are input rising edges, or input periods of time while the clock is stopped
     void run_cycles(long cycles);
     void run_ns(double duration_ns);

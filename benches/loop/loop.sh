@@ -1,14 +1,16 @@
 #!/usr/bin/env bash
-# closed-loop run of the whole strobe_dll with dll_ctrl in d_cosim, at the corner signoff names
+# closed-loop run of the whole strobe_dll with dll_ctrl in d_cosim at the corner signoff names,
+# then the model fitted at the same corner from the run's start
 set -euo pipefail
 source benches/common.sh
+source benches/model/fit.sh
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "loop bench: no mismatch samples are defined for the closed loop" >&2
     exit 1
 fi
 
-bench_build cosim measure
+bench_build cosim measure model-fit settle
 
 period=1.25e-9
 # band override that holds 1.25 ns near mid-window at each corner, from the delay-line deck
@@ -21,8 +23,17 @@ esac
 
 bench_folder "$run"
 "$root/benches/loop/stimulus.sh" "$period" "$band" > stimulus.spice
+"$root/benches/loop/stimulus.sh" "$period" "$band" writes > writes.txt
 echo "loop bench: band $band" >&2
-bench_ngspice loop loop.sp ngspice.log
+
+# the transistor loop first, since it is the long one, and the fit decks beside it
+bench_spawn loop loop.sp ngspice.log .
+fit_stage fit
 echo "ngspice_cpu_s = $cpu_total"
 
 "$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"
+
+"$root/build/bin/model_settle" fit/fit.txt --trace trace.txt --writes writes.txt --period "$period" \
+    --out settle_model.txt
+"$root/build/bin/settle_compare" --loop loop.txt --trace trace.txt --model settle_model.txt \
+    --period "$period" --vdd "$vdd"

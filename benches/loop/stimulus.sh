@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
 # register writes of the loop run: TIMING, COUNTS, then CTRL with band_override
+# usage: stimulus.sh PERIOD BAND [writes]; with "writes", the writes alone as "ns address data" lines
 set -euo pipefail
 period=$1
 band=$2
+mode=${3:-spice}
 
 timing=$(( (1 << 4) | 2 ))          # lock count 2, settle count 8
 counts=1                             # reset count 2
@@ -11,6 +13,11 @@ ctrl=$(( 1 | (1 << 2) | (band << 3) ))   # enable, band_override, band
 # clk_div edge that follows rst_n (41.6 ns at tt), so the first one is at 50 ns.
 writes=("50 4 $timing" "95 5 $counts" "140 0 $ctrl")
 stop=600e-9
+
+if [ "$mode" = writes ]; then
+    printf '%s\n' "${writes[@]}"
+    exit 0
+fi
 
 cat <<END
 .param period=$period

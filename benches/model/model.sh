@@ -2,6 +2,7 @@
 # model bench: every leaf measured at the corner signoff names, the fit, then the model on it
 set -euo pipefail
 source benches/common.sh
+source benches/model/fit.sh
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "model bench: no mismatch samples are defined" >&2
@@ -10,56 +11,9 @@ fi
 
 bench_build model-fit
 
-period=1.25e-9
-kick_cycle=8
-direct_current=100e-6
-direct_width=100e-12
-cells=$(awk '/^\[library\]/ { inside = 1; next } /^\[/ { inside = 0 }
-    inside { text = text $0 } END { print text }' signoff/dll.toml |
-    sed -n 's/.*cells *= *\[\([^]]*\)\].*/\1/p' | tr -d ' "')
-if [ -z "$cells" ]; then
-    echo "model bench: no [library] cells in signoff/dll.toml" >&2
-    exit 1
-fi
-
 bench_folder "$run"
-rm -f line_1?? zero_1?? vctl_1??? pump_dc line_reset window div8 fit.txt
-
-cat > vctl_stimulus.spice <<END
-.param period=$period
-.param kick_cycle=$kick_cycle
-.param direct_current=$direct_current direct_width=$direct_width
-.csparam stop=$(awk -v p="$period" -v k="$kick_cycle" 'BEGIN { print (k + 1.5) * p }')
-.csparam low_start=0.59
-.csparam high_start=1.19
-END
-
-# The line fit runs a band at a time (the fastest delay of band b is about 1.5 ns x (1 + 0.3 b)
-# or less at every corner, which sizes the first transient of each run); the other decks write
-# files of their own names in the run folder; all of them side by side.
-rm -rf line_b?
-for band in 0 1 2 3 4 5 6 7; do
-    mkdir -p "line_b$band"
-    printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
-        "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')" > "line_b$band/bands.spice"
-    bench_spawn model line_fit.sp line.log "line_b$band"
-done
-bench_spawn model vctl_fit.sp vctl.log .
-bench_spawn model pump_fit.sp pump.log .
-bench_spawn model guard_fit.sp guard.log .
-bench_spawn model window_fit.sp window.log .
-bench_spawn model div8_fit.sp div8.log .
-bench_join
-mv line_b?/line_1?? .
-# every part prints the grid's size; the fit reads it once
-cp line_b0/line.log line.log
+fit_stage .
 echo "ngspice_cpu_s = $cpu_total"
-
-"$root/build/bin/model_fit" . --corner "$corner" --vdd "$vdd" --period "$period" --cycle "$kick_cycle" \
-    --charge "$(awk -v i="$direct_current" -v w="$direct_width" 'BEGIN { print i * w }')" \
-    --cells "$cells" --netlist "cells.spice,$root/spice/delay_line.spice,$root/spice/strobe_dll.spice" \
-    --out fit.txt
-echo "model bench: fit.txt written at $corner" >&2
 
 bench_build model
 if [ ! -x "$root/build/bin/model_run" ]; then

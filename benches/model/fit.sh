@@ -1,0 +1,58 @@
+# fit stage of the model at the corner signoff names, sourced after benches/common.sh
+
+fit_period=1.25e-9
+fit_kick_cycle=8
+fit_direct_current=100e-6
+fit_direct_width=100e-12
+
+# Runs every fit deck in FOLDER ("." is the run folder) and writes FOLDER/fit.txt. The join
+# also waits for decks the caller spawned before, so a longer deck can run beside the fit.
+fit_stage() {
+    local folder=$1 back=$PWD cells band
+    cells=$(awk '/^\[library\]/ { inside = 1; next } /^\[/ { inside = 0 }
+        inside { text = text $0 } END { print text }' "$root/signoff/dll.toml" |
+        sed -n 's/.*cells *= *\[\([^]]*\)\].*/\1/p' | tr -d ' "')
+    if [ -z "$cells" ]; then
+        echo "model fit: no [library] cells in signoff/dll.toml" >&2
+        return 1
+    fi
+
+    bench_folder "$folder"
+    rm -f line_1?? zero_1?? vctl_1??? pump_dc line_reset window div8 fit.txt
+
+    cat > vctl_stimulus.spice <<END
+.param period=$fit_period
+.param kick_cycle=$fit_kick_cycle
+.param direct_current=$fit_direct_current direct_width=$fit_direct_width
+.csparam stop=$(awk -v p="$fit_period" -v k="$fit_kick_cycle" 'BEGIN { print (k + 1.5) * p }')
+.csparam low_start=0.59
+.csparam high_start=1.19
+END
+
+    # The line fit runs a band at a time (the fastest delay of band b is about 1.5 ns x (1 + 0.3 b)
+    # or less at every corner, which sizes the first transient of each run). The other decks write
+    # files of their own names in the folder.
+    rm -rf line_b?
+    for band in 0 1 2 3 4 5 6 7; do
+        mkdir -p "line_b$band"
+        printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
+            "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')" > "line_b$band/bands.spice"
+        bench_spawn model line_fit.sp line.log "line_b$band"
+    done
+    bench_spawn model vctl_fit.sp vctl.log .
+    bench_spawn model pump_fit.sp pump.log .
+    bench_spawn model guard_fit.sp guard.log .
+    bench_spawn model window_fit.sp window.log .
+    bench_spawn model div8_fit.sp div8.log .
+    bench_join
+    mv line_b?/line_1?? .
+    # every part prints the grid's size, and the fit reads it once
+    cp line_b0/line.log line.log
+
+    "$root/build/bin/model_fit" . --corner "$corner" --vdd "$vdd" --period "$fit_period" --cycle "$fit_kick_cycle" \
+        --charge "$(awk -v i="$fit_direct_current" -v w="$fit_direct_width" 'BEGIN { print i * w }')" \
+        --cells "$cells" --netlist "cells.spice,$root/spice/delay_line.spice,$root/spice/strobe_dll.spice" \
+        --out fit.txt
+    echo "model fit: fit.txt written at $corner" >&2
+    cd "$back"
+}
