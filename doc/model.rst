@@ -193,3 +193,76 @@ latency. A vctl change reaches only the part of the line that an edge has not
 yet passed. With the canceller on, the charge lands at tap4, half a cycle
 after the pulse, so the measured a is about a + a²/2. On the hand-made set,
 the model's a lies within 10 % of the analytic value at 800 MHz.
+
+Settling against transistors
+----------------------------
+
+The loop bench checks the model against the transistor loop on the settling
+of the run's start. It runs the fit decks of the model bench
+(``benches/model/fit.sh``) in the sub-folder ``fit/`` beside the transistor
+deck, so the fit belongs to the same corner and the same run. After both have
+finished, ``build/bin/model_settle`` runs the model from the transistor run's
+start, and ``build/bin/settle_compare`` measures both runs in the same way.
+
+``model_settle FIT_FILE --trace trace.txt --writes writes.txt --period SECONDS
+--out RECORD`` builds the model at the run's period, with vctl at its value at
+time zero in ``trace.txt``, and takes the register writes of
+``benches/loop/stimulus.sh`` (``stimulus.sh PERIOD BAND writes``, one
+``ns address data`` line each) at their times. The logic therefore passes
+through RESET and SETTLE with the same TIMING, COUNTS and CTRL values as on
+transistors. The model's ``clk_div`` has its own phase, so ``arm`` rises a
+few ns apart in the two runs, and each run is timed from its own rise of
+``arm``. At that rise the model's vctl is set to the transistor run's, read
+from ``trace.txt``, because the line reset level of the fit differs from the
+transistor run's by a few mV (1.1194 V against 1.1145 V at tt). Both runs
+then start from the same band, vctl and counts, and from nearly the same
+phase error, since the fitted delay at that vctl is close to the line's.
+``model_settle`` stops when the band at the rise of ``arm`` differs from the
+run's, and runs the model as long after ``arm`` as the transistor run lasts.
+
+The record file has the columns ``time`` and ``error`` in seconds. Its first
+row is the rise of ``arm``, carrying the error of the first cycle, and each
+further row is a cycle whose ``ref`` edge is at or after that rise, with
+e = t8 − t0 − T. On transistors ``settle_compare`` takes t0 and t8 at the CMOS
+tap0 and tap8 of ``loop.txt``, where the PFD reads them, as ``loop_measure``
+does.
+
+For each run, with e_arm the error of the first cycle and e_final the mean
+over the last 64 cycles, the settling time t_s is the time from the rise of
+``arm`` until the error enters the band
+``|e − e_final| ≤ 0.1 · |e_arm − e_final|`` for the last time, interpolated
+linearly between the last cycle outside the band and the next. The figure is
+``100 · |t_s(model) − t_s(transistors)| / t_s(transistors)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - meaning
+   * - ``transistor_settle_ns``, ``model_settle_ns``
+     - t_s of each run, printed only when that run has settled
+   * - ``transistor_step_ps``, ``model_step_ps``
+     - e_arm − e_final, negative when ``fb`` is early at the start
+   * - ``model_settle_error_pct``
+     - printed only when both runs have settled
+
+A run has settled when it stays inside its band up to its end and its mean
+error over the last 32 of its last 128 cycles lies within 2 ps of the mean
+over the first 32, the test ``loop_measure`` applies for ``locked``. When
+either run has not settled, ``settle_compare`` prints no
+``model_settle_error_pct`` and says why on standard error, so the row fails
+and the reason stays in the log. A missing, empty or garbled input or a
+record shorter than 128 cycles stops it with a non-zero exit.
+
+The canceller is enabled about 180 ns after ``arm`` (SETTLE 8, DECIDE 8 and
+LOCKING 2 ``clk_div`` cycles), so e_final is the error with the canceller on
+while the start settles bypassed. The definition holds as long as the
+canceller's move of the static error stays inside the band. In the last
+sign-off records it moved the error by −5.8 ps against a band of 17.1 ps at
+tt and by +1.9 ps against 33.7 ps at ff, so the time measured there is the
+start's. At ss the start is only about −8 ps from e_final and the canceller
+moves the error by −14.7 ps, so the time would be that of the canceller's own
+step. That run has not settled, and no figure is printed for it.
+``settle_compare`` prints the canceller's move and notes on standard error
+when the move lies beyond the band.

@@ -7,7 +7,9 @@ folder with ``build/bin/model_fit``, and then runs the model on it. Each deck
 reads the corner's header and cells from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` and drives the real blocks with stimulus sources only at
 the boundary of the block being measured. No result is shared with another
-bench or kept between runs.
+bench or kept between runs. The decks and the fit are run by ``fit_stage`` in
+``benches/model/fit.sh``, which the loop bench also calls, in the sub-folder
+``fit/`` of its run folder beside the transistor deck.
 
 Decks
 -----

@@ -104,7 +104,7 @@ int main(int argc, char** argv) {
         describe("model", on_model);
         check_canceller(trace, transistor, on_transistors, options);
 
-        // negative: fb early at the rise of arm
+        // negative when fb is early at the rise of arm
         std::printf("transistor_step_ps = %.3f\n", (on_transistors.arm_error - on_transistors.final_error) * 1e12);
         std::printf("model_step_ps = %.3f\n", (on_model.arm_error - on_model.final_error) * 1e12);
 

@@ -385,6 +385,62 @@ void test_gain() {
     }
 }
 
+// the loop run's start: TIMING with settle 8 and lock 2, COUNTS with reset 2, CTRL at band 1
+strobe::RunStart loop_run_start(double arm_vctl_v) {
+    strobe::RunStart start;
+    start.period_ns = 1.25;
+    start.vctl_v = 1.4;
+    start.writes = {{50, strobe::reg::timing, (1 << 4) | 2},
+                    {95, strobe::reg::counts, 1},
+                    {140, strobe::reg::ctrl, strobe::ctrl::enable | strobe::ctrl::band_override | strobe::ctrl::band(1)}};
+    start.arm_vctl_v = arm_vctl_v;
+    start.arm_band = 1;
+    start.span_ns = 420;
+    return start;
+}
+
+void test_replay() {
+    auto fit = parse(fit_text);
+    auto own = strobe::replay_start(fit, loop_run_start(NAN));
+    check(own.arm_ns > 160 && own.arm_ns < 200, "arm rises two RESET cycles after the CTRL write is taken: " +
+                                                    std::to_string(own.arm_ns) + " ns");
+    check(own.band == 1, "the model arms in the written band");
+    near(own.reset_vctl_v, fit.line_reset_vctl_v, 0.01, "RESET leaves vctl at the line's reset level");
+    near(own.cycles.front().error_ns, fit.delay_ns(1, own.reset_vctl_v) - 1.25, 0.015,
+         "first cycle from the delay at the reset level");
+    check(own.cycles.front().ref_ns >= own.arm_ns && own.cycles.front().ref_ns < own.arm_ns + 1.25,
+          "first cycle is the first ref edge after arm");
+
+    auto set = strobe::replay_start(fit, loop_run_start(1.0));
+    near(set.arm_ns, own.arm_ns, 1e-9, "the run's vctl does not move the rise of arm");
+    near(set.cycles.front().error_ns, fit.delay_ns(1, 1.0) - 1.25, 0.015, "first cycle from the delay at the run's vctl");
+
+    // the short counts put the canceller's enable after SETTLE 8, DECIDE 8 and LOCKING 2 clk_div cycles
+    auto enabled = std::find_if(set.cycles.begin(), set.cycles.end(), [](const strobe::Cycle& c) { return c.logic.cancel_en; });
+    check(enabled != set.cycles.end(), "the canceller is enabled within the run");
+    if (enabled != set.cycles.end())
+        near(enabled->ref_ns - set.arm_ns, 180, 20, "canceller enabled about 18 clk_div cycles after arm");
+    check(std::fabs(set.cycles.back().error_ns) < 0.05 && set.cycles.back().logic.locked, "the run ends locked");
+    near(set.cycles.back().ref_ns - set.arm_ns, 420, 2.5, "the run goes on for the span after arm");
+
+    auto wrong_band = loop_run_start(NAN);
+    wrong_band.arm_band = 2;
+    auto unordered = loop_run_start(NAN);
+    std::swap(unordered.writes[0], unordered.writes[1]);
+    auto never = loop_run_start(NAN);
+    never.writes.pop_back();
+    for (const auto& [start, what] : {std::pair{wrong_band, "a band other than the run's is refused"},
+                                      std::pair{unordered, "register writes out of order are refused"},
+                                      std::pair{never, "no CTRL enable, so arm never rises"}}) {
+        try {
+            strobe::replay_start(fit, start);
+            check(false, what);
+        } catch (const strobe::FigureError&) {
+            check(true, what);
+        }
+    }
+}
+
 void test_tool(const std::string& tool, const std::string& fit_path, const std::string& scratch) {
     auto result = run(tool, fit_path);
     check(result.status == 0, "model_run on the typical fit");
@@ -522,6 +578,7 @@ int main(int argc, char** argv) {
     test_gain();
     test_tracking();
     test_harmonic();
+    test_replay();
     test_tool(argv[3], argv[1], argv[4]);
     return finish("model");
 }

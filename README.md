@@ -43,6 +43,8 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.22 | 4.37 | 0.20 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.46 | 5.13 | 0.36 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.241 | 7.125 | 9.531 | ≤ 8 at tt | loop |
+| settling of the start from the rise of `arm`, model / transistors (ns) | 57.56 / 61.10 | (transistors not settled) | 25.09 / 29.27 | | loop |
+| model against transistors on that settling (%) | 5.79 | none printed | 14.29 | ≤ 20 | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
 | loop bandwidth over input frequency, worst band and frequency | 0.026 | 0.012 | 0.045 | ≤ 0.05 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
@@ -57,6 +59,8 @@ The loop locks and holds lock at tt and ff through the canceller's enable, and t
 
 ![lock transient at tt](doc/lock_transient.png)
 
+The settling figures at tt come from `signoff sim signoff/dll.toml loop --corner tt` after the loop bench took the model's fit into its own run (2447 s of wall time, 2411 s of ngspice CPU for the transistor deck and 410 s for the fit decks beside it). Its other figures equal those of the last full sign-off run at tt and differ from the table's earlier tt run: locked, a static phase error of 13.6 ps (fb late), 0.24 ps of jitter, 2.45 % duty-cycle error and 8.230 mW. The ff and ss settling figures come from the records and fits of that full sign-off run, measured afterwards with `model_settle` and `settle_compare`. At ss the transistor run has not settled, so no comparison is printed. There the canceller's enable moves the error by −14.7 ps against a start only −8 ps from its final value, so the definition would time the canceller's own step rather than the start.
+
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
 
 | bench | contents | CPU a corner |
@@ -64,7 +68,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, vctl search for D = T at five input conditions; a mismatch sample searches and measures the spacing alone | 250 to 330 s, 10 to 47 s a sample |
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz | 665 s at ss, 1015 s at tt with the machine full |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, and a charge-gain deck with a 20 ps kick at both window ends | 380 to 440 s |
-| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 1460 to 1560 s |
+| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns, with the model's fit decks beside it, then the model from the run's start | 1460 to 1560 s, 2411 s in the tt run of the settling figures, and 410 s of fit decks |
 | model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 463 s of ngspice, about 10 s of model |
 | logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1 s, and 1 minute for the first build |
 
@@ -102,11 +106,15 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 
 The development decks under `benches/block` (PFD, pump, canceller, window, guard and divider) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`.
 
+A bench runs its independent decks side by side while the machine has idle cores. On a machine shared with other work, `BENCH_JOBS=2 signoff sim ...` holds each bench to two decks at once.
+
 ## Closed-loop run
 
 The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
+
+The bench also runs the model bench's fit decks in the sub-folder `fit/` beside the transistor deck, then runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
 The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
 
@@ -161,13 +169,13 @@ With the band slip the line bench took 15 to 17 minutes a corner with three corn
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
-| `benches/model/` | the model bench's script and its fit decks, one a leaf block or group (`doc/model_fit.rst`) |
+| `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage shared with the loop bench (`doc/model_fit.rst`) |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
-| `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader and `model_run` |
-| `meas/` | measurement code of the benches (edge times, phase error, lock, spacing, INL, ripple, jitter, duty cycle, power) |
+| `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_settle` |
+| `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table, design failure notes, the model's reference and the model fit notes |
