@@ -60,7 +60,7 @@ The loop locks and holds lock at tt and ff through the canceller's enable, and t
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The settling figures at tt come from `signoff sim signoff/dll.toml loop --corner tt` after the loop bench took the model's fit into its own run (2447 s of wall time, 2411 s of ngspice CPU for the transistor deck and 410 s for the fit decks beside it). Its other figures equal those of the last full sign-off run at tt and differ from the table's earlier tt run: locked, a static phase error of 13.6 ps (fb late), 0.24 ps of jitter, 2.45 % duty-cycle error and 8.230 mW. The ff and ss settling figures come from the records and fits of that full sign-off run, measured afterwards with `model_settle` and `settle_compare`. At ss the transistor run has not settled, so no comparison is printed. There the canceller's enable moves the error by −14.7 ps against a start only −8 ps from its final value, so the definition would time the canceller's own step rather than the start.
+The settling figures at tt come from `signoff sim signoff/dll.toml loop --corner tt` after the loop bench took the model's fit into its own run (2447 s of wall time, 2411 s of ngspice CPU for the transistor deck and 410 s for the fit decks beside it). Its other figures equal those of the full sign-off run in the table. The ff and ss settling figures come from the records and fits of that full sign-off run, measured afterwards with `model_settle` and `settle_compare`. At ss the transistor run has not settled, so no comparison is printed. There the canceller's enable moves the error by −14.7 ps against a start only −8 ps from its final value, so the definition would time the canceller's own step rather than the start.
 
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
 
@@ -74,7 +74,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 988 to 1217, and 73 to 206 a sample | 6.5 |
 | interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz side by side | 1536 at ss, 1993 at tt, 4373 at ff | 18.7 |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 1005 to 1050 | 15 |
-| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns | 2326 to 2675 | about 40 |
+| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns, with the model bench's fit decks beside it, then the model from the run's start | 2326 to 2675, and about 410 for the fit decks | 41 |
 | model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 476 of ngspice, about 10 of model | 2.5 |
 | logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build | |
 
