@@ -66,8 +66,8 @@ measure: $(BUILD)/bin/loop_measure
 
 pump-measure: $(BUILD)/bin/pump_measure
 
-MEAS_SOURCES := meas/waveform.cpp
-MEAS_HEADERS := meas/waveform.hpp
+MEAS_SOURCES := meas/waveform.cpp meas/window.cpp
+MEAS_HEADERS := meas/waveform.hpp meas/window.hpp
 
 $(BUILD)/bin/loop_measure: meas/loop_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
@@ -88,7 +88,7 @@ $(BUILD)/bin/line_measure: meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SO
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/line_measure.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp tests/check.hpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BUILD)/bin/line_measure_test: tests/line_measure_test.cpp tests/check.hpp tests/window_record.hpp meas/line_measure.cpp meas/line_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DLINE_MEASURE_NO_MAIN -o $@ tests/line_measure_test.cpp meas/line_measure.cpp $(MEAS_SOURCES)
 
@@ -108,7 +108,7 @@ $(BUILD)/bin/model_fit: meas/model_fit.cpp meas/model_fit.hpp $(MEAS_SOURCES) $(
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ meas/model_fit.cpp $(MEAS_SOURCES)
 
-$(BUILD)/bin/model_fit_test: tests/model_fit_test.cpp tests/check.hpp meas/model_fit.cpp meas/model_fit.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BUILD)/bin/model_fit_test: tests/model_fit_test.cpp tests/check.hpp tests/window_record.hpp meas/model_fit.cpp meas/model_fit.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DMODEL_FIT_NO_MAIN -o $@ tests/model_fit_test.cpp meas/model_fit.cpp $(MEAS_SOURCES)
 

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <string>
 #include <sys/stat.h>
 
@@ -19,7 +20,74 @@ double first_after(const std::vector<double>& times, double start) {
     return *found;
 }
 
+const char* const level_names[] = {"window_low_v", "window_margin_low_v", "window_margin_high_v", "window_high_v"};
+
+std::vector<double> level_values(const Levels& levels) {
+    return {levels.low, levels.margin_low, levels.margin_high, levels.high};
+}
+
 }  // namespace
+
+const std::vector<double> table_vctl = {0.45, 0.55, 0.85, 1.15, 1.25};
+
+void check_order(const Levels& levels) {
+    if (!(levels.low < levels.margin_low && levels.margin_low < levels.margin_high && levels.margin_high < levels.high))
+        throw meas::MeasureError("window levels do not ascend: " + std::to_string(levels.low) + ", " +
+                                 std::to_string(levels.margin_low) + ", " + std::to_string(levels.margin_high) +
+                                 ", " + std::to_string(levels.high) + " V");
+}
+
+Levels window_levels(const meas::WindowSwitching& points) {
+    Levels levels;
+    levels.low = points.low.falling;
+    levels.margin_low = points.margin_low.falling;
+    levels.margin_high = points.margin_high.rising;
+    levels.high = points.high.rising;
+    check_order(levels);
+    return levels;
+}
+
+void write_levels(const std::string& path, const Levels& levels) {
+    std::ofstream out(path);
+    auto values = level_values(levels);
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%s = %.6g\n", level_names[k], values[k]);
+        out << text;
+    }
+    if (!out) throw meas::MeasureError("cannot write " + path);
+}
+
+Levels read_levels(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw meas::MeasureError("cannot open " + path);
+    std::map<std::string, double> found;
+    std::string text;
+    while (std::getline(in, text)) {
+        auto at = text.find(" = ");
+        std::string name = at == std::string::npos ? "" : text.substr(0, at);
+        if (std::find(std::begin(level_names), std::end(level_names), name) == std::end(level_names))
+            throw meas::MeasureError(path + ": not a window level: " + text);
+        double value = meas::option_number(text.substr(at + 3), path + ": " + name);
+        if (!found.emplace(name, value).second) throw meas::MeasureError(path + ": " + name + " is given twice");
+    }
+    for (auto name : level_names)
+        if (!found.count(name)) throw meas::MeasureError(path + ": no " + name);
+    Levels levels;
+    levels.low = found[level_names[0]];
+    levels.margin_low = found[level_names[1]];
+    levels.margin_high = found[level_names[2]];
+    levels.high = found[level_names[3]];
+    check_order(levels);
+    return levels;
+}
+
+std::vector<double> sweep_points(const Levels& levels) {
+    auto points = table_vctl;
+    for (double v : level_values(levels)) points.push_back(v);
+    std::sort(points.begin(), points.end());
+    return points;
+}
 
 Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outputs, double level,
                 std::size_t first_rise, bool previous) {
@@ -174,13 +242,10 @@ double buffer_delay(const meas::Waveform& wave, const std::string& input, const 
 #ifndef LINE_MEASURE_NO_MAIN
 namespace {
 
-const double window_low = 0.55;
-const double window_high = 1.15;
-const double table_vctl[] = {0.45, 0.55, 0.85, 1.15, 1.25};
 const double tolerance = 1e-3;
 
 struct Options {
-    std::string mode, folder, start;
+    std::string mode, folder, start, levels, points;
     double period = 0, vdd = 0;
     int conditions = 1;
     std::size_t edge = 6;
@@ -189,10 +254,12 @@ struct Options {
 
 Options parse(int argc, char** argv) {
     Options options;
-    if (argc < 2) throw meas::MeasureError("usage: line_measure sweep|lock --period S --vdd V [options] FOLDER");
+    if (argc < 2) throw meas::MeasureError("usage: line_measure window|sweep|lock --vdd V [options] FOLDER");
     options.mode = argv[1];
-    if (options.mode != "sweep" && options.mode != "lock") throw meas::MeasureError("unknown mode " + options.mode);
-    auto line = meas::parse_command_line(argc, argv, 2, {"--period", "--vdd", "--conditions", "--edge", "--start"},
+    if (options.mode != "window" && options.mode != "sweep" && options.mode != "lock")
+        throw meas::MeasureError("unknown mode " + options.mode);
+    auto line = meas::parse_command_line(argc, argv, 2,
+                                         {"--period", "--vdd", "--conditions", "--edge", "--start", "--levels", "--points"},
                                          {"--spacing-only"});
     options.folder = line.positional;
     options.spacing_only = line.has("--spacing-only");
@@ -201,8 +268,12 @@ Options parse(int argc, char** argv) {
     options.conditions = static_cast<int>(line.number("--conditions", options.conditions));
     options.edge = static_cast<std::size_t>(line.number("--edge", options.edge));
     options.start = line.text("--start", options.start);
+    options.levels = line.text("--levels", options.levels);
+    options.points = line.text("--points", options.points);
     if (options.folder.empty()) throw meas::MeasureError("no run folder given");
-    if (options.period <= 0) throw meas::MeasureError("--period must be positive");
+    if (options.mode != "window" && options.period <= 0) throw meas::MeasureError("--period must be positive");
+    if (options.mode != "lock" && options.levels.empty()) throw meas::MeasureError("--levels names no file");
+    if (options.mode == "window" && options.points.empty()) throw meas::MeasureError("--points names no file");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");
     if (options.conditions < 1 || options.conditions > 9) throw meas::MeasureError("--conditions must be 1 to 9");
     if (options.edge < 1) throw meas::MeasureError("--edge counts from 1");
@@ -231,7 +302,28 @@ double constant(const meas::Waveform& wave, const std::string& name) {
     return values.front();
 }
 
+// the window's levels from its deck's record, with the sweep's vctl points for the line decks
+void window(const Options& options) {
+    auto record = meas::Waveform::read(options.folder + "/window");
+    auto levels = line::window_levels(meas::window_switching(record, options.vdd));
+    line::write_levels(options.levels, levels);
+    std::ofstream out(options.points);
+    auto points = line::sweep_points(levels);
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        char text[64];
+        std::snprintf(text, sizeof text, ".csparam point_%zu=%.6g\n", k, points[k]);
+        out << text;
+    }
+    if (!out) throw meas::MeasureError("cannot write " + options.points);
+    print("window_low_v", levels.low);
+    print("window_margin_low_v", levels.margin_low);
+    print("window_margin_high_v", levels.margin_high);
+    print("window_high_v", levels.high);
+}
+
 void sweep(const Options& options) {
+    auto levels = line::read_levels(options.levels);
+    auto points = line::sweep_points(levels);
     std::vector<line::Band> bands;
     for (int b = 0; b < 8; ++b) {
         line::Band band;
@@ -243,37 +335,43 @@ void sweep(const Options& options) {
             band.vctl.push_back(constant(wave, "vctl"));
             band.delay.push_back(edge.delay());
         }
-        if (band.vctl.size() < 7) throw meas::MeasureError("band " + std::to_string(b) + " has too few sweep points");
         std::vector<std::size_t> order(band.vctl.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
         std::sort(order.begin(), order.end(), [&](auto x, auto y) { return band.vctl[x] < band.vctl[y]; });
+        // a level that rounds onto a table point is the same run twice, and a zero-width segment would break the gains
         line::Band sorted;
         for (auto i : order) {
+            if (!sorted.vctl.empty() && std::fabs(band.vctl[i] - sorted.vctl.back()) < 1e-6) continue;
             sorted.vctl.push_back(band.vctl[i]);
             sorted.delay.push_back(band.delay[i]);
         }
+        for (double v : points)
+            if (std::none_of(sorted.vctl.begin(), sorted.vctl.end(), [&](double x) { return std::fabs(x - v) < 1e-6; }))
+                throw meas::MeasureError("band " + std::to_string(b) + " has no sweep point at vctl " + std::to_string(v));
         bands.push_back(sorted);
     }
 
     double shortest = 1e9, longest = 0;
     for (std::size_t b = 0; b < bands.size(); ++b) {
         std::string name = "b" + std::to_string(b);
-        for (double v : table_vctl) print("d_" + name + "_" + label(v) + "_ns", bands[b].at(v) * 1e9);
-        print("d_" + name + "_low_ns", bands[b].at(window_low) * 1e9);
-        print("d_" + name + "_high_ns", bands[b].at(window_high) * 1e9);
-        print("kdl_" + name + "_low_ns_per_v", bands[b].gain(window_low, 0.60) * 1e9);
-        print("kdl_" + name + "_high_ns_per_v", bands[b].gain(1.10, window_high) * 1e9);
-        shortest = std::min(shortest, bands[b].at(window_high));
-        longest = std::max(longest, bands[b].at(window_low));
+        for (double v : line::table_vctl) print("d_" + name + "_" + label(v) + "_ns", bands[b].at(v) * 1e9);
+        print("d_" + name + "_low_ns", bands[b].at(levels.low) * 1e9);
+        print("d_" + name + "_high_ns", bands[b].at(levels.high) * 1e9);
+        // each end's gain is taken across the strip between the window level and its margin
+        print("kdl_" + name + "_low_ns_per_v", bands[b].gain(levels.low, levels.margin_low) * 1e9);
+        print("kdl_" + name + "_high_ns_per_v", bands[b].gain(levels.margin_high, levels.high) * 1e9);
+        shortest = std::min(shortest, bands[b].at(levels.high));
+        longest = std::max(longest, bands[b].at(levels.low));
     }
     print("delay_min_ns", shortest * 1e9);
     print("delay_max_ns", longest * 1e9);
-    print("band_overlap_pct", line::band_overlap(bands, window_low, window_high));
+    print("band_overlap_pct", line::band_overlap(bands, levels.low, levels.high));
+    print("band_overlap_margin_pct", line::band_overlap(bands, levels.margin_low, levels.margin_high));
 
-    auto plan = line::choose_band(bands, options.period, window_low, window_high);
+    auto plan = line::choose_band(bands, options.period, levels.low, levels.high);
     if (!options.start.empty()) {
         std::ofstream out(options.start);
-        double gain = bands[plan.band].slope_at(plan.vctl, window_low, window_high);
+        double gain = bands[plan.band].slope_at(plan.vctl, levels.low, levels.high);
         out << ".csparam start_band=" << plan.band << "\n.csparam start_vctl=" << plan.vctl
             << "\n.csparam start_gain=" << gain << "\n";
         if (!out) throw meas::MeasureError("cannot write " + options.start);
@@ -343,7 +441,8 @@ void lock(const Options& options) {
 int main(int argc, char** argv) {
     try {
         auto options = parse(argc, argv);
-        if (options.mode == "sweep") sweep(options);
+        if (options.mode == "window") window(options);
+        else if (options.mode == "sweep") sweep(options);
         else lock(options);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "line_measure: %s\n", error.what());

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "waveform.hpp"
+#include "window.hpp"
 
 namespace line {
 
@@ -30,6 +31,27 @@ std::vector<double> spacing_errors(const Edge& edge, double period);
 
 // the value of largest magnitude, with its sign
 double worst_signed(const std::vector<double>& values);
+
+// vctl at which each window flag asserts, on the way out of the window or past a margin
+struct Levels {
+    double low = 0;
+    double margin_low = 0;
+    double margin_high = 0;
+    double high = 0;
+};
+
+// The flags below the window assert on falling vctl and those above on rising vctl, so their
+// hysteresis lies inside the window. Both fail unless the levels ascend.
+Levels window_levels(const meas::WindowSwitching& points);
+void check_order(const Levels& levels);
+
+// file of the four "window_..._v = value" lines that the window step prints
+void write_levels(const std::string& path, const Levels& levels);
+Levels read_levels(const std::string& path);
+
+// vctl of the delay sweep: the fixed table and the four levels, ascending
+extern const std::vector<double> table_vctl;
+std::vector<double> sweep_points(const Levels& levels);
 
 // delay of one band at a set of vctl values, sorted by vctl
 struct Band {

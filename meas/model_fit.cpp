@@ -9,6 +9,8 @@
 #include <set>
 #include <sstream>
 
+#include "window.hpp"
+
 namespace fit {
 
 using meas::Edge;
@@ -113,17 +115,6 @@ double reset_overlap(const std::vector<double>& time, const std::vector<double>&
     return total / count;
 }
 
-double sample(const std::vector<double>& time, const std::vector<double>& value, double at) {
-    if (time.size() != value.size() || time.size() < 2) throw MeasureError("sample needs a record");
-    if (at < time.front() || at > time.back()) throw MeasureError("sample time outside the record");
-    auto upper = std::lower_bound(time.begin(), time.end(), at);
-    std::size_t i = static_cast<std::size_t>(upper - time.begin());
-    if (i == 0) return value[0];
-    double span = time[i] - time[i - 1];
-    if (span <= 0) return value[i];
-    return value[i - 1] + (value[i] - value[i - 1]) * (at - time[i - 1]) / span;
-}
-
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
     if (x.size() != y.size() || x.size() < 2) throw MeasureError("interpolation needs a table");
     if (at <= x.front()) return y.front();
@@ -147,7 +138,7 @@ Reset reset_settling(const Waveform& wave, double vdd, double band) {
     for (std::size_t i = 0; i < time.size(); ++i)
         if (time[i] >= tail && std::fabs(vctl[i] - reset.level) > 0.2 * band)
             throw MeasureError("vctl is still moving at the end of the reset record");
-    if (std::fabs(sample(time, vctl, start) - reset.level) <= band)
+    if (std::fabs(meas::sample(time, vctl, start) - reset.level) <= band)
         throw MeasureError("vctl starts inside the settling band");
 
     double last = start;
@@ -177,29 +168,16 @@ CancellerPoint canceller_point(const CancellerSteps& steps, double charge) {
 }
 
 Window window_thresholds(const Waveform& wave, double vdd) {
-    const auto& time = wave.time();
-    const auto& vctl = wave.column("vctl");
-    auto top = std::max_element(vctl.begin(), vctl.end()) - vctl.begin();
-    double turn = time[static_cast<std::size_t>(top)];
-
-    // vctl where a flag first crosses in the given direction on one side of the turn
-    auto at = [&](const std::string& flag, Edge edge, bool rising_ramp) {
-        for (double t : meas::crossings(time, wave.column(flag), vdd / 2, edge))
-            if ((t <= turn) == rising_ramp) return sample(time, vctl, t);
-        throw MeasureError(flag + " does not switch on the " + (rising_ramp ? "rising" : "falling") + " ramp");
-    };
+    auto points = meas::window_switching(wave, vdd);
     Window window;
-    window.low = at("vctl_low", Edge::falling, true);
-    window.margin_low = at("margin_low", Edge::falling, true);
-    window.margin_high = at("margin_high", Edge::rising, true);
-    window.high = at("vctl_high", Edge::rising, true);
-    std::vector<double> hysteresis = {
-        window.low - at("vctl_low", Edge::rising, false),
-        window.margin_low - at("margin_low", Edge::rising, false),
-        window.margin_high - at("margin_high", Edge::falling, false),
-        window.high - at("vctl_high", Edge::falling, false),
-    };
-    window.hysteresis = *std::max_element(hysteresis.begin(), hysteresis.end());
+    window.low = points.low.rising;
+    window.margin_low = points.margin_low.rising;
+    window.margin_high = points.margin_high.rising;
+    window.high = points.high.rising;
+    window.hysteresis = std::max({points.low.rising - points.low.falling,
+                                  points.margin_low.rising - points.margin_low.falling,
+                                  points.margin_high.rising - points.margin_high.falling,
+                                  points.high.rising - points.high.falling});
     return window;
 }
 
@@ -512,8 +490,8 @@ int run(const Options& options) {
             auto wave = meas::Waveform::read(folder + name);
             const auto& vctl = wave.column("vctl");
             try {
-                return std::make_pair(fit::sample(wave.time(), vctl, before),
-                                      fit::sample(wave.time(), vctl, after) - fit::sample(wave.time(), vctl, before));
+                return std::make_pair(meas::sample(wave.time(), vctl, before),
+                                      meas::sample(wave.time(), vctl, after) - meas::sample(wave.time(), vctl, before));
             } catch (const MeasureError& error) {
                 throw MeasureError(name + ": " + error.what());
             }

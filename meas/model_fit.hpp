@@ -24,9 +24,6 @@ double charge_per_cycle(const std::vector<double>& time, const std::vector<doubl
 double reset_overlap(const std::vector<double>& time, const std::vector<double>& up, const std::vector<double>& down,
                      double level, double start, double stop);
 
-// value at a time, linear between samples
-double sample(const std::vector<double>& time, const std::vector<double>& value, double at);
-
 // linear in x over an ascending table, clamped at its ends
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 

@@ -146,6 +146,17 @@ double duty_cycle(const std::vector<double>& rising, const std::vector<double>& 
     return high / total;
 }
 
+double sample(const std::vector<double>& time, const std::vector<double>& value, double at) {
+    if (time.size() != value.size() || time.size() < 2) throw MeasureError("sample needs a record");
+    if (at < time.front() || at > time.back()) throw MeasureError("sample time outside the record");
+    auto upper = std::lower_bound(time.begin(), time.end(), at);
+    std::size_t i = static_cast<std::size_t>(upper - time.begin());
+    if (i == 0) return value[0];
+    double span = time[i] - time[i - 1];
+    if (span <= 0) return value[i];
+    return value[i - 1] + (value[i] - value[i - 1]) * (at - time[i - 1]) / span;
+}
+
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double start,
                     double stop) {
     if (time.size() != value.size()) throw MeasureError("time and value differ in length");

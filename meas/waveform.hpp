@@ -56,6 +56,9 @@ std::vector<double> time_interval_error(const std::vector<double>& rising, doubl
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling, double start,
                   double stop);
 
+// value at a time, linear between samples
+double sample(const std::vector<double>& time, const std::vector<double>& value, double at);
+
 // time average of a sampled signal over [start, stop], trapezoidal
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double start,
                     double stop);

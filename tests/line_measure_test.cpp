@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -10,9 +11,9 @@
 
 #include "../meas/line_measure.hpp"
 #include "check.hpp"
+#include "window_record.hpp"
 
 namespace {
-
 
 const double ps = 1e-12;
 const double period = 1.25e-9;
@@ -41,6 +42,7 @@ struct Record {
     double stop = 6e-9;
     double buffer = 0;   // stage outputs d0 and d8 this long before ref and fb
     double fb_skew = 0;  // and d8 this much earlier again
+    double sample_step = 2 * ps;
 };
 
 std::string write(const std::string& path, const Record& r) {
@@ -50,7 +52,7 @@ std::string write(const std::string& path, const Record& r) {
     out << " fb";
     for (int k = 1; k < 9; ++k) out << " phase" << k;
     out << " d0 d8 vctl supply current\n";
-    for (double t = 0; t <= r.stop + 0.5 * ps; t += 2 * ps) {
+    for (double t = 0; t <= r.stop + 0.5 * ps; t += r.sample_step) {
         out << t;
         for (int k = 0; k < 9; ++k) out << " " << clock(t, r.start + k * r.step + r.extra[k], r.clock_period);
         for (int k = 1; k < 9; ++k)
@@ -162,40 +164,192 @@ void test_bands() {
     throws([] { line::search_result({0.80, 0.90}, {1.2e-9, 1.3e-9}, 1.25e-9); }, "a delay rising with vctl fails");
 }
 
-void test_tool(const std::string& tool, const std::string& base) {
-    auto fast = band_of({1.6e-9, 1.4e-9, 1.3e-9, 1.0e-9, 0.8e-9, 0.75e-9, 0.7e-9});
-    int status = 0;
-    // sweep folder: two identical bands would give no overlap, so band b scales by 1.46^b
-    std::string sweep = base + "/sweep";
-    std::system(("rm -rf " + sweep + " && mkdir -p " + sweep).c_str());
-    std::vector<double> vctl = {0.45, 0.55, 0.60, 0.85, 1.10, 1.15, 1.25};
-    std::vector<double> mid = {1.8, 1.55, 1.45, 1.0, 0.8, 0.77, 0.72};  // times 0.6 ns a band step
+void test_levels(const std::string& base) {
+    // each flag 20 mV of hysteresis, so a level read on the wrong ramp is 20 mV off
+    const double rising[4] = {0.57, 0.63, 1.09, 1.15};
+    const double falling[4] = {0.55, 0.61, 1.07, 1.13};
+    std::istringstream record(window_record(rising, falling));
+    auto switching = meas::window_switching(meas::Waveform::parse(record, "test"), vdd);
+    auto levels = line::window_levels(switching);
+    near(levels.low, 0.55, 1e-3, "vctl_low asserts on the falling ramp");
+    near(levels.margin_low, 0.61, 1e-3, "margin_low asserts on the falling ramp");
+    near(levels.margin_high, 1.09, 1e-3, "margin_high asserts on the rising ramp");
+    near(levels.high, 1.15, 1e-3, "vctl_high asserts on the rising ramp");
+
+    const double low_above_margin[4] = {0.57, 0.63, 1.09, 1.15};
+    const double late_low[4] = {0.62, 0.61, 1.07, 1.13};
+    std::istringstream crossed_low(window_record(low_above_margin, late_low));
+    throws([&] { line::window_levels(meas::window_switching(meas::Waveform::parse(crossed_low, "test"), vdd)); },
+           "vctl_low asserting above margin_low fails");
+    const double margin_above_high[4] = {0.57, 0.63, 1.16, 1.15};
+    std::istringstream crossed_high(window_record(margin_above_high, falling));
+    throws([&] { line::window_levels(meas::window_switching(meas::Waveform::parse(crossed_high, "test"), vdd)); },
+           "margin_high asserting above vctl_high fails");
+
+    // level file written and read back
+    std::string folder = base + "/levels";
+    std::system(("rm -rf " + folder + " && mkdir -p " + folder).c_str());
+    line::Levels slow{0.523456, 0.580123, 1.03612, 1.09321};
+    line::write_levels(folder + "/levels.txt", slow);
+    auto back = line::read_levels(folder + "/levels.txt");
+    check(back.low == 0.523456 && back.margin_low == 0.580123 && back.margin_high == 1.03612 && back.high == 1.09321,
+          "levels come back as written, each in its place");
+    auto points = line::sweep_points(slow);
+    check(points.size() == 9, "nine sweep points");
+    check(std::is_sorted(points.begin(), points.end()), "sweep points ascend");
+    check(points[1] == 0.523456 && points[2] == 0.55 && points[3] == 0.580123 && points[5] == 1.03612 &&
+              points[6] == 1.09321 && points[7] == 1.15,
+          "levels fall between the table's points");
+
+    auto refused = [&](const std::string& text, const std::string& what) {
+        std::ofstream(folder + "/bad.txt") << text;
+        throws([&] { line::read_levels(folder + "/bad.txt"); }, what);
+    };
+    const std::string good = "window_low_v = 0.55\nwindow_margin_low_v = 0.61\nwindow_margin_high_v = 1.09\n";
+    refused(good, "a missing level fails");
+    refused(good + "window_high_v = 1.1x\n", "a garbled number fails");
+    refused(good + "window_high_v =\n", "an empty number fails");
+    refused(good + "window_high_v = 1.15\nwindow_high_v = 1.16\n", "a repeated level fails");
+    refused(good + "window_high_v = 1.15\nwindow_top_v = 1.2\n", "an unknown name fails");
+    refused(good + "window_high_v = 1.15\n\n", "a blank line fails");
+    refused(good + "window_high 1.15\n", "a line without its equals sign fails");
+    refused(good + "window_high_v = 1.05\n", "high below margin high fails");
+    refused("window_low_v = 0.62\nwindow_margin_low_v = 0.61\nwindow_margin_high_v = 1.09\nwindow_high_v = 1.15\n",
+            "low above margin low fails");
+    refused("window_low_v = 0.55\nwindow_margin_low_v = 1.10\nwindow_margin_high_v = 1.09\nwindow_high_v = 1.15\n",
+            "margin low above margin high fails");
+    std::ofstream(folder + "/good.txt") << good << "window_high_v = 1.15\n";
+    near(line::read_levels(folder + "/good.txt").high, 1.15, 1e-12, "a whole file reads");
+    throws([&] { line::read_levels(folder + "/none.txt"); }, "a missing level file fails");
+}
+
+// sweep delay of band b at vctl in ns: 0.6 ns x 1.46^b x f(vctl), f curved so the two window ends differ in gain
+double shape(double v) {
+    return 3.2 - 3.4 * v + 1.2 * v * v;
+}
+
+double sweep_delay(int band, double v) {
+    return 0.6 * std::pow(1.46, band) * shape(v);
+}
+
+// one record a band and point, as the sweep deck writes them
+void write_sweep(const std::string& folder, const line::Levels& levels) {
+    std::system(("rm -rf " + folder + " && mkdir -p " + folder).c_str());
+    auto points = line::sweep_points(levels);
     for (int b = 0; b < 8; ++b) {
-        for (int p = 0; p < 7; ++p) {
+        for (std::size_t p = 0; p < points.size(); ++p) {
             Record r;
             r.clock_period = 20e-9;
             r.start = 0.5e-9;
-            r.step = 0.6e-9 * mid[p] * std::pow(1.46, b) / 8;
-            r.vctl = vctl[p];
-            std::string path = sweep + "/sweep_1" + std::to_string(b) + std::to_string(p);
-            // one edge only, as in the sweep
+            r.step = sweep_delay(b, points[p]) * 1e-9 / 8;
+            r.vctl = points[p];
             r.stop = r.start + 8 * r.step + 0.1e-9;
-            write(path, r);
+            r.sample_step = 5 * ps;
+            write(folder + "/sweep_1" + std::to_string(b) + std::to_string(p), r);
         }
     }
-    auto figures = run(tool + " sweep --period 1.25e-9 --vdd 1.8 --start " + sweep + "/start.spice " + sweep, status);
+    line::write_levels(folder + "/levels.txt", levels);
+}
+
+// sweep figures against the known curve at the given levels
+void check_sweep(const std::map<std::string, double>& figures, const line::Levels& at, const std::string& corner) {
+    auto figure = [&](const std::string& name) {
+        auto found = figures.find(name);
+        return found == figures.end() ? NAN : found->second;
+    };
+    auto gain = [](int band, double from, double to) {
+        return -(sweep_delay(band, to) - sweep_delay(band, from)) / (to - from);
+    };
+    near(figure("d_b0_v085_ns"), sweep_delay(0, 0.85), 1e-4, corner + ": band 0 mid-window delay");
+    near(figure("d_b2_v055_ns"), sweep_delay(2, 0.55), 1e-4, corner + ": band 2 table point at 0.55 V");
+    near(figure("d_b1_low_ns"), sweep_delay(1, at.low), 1e-4, corner + ": band 1 at the window's low level");
+    near(figure("d_b1_high_ns"), sweep_delay(1, at.high), 1e-4, corner + ": band 1 at the window's high level");
+    near(figure("kdl_b0_low_ns_per_v"), gain(0, at.low, at.margin_low), 2e-3,
+         corner + ": gain from the low level to its margin");
+    near(figure("kdl_b3_high_ns_per_v"), gain(3, at.margin_high, at.high), 2e-3,
+         corner + ": gain from the high margin to the high level");
+    near(figure("delay_min_ns"), sweep_delay(0, at.high), 1e-4, corner + ": fastest band at the high level");
+    near(figure("delay_max_ns"), sweep_delay(7, at.low), 1e-3, corner + ": slowest band at the low level");
+    near(figure("band_overlap_pct"), (shape(at.low) / (1.46 * shape(at.high)) - 1) * 100, 0.02,
+         corner + ": overlap between the window levels");
+    near(figure("band_overlap_margin_pct"), (shape(at.margin_low) / (1.46 * shape(at.margin_high)) - 1) * 100, 0.02,
+         corner + ": overlap between the margins");
+}
+
+void test_tool(const std::string& tool, const std::string& base) {
+    auto fast = band_of({1.6e-9, 1.4e-9, 1.3e-9, 1.0e-9, 0.8e-9, 0.75e-9, 0.7e-9});
+    int status = 0;
+
+    // window step: levels printed and written, and the sweep's points for the line decks
+    std::string levels_folder = base + "/window";
+    std::system(("rm -rf " + levels_folder + " && mkdir -p " + levels_folder).c_str());
+    const double rising[4] = {0.57, 0.63, 1.09, 1.15};
+    const double falling[4] = {0.55, 0.61, 1.07, 1.13};
+    std::ofstream(levels_folder + "/window") << window_record(rising, falling);
+    std::string window_command = tool + " window --vdd 1.8 --levels " + levels_folder + "/levels.txt --points " +
+                                 levels_folder + "/points.spice " + levels_folder;
+    auto figures = run(window_command, status);
+    check(status == 0, "window runs");
+    near(figures["window_low_v"], 0.55, 1e-3, "window_low_v is where vctl_low asserts");
+    near(figures["window_margin_low_v"], 0.61, 1e-3, "window_margin_low_v is where margin_low asserts");
+    near(figures["window_margin_high_v"], 1.09, 1e-3, "window_margin_high_v is where margin_high asserts");
+    near(figures["window_high_v"], 1.15, 1e-3, "window_high_v is where vctl_high asserts");
+    near(line::read_levels(levels_folder + "/levels.txt").margin_low, figures["window_margin_low_v"], 1e-6,
+         "the level file holds the printed levels");
+    {
+        std::ifstream in(levels_folder + "/points.spice");
+        std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+        check(text.find(".csparam point_0=0.45\n") != std::string::npos &&
+                  text.find(".csparam point_8=1.25\n") != std::string::npos &&
+                  text.find(".csparam point_9") == std::string::npos,
+              "nine points from 0.45 to 1.25 V for the deck");
+    }
+    run(tool + " window --vdd 1.8 --levels " + levels_folder + "/levels.txt " + levels_folder, status);
+    check(status != 0, "a window step without a points file fails");
+    const double crossed[4] = {0.62, 0.61, 1.07, 1.13};
+    std::ofstream(levels_folder + "/window") << window_record(rising, crossed);
+    run(window_command, status);
+    check(status != 0, "levels out of order fail the window step");
+    std::system(("rm -f " + levels_folder + "/window").c_str());
+    run(window_command, status);
+    check(status != 0, "a missing window record fails");
+
+    // sweep folders at the typical levels and at the slow corner's, band b scaled by 1.46^b
+    line::Levels typical{0.55, 0.61, 1.09, 1.15};
+    line::Levels slow_corner{0.523, 0.58, 1.036, 1.093};
+    std::string sweep = base + "/sweep", sweep_slow = base + "/sweep_slow";
+    write_sweep(sweep, typical);
+    write_sweep(sweep_slow, slow_corner);
+    std::string arguments = " --period 1.25e-9 --vdd 1.8 --levels ";
+    figures = run(tool + " sweep" + arguments + sweep + "/levels.txt --start " + sweep + "/start.spice " + sweep, status);
     check(status == 0, "sweep runs");
-    near(figures["d_b0_v085_ns"], 0.6, 0.002, "band 0 mid-window delay");
-    near(figures["d_b2_v055_ns"], 0.6 * 1.55 * 1.46 * 1.46, 0.005, "band 2 delay at the low end");
-    near(figures["d_b1_high_ns"], 0.6 * 0.77 * 1.46, 0.003, "window high end is 1.15 V");
-    near(figures["kdl_b0_low_ns_per_v"], 0.6 * 0.10 / 0.05, 0.01, "gain at the low end, positive");
-    near(figures["kdl_b0_high_ns_per_v"], 0.6 * 0.03 / 0.05, 0.01, "gain at the high end");
-    near(figures["delay_min_ns"], 0.6 * 0.77, 0.003, "fastest band at the top of the window");
-    near(figures["delay_max_ns"], 0.6 * 1.55 * std::pow(1.46, 7), 0.05, "slowest band at the bottom");
-    near(figures["band_overlap_pct"], (1.55 / 1.46 / 0.77 - 1) * 100, 0.5, "overlap of equal bands");
+    check_sweep(figures, typical, "typical levels");
+    auto slow_figures = run(tool + " sweep" + arguments + sweep_slow + "/levels.txt " + sweep_slow, status);
+    check(status == 0, "sweep at the slow corner's levels runs");
+    check_sweep(slow_figures, slow_corner, "slow levels");
+    near(slow_figures["delay_min_ns"] - figures["delay_min_ns"], sweep_delay(0, 1.093) - sweep_delay(0, 1.15), 2e-4,
+         "a high level 57 mV lower lengthens the shortest delay by the curve's step");
+    near(slow_figures["band_overlap_pct"] - figures["band_overlap_pct"],
+         (shape(0.523) / shape(1.093) - shape(0.55) / shape(1.15)) / 1.46 * 100, 0.03,
+         "the overlap follows both levels");
+
+    run(tool + " sweep" + arguments + sweep_slow + "/levels.txt " + sweep, status);
+    check(status != 0, "levels that the sweep did not run at fail");
+    run(tool + " sweep --period 1.25e-9 --vdd 1.8 " + sweep, status);
+    check(status != 0, "a sweep without levels fails");
+    run(tool + " sweep" + arguments + sweep + "/none.txt " + sweep, status);
+    check(status != 0, "a missing level file fails the sweep");
+    std::ofstream(sweep + "/garbled.txt") << "window_low_v = 0.55\nwindow_margin_low_v = x\n";
+    run(tool + " sweep" + arguments + sweep + "/garbled.txt " + sweep, status);
+    check(status != 0, "a garbled level file fails the sweep");
+    std::ofstream(sweep + "/crossed.txt")
+        << "window_low_v = 0.55\nwindow_margin_low_v = 0.61\nwindow_margin_high_v = 1.15\nwindow_high_v = 1.09\n";
+    run(tool + " sweep" + arguments + sweep + "/crossed.txt " + sweep, status);
+    check(status != 0, "levels out of order fail the sweep");
+
     std::ifstream start(sweep + "/start.spice");
     std::string text((std::istreambuf_iterator<char>(start)), std::istreambuf_iterator<char>());
-    check(text.find("start_band=2") != std::string::npos, "1.25 ns sits nearest mid-window in band 2");
+    check(text.find("start_band=1") != std::string::npos, "1.25 ns sits nearest mid-window in band 1");
     check(text.find("start_gain=") != std::string::npos, "the start point carries its delay gain");
     near(fast.slope_at(0.7, 0.55, 1.15) * 1e9, (1.3 - 1.0) / 0.25, 1e-9, "gain of the window segment");
 
@@ -244,9 +398,9 @@ void test_tool(const std::string& tool, const std::string& base) {
     run(tool + " lock --period 1.0e-9 --vdd 1.8 --conditions 1 " + lock, status);
     check(status != 0, "a search that did not reach one period fails");
     std::system(("rm -f " + sweep + "/sweep_135").c_str());
-    run(tool + " sweep --period 1.25e-9 --vdd 1.8 " + sweep, status);
+    run(tool + " sweep" + arguments + sweep + "/levels.txt " + sweep, status);
     check(status != 0, "a missing sweep point fails");
-    run(tool + " sweep --vdd 1.8 " + sweep, status);
+    run(tool + " sweep --vdd 1.8 --levels " + sweep + "/levels.txt " + sweep, status);
     check(status != 0, "a missing period fails");
 }
 
@@ -260,6 +414,7 @@ int main(int argc, char** argv) {
     std::string base = argv[2];
     test_spacing(base);
     test_bands();
+    test_levels(base);
     test_tool(argv[1], base);
     return finish("line_measure_test");
 }

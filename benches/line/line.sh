@@ -20,12 +20,23 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 0
 fi
 
-# one run a band, side by side
+# the window's levels at the corner, from the model bench's deck
+# Every sweep point depends on them and the deck takes about a second, so it runs alone.
+rm -f window levels.txt points.spice
+bench_spawn model window_fit.sp window.log .
+bench_join
+"$measure" window --vdd "$vdd" --levels levels.txt --points points.spice .
+
+# one run a band, side by side, at the table's points and the levels
 rm -rf sweep_b? lock_c?
+for band in 0 1 2 3 4 5 6 7; do
+    mkdir -p "sweep_b$band"
+    cp points.spice "sweep_b$band/"
+done
 bench_spawn_bands line line_sweep.sp sweep.log sweep_b
 bench_join
 mv sweep_b?/sweep_1?? .
-"$measure" sweep --period "$period" --vdd "$vdd" --start plan.spice .
+"$measure" sweep --period "$period" --vdd "$vdd" --levels levels.txt --start plan.spice .
 
 # the default input (condition 0) and the four corners of the input range, one run each, side by side
 for condition in 0 1 2 3 4; do

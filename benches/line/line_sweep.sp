@@ -1,5 +1,6 @@
 line bench, delay of the line against band and vctl
-* run by benches/line/line.sh in a run folder holding header.spice, cells.spice, bands.spice and a link to spice/
+* run by benches/line/line.sh in a run folder holding header.spice, cells.spice, bands.spice, points.spice
+* and a link to spice/
 
 .include header.spice
 .include cells.spice
@@ -10,12 +11,15 @@ line bench, delay of the line against band and vctl
 .csparam vddc={vdd}
 * first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay
 .include bands.spice
+* point_0 to point_8: vctl of each run, ascending, the window's own levels among them
+.include points.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-compose vlist values 0.45 0.55 0.6 0.85 1.1 1.15 1.25
+compose vlist values $&point_0 $&point_1 $&point_2 $&point_3 $&point_4 $&point_5 $&point_6 $&point_7 $&point_8
+let top = length(vlist) - 1
 let half = vddc/2
 let dfast = dfast_start
 let band = first_band
@@ -46,7 +50,7 @@ while band < last_band
   let level = bit2*vddc
   alter vb2 dc = $&level
   let dguess = 1.6*dfast
-  let point = 6
+  let point = top
   while point >= 0
     let vc = vlist[point]
     alter vvctl dc = $&vc
@@ -65,7 +69,7 @@ while band < last_band
     meas tran tk when v(fb)=$&half rise=1 td=$&tprev
     meas tran tprev when v(ref)=$&half rise=1
     let d = tk - tprev
-    if point = 6
+    if point = top
       let dfast = d
     end
     let dguess = 1.4*d

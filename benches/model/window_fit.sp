@@ -1,5 +1,5 @@
 model fit, window comparator thresholds on a slow vctl ramp up and down
-* run by benches/model/model.sh in a run folder holding header.spice and cells.spice
+* run by benches/model/fit.sh and benches/line/line.sh in a run folder holding header.spice and cells.spice
 
 .include header.spice
 .include cells.spice
