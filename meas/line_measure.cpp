@@ -366,6 +366,7 @@ void sweep(const Options& options) {
     print("delay_min_ns", shortest * 1e9);
     print("delay_max_ns", longest * 1e9);
     print("band_overlap_pct", line::band_overlap(bands, levels.low, levels.high));
+    // what a band keeps once the logic moves locks beyond the margins; no row judges it
     print("band_overlap_margin_pct", line::band_overlap(bands, levels.margin_low, levels.margin_high));
 
     auto plan = line::choose_band(bands, options.period, levels.low, levels.high);
