@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -26,6 +27,8 @@ struct Hold {
 };
 
 struct Schedule {
+    int piece = 0;
+    int pieces = 0;
     double period = 0;
     double origin = 0;
     double enable = -1;
@@ -61,7 +64,15 @@ Schedule parse_schedule(std::istream& in, const std::string& origin) {
         std::string key;
         if (!(row >> key)) continue;
         std::string where = origin + ":" + std::to_string(number);
-        if (key == "period") schedule.period = field_number(row, where);
+        if (key == "piece") {
+            double piece = field_number(row, where);
+            double pieces = field_number(row, where);
+            if (piece != std::floor(piece) || pieces != std::floor(pieces) || piece < 1 || piece > pieces ||
+                pieces > 1000)
+                throw MeasureError(where + ": piece number out of range");
+            schedule.piece = static_cast<int>(piece);
+            schedule.pieces = static_cast<int>(pieces);
+        } else if (key == "period") schedule.period = field_number(row, where);
         else if (key == "origin") schedule.origin = field_number(row, where);
         else if (key == "enable") schedule.enable = field_number(row, where);
         else if (key == "stop") schedule.stop = field_number(row, where);
@@ -84,10 +95,11 @@ Schedule parse_schedule(std::istream& in, const std::string& origin) {
         std::string extra;
         if (row >> extra) throw MeasureError(where + ": trailing field " + extra);
     }
+    if (schedule.pieces == 0) throw MeasureError(origin + ": no piece number");
     if (schedule.period <= 0) throw MeasureError(origin + ": no period");
     if (schedule.enable < 0 || schedule.stop <= schedule.enable)
         throw MeasureError(origin + ": enable and stop missing or out of order");
-    if (schedule.holds.size() < 2) throw MeasureError(origin + ": fewer than two holds");
+    if (schedule.holds.empty()) throw MeasureError(origin + ": no hold");
     if (schedule.holds.front().start < schedule.enable)
         throw MeasureError(origin + ": first hold starts before the enable");
     return schedule;
@@ -203,21 +215,26 @@ Linearity linearity(const std::vector<double>& phase_by_code, double period) {
     return result;
 }
 
-std::vector<double> phase_by_code(const std::vector<Settled>& settled, const Schedule& schedule, bool strobe) {
+struct CodePhase {
+    int code = 0;
+    double phase = 0;
+};
+
+// settled rising phases of every hold in sweep order, a code held twice averaged
+std::vector<double> phase_by_code(const std::vector<CodePhase>& held, double period) {
     std::vector<double> sum(codes, 0);
     std::vector<int> count(codes, 0);
     double reference = 0;
     bool first = true;
-    for (std::size_t m = 0; m < settled.size(); ++m) {
-        int code = strobe ? schedule.holds[m].strobe_code : schedule.holds[m].write_code;
-        double phase = settled[m].rise;
+    for (const auto& entry : held) {
+        double phase = entry.phase;
         if (first) {
-            reference = phase - code * schedule.period / codes;
+            reference = phase - entry.code * period / codes;
             first = false;
         }
-        phase = wrap_near(phase, reference + code * schedule.period / codes, schedule.period);
-        sum[code] += phase;
-        ++count[code];
+        phase = wrap_near(phase, reference + entry.code * period / codes, period);
+        sum[entry.code] += phase;
+        ++count[entry.code];
     }
     std::vector<double> result(codes);
     for (int c = 0; c < codes; ++c) {
@@ -227,9 +244,10 @@ std::vector<double> phase_by_code(const std::vector<Settled>& settled, const Sch
     return result;
 }
 
-bool covers_all_codes(const Schedule& schedule, bool strobe) {
+bool covers_all_codes(const std::vector<const Schedule*>& schedules, bool strobe) {
     std::vector<bool> seen(codes, false);
-    for (const auto& hold : schedule.holds) seen[strobe ? hold.strobe_code : hold.write_code] = true;
+    for (const Schedule* schedule : schedules)
+        for (const auto& hold : schedule->holds) seen[strobe ? hold.strobe_code : hold.write_code] = true;
     return std::all_of(seen.begin(), seen.end(), [](bool s) { return s; });
 }
 
@@ -255,6 +273,7 @@ double displacement(const std::vector<double>& times, const std::vector<double>&
 struct Displacement {
     double rise = 0;
     double fall = 0;
+    int steps = 0;
 };
 
 Displacement step_displacement(const Edges& edges, const std::vector<Settled>& settled, const Schedule& schedule) {
@@ -271,9 +290,8 @@ Displacement step_displacement(const Edges& edges, const std::vector<Settled>& s
         fall_new.push_back(settled[m].fall);
         start.push_back(after.start);
     }
-    if (start.empty()) throw MeasureError("no code step in the schedule");
     return {displacement(edges.rising, rise_old, rise_new, start, schedule),
-            displacement(edges.falling, fall_old, fall_new, start, schedule)};
+            displacement(edges.falling, fall_old, fall_new, start, schedule), static_cast<int>(start.size())};
 }
 
 // complete high and low pulses inside [start, stop] shorter than the limit
@@ -308,33 +326,96 @@ struct Figures {
     double power = -1;
 };
 
-Figures measure_run(const meas::Waveform& wave, const Schedule& schedule, double vdd) {
+struct Piece {
+    meas::Waveform wave;
+    Schedule schedule;
+};
+
+// pieces of one rate in their order, each numbered once out of the same count, on one clock
+std::vector<const Piece*> in_order(const std::vector<Piece>& pieces) {
+    if (pieces.empty()) throw MeasureError("no piece");
+    std::vector<const Piece*> order;
+    for (const auto& piece : pieces) order.push_back(&piece);
+    std::sort(order.begin(), order.end(),
+              [](const Piece* a, const Piece* b) { return a->schedule.piece < b->schedule.piece; });
+    const Schedule& first = order.front()->schedule;
+    if (static_cast<int>(order.size()) != first.pieces)
+        throw MeasureError(std::to_string(order.size()) + " pieces given of " + std::to_string(first.pieces));
+    for (std::size_t n = 0; n < order.size(); ++n) {
+        const Schedule& schedule = order[n]->schedule;
+        std::string name = "piece " + std::to_string(schedule.piece);
+        if (schedule.piece != static_cast<int>(n) + 1 || schedule.pieces != first.pieces)
+            throw MeasureError(name + " of " + std::to_string(schedule.pieces) + " is repeated or out of the count");
+        if (schedule.period != first.period || schedule.origin != first.origin)
+            throw MeasureError(name + " has another period or clock origin");
+        if (n == 0) continue;
+        const Hold& before = order[n - 1]->schedule.holds.back();
+        const Hold& after = schedule.holds.front();
+        if (before.write_code != after.write_code || before.strobe_code != after.strobe_code)
+            throw MeasureError(name + " does not start at the codes where the piece before ends");
+    }
+    return order;
+}
+
+Figures measure_pieces(const std::vector<Piece>& pieces, double vdd) {
     if (!(vdd > 0)) throw MeasureError("vdd must be positive");
+    auto order = in_order(pieces);
+    double period = order.front()->schedule.period;
     Figures figures;
     double half = vdd / 2;
-    bool linear = covers_all_codes(schedule, false) && covers_all_codes(schedule, true);
+    int steps = 0;
+    std::vector<const Schedule*> schedules;
+    for (const Piece* piece : order) schedules.push_back(&piece->schedule);
+    bool linear = covers_all_codes(schedules, false) && covers_all_codes(schedules, true);
     for (const std::string output : {"wck", "dqs"}) {
-        Edges edges = edges_of(wave, output, half);
-        auto settled = settle_holds(edges, schedule);
         bool strobe = output == "dqs";
+        std::vector<CodePhase> held;
+        for (const Piece* piece : order) {
+            const Schedule& schedule = piece->schedule;
+            Edges edges = edges_of(piece->wave, output, half);
+            auto settled = settle_holds(edges, schedule);
+            for (std::size_t m = 0; m < settled.size(); ++m)
+                held.push_back({strobe ? schedule.holds[m].strobe_code : schedule.holds[m].write_code, settled[m].rise});
+            auto moved = step_displacement(edges, settled, schedule);
+            figures.displacement.rise = std::max(figures.displacement.rise, moved.rise);
+            figures.displacement.fall = std::max(figures.displacement.fall, moved.fall);
+            steps += moved.steps;
+            figures.glitches += short_pulses(edges, piece->wave.time().front(), schedule.stop, period / 3);
+            figures.stray += stray_pulses(edges, schedule);
+            if (strobe)
+                for (const auto& s : settled)
+                    figures.strobe_duty_error = std::max(figures.strobe_duty_error, std::fabs(s.duty - 0.5) * 100);
+        }
         if (linear) {
-            auto result = linearity(phase_by_code(settled, schedule, strobe), schedule.period);
+            auto result = linearity(phase_by_code(held, period), period);
             figures.inl = std::max(figures.inl, result.inl);
             figures.dnl = std::max(figures.dnl, result.dnl);
         }
-        auto moved = step_displacement(edges, settled, schedule);
-        figures.displacement.rise = std::max(figures.displacement.rise, moved.rise);
-        figures.displacement.fall = std::max(figures.displacement.fall, moved.fall);
-        figures.glitches += short_pulses(edges, wave.time().front(), schedule.stop, schedule.period / 3);
-        figures.stray += stray_pulses(edges, schedule);
-        if (strobe)
-            for (const auto& s : settled)
-                figures.strobe_duty_error = std::max(figures.strobe_duty_error, std::fabs(s.duty - 0.5) * 100);
     }
-    double end = std::min(hold_end(schedule, schedule.holds.size() - 1), wave.time().back());
-    figures.power = meas::time_average(wave.time(), wave.column("pint"), schedule.holds.front().start, end);
+    if (steps == 0) throw MeasureError("no code step in the schedules");
+
+    // time average over the holds of every piece
+    double energy = 0;
+    double duration = 0;
+    for (const Piece* piece : order) {
+        const Schedule& schedule = piece->schedule;
+        const auto& time = piece->wave.time();
+        double start = schedule.holds.front().start;
+        double end = std::min(hold_end(schedule, schedule.holds.size() - 1), time.back());
+        if (!(end > start)) throw MeasureError("piece " + std::to_string(schedule.piece) + " ends before its holds");
+        energy += meas::time_average(time, piece->wave.column("pint"), start, end) * (end - start);
+        duration += end - start;
+    }
+    figures.power = energy / duration;
     if (!(figures.power > 0)) throw MeasureError("interpolator power is not positive");
     return figures;
+}
+
+Figures measure_run(const meas::Waveform& wave, const Schedule& schedule, double vdd) {
+    Schedule single = schedule;
+    single.piece = 1;
+    single.pieces = 1;
+    return measure_pieces({{wave, single}}, vdd);
 }
 
 }  // namespace interp
@@ -342,19 +423,22 @@ Figures measure_run(const meas::Waveform& wave, const Schedule& schedule, double
 #ifndef INTERP_MEASURE_LIBRARY
 int main(int argc, char** argv) {
     try {
-        if (argc != 6)
-            throw meas::MeasureError(
-                "usage: interp_measure VDD FAST_WAVEFORM FAST_SCHEDULE SLOW_WAVEFORM SLOW_SCHEDULE");
+        if (argc < 6 || argc % 2 != 0)
+            throw meas::MeasureError("usage: interp_measure VDD WAVEFORM SCHEDULE [WAVEFORM SCHEDULE ...], "
+                                     "the pieces of both rates in any order");
         char* end = nullptr;
         double vdd = std::strtod(argv[1], &end);
         if (end == argv[1] || *end != '\0') throw meas::MeasureError("VDD is not a number");
 
-        auto fast_schedule = interp::read_schedule(argv[3]);
-        auto slow_schedule = interp::read_schedule(argv[5]);
-        if (!(slow_schedule.period > fast_schedule.period))
-            throw meas::MeasureError("the slow run must have the longer period");
-        auto fast = interp::measure_run(meas::Waveform::read(argv[2]), fast_schedule, vdd);
-        auto slow = interp::measure_run(meas::Waveform::read(argv[4]), slow_schedule, vdd);
+        // pieces of a rate share its period
+        std::map<double, std::vector<interp::Piece>> rates;
+        for (int n = 2; n + 1 < argc; n += 2) {
+            auto schedule = interp::read_schedule(argv[n + 1]);
+            rates[schedule.period].push_back({meas::Waveform::read(argv[n]), schedule});
+        }
+        if (rates.size() != 2) throw meas::MeasureError("the pieces must be of two rates, not " + std::to_string(rates.size()));
+        auto fast = interp::measure_pieces(rates.begin()->second, vdd);
+        auto slow = interp::measure_pieces(rates.rbegin()->second, vdd);
         if (fast.inl < 0) throw meas::MeasureError("the fast run does not hold all 64 codes on both outputs");
 
         double worst = std::max({fast.displacement.rise, fast.displacement.fall, slow.displacement.rise,

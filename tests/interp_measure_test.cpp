@@ -33,6 +33,8 @@ struct Synthetic {
     double strobe_shift = 0;
     double runt_at = -1;                     // a 100 ps low pulse cut into the read strobe
     double power = 1.2e-3;
+    int piece = 1;
+    int pieces = 1;
 
     double hold_start(int m) const { return origin + (4 + hold * m) * period; }
     double stop() const { return hold_start(steps + 1); }
@@ -55,7 +57,7 @@ struct Synthetic {
     std::string schedule() const {
         std::ostringstream out;
         out.precision(12);
-        out << "period " << period << "\norigin " << origin << "\nenable " << hold_start(0) << "\n";
+        out << "piece " << piece << " " << pieces << "\nperiod " << period << "\norigin " << origin << "\nenable " << hold_start(0) << "\n";
         for (int m = 0; m <= steps; ++m)
             out << "hold " << hold_start(m) << " " << first_write + m << " " << first_strobe - m << "\n";
         out << "stop " << stop() << "\n";
@@ -97,34 +99,65 @@ struct Synthetic {
         return out.str();
     }
 
-    interp::Figures measure() const {
+    interp::Piece read() const {
         std::istringstream wave_text(waveform());
-        auto wave = meas::Waveform::parse(wave_text, "synthetic");
-        return interp::measure_run(wave, schedule_from(schedule()), vdd);
+        return {meas::Waveform::parse(wave_text, "synthetic"), schedule_from(schedule())};
+    }
+
+    interp::Figures measure() const {
+        auto run = read();
+        return interp::measure_run(run.wave, run.schedule, vdd);
     }
 };
 
+// the sweep of a whole synthetic run cut into pieces that each start at the code the one before ended
+std::vector<Synthetic> split(const Synthetic& whole, const std::vector<int>& steps) {
+    std::vector<Synthetic> result;
+    int done = 0;
+    for (std::size_t n = 0; n < steps.size(); ++n) {
+        Synthetic piece = whole;
+        piece.first_write = whole.first_write + done;
+        piece.first_strobe = whole.first_strobe - done;
+        piece.steps = steps[n];
+        piece.piece = static_cast<int>(n) + 1;
+        piece.pieces = static_cast<int>(steps.size());
+        done += steps[n];
+        result.push_back(piece);
+    }
+    return result;
+}
+
+interp::Figures measure_split(const std::vector<Synthetic>& pieces, const std::vector<int>& order) {
+    std::vector<interp::Piece> runs;
+    for (int n : order) runs.push_back(pieces[n].read());
+    return interp::measure_pieces(runs, vdd);
+}
+
 void test_schedule() {
-    auto good = schedule_from("period 1.25e-9\norigin 1e-10\nenable 1e-9\nhold 1e-9 0 63\nhold 2e-8 1 62\n"
+    auto good = schedule_from("piece 2 3\nperiod 1.25e-9\norigin 1e-10\nenable 1e-9\nhold 1e-9 0 63\nhold 2e-8 1 62\n"
                               "disabled 3e-8 4e-8\nstop 5e-8\n");
     near(good.period, 1.25e-9, 1e-18, "period read");
     check(good.holds.size() == 2 && good.holds[1].write_code == 1 && good.holds[1].strobe_code == 62,
           "holds read with both codes in order");
     check(good.disabled.size() == 1, "disabled interval read");
+    check(good.piece == 2 && good.pieces == 3, "piece number read");
+    auto single = schedule_from("piece 1 1\nperiod 1.25e-9\norigin 0\nenable 1e-9\nhold 1e-9 63 0\nstop 3e-9\n");
+    check(single.holds.size() == 1, "a piece may hold one code");
 
-    throws([] { schedule_from("origin 0\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\n"); },
-           "a schedule without a period fails");
-    throws([] { schedule_from("period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 x 1\nstop 3e-9\n"); },
-           "a garbled code fails");
-    throws([] { schedule_from("period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 64 1\nstop 3e-9\n"); },
-           "a code beyond 63 fails");
-    throws([] { schedule_from("period 1.25e-9\nenable 1e-9\nhold 2e-9 0 0\nhold 1e-9 1 1\nstop 3e-9\n"); },
-           "holds out of order fail");
-    throws([] { schedule_from("period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\nband 2\n"); },
-           "an unknown key fails");
-    throws([] { schedule_from("period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0 7\nhold 2e-9 1 1\nstop 3e-9\n"); },
-           "a trailing field fails");
-    throws([] { schedule_from(""); }, "an empty schedule fails");
+    const std::vector<std::pair<std::string, std::string>> bad = {
+        {"period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\n", "a schedule without a piece number fails"},
+        {"piece 3 2\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nstop 3e-9\n", "a piece beyond the count fails"},
+        {"piece 1.5 2\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nstop 3e-9\n", "a fractional piece number fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nstop 3e-9\n", "a piece without a hold fails"},
+        {"piece 1 1\norigin 0\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\n", "a schedule without a period fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 x 1\nstop 3e-9\n", "a garbled code fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 64 1\nstop 3e-9\n", "a code beyond 63 fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 2e-9 0 0\nhold 1e-9 1 1\nstop 3e-9\n", "holds out of order fail"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\nband 2\n", "an unknown key fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0 7\nhold 2e-9 1 1\nstop 3e-9\n", "a trailing field fails"},
+        {"", "an empty schedule fails"},
+    };
+    for (const auto& [text, what] : bad) throws([&] { schedule_from(text); }, what);
 }
 
 void test_linearity() {
@@ -242,6 +275,87 @@ void test_synthetic_run() {
            "a waveform without the strobe column fails");
 }
 
+void same_figures(const interp::Figures& a, const interp::Figures& b, double tolerance, const std::string& what) {
+    near(a.inl, b.inl, tolerance, what + ": integral error");
+    near(a.dnl, b.dnl, tolerance, what + ": differential error");
+    check(a.glitches == b.glitches && a.stray == b.stray, what + ": pulse counts");
+    near(a.displacement.rise / ps, b.displacement.rise / ps, tolerance, what + ": rising displacement");
+    near(a.displacement.fall / ps, b.displacement.fall / ps, tolerance, what + ": falling displacement");
+    near(a.strobe_duty_error, b.strobe_duty_error, tolerance, what + ": duty error");
+    near(a.power * 1e3, b.power * 1e3, 1e-6, what + ": power");
+}
+
+void test_split_run() {
+    // a 15 ps bend and an uneven step inside the middle piece, read alike whole and split
+    Synthetic whole;
+    whole.write_error[30] = 15 * ps;
+    whole.write_error[31] = -4 * ps;
+    auto reference = whole.measure();
+    auto pieces = split(whole, {21, 21, 21});
+    same_figures(measure_split(pieces, {0, 1, 2}), reference, 2e-3, "three pieces in order");
+    same_figures(measure_split(pieces, {2, 0, 1}), reference, 2e-3, "three pieces out of order");
+    near(reference.inl, 15.0 / 19.53125 - 11.0 / 19.53125 / 64, 0.02, "the bend reads in steps in the whole run");
+
+    // a piece that holds one code and makes no step adds no step
+    auto tail = split(whole, {21, 21, 21, 0});
+    same_figures(measure_split(tail, {3, 1, 0, 2}), reference, 2e-3, "a last piece of one hold");
+
+    // 6 ps past each step in one piece and 3 ps in another, in both assignments
+    for (int order = 0; order < 2; ++order) {
+        auto shifted = split(whole, {21, 21, 21});
+        shifted[0].write_shift = (order ? 3 : 6) * ps;
+        shifted[2].write_shift = (order ? 6 : 3) * ps;
+        near(measure_split(shifted, {0, 1, 2}).displacement.rise / ps, 6, 0.1,
+             "displacement is the worse piece's, order " + std::to_string(order));
+        near(measure_split(shifted, {2, 1, 0}).displacement.rise / ps, 6, 0.1,
+             "displacement is the worse piece's, pieces reversed, order " + std::to_string(order));
+    }
+
+    // 45 % in one piece, 48 % in another
+    for (int order = 0; order < 2; ++order) {
+        auto duty = split(whole, {21, 21, 21});
+        duty[order ? 2 : 0].high = 0.45;
+        duty[order ? 0 : 2].high = 0.48;
+        near(measure_split(duty, {0, 1, 2}).strobe_duty_error, 5, 0.05,
+             "duty error is the worse piece's, order " + std::to_string(order));
+    }
+
+    // power weighted by the time each piece holds its codes: 21 + 21 + 11 steps of equal length
+    for (int order = 0; order < 2; ++order) {
+        auto uneven = split(whole, {21, 21, 21});
+        uneven[0].power = (order ? 2.0 : 1.0) * 1e-3;
+        uneven[1].power = (order ? 1.0 : 2.0) * 1e-3;
+        uneven[2].power = 1.0e-3;
+        double expected = (order ? 2.0 + 1.0 + 1.0 : 1.0 + 2.0 + 1.0) / 3 * 1e-3;
+        near(measure_split(uneven, {1, 2, 0}).power * 1e3, expected * 1e3, 1e-6,
+             "power is the time average over the pieces, order " + std::to_string(order));
+    }
+    auto shorter = split(whole, {42, 21});
+    shorter[0].power = 3.0e-3;
+    near(measure_split(shorter, {0, 1}).power * 1e3, (3.0 * 42 + 1.2 * 21) / 63, 0.01,
+         "a longer piece weighs more in the power");
+
+    throws([&] { measure_split(pieces, {0, 2}); }, "a missing piece fails");
+    throws([&] { measure_split(pieces, {0, 1, 1}); }, "a repeated piece fails");
+    throws([&] { measure_split(pieces, {}); }, "no piece fails");
+    auto gap = split(whole, {21, 21, 21});
+    gap[2].first_write += 1;
+    gap[2].steps -= 1;
+    throws([&] { measure_split(gap, {0, 1, 2}); }, "a piece that does not start where the one before ended fails");
+    auto moved = split(whole, {21, 21, 21});
+    moved[1].origin += 10 * ps;
+    throws([&] { measure_split(moved, {0, 1, 2}); }, "a piece on another clock origin fails");
+    auto still = split(whole, {0, 0});
+    throws([&] { measure_split(still, {0, 1}); }, "pieces without a code step fail");
+
+    std::istringstream garbled_text("time wck dqs pint\n0 0 0 1\n1e-9 x 0 1\n");
+    throws([&] { meas::Waveform::parse(garbled_text, "garbled"); }, "a garbled piece fails to read");
+    std::vector<interp::Piece> short_piece = {pieces[0].read(), pieces[1].read(), pieces[2].read()};
+    std::istringstream cut_text("time wck dqs pint\n0 0 0 1\n1e-9 1.8 0 1\n2e-9 0 0 1\n");
+    short_piece[1].wave = meas::Waveform::parse(cut_text, "cut");
+    throws([&] { interp::measure_pieces(short_piece, vdd); }, "a piece whose waveform ends early fails");
+}
+
 int run(const std::string& command) { return std::system((command + " > /dev/null 2>&1").c_str()); }
 
 void test_command(const std::string& binary, const std::string& folder) {
@@ -256,30 +370,64 @@ void test_command(const std::string& binary, const std::string& folder) {
         std::ofstream(folder + "/" + name) << text;
         return folder + "/" + name;
     };
-    auto fast_wave = write("interp_fast.txt", fast.waveform());
-    auto fast_schedule = write("interp_fast.schedule", fast.schedule());
-    auto slow_wave = write("interp_slow.txt", slow.waveform());
-    auto slow_schedule = write("interp_slow.schedule", slow.schedule());
-    std::string args = fast_wave + " " + fast_schedule + " " + slow_wave + " " + slow_schedule;
-    check(run(binary + " 1.8 " + args) == 0, "the command accepts a complete pair of runs");
+    auto write_run = [&](const std::string& name, const Synthetic& run) {
+        return write(name + ".txt", run.waveform()) + " " + write(name + ".schedule", run.schedule());
+    };
+    std::vector<std::string> fast_pieces, slow_pieces;
+    auto fast_split = split(fast, {16, 16, 16, 15, 0});
+    for (std::size_t n = 0; n < fast_split.size(); ++n)
+        fast_pieces.push_back(write_run("interp_fast_" + std::to_string(n + 1), fast_split[n]));
+    auto slow_split = split(slow, {12, 12});
+    for (std::size_t n = 0; n < slow_split.size(); ++n)
+        slow_pieces.push_back(write_run("interp_slow_" + std::to_string(n + 1), slow_split[n]));
+    auto join = [](const std::vector<std::string>& parts) {
+        std::string text;
+        for (const auto& part : parts) text += " " + part;
+        return text;
+    };
+    std::string whole = write_run("interp_fast", fast) + " " + write_run("interp_slow", slow);
+    std::string ordered = join(fast_pieces) + join(slow_pieces);
+    std::vector<std::string> mixed = {slow_pieces[1], fast_pieces[3], fast_pieces[0], slow_pieces[0],
+                                      fast_pieces[4], fast_pieces[2], fast_pieces[1]};
 
-    std::string out = folder + "/interp_figures.txt";
-    std::system((binary + " 1.8 " + args + " > " + out).c_str());
-    std::ifstream in(out);
-    std::stringstream printed;
-    printed << in.rdbuf();
-    check(printed.str().find("inl_steps = 0.0") != std::string::npos, "the command prints inl_steps");
-    check(printed.str().find("glitches = 0\n") != std::string::npos, "the command prints glitches");
+    auto printed = [&](const std::string& args) {
+        std::string out = folder + "/interp_figures.txt";
+        int status = std::system((binary + " 1.8" + args + " > " + out + " 2> /dev/null").c_str());
+        std::ifstream in(out);
+        std::stringstream text;
+        text << in.rdbuf();
+        return status == 0 ? text.str() : std::string();
+    };
+    std::string figures = printed(" " + whole);
+    check(figures.find("inl_steps = 0.0") != std::string::npos, "the command prints inl_steps");
+    check(figures.find("glitches = 0\n") != std::string::npos, "the command prints glitches");
+    check(figures.find("interp_power_mw = 1.2000\n") != std::string::npos, "the command prints the power");
+    check(!figures.empty() && printed(ordered) == figures, "pieces in order print the figures of the whole runs");
+    check(!figures.empty() && printed(join(mixed)) == figures, "pieces out of order print the same figures");
 
-    check(run(binary + " 1.8 " + fast_wave + " " + fast_schedule) != 0, "missing runs fail");
-    check(run(binary + " 1.8 " + folder + "/none.txt " + fast_schedule + " " + slow_wave + " " + slow_schedule) != 0,
-          "a missing waveform fails");
-    auto garbled = write("interp_garbled.txt", "time wck dqs pint\n0 0 0 1\n1e-9 x 0 1\n");
-    check(run(binary + " 1.8 " + garbled + " " + fast_schedule + " " + slow_wave + " " + slow_schedule) != 0,
-          "a garbled waveform fails");
-    check(run(binary + " 1.8 " + slow_wave + " " + slow_schedule + " " + fast_wave + " " + fast_schedule) != 0,
-          "runs given in the wrong order fail");
-    check(run(binary + " 1.8 " + slow_wave + " " + slow_schedule + " " + slow_wave + " " + slow_schedule) != 0,
+    check(run(binary + " 1.8 " + fast_pieces[0]) != 0, "one piece alone fails");
+    check(run(binary + " 1.8" + join(fast_pieces)) != 0, "pieces of one rate alone fail");
+    auto dropped = mixed;
+    dropped.erase(dropped.begin() + 5);
+    check(run(binary + " 1.8" + join(dropped)) != 0, "a missing piece fails");
+    auto gone = fast_pieces;
+    gone[2] = folder + "/none.txt " + folder + "/interp_fast_3.schedule";
+    check(run(binary + " 1.8" + join(gone) + join(slow_pieces)) != 0, "a piece without its waveform fails");
+    auto garbled = fast_pieces;
+    garbled[1] = write("interp_garbled.txt", "time wck dqs pint\n0 0 0 1\n1e-9 x 0 1\n") + " " + folder +
+                 "/interp_fast_2.schedule";
+    check(run(binary + " 1.8" + join(garbled) + join(slow_pieces)) != 0, "a garbled piece fails");
+    auto bad_schedule = slow_pieces;
+    bad_schedule[0] = folder + "/interp_slow_1.txt " + write("interp_garbled.schedule", "piece 1 2\nperiod x\n");
+    check(run(binary + " 1.8" + join(fast_pieces) + join(bad_schedule)) != 0, "a garbled schedule fails");
+    check(run(binary + " 1.8" + join(fast_pieces) + join(slow_pieces) + " " + slow_pieces[0]) != 0,
+          "a piece given twice fails");
+    check(run(binary + " 1.8" + join(fast_pieces) + join(slow_pieces) + " " + folder + "/interp_slow_1.txt") != 0,
+          "a waveform without its schedule fails");
+
+    Synthetic half = fast;
+    half.steps = 31;
+    check(run(binary + " 1.8 " + write_run("interp_half", half) + join(slow_pieces)) != 0,
           "a fast run without all 64 codes fails");
 }
 
@@ -295,6 +443,7 @@ int main(int argc, char** argv) {
     test_pulses();
     test_displacement();
     test_synthetic_run();
+    test_split_run();
     test_command(argv[1], argv[2]);
     return finish("interp_measure_test");
 }

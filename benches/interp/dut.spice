@@ -1,3 +1,10 @@
+.include header.spice
+.include cells.spice
+.include spice/delay_line.spice
+.include stdcells.spice
+.include stimulus.spice
+.option method=trap klu
+
 * supplies through 2 ohm, the interpolators metered apart
 vsup supply 0 {vdd}
 rsup supply vdd 2

@@ -9,27 +9,73 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
 fi
 
 bench_build interp-measure
+stimulus="$root/benches/interp/stimulus.sh"
 
-# the two rates side by side, each in a folder of its own
-cd "$run"
-for rate in 800 400; do
-    case $rate in
-        800) period=1.25e-9 mode=fast ;;
-        400) period=2.5e-9 mode=slow ;;
+# period, first write and strobe codes, steps of the sweep and steps a deck
+plan() {
+    case $1 in
+        800) echo 1.25e-9 0 63 63 16 ;;
+        400) echo 2.5e-9 16 32 16 8 ;;
     esac
-    mkdir -p "run_$rate"
-    bash "$root/benches/interp/stimulus.sh" "$mode" "$period" "run_$rate/schedule.txt" > "run_$rate/stimulus.spice"
-    bench_spawn interp interp.sp ngspice.log "run_$rate"
+}
+
+# lock search of each rate, with the first sweep deck's sources
+cd "$run"
+rm -rf run_800 run_400
+for rate in 800 400; do
+    read -r period write strobe steps _ < <(plan "$rate")
+    mkdir -p "run_$rate/search"
+    bash "$stimulus" --period "$period" --write "$write" --strobe "$strobe" --steps "$steps" \
+        --schedule "run_$rate/search/schedule.txt" > "run_$rate/search/stimulus.spice"
+    bench_spawn interp search.sp ngspice.log "run_$rate/search"
 done
 bench_join
+
+declare -A band vctl
 for rate in 800 400; do
     for name in line_band line_vctl_v line_delay_error_ps; do
-        value=$(sed -n "s/^$name = //p" "run_$rate/ngspice.log" | tail -1)
+        value=$(sed -n "s/^$name = //p" "run_$rate/search/ngspice.log" | tail -1)
         [ -n "$value" ] || { echo "interp bench: ngspice printed no $name at $rate MHz" >&2; exit 1; }
         echo "${name/line_/line_${rate}_} = $value"
     done
-    [ -s "run_$rate/run.txt" ] || { echo "interp bench: no waveform at $rate MHz" >&2; exit 1; }
+    # the full-precision lock point, as the search wrote it
+    read -r band[$rate] vctl[$rate] < <(awk 'NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+        NR == 2 && ("band" in column) && ("vctl" in column) { print $column["band"] + 0, $column["vctl"] }' \
+        "run_$rate/search/lock.txt")
+    [ -n "${vctl[$rate]:-}" ] || { echo "interp bench: no lock point at $rate MHz" >&2; exit 1; }
+done
+
+# The sweep runs in pieces of a few steps, each deck presetting its first code with en low,
+# and the band change and line reset at the last code run as the last piece at 800 MHz.
+folders=()
+for rate in 800 400; do
+    read -r period write strobe steps per_deck < <(plan "$rate")
+    decks=$(((steps + per_deck - 1) / per_deck))
+    [ "$rate" = 800 ] && decks=$((decks + 1))
+    for ((piece = 1; piece <= decks; piece++)); do
+        first=$(((piece - 1) * per_deck))
+        count=$((steps - first < per_deck ? steps - first : per_deck))
+        events=()
+        if [ "$first" -ge "$steps" ]; then
+            first=$steps
+            count=0
+            events=(--events)
+        fi
+        folder="run_$rate/piece_$piece"
+        mkdir -p "$folder"
+        bash "$stimulus" --period "$period" --write $((write + first)) --strobe $((strobe - first)) \
+            --steps "$count" --first-step $((first + 1)) "${events[@]}" --lock "${band[$rate]}" "${vctl[$rate]}" \
+            --piece "$piece" "$decks" --schedule "$folder/schedule.txt" > "$folder/stimulus.spice"
+        bench_spawn interp piece.sp ngspice.log "$folder"
+        folders+=("$folder")
+    done
+done
+bench_join
+pieces=()
+for folder in "${folders[@]}"; do
+    [ -s "$folder/run.txt" ] || { echo "interp bench: no waveform in $folder" >&2; exit 1; }
+    pieces+=("$folder/run.txt" "$folder/schedule.txt")
 done
 echo "ngspice_cpu_s = $cpu_total"
 
-"$root/build/bin/interp_measure" "$vdd" run_800/run.txt run_800/schedule.txt run_400/run.txt run_400/schedule.txt
+"$root/build/bin/interp_measure" "$vdd" "${pieces[@]}"

@@ -1,19 +1,44 @@
 #!/usr/bin/env bash
-# code, enable, band and vctl sources of one interp run, and its schedule for interp_measure
-# usage: stimulus.sh fast|slow PERIOD SCHEDULE > stimulus.spice
+# code, enable, band and vctl sources of one interp deck, and its schedule for interp_measure
+# usage: stimulus.sh --period P --write CODE --strobe CODE --steps N [--first-step M] [--events]
+#        [--lock BAND VCTL] [--piece K N] --schedule FILE > stimulus.spice
 set -euo pipefail
-mode=$1
-period=$2
-schedule=$3
+period=
+write_first=
+strobe_first=
+steps=
+first_step=1
+events=0
+band=0
+vctl=0.85
+piece=1
+pieces=1
+schedule=
+while [ $# -gt 0 ]; do
+    case $1 in
+        --period) period=$2; shift 2 ;;
+        --write) write_first=$2; shift 2 ;;
+        --strobe) strobe_first=$2; shift 2 ;;
+        --steps) steps=$2; shift 2 ;;
+        --first-step) first_step=$2; shift 2 ;;
+        --events) events=1; shift ;;
+        --lock) band=$2; vctl=$3; shift 3 ;;
+        --piece) piece=$2; pieces=$3; shift 3 ;;
+        --schedule) schedule=$2; shift 2 ;;
+        *) echo "stimulus: unknown option $1" >&2; exit 1 ;;
+    esac
+done
+for value in "$period" "$write_first" "$strobe_first" "$steps" "$schedule"; do
+    [ -n "$value" ] || { echo "stimulus: --period, --write, --strobe, --steps and --schedule are needed" >&2; exit 1; }
+done
+if [ $((write_first + steps)) -gt 63 ] || [ $((strobe_first - steps)) -lt 0 ]; then
+    echo "stimulus: $steps steps run a code past 0 to 63" >&2
+    exit 1
+fi
 
-case "$mode" in
-    fast) write_first=0 write_last=63 events=1 ;;
-    slow) write_first=16 write_last=32 events=0 ;;
-    *) echo "stimulus: unknown mode $mode" >&2; exit 1 ;;
-esac
-
-awk -v mode="$mode" -v period="$period" -v write_first="$write_first" -v write_last="$write_last" \
-    -v events="$events" -v schedule="$schedule" '
+awk -v period="$period" -v write_first="$write_first" -v strobe_first="$strobe_first" -v steps="$steps" \
+    -v first_step="$first_step" -v events="$events" -v band="$band" -v vctl_lock="$vctl" \
+    -v piece="$piece" -v pieces="$pieces" -v schedule="$schedule" '
 function bit(n, k) { return int(n / 2 ^ k) % 2 }
 function gray(n,    k, g) { g = 0; for (k = 0; k < 6; k++) g += ((bit(n, k) + bit(n, k + 1)) % 2) * 2 ^ k; return g }
 function level(v) { return v ? "{vdd}" : "0" }
@@ -23,17 +48,16 @@ BEGIN {
     edge = 100e-12
     delay = 100e-12
     origin = delay + 40e-12
-    strobe_first = write_last
-    strobe_last = write_first
-    steps = write_last - write_first
 
     printf ".param period=%.6e clock_delay=%.6e\n", period, delay
-    printf ".param vctl_set=0.85 band_set=0 vctl_top=1.15\n"
+    printf ".param vctl_set=%s band_set=%d vctl_top=1.15\n", vctl_lock, band
     printf ".param band_alt={band_set < 7 ? band_set+1 : band_set-1}\n"
     printf ".param bit0={band_set-2*floor(band_set/2)} bit1={floor(band_set/2)-2*floor(band_set/4)} bit2={floor(band_set/4)}\n"
     printf ".param alt0={band_alt-2*floor(band_alt/2)} alt1={floor(band_alt/2)-2*floor(band_alt/4)} alt2={floor(band_alt/4)}\n"
 
     # start-up with en low, then one step a clk_div cycle at eight launch phases
+    # Step n of the whole sweep launches at phase (n - 1) mod 8, so a deck that starts
+    # the sweep further on steps at the phases the whole sweep would.
     enable = launch(5)
     write = write_first
     strobe = strobe_first
@@ -43,10 +67,10 @@ BEGIN {
     }
     points["en"] = "0 0"
     toggle("en", enable, 0, "{vdd}")
-    printf "period %.6e\norigin %.6e\nenable %.6e\n", period, origin, enable + edge / 2 > schedule
+    printf "piece %d %d\nperiod %.6e\norigin %.6e\nenable %.6e\n", piece, pieces, period, origin, enable + edge / 2 > schedule
     printf "hold %.6e %d %d\n", enable + edge / 2, write, strobe > schedule
     for (m = 1; m <= steps; m++) {
-        t = launch(16 + 8 * (m - 1)) + ((m - 1) % 8) * period / 8
+        t = launch(16 + 8 * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
         next_write = write + 1
         next_strobe = strobe - 1
         for (k = 0; k < 6; k++) {

@@ -1,14 +1,8 @@
-cobalt-strobe interpolators on the line
+cobalt-strobe interpolators on the line, lock search
 * run by benches/interp/interp.sh inside a run folder that holds header.spice, cells.spice,
 * stimulus.spice and links to the project's spice/ and benches/
 
-.include header.spice
-.include cells.spice
-.include spice/delay_line.spice
-.include stdcells.spice
-.include stimulus.spice
 .include benches/interp/dut.spice
-.option method=trap klu
 
 .control
 set num_threads=1
@@ -137,15 +131,10 @@ echo "line_band = $&band"
 echo "line_vctl_v = $&vctl"
 echo "line_delay_error_ps = $&line_delay_error_ps"
 
-* code sweep and enable sequence at that point
-alterparam band_set = $&band
-alterparam vctl_set = $&vctl
-reset
-tran 10p $&stop 0 $&step_max
-let pint = v(vdd_interp)*i(vinterp)
+* the decks of the sweep and the events start from this point
 set wr_singlescale
 set wr_vecnames
-wrdata run.txt wck dqs pint
+wrdata lock.txt band vctl
 quit
 .endc
 .end
