@@ -56,9 +56,11 @@ BEGIN {
     printf ".param alt0={band_alt-2*floor(band_alt/2)} alt1={floor(band_alt/2)-2*floor(band_alt/4)} alt2={floor(band_alt/4)}\n"
 
     # start-up with en low, then one step a clk_div cycle at eight launch phases
-    # Step n of the whole sweep launches at phase (n - 1) mod 8, so a deck that starts
-    # the sweep further on steps at the phases the whole sweep would.
+    # The outputs take about six cycles after en rises to settle, so the first code counts
+    # from eight cycles after the enable. Step n of the whole sweep launches at phase
+    # (n - 1) mod 8, so a deck that starts the sweep further on steps at the phases the whole sweep would.
     enable = launch(5)
+    counted = launch(13)
     write = write_first
     strobe = strobe_first
     for (k = 0; k < 6; k++) {
@@ -68,9 +70,9 @@ BEGIN {
     points["en"] = "0 0"
     toggle("en", enable, 0, "{vdd}")
     printf "piece %d %d\nperiod %.6e\norigin %.6e\nenable %.6e\n", piece, pieces, period, origin, enable + edge / 2 > schedule
-    printf "hold %.6e %d %d\n", enable + edge / 2, write, strobe > schedule
+    printf "hold %.6e %d %d\n", counted + edge / 2, write, strobe > schedule
     for (m = 1; m <= steps; m++) {
-        t = launch(16 + 8 * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
+        t = launch(24 + 8 * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
         next_write = write + 1
         next_strobe = strobe - 1
         for (k = 0; k < 6; k++) {
@@ -83,7 +85,7 @@ BEGIN {
         strobe = next_strobe
         printf "hold %.6e %d %d\n", t + edge / 2, write, strobe > schedule
     }
-    finish = launch(16 + 8 * steps)
+    finish = launch(24 + 8 * steps)
 
     # band change and line reset with en low, as the control logic sequences them
     vctl = "0 {vctl_set}"
@@ -106,7 +108,9 @@ BEGIN {
     printf "stop %.6e\n", finish > schedule
 
     printf ".csparam period={period}\n.csparam supply={vdd}\n"
-    printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, period / 25
+    # A hundred steps a cycle at most, because at 25 the edges of one code scattered by up to
+    # 12 ps at 400 MHz, which the displacement read as movement.
+    printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, period / 100
     printf ".csparam search_stop=%.6e\n.csparam search_step=%.6e\n", 5.5 * period, period / 200
 
     printf "vvctl vctl 0 pwl(%s)\n", vctl
