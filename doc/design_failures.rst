@@ -668,3 +668,33 @@ joins the stack only through the join switch. The charge gain was
 (ratio 0.706) and 5.26 / 1.74 mV at ff (ratio 0.330), and the canceller drew
 0.246 mW at ff instead of 0.284 mW. The gain at ss rose by only 2 to 3 %,
 while the ripple ratio at ss became worse, so the change was not kept.
+
+*Pump units switched by band and canceller state.* The pump reference in
+``replica_bias`` was given 15 identical units: six always on, four for bands
+0 and 1, one with the canceller on, three more with the canceller on in
+bands 0 to 3 and one more in bands 0 and 1, so bands 0 and 1 run 10 units
+bypassed and 15 on. The pump's pfet mirror and its reference were widened
+from 8 to 20 um to keep the up side in saturation at the larger currents.
+On the model bench the smallest gain inside the margins rose to 0.0315,
+0.0417 and 0.0666 at ss, tt and ff and the largest was 0.080, 0.169 and
+0.290. The tt loop locked with 4.0 ps of static error, settled in 33.9 ns
+(model 37.0 ns) and drew 8.688 mW. At ss the pump bench's static offset
+moved from -12.4 / -11.0 ps to -21.6 / -35.3 ps (bypassed / on), so the ss
+loop settled near 1.04 V bypassed and drifted above the window's 1.094 V
+with the canceller on, and the logic ended in cal_fail at band 0. With the
+mirror back at 8 um the offsets were +12.9 / +34.5 ps, and with the band
+units held off -34.6 / -47.0 ps, so the offset follows the up and down
+match at the switched currents and needs a mirror that matches over the
+whole current range. The change was not kept.
+
+Interp bench time step
+----------------------
+
+At 25 steps a cycle the interp bench's edges scattered by up to 12 ps at
+400 MHz, and the same deck with only its time step changed moved the settled
+phases by 10 to 20 ps, which the displacement figure read as movement. At
+100 steps a cycle the 400 MHz displacement at tt fell from 9.9 / 15.1 to
+1.6 / 2.3 ps. The outputs also settle over about six cycles after en rises,
+so each deck counts its first code from eight cycles after the enable. At ff
+the first two steps of a piece still read up to 0.54 ps apart from the
+single deck.

@@ -29,10 +29,12 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        reads the coarse thermometer first, steps up a band on a short pattern
        or ``vctl_low``, and counts early and late only with coarse 000111
        inside the window. FAIL needs ``vctl_high`` with late at band 0.
-     - ``window`` and ``dll_ctrl`` are in the closed loop at tt. The logic
-       bench cases (a band that cannot reach T, band 0 below T/2) and the
-       model sweep at ff come with the logic bench and the model, not built
-       yet.
+     - ``window`` and ``dll_ctrl`` are in the closed loop at every corner.
+       The logic bench cases ``no_calibration_200mhz`` (no band reaches T)
+       and ``no_calibration_1500mhz`` (band 0 holds only 2T) end in
+       cal_fail, and the model bench's 272 cold starts from 400 to 800 MHz
+       at each corner's fit give no lock failure. The line bench sweeps D
+       beyond the window.
    * - R2
      - With a fixed pump current, K_dl of a plain starved stage changes by
        4.75 across the window, so the per-cycle gain a spans about 19 times
@@ -42,17 +44,19 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        resistor-degenerated V-to-I with a floor current, and makes the pump
        current a fixed fraction m of the stage current, so
        a = g_c m T G / C_L depends only on T, g_c and G.
-     - K_dl, I_cp and a at the lock point are measured by the delay-line
-       deck and given in the README. The line bench figure per band and the
-       model's bandwidth_ratio are not built yet.
+     - The line bench prints K_dl at both window ends of every band, and the
+       model bench prints ``bandwidth_ratio``, ``loop_gain_min`` and
+       ``loop_gain_max`` over both canceller states at every corner. A fixed
+       m did not hold a inside 0.03 to 0.31 (R13, R21).
    * - R3
      - With 0.95 to 3.4 ns at tt, ss (about 1.45 times slower) and ff (0.70)
        do not cover 1.25 to 2.5 ns.
      - critical
      - The typical span is sized to about 0.8 to 3.8 ns with about 1.46 per
        band inside the window. A fourth band bit is allowed.
-     - Delay-line deck at tt, ss and ff. The line bench rows are not built
-       yet.
+     - The line bench's ``delay_min_ns``, ``delay_max_ns`` and
+       ``band_overlap_pct`` at tt, ss and ff. The crossings run is not
+       recorded yet (R20).
    * - R4
      - tap0 and stage 1 were driven by the receiver and stage 8 by nothing,
        so the tap0 and tap8 buffers differ by 20 to 60 ps and the last
@@ -60,9 +64,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - major
      - A leading dummy stage between rx and the line (tap0 at its output) and
        a trailing dummy stage after stage 8, both on the line's bias and band.
-     - ``delay_line`` holds both dummies. The loop run reads the static phase
-       error at the differential crossings of tap0 and tap8. The line bench
-       spacing rows are not built yet.
+     - ``delay_line`` holds both dummies. The line bench's
+       ``tap_spacing_error_pct`` at every corner, at five input conditions
+       and over 20 mismatch samples, and the loop run's static phase error
+       at ref and fb.
    * - R5
      - A 45 degree transfer phase leaves 55 to 90 ps at ss and 800 MHz, so the
        transfer switch couples 1.5 to 17 mV per edge onto C_L and the ripple
@@ -71,8 +76,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - phi1 runs from 315 to 90 degrees, phi2 90 to 135, phi3 135 to 180 and
        phi4 180 to 315, from taps 7, 2, 3 and 4, with half-size dummy
        switches on the vctl side clocked in antiphase.
-     - The loop run holds lock through the canceller's enable at tt. The pump
-       bench (ripple_on_mv, ripple_ratio, charge_gain) is not built yet.
+     - The pump bench's ``ripple_off_mv``, ``ripple_on_mv``,
+       ``ripple_ratio`` and ``charge_gain`` at every corner. The ratio at ss
+       is still open (R14).
    * - R6
      - The code register was clocked on the output's falling edge, so every
        code step moved the falling edge used for DDR capture.
@@ -95,8 +101,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - major
      - ``dll_ctrl`` sends each code in Gray, one bit per step and one step per
        clk_div cycle, and the interpolator decodes after its register.
-     - ``dll_ctrl`` and ``interp`` are built that way. The interp bench at
-       eight launch phases and the logic bench assertion are not built yet.
+     - The interp bench launches code steps at eight phases of the period at
+       every corner and counts glitches, and the logic bench checks on every
+       ``clk_div`` cycle that ``wgray`` and ``rgray`` change by at most one
+       bit.
    * - R8
      - Band override started from whatever vctl held, so from vctl near 0 V
        no fb edge released the start gate, and LOCKING had no exit.
@@ -104,8 +112,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Override passes through RESET and SETTLE in the requested band,
        LOCKING times out to RESET, and the sequence counts are programmable.
      - The loop run itself writes CTRL with band_override and passes through
-       RESET and SETTLE. The logic bench case from vctl = 0 V and the model
-       start-ups are not built yet.
+       RESET and SETTLE. The logic bench case ``harmonic_start_aborts``
+       overrides to band 7 from the model's power-up vctl of 0.45 V, where
+       the model's cold starts also begin. A start from vctl = 0 V is not a
+       case of its own.
    * - R9
      - About 1,300 transistors at 300 points a cycle over 400 cycles take 20
        to 40 minutes, against 30 minutes for CI.
@@ -113,8 +123,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - A budget of about 1,000 transistors for the loop deck, short
        programmed counts, and the two-run form at any corner whose run would
        pass 30 minutes.
-     - The README records the transistor count and the CPU time of the
-       typical loop run.
+     - The README records the transistor count and each bench's CPU a
+       corner. The loop deck holds about 1,250 transistors and takes about
+       40 minutes of CPU a corner, both over budget and listed in
+       ``signoff/pending`` (R22).
    * - R10
      - Pump mismatch of 5 % over a 250 ps reset pulse gives 12.5 ps against a
        10 ps share, and the tap buffers and the PFD, pump and canceller each
@@ -137,8 +149,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        acts only at the outer edges.
      - ``window`` and ``dll_ctrl`` carry the rule, and the Icarus review
        cases (``make logic-cases``) move a lock at either inner threshold and
-       check that it is not moved back. The drift ramp after lock in the
-       model runs is not built yet.
+       check that it is not moved back. The logic bench case
+       ``edge_band_drift`` ramps the line delay and pump current after a
+       lock between the window and its margin.
    * - S2
      - After a clock change from 400 to 700 MHz at ff, LOCKING times out with
        band 7 kept, whose fastest delay is 1.27 T. The PFD then drives the
@@ -149,8 +162,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        LOCKING timeout restarts at band 0.
      - The Icarus review cases check that a harmonic pattern with
        ``vctl_low`` in band 7 restarts at band 0 without cal_fail, and that a
-       LOCKING timeout restarts at band 0. Frequency steps while locked in the
-       logic bench around the model are not built yet.
+       LOCKING timeout restarts at band 0. The logic bench case
+       ``frequency_step_400_700mhz_ff`` steps the clock while locked.
    * - S3
      - A clock change from 400 to 800 MHz in band 4 aborts to band 0 while
        edges travel in the line, and a pulse of about 270 ps, shorter than a
@@ -161,8 +174,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        ``clk_en`` and stops and restarts its output at a low level.
      - The Icarus review cases check that ``line_reset`` rises at least two
        cycles after ``clk_en`` falls on leaving TRACK, and the interp block
-       deck shows clean stops and restarts at tt. The transistor run that
-       counts glitches through an abort and relock is not built yet.
+       deck shows clean stops and restarts at tt. The logic bench case
+       ``clk_en_gated_through_abort`` checks the gating around the model. The
+       transistor run that counts glitches through an abort and relock is not
+       built yet (``glitch_relock_run`` in ``signoff/pending``).
    * - R11
      - ``tap8`` drove the PFD's fb, the guard and the p0 inputs of both
        interpolators, while ``tap0`` drove the PFD's ref, ``div8`` and the
@@ -285,3 +300,67 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        ``signoff/pending``.
      - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
        in sign-off.
+   * - R18
+     - Each interpolator's mux loads a phase output with 66 to 146 fF by
+       code, and a phase output moves about 1.3 ps per fF, so the taps that
+       the interpolators mix move with the codes. INL is 3.28, 3.44 and
+       2.96 steps at tt, ss and ff, against 1.04 on ideal taps.
+     - critical
+     - Every phase output carries a load that no code changes.
+     - Not fixed. The interp bench prints ``inl_steps`` and ``dnl_steps`` at
+       every corner. The spacing at extreme codes and
+       ``dqs_shift_on_wcode_ps`` are not built yet
+       (``phase_loads_by_code`` in ``signoff/pending``).
+   * - R19
+     - At 800 MHz a slow band (band 7 at ss and tt, band 4 above its lock
+       point at ss) passes no edge to tap4 or fb, so ``clk_div`` stops and
+       ``dll_ctrl`` freezes with STATUS unchanged.
+     - major
+     - ``div8`` from a point that toggles whenever the input does, a logic
+       return to RESET at band 0 when ref edges come without fb edges, and a
+       fitted pulse-survival limit in the model.
+     - Not built yet (``slow_band_clock_loss`` in ``signoff/pending``).
+   * - R20
+     - At ss, -40 C and 1.71 V the receiver does not toggle, so the line
+       bench sees no edge at ref in any band.
+     - critical
+     - The n pair takes a level-shifted copy of the input, the p pair is a
+       low-threshold device and the n tail is a resistor-fed mirror. On its
+       branch this design gives 15.06 % band overlap and 2.14 % spacing at
+       ss and -40 C with tt and ss unchanged, but its line bench at ff
+       exited after the sweep, so it is not in the product.
+     - The rows ``band_overlap_cold`` and ``tap_spacing_cold`` (line bench
+       at ss and -40 C), listed in ``signoff/pending`` until they are met.
+   * - R21
+     - With the canceller on, the per-cycle gain at ss is 0.016 against
+       0.03, so the ss loop run is still drifting at its end.
+     - critical
+     - Pump units switched by band and by the retimed canceller enable.
+       Tried on a branch, where the model bench gave a from 0.0315 to 0.290
+       over every corner, band and state, but the pump's offset at ss grew
+       so far that the ss loop ended in cal_fail (``doc/design_failures.rst``).
+     - The model bench's ``loop_gain_min`` and ``bandwidth_ratio`` and the
+       loop run at ss. Open in ``signoff/pending``.
+   * - R22
+     - The loop deck took 2282 to 2458 s of CPU a corner and the interp bench
+       3743 s at ff, and CI took 96.7 minutes on 8 cores.
+     - major
+     - Short decks side by side, the two-run form where a corner still needs
+       it, and faults on short benches.
+     - The interp bench now runs a lock search a rate and the code sweep in
+       seven short decks, none over 180 s of CPU (tt 869 s and ff 1124 s in
+       all). The loop deck is unchanged and listed as ``loop_cpu_time``.
+   * - R23
+     - The line bench read its range and overlap between a fixed 0.55 and
+       1.15 V, while the window's flags move with the supply.
+     - minor
+     - The line bench runs the window deck at its corner and reads range,
+       overlap and K_dl between the levels at which the flags assert.
+     - Line bench at every corner: ss reads 1.199 to 4.677 ns and 12.37 %
+       overlap (7.83 % between the margins).
+   * - R24
+     - ``strobe_dll`` brings out only ``wck`` and ``dqs``, not the eight taps.
+     - major
+     - Eight tap outputs with drivers of their own, loaded like ``wck`` and
+       ``dqs``, with the spacing rows judged there.
+     - Not built yet (``tap_outputs`` in ``signoff/pending``).

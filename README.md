@@ -24,16 +24,18 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| line delay inside the window (ns) | 0.898 to 3.778 | 1.183 to 4.626 | 0.690 to 2.994 | covers 1.25 to 2.5 | line |
-| least band overlap (%) | 26.6 | 12.8 | 41.3 | ≥ 10 | line |
+| line delay inside the window (ns) | 0.897 to 3.779 | 1.199 to 4.677 | 0.674 to 2.978 | covers 1.25 to 2.5 | line, window read at the corner |
+| least band overlap (%) | 26.7 | 12.4 | 44.0 | ≥ 10 | line, window read at the corner |
+| least band overlap between the margins (%) | 20.8 | 7.8 | 36.5 | not judged | line |
+| band overlap and spacing at ss, −40 °C, 1.71 V | | no value, the receiver does not toggle | | ≥ 10 %, ≤ 8 % | line |
 | worst tap spacing error, no mismatch, five input conditions (%) | 1.47 | 1.84 | 1.42 | ≤ 8 | line |
 | worst tap spacing error, 20 mismatch samples (%) | 8.05 (1 of 20 over, best 3.41) | | | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −1.4 | −2.6 | −0.8 | 10 (tap0/tap8 share) | line |
 | receiver, line and tap buffers (mW) | 4.60 | 4.07 | 5.20 | 4.3 share at tt | line |
-| interpolator INL at 800 MHz (steps) | 3.28 | 3.44 | 2.96 | ≤ 1.5 | interp |
+| interpolator INL at 800 MHz (steps) | 3.23 | 3.46 | 2.90 | ≤ 1.5 | interp, short decks |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 5.4 / 20.1 | 7.1 / 13.6 | 7.4 / 6.9 | | interp |
-| power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.7 / 18.9 | 7.2 / 17.0 | 3.0 / 3.2 | | interp, short decks |
+| power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
 | ripple bypassed / canceller on (mV) | 3.23 / 0.93 | 3.93 / 2.72 | 5.37 / 1.75 | | pump |
 | ripple ratio | 0.287 | 0.694 | 0.325 | ≤ 0.5 (0.33 stretch) | pump |
 | one-cycle charge gain, low / high vctl | 0.79 / 0.67 | 0.68 / 0.56 | 0.83 / 0.53 | 0.5 to 1 | pump |
@@ -71,14 +73,14 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 
 | bench | contents | ngspice CPU a corner (s) | wall at tt, alone (min) |
 |---|---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; delay sweep of 8 bands at 7 vctl points, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 988 to 1217, and 73 to 206 a sample | 6.5 |
-| interp | rx, line and both interpolators with their output loads; vctl search, INL over 64 codes, Gray stepping at 8 launch phases, band change and line reset with en low, at 800 and 400 MHz side by side | 1536 at ss, 1993 at tt, 4373 at ff | 18.7 |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 988 to 1217, and 73 to 206 a sample | 6.5 |
+| interp | rx, line and both interpolators with their output loads; a vctl search a rate, then the 64-code sweep with Gray stepping at 8 launch phases in four decks from preset codes, the band change and line reset with en low, and two 400 MHz decks, all side by side | 869 at tt, 859 at ss, 1124 at ff, no deck over 180 | 4.3 |
 | pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 1005 to 1050 | 15 |
 | loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns, with the model bench's fit decks beside it, then the model from the run's start | 2326 to 2675, and about 410 for the fit decks | 41 |
 | model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 476 of ngspice, about 10 of model | 2.5 |
 | logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build | |
 
-That sign-off run spent 4967 s (83 minutes) in its `spec` check and 89 minutes in all before its `faults` check stopped on a malformed entry, with the interp bench at ff (4397 s of wall time, its two rates one after another) on the critical path. The 800 MHz run of the interp bench at ff alone takes about 2960 s, and the loop bench at ff about 2700 s, so these two now set the critical path, against the 30 minutes that CI aims at. The planted faults rerun the line, model and logic benches on patched copies after `spec`.
+That sign-off run spent 4967 s (83 minutes) in its `spec` check and 89 minutes in all before its `faults` check stopped on a malformed entry, with the interp bench at ff (4397 s of wall time, its two rates one after another) on the critical path. The interp bench now runs in short decks, none over 180 s of CPU, so the loop bench (about 2700 s at ff) alone sets the critical path, against the 30 minutes that CI aims at. The interp and line figures marked above come from `signoff sim` runs of those benches at each corner after the change, and the interp bench's time step went from 25 to 100 a cycle, which moved its 400 MHz displacement at tt from 9.9 / 15.1 to 1.6 / 2.3 ps. CI's total CPU and wall time on a clean clone after this change were not measured here. The planted faults rerun the line, model and logic benches on patched copies after `spec`.
 
 ## Loop design
 
