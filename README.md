@@ -106,8 +106,8 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 | command | what it does |
 |---|---|
 | `make` | builds the d_cosim library of the logic and the measurement tool, then runs the closed loop at the typical corner through `signoff sim signoff/dll.toml loop --corner tt` and prints its figures and the state of its rows (15 to 35 minutes, by machine); a missed row does not fail it |
-| `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
 | `make check` | runs the tests of the measurement code and the logic's Icarus tests, then `signoff run` on every configuration in `signoff/` |
+| `make plots` | installs matplotlib and NumPy with pip, then remakes the committed plots from the typical loop run and line bench |
 | `make model` | builds the loop model `build/bin/model_run FIT_FILE`, which prints the model bench's figures from a fit file (`doc/model.rst`) |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
