@@ -348,7 +348,37 @@ Receiver at ss and -40 C
 At ss, -40 C and 1.71 V, the complementary pair and the error amplifier's
 tail, which is biased from the trip voltage, are nearly off. The common mode
 sits 64 mV high, the pair swings only 0.62 to 1.17 V and the middle inverters
-never switch. This crossing is open and listed in ``signoff/pending``.
+never switch, so the line bench had no edge at ref in any band. The n pair
+now takes its gates from a resistor divider that lifts each input to about
+0.9 to 1.1 V, with a 100 fF MIM capacitor across the input leg to pass the
+edges. The p pair and the error amplifier use low-threshold devices, and the
+n tail is a resistor. The line bench at ss and -40 C gives 13.36 % band
+overlap and 2.10 % spacing (``signoff sim`` at ss, crossing ``ss_temp_-40``,
+schematic).
+
+An earlier form of this receiver exited the line bench at ff after the sweep
+decks, and its run folder was not kept. The present receiver passes the ff
+line bench (``signoff sim`` at ff, schematic). The five ff lock decks also
+pass with the middle latch as strong as its inverters, and with a
+resistor-fed mirror as the n tail under that latch or under the earlier
+2/1 um latch (worst spacing 1.39 to 1.54 %), so that exit was not
+reproduced.
+
+Receiver middle latch as strong as its drivers
+----------------------------------------------
+
+With the shifted n pair, a middle latch as strong as the 1.5 to 1 inverters
+that drive it held its state in 28 of 336 crossings of a development deck of
+the receiver alone (kit corner files, 12 fF on each output, schematic). It
+failed at 0.6 V common mode with 200 mV and 800 MHz at 105 C at tt, at ss
+with either passive corner and at ff with high passives, at ss, -40 C and
+1.71 V, and in 17 of the 48 fs crossings. It never failed at ff with its own
+low passives. The pair swings the inverter inputs by only 0.2 to 0.4 V on
+each side of the trip point there, which cannot overturn an equal latch. A
+latch at 0.63/0.42 um, under half the inverter strength, toggles in all 336
+crossings (tt, ss, ff, sf, fs and ss and ff with the opposite passives, -40
+and 105 C, 1.71 and 1.89 V, 0.6 to 0.9 V common mode, 200 and 400 mV, 400
+and 800 MHz).
 
 Tap spacing with mismatch
 -------------------------

@@ -283,8 +283,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The line bench measures the tap spacing at the bench input and at the
        four corners of the input range at every corner. The loop run at
        0.75 V with 200 mV reads the static error at ref and fb and checks
-       that tap2 and tap4 sit in their places. The receiver does not toggle
-       at ss and -40 C, a crossing outside CI, listed in ``signoff/pending``.
+       that tap2 and tap4 sit in their places. The cold crossing is covered
+       under R20.
    * - R17
      - With the kit's mismatch models at tt, the worst tap spacing error was
        10.3 to 19.7 % over six seeds, against -1.5 % without mismatch and the
@@ -324,13 +324,20 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - At ss, -40 C and 1.71 V the receiver does not toggle, so the line
        bench sees no edge at ref in any band.
      - critical
-     - The n pair takes a level-shifted copy of the input, the p pair is a
-       low-threshold device and the n tail is a resistor-fed mirror. On its
-       branch this design gives 15.06 % band overlap and 2.14 % spacing at
-       ss and -40 C with tt and ss unchanged, but its line bench at ff
-       exited after the sweep, so it is not in the product.
-     - The rows ``band_overlap_cold`` and ``tap_spacing_cold`` (line bench
-       at ss and -40 C), listed in ``signoff/pending`` until they are met.
+     - The n pair takes its gates from a resistor divider that lifts each
+       input to about 0.9 to 1.1 V, with a 100 fF MIM capacitor across the
+       input leg. The p pair and the common-mode error amplifier use
+       low-threshold devices, the n tail is a resistor, and the middle latch
+       is under half the strength of the 1.5 to 1 inverters that drive it.
+       The receiver toggles rail to rail in all 336 crossings of a
+       development deck of it alone (five process corners and ss and ff with
+       opposite passives, -40 and 105 C, 1.71 and 1.89 V, 0.6 to 0.9 V common
+       mode, 200 and 400 mV, 400 and 800 MHz, schematic).
+     - The rows ``band_overlap_cold`` and ``tap_spacing_cold``, at 13.36 %
+       and 2.10 % (line bench, ``signoff sim`` at ss, crossing
+       ``ss_temp_-40``, schematic). The line bench gives 26.70 % and 1.16 %
+       at tt, 12.38 % and 0.92 % at ss and 44.07 % and 1.45 % at ff for the
+       same two figures (schematic).
    * - R21
      - With the canceller on, the per-cycle gain at ss is 0.016 against
        0.03, so the ss loop run is still drifting at its end.
