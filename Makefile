@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure model model-fit settle headers dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit settle headers crossings dev-behavioural clean
 
 all: loop
 
@@ -35,8 +35,9 @@ test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measu
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
       $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run $(BUILD)/bin/logic_bench \
       $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare \
-      $(BUILD)/bin/model_settle lint logic-cases logic-reset
-	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit $(BUILD)/test/settle
+      $(BUILD)/bin/model_settle $(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice lint logic-cases logic-reset
+	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit $(BUILD)/test/settle \
+	    $(BUILD)/test/band_choice
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
 	$(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure $(BUILD)/test/line
@@ -44,6 +45,7 @@ test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measu
 	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 	$(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/test/model_fit
 	$(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle tests/cases $(BUILD)/test/settle
+	$(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice $(BUILD)/test/band_choice
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -101,6 +103,21 @@ $(BUILD)/bin/pump_measure: meas/pump_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 $(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
+
+band-choice: $(BUILD)/bin/band_choice
+
+# the band and start of the pump and loop benches, from the line fit and the window levels
+BAND_SOURCES := meas/band_choice.cpp meas/line_measure.cpp meas/model_fit.cpp $(MEAS_SOURCES)
+BAND_HEADERS := meas/band_choice.hpp meas/line_measure.hpp meas/model_fit.hpp $(MEAS_HEADERS)
+BAND_FLAGS := -DLINE_MEASURE_NO_MAIN -DMODEL_FIT_NO_MAIN
+
+$(BUILD)/bin/band_choice: $(BAND_SOURCES) $(BAND_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(BAND_FLAGS) -o $@ $(BAND_SOURCES)
+
+$(BUILD)/bin/band_choice_test: tests/band_choice_test.cpp tests/check.hpp tests/window_record.hpp $(BAND_SOURCES) $(BAND_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(BAND_FLAGS) -DBAND_CHOICE_NO_MAIN -o $@ tests/band_choice_test.cpp $(BAND_SOURCES)
 
 model-fit: $(BUILD)/bin/model_fit
 
@@ -163,6 +180,15 @@ $(BUILD)/bin/logic_bench: benches/logic/logic_bench.cpp $(MODEL_SOURCES) $(MODEL
 $(BUILD)/bin/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ tests/model_test.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
+
+# line, interp and pump benches once at each crossing of the specification's ranges, outside sign-off
+# A bench that stops is a row of doc/crossings.rst, so only a crash of the runner or the table fails here.
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES := line interp pump
+
+crossings:
+	bash benches/crossings/crossings.sh $(BUILD)/crossings "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+	python3 benches/crossings/table.py $(BUILD)/crossings doc/crossings.rst
 
 # corner headers for the block decks under benches/block
 headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice

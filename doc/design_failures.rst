@@ -698,3 +698,16 @@ phases by 10 to 20 ps, which the displacement figure read as movement. At
 so each deck counts its first code from eight cycles after the enable. At ff
 the first two steps of a piece still read up to 0.54 ps apart from the
 single deck.
+
+Pump bench start from the line fit
+----------------------------------
+
+When the pump bench began to take its band from the model bench's line fit,
+its vctl start was first put 30 mV above the fit's lock point for 1.25 ns.
+At tt that gave a start of 0.90 V in place of 0.94 V (pump bench at tt,
+``signoff sim signoff/dll.toml pump --corner tt``, schematic). The fit times
+one edge through the line at 100 MHz, and its lock point of 0.869 V lies
+19 mV above the 0.850 V at which the pump loop settled in that run. The old
+start had been set from a lock point of 0.909 V taken from an older
+held-vctl line deck. The start is now 70 mV above the fit's lock point,
+which gives 0.94 V at tt again.

@@ -10,25 +10,25 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 1
 fi
 
-bench_build cosim measure model-fit settle
+bench_build cosim measure model-fit settle band-choice
 
 period=1.25e-9
-# band override that holds 1.25 ns near mid-window at each corner, from the delay-line deck
-case "$corner" in
-    tt) band=${LOOP_BAND:-1} ;;
-    ss) band=${LOOP_BAND:-0} ;;
-    ff) band=${LOOP_BAND:-2} ;;
-    *) echo "loop bench: no band chosen for corner $corner" >&2; exit 1 ;;
-esac
-
 bench_folder "$run"
+
+# The fit decks run first, because the band override is the band of their line fit that holds
+# 1.25 ns nearest mid-window. LOOP_BAND replaces it.
+fit_stage fit
+band=${LOOP_BAND:-}
+if [ -z "$band" ]; then
+    read -r band _ < <(fit_band_choice fit "$period") ||
+        { echo "loop bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
+fi
 "$root/benches/loop/stimulus.sh" "$period" "$band" > stimulus.spice
 "$root/benches/loop/stimulus.sh" "$period" "$band" writes > writes.txt
 echo "loop bench: band $band" >&2
 
-# the transistor loop first, since it is the long one, and the fit decks beside it
 bench_spawn loop loop.sp ngspice.log .
-fit_stage fit
+bench_join
 echo "ngspice_cpu_s = $cpu_total"
 
 "$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"

@@ -49,3 +49,24 @@ END
     echo "model fit: fit.txt written at $corner" >&2
     cd "$back"
 }
+
+# the line fit a band a run and the window deck alone, in FOLDER, for a bench that needs only a band
+fit_line_stage() {
+    local folder=$1 back=$PWD
+    bench_folder "$folder"
+    rm -rf line_b? line_1?? window
+    bench_spawn_bands model line_fit.sp line.log line_b
+    bench_spawn model window_fit.sp window.log .
+    bench_join
+    mv line_b?/line_1?? .
+    cp line_b0/line.log line.log
+    cd "$back"
+}
+
+# band, lock point and vctl start for PERIOD from FOLDER's line fit and window records, as
+# "band lock start", the start ABOVE the lock point (0 for none)
+fit_band_choice() {
+    local folder=$1 period=$2 above=${3:-0} choice
+    choice=$("$root/build/bin/band_choice" --period "$period" --vdd "$vdd" --above "$above" "$folder") || return 1
+    awk '{ value[$1] = $3 } END { print value["band"], value["lock_vctl_v"], value["start_vctl_v"] }' <<< "$choice"
+}

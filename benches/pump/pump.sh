@@ -2,27 +2,27 @@
 # pfd, pump and canceller in the closed loop at 800 MHz, at the corner signoff names
 set -euo pipefail
 source benches/common.sh
+source benches/model/fit.sh
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "pump bench: no mismatch samples are defined" >&2
     exit 1
 fi
 
-bench_build pump-measure
+bench_build pump-measure band-choice
 
 period=1.25e-9
 enable_time=150e-9
 stop=450e-9
-# band that holds 1.25 ns, and vctl 25 to 40 mV above its lock point, since the
-# start gate's first DN pulse lasts nearly a period
-case "$corner" in
-    tt) band=1 vctl=0.94 ;;
-    ss) band=0 vctl=0.99 ;;
-    ff) band=2 vctl=0.91 ;;
-    *) echo "pump bench: no band chosen for corner $corner" >&2; exit 1 ;;
-esac
 
 bench_folder "$run"
+
+# Band that holds 1.25 ns nearest mid-window, and vctl 70 mV above the line fit's lock point,
+# since the start gate's first DN pulse lasts nearly a period. The fit times one edge at 100 MHz,
+# and at tt its lock point lies about 20 mV above the vctl at which this loop settles.
+fit_line_stage band
+read -r band lock vctl < <(fit_band_choice band "$period" 0.07) ||
+    { echo "pump bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
 
 cat > loop_stimulus.spice <<END
 .param period=$period
@@ -40,7 +40,7 @@ cat > gain_stimulus.spice <<END
 .csparam high_start=1.19
 END
 
-echo "pump bench: band $band" >&2
+echo "pump bench: band $band, lock point $lock V, start $vctl V" >&2
 # the gain deck and the closed loop write files of their own names, side by side
 bench_spawn pump gain.sp gain.log .
 bench_spawn pump loop.sp loop.log .

@@ -1,0 +1,101 @@
+#include "band_choice.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+
+#include "model_fit.hpp"
+#include "window.hpp"
+
+namespace band_choice {
+
+constexpr int bands = 8;
+
+Table read_table(const std::string& folder, double vdd) {
+    double count = fit::figure(fit::read_figures(folder + "/line.log"), "line_points", "line.log");
+    if (count < 2 || count > 10 || count != std::floor(count))
+        throw meas::MeasureError("line.log: line_points must be 2 to 10");
+    auto points = static_cast<int>(count);
+
+    Table table;
+    table.delay.assign(bands, std::vector<double>(static_cast<std::size_t>(points)));
+    table.vctl.resize(static_cast<std::size_t>(points));
+    for (int band = 0; band < bands; ++band) {
+        for (int point = 0; point < points; ++point) {
+            std::string name = "line_" + std::to_string(100 + 10 * band + point);
+            auto wave = meas::Waveform::read(folder + "/" + name);
+            double held = meas::mean(wave.column("vctl"));
+            auto p = static_cast<std::size_t>(point);
+            if (band == 0) table.vctl[p] = held;
+            else if (std::fabs(held - table.vctl[p]) > 1e-3) throw meas::MeasureError(name + ": vctl differs from band 0");
+            try {
+                table.delay[static_cast<std::size_t>(band)][p] = fit::line_delay(wave, vdd);
+            } catch (const meas::MeasureError& error) {
+                throw meas::MeasureError(name + ": " + error.what());
+            }
+        }
+    }
+
+    for (std::size_t i = 1; i < table.vctl.size(); ++i)
+        if (!(table.vctl[i] > table.vctl[i - 1])) throw meas::MeasureError("the line fit's vctl grid is not ascending");
+    return table;
+}
+
+std::vector<line::Band> window_bands(const Table& table, double low, double high) {
+    if (!(low < high)) throw meas::MeasureError("the window's low level is not under its high level");
+    if (table.vctl.size() < 2 || !(table.vctl.front() <= low && table.vctl.back() >= high))
+        throw meas::MeasureError("the line fit's grid does not span the window");
+    std::vector<line::Band> cut;
+    for (const auto& delay : table.delay) {
+        line::Band band;
+        band.vctl.push_back(low);
+        band.delay.push_back(fit::interpolate(table.vctl, delay, low));
+        for (std::size_t i = 0; i < table.vctl.size(); ++i) {
+            if (table.vctl[i] <= low + 1e-6 || table.vctl[i] >= high - 1e-6) continue;
+            band.vctl.push_back(table.vctl[i]);
+            band.delay.push_back(delay[i]);
+        }
+        band.vctl.push_back(high);
+        band.delay.push_back(fit::interpolate(table.vctl, delay, high));
+        cut.push_back(band);
+    }
+    return cut;
+}
+
+Choice choose(const Table& table, const line::Levels& levels, double period, double above, double step) {
+    if (!(period > 0)) throw meas::MeasureError("the period must be positive");
+    if (!(above >= 0) || !(step > 0)) throw meas::MeasureError("the start's offset must not be negative, nor its step");
+    line::check_order(levels);
+    auto plan = line::choose_band(window_bands(table, levels.low, levels.high), period, levels.low, levels.high);
+    Choice choice;
+    choice.band = plan.band;
+    choice.lock = plan.vctl;
+    if (above > 0) choice.start = step * std::round((plan.vctl + above) / step);
+    return choice;
+}
+
+}  // namespace band_choice
+
+#ifndef BAND_CHOICE_NO_MAIN
+int main(int argc, char** argv) {
+    try {
+        auto line = meas::parse_command_line(argc, argv, 1, {"--period", "--vdd", "--above", "--step"});
+        if (line.positional.empty()) throw meas::MeasureError("usage: band_choice --period S --vdd V [--above V] [--step V] FOLDER");
+        double period = line.number("--period", 0);
+        double vdd = line.number("--vdd", 0);
+        if (!(vdd > 0)) throw meas::MeasureError("--vdd must be positive");
+        const auto& folder = line.positional;
+
+        auto levels = line::window_levels(meas::window_switching(meas::Waveform::read(folder + "/window"), vdd));
+        auto table = band_choice::read_table(folder, vdd);
+        double above = line.number("--above", 0);
+        auto choice = band_choice::choose(table, levels, period, above, line.number("--step", 0.01));
+        std::printf("band = %d\nlock_vctl_v = %.6g\n", choice.band, choice.lock);
+        if (above > 0) std::printf("start_vctl_v = %.6g\n", choice.start);
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "band_choice: " << error.what() << "\n";
+        return 1;
+    }
+}
+#endif

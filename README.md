@@ -111,6 +111,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 | `make model` | builds the loop model `build/bin/model_run FIT_FILE`, which prints the model bench's figures from a fit file (`doc/model.rst`) |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
+| `make crossings` | runs the line, interpolator and pump benches once at each crossing of the specification's ranges, outside sign-off, and rewrites `doc/crossings.rst` with every figure against its limit. A bench that stops there is a row of that table, not a failure of the command |
 
 The development decks under `benches/block` (PFD, pump, canceller, window, guard and divider) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`.
 
@@ -118,11 +119,11 @@ A bench runs its independent decks side by side while the machine has idle cores
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band that holds 1.25 ns near the middle of the window at that corner (1 at tt, 0 at ss, 2 at ff). RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band of the model bench's line fit at the corner whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by its own window deck (`build/bin/band_choice`). It is band 1 at tt, and `LOOP_BAND` replaces it. RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The bench also runs the model bench's fit decks in the sub-folder `fit/` beside the transistor deck, then runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
+The bench runs the model bench's fit decks in the sub-folder `fit/` before the transistor deck, since the band override comes from them, and after the transistor deck runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
 The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
 
@@ -177,7 +178,8 @@ On patched copies under `signoff sim`, the line bench with the band slip took 4 
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
-| `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage shared with the loop bench (`doc/model_fit.rst`) |
+| `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage shared with the loop and pump benches (`doc/model_fit.rst`) |
+| `benches/crossings/` | the runner of `make crossings` and the script that writes `doc/crossings.rst` |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
@@ -185,5 +187,5 @@ On patched copies under `signoff sim`, the line bench with the band slip took 4 
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_settle` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list and, under `signoff/crossings/`, the configuration of the crossings |
 | `doc/` | design review table, design failure notes, the model's reference and the model fit notes |
