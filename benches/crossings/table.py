@@ -3,6 +3,7 @@
 
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -31,11 +32,16 @@ def read_run(folder):
     return fields
 
 
+FIGURE = re.compile(r"^[a-z0-9_]+ = \S+$")
+
+
+# last line of the bench's log that is not a figure, else the last line of signoff's output
 def stop_reason(folder, bench, corner):
     log = folder / "sim" / "spec" / bench / corner / "command.log"
     for path in (log, folder / "sim.log"):
         if path.exists():
-            lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+            lines = [line.strip() for line in path.read_text(errors="replace").splitlines()
+                     if line.strip() and not FIGURE.match(line.strip())]
             if lines:
                 return lines[-1]
     return "no log was written"
@@ -99,12 +105,16 @@ def main(argv):
                 with open(values, newline="") as file:
                     found = [entry for entry in csv.DictReader(file)
                              if entry["where"] == name and entry["value"] not in ("", None)]
+            missed = False
             for entry in found:
                 row = spec[entry["row"]]
                 value = float(entry["value"])
+                result = verdict(row, value)
+                missed = missed or result.startswith("missed")
                 results.append([name, bench, entry["row"], f"{value:g}", bound(row),
-                                f"{verdict(row, value)}, {entry['netlist']}", label])
-            if fields["status"] != "0" or not found:
+                                f"{result}, {entry['netlist']}", label])
+            # signoff sim also exits non-zero on a missed row, which is no stop
+            if not found or (fields["status"] != "0" and not missed):
                 reason = stop_reason(folder, bench, name).replace("`", "'")
                 results.append([name, bench, "", "", "", f"stopped: {reason}", label])
 

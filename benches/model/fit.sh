@@ -63,8 +63,8 @@ fit_line_stage() {
     cd "$back"
 }
 
-# band, lock point and vctl start for PERIOD from FOLDER's line fit and window records, as
-# "band lock start", the start ABOVE the lock point (0 for none)
+# "band lock start" for PERIOD from FOLDER's line fit and window records, with the vctl start
+# ABOVE volts over the lock point (none when ABOVE is 0 or left out)
 fit_band_choice() {
     local folder=$1 period=$2 above=${3:-0} choice
     choice=$("$root/build/bin/band_choice" --period "$period" --vdd "$vdd" --above "$above" "$folder") || return 1
