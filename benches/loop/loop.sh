@@ -15,9 +15,9 @@ bench_build cosim measure model-fit settle band-choice
 period=1.25e-9
 bench_folder "$run"
 
-# The fit decks run first, because the band override is the band of their line fit that holds
+# The line fit runs first, because the band override is the band of that fit that holds
 # 1.25 ns nearest mid-window. LOOP_BAND replaces it.
-fit_stage fit
+fit_line_stage fit
 band=${LOOP_BAND:-}
 if [ -z "$band" ]; then
     read -r band _ < <(fit_band_choice fit "$period") ||
@@ -27,8 +27,9 @@ fi
 "$root/benches/loop/stimulus.sh" "$period" "$band" writes > writes.txt
 echo "loop bench: band $band" >&2
 
+# the transistor loop, since it is the long one, and the other fit decks beside it
 bench_spawn loop loop.sp ngspice.log .
-bench_join
+fit_stage fit keep_line
 echo "ngspice_cpu_s = $cpu_total"
 
 "$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"

@@ -7,8 +7,9 @@ fit_direct_width=100e-12
 
 # Runs every fit deck in FOLDER ("." is the run folder) and writes FOLDER/fit.txt. The join
 # also waits for decks the caller spawned before, so a longer deck can run beside the fit.
+# With "keep_line", the line fit and window records that fit_line_stage left in FOLDER are used.
 fit_stage() {
-    local folder=$1 back=$PWD cells
+    local folder=$1 keep=${2:-} back=$PWD cells
     cells=$(awk '/^\[library\]/ { inside = 1; next } /^\[/ { inside = 0 }
         inside { text = text $0 } END { print text }' "$root/signoff/dll.toml" |
         sed -n 's/.*cells *= *\[\([^]]*\)\].*/\1/p' | tr -d ' "')
@@ -18,7 +19,13 @@ fit_stage() {
     fi
 
     bench_folder "$folder"
-    rm -f line_1?? zero_1?? vctl_1??? pump_dc line_reset window div8 fit.txt
+    rm -f zero_1?? vctl_1??? pump_dc line_reset div8 fit.txt
+    if [ "$keep" != keep_line ]; then
+        rm -f line_1?? window
+    elif ! ls line_1?? window > /dev/null 2>&1; then
+        echo "model fit: no line fit or window record in $folder to keep" >&2
+        return 1
+    fi
 
     cat > vctl_stimulus.spice <<END
 .param period=$fit_period
@@ -30,17 +37,21 @@ fit_stage() {
 END
 
     # the line fit runs a band at a time, and the other decks write files of their own names
-    rm -rf line_b?
-    bench_spawn_bands model line_fit.sp line.log line_b
+    if [ "$keep" != keep_line ]; then
+        rm -rf line_b?
+        bench_spawn_bands model line_fit.sp line.log line_b
+        bench_spawn model window_fit.sp window.log .
+    fi
     bench_spawn model vctl_fit.sp vctl.log .
     bench_spawn model pump_fit.sp pump.log .
     bench_spawn model guard_fit.sp guard.log .
-    bench_spawn model window_fit.sp window.log .
     bench_spawn model div8_fit.sp div8.log .
     bench_join
-    mv line_b?/line_1?? .
-    # every part prints the grid's size, and the fit reads it once
-    cp line_b0/line.log line.log
+    if [ "$keep" != keep_line ]; then
+        mv line_b?/line_1?? .
+        # every part prints the grid's size, and the fit reads it once
+        cp line_b0/line.log line.log
+    fi
 
     "$root/build/bin/model_fit" . --corner "$corner" --vdd "$vdd" --period "$fit_period" --cycle "$fit_kick_cycle" \
         --charge "$(awk -v i="$fit_direct_current" -v w="$fit_direct_width" 'BEGIN { print i * w }')" \
