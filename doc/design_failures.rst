@@ -669,7 +669,8 @@ joins the stack only through the join switch. The charge gain was
 0.246 mW at ff instead of 0.284 mW. The gain at ss rose by only 2 to 3 %,
 while the ripple ratio at ss became worse, so the change was not kept.
 
-*Pump units switched by band and canceller state.* The pump reference in
+*Pump units switched by band and canceller state (lock_corners, attempt 1).*
+The pump reference in
 ``replica_bias`` was given 15 identical units: six always on, four for bands
 0 and 1, one with the canceller on, three more with the canceller on in
 bands 0 to 3 and one more in bands 0 and 1, so bands 0 and 1 run 10 units
@@ -685,7 +686,48 @@ with the canceller on, and the logic ended in cal_fail at band 0. With the
 mirror back at 8 um the offsets were +12.9 / +34.5 ps, and with the band
 units held off -34.6 / -47.0 ps, so the offset follows the up and down
 match at the switched currents and needs a mirror that matches over the
-whole current range. The change was not kept.
+whole current range. The change was not kept in that form.
+
+*Cascoded pump references (lock_corners, attempt 2).* The same 15 units were
+kept, and each reference in ``replica_bias`` was given the cascode of the
+output it feeds, with the same device and gate bias: the sink reference and
+the mirror that feeds ``pump_bp`` each stand under a copy of the pump's sink
+cascode on a copy of its bias, and the ``pump_bp`` reference stands over a
+copy of the source cascode with its gate on vss. The sink mirrors were
+widened from 4 to 10 um and the source mirrors from 8 to 40 um, with the
+one-eighth devices in step. An own DC deck of the pump and ``replica_bias``
+(schematic, the signoff corner headers) gave an UP to DN mismatch over 0.55
+to 1.15 V, in every band and canceller state, of -0.5 to -3.6 % at tt, -0.4
+to -3.9 % at ss and -0.6 to -3.6 % at ff, against -1.5 to -18.3 %, +0.2 to
+-15.3 % and -2.7 to -19.9 % for the same units on the earlier pump and
++3.7 to -6.3 % on attempt 1. The mismatch grows towards the top of the
+window in every state, where the source cascode leaves saturation and the
+pump's pfet mirror loses drain voltage that its reference keeps, so the
+1 % aimed for is not reached. On the pump bench the static
+offsets bypassed / on became +6.7 / -5.4 ps at tt, +0.05 / -9.8 ps at ss
+and +22.8 / +12.7 ps at ff, and the ripple ratios 0.170, 0.615 and 0.281
+(schematic). The model bench gave a smallest gain inside the margins of
+0.0451, 0.0383 and 0.0710 at tt, ss and ff and a largest of 0.178, 0.0864
+and 0.3105, the last in band 7 at 450 MHz bypassed, on the six fixed units
+(schematic). The loop runs locked at every corner with static errors of
+1.8, 12.8 and 15.4 ps at tt, ss and ff, and the ss run held the error
+within 12.9 ps through its last 128 cycles with a drift of -1.1 ps (loop
+runs, schematic). The change was kept, with the ff gain of 0.3105 and the
+ss ripple ratio still open.
+
+Pump references holding each other off
+--------------------------------------
+
+Once each pump reference in ``replica_bias`` carried the cascode of the
+output it feeds, the copy of the sink cascode bias took its current from
+``pump_bp``, and ``pump_bp`` took its current through a cascode on that bias.
+Both could rest off. The first pump bench at ss read a bypassed step of
+0.010 / -0.209 mV, a charge gain of -2.83 and 0.057 mW in the pump (0.276 mW
+once fixed), and a DC operating point at ss in bands 4 to 7 bypassed found no
+pump current at all (own DC deck of pump and replica_bias, schematic). A long
+pfet now feeds the cascode bias 0.9 to 1.9 uA over the corners, which lifts
+its gates about 15 mV above the pump's own, and a transient from a zero
+supply starts the bias at every corner.
 
 Interp bench time step
 ----------------------

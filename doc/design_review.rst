@@ -335,12 +335,20 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - With the canceller on, the per-cycle gain at ss is 0.016 against
        0.03, so the ss loop run is still drifting at its end.
      - critical
-     - Pump units switched by band and by the retimed canceller enable.
-       Tried on a branch, where the model bench gave a from 0.0315 to 0.290
-       over every corner, band and state, but the pump's offset at ss grew
-       so far that the ss loop ended in cal_fail (``doc/design_failures.rst``).
-     - The model bench's ``loop_gain_min`` and ``bandwidth_ratio`` and the
-       loop run at ss. Open in ``signoff/pending``.
+     - Fifteen identical pump units in ``replica_bias``, switched by ``b1``,
+       ``b2`` and the canceller's own copy of its retimed enable
+       (``cancel_on_b``), so bands 0 and 1 run 10 units bypassed and 15 on,
+       bands 2 and 3 run 6 and 10, and bands 4 to 7 run 6 and 7. Each pump
+       reference carries the cascode of the output it feeds, which keeps the
+       UP and DN currents within 4 % of each other over the window at every
+       corner, band and state. On the model bench a is 0.0383 to 0.0864 at
+       ss, 0.0451 to 0.178 at tt and 0.0710 to 0.3105 at ff (schematic). The
+       loop run at ss locks with a static error of 12.8 ps and the run at tt
+       with 1.8 ps (schematic).
+     - The model bench's ``loop_gain_min`` and ``bandwidth_ratio`` at every
+       corner and the loop runs. The largest a at ff, 0.3105 in band 7 at
+       450 MHz bypassed, stands open as ``loop_gain_spread`` in
+       ``signoff/pending``.
    * - R22
      - The loop deck took 2282 to 2458 s of CPU a corner and the interp bench
        3743 s at ff, and CI took 96.7 minutes on 8 cores.

@@ -36,7 +36,9 @@ Blocks
    * - pump
      - I_up(vctl) while UP is high, minus I_dn(vctl) while DN is high. Each
        reset adds the fit's zero-skew charge less the (I_up − I_dn) share of
-       the overlap, so a pulse pair carries Q(e) of the fit.
+       the overlap, so a pulse pair carries Q(e) of the fit. Every pump
+       charge is multiplied by the band's ``pump.scale_bypass`` or
+       ``pump.scale_on``, which follows the retimed canceller state.
    * - canceller
      - Bypassed, pump charge goes straight onto ``vctl.cap_bypass_pf``. On,
        it is held as a packet and passed at each tap4 edge (start of φ4) as
@@ -114,6 +116,10 @@ the leaves.
    * - ``pump.zero_skew_fc``
      - M
      - net charge a cycle with ``ref`` and ``fb`` aligned, bypassed
+   * - ``pump.scale_bypass``, ``pump.scale_on``
+     - 8 each, positive
+     - pump current of each band over the swept one, bypassed and with the
+       canceller on
    * - ``pfd.reset_ps``
      - 1
      - UP and DN width with aligned edges

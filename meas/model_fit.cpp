@@ -69,6 +69,21 @@ double figure(const std::map<std::string, double>& figures, const std::string& n
     return found->second;
 }
 
+PumpScales pump_scales(const std::map<std::string, double>& figures, int bands, const std::string& origin) {
+    double base = figure(figures, "pump_dc_base_ua", origin);
+    if (!(base > 0)) throw MeasureError(origin + ": pump_dc_base_ua is not positive");
+    PumpScales scales;
+    for (int band = 0; band < bands; ++band) {
+        for (bool on : {false, true}) {
+            std::string name = std::string(on ? "pump_dc_on_ua_" : "pump_dc_bypass_ua_") + std::to_string(band);
+            double current = figure(figures, name, origin);
+            if (!(current > 0)) throw MeasureError(origin + ": " + name + " is not positive");
+            (on ? scales.on : scales.bypass).push_back(current / base);
+        }
+    }
+    return scales;
+}
+
 double line_delay(const Waveform& wave, double vdd) {
     auto ref = meas::crossings(wave.time(), wave.column("ref"), vdd / 2, Edge::rising);
     if (ref.empty()) throw MeasureError("no rising edge of ref");
@@ -452,7 +467,8 @@ int run(const Options& options) {
     // The zero-skew charge drifts for about ten cycles after arm while the pump's bias settles,
     // so it is taken over cycles 12 to 16.
     auto sweep = meas::Waveform::read(folder + "pump_dc");
-    int pump_points = count_of(fit::read_figures(folder + "pump.log"), "zero_skew_points", "pump.log");
+    auto pump_figures = fit::read_figures(folder + "pump.log");
+    int pump_points = count_of(pump_figures, "zero_skew_points", "pump.log");
     if (pump_points < 5) throw MeasureError("pump.log: fewer than five vctl points");
     std::vector<double> pump_grid, up, down, zero;
     double reset_width = 0;
@@ -478,6 +494,9 @@ int run(const Options& options) {
     out << "pump.up_ua = " << list(up, 1e6) << "\n";
     out << "pump.dn_ua = " << list(down, 1e6) << "\n";
     out << "pump.zero_skew_fc = " << list(zero, 1e15) << "\n";
+    auto scales = fit::pump_scales(pump_figures, 8, "pump.log");
+    out << "pump.scale_bypass = " << list(scales.bypass, 1) << "\n";
+    out << "pump.scale_on = " << list(scales.on, 1) << "\n";
     line("pfd.reset_ps", reset_width * 1e12);
 
     // canceller and vctl, sampled before the kick cycle's edge and a quarter period into the next

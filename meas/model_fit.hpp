@@ -13,6 +13,14 @@ std::map<std::string, double> read_figures(const std::string& path);
 double figure(const std::map<std::string, double>& figures, const std::string& name,
               const std::string& origin);
 
+// pump current of each band over the swept state, bypassed and with the canceller on, from the
+// pump_dc_base_ua, pump_dc_bypass_ua_N and pump_dc_on_ua_N figures of the pump deck
+struct PumpScales {
+    std::vector<double> bypass;
+    std::vector<double> on;
+};
+PumpScales pump_scales(const std::map<std::string, double>& figures, int bands, const std::string& origin);
+
 // first rising edge of ref, then the first rising edge of fb after it
 double line_delay(const meas::Waveform& wave, double vdd);
 

@@ -120,7 +120,7 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
 
     double charge_gain = canceller ? fit.charge_gain(gain.vctl_v) : 1.0;
     double capacitance = canceller ? fit.cap_on_pf : fit.cap_bypass_pf;
-    gain.analytic = fit.up_ua(gain.vctl_v) * kdl * charge_gain / capacitance * 1e-3;
+    gain.analytic = fit.up_ua(gain.vctl_v) * fit.pump_scale(band, canceller) * kdl * charge_gain / capacitance * 1e-3;
     return gain;
 }
 

@@ -168,6 +168,11 @@ double Fit::zero_skew_fc(double vctl_v) const {
     return interpolate(pump_vctl_v, pump_zero_skew_fc, vctl_v, Ends::clamp);
 }
 
+double Fit::pump_scale(int band, bool cancel_on) const {
+    if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
+    return cancel_on ? pump_scale_on[band] : pump_scale_bypass[band];
+}
+
 double Fit::charge_gain(double vctl_v) const {
     return interpolate(canceller_vctl_v, canceller_charge_gain, vctl_v, Ends::clamp);
 }
@@ -219,6 +224,14 @@ Fit parse_fit(std::istream& input, const std::string& name) {
     for (std::size_t i = 0; i < points; ++i) {
         reader.require(fit.pump_up_ua[i] > 0, "pump.up_ua", "must be positive");
         reader.require(fit.pump_dn_ua[i] > 0, "pump.dn_ua", "must be positive (a magnitude)");
+    }
+    auto bypass = reader.list("pump.scale_bypass", band_count);
+    auto on = reader.list("pump.scale_on", band_count);
+    for (int band = 0; band < band_count; ++band) {
+        reader.require(bypass[band] > 0, "pump.scale_bypass", "must be positive");
+        reader.require(on[band] > 0, "pump.scale_on", "must be positive");
+        fit.pump_scale_bypass[band] = bypass[band];
+        fit.pump_scale_on[band] = on[band];
     }
     fit.pfd_reset_ps = reader.number("pfd.reset_ps");
     reader.require(fit.pfd_reset_ps > 0, "pfd.reset_ps", "must be positive");

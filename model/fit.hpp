@@ -44,6 +44,8 @@ struct Fit {
     std::vector<double> pump_up_ua;
     std::vector<double> pump_dn_ua;
     std::vector<double> pump_zero_skew_fc;
+    std::array<double, band_count> pump_scale_bypass{};
+    std::array<double, band_count> pump_scale_on{};
     double pfd_reset_ps = 0;
 
     double cap_bypass_pf = 0;
@@ -74,6 +76,8 @@ struct Fit {
     double up_ua(double vctl_v) const;
     double dn_ua(double vctl_v) const;
     double zero_skew_fc(double vctl_v) const;
+    // pump current of a band and canceller state over the swept one
+    double pump_scale(int band, bool cancel_on) const;
     double charge_gain(double vctl_v) const;
     double pedestal_fc(double vctl_v) const;
 

@@ -174,7 +174,7 @@ struct Loop::State {
         if (t < now) t = now;
         freeze(t);
         double span = t - now;
-        double pump = drift.pump_scale;
+        double pump = drift.pump_scale * fit.pump_scale(band(), cancel_on);
         pending_fc += (fit.up_ua(vctl) * (up ? 1 : 0) - fit.dn_ua(vctl) * (dn ? 1 : 0)) * pump * span;
         now = t;
 
@@ -236,7 +236,7 @@ struct Loop::State {
     // events
 
     void on_pfd_reset() {
-        double pump = drift.pump_scale;
+        double pump = drift.pump_scale * fit.pump_scale(band(), cancel_on);
         double overlap = (fit.up_ua(vctl) - fit.dn_ua(vctl)) * fit.pfd_reset_ps * 1e-3;
         pending_fc += (fit.zero_skew_fc(vctl) - overlap) * pump;
         up = false;

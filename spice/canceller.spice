@@ -1,4 +1,4 @@
-.subckt canceller in vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd vss
+.subckt canceller in vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd vss
 
 * loop capacitor
 * two plates of 149 um^2, about 0.6 pF, so vctl carries about 1.1 pF while bypassed at tt
@@ -36,6 +36,10 @@ xns1 s2 master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpenb en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half the pfet width for a centred threshold
 xnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* pump reference switches, kept off en_b so the bypass gate edge is not slowed
+xpon cancel_on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pfet width
+xnon cancel_on_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * phase 1, tap7 rising to tap7 falling
 * parallel pull-up of the gated tap7 nand

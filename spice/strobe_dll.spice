@@ -5,13 +5,13 @@
 
 * receiver and line
 xrx ck_p ck_n line_p line_n vdd vss rx
-xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd vss delay_line
 
 * phase detector, pump and loop filter
 xpfd ref fb arm up upb dn dnb vdd vss pfd
 xpump up upb dn dnb pump_bn pump_bp pump_out vdd vss pump
-xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd vss canceller
+xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd vss canceller
 xwindow vctl vctl_low vctl_high margin_low margin_high vdd vss window
 
 * output clocks

@@ -186,6 +186,32 @@ void test_figures(const std::string& folder) {
     throws([&] { fit::read_figures(folder + "/absent.log"); }, "missing log");
 }
 
+void test_pump_scales(const std::string& folder) {
+    std::string path = folder + "/pump.log";
+    auto write = [&](const std::string& base, const std::string& on1) {
+        std::ofstream log(path);
+        log << "pump_dc_base_ua = " << base << "\n";
+        for (int band = 0; band < 2; ++band) {
+            log << "pump_dc_bypass_ua_" << band << " = " << (band == 0 ? 100 : 60) << "\n";
+            log << "pump_dc_on_ua_" << band << " = " << (band == 0 ? "150" : on1) << "\n";
+        }
+    };
+    write("60", "72");
+    auto scales = fit::pump_scales(fit::read_figures(path), 2, "log");
+    check(scales.bypass.size() == 2 && scales.on.size() == 2, "one scale a band and state");
+    near(scales.bypass[0], 100.0 / 60, 1e-9, "band 0 bypassed over the base");
+    near(scales.on[0], 2.5, 1e-9, "band 0 on over the base");
+    near(scales.bypass[1], 1, 1e-9, "band 1 bypassed at the base");
+    near(scales.on[1], 1.2, 1e-9, "band 1 on over the base");
+    throws([&] { fit::pump_scales(fit::read_figures(path), 3, "log"); }, "a band without figures");
+    write("0", "72");
+    throws([&] { fit::pump_scales(fit::read_figures(path), 2, "log"); }, "zero base current");
+    write("60", "-72");
+    throws([&] { fit::pump_scales(fit::read_figures(path), 2, "log"); }, "negative current");
+    write("60", "7z");
+    throws([&] { fit::pump_scales(fit::read_figures(path), 2, "log"); }, "garbled current");
+}
+
 void test_tool(const std::string& tool, const std::string& folder) {
     std::string flags = " --corner tt --vdd 1.8 --period 1.25e-9 --charge 1e-14 --cycle 5 --cells pair"
                         " --netlist tests/cases/model_fit_area.spice --top top --out " + folder + "/fit.txt";
@@ -219,6 +245,7 @@ int main(int argc, char** argv) {
     test_divider();
     test_area("tests/cases");
     test_figures(argv[2]);
+    test_pump_scales(argv[2]);
     test_tool(argv[1], argv[2]);
     return finish("model_fit_test");
 }

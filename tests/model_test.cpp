@@ -74,6 +74,21 @@ void test_fit_reader() {
     near(fit.area_um2.at("canceller"), 768.0, 1e-9, "canceller area");
     near(fit.block_area_um2, 1993.0, 1e-9, "block area");
 
+    near(fit.pump_scale(1, false), 1, 1e-12, "pump scale bypassed");
+    near(fit.pump_scale(6, true), 1, 1e-12, "pump scale with the canceller on");
+    try {
+        fit.pump_scale(8, false);
+        check(false, "pump scale of band 8 accepted");
+    } catch (const strobe::FitError&) {
+        check(true, "pump scale of band 8 refused");
+    }
+    auto scaled = parse(replaced("pump.scale_on", "pump.scale_on = 2.4 2.4 1.6 1.6 1.2 1.2 1.2 1.2"));
+    near(scaled.pump_scale(0, true), 2.4, 1e-12, "band 0 scale with the canceller on");
+    near(scaled.pump_scale(4, true), 1.2, 1e-12, "band 4 scale with the canceller on");
+    near(scaled.pump_scale(0, false), 1, 1e-12, "bypassed scale kept apart");
+    refused(replaced("pump.scale_on", ""), "missing pump scale");
+    refused(replaced("pump.scale_bypass", "pump.scale_bypass = 1 1 1 1 1 1 1"), "pump scale one band short");
+    refused(replaced("pump.scale_bypass", "pump.scale_bypass = 1 1 0 1 1 1 1 1"), "zero pump scale");
     refused(replaced("pump.dn_ua", ""), "missing key");
     refused(fit_text + "pfd.reset_ps = 170\n", "repeated key");
     refused(fit_text + "pfd.reset_width_ps = 170\n", "unknown key");
@@ -294,8 +309,8 @@ void test_pfd() {
 
 
 // vctl step of one pulse against Q(e) of the fit, vctl sampled 0.35 T after each ref edge
-void test_charge() {
-    auto fit = parse(fit_text);
+void test_charge(const std::string& text) {
+    auto fit = parse(text);
     const double delay = 1.2346;
     for (bool canceller : {false, true})
         for (double skew : {+0.050, -0.050}) {
@@ -321,7 +336,7 @@ void test_charge() {
             double e = canceller ? error[1] : error[2];
             double v = vctl[1];
             check((e > 0) == (skew > 0) && std::fabs(e) > 0.02, name + ": phase error seen " + std::to_string(e));
-            double charge = fit.zero_skew_fc(v) + (e > 0 ? fit.up_ua(v) : fit.dn_ua(v)) * e;
+            double charge = (fit.zero_skew_fc(v) + (e > 0 ? fit.up_ua(v) : fit.dn_ua(v)) * e) * fit.pump_scale(1, canceller);
             double expected = canceller ? (fit.charge_gain(v) * charge + fit.pedestal_fc(v)) / fit.cap_on_pf
                                         : charge / fit.cap_bypass_pf;
             double step = (vctl[2] - vctl[1]) * 1e3;
@@ -572,7 +587,15 @@ int main(int argc, char** argv) {
     test_decay_gain();
     test_guard();
     test_pfd();
-    test_charge();
+    test_charge(fit_text);
+    {
+        std::regex bypass("pump\\.scale_bypass =[^\n]*");
+        std::regex on("pump\\.scale_on =[^\n]*");
+        std::string text = std::regex_replace(fit_text, bypass, "pump.scale_bypass = 1 1.6 1 1 1 1 1 1");
+        text = std::regex_replace(text, on, "pump.scale_on = 1 2.4 1 1 1 1 1 1");
+        check(text != fit_text, "band 1 pump scales applied");
+        test_charge(text);
+    }
     test_port();
     test_lock_800();
     test_gain();

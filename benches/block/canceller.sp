@@ -48,7 +48,7 @@ ipacket 0 in pwl(0 0
 * pulls vctl from the top of the window to about 0.6 V over cycles 44 to 54
 ipull vctl 0 pwl(0 0 {44*period} 0 {44*period+100p} {pull_current} {54*period} {pull_current} {54*period+100p} 0)
 
-xc in vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd vss canceller
+xc in vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd vss canceller
 
 .ic v(vctl)=0.3 v(xc.en)=0
 .option method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7

@@ -19,9 +19,9 @@ vss vss 0 0
 * stand-in for replica_bias
 vmeas_ref vdd ref_supply 0
 iref_n ref_supply pump_bn {icp}
-xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 iref_p pump_bp 0 {icp}
-xrp pump_bp pump_bp ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp pump_bp pump_bp ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * clocks through 50 ohm
 * fb starts at skew_start and moves to skew at tswitch, in a gap where both

@@ -11,9 +11,9 @@ vss vss 0 0
 
 * stand-in for replica_bias
 iref_n vdd pump_bn 100u
-xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 iref_p pump_bp 0 100u
-xrp pump_bp pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp pump_bp pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * up on, dn on, both idle
 xup vdd vss vss vdd pump_bn pump_bp out_up vdd vss pump

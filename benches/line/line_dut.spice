@@ -13,7 +13,7 @@ rckp ckps ck_p 50
 rckn ckns ck_n 50
 
 xrx ck_p ck_n line_p line_n vrx 0 rx
-xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+xline line_p line_n vctl b0 b1 b2 vline tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vline 0 delay_line
 
 vvctl vctl 0 0.85
@@ -22,9 +22,9 @@ vb1 b1 0 0
 vb2 b2 0 0
 
 * pump mirror inputs on the bias outputs, the pump's own device sizes
-xpumpn pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpumpn pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vpumpn pump_nd 0 0.9
-xpumpp pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpumpp pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 vpumpp pump_pd 0 0.9
 
 * pfd on ref and fb, armed

@@ -10,7 +10,11 @@ vsup supply 0 {vdd}
 rsup supply vdd 2
 
 vvctl vctl 0 0.85
-xbias vctl vbn vbp pump_bn pump_bp vdd 0 replica_bias
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vcancel_on_b cancel_on_b 0 {vdd}
+* the sweep and the switched runs take the six fixed units, the band and canceller points scale them
+xbias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd 0 replica_bias
 
 * static pumps, up on and dn on, outputs held at vctl
 xup vdd 0 0 vdd pump_bn pump_bp out_up vdd 0 pump
@@ -41,6 +45,32 @@ dc vvctl 0.3 1.45 0.01
 let i_up = i(vmeas_up)
 let i_dn = i(vmeas_dn)
 wrdata pump_dc i_up i_dn
+destroy all
+
+* both currents in every band and canceller state at mid-window
+alter vvctl dc = 0.85
+op
+let supply_level = v(supply)
+set level = "$&supply_level"
+let base = (i(vmeas_up) + i(vmeas_dn)) * 0.5e6
+echo pump_dc_base_ua = $&base
+foreach band 0 1 2 3 4 5 6 7
+  let b1_level = (floor($band / 2) - 2 * floor($band / 4)) * $level
+  let b2_level = floor($band / 4) * $level
+  alter vb1 dc = $&b1_level
+  alter vb2 dc = $&b2_level
+  alter vcancel_on_b dc = $level
+  op
+  let current = (i(vmeas_up) + i(vmeas_dn)) * 0.5e6
+  echo pump_dc_bypass_ua_$band = $&current
+  alter vcancel_on_b dc = 0
+  op
+  let current = (i(vmeas_up) + i(vmeas_dn)) * 0.5e6
+  echo pump_dc_on_ua_$band = $&current
+end
+alter vb1 dc = $level
+alter vb2 dc = $level
+alter vcancel_on_b dc = $level
 destroy all
 
 compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4

@@ -41,13 +41,15 @@ idirect 0 vctl pwl(0 0 {direct_start} 0 {direct_start+20p} {direct*direct_curren
 + {direct_start+direct_width} {direct*direct_current} {direct_start+direct_width+20p} 0)
 
 * pump bias from vctl through the line's replica, whose stage gates are estimated
-xbias vctl vbn vbp pump_bn pump_bp vdd 0 replica_bias
+* The pump reference stays at its six fixed units in both canceller states, so the steps
+* compare the canceller states alone.
+xbias vctl vdd vdd vdd vbn vbp pump_bn pump_bp vdd 0 replica_bias
 cvbn vbn 0 600f
 cvbp vbp 0 1.2p
 
 xpfd ref fb arm up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pump_bn pump_bp pump_out vdd 0 pump
-xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd 0 canceller
+xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd 0 canceller
 xwindow vctl vctl_low vctl_high margin_low margin_high vdd 0 window
 
 cw_vctl vctl 0 5f

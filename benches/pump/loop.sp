@@ -35,11 +35,11 @@ vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
 
 * loop
 xrx ck_p ck_n line_p line_n vdd 0 rx
-xline line_p line_n vctl b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
 xpfd ref fb arm up upb dn dnb vdd_pfd 0 pfd
 xpump up upb dn dnb pump_bn pump_bp pump_out vdd_pump 0 pump
-xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset vdd_canceller 0 canceller
+xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd_canceller 0 canceller
 xwindow vctl vctl_low vctl_high margin_low margin_high vdd 0 window
 
 * tap loads
