@@ -712,8 +712,57 @@ and 0.3105, the last in band 7 at 450 MHz bypassed, on the six fixed units
 (schematic). The loop runs locked at every corner with static errors of
 1.8, 12.8 and 15.4 ps at tt, ss and ff, and the ss run held the error
 within 12.9 ps through its last 128 cycles with a drift of -1.1 ps (loop
-runs, schematic). The change was kept, with the ff gain of 0.3105 and the
-ss ripple ratio still open.
+runs, schematic). The largest gain at ff was over the 0.31 that the
+bandwidth allows, so the form below replaced it.
+
+*Five fixed units (lock_corners, attempt 3).* One of the six always-on units
+now runs in bands 0 to 3 only, and a unit of the group for the canceller in
+bands 0 to 3 now runs with the canceller in every band. Bands 4 to 7 then
+run 5 units bypassed and 7 on, and every other band and state keeps its
+count. The own DC deck gave a mismatch of -0.4 to -3.6 % at tt, -0.3 to
+-3.9 % at ss and -0.5 to -3.6 % at ff. On the pump bench the static offsets
+bypassed / on were +6.8 / -5.4 ps at tt, +0.03 / -9.8 ps at ss and
++23.2 / +12.7 ps at ff, the charge gain 0.80 / 0.68, 0.69 / 0.55 and
+0.85 / 0.61 at the low / high end, and the ripple ratios 0.171, 0.615 and
+0.285 (schematic). The model bench gave a from 0.0383 to 0.0879 at ss,
+0.0459 to 0.176 at tt and 0.0759 to 0.304 at ff, the largest in band 7 at
+450 MHz with the canceller on, and a bandwidth ratio of 0.0484 at ff
+(schematic). The loop runs locked at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+     - ff
+   * - static phase error, CMOS / differential (ps)
+     - -12.7 / -10.5
+     - -1.8 / -0.2
+     - +15.4 / +16.9
+   * - error band over the last 128 cycles (ps)
+     - 12.8
+     - 2.0
+     - 15.8
+   * - settled after arm, transistors / model (ns)
+     - 278.8 / 57.7
+     - 29.7 / 34.3
+     - 33.6 / 24.3
+   * - error step at the canceller's enable (ps)
+     - -14.7
+     - -8.2
+     - -7.7
+   * - power (mW)
+     - 7.59
+     - 8.81
+     - 9.86
+   * - ngspice CPU of the transistor deck (s)
+     - 941
+     - 1039
+     - 1115
+
+The ss ripple ratio, the ss settling against the model and the power at tt
+stay open in ``signoff/pending``.
 
 Pump references holding each other off
 --------------------------------------

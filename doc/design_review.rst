@@ -338,17 +338,15 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Fifteen identical pump units in ``replica_bias``, switched by ``b1``,
        ``b2`` and the canceller's own copy of its retimed enable
        (``cancel_on_b``), so bands 0 and 1 run 10 units bypassed and 15 on,
-       bands 2 and 3 run 6 and 10, and bands 4 to 7 run 6 and 7. Each pump
+       bands 2 and 3 run 6 and 10, and bands 4 to 7 run 5 and 7. Each pump
        reference carries the cascode of the output it feeds, which keeps the
        UP and DN currents within 4 % of each other over the window at every
-       corner, band and state. On the model bench a is 0.0383 to 0.0864 at
-       ss, 0.0451 to 0.178 at tt and 0.0710 to 0.3105 at ff (schematic). The
-       loop run at ss locks with a static error of 12.8 ps and the run at tt
-       with 1.8 ps (schematic).
+       corner, band and state. On the model bench a is 0.0383 to 0.0879 at
+       ss, 0.0459 to 0.176 at tt and 0.0759 to 0.304 at ff (schematic). The
+       loop runs lock at every corner with static errors of 12.7 ps at ss,
+       1.8 ps at tt and 15.4 ps at ff (schematic).
      - The model bench's ``loop_gain_min`` and ``bandwidth_ratio`` at every
-       corner and the loop runs. The largest a at ff, 0.3105 in band 7 at
-       450 MHz bypassed, stands open as ``loop_gain_spread`` in
-       ``signoff/pending``.
+       corner and the loop runs at ss, tt and ff.
    * - R22
      - The loop deck took 2282 to 2458 s of CPU a corner and the interp bench
        3743 s at ff, and CI took 96.7 minutes on 8 cores.

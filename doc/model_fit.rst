@@ -45,7 +45,7 @@ Pump currents
     outputs and the input of ``replica_bias`` on the same swept source. The
     DC sweep runs from 0.3 to 1.45 V in 10 mV steps and is interpolated at
     the grid of the zero-skew runs. The sweep and the zero-skew runs hold
-    the pump reference at its six fixed units (``b1``, ``b2`` and
+    the pump reference at its five fixed units (``b1``, ``b2`` and
     ``cancel_on_b`` high). Operating points at 0.85 V then give the mean of
     the UP and DN currents in every band and canceller state, and
     ``pump.scale_bypass`` and ``pump.scale_on`` are those currents over the

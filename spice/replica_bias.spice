@@ -32,13 +32,16 @@ xnrs rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.
 * pump reference, I_cp = m I_stage
 * The models are binned by width, so the ratios come from repeating one unit, never from a wider device.
 * The groups follow the delay gain of the bands and the canceller's charge gain, to hold the per-cycle gain in every band and state.
-* always on, six units
+* always on, five units
 xpu1 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xpu2 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xpu3 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xpu4 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xpu5 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu6 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+
+* one unit in bands 0 to 3
+xpu6 ps6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xsw6 ps6 b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * four units in bands 0 and 1
 xpu7 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
@@ -48,12 +51,12 @@ xpu10 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1
 xsw4a ps4 b1 ps4x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 xsw4b ps4x b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
-* one unit with the canceller on
+* two units with the canceller on
 xpu11 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu12 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xsw1 ps1 cancel_on_b pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
-* three units with the canceller on in bands 0 to 3
-xpu12 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+* two units with the canceller on in bands 0 to 3
 xpu13 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xpu14 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
 xsw3a ps3 cancel_on_b ps3x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop

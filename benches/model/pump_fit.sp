@@ -13,7 +13,7 @@ vvctl vctl 0 0.85
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vcancel_on_b cancel_on_b 0 {vdd}
-* the sweep and the switched runs take the six fixed units, the band and canceller points scale them
+* the sweep and the switched runs take the five fixed units, the band and canceller points scale them
 xbias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd 0 replica_bias
 
 * static pumps, up on and dn on, outputs held at vctl

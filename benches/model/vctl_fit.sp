@@ -41,7 +41,7 @@ idirect 0 vctl pwl(0 0 {direct_start} 0 {direct_start+20p} {direct*direct_curren
 + {direct_start+direct_width} {direct*direct_current} {direct_start+direct_width+20p} 0)
 
 * pump bias from vctl through the line's replica, whose stage gates are estimated
-* The pump reference stays at its six fixed units in both canceller states, so the steps
+* The pump reference stays at its five fixed units in both canceller states, so the steps
 * compare the canceller states alone.
 xbias vctl vdd vdd vdd vbn vbp pump_bn pump_bp vdd 0 replica_bias
 cvbn vbn 0 600f
