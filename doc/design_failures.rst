@@ -392,6 +392,71 @@ development harness) fell from 20.6 to 15.1 %, still over the specification's
 8 %. Stronger starvers, a stronger latch and sensing both rails through a
 latch gave nothing.
 
+Tap spacing samples after the receiver's change
+-----------------------------------------------
+
+With the receiver for the cold crossing, the 20 mismatch samples of the line
+bench at tt gave 3.20 to 13.49 %, 6 over the specification's 8 %, against
+3.41 to 8.05 % and 1 over with the earlier receiver (``signoff sim`` at tt,
+run ``/tmp/rxmc/tt1``, schematic). The receiver is not the cause. The kit
+draws each device's mismatch in netlist order, and the receiver comes ahead
+of the line in the bench, so its added devices give every stage and tap
+buffer of the line a different draw under the same seed. Both sets of 20 are
+samples of the same line, 7 of the 40 over 8 %.
+
+The sample decks of that run were rerun with the mismatch of one block or
+group of devices removed, by ``mult=1e12`` on its devices or
+``mismatch_factor=0`` inside its subcircuit. Both keep the order of the
+draws (development decks in ``/tmp/rxmc/exp``, tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - sample 6 (%)
+     - sample 9 (%)
+     - sample 11 (%)
+     - sample 16 (%)
+   * - present receiver, every device
+     - 11.30
+     - -13.49
+     - -9.24
+     - -9.16
+   * - present receiver without its own mismatch
+     - 11.32
+     - -13.48
+     - -9.22
+     -
+   * - present receiver, tap buffers without mismatch
+     - 5.68
+     - 8.05
+     - 4.70
+     - -7.21
+   * - present receiver, delay stages without mismatch
+     - 5.13
+     - -6.28
+     - -7.39
+     - 2.88
+   * - earlier receiver, every device
+     - 4.51
+     - 5.50
+     - -6.11
+     - 6.31
+   * - earlier receiver without its own mismatch
+     - 4.43
+     - 5.53
+     - -6.25
+     - 6.32
+
+The earlier receiver in the present decks gives its sign-off figures again,
+3.41 to 8.05 % with sample 13 over. The replica bias moves no sample by more
+than 0.2 points. Inside the stages and the tap buffers no group of devices
+dominates. On sample 9, removing the mismatch of one group (input pair,
+starvers, stage latch, band switches, tap input inverter, tap drivers) leaves
+9.5 to 13.0 %. A larger receiver cannot lower the figure, because its own
+mismatch moves the worst step by 0.14 points at most, so the receiver is
+unchanged and the row stays in ``signoff/pending``.
+
 Line bench measuring before the line settled
 --------------------------------------------
 

@@ -296,7 +296,12 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        0.9 V common mode. Four times the sensing area gives about 6 % but
        slows the fastest band so far that the delay range at ss fails. In
        the last full sign-off run the worst of the 20 samples was 8.05 %, one
-       sample over, and the best 3.41 %. Not fixed, and listed in
+       sample over, and the best 3.41 %. With the receiver of R20 the same
+       seeds give 3.20 to 13.49 %, six over (line bench, ``signoff sim`` at
+       tt, schematic). The receiver's own mismatch moves no sample by more
+       than 0.14 points. Its added devices change the draws of every line
+       device after it, and removing the mismatch of either the stages or the
+       tap buffers roughly halves the worst sample. Not fixed, and listed in
        ``signoff/pending``.
      - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
        in sign-off.

@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `cc883dc` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The benches have since been changed to run their independent decks side by side, and the line, model and pump benches then gave the same figures at tt under `signoff sim`. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line rows without mismatch come from `signoff sim signoff/dll.toml line --corner tt`, `ss` and `ff` with `--samples 0` after the receiver's change for the cold crossing (schematic); at tt and ss that command also runs the crossing at −40 °C.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `cc883dc` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The benches have since been changed to run their independent decks side by side, and the line, model and pump benches then gave the same figures at tt under `signoff sim`. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line rows come from `signoff sim signoff/dll.toml line --corner tt` with its 20 mismatch samples, and `ss` and `ff` with `--samples 0`, after the receiver's change for the cold crossing (schematic); at tt and ss that command also runs the crossing at −40 °C. The same seeds gave 8.05 % with 1 sample over before that change, because the receiver's added devices change the mismatch drawn for the line after it (its own mismatch moves no sample by more than 0.14 points).
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | least band overlap between the margins (%) | 20.8 | 7.8 | 36.4 | not judged | line |
 | band overlap and worst spacing at −40 °C and the corner's supply (%) | 29.5, 1.35 | 13.4, 2.10 | | ≥ 10, ≤ 8 (judged at ss) | line |
 | worst tap spacing error, no mismatch, five input conditions (%) | 1.16 | 0.92 | 1.45 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 8.05 (1 of 20 over, best 3.41) | | | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 13.49 (6 of 20 over, best 3.20) | | | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −1.5 | −2.6 | −0.8 | 10 (tap0/tap8 share) | line |
 | receiver, line and tap buffers (mW) | 4.60 | 4.07 | 5.20 | 4.3 share at tt | line |
 | interpolator INL at 800 MHz (steps) | 3.23 | 3.46 | 2.90 | ≤ 1.5 | interp, short decks |
