@@ -367,7 +367,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        it, and faults on short benches.
      - The interp bench now runs a lock search a rate and the code sweep in
        seven short decks, none over 180 s of CPU (tt 869 s and ff 1124 s in
-       all). The loop deck is unchanged and listed as ``loop_cpu_time``.
+       all). The loop deck still runs 600 ns from reset, but with the gain
+       of R21 it settles at every corner inside that run, and it now starts
+       right after the line fit, with the other fit decks beside it. Its
+       transistor deck took 941 to 1115 s of CPU a corner with the machine
+       partly loaded and 1228 to 1438 s with it full (loop runs at ss, tt
+       and ff, schematic). The start from
+       preset codes and voltages near lock and the two-run form are not
+       built yet and stay listed as ``loop_cpu_time``.
    * - R23
      - The line bench read its range and overlap between a fixed 0.55 and
        1.15 V, while the window's flags move with the supply.

@@ -58,11 +58,11 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop locks and holds lock at tt and ff through the canceller's enable, and the logic's flags agree. At ss the bypassed loop settles, but once the canceller is enabled the error moves on by about 0.05 ps a cycle and is still moving at the end of the 600 ns run, because the per-cycle gain with the canceller on is only about 0.014 there. Holding the canceller's phase 1 to the fall of tap7 moved the tt static error from 8.8 to 13.6 ps. Power at tt is 3 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop locks and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current now follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss, where it was 0.016. Power at tt is 9 % over the specification's 8 mW. The model's settling time departs from the transistors' by more than 20 % at ss and ff. At ss the start is only about 10 ps from lock, so the canceller's enable step of about −15 ps sets the settling band. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
-The settling figures at tt come from `signoff sim signoff/dll.toml loop --corner tt` after the loop bench took the model's fit into its own run (2447 s of wall time, 2411 s of ngspice CPU for the transistor deck and 410 s for the fit decks beside it). Its other figures equal those of the full sign-off run in the table. The ff and ss settling figures come from the records and fits of that full sign-off run, measured afterwards with `model_settle` and `settle_compare`. At ss the transistor run has not settled, so no comparison is printed. There the canceller's enable moves the error by −14.7 ps against a start only −8 ps from its final value, so the definition would time the canceller's own step rather than the start.
+The settling figures come from the loop bench itself, which fits the model at its corner beside the transistor deck and runs it from the transistor run's start.
 
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
 
@@ -84,18 +84,25 @@ That sign-off run spent 4967 s (83 minutes) in its `spec` check and 89 minutes i
 
 ## Loop design
 
-The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a fixed fraction m of the stage current through `replica_bias`, so a depends mainly on the period, g_c and the V-to-I transconductance.
+The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl and the canceller's charge gain takes 30 to 45 % off a:
 
-The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic). The per-cycle gain below comes from the pump bench's bypassed step per ps of phase error and the K_dl of a held-vctl line deck run during the canceller's design, since replaced by the line bench (schematic):
+| bands | units bypassed | units with the canceller on |
+|---|---|---|
+| 0 and 1 | 10 | 15 |
+| 2 and 3 | 6 | 10 |
+| 4 to 7 | 5 | 7 |
 
-| corner, input | band, vctl at lock | K_dl (ns/V) | a bypassed | a with the canceller on |
-|---|---|---|---|---|
-| tt, 800 MHz | 1, 0.909 V | 0.86 | 0.057 | 0.037 |
-| ss, 800 MHz | 0, 0.967 V | 0.47 | 0.023 | 0.010 |
-| ff, 800 MHz | 2, 0.879 V | 1.34 | 0.144 | 0.096 |
-| ff, 400 MHz | 5, 0.702 V | 2.43 | 0.226 | |
+The kit's models are binned by width, so every unit is the same device. Each pump reference carries the cascode of the output it feeds, which holds UP and DN within 4 % of each other over the window at every corner, band and state (DC deck of the pump and its bias, schematic).
 
-At most 0.31 everywhere keeps the bandwidth under f_in/20. At least 0.03 with the canceller on is not reached at ss, where the line's delay gain at lock is about a third of that at ff. K_dl also falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`).
+The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic; the tt pair again in the loop bench's fit of this change). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner (schematic):
+
+| corner | smallest a, canceller on | largest a, bypassed | worst loop bandwidth over input frequency |
+|---|---|---|---|
+| tt | 0.0459 | 0.176 | 0.028 |
+| ss | 0.0383 | 0.088 | 0.014 |
+| ff | 0.0759 | 0.304 | 0.048 |
+
+At most 0.31 everywhere keeps the bandwidth under f_in/20, and at least 0.03 with the canceller on keeps the settling inside the lock count. K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
 
 ![delay line tuning](doc/tuning_curves.png)
 
@@ -123,9 +130,9 @@ The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The bench runs the model bench's fit decks in the sub-folder `fit/` before the transistor deck, since the band override comes from them, and after the transistor deck runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
+The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band override comes from them, then starts the transistor deck with the other fit decks beside it. After the transistor deck it runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
-The loop deck holds about 1,250 transistors: 1,143 in `strobe_dll` (355 in the line, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 29 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000, and each corner took 1460 to 1560 s of CPU with eight runs sharing the machine. Loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 941 to 1115 s of CPU a corner with the machine partly loaded and 1228 to 1438 s with it full, and loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Logic bench
 
