@@ -55,8 +55,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The typical span is sized to about 0.8 to 3.8 ns with about 1.46 per
        band inside the window. A fourth band bit is allowed.
      - The line bench's ``delay_min_ns``, ``delay_max_ns`` and
-       ``band_overlap_pct`` at tt, ss and ff. The crossings run is not
-       recorded yet (R20).
+       ``band_overlap_pct`` at tt, ss and ff, and ``make crossings`` at
+       four crossings (``doc/crossings.rst``). At ss transistors with low R
+       and C the least overlap is 6.61 %, not mended yet and listed.
    * - R4
      - tap0 and stage 1 were driven by the receiver and stage 8 by nothing,
        so the tap0 and tap8 buffers differ by 20 to 60 ps and the last
