@@ -375,7 +375,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        partly loaded and 1228 to 1438 s with it full (loop runs at ss, tt
        and ff, schematic). The start from
        preset codes and voltages near lock and the two-run form are not
-       built yet and stay listed as ``loop_cpu_time``.
+       built yet and stay listed as ``loop_cpu_time``. ``.ci/run`` on a
+       clean clone took 49.2 minutes on 8 cores and 303 core-minutes,
+       against 200.
    * - R23
      - The line bench read its range and overlap between a fixed 0.55 and
        1.15 V, while the window's flags move with the supply.

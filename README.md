@@ -20,40 +20,40 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `cc883dc` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The benches have since been changed to run their independent decks side by side, and the line, model and pump benches then gave the same figures at tt under `signoff sim`. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line rows come from `signoff sim signoff/dll.toml line --corner tt` with its 20 mismatch samples, and `ss` and `ff` with `--samples 0`, after the receiver's change for the cold crossing (schematic); at tt and ss that command also runs the crossing at −40 °C. The same seeds gave 8.05 % with 1 sample over before that change, because the receiver's added devices change the mismatch drawn for the line after it (its own mismatch moves no sample by more than 0.14 points).
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9120630` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| line delay inside the window (ns) | 0.898 to 3.779 | 1.199 to 4.679 | 0.675 to 2.979 | covers 1.25 to 2.5 | line, window read at the corner |
+| line delay inside the window (ns) | 0.898 to 3.779 | 1.199 to 4.680 | 0.675 to 2.979 | covers 1.25 to 2.5 | line, window read at the corner |
 | least band overlap (%) | 26.7 | 12.4 | 44.1 | ≥ 10 | line, window read at the corner |
 | least band overlap between the margins (%) | 20.8 | 7.8 | 36.4 | not judged | line |
-| band overlap and worst spacing at −40 °C and the corner's supply (%) | 29.5, 1.35 | 13.4, 2.10 | | ≥ 10, ≤ 8 (judged at ss) | line |
-| worst tap spacing error, no mismatch, five input conditions (%) | 1.16 | 0.92 | 1.45 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 13.49 (6 of 20 over, best 3.20) | | | ≤ 8 | line |
+| band overlap and worst spacing at −40 °C and 1.71 V (%) | | 13.4, 2.09 | | ≥ 10, ≤ 8 (judged at ss) | line |
+| worst tap spacing error, no mismatch, five input conditions (%) | 1.15 | 0.91 | 1.43 | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 11.92 (5 of 20 over, best 3.36) | | | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −1.5 | −2.6 | −0.8 | 10 (tap0/tap8 share) | line |
-| receiver, line and tap buffers (mW) | 4.60 | 4.07 | 5.20 | 4.3 share at tt | line |
-| interpolator INL at 800 MHz (steps) | 3.23 | 3.46 | 2.90 | ≤ 1.5 | interp, short decks |
+| receiver, line and tap buffers (mW) | 4.77 | 4.21 | 5.23 | 4.3 share at tt | line |
+| interpolator INL at 800 MHz (steps) | 3.39 | 3.85 | 2.97 | ≤ 1.5 | interp, short decks |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.7 / 18.9 | 7.2 / 17.0 | 3.0 / 3.2 | | interp, short decks |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.9 / 19.0 | 7.6 / 15.6 | 3.3 / 3.2 | | interp, short decks |
 | power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
-| ripple bypassed / canceller on (mV) | 3.23 / 0.93 | 3.93 / 2.72 | 5.37 / 1.75 | | pump |
-| ripple ratio | 0.287 | 0.694 | 0.325 | ≤ 0.5 (0.33 stretch) | pump |
-| one-cycle charge gain, low / high vctl | 0.79 / 0.67 | 0.68 / 0.56 | 0.83 / 0.53 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +19.8 / +10.8 | −9.6 / −8.2 | +28.9 / +29.7 | | pump |
-| locked | 1 | 0 (still settling) | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 13.6 (fb late) | 15.4 (drifting by −5.7 ps over the last 128 cycles) | 31.5 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | 15.4 | −13.1 | 32.5 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.24 | 1.90 | 0.18 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.45 | 5.12 | 0.38 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.230 | 7.132 | 9.516 | ≤ 8 at tt | loop |
-| settling of the start from the rise of `arm`, model / transistors (ns) | 57.56 / 61.10 | (transistors not settled) | 25.09 / 29.27 | | loop |
-| model against transistors on that settling (%) | 5.79 | none printed | 14.29 | ≤ 20 | loop |
+| ripple bypassed / canceller on (mV) | 6.11 / 1.02 | 4.56 / 2.79 | 6.06 / 1.69 | | pump |
+| ripple ratio | 0.168 | 0.611 | 0.280 | ≤ 0.5 (0.33 stretch) | pump |
+| one-cycle charge gain, low / high vctl | 0.80 / 0.68 | 0.69 / 0.55 | 0.85 / 0.61 | 0.5 to 1 | pump |
+| static offset bypassed / on (ps) | +6.7 / −6.2 | −0.1 / −9.5 | +22.5 / +12.9 | | pump |
+| locked | 1 | 1 | 1 | 1 | loop |
+| static phase error at ref and fb (ps) | 2.6 (fb early) | 12.7 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | −1.5 | −12.1 | 17.4 | | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.42 | 0.38 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.48 | 5.13 | 0.45 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.706 | 7.494 | 9.740 | ≤ 8 at tt | loop |
+| settling of the start from the rise of `arm`, model / transistors (ns) | 34.63 / 29.49 | 57.59 / 279.54 | 24.39 / 33.75 | | loop |
+| model against transistors on that settling (%) | 17.44 | 79.40 | 27.72 | ≤ 20 | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency | 0.026 | 0.012 | 0.045 | ≤ 0.05 | model |
+| loop bandwidth over input frequency, worst band and frequency | 0.028 | 0.014 | 0.048 | ≤ 0.05 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 26.9 | 11.8 | 38.6 | ≤ 50 | model |
-| device area of every block (µm²) | 2132 | | | reported | model |
-| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.030 (0.165) | 0.016 (0.075) | 0.053 (0.286) | 0.03 to 0.31 (architecture) | model |
+| worst static phase error over the sweep, both canceller states (ps) | 28.7 | 23.7 | 36.9 | ≤ 50 | model |
+| device area of every block (µm²) | 2694 | | | reported | model |
+| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.0457 (0.176) | 0.0385 (0.088) | 0.0779 (0.304) | 0.03 to 0.31 (architecture) | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
@@ -67,20 +67,21 @@ The settling figures come from the loop bench itself, which fits the model at it
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
 
 ## Run time
-| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns, with the model's fit decks beside it, then the model from the run's start | 1460 to 1560 s, 2411 s in the tt run of the settling figures, and 410 s of fit decks |
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in the full sign-off run of `cc883dc`, with eight runs sharing an 8-core machine, where the decks of each bench still ran one after another. The wall column is a `signoff sim` of the bench alone at tt on the same machine with helpers' runs beside it, after the change.
+`.ci/run` on a clean clone of `9120630` with an empty HOME, on an 8-core machine with nothing else running, took 49.2 minutes of wall time and 18,210 s of CPU (303 core-minutes, user and system time of every process it started). That is over the 200 core-minutes that keep it inside CI's 120 minutes on a 2-core machine, so the loop's start near lock and the two-run form (`loop_cpu_time` in `signoff/pending`) are still needed. The `spec` check took 2414 s and the planted faults 390 s.
 
-| bench | contents | ngspice CPU a corner (s) | wall at tt, alone (min) |
-|---|---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 988 to 1217, and 73 to 206 a sample | 6.5 |
-| interp | rx, line and both interpolators with their output loads; a vctl search a rate, then the 64-code sweep with Gray stepping at 8 launch phases in four decks from preset codes, the band change and line reset with en low, and two 400 MHz decks, all side by side | 869 at tt, 859 at ss, 1124 at ff, no deck over 180 | 4.3 |
-| pump | rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 1005 to 1050 | 15 |
-| loop | the whole `strobe_dll` with `dll_ctrl` in d_cosim, 600 ns, with the model bench's fit decks beside it, then the model from the run's start | 2326 to 2675, and about 410 for the fit decks | 41 |
-| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 377 to 476 of ngspice, about 10 of model | 2.5 |
-| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build | |
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine (the interp bench took 859 to 1124 s a corner alone under `signoff sim`).
 
-That sign-off run spent 4967 s (83 minutes) in its `spec` check and 89 minutes in all before its `faults` check stopped on a malformed entry, with the interp bench at ff (4397 s of wall time, its two rates one after another) on the critical path. The interp bench now runs in short decks, none over 180 s of CPU, so the loop bench (about 2700 s at ff) alone sets the critical path, against the 30 minutes that CI aims at. The interp and line figures marked above come from `signoff sim` runs of those benches at each corner after the change, and the interp bench's time step went from 25 to 100 a cycle, which moved its 400 MHz displacement at tt from 9.9 / 15.1 to 1.6 / 2.3 ps. CI's total CPU and wall time on a clean clone after this change were not measured here. The planted faults rerun the line, model and logic benches on patched copies after `spec`.
+| bench | contents | ngspice CPU a corner in CI (s) |
+|---|---|---|
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 540 to 615, 434 at ss and −40 °C, and 1156 for the 20 samples (82 at most) |
+| interp | rx, line and both interpolators with their output loads; a vctl search a rate, then the 64-code sweep with Gray stepping at 8 launch phases in four decks from preset codes, the band change and line reset with en low, and two 400 MHz decks, all side by side | 1318 to 1872 |
+| pump | the line fit and window deck for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 594 to 735 |
+| loop | the line fit and window deck, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 600 ns beside the other fit decks, then the model from the run's start | 1341 to 1513, of which the transistor deck 1073 to 1134 |
+| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 258 to 374 of ngspice, about 10 of model |
+| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+
+The interp bench at ff (1872 s) and the loop bench at ff (1513 s) set the critical path of `spec`. No deck passed 30 minutes of CPU. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs.
 
 ## Loop design
 
