@@ -75,10 +75,11 @@ bench_spawn() {
     sleep 0.2
 }
 
-# waits for every spawned deck; adds their CPU to cpu_total; fails if any failed
+# waits for every spawned deck, or for those from index FIRST of bench_jobs on, which leaves the
+# earlier ones running; adds their CPU to cpu_total; fails if any failed
 bench_join() {
-    local entry pid path bench deck cpu wall failed=0
-    for entry in "${bench_jobs[@]}"; do
+    local first=${1:-0} entry pid path bench deck cpu wall failed=0
+    for entry in "${bench_jobs[@]:$first}"; do
         IFS='|' read -r pid path bench deck <<< "$entry"
         if ! wait "$pid"; then
             echo "$bench bench: $deck failed at $corner, see $path" >&2
@@ -89,7 +90,7 @@ bench_join() {
         echo "$bench bench: $deck at $corner, ngspice $cpu s CPU, $wall s wall" >&2
         cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
     done
-    bench_jobs=()
+    bench_jobs=("${bench_jobs[@]:0:$first}")
     return "$failed"
 }
 

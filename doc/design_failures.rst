@@ -897,3 +897,14 @@ one edge through the line at 100 MHz, and its lock point of 0.869 V lies
 start had been set from a lock point of 0.909 V taken from an older
 held-vctl line deck. The start is now 70 mV above the fit's lock point,
 which gives 0.94 V at tt again.
+
+Loop deck step ceiling
+----------------------
+
+To cut the loop deck's CPU time, its step ceiling was raised from 10 to
+20 ps. At tt the deck took 675 s of CPU in place of about 1100 s, but the
+static phase error moved from 2.60 to 4.39 ps and the strobe's
+deterministic jitter from 0.40 to 0.61 ps (loop bench at tt, schematic),
+so the step itself set about 2 ps of the figure. The ceiling stays at
+10 ps, and the run was shortened instead by starting it near lock with a
+relock.

@@ -206,25 +206,28 @@ Settling against transistors
 The loop bench checks the model against the transistor loop on the settling
 of the run's start. It runs the fit decks of the model bench
 (``benches/model/fit.sh``) in the sub-folder ``fit/`` beside the transistor
-deck, so the fit belongs to the same corner and the same run. After both have
+deck, so the fit belongs to the same corner (the records of one corner are
+shared by the benches that need them, ``doc/model_fit.rst``). After both have
 finished, ``build/bin/model_settle`` runs the model from the transistor run's
 start, and ``build/bin/settle_compare`` measures both runs in the same way.
 
 ``model_settle FIT_FILE --trace trace.txt --writes writes.txt --period SECONDS
 --out RECORD`` builds the model at the run's period, with vctl at its value at
 time zero in ``trace.txt``, and takes the register writes of
-``benches/loop/stimulus.sh`` (``stimulus.sh PERIOD BAND writes``, one
-``ns address data`` line each) at their times. The logic therefore passes
-through RESET and SETTLE with the same TIMING, COUNTS and CTRL values as on
+``benches/loop/stimulus.sh`` (``stimulus.sh PERIOD BAND VCTL writes``, one
+``ns address data`` line each) at their times. The logic therefore relocks
+from IDLE into LOCKING with the same TIMING and CTRL values as on
 transistors. The model's ``clk_div`` has its own phase, so ``arm`` rises a
 few ns apart in the two runs, and each run is timed from its own rise of
 ``arm``. At that rise the model's vctl is set to the transistor run's, read
-from ``trace.txt``, because the line reset level of the fit differs from the
-transistor run's by a few mV (1.1194 V against 1.1145 V at tt). Both runs
-then start from the same band, vctl and counts, and from nearly the same
-phase error, since the fitted delay at that vctl is close to the line's.
-``model_settle`` stops when the band at the rise of ``arm`` differs from the
-run's, and runs the model as long after ``arm`` as the transistor run lasts.
+from ``trace.txt``, because the first clock edges of the transistor run move
+the held vctl by some tens of mV before ``arm`` rises (0.769 V to 0.804 V
+at tt). Both runs then start from the same band, vctl and counts, and from
+nearly the same phase error, since the fitted delay at that vctl is close to
+the line's. The band is read 1 ns after the rise of ``arm``, because a
+relock sets it on the same ``clk_div`` edge. ``model_settle`` stops when that
+band differs from the run's, and runs the model as long after ``arm`` as the
+transistor run lasts.
 
 The record file has the columns ``time`` and ``error`` in seconds. Its first
 row is the rise of ``arm``, carrying the error of the first cycle, and each

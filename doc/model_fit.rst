@@ -6,10 +6,22 @@ corner that ``signoff`` names, writes the fit file ``fit.txt`` in its run
 folder with ``build/bin/model_fit``, and then runs the model on it. Each deck
 reads the corner's header and cells from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` and drives the real blocks with stimulus sources only at
-the boundary of the block being measured. No result is shared with another
-bench or kept between runs. The decks and the fit are run by ``fit_stage`` in
-``benches/model/fit.sh``, which the loop bench also calls, in the sub-folder
-``fit/`` of its run folder beside the transistor deck.
+the boundary of the block being measured. The decks and the fit are run by
+``fit_stage`` in ``benches/model/fit.sh``, which the loop bench also calls, in
+the sub-folder ``fit/`` of its run folder beside the transistor deck. The pump
+and interp benches take the line fit and window records alone
+(``fit_line_stage``) to choose their band and start.
+
+The records of the decks are kept in ``build/fit_cache/`` under a key of
+everything the decks read: the corner's header, the cells without their
+comment lines, the project's netlists, the fit decks, ``fit.sh`` and the two
+runner scripts. The benches of one corner therefore run each fit deck once.
+The first bench to need a record takes the key's lock and writes it, and the
+others wait for the lock and copy it. ``model_fit`` always reads the copied
+records afresh. The key does not cover the kit's model files or the ngspice
+build, so after a change of either the cache must be removed (``make clean``
+removes ``build/``). The pump and interp benches list every cell of the model
+bench, so that their cells, and with them the key, are the same.
 
 Decks
 -----

@@ -62,15 +62,25 @@ std::vector<line::Band> window_bands(const Table& table, double low, double high
     return cut;
 }
 
-Choice choose(const Table& table, const line::Levels& levels, double period, double above, double step) {
+Choice choose(const Table& table, const line::Levels& levels, double period, double above, double step,
+              double late) {
     if (!(period > 0)) throw meas::MeasureError("the period must be positive");
     if (!(above >= 0) || !(step > 0)) throw meas::MeasureError("the start's offset must not be negative, nor its step");
+    if (!(late > -1)) throw meas::MeasureError("the start must lie less than a period early");
     line::check_order(levels);
-    auto plan = line::choose_band(window_bands(table, levels.low, levels.high), period, levels.low, levels.high);
+    auto bands = window_bands(table, levels.low, levels.high);
+    auto plan = line::choose_band(bands, period, levels.low, levels.high);
     Choice choice;
     choice.band = plan.band;
     choice.lock = plan.vctl;
     if (above > 0) choice.start = step * std::round((plan.vctl + above) / step);
+    if (late != 0) {
+        const auto& band = bands[static_cast<std::size_t>(plan.band)];
+        double target = period * (1 + late);
+        if (!band.holds(target, levels.low, levels.high))
+            throw meas::MeasureError("band " + std::to_string(plan.band) + " does not reach the offset start inside the window");
+        choice.late = band.vctl_for(target, levels.low, levels.high);
+    }
     return choice;
 }
 
@@ -79,8 +89,10 @@ Choice choose(const Table& table, const line::Levels& levels, double period, dou
 #ifndef BAND_CHOICE_NO_MAIN
 int main(int argc, char** argv) {
     try {
-        auto line = meas::parse_command_line(argc, argv, 1, {"--period", "--vdd", "--above", "--step"});
-        if (line.positional.empty()) throw meas::MeasureError("usage: band_choice --period S --vdd V [--above V] [--step V] FOLDER");
+        auto line =
+            meas::parse_command_line(argc, argv, 1, {"--period", "--vdd", "--above", "--step", "--late", "--early"});
+        if (line.positional.empty())
+            throw meas::MeasureError("usage: band_choice --period S --vdd V [--above V] [--step V] [--late F | --early F] FOLDER");
         double period = line.number("--period", 0);
         double vdd = line.number("--vdd", 0);
         if (!(vdd > 0)) throw meas::MeasureError("--vdd must be positive");
@@ -89,9 +101,14 @@ int main(int argc, char** argv) {
         auto levels = line::window_levels(meas::window_switching(meas::Waveform::read(folder + "/window"), vdd));
         auto table = band_choice::read_table(folder, vdd);
         double above = line.number("--above", 0);
-        auto choice = band_choice::choose(table, levels, period, above, line.number("--step", 0.01));
+        double late = line.number("--late", 0), early = line.number("--early", 0);
+        if (!(late >= 0) || !(early >= 0) || (late > 0 && early > 0))
+            throw meas::MeasureError("--late and --early take one fraction of a period, not both, and neither negative");
+        late -= early;
+        auto choice = band_choice::choose(table, levels, period, above, line.number("--step", 0.01), late);
         std::printf("band = %d\nlock_vctl_v = %.6g\n", choice.band, choice.lock);
         if (above > 0) std::printf("start_vctl_v = %.6g\n", choice.start);
+        if (late != 0) std::printf("offset_vctl_v = %.6g\n", choice.late);
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "band_choice: " << error.what() << "\n";

@@ -21,10 +21,14 @@ struct Choice {
     int band = -1;
     double lock = 0;
     double start = 0;
+    double late = 0;  // vctl of the offset start
 };
 
-// The band whose lock point for the period lies nearest mid-window, and a start above the lock
-// point by about `above`, rounded to `step` (no start while `above` is zero).
-Choice choose(const Table& table, const line::Levels& levels, double period, double above, double step);
+// The band whose lock point for the period lies nearest mid-window, a start above the lock
+// point by about `above`, rounded to `step` (no start while `above` is zero), and the vctl in
+// that band whose delay is `late` periods over one period, or under it when `late` is
+// negative (none while `late` is zero).
+Choice choose(const Table& table, const line::Levels& levels, double period, double above, double step,
+              double late = 0);
 
 }  // namespace band_choice

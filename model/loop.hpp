@@ -23,6 +23,7 @@ namespace ctrl {
 constexpr int enable = 1 << 0;
 constexpr int cancel_bypass = 1 << 1;
 constexpr int band_override = 1 << 2;
+constexpr int relock = 1 << 6;
 constexpr int band(int value) { return (value & 7) << 3; }
 }  // namespace ctrl
 

@@ -68,15 +68,16 @@ int main(int argc, char** argv) {
         start.vctl_v = trace.column("v(xdll.vctl)").front();
         start.writes = read_writes(writes_path);
         start.arm_vctl_v = value_at(trace, "v(xdll.vctl)", arm.front());
+        // A relock sets the band on the clk_div edge that raises arm, so the bits are read 1 ns later.
         start.arm_band = 0;
         for (int bit = 0; bit < 3; ++bit)
-            if (value_at(trace, "b" + std::to_string(bit), arm.front()) > half) start.arm_band |= 1 << bit;
+            if (value_at(trace, "b" + std::to_string(bit), arm.front() + 1e-9) > half) start.arm_band |= 1 << bit;
         start.span_ns = (trace.time().back() - arm.front()) * 1e9;
 
         auto replay = strobe::replay_start(fit, start);
         std::fprintf(stderr,
                      "model_settle: fit %s at %s; arm at %.2f ns in the model, %.2f ns on transistors, band %d; "
-                     "vctl %.4f V from the model's line reset, set to the run's %.4f V\n",
+                     "vctl %.4f V in the model at arm, set to the run's %.4f V\n",
                      line.positional.c_str(), fit.corner.c_str(), replay.arm_ns, arm.front() * 1e9, replay.band,
                      replay.reset_vctl_v, start.arm_vctl_v);
 

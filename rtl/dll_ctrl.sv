@@ -111,7 +111,7 @@ module dll_ctrl (
   assign write_status = write_pulse && (reg_addr == ADDR_STATUS);
 
   // register file
-  logic [5:0] ctrl;
+  logic [6:0] ctrl;
   logic [5:0] wcode;
   logic [5:0] rcode;
   logic [7:0] timing;
@@ -126,7 +126,7 @@ module dll_ctrl (
       counts <= 4'd8;
     end else if (write_pulse) begin
       case (reg_addr)
-        ADDR_CTRL:   ctrl <= reg_wdata[5:0];
+        ADDR_CTRL:   ctrl <= reg_wdata[6:0];
         ADDR_WCODE:  wcode <= reg_wdata[5:0];
         ADDR_RCODE:  rcode <= reg_wdata[5:0];
         ADDR_TIMING: timing <= reg_wdata;
@@ -139,10 +139,13 @@ module dll_ctrl (
   logic cancel_bypass;
   assign cancel_bypass = ctrl[1];
 
-  logic       start_enable;
+  logic       start_enable, start_relock;
   logic [2:0] start_band;
   assign start_enable = reg_wdata[0];
   assign start_band   = reg_wdata[2] ? reg_wdata[5:3] : 3'd0;
+  // A relock keeps vctl where it was held and goes straight to LOCKING in the written band.
+  // A harmonic or out-of-window start then times out of LOCKING into the band search.
+  assign start_relock = reg_wdata[6] && reg_wdata[2];
 
   logic clear_lost, clear_harmonic;
   assign clear_lost     = reg_wdata[1];
@@ -238,8 +241,9 @@ module dll_ctrl (
     case (state)
       IDLE: begin
         if (write_ctrl && start_enable) begin
-          state_next = RESET;
-          band_next  = start_band;
+          if (start_relock) state_next = LOCKING;
+          else state_next = RESET;
+          band_next = start_band;
         end
       end
 
@@ -385,7 +389,7 @@ module dll_ctrl (
     end
 
     if (state_next != state) count_next = '0;
-    if (state_next == TRACK || ((state == IDLE || state == FAIL) && state_next == RESET)) begin
+    if (state_next == TRACK || ((state == IDLE || state == FAIL) && state_next != state)) begin
       margin_step_next = STEP_NONE;
       band0_wrong_next = 1'b0;
     end
@@ -537,7 +541,7 @@ module dll_ctrl (
   // read port
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL:   reg_rdata = {2'b00, ctrl};
+      ADDR_CTRL:   reg_rdata = {1'b0, ctrl};
       ADDR_WCODE:  reg_rdata = {2'b00, wcode};
       ADDR_RCODE:  reg_rdata = {2'b00, rcode};
       ADDR_STATUS: reg_rdata = {band, cancel_en, cal_fail, harmonic, lock_lost, locked};

@@ -75,6 +75,14 @@ void test_tool(const std::string& tool, const std::string& base) {
     near(figure(upper.output, "band"), 1, 0, "band nearest mid-window, the slower of two");
     near(figure(upper.output, "lock_vctl_v"), 0.90, 1e-3, "lock point of band 1");
     near(figure(upper.output, "start_vctl_v"), 0.93, 1e-9, "start 30 mV above the lock point, to 10 mV");
+    check(std::isnan(figure(upper.output, "offset_vctl_v")), "no offset start without a fraction");
+    auto late = run(tool, flags(folder) + " --late 0.1");
+    near(figure(late.output, "offset_vctl_v"), 0.775, 1e-6, "band 1 at 1.375 ns, a tenth of a period late");
+    auto early = run(tool, flags(folder) + " --early 0.1");
+    near(figure(early.output, "offset_vctl_v"), 1.025, 1e-6, "band 1 at 1.125 ns, a tenth of a period early");
+    check(run(tool, flags(folder) + " --late 0.5").status != 0, "a late start beyond the window's low level fails");
+    check(run(tool, flags(folder) + " --early 0.5").status != 0, "an early start beyond the window's high level fails");
+    check(run(tool, flags(folder) + " --late 0.1 --early 0.1").status != 0, "late and early together fail");
 
     // band 0 at 0.87 V and band 1 at 1.00 V
     folder = base + "/lower";

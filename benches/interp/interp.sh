@@ -2,31 +2,38 @@
 # both interpolators on the line at 800 and 400 MHz, at the corner signoff names
 set -euo pipefail
 source benches/common.sh
+source benches/model/fit.sh
 
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     echo "interp bench: no mismatch samples are defined" >&2
     exit 1
 fi
 
-bench_build interp-measure
+bench_build interp-measure band-choice
 stimulus="$root/benches/interp/stimulus.sh"
 
 # period, first write and strobe codes, steps of the sweep and steps a deck
 plan() {
     case $1 in
-        800) echo 1.25e-9 0 63 63 16 ;;
-        400) echo 2.5e-9 16 32 16 8 ;;
+        800) echo 1.25e-9 0 63 63 32 ;;
+        400) echo 2.5e-9 16 32 16 16 ;;
     esac
 }
 
-# lock search of each rate, with the first sweep deck's sources
-cd "$run"
+# lock search of each rate from the band and lock point of the corner's line fit, with the
+# first sweep deck's sources
+bench_folder "$run"
+fit_line_stage fit
 rm -rf run_800 run_400
 for rate in 800 400; do
     read -r period write strobe steps _ < <(plan "$rate")
+    read -r fit_band fit_vctl _ < <(fit_band_choice fit "$period") ||
+        { echo "interp bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
     mkdir -p "run_$rate/search"
-    bash "$stimulus" --period "$period" --write "$write" --strobe "$strobe" --steps "$steps" \
-        --schedule "run_$rate/search/schedule.txt" > "run_$rate/search/stimulus.spice"
+    { bash "$stimulus" --period "$period" --write "$write" --strobe "$strobe" --steps "$steps" \
+        --schedule "run_$rate/search/schedule.txt"
+      printf '.csparam start_band=%d\n.csparam start_vctl=%s\n' "$fit_band" "$fit_vctl"; } \
+        > "run_$rate/search/stimulus.spice"
     bench_spawn interp search.sp ngspice.log "run_$rate/search"
 done
 bench_join

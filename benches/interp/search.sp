@@ -11,66 +11,13 @@ save v(ref) v(fb) v(wck) v(dqs) v(vdd_interp) i(vinterp)
 let half = supply/2
 let target = period
 
-* first band whose delay at mid-window reaches the period
-let band = 0
-let previous = 0
-let delay = 0
-while band < 8
-  alterparam band_set = $&band
-  alterparam vctl_set = 0.85
-  reset
-  tran 2p $&search_stop 0 $&search_step
-  let tap0_edge = -1
-  let tap8_edge = -1
-  let tap0_next = -1
-  let tap8_next = -1
-  meas tran tap0_edge when v(ref)=$&half rise=3
-  meas tran tap8_edge when v(fb)=$&half rise=3
-  meas tran tap0_next when v(ref)=$&half rise=4
-  meas tran tap8_next when v(fb)=$&half rise=4
-  set first = "$&tap0_edge"
-  set last = "$&tap8_edge"
-  set first_next = "$&tap0_next"
-  set last_next = "$&tap8_next"
-  setplot const
-  let tap0_edge = $first
-  let tap8_edge = $last
-  let tap0_next = $first_next
-  let tap8_next = $last_next
-  if tap0_next < 0 or tap8_next < 0
-    echo "error: the line gives no edges in band $&band"
-    quit
-  end
-  let delay = (tap8_edge - tap0_edge + tap8_next - tap0_next)/2
-  if delay >= target
-    break
-  end
-  let previous = delay
-  let band = band + 1
-end
-* the slowest band may reach the period only below mid-window, which the search allows
-if band > 7
-  let band = 7
-  let delay = previous
-end
-
-* the band whose mid-window delay is nearer the period, by ratio
-if band > 0
-  if target/previous < delay/target
-    let band = band - 1
-    let delay = previous
-  end
-end
-
-* secant search on vctl, a higher vctl is a faster line
-let vctl_old = 0.85
-let delay_old = delay
-let vctl = 0.95
-if delay < target
-  let vctl = 0.75
-end
-let best_vctl = vctl_old
-let best_delay = delay_old
+* secant search on vctl from the line fit's lock point in its band, a higher vctl is a faster line
+let band = start_band
+let vctl = start_vctl
+let vctl_old = start_vctl
+let delay_old = 0
+let best_vctl = start_vctl
+let best_delay = 0
 let tries = 0
 while tries < 8
   alterparam band_set = $&band
@@ -105,6 +52,18 @@ while tries < 8
   end
   if abs(delay - target) < 0.3e-12
     break
+  end
+  * the second point lies 30 mV towards the period
+  if tries = 0
+    let vctl_old = vctl
+    let delay_old = delay
+    if delay > target
+      let vctl = vctl + 0.03
+    else
+      let vctl = vctl - 0.03
+    end
+    let tries = tries + 1
+    continue
   end
   if abs(vctl - vctl_old) < 1e-6
     break

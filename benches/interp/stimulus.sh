@@ -46,6 +46,7 @@ function launch(cycle) { return origin + cycle * period + period / 16 }
 function toggle(name, t, from, to) { points[name] = points[name] sprintf(" %.5e %s %.5e %s", t, from, t + edge, to) }
 BEGIN {
     edge = 100e-12
+    spacing = 6
     delay = 100e-12
     origin = delay + 40e-12
 
@@ -55,7 +56,9 @@ BEGIN {
     printf ".param bit0={band_set-2*floor(band_set/2)} bit1={floor(band_set/2)-2*floor(band_set/4)} bit2={floor(band_set/4)}\n"
     printf ".param alt0={band_alt-2*floor(band_alt/2)} alt1={floor(band_alt/2)-2*floor(band_alt/4)} alt2={floor(band_alt/4)}\n"
 
-    # start-up with en low, then one step a clk_div cycle at eight launch phases
+    # Start-up with en low, then a step every six input cycles at eight launch phases. The
+    # logic steps a code once a clk_div cycle (eight input cycles), and six leave the three
+    # cycles that the measurement skips after each step and two settled edges at least.
     # The outputs take about six cycles after en rises to settle, so the first code counts
     # from eight cycles after the enable. Step n of the whole sweep launches at phase
     # (n - 1) mod 8, so a deck that starts the sweep further on steps at the phases the whole sweep would.
@@ -72,7 +75,7 @@ BEGIN {
     printf "piece %d %d\nperiod %.6e\norigin %.6e\nenable %.6e\n", piece, pieces, period, origin, enable + edge / 2 > schedule
     printf "hold %.6e %d %d\n", counted + edge / 2, write, strobe > schedule
     for (m = 1; m <= steps; m++) {
-        t = launch(24 + 8 * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
+        t = launch(24 + spacing * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
         next_write = write + 1
         next_strobe = strobe - 1
         for (k = 0; k < 6; k++) {
@@ -85,7 +88,7 @@ BEGIN {
         strobe = next_strobe
         printf "hold %.6e %d %d\n", t + edge / 2, write, strobe > schedule
     }
-    finish = launch(24 + 8 * steps)
+    finish = launch(24 + spacing * steps)
 
     # band change and line reset with en low, as the control logic sequences them
     vctl = "0 {vctl_set}"

@@ -438,6 +438,49 @@ std::vector<std::string> loss_and_relock() {
     return problems;
 }
 
+// CTRL with relock and band_override goes from IDLE straight to LOCKING on the held vctl, with
+// no line reset. A relock written at band 7, whose fastest delay is over 2T, must time out of
+// LOCKING into the search and still lock.
+std::vector<std::string> held_relock() {
+    std::vector<std::string> problems;
+    Fit fit = load("fit_tt.txt");
+    for (bool harmonic : {false, true}) {
+        Loop loop(fit);
+        Monitor monitor(loop);
+        std::string where = harmonic ? "relock at band 7" : "relock";
+        if (!start_and_lock(loop, monitor, ctrl::enable, where + ", first lock", problems)) {
+            monitor.report(problems);
+            continue;
+        }
+        int band = harmonic ? 7 : loop.band();
+        double held = loop.vctl_v();
+
+        loop.write(reg::ctrl, 0);
+        monitor.run(8);
+        if (loop.logic().arm || locked(loop)) problems.push_back(where + ": the loop ran on after CTRL was cleared");
+        // a phase error of about 50 ps at tt
+        loop.set_vctl(held + 0.05);
+        monitor.forget();
+        double written = loop.time_ns();
+        loop.write(reg::ctrl, ctrl::enable | ctrl::band_override | ctrl::band(band) | ctrl::relock);
+        long cycles = 0;
+        monitor.run_until([&] { return locked(loop) || ++cycles > 64; }, 65);
+        if (!wait_lasting_lock(loop, monitor, true, written, where, problems)) {
+            monitor.report(problems);
+            continue;
+        }
+        if (!harmonic) {
+            if (monitor.saw_line_reset()) problems.push_back(where + ": the line was reset");
+            if (loop.band() != band) problems.push_back(where + ": locked in band " + std::to_string(loop.band()));
+            if (cycles > 16) problems.push_back(where + ": locked rose " + std::to_string(cycles) + " clk_div cycles after the write");
+        } else if (loop.band() == 7 || !monitor.saw_line_reset()) {
+            problems.push_back(where + ": no search after the relock, band " + std::to_string(loop.band()));
+        }
+        monitor.report(problems);
+    }
+    return problems;
+}
+
 std::vector<std::string> registers() {
     std::vector<std::string> problems;
     Fit fit = load("fit_tt.txt");
@@ -458,7 +501,7 @@ std::vector<std::string> registers() {
     // reset values, then write and read back with unused bits dropped, CTRL last and without enable
     const int reset_values[8] = {0x00, 0x00, 0x10, 0x00, 0xf8, 0x08, 0x00, 0x00};
     for (int address = 0; address < 8; ++address) expect(address, reset_values[address], "reset");
-    const int written[8][2] = {{0xfa, 0x3a}, {0xff, 0x3f}, {0x55, 0x15}, {0xff, 0x00},
+    const int written[8][2] = {{0xfa, 0x7a}, {0xff, 0x3f}, {0x55, 0x15}, {0xff, 0x00},
                                {0xa5, 0xa5}, {0x37, 0x07}, {0xff, 0x00}, {0xff, 0x00}};
     for (int address = 7; address >= 0; --address) {
         loop.write(address, written[address][0]);
@@ -561,6 +604,7 @@ int main(int argc, char** argv) {
         {"no_calibration_200mhz", [] { return no_calibration(200e6); }},
         {"no_calibration_1500mhz", [] { return no_calibration(1.5e9); }},
         {"loss_of_lock_relock", loss_and_relock},
+        {"held_vctl_relock", held_relock},
         {"registers_and_sticky_bits", registers},
     };
 

@@ -15,21 +15,22 @@ bench_build cosim measure model-fit settle band-choice
 period=1.25e-9
 bench_folder "$run"
 
-# The line fit runs first, because the band override is the band of that fit that holds
-# 1.25 ns nearest mid-window. LOOP_BAND replaces it.
+# The line fit runs first, because the relock is written at the band of that fit that holds
+# 1.25 ns nearest mid-window, and vctl starts where the fit puts that band's delay a tenth of
+# a period late. The start gate's first DN pulse then takes vctl about 120 mV lower, which a
+# larger offset would carry past the window's low level.
 fit_line_stage fit
-band=${LOOP_BAND:-}
-if [ -z "$band" ]; then
-    read -r band _ < <(fit_band_choice fit "$period") ||
-        { echo "loop bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
-fi
-"$root/benches/loop/stimulus.sh" "$period" "$band" > stimulus.spice
-"$root/benches/loop/stimulus.sh" "$period" "$band" writes > writes.txt
-echo "loop bench: band $band" >&2
+read -r band lock _ start < <(fit_band_choice fit "$period" 0 0.1) ||
+    { echo "loop bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
+[ "$start" != none ] || { echo "loop bench: no late start in band $band at $corner" >&2; exit 1; }
+"$root/benches/loop/stimulus.sh" "$period" "$band" "$start" > stimulus.spice
+"$root/benches/loop/stimulus.sh" "$period" "$band" "$start" writes > writes.txt
+echo "loop bench: band $band, lock point $lock V, start $start V" >&2
 
 # the transistor loop, since it is the long one, and the other fit decks beside it
 bench_spawn loop loop.sp ngspice.log .
 fit_stage fit keep_line
+bench_join
 echo "ngspice_cpu_s = $cpu_total"
 
 "$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"

@@ -1,28 +1,34 @@
 #!/usr/bin/env bash
-# register writes of the loop run: TIMING, COUNTS, then CTRL with band_override
-# usage: stimulus.sh PERIOD BAND [writes]; with "writes", the writes alone as "ns address data" lines
+# register writes of the loop run: TIMING, then CTRL with relock and band_override
+# usage: stimulus.sh PERIOD BAND VCTL [writes]; with "writes", the writes alone as "ns address data" lines
 set -euo pipefail
 period=$1
 band=$2
-mode=${3:-spice}
+vctl=$3
+mode=${4:-spice}
 
-timing=$(( (1 << 4) | 2 ))          # lock count 2, settle count 8
-counts=1                             # reset count 2
-ctrl=$(( 1 | (1 << 2) | (band << 3) ))   # enable, band_override, band
+timing=$(( (3 << 4) | 1 ))                            # lock count 4, settle count 4
+ctrl=$(( 1 | (1 << 2) | (band << 3) | (1 << 6) ))      # enable, band_override, band, relock
 # A toggle counts only when the synchroniser first samples it after the third
 # clk_div edge that follows rst_n (41.6 ns at tt), so the first one is at 50 ns.
-writes=("50 4 $timing" "95 5 $counts" "140 0 $ctrl")
-stop=600e-9
+writes=("50 4 $timing" "95 0 $ctrl")
+# LOCKING starts near 115 ns and TRACK 70 to 110 ns later. The 128-cycle lock window opens
+# about 80 ns after TRACK, once the canceller's enable step has settled.
+stop=470e-9
 
 if [ "$mode" = writes ]; then
     printf '%s\n' "${writes[@]}"
     exit 0
 fi
 
+# The bypassed canceller joins the pump node and its capacitors to vctl on the first tap
+# edges, and the operating point leaves them near the supply, which moved vctl by 60 to
+# 230 mV before arm rose. They start at vctl with it.
 cat <<END
 .param period=$period
 .csparam step=10e-12
 .csparam stop=$stop
+.ic v(xdll.vctl)=$vctl v(xdll.pump_out)=$vctl v(xdll.xcanceller.n13)=$vctl v(xdll.xcanceller.n2)=$vctl
 END
 
 # each bit is a pwl with 100 ps edges, set 10 ns before its toggle and held until the next

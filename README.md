@@ -127,13 +127,28 @@ A bench runs its independent decks side by side while the machine has idle cores
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) writes TIMING (settle 8, lock 2), COUNTS (reset 2) and then CTRL with band_override through the register port, toggling `reg_write` at 50, 95 and 140 ns after `rst_n` rises at 20 ns, so the run passes through RESET, SETTLE, DECIDE and LOCKING into TRACK, where the logic enables the canceller. The band override is the band of the model bench's line fit at the corner whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by its own window deck (`build/bin/band_choice`). It is band 1 at tt, and `LOOP_BAND` replaces it. RESET puts the line at the fastest delay of the band, a phase error of about −100 to −200 ps. The run lasts 600 ns (480 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a fifth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the band of the model bench's line fit at the corner whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by its own window deck (`build/bin/band_choice`), band 1 at tt. The run lasts 470 ns (376 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band override comes from them, then starts the transistor deck with the other fit decks beside it. After the transistor deck it runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period and register writes, passes through RESET and SETTLE, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
+The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band and the start come from them, then starts the transistor deck with the other fit decks beside it. Each fit deck runs once a corner for the model, pump, interp and loop benches together (`doc/model_fit.rst`). After the transistor deck the bench runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period, preset vctl and register writes, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
 The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 941 to 1115 s of CPU a corner with the machine partly loaded and 1228 to 1438 s with it full, and loading the kit models and expanding the netlist takes about 40 s of it.
+
+## Registers
+
+`dll_ctrl` takes writes through a toggle on `reg_write`, synchronised to `clk_div`, with `reg_addr` and `reg_wdata` held for 4 `clk_div` cycles.
+
+| addr | register | fields |
+|---|---|---|
+| 0 | CTRL | [0] enable, [1] cancel_bypass, [2] band_override, [5:3] band, [6] relock; reset 0 |
+| 1 | WCODE | [5:0] write-clock code; reset 0 |
+| 2 | RCODE | [5:0] read-strobe code; reset 16 |
+| 3 | STATUS | [0] locked, [1] lock_lost, [2] harmonic, [3] cal_fail, [4] canceller_on, [7:5] band; bits 1 and 2 sticky, cleared by writing 1 |
+| 4 | TIMING | [3:0] settle count / 4 (reset 8), [7:4] lock count − 1 (reset 15) |
+| 5 | COUNTS | [3:0] reset count / 2 (reset 8) |
+
+A write of CTRL with enable, band_override and relock set leaves IDLE for LOCKING in the written band without resetting the line, so the loop starts from the vctl that was held, for example after the input clock was stopped with CTRL cleared. A relock in a band that cannot hold the period leaves LOCKING on a held window flag or at its timeout of 64 cycles, into the band search. relock without band_override is a plain enable.
 
 ## Logic bench
 
@@ -161,6 +176,7 @@ A lock counts when it holds for 512 input cycles with the mean error of the last
 | no_calibration_200mhz | typical set, period beyond the slowest band; must end in `cal_fail`, never locked | pass |
 | no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | pass |
 | loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
+| held_vctl_relock | typical set, 800 MHz, locked, CTRL cleared and vctl moved 50 mV; a relock at the band it held must lock within 16 `clk_div` cycles with no line reset, and a relock written at band 7 must find its band through the search | pass |
 | registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
 
 The first run of the bench missed two cases, both in the logic, and `doc/design_failures.rst` has the notes. At 1.5 GHz every DECIDE in band 0 saw a harmonic pattern and aborted to band 0 again, so the search never ended in FAIL; a second wrong reading in band 0 in a row now ends in FAIL. After the step to 700 MHz, LOCKING returned to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING did not look at the window; it now counts a sample with a window flag as bad and moves the band when a flag is held for eight cycles, as TRACK does.
@@ -171,11 +187,11 @@ A planted fault is a patch in `tests/faults/` that the `faults` check of `signof
 
 | patch | slip | row | on the patched copy (schematic) |
 |---|---|---|---|
-| `band_switch_gate.patch` | the switches of the four-unit band capacitors in `delay_stage` take their gate from b1 in place of b2 | `band_overlap` (at least 10 %) | −23.2 / −33.4 / −13.1 % at tt / ss / ff (line bench) |
+| `band_switch_gate.patch` | the switches of the four-unit band capacitors in `delay_stage` take their gate from b1 in place of b2 | `band_overlap_cold` (at least 10 % at ss and −40 °C) | −32.2 % (line bench at ss and −40 °C); −23.2 / −33.4 / −13.1 % at tt / ss / ff in an earlier run |
 | `pump_sink_length.patch` | the pump's sink mirror at the minimum length in place of 0.5 µm | `lock_time` (at most 20 µs) | no lock at 400 MHz within 200 µs at ff, and 272 of 272 starts of the sweep fail (model bench) |
 | `logic_harmonic_reset.patch` | the sticky harmonic flag loses its asynchronous reset | `logic_reset` (no unknown output) | one unknown output, STATUS bit 2 (reset test) |
 
-On patched copies under `signoff sim`, the line bench with the band slip took 4 minutes of wall time at ss, and the model bench with the pump slip 4 minutes at ff, each with its decks side by side. The layout fault comes with the drawn pump.
+The band slip is judged on the one corner of `band_overlap_cold`, so its copy runs the line bench once. On patched copies under `signoff sim`, the line bench with the band slip took about 4 minutes of wall time at ss and −40 °C, and the model bench with the pump slip 4 minutes at ff, each with its decks side by side. The layout fault comes with the drawn pump.
 
 ## Files
 
@@ -186,7 +202,7 @@ On patched copies under `signoff sim`, the line bench with the band slip took 4 
 | `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
-| `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage shared with the loop and pump benches (`doc/model_fit.rst`) |
+| `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage with its cache of records, shared with the pump, interp and loop benches (`doc/model_fit.rst`) |
 | `benches/crossings/` | the runner of `make crossings` and the script that writes `doc/crossings.rst` |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
