@@ -908,3 +908,56 @@ deterministic jitter from 0.40 to 0.61 ps (loop bench at tt, schematic),
 so the step itself set about 2 ps of the figure. The ceiling stays at
 10 ps, and the run was shortened instead by starting it near lock with a
 relock.
+
+Model settling against the transistor loop
+------------------------------------------
+
+Attempt 1 of row model_agreement. On the records of the loop runs of the
+earlier sign-off, which started from a line reset (schematic), the model
+settled in 34.63, 57.59 and 24.39 ns against 29.49, 279.54 and 33.75 ns on
+transistors at tt, ss and ff (17.4, 79.4 and 27.7 %). The records showed four
+things that the model lacks: the line's delay trails vctl by 2.0 to 4.0 ns
+because the stage bias follows it slowly (a 200 mV vctl step deck at
+800 MHz in band 1), the first DN pulse after ``arm`` lasts a period when
+``fb`` leads by less than the start gate needs to let go (184 to 289 ps),
+the pump passes only 52 to 58 % of the ideal charge for a 400 ps lead
+because its replica node takes the UP current meanwhile, and the release of
+``line_reset`` lifts vctl by 31 to 45 mV. A model fitted with all four from
+new fit decks gave 7.0, 89.2 and 4.7 % on those records. At ss the canceller's
+enable still moved the transistor error by −14.8 ps against about −3 ps in
+the model, whose zero-skew charges come from decks that have not settled
+after the start gate's long first DN pulse.
+
+That model was not taken into the design. With the lag its
+``bandwidth_ratio`` at ff is 0.078 against the specification's 0.05 and its
+largest a is 0.49, because band 7 near 450 MHz with the canceller on rings
+(model bench at ff, schematic), which no transistor run has checked yet.
+Started from the relock of the loop bench, it lost the start at ff and
+locked only through the band search, while the transistors locked at once. The lag stands in
+``signoff/pending`` as ``line_lag_model``.
+
+Attempt 2 of row model_agreement came with the relock start of the loop
+bench, with the model as it is. At tt the model's PFD, started by its first
+``fb`` edge on a late error beyond its reset delay, pairs each ``fb`` edge
+with the next ``ref`` edge and drives vctl to ground, where the transistor
+PFD recovers within a few cycles. At ss and ff it gives 27.4 and 77.8 %
+(loop benches at tt, ss and ff, schematic). On transistors the first DN
+pulse lasts about 1.2 ns and takes vctl 118 mV lower, and the next pulses
+are UP (loop run at tt). The likely cause is the line's lag: the next ``fb``
+edge still comes about 114 ps after ``ref``, inside the PFD's reset of
+173 ps, because the stage bias has not yet followed vctl, so that edge is
+lost and the pairing comes right. The model's line follows vctl at once, so
+its next ``fb`` edge comes after the reset.
+
+Relock start from the operating point
+-------------------------------------
+
+The relock start first set only vctl by an initial condition. The bypassed
+canceller joins the pump node and its capacitors to vctl on the first tap
+edges, and the operating point had left the pump node at 1.53 V, so vctl
+rose by 58, 232 and 72 mV at tt, ss and ff before ``arm`` rose (loop bench,
+schematic). The pump node and the two canceller capacitor nodes now start at
+vctl with it, and vctl holds within 2 mV until ``arm`` rises (8 ns deck at
+ss). A start a fifth of a period late took vctl within about 70 mV of the
+window's low level once the start gate's first DN pulse had run, so the
+start is a tenth of a period late.

@@ -112,11 +112,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - major
      - Override passes through RESET and SETTLE in the requested band,
        LOCKING times out to RESET, and the sequence counts are programmable.
-     - The loop run itself writes CTRL with band_override and passes through
-       RESET and SETTLE. The logic bench case ``harmonic_start_aborts``
-       overrides to band 7 from the model's power-up vctl of 0.45 V, where
-       the model's cold starts also begin. A start from vctl = 0 V is not a
-       case of its own.
+     - The logic bench case ``harmonic_start_aborts`` overrides to band 7
+       from the model's power-up vctl of 0.45 V, where the model's cold
+       starts also begin. The loop run now uses the relock bit of CTRL,
+       which enters LOCKING from the held vctl on purpose (R22), and
+       LOCKING's timeout still returns a relock that cannot lock to the
+       search: the logic bench case ``held_vctl_relock`` relocks at band 7
+       and locks in its own band through the search. A start from
+       vctl = 0 V is not a case of its own.
    * - R9
      - About 1,300 transistors at 300 points a cycle over 400 cycles take 20
        to 40 minutes, against 30 minutes for CI.
@@ -125,9 +128,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        programmed counts, and the two-run form at any corner whose run would
        pass 30 minutes.
      - The README records the transistor count and each bench's CPU a
-       corner. The loop deck holds about 1,250 transistors and takes about
-       40 minutes of CPU a corner, both over budget and listed in
-       ``signoff/pending`` (R22).
+       corner. The loop deck holds about 1,270 transistors, over budget and
+       listed as ``loop_transistors`` in ``signoff/pending``, and its 470 ns
+       relock run took 788 to 897 s of CPU a corner in the clean-clone CI
+       run (R22).
    * - R10
      - Pump mismatch of 5 % over a 250 ps reset pulse gives 12.5 ps against a
        10 ps share, and the tap buffers and the PFD, pump and canceller each
@@ -366,18 +370,23 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - major
      - Short decks side by side, the two-run form where a corner still needs
        it, and faults on short benches.
-     - The interp bench now runs a lock search a rate and the code sweep in
-       seven short decks, none over 180 s of CPU (tt 869 s and ff 1124 s in
-       all). The loop deck still runs 600 ns from reset, but with the gain
-       of R21 it settles at every corner inside that run, and it now starts
-       right after the line fit, with the other fit decks beside it. Its
-       transistor deck took 941 to 1115 s of CPU a corner with the machine
-       partly loaded and 1228 to 1438 s with it full (loop runs at ss, tt
-       and ff, schematic). The start from
-       preset codes and voltages near lock and the two-run form are not
-       built yet and stay listed as ``loop_cpu_time``. ``.ci/run`` on a
-       clean clone took 49.2 minutes on 8 cores and 303 core-minutes,
-       against 200.
+     - The loop deck starts near lock: vctl, the pump node and the
+       canceller's capacitors start by initial condition where the line fit
+       puts the band's delay a tenth of a period late, and a new CTRL bit,
+       relock, takes ``dll_ctrl`` from IDLE straight to LOCKING in the
+       written band without a line reset, so the run lasts 470 ns in place of
+       600 ns. The fit decks of a corner run once for the model, pump, interp
+       and loop benches together, through a cache keyed by everything they
+       read. The interp searches start from the line fit's band and lock
+       point, and the sweep steps every six cycles in four decks. The band
+       slip is judged at ss and −40 °C alone. In the clean-clone
+       ``.ci/run`` of ``feece37`` the loop's transistor deck took 788 to
+       897 s of CPU a corner and the interp bench 860 to 1191 s, no deck
+       passed 30 minutes, and the whole run took 33.7 minutes on 8 cores and
+       191 core-minutes, against 200. The two-run form is not needed at any
+       corner.
+     - The clean-clone ``.ci/run`` with its times in the README, the logic
+       bench case ``held_vctl_relock`` and the loop runs at tt, ss and ff.
    * - R23
      - The line bench read its range and overlap between a fixed 0.55 and
        1.15 V, while the window's flags move with the supply.

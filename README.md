@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9120630` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `feece37` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | receiver, line and tap buffers (mW) | 4.77 | 4.21 | 5.23 | 4.3 share at tt | line |
 | interpolator INL at 800 MHz (steps) | 3.39 | 3.85 | 2.97 | ≤ 1.5 | interp, short decks |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.9 / 19.0 | 7.6 / 15.6 | 3.3 / 3.2 | | interp, short decks |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.8 / 18.9 | 7.3 / 15.4 | 3.2 / 3.2 | | interp, short decks |
 | power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
 | ripple bypassed / canceller on (mV) | 6.11 / 1.02 | 4.56 / 2.79 | 6.06 / 1.69 | | pump |
 | ripple ratio | 0.168 | 0.611 | 0.280 | ≤ 0.5 (0.33 stretch) | pump |
@@ -43,11 +43,12 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | locked | 1 | 1 | 1 | 1 | loop |
 | static phase error at ref and fb (ps) | 2.6 (fb early) | 12.7 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | −1.5 | −12.1 | 17.4 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.42 | 0.38 | ≤ 12 | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.36 | 0.35 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.48 | 5.13 | 0.45 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.706 | 7.494 | 9.740 | ≤ 8 at tt | loop |
-| settling of the start from the rise of `arm`, model / transistors (ns) | 34.63 / 29.49 | 57.59 / 279.54 | 24.39 / 33.75 | | loop |
-| model against transistors on that settling (%) | 17.44 | 79.40 | 27.72 | ≤ 20 | loop |
+| phase error at the rise of `arm`, transistors (ps, fb late) | 114.2 | 137.7 | 73.0 | | loop |
+| settling of the start from the rise of `arm`, model / transistors (ns) | none / 32.05 | 71.72 / 98.85 | 20.14 / 90.90 | | loop |
+| model against transistors on that settling (%) | none | 27.44 | 77.84 | ≤ 20 | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
 | loop bandwidth over input frequency, worst band and frequency | 0.028 | 0.014 | 0.048 | ≤ 0.05 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
@@ -58,30 +59,30 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop locks and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current now follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss, where it was 0.016. Power at tt is 9 % over the specification's 8 mW. The model's settling time departs from the transistors' by more than 20 % at ss and ff. At ss the start is only about 10 ps from lock, so the canceller's enable step of about −15 ps sets the settling band. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss. Power at tt is 9 % over the specification's 8 mW. The model does not follow the relock: at tt its PFD pairs each `fb` edge with the next `ref` edge after its start gate and runs vctl to ground, where the transistor PFD recovers, so no settling figure is printed, and at ff the canceller's enable step lies beyond the transistor run's settling band. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
 The settling figures come from the loop bench itself, which fits the model at its corner beside the transistor deck and runs it from the transistor run's start.
 
-The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench.
+The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench, those committed from the runs of the clean-clone `.ci/run` of `feece37`. Before the relock, at the left of the lock transient, the line sits in band 0 with `arm` low.
 
 ## Run time
 
-`.ci/run` on a clean clone of `9120630` with an empty HOME, on an 8-core machine with nothing else running, took 49.2 minutes of wall time and 18,210 s of CPU (303 core-minutes, user and system time of every process it started). That is over the 200 core-minutes that keep it inside CI's 120 minutes on a 2-core machine, so the loop's start near lock and the two-run form (`loop_cpu_time` in `signoff/pending`) are still needed. The `spec` check took 2414 s and the planted faults 390 s.
+`.ci/run` on a clean clone of `feece37` with an empty HOME, on an 8-core machine with nothing else running, took 33.7 minutes of wall time and 11,456 s of CPU (191 core-minutes, user and system time of every process it started), under the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine. The `spec` check took 1674 s and the planted faults 221 s. The flow, the noise bench and the drawn pump and canceller are still to come, so the margin is small. On the 49.2-minute run of `9120630` (303 core-minutes) the loop ran 600 ns from a line reset, each bench ran its own fit decks and the band slip was judged at three corners.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine (the interp bench took 859 to 1124 s a corner alone under `signoff sim`).
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The fit decks of a corner run once for the model, pump, interp and loop benches together (`doc/model_fit.rst`), in whichever of them reaches them first. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 540 to 615, 434 at ss and −40 °C, and 1156 for the 20 samples (82 at most) |
-| interp | rx, line and both interpolators with their output loads; a vctl search a rate, then the 64-code sweep with Gray stepping at 8 launch phases in four decks from preset codes, the band change and line reset with en low, and two 400 MHz decks, all side by side | 1318 to 1872 |
-| pump | the line fit and window deck for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 594 to 735 |
-| loop | the line fit and window deck, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 600 ns beside the other fit decks, then the model from the run's start | 1341 to 1513, of which the transistor deck 1073 to 1134 |
-| model | fit decks of every leaf at the corner (line delay at 7 vctl points in 8 bands, a run a band, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 258 to 374 of ngspice, about 10 of model |
-| logic | Icarus reset test of `dll_ctrl`, then eleven self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 470 to 542, 411 at ss and −40 °C, and 1036 for the 20 samples (67 at most) |
+| interp | rx, line and both interpolators with their output loads; the line fit's records for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 860 to 1191 |
+| pump | the line fit's records for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 363 to 375 |
+| loop | the line fit, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock beside the other fit decks, then the model from the run's start | 887 to 1036, of which the transistor deck 788 to 897 |
+| model | the fit records of the corner (line delay at 7 vctl points in 8 bands, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 0 of its own in that run, since the loop bench had run the fit decks, about 10 of model |
+| logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The interp bench at ff (1872 s) and the loop bench at ff (1513 s) set the critical path of `spec`. No deck passed 30 minutes of CPU. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs.
+The faults ran the line bench with the band slip once at ss and −40 °C (438 s) and the model bench with the pump slip at three corners (229 to 355 s each, its own fit decks). No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, before the changes of this run.
 
 ## Loop design
 
@@ -133,7 +134,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band and the start come from them, then starts the transistor deck with the other fit decks beside it. Each fit deck runs once a corner for the model, pump, interp and loop benches together (`doc/model_fit.rst`). After the transistor deck the bench runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period, preset vctl and register writes, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
-The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 941 to 1115 s of CPU a corner with the machine partly loaded and 1228 to 1438 s with it full, and loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 788 to 897 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Registers
 
