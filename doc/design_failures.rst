@@ -961,3 +961,17 @@ vctl with it, and vctl holds within 2 mV until ``arm`` rises (8 ns deck at
 ss). A start a fifth of a period late took vctl within about 70 mV of the
 window's low level once the start gate's first DN pulse had run, so the
 start is a tenth of a period late.
+
+Ripple ratio at ss
+------------------
+
+Attempt 1 of row ripple_ratio at ss. Near 1 V at ss only the pfets of the
+transfer switch and its dummy conduct, and each phi4 edge left a hump of
+about 1.2 mV on vctl, so the ratio read 0.611 against 0.5. The transfer pfet
+was narrowed from 10 to 6 um and its dummy from 5 to 3 um, which still
+settles C1 to C3 onto vctl within phase 4. The pump bench then gives 0.147,
+0.413 and 0.291 at tt, ss and ff, with one-cycle charge gains of 0.60, 0.53
+and 0.52 at the top of the window (``signoff sim`` pump bench at each corner,
+schematic), so the row is met. The charge gain keeps only 0.02 to 0.03 above
+the 0.5 that the drawn canceller's own row will ask, and the threefold
+stretch (0.333) is still missed at ss.

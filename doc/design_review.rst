@@ -78,8 +78,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        phi4 180 to 315, from taps 7, 2, 3 and 4, with half-size dummy
        switches on the vctl side clocked in antiphase.
      - The pump bench's ``ripple_off_mv``, ``ripple_on_mv``,
-       ``ripple_ratio`` and ``charge_gain`` at every corner. The ratio at ss
-       is still open (R14).
+       ``ripple_ratio`` and ``charge_gain`` at every corner, met at ss
+       since the narrower transfer switch (R14).
    * - R6
      - The code register was clocked on the output's falling edge, so every
        code step moved the falling edge used for DDR capture.
@@ -252,8 +252,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        weak cross-coupled pair aligns their crossings within about 5 ps, and
        slow final drivers spread the dummies' charge exchange. The ratio is
        met at tt and ff. At ss only the pfets of the transfer switch and its
-       dummy conduct near 1 V, and their turn-on points differ, so the ss
-       ratio stays open.
+       dummy conduct near 1 V, and their turn-on points differ. With the
+       transfer pfet narrowed from 10 to 6 um and its dummy from 5 to 3 um
+       the ratio is 0.147, 0.413 and 0.291 at tt, ss and ff (pump bench at
+       each corner, schematic), met at every corner, with charge gains of
+       0.53 and 0.52 at the top of the window at ss and ff.
      - The pump bench's ``ripple_off_mv``, ``ripple_on_mv`` and
        ``ripple_ratio`` at every corner in sign-off.
    * - R15

@@ -156,15 +156,15 @@ xpj n2 join_b n13 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 * transfer switch, phase 4
 * kept narrow, the nfet adds injection and little conductance near the top of the window
 xnt13 n13 phi4 vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* five times the nfet, settles C1 to C3 onto vctl within phase 4 over the window
-xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* three times the nfet, settles C1 to C3 onto vctl within phase 4 over the window with a smaller hump at each phi4 edge
+xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * dummies on vctl
 * Half-width devices with drain and source on vctl, clocked in antiphase, take back the channel charge that the transfer switch leaves on vctl.
 * Switch pfet wells stay on vdd. A well tied to vctl or n13 couples the gate swing into that node through the gate-to-well capacitance.
 xndum vctl phi4b vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half of xpt13
-xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bypass switch
 * wide, the pump sees vctl through about 300 ohm

@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `feece37` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Rows marked "narrower transfer switch" come from `signoff sim` runs of the pump bench at each corner after the canceller's transfer pfet was narrowed from 10 to 6 µm (loop runs with it at tt, ss and ff locked with static errors of 1.3, 12.2 and 16.1 ps). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `feece37` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -36,10 +36,10 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
 | edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.8 / 18.9 | 7.3 / 15.4 | 3.2 / 3.2 | | interp, short decks |
 | power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
-| ripple bypassed / canceller on (mV) | 6.11 / 1.02 | 4.56 / 2.79 | 6.06 / 1.69 | | pump |
-| ripple ratio | 0.168 | 0.611 | 0.280 | ≤ 0.5 (0.33 stretch) | pump |
-| one-cycle charge gain, low / high vctl | 0.80 / 0.68 | 0.69 / 0.55 | 0.85 / 0.61 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +6.7 / −6.2 | −0.1 / −9.5 | +22.5 / +12.9 | | pump |
+| ripple bypassed / canceller on (mV) | 6.17 / 0.91 | 4.65 / 1.92 | 6.10 / 1.77 | | pump, narrower transfer switch |
+| ripple ratio | 0.147 | 0.413 | 0.291 | ≤ 0.5 (0.33 stretch) | pump, narrower transfer switch |
+| one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump, narrower transfer switch |
+| static offset bypassed / on (ps) | +6.7 / −5.5 | −0.1 / −11.0 | +22.5 / +13.4 | | pump, narrower transfer switch |
 | locked | 1 | 1 | 1 | 1 | loop |
 | static phase error at ref and fb (ps) | 2.6 (fb early) | 12.7 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | −1.5 | −12.1 | 17.4 | | loop |
@@ -59,7 +59,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss. Power at tt is 9 % over the specification's 8 mW. The model does not follow the relock: at tt its PFD pairs each `fb` edge with the next `ref` edge after its start gate and runs vctl to ground, where the transistor PFD recovers, so no settling figure is printed, and at ff the canceller's enable step lies beyond the transistor run's settling band. The 20 mismatch samples of the tap spacing, the ripple ratio at ss and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss. Power at tt is 9 % over the specification's 8 mW. The model does not follow the relock: at tt its PFD pairs each `fb` edge with the next `ref` edge after its start gate and runs vctl to ground, where the transistor PFD recovers, so no settling figure is printed, and at ff the canceller's enable step lies beyond the transistor run's settling band. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
