@@ -386,8 +386,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        ``.ci/run`` of ``feece37`` the loop's transistor deck took 788 to
        897 s of CPU a corner and the interp bench 860 to 1191 s, no deck
        passed 30 minutes, and the whole run took 33.7 minutes on 8 cores and
-       191 core-minutes, against 200. The two-run form is not needed at any
-       corner.
+       191 core-minutes, against 200 (31.5 minutes and 189 core-minutes for
+       ``33ce7ad``). The two-run form is not needed at any corner.
      - The clean-clone ``.ci/run`` with its times in the README, the logic
        bench case ``held_vctl_relock`` and the loop runs at tt, ss and ff.
    * - R23

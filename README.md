@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Rows marked "narrower transfer switch" come from `signoff sim` runs of the pump bench at each corner after the canceller's transfer pfet was narrowed from 10 to 6 µm (loop runs with it at tt, ss and ff locked with static errors of 1.3, 12.2 and 16.1 ps). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `feece37` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `33ce7ad` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -36,19 +36,19 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
 | edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.8 / 18.9 | 7.3 / 15.4 | 3.2 / 3.2 | | interp, short decks |
 | power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
-| ripple bypassed / canceller on (mV) | 6.17 / 0.91 | 4.65 / 1.92 | 6.10 / 1.77 | | pump, narrower transfer switch |
-| ripple ratio | 0.147 | 0.413 | 0.291 | ≤ 0.5 (0.33 stretch) | pump, narrower transfer switch |
-| one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump, narrower transfer switch |
-| static offset bypassed / on (ps) | +6.7 / −5.5 | −0.1 / −11.0 | +22.5 / +13.4 | | pump, narrower transfer switch |
+| ripple bypassed / canceller on (mV) | 6.17 / 0.91 | 4.65 / 1.92 | 6.10 / 1.77 | | pump |
+| ripple ratio | 0.147 | 0.413 | 0.291 | ≤ 0.5 (0.33 stretch) | pump |
+| one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump |
+| static offset bypassed / on (ps) | +6.7 / −5.5 | −0.1 / −11.0 | +22.5 / +13.4 | | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 2.6 (fb early) | 12.7 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | −1.5 | −12.1 | 17.4 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.36 | 0.35 | ≤ 12 | loop |
+| static phase error at ref and fb (ps) | 1.3 (fb early) | 12.2 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | −0.2 | −11.6 | 17.4 | | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.34 | 0.34 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.48 | 5.13 | 0.45 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.706 | 7.494 | 9.740 | ≤ 8 at tt | loop |
-| phase error at the rise of `arm`, transistors (ps, fb late) | 114.2 | 137.7 | 73.0 | | loop |
-| settling of the start from the rise of `arm`, model / transistors (ns) | none / 32.05 | 71.72 / 98.85 | 20.14 / 90.90 | | loop |
-| model against transistors on that settling (%) | none | 27.44 | 77.84 | ≤ 20 | loop |
+| power at 800 MHz (mW) | 8.693 | 7.482 | 9.727 | ≤ 8 at tt | loop |
+| phase error at the rise of `arm`, transistors (ps, fb late) | 113.2 | 137.0 | 71.6 | | loop |
+| settling of the start from the rise of `arm`, model / transistors (ns) | none / 30.51 | 62.02 / 97.27 | 19.12 / 81.86 | | loop |
+| model against transistors on that settling (%) | none | 36.24 | 76.64 | ≤ 20 | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
 | loop bandwidth over input frequency, worst band and frequency | 0.028 | 0.014 | 0.048 | ≤ 0.05 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
@@ -69,20 +69,20 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `feece37` with an empty HOME, on an 8-core machine with nothing else running, took 33.7 minutes of wall time and 11,456 s of CPU (191 core-minutes, user and system time of every process it started), under the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine. The `spec` check took 1674 s and the planted faults 221 s. The flow, the noise bench and the drawn pump and canceller are still to come, so the margin is small. On the 49.2-minute run of `9120630` (303 core-minutes) the loop ran 600 ns from a line reset, each bench ran its own fit decks and the band slip was judged at three corners.
+`.ci/run` on a clean clone of `33ce7ad` with an empty HOME, on an 8-core machine with nothing else running, took 31.5 minutes of wall time and 11,368 s of CPU (189 core-minutes, user and system time of every process it started), under the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine. The `spec` check took 1529 s and the planted faults 214 s. The run of `feece37`, before the narrower transfer switch, took 33.7 minutes and 191 core-minutes. The flow, the noise bench and the drawn pump and canceller are still to come, so the margin is small. On the 49.2-minute run of `9120630` (303 core-minutes) the loop ran 600 ns from a line reset, each bench ran its own fit decks and the band slip was judged at three corners.
 
 Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The fit decks of a corner run once for the model, pump, interp and loop benches together (`doc/model_fit.rst`), in whichever of them reaches them first. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 470 to 542, 411 at ss and −40 °C, and 1036 for the 20 samples (67 at most) |
-| interp | rx, line and both interpolators with their output loads; the line fit's records for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 860 to 1191 |
-| pump | the line fit's records for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 363 to 375 |
-| loop | the line fit, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock beside the other fit decks, then the model from the run's start | 887 to 1036, of which the transistor deck 788 to 897 |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 489 to 546, 406 at ss and −40 °C, and 1160 for the 20 samples |
+| interp | rx, line and both interpolators with their output loads; the line fit's records for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 856 to 1136 |
+| pump | the line fit's records for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 364 to 401 |
+| loop | the line fit, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock beside the other fit decks, then the model from the run's start | 847 to 903, of which the transistor deck 749 to 781 |
 | model | the fit records of the corner (line delay at 7 vctl points in 8 bands, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 0 of its own in that run, since the loop bench had run the fit decks, about 10 of model |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The faults ran the line bench with the band slip once at ss and −40 °C (438 s) and the model bench with the pump slip at three corners (229 to 355 s each, its own fit decks). No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, before the changes of this run.
+The faults ran the line bench with the band slip once at ss and −40 °C (396 s) and the model bench with the pump slip at three corners (221 to 329 s each, its own fit decks). No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, before the changes of this run.
 
 ## Loop design
 
@@ -134,7 +134,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band and the start come from them, then starts the transistor deck with the other fit decks beside it. Each fit deck runs once a corner for the model, pump, interp and loop benches together (`doc/model_fit.rst`). After the transistor deck the bench runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period, preset vctl and register writes, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
-The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 788 to 897 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,270 transistors: 1,167 in `strobe_dll` (380 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Registers
 
