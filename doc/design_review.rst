@@ -404,3 +404,72 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Eight tap outputs with drivers of their own, loaded like ``wck`` and
        ``dqs``, with the spacing rows judged there.
      - Not built yet (``tap_outputs`` in ``signoff/pending``).
+   * - R25
+     - The model, pump, interp and loop benches of a corner took the fit
+       records of whichever ran first from ``build/fit_cache``, so the model
+       bench ran no ngspice of its own in the clean-clone run, and a changed
+       kit or simulator would have reused old records.
+     - major
+     - Each bench runs the fit decks that it reads in its own run folder,
+       and the cache is removed. The pump and interp benches need only a
+       band and its lock point, so their line fit runs on five vctl points
+       that span the window in place of the model's seven.
+     - The model bench's own ngspice CPU at every corner in the sign-off
+       run (300.5 s at tt before the lag deck was added, ``signoff sim`` at
+       tt, schematic), and the pump bench at tt, which chose band 1 and a
+       lock point of 0.869 V as before and gave the same ripple ratio of
+       0.147 (``signoff sim`` at tt, schematic).
+   * - R26
+     - The settling comparison measured the relock's start transient: the
+       relock starts at D = 1.1 T, beyond the start gate's pairing range, the
+       first DN pulse lasts about 0.9 T, and the pump gain changes when
+       ``cancel_en`` rises in mid-settling. At tt the model ends 40.7 ps off
+       and prints no figure, and at ff the enable step decides the 76.6 %.
+     - major
+     - Settle in TRACK with the canceller state fixed, step the input period
+       by 1.5 % each way, and compare the decay of the error on transistors
+       with the model started from the transistors' state at the step. The
+       relock stays as a robustness case for the model's PFD.
+     - Not built yet (``dll:spec:model_agreement`` in ``signoff/pending``).
+   * - R27
+     - At ss, -40 C and 1.71 V the canceller raises the ripple (ratio 1.107,
+       pump bench there): phi4 ends after ref and phi1 opens late, so the pump
+       pulse begins while the transfer switch is still on, and the transfer
+       pfet has little overdrive near 1.08 V with its nfet off.
+     - major
+     - phi4 and its complement from one node through matched drivers, the
+       transfer nfet and its dummy on ``nfet_01v8_lvt`` with dummies sized
+       from the measured charge split, and phase 4 over and phase 1 closed
+       before the PFD pulse there.
+     - Not built yet (``dll:spec:ripple_ratio_cold`` in ``signoff/pending``).
+   * - R28
+     - The loop draws 8.69 mW at tt against 8 mW, and the tap buffers draw
+       3.10 mW against their 0.9 mW share, about 1.4 mW of it into the
+       interpolators' code-dependent inputs. The pump reference carries about
+       2.1 times the pump current.
+     - major
+     - Smaller phase drivers once every interpolator input is a fixed stage
+       (R18), the trailing dummy loaded only as stage 8 needs, and the pump
+       reference at a fraction of the pump current by repeated mirror units.
+     - Loop bench ``power_mw`` at tt (``dll:spec:power`` in
+       ``signoff/pending`` while it misses).
+   * - R29
+     - A +1.5 % step of the input period on a copy of the tt loop deck (band
+       1, 800 MHz, canceller on, a = 0.17) overshoots by 36 % and settles
+       within 10 % only after 36 cycles. The loop carries about three cycles
+       of pure delay and a 3.5 ns lag from vctl to the stages' bias, and with
+       them a step overshoots by 8.7 % at a = 0.10 and 78 % at a = 0.30,
+       while the model's largest a is 0.284 at ff.
+     - critical
+     - Keep a between 0.03 and the bound that the measured delays set, in
+       both canceller states at every corner, band and frequency: a faster
+       bias path, pump units that follow K_dl across the band's window and
+       narrower bands. The model carries the lag, fitted at the corner from
+       a 50 mV vctl step deck (``lag_fit.sp``), and its bandwidth and
+       overshoot come from a simulated step of the input period.
+     - The model bench's ``step_overshoot_max_pct`` (8.67 % at tt, band 1,
+       725 MHz, canceller on, with lags of 5.4, 2.9 and 2.3 ns at 0.625,
+       0.825 and 1.025 V, ``signoff sim`` at tt, schematic) and
+       ``bandwidth_ratio``. The circuit changes and the transistor period
+       step are not built yet (``dll:spec:step_overshoot`` and
+       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).

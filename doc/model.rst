@@ -26,7 +26,10 @@ Blocks
        extended beyond the grid (never below half of the band's smallest
        delay). Tap j is reached at progress j/8. A change of vctl, band or
        drift acts on the rest of each edge's path, so an edge in flight sees
-       part of a vctl step.
+       part of a vctl step. D follows the stages' bias, which trails vctl as
+       a first-order lag of ``line.lag_ns`` at the present vctl. A vctl set
+       from outside (``set_vctl()``) is a held state, which the bias has
+       already reached.
    * - PFD
      - UP is set by a ``ref`` edge and DN by a ``fb`` (tap8) edge; both clear
        ``pfd.reset_ps`` after both are high, and edges during the reset are
@@ -107,6 +110,12 @@ the leaves.
    * - ``line.reset_settle_ns``
      - 1
      - time from 0.45 V to within 10 mV of it
+   * - ``line.lag_vctl_v``
+     - L ≥ 1, ascending
+     - vctl levels of the bias lag
+   * - ``line.lag_ns``
+     - L, not negative
+     - time constant of the stages' bias behind vctl, held beyond the levels
    * - ``pump.vctl_v``
      - M ≥ 5, ascending
      - vctl grid of the pump
@@ -173,13 +182,27 @@ exit and no line for that figure.
      - Cold start at 400 MHz after ``reset()``, default registers, CTRL
        written with enable alone. Time from the write to the logic's
        ``locked``.
-   * - ``bandwidth_ratio``
+   * - ``loop_gain_min``, ``loop_gain_max``
      - Every band that holds T between 0.55 and 1.15 V, 400 to 800 MHz in
        25 MHz steps, bypassed and with the canceller on. The loop is held at
-       the band with ``set_override()``, preset to D = T and settled, then
-       vctl is stepped for a 20 ps late phase step. The per-cycle gain a comes
-       from a log-linear fit of the decay of e between 90 % and 5 % of the
-       step. The figure is the largest a / 2π.
+       the band with ``set_override()``, preset to D = 0.8 T and settled, then
+       vctl and the bias are stepped for a 20 ps late phase step. The
+       per-cycle gain a comes from a log-linear fit of the decay of e between
+       90 % and 5 % of the step, on the fit with its bias lag set to zero,
+       so that a is the first-order gain that the pump units are designed
+       for. The smallest a counts only where the loop settles inside the
+       margin comparators.
+   * - ``bandwidth_ratio``
+     - The same bands, frequencies and canceller states, settled in the same
+       way, after which the input period steps by +1.5 %. The per-cycle
+       delays from the step on, normalised to their final value, are the
+       loop's step response from T to D. Its differences are the impulse
+       response, and the figure is the largest -3 dB frequency of its
+       transform over the input frequency.
+   * - ``step_overshoot_max_pct``
+     - The same period steps. The largest excursion of e beyond its final
+       value (the mean of the last 64 cycles) on the far side from the step,
+       in % of the step, over every band, frequency and canceller state.
    * - ``harmonic_locks``
      - Cold starts over the same frequencies, 8 start phases each (the input
        clock's first edge at 0 to 7/8 of T and the divider's first count
@@ -203,13 +226,16 @@ the model's a lies within 10 % of the analytic value at 800 MHz.
 Settling against transistors
 ----------------------------
 
-The loop bench checks the model against the transistor loop on the settling
-of the run's start. It runs the fit decks of the model bench
-(``benches/model/fit.sh``) in the sub-folder ``fit/`` beside the transistor
-deck, so the fit belongs to the same corner (the records of one corner are
-shared by the benches that need them, ``doc/model_fit.rst``). After both have
-finished, ``build/bin/model_settle`` runs the model from the transistor run's
-start, and ``build/bin/settle_compare`` measures both runs in the same way.
+``build/bin/model_settle`` runs the model from a transistor loop run's relock
+start, and ``build/bin/settle_compare`` measures the settling of both runs in
+the same way. The loop bench does not run them at present. The relock starts
+at D = 1.1 T, beyond the start gate's pairing range, and the canceller's
+enable moves the pump gain in mid-settling, so the comparison measured the
+start transient rather than the loop's gain (R26 in
+``doc/design_review.rst``). The comparison on a step of the input period in
+TRACK replaces it, and is not built yet. The tools are kept for the relock
+as a robustness case, with the fit decks of the model bench
+(``benches/model/fit.sh``) run in the same bench.
 
 ``model_settle FIT_FILE --trace trace.txt --writes writes.txt --period SECONDS
 --out RECORD`` builds the model at the run's period, with vctl at its value at

@@ -12,16 +12,11 @@ the sub-folder ``fit/`` of its run folder beside the transistor deck. The pump
 and interp benches take the line fit and window records alone
 (``fit_line_stage``) to choose their band and start.
 
-The records of the decks are kept in ``build/fit_cache/`` under a key of
-everything the decks read: the corner's header, the cells without their
-comment lines, the project's netlists, the fit decks, ``fit.sh`` and the two
-runner scripts. The benches of one corner therefore run each fit deck once.
-The first bench to need a record takes the key's lock and writes it, and the
-others wait for the lock and copy it. ``model_fit`` always reads the copied
-records afresh. The key does not cover the kit's model files or the ngspice
-build, so after a change of either the cache must be removed (``make clean``
-removes ``build/``). The pump and interp benches list every cell of the model
-bench, so that their cells, and with them the key, are the same.
+Every bench runs the fit decks that it reads in its own run folder, so no
+bench takes a record that another bench made. The pump and interp benches
+need only a band and its lock point, so their line fit runs on a short grid
+of 0.50, 0.70, 0.85, 1.00 and 1.25 V, which spans the window's levels at
+every corner, in place of the model's seven points.
 
 Decks
 -----
@@ -32,6 +27,7 @@ deck                blocks                                           fit keys
 ``line_fit.sp``     rx, delay line, tap buffers, PFD, tap loads      ``line.vctl_v``, ``line.delay_ns.b0`` to ``b7``
 ``pump_fit.sp``     replica_bias, two static pumps, PFD with pump    ``pump.*``, ``pfd.reset_ps``
 ``vctl_fit.sp``     replica_bias, PFD, pump, canceller, window       ``vctl.*``, ``canceller.*``, ``line.reset_*``
+``lag_fit.sp``      rx, delay line, tap buffers, PFD, tap loads      ``line.lag_vctl_v``, ``line.lag_ns``
 ``guard_fit.sp``    guard with synchronizer input loads              ``guard.early_ps``, ``guard.late_ps``
 ``window_fit.sp``   window with synchronizer input loads             ``window.*``
 ``div8_fit.sp``     div8                                             ``div8.ratio``
@@ -51,6 +47,19 @@ Line delay
     (the CMOS tap8) at half the supply. The grid is 0.35, 0.55, 0.70, 0.85,
     1.00, 1.15 and 1.40 V, and the line passes edges at both ends in every
     band at tt, ss and ff.
+
+Bias lag
+    The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a
+    source that steps by 50 mV at 0.60, 0.80 and 1.00 V, once the bias has
+    settled from the start of switching (24, 15 and 15 ns). Each ``ref``
+    edge, rising and falling, is followed tap by tap to ``fb``. The delays of
+    the edges launched after the step, against the middle of each edge's
+    flight, are fitted by least squares as D = final + amplitude ·
+    exp(−t / lag), with the final delay and amplitude of each edge polarity
+    free and the lag shared. The lag is a first-order fit of what is at
+    least two poles (``vbn`` follows vctl faster than ``vbp``), and at
+    0.60 V the bias still drifts by about 1 ps a cycle when the step comes,
+    which lengthens the fitted lag there.
 
 Pump currents
     Two pumps are held static, one with UP on and one with DN on, with their

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <numeric>
 #include <set>
 #include <sstream>
 
@@ -91,6 +92,107 @@ double line_delay(const Waveform& wave, double vdd) {
     auto after = std::upper_bound(fb.begin(), fb.end(), ref.front());
     if (after == fb.end()) throw MeasureError("no rising edge of fb after ref");
     return *after - ref.front();
+}
+
+namespace {
+
+// delays of the edges of one polarity launched after the step, against the middle of their flight
+struct Flights {
+    std::vector<double> middle;
+    std::vector<double> delay;
+};
+
+// sum of squares left by D = final + amplitude exp(-middle / lag), final and amplitude fitted
+double lag_residual(const Flights& flights, double lag) {
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < flights.middle.size(); ++k) {
+        double x = std::exp(-flights.middle[k] / lag), y = flights.delay[k];
+        n += 1;
+        sx += x;
+        sy += y;
+        sxx += x * x;
+        sxy += x * y;
+    }
+    double determinant = n * sxx - sx * sx;
+    if (!(determinant > 0)) return INFINITY;
+    double amplitude = (n * sxy - sx * sy) / determinant;
+    double final = (sy - amplitude * sx) / n;
+    double sum = 0;
+    for (std::size_t k = 0; k < flights.middle.size(); ++k) {
+        double error = flights.delay[k] - final - amplitude * std::exp(-flights.middle[k] / lag);
+        sum += error * error;
+    }
+    return sum;
+}
+
+}  // namespace
+
+Lag line_lag(const Waveform& wave, double vdd) {
+    const auto& time = wave.time();
+    const auto& vctl = wave.column("vctl");
+    double low = vctl.front(), high = vctl.back();
+    if (!(std::fabs(high - low) > 1e-3)) throw MeasureError("vctl does not step");
+    auto steps = meas::crossings(time, vctl, 0.5 * (low + high), high > low ? Edge::rising : Edge::falling);
+    if (steps.size() != 1) throw MeasureError("vctl must cross its midpoint once");
+    double step = steps.front();
+
+    // Rising and falling edges keep their own final delay and amplitude, since the two may differ
+    // by a few ps, and share the lag, which halves the time between samples.
+    std::vector<Flights> polarities;
+    for (Edge edge : {Edge::rising, Edge::falling}) {
+        std::vector<std::vector<double>> taps;
+        for (const char* name : {"tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"})
+            taps.push_back(meas::crossings(time, wave.column(name), vdd / 2, edge));
+
+        // each ref edge followed to fb, as long as the record holds it
+        Flights flights;
+        std::vector<double> before;
+        for (double start : meas::crossings(time, wave.column("ref"), vdd / 2, edge)) {
+            double at = start;
+            bool reached = true;
+            for (const auto& edges : taps) {
+                auto next = std::upper_bound(edges.begin(), edges.end(), at);
+                if (next == edges.end()) {
+                    reached = false;
+                    break;
+                }
+                at = *next;
+            }
+            if (!reached) break;
+            if (at < step && start > 0.5 * step) before.push_back(at - start);
+            if (start < step) continue;
+            flights.middle.push_back(0.5 * (start + at) - step);
+            flights.delay.push_back(at - start);
+        }
+        if (before.size() < 2 || flights.middle.size() < 6)
+            throw MeasureError("too few edges before or after the vctl step");
+        double moved = meas::mean(before) - flights.delay.back();
+        if (!(std::fabs(moved) > 2e-12)) throw MeasureError("the line delay does not follow the vctl step");
+        polarities.push_back(flights);
+    }
+
+    // the lag of least residual, on a logarithmic scan from 50 ps to 50 ns and then by golden section
+    auto residual = [&](double lag) {
+        double sum = 0;
+        for (const auto& flights : polarities) sum += lag_residual(flights, lag);
+        return sum;
+    };
+    double best = 50e-12, least = INFINITY;
+    for (double lag = 50e-12; lag <= 50e-9; lag *= 1.05) {
+        double value = residual(lag);
+        if (value < least) {
+            least = value;
+            best = lag;
+        }
+    }
+    if (best <= 50e-12 * 1.05 || best >= 50e-9 / 1.05) throw MeasureError("the delay's lag lies outside 50 ps to 50 ns");
+    double a = best / 1.05, b = best * 1.05;
+    const double ratio = 0.5 * (std::sqrt(5.0) - 1);
+    for (int k = 0; k < 60; ++k) {
+        double c = b - ratio * (b - a), d = a + ratio * (b - a);
+        (residual(c) < residual(d) ? b : a) = (residual(c) < residual(d) ? d : c);
+    }
+    return Lag{0.5 * (a + b), 0.5 * (low + high)};
 }
 
 double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
@@ -458,6 +560,23 @@ int run(const Options& options) {
     out << "line.vctl_v = " << list(grid, 1) << "\n";
     for (int band = 0; band < 8; ++band)
         out << "line.delay_ns.b" << band << " = " << list(delays[static_cast<std::size_t>(band)], 1e9) << "\n";
+
+    // lag of the delay behind vctl, at each level of the lag deck
+    int lag_points = count_of(fit::read_figures(folder + "lag.log"), "lag_points", "lag.log");
+    std::vector<double> lag_levels, lags;
+    for (int point = 0; point < lag_points; ++point) {
+        std::string name = "lag_" + std::to_string(100 + point);
+        try {
+            auto lag = fit::line_lag(meas::Waveform::read(folder + name), vdd);
+            lag_levels.push_back(lag.level);
+            lags.push_back(lag.lag);
+        } catch (const MeasureError& error) {
+            throw MeasureError(name + ": " + error.what());
+        }
+    }
+    require_ascending(lag_levels, "lag vctl levels");
+    out << "line.lag_vctl_v = " << list(lag_levels, 1) << "\n";
+    out << "line.lag_ns = " << list(lags, 1e9) << "\n";
 
     auto reset = fit::reset_settling(meas::Waveform::read(folder + "line_reset"), vdd, 10e-3);
     line("line.reset_vctl_v", reset.level);

@@ -24,6 +24,16 @@ PumpScales pump_scales(const std::map<std::string, double>& figures, int bands, 
 // first rising edge of ref, then the first rising edge of fb after it
 double line_delay(const meas::Waveform& wave, double vdd);
 
+// Lag of the line's delay behind a vctl step: each ref edge is followed tap by tap to fb, and
+// the delays of the edges launched after the step, against the middle of each edge's flight, are
+// fitted by least squares as D = final + amplitude exp(-t / lag). Returns the lag in seconds and
+// the mean vctl of the step.
+struct Lag {
+    double lag = 0;
+    double level = 0;
+};
+Lag line_lag(const meas::Waveform& wave, double vdd);
+
 // net charge per cycle, from the current integrated over whole cycles from start
 double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
                         double period, int cycles);

@@ -71,6 +71,138 @@ std::vector<int> bands_holding(const Fit& fit, double period_ns) {
     return bands;
 }
 
+double overshoot_pct(const std::vector<double>& error, double settled, double step) {
+    if (!(step > 0)) throw FigureError("overshoot: the step must be positive");
+    double sign = 0;
+    double largest = 0;
+    for (std::size_t k = 0; k < error.size(); ++k) {
+        if (!std::isfinite(error[k])) throw FigureError("overshoot: error sample " + std::to_string(k) + " is not finite");
+        double deviation = error[k] - settled;
+        // the first deviation of over half the step gives its side
+        if (sign == 0) {
+            if (std::fabs(deviation) > 0.5 * step) sign = deviation > 0 ? 1 : -1;
+            continue;
+        }
+        largest = std::max(largest, -sign * deviation);
+    }
+    if (sign == 0) throw FigureError("overshoot: the error never moves by half the step");
+    return largest / step * 100;
+}
+
+double tracking_bandwidth(const std::vector<double>& delay) {
+    if (delay.size() < 16) throw FigureError("bandwidth: fewer than 16 cycles of response");
+    for (double value : delay)
+        if (!std::isfinite(value)) throw FigureError("bandwidth: a delay sample is not finite");
+    double first = delay.front();
+    double last = 0;
+    for (std::size_t k = delay.size() - 16; k < delay.size(); ++k) last += delay[k] / 16;
+    if (!(std::fabs(last - first) > 0)) throw FigureError("bandwidth: the delay does not move");
+
+    // impulse response of the normalised step response
+    std::vector<double> impulse(delay.size());
+    double previous = 0;
+    for (std::size_t k = 0; k < delay.size(); ++k) {
+        double response = (delay[k] - first) / (last - first);
+        impulse[k] = response - previous;
+        previous = response;
+    }
+    auto magnitude = [&](double ratio) {
+        double real = 0, imaginary = 0;
+        for (std::size_t k = 0; k < impulse.size(); ++k) {
+            double angle = 2 * M_PI * ratio * static_cast<double>(k);
+            real += impulse[k] * std::cos(angle);
+            imaginary -= impulse[k] * std::sin(angle);
+        }
+        return std::hypot(real, imaginary);
+    };
+    // first fall under -3 dB, on a grid of 1e-4 of the input frequency, refined by bisection
+    const double step = 1e-4;
+    double low = 0;
+    for (double ratio = step; ratio <= 0.5; ratio += step) {
+        if (magnitude(ratio) < M_SQRT1_2) {
+            double high = ratio;
+            for (int k = 0; k < 30; ++k) {
+                double middle = 0.5 * (low + high);
+                (magnitude(middle) < M_SQRT1_2 ? high : low) = middle;
+            }
+            return 0.5 * (low + high);
+        }
+        low = ratio;
+    }
+    throw FigureError("bandwidth: the response stays above -3 dB up to half the input frequency");
+}
+
+namespace {
+
+// Held at band with the logic's controls overridden, armed with D short of T as after RESET
+// (the start gate pairs edges rightly only then), and run until the mean error of two 64-cycle
+// halves agrees within 0.02 ps. Returns the settled error in ns.
+double settle_held(Loop& loop, const Fit& fit, int band, bool canceller, const std::string& what) {
+    if (std::isnan(fit.vctl_for_delay(band, loop.period_ns())))
+        throw FigureError("band " + std::to_string(band) + " cannot hold " + std::to_string(loop.period_ns()) + " ns");
+    double start_vctl = fit.vctl_for_delay(band, 0.8 * loop.period_ns());
+    if (std::isnan(start_vctl)) start_vctl = fit.line_vctl_v.back();
+    loop.set_vctl(start_vctl);
+    loop.set_override(Override{band, true, canceller, false});
+
+    loop.set_recording(true);
+    bool settled = false;
+    for (int round = 0; round < 20 && !settled; ++round) {
+        loop.clear_record();
+        loop.run_cycles(512);
+        const auto& cycles = loop.record();
+        std::size_t n = cycles.size();
+        if (n < 128) throw FigureError(what + ": fewer fb edges than cycles while settling");
+        settled = std::fabs(mean_error_ps(cycles, n - 64, n) - mean_error_ps(cycles, n - 128, n - 64)) < 0.02;
+    }
+    if (!settled) throw FigureError(what + ": the loop does not settle at band " + std::to_string(band));
+    const auto& before = loop.record();
+    return mean_error_ps(before, before.size() - 64, before.size()) * 1e-3;
+}
+
+bool outside(const Fit& fit, double vctl) { return vctl < fit.window_low_v || vctl > fit.window_high_v; }
+
+}  // namespace
+
+StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction) {
+    if (!(fraction > 0 && fraction < 0.2)) throw FigureError("period step: the fraction must lie between 0 and 0.2");
+    StepResponse response;
+    response.band = band;
+    response.frequency_hz = frequency_hz;
+    response.canceller = canceller;
+
+    Start start;
+    start.frequency_hz = frequency_hz;
+    Loop loop(fit, start);
+    settle_held(loop, fit, band, canceller, "period step");
+    response.vctl_v = loop.vctl_v();
+    if (outside(fit, response.vctl_v)) {
+        response.outside_window = true;
+        return response;
+    }
+
+    double before = loop.last_cycle().delay_ns;
+    loop.set_frequency(frequency_hz / (1 + fraction));
+    loop.clear_record();
+    loop.run_cycles(1500);
+    std::vector<double> error;
+    std::vector<double> delay{before};
+    for (const auto& cycle : loop.record()) {
+        // cycles launched before the step still carry the old period
+        if (cycle.period_ns < loop.period_ns() - 1e-9) continue;
+        error.push_back(cycle.error_ns);
+        delay.push_back(cycle.delay_ns);
+    }
+    if (error.size() < 1024) throw FigureError("period step: fewer than 1024 cycles after the step");
+    double settled = 0;
+    for (std::size_t k = error.size() - 64; k < error.size(); ++k) settled += error[k] / 64;
+    double step = loop.period_ns() - 1e9 / frequency_hz;
+    response.overshoot_pct = overshoot_pct(error, settled, step);
+    response.bandwidth_ratio = tracking_bandwidth(delay);
+    if (outside(fit, loop.vctl_v())) response.outside_window = true;
+    return response;
+}
+
 Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller, double step_ps) {
     Gain gain;
     gain.band = band;
@@ -80,31 +212,10 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     Start start;
     start.frequency_hz = frequency_hz;
     Loop loop(fit, start);
-    if (std::isnan(fit.vctl_for_delay(band, loop.period_ns())))
-        throw FigureError("band " + std::to_string(band) + " cannot hold " + std::to_string(loop.period_ns()) + " ns");
-    // Arm with D short of T, as after RESET, because the start gate pairs edges rightly only then.
-    double start_vctl = fit.vctl_for_delay(band, 0.8 * loop.period_ns());
-    if (std::isnan(start_vctl)) start_vctl = fit.line_vctl_v.back();
-    loop.set_vctl(start_vctl);
-    loop.set_override(Override{band, true, canceller, false});
-
-    // settle
-    loop.set_recording(true);
-    bool settled = false;
-    for (int round = 0; round < 20 && !settled; ++round) {
-        loop.clear_record();
-        loop.run_cycles(512);
-        const auto& cycles = loop.record();
-        std::size_t n = cycles.size();
-        if (n < 128) throw FigureError("gain: fewer fb edges than cycles while settling");
-        settled = std::fabs(mean_error_ps(cycles, n - 64, n) - mean_error_ps(cycles, n - 128, n - 64)) < 0.02;
-    }
-    if (!settled) throw FigureError("gain: the loop does not settle at band " + std::to_string(band));
-    const auto& before = loop.record();
-    double settled_ns = mean_error_ps(before, before.size() - 64, before.size()) * 1e-3;
+    double settled_ns = settle_held(loop, fit, band, canceller, "gain");
 
     gain.vctl_v = loop.vctl_v();
-    if (gain.vctl_v < fit.window_low_v || gain.vctl_v > fit.window_high_v) {
+    if (outside(fit, gain.vctl_v)) {
         gain.outside_window = true;
         return gain;
     }

@@ -33,6 +33,29 @@ struct Gain {
 // and then given a phase step of step_ps by a vctl step.
 Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller, double step_ps = 20);
 
+// largest excursion of the error beyond its settled value, on the far side from the step's
+// first deviation, in % of the step (0 when it never crosses)
+double overshoot_pct(const std::vector<double>& error, double settled, double step);
+
+// -3 dB frequency over the input frequency of the delay's response to a period step, from the
+// per-cycle delays before (their first value) and after the step; the loop's transfer from the
+// period to the delay is the difference of the normalised step response
+double tracking_bandwidth(const std::vector<double>& delay);
+
+struct StepResponse {
+    int band = 0;
+    double frequency_hz = 0;
+    bool canceller = false;
+    double vctl_v = 0;
+    double overshoot_pct = 0;
+    double bandwidth_ratio = 0;
+    bool outside_window = false;  // settled beyond a window comparator, so no step was applied
+};
+
+// The loop is held at band with the logic's controls overridden and settled as for measure_gain,
+// then the input period steps by the fraction given.
+StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction = 0.015);
+
 // bands whose delay holds the period inside the control window
 std::vector<int> bands_holding(const Fit& fit, double period_ns);
 

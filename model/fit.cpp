@@ -161,6 +161,11 @@ double Fit::kdl_ns_per_v(int band, double vctl_v) const {
     return -slope(line_vctl_v, line_delay_ns[band], vctl_v);
 }
 
+double Fit::lag_ns(double vctl_v) const {
+    if (line_lag_ns.size() == 1) return line_lag_ns.front();
+    return interpolate(line_lag_vctl_v, line_lag_ns, vctl_v, Ends::clamp);
+}
+
 double Fit::up_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_up_ua, vctl_v, Ends::clamp); }
 double Fit::dn_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_dn_ua, vctl_v, Ends::clamp); }
 
@@ -215,6 +220,9 @@ Fit parse_fit(std::istream& input, const std::string& name) {
     fit.line_reset_settle_ns = reader.number("line.reset_settle_ns");
     reader.require(fit.line_reset_vctl_v > 0.47, "line.reset_vctl_v", "must lie above the 0.45 V start of its settling");
     reader.require(fit.line_reset_settle_ns > 0, "line.reset_settle_ns", "must be positive");
+    fit.line_lag_vctl_v = reader.grid("line.lag_vctl_v", 1);
+    fit.line_lag_ns = reader.list("line.lag_ns", fit.line_lag_vctl_v.size());
+    for (double lag : fit.line_lag_ns) reader.require(lag >= 0, "line.lag_ns", "must not be negative");
 
     fit.pump_vctl_v = reader.grid("pump.vctl_v", 5);
     std::size_t points = fit.pump_vctl_v.size();

@@ -39,6 +39,9 @@ struct Fit {
     std::array<std::vector<double>, band_count> line_delay_ns;
     double line_reset_vctl_v = 0;
     double line_reset_settle_ns = 0;
+    // first-order lag of the stages' bias behind vctl, at vctl levels of the window
+    std::vector<double> line_lag_vctl_v;
+    std::vector<double> line_lag_ns;
 
     std::vector<double> pump_vctl_v;
     std::vector<double> pump_up_ua;
@@ -71,6 +74,8 @@ struct Fit {
     // line, extended beyond the grid
     double delay_ns(int band, double vctl_v) const;
     double kdl_ns_per_v(int band, double vctl_v) const;
+    // bias lag, clamped at the ends of its levels
+    double lag_ns(double vctl_v) const;
 
     // pump and canceller, clamped at the grid ends
     double up_ua(double vctl_v) const;

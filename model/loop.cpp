@@ -54,6 +54,7 @@ struct Loop::State {
     std::deque<Edge> edges;
     std::array<bool, taps> settled_level{};
     double vctl = 0;
+    double bias_vctl = 0;  // the vctl that the stages' bias has reached
     std::function<Drift(double)> drift_source;
     Drift drift;
 
@@ -94,6 +95,7 @@ struct Loop::State {
         next_rise = start.clock_phase * period;
         divider_count = ((start.divider_phase % fit.div8_ratio) + fit.div8_ratio) % fit.div8_ratio;
         vctl = start.vctl_v;
+        bias_vctl = vctl;
         window = Window{vctl < fit.window_low_v, vctl < fit.window_margin_low_v, vctl > fit.window_margin_high_v,
                         vctl > fit.window_high_v};
         last.period_ns = period;
@@ -116,7 +118,7 @@ struct Loop::State {
     bool cancel_en() const { return override_controls ? override_controls->cancel_en : outputs.cancel_en; }
     bool line_reset() const { return override_controls ? override_controls->line_reset : outputs.line_reset; }
 
-    double line_delay() const { return fit.delay_ns(band(), vctl) * drift.delay_scale; }
+    double line_delay() const { return fit.delay_ns(band(), bias_vctl) * drift.delay_scale; }
 
     double crossing(const Edge& edge, int tap, double delay) const {
         if (!std::isnan(edge.crossed[tap])) return edge.crossed[tap];
@@ -164,16 +166,20 @@ struct Loop::State {
         window.vctl_high = above(window.vctl_high, fit.window_high_v);
     }
 
+    // without a lag the bias follows vctl at once
     void set_vctl(double value) {
         vctl = std::clamp(value, 0.0, fit.vdd_v);
+        if (!(fit.lag_ns(vctl) > 0)) bias_vctl = vctl;
         update_window();
     }
 
-    // pump charge, line reset and drift from now to t
+    // pump charge, line reset, bias lag and drift from now to t
     void advance(double t) {
         if (t < now) t = now;
         freeze(t);
         double span = t - now;
+        double lag = fit.lag_ns(vctl);
+        if (lag > 0) bias_vctl = vctl + (bias_vctl - vctl) * std::exp(-span / lag);
         double pump = drift.pump_scale * fit.pump_scale(band(), cancel_on);
         pending_fc += (fit.up_ua(vctl) * (up ? 1 : 0) - fit.dn_ua(vctl) * (dn ? 1 : 0)) * pump * span;
         now = t;
@@ -506,6 +512,7 @@ void Loop::set_vctl(double vctl_v) {
     auto& s = *state_;
     s.advance(s.now);
     s.set_vctl(vctl_v);
+    s.bias_vctl = s.vctl;
 }
 
 void Loop::set_drift(std::function<Drift(double)> drift) {

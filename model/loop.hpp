@@ -129,6 +129,7 @@ public:
     void start_clock();
     void shift_phase(double periods);
 
+    // a held vctl, which the stages' bias has reached
     void set_vctl(double vctl_v);
     void set_drift(std::function<Drift(double time_ns)> drift);
     void set_override(std::optional<Override> controls);

@@ -41,7 +41,10 @@ int main(int argc, char** argv) {
                          cold_start_limit_us, cold.cal_fail ? "cal_fail" : "still searching", cold.band);
         print("lock_time_us", cold.lock_time_us);
 
-        // loop gain over the sweep
+        // loop gain over the sweep, as the first-order gain a: the bias lag is left out here and
+        // enters the period steps below
+        strobe::Fit first_order = fit;
+        first_order.line_lag_ns.assign(first_order.line_lag_ns.size(), 0.0);
         strobe::Gain worst;
         strobe::Gain weakest;
         weakest.measured = INFINITY;
@@ -53,10 +56,10 @@ int main(int argc, char** argv) {
                 throw strobe::FigureError("no band holds the period at " + std::to_string(frequency * 1e-6) + " MHz");
             for (int band : bands)
                 for (bool canceller : {false, true}) {
-                    auto gain = strobe::measure_gain(fit, band, frequency, canceller);
+                    auto gain = strobe::measure_gain(first_order, band, frequency, canceller);
                     if (gain.outside_window) {
                         ++outside;
-                        std::fprintf(stderr, "bandwidth_ratio: band %d at %.0f MHz, canceller %s, settles at %.3f V, beyond the window\n",
+                        std::fprintf(stderr, "loop_gain: band %d at %.0f MHz, canceller %s, settles at %.3f V, beyond the window\n",
                                      band, frequency * 1e-6, canceller ? "on" : "bypassed", gain.vctl_v);
                         continue;
                     }
@@ -67,16 +70,35 @@ int main(int argc, char** argv) {
                 }
         }
         if (worst.measured == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
-        std::fprintf(stderr, "bandwidth_ratio: largest a = %.4f (analytic %.4f) at band %d, %.0f MHz, canceller %s\n",
+        std::fprintf(stderr, "loop_gain_max: largest a = %.4f (analytic %.4f) at band %d, %.0f MHz, canceller %s\n",
                      worst.measured, worst.analytic, worst.band, worst.frequency_hz * 1e-6,
                      worst.canceller ? "on" : "bypassed");
         if (!std::isfinite(weakest.measured)) throw strobe::FigureError("no band settles inside the margin comparators");
         std::fprintf(stderr, "loop_gain_min: smallest a inside the margins at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
                      weakest.band, weakest.frequency_hz * 1e-6, weakest.vctl_v, weakest.canceller ? "on" : "bypassed");
-        print("bandwidth_ratio", worst.measured / (2 * M_PI));
         print("loop_gain_max", worst.measured);
         print("loop_gain_min", weakest.measured);
         print("gain_points_outside_window", outside);
+
+        // a +1.5 % step of the input period over the same sweep, with the bias lag and the loop's delays
+        strobe::StepResponse widest, ringing;
+        for (int step = 0; step < sweep_steps; ++step) {
+            double frequency = sweep_frequency(step);
+            for (int band : strobe::bands_holding(fit, 1e9 / frequency))
+                for (bool canceller : {false, true}) {
+                    auto response = strobe::period_step(fit, band, frequency, canceller);
+                    if (response.outside_window) continue;
+                    if (response.bandwidth_ratio > widest.bandwidth_ratio) widest = response;
+                    if (response.overshoot_pct > ringing.overshoot_pct || ringing.frequency_hz == 0) ringing = response;
+                }
+        }
+        if (ringing.frequency_hz == 0) throw strobe::FigureError("no period step stays inside the window");
+        std::fprintf(stderr, "bandwidth_ratio: -3 dB of the period step's response, widest at band %d, %.0f MHz, canceller %s\n",
+                     widest.band, widest.frequency_hz * 1e-6, widest.canceller ? "on" : "bypassed");
+        std::fprintf(stderr, "step_overshoot_max_pct: largest at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
+                     ringing.band, ringing.frequency_hz * 1e-6, ringing.vctl_v, ringing.canceller ? "on" : "bypassed");
+        print("bandwidth_ratio", widest.bandwidth_ratio);
+        print("step_overshoot_max_pct", ringing.overshoot_pct);
 
         // cold starts over the sweep
         int runs = 0;

@@ -43,6 +43,50 @@ void test_line_delay() {
     throws([&] { fit::line_delay(wave(falling.str()), vdd); }, "a falling fb is no delay");
 }
 
+// A line at 800 MHz whose delay moves from 1.30 to 1.25 ns after vctl steps at 15 ns, the move
+// decaying as exp(-t / lag) against the middle of each edge's flight. Rising and falling edges
+// alternate every half period, and tap k is crossed at k/8 of the edge's delay.
+std::string lag_record(double lag, bool stepped = true, bool moving = true, bool with_tap3 = true) {
+    const double period = 1.25 * ns, at = 15 * ns;
+    std::vector<double> launches, delays;
+    for (double launch = 0.2 * ns; launch < 28 * ns; launch += 0.5 * period) {
+        double delay = 1.30 * ns;
+        if (moving)
+            for (int k = 0; k < 30; ++k) {
+                double middle = launch + 0.5 * delay - at;
+                delay = 1.25 * ns + (middle > 0 ? 0.05 * ns * std::exp(-middle / lag) : 0.05 * ns);
+            }
+        launches.push_back(launch);
+        delays.push_back(delay);
+    }
+    auto level = [&](double t, double share) {
+        double value = 0;
+        for (std::size_t k = 0; k < launches.size(); ++k)
+            value += (k % 2 == 0 ? 1 : -1) * step(t, launches[k] + share * delays[k]);
+        return value;
+    };
+    std::ostringstream text;
+    text << "time ref tap1 tap2 " << (with_tap3 ? "tap3 " : "") << "tap4 tap5 tap6 tap7 fb vctl\n";
+    for (double t = 0; t < 28 * ns; t += 2 * ps) {
+        text << t;
+        for (int tap = 0; tap <= 8; ++tap)
+            if (tap != 3 || with_tap3) text << " " << level(t, tap / 8.0);
+        text << " " << (stepped && t > at ? 0.85 : 0.80) << "\n";
+    }
+    return text.str();
+}
+
+void test_line_lag() {
+    auto lag = fit::line_lag(wave(lag_record(2.5 * ns)), vdd);
+    near(lag.lag, 2.5 * ns, 0.15 * ns, "lag of the delay behind the vctl step");
+    near(lag.level, 0.825, 1e-6, "level of the lag is the step's middle");
+    near(fit::line_lag(wave(lag_record(1.2 * ns)), vdd).lag, 1.2 * ns, 0.1 * ns, "a lag shorter than a period");
+    near(fit::line_lag(wave(lag_record(5 * ns)), vdd).lag, 5 * ns, 0.3 * ns, "a lag longer than the record's settling");
+    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, false)), vdd); }, "a record whose vctl does not step");
+    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, true, false)), vdd); }, "a delay that does not follow vctl");
+    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, true, true, false)), vdd); }, "a record without tap3");
+}
+
 void test_charge() {
     // each cycle 50 uA for 100 ps up, then 20 uA for 50 ps down: 4 fC
     const double period = 1.25 * ns;
@@ -237,6 +281,7 @@ int main(int argc, char** argv) {
         return 2;
     }
     test_line_delay();
+    test_line_lag();
     test_charge();
     test_reset_overlap();
     test_reset();

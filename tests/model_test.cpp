@@ -115,6 +115,13 @@ void test_fit_reader() {
         check(true, "missing file refused");
     }
 
+    near(fit.lag_ns(0.825), 2.4, 1e-12, "bias lag at a level of the fit");
+    near(fit.lag_ns(0.725), 2.3, 1e-12, "bias lag between levels");
+    near(fit.lag_ns(0.3), 2.2, 1e-12, "bias lag held below the lowest level");
+    refused(replaced("line.lag_ns", ""), "missing bias lag");
+    refused(replaced("line.lag_ns", "line.lag_ns = 2.2 2.4"), "bias lag one level short");
+    refused(replaced("line.lag_ns", "line.lag_ns = 2.2 -2.4 2.0"), "negative bias lag");
+
     auto commented = parse("# header only\n\n" + fit_text + "   # trailing comment\n");
     near(commented.pfd_reset_ps, 180, 1e-12, "comments and blank lines skipped");
 }
@@ -381,8 +388,15 @@ void test_lock_800() {
     near(bypassed.settled_error_ps, -fit.zero_skew_fc(vctl) / fit.up_ua(vctl) * 1e3, 1.0, "bypassed static error");
 }
 
-void test_gain() {
+// the fit with the bias lag removed, for figures of a first-order loop
+strobe::Fit without_lag() {
     auto fit = parse(fit_text);
+    fit.line_lag_ns.assign(fit.line_lag_ns.size(), 0.0);
+    return fit;
+}
+
+void test_gain() {
+    auto fit = without_lag();
     for (bool canceller : {false, true})
         for (int band : {0, 1}) {
             auto gain = strobe::measure_gain(fit, band, 800e6, canceller);
@@ -398,6 +412,64 @@ void test_gain() {
     } catch (const strobe::FigureError&) {
         check(true, "band 0 cannot hold 400 MHz");
     }
+}
+
+void figure_refused(const std::function<void()>& body, const std::string& what) {
+    try {
+        body();
+        check(false, what + ": accepted");
+    } catch (const strobe::FigureError&) {
+        check(true, what);
+    }
+}
+
+void test_overshoot() {
+    // a step of 2 ps whose error returns past its settled value by 0.72 ps: 36 %
+    std::vector<double> ringing{5, 3, 3.5, 4.5, 5.72, 5.3, 4.9, 5.05, 5};
+    near(strobe::overshoot_pct(ringing, 5, 2), 36, 1e-9, "overshoot of a step down");
+    std::vector<double> mirrored;
+    for (double value : ringing) mirrored.push_back(10 - value);
+    near(strobe::overshoot_pct(mirrored, 5, 2), 36, 1e-9, "overshoot of a step up");
+    near(strobe::overshoot_pct(ringing, 5, 3), 24, 1e-9, "overshoot against a larger step");
+    std::vector<double> smooth{5, 3, 3.5, 4, 4.5, 4.8, 4.95, 5};
+    near(strobe::overshoot_pct(smooth, 5, 2), 0, 1e-12, "no overshoot from one side");
+    figure_refused([&] { strobe::overshoot_pct({5, 4.5, 5}, 5, 2); }, "a step that never shows");
+    figure_refused([&] { strobe::overshoot_pct({5, 3, NAN, 5}, 5, 2); }, "a garbled error sample");
+    figure_refused([&] { strobe::overshoot_pct(ringing, 5, -2); }, "a negative step");
+}
+
+// first-order tracking D_k = D_(k-1) + a (D_final - D_(k-1)): -3 dB where cos w = 1 - a^2 / (2 (1 - a))
+void test_tracking_bandwidth() {
+    for (double a : {0.1, 0.05}) {
+        std::vector<double> delay{1.25};
+        for (int k = 0; k < 1500; ++k) delay.push_back(delay.back() + a * (1.26875 - delay.back()));
+        double expected = std::acos(1 - a * a / (2 * (1 - a))) / (2 * M_PI);
+        near(strobe::tracking_bandwidth(delay), expected, 0.01 * expected,
+             "bandwidth of a first-order step response, a = " + std::to_string(a));
+    }
+    std::vector<double> falling{1.25};
+    for (int k = 0; k < 1500; ++k) falling.push_back(falling.back() + 0.1 * (1.23 - falling.back()));
+    near(strobe::tracking_bandwidth(falling), 0.016783, 2e-4, "a step down gives the same bandwidth");
+    figure_refused([&] { strobe::tracking_bandwidth(std::vector<double>(100, 1.25)); }, "a delay that never moves");
+    figure_refused([&] { strobe::tracking_bandwidth({1.25, 1.26, 1.27}); }, "too short a response");
+}
+
+void test_period_step() {
+    auto first_order = strobe::period_step(without_lag(), 1, 800e6, true);
+    check(!first_order.outside_window, "period step at band 1, 800 MHz settles inside the window");
+    check(first_order.overshoot_pct < 1, "a loop without the bias lag hardly overshoots: " +
+                                             std::to_string(first_order.overshoot_pct) + " %");
+    auto gain = strobe::measure_gain(without_lag(), 1, 800e6, true);
+    near(first_order.bandwidth_ratio, gain.measured / (2 * M_PI), 0.15 * gain.measured / (2 * M_PI),
+         "without the lag the period step's bandwidth is a / 2 pi");
+
+    // the lag five times the fit's puts several cycles between pump and delay
+    auto slow = parse(fit_text);
+    for (auto& lag : slow.line_lag_ns) lag *= 5;
+    auto lagging = strobe::period_step(slow, 1, 800e6, true);
+    check(lagging.overshoot_pct > first_order.overshoot_pct + 5,
+          "a longer bias lag overshoots: " + std::to_string(lagging.overshoot_pct) + " %");
+    figure_refused([&] { strobe::period_step(parse(fit_text), 1, 800e6, true, 0.5); }, "a step of half the period");
 }
 
 // the loop run's start: TIMING with settle 8 and lock 2, COUNTS with reset 2, CTRL at band 1
@@ -459,7 +531,7 @@ void test_replay() {
 void test_tool(const std::string& tool, const std::string& fit_path, const std::string& scratch) {
     auto result = run(tool, fit_path);
     check(result.status == 0, "model_run on the typical fit");
-    for (const char* name : {"lock_time_us", "bandwidth_ratio", "harmonic_locks", "lock_failures",
+    for (const char* name : {"lock_time_us", "bandwidth_ratio", "step_overshoot_max_pct", "harmonic_locks", "lock_failures",
                              "static_phase_error_max_ps", "block_area_um2", "area_canceller_um2"})
         check(!std::isnan(figure(result.output, name)), std::string("model_run prints ") + name);
     near(figure(result.output, "block_area_um2"), 1993.0, 1e-6, "block area passed through");
@@ -599,6 +671,9 @@ int main(int argc, char** argv) {
     test_port();
     test_lock_800();
     test_gain();
+    test_overshoot();
+    test_tracking_bandwidth();
+    test_period_step();
     test_tracking();
     test_harmonic();
     test_replay();

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# closed-loop run of the whole strobe_dll with dll_ctrl in d_cosim at the corner signoff names,
-# then the model fitted at the same corner from the run's start
+# closed-loop run of the whole strobe_dll with dll_ctrl in d_cosim at the corner signoff names
 set -euo pipefail
 source benches/common.sh
 source benches/model/fit.sh
@@ -10,32 +9,23 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 1
 fi
 
-bench_build cosim measure model-fit settle band-choice
+bench_build cosim measure band-choice
 
 period=1.25e-9
 bench_folder "$run"
 
-# The line fit runs first, because the relock is written at the band of that fit that holds
-# 1.25 ns nearest mid-window, and vctl starts where the fit puts that band's delay a tenth of
-# a period late. The start gate's first DN pulse then takes vctl about 120 mV lower, which a
-# larger offset would carry past the window's low level.
+# The relock is written at the band of the line fit that holds 1.25 ns nearest mid-window, and
+# vctl starts where the fit puts that band's delay a tenth of a period late. The start gate's
+# first DN pulse then takes vctl about 120 mV lower, which a larger offset would carry past the
+# window's low level.
 fit_line_stage fit
 read -r band lock _ start < <(fit_band_choice fit "$period" 0 0.1) ||
     { echo "loop bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
 [ "$start" != none ] || { echo "loop bench: no late start in band $band at $corner" >&2; exit 1; }
 "$root/benches/loop/stimulus.sh" "$period" "$band" "$start" > stimulus.spice
-"$root/benches/loop/stimulus.sh" "$period" "$band" "$start" writes > writes.txt
 echo "loop bench: band $band, lock point $lock V, start $start V" >&2
 
-# the transistor loop, since it is the long one, and the other fit decks beside it
-bench_spawn loop loop.sp ngspice.log .
-fit_stage fit keep_line
-bench_join
+bench_ngspice loop loop.sp ngspice.log
 echo "ngspice_cpu_s = $cpu_total"
 
 "$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"
-
-"$root/build/bin/model_settle" fit/fit.txt --trace trace.txt --writes writes.txt --period "$period" \
-    --out settle_model.txt
-"$root/build/bin/settle_compare" --loop loop.txt --trace trace.txt --model settle_model.txt \
-    --period "$period" --vdd "$vdd"

@@ -8,14 +8,20 @@ model fit, line delay from tap0 to tap8 against band and vctl
 .include benches/line/line_dut.spice
 .option method=trap klu
 .csparam vddc={vdd}
-* first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay
+* first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay;
+* short_grid: the band choice's grid in place of the model's
 .include bands.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
+* The short grid spans the window's levels at every corner and serves a band choice alone.
+if short_grid
+  compose vlist values 0.5 0.7 0.85 1.0 1.25
+else
+  compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
+end
 let points = length(vlist)
 echo line_points = $&points
 let half = vddc/2
