@@ -467,9 +467,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        narrower bands. The model carries the lag, fitted at the corner from
        a 50 mV vctl step deck (``lag_fit.sp``), and its bandwidth and
        overshoot come from a simulated step of the input period.
-     - The model bench's ``step_overshoot_max_pct`` (8.67 % at tt, band 1,
-       725 MHz, canceller on, with lags of 5.4, 2.9 and 2.3 ns at 0.625,
-       0.825 and 1.025 V, ``signoff sim`` at tt, schematic) and
-       ``bandwidth_ratio``. The circuit changes and the transistor period
-       step are not built yet (``dll:spec:step_overshoot`` and
-       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).
+     - The model bench's ``step_overshoot_max_pct`` and ``bandwidth_ratio``:
+       8.67 % and 0.042 at tt (lags of 5.4, 2.9 and 2.3 ns at 0.625, 0.825
+       and 1.025 V), 0.12 % and 0.021 at ss, and 15.2 % and 0.073 at ff
+       (``signoff sim`` at each corner, schematic), so ``loop_bandwidth``
+       misses at ff once the lag and the exact -3 dB point are counted. The
+       circuit changes and the transistor period step are not built yet
+       (``dll:spec:step_overshoot``, ``dll:spec:step_overshoot_sweep`` and
+       ``dll:spec:loop_bandwidth`` in ``signoff/pending``).
