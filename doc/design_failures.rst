@@ -975,3 +975,112 @@ and 0.52 at the top of the window (``signoff sim`` pump bench at each corner,
 schematic), so the row is met. The charge gain keeps only 0.02 to 0.03 above
 the 0.5 that the drawn canceller's own row will ask, and the threefold
 stretch (0.333) is still missed at ss.
+
+Power attempts
+--------------
+
+The row asks for at most 8 mW at tt from the loop bench, and the sign-off run
+of ``33ce7ad`` gave 8.693 mW. Every loop figure below comes from the loop
+bench at tt (``signoff sim signoff/dll.toml loop --corner tt``, schematic),
+the UP to DN match from an own DC deck of the pump and ``replica_bias`` over
+0.55 to 1.15 V in every band and canceller state (sign-off corner headers,
+schematic), and each attempt stands on top of the ones kept before it.
+
+*Attempt 1 of row power.* The sink reference in ``replica_bias`` and the
+mirror that feeds ``pump_bp`` each carried the whole pump current, so the pump
+reference drew more than twice the current of the pump it biases. Each of the
+15 units became five of the stage-length pfets in series, which pass 0.156 to
+0.162 of one of them at tt, ss and ff over the window (DC deck of
+``replica_bias`` with the drains at 0.65 V, schematic), and the references and
+their cascodes were cut to a sixth of the pump's widths. The pump now repeats
+each reference device six times, and its up mirror went from 40 to 45 um,
+because at 40 um the mismatch reached -4.02 % at ss at the top of the window.
+The DC deck gave a mismatch of -0.43 to -3.57 % at tt, -0.23 to -3.92 % at ss
+and -0.47 to -3.61 % at ff, against -0.45 to -3.59, -0.32 to -3.95 and -0.51
+to -3.64 % before, and pump currents 5.6 % below to 4.0 % above the earlier
+ones. The stacks hardly feel the drop across the series switches, so the
+switched groups now run as strong as the fixed ones, which they did not
+before. The one-eighth devices on ``pump_bp`` in the pump and its bias kept
+their 5 um and now carry a ninth of the pump current. The loop locked with a
+static error of 1.10 ps and drew 8.228 mW. The cost is the bias's speed. At a
+sixth of the current ``pump_bp`` followed the five units added at the
+canceller's enable in about 10 ns, against 2 to 3 ns before (transient deck of
+the pump and its bias with static pumps at 0.87 V, band 1, tt, schematic). In
+the loop the error rose to 20.5 ps about 12 ns after the enable, and the run
+settled 87.7 ns after ``arm``, against 30.5 ns in the sign-off run. The stacks
+add 60 transistors to ``replica_bias`` and the repeated mirrors 20 to the
+pump. Kept.
+
+*Attempt 2 of row power.* Stage9's tap buffer drove nothing, yet its
+pre-driver and three drivers switched every cycle. Stage9 now drives only
+copies of the tap buffer's input inverter and its dummy, placed in
+``delay_line``. In a development deck of the line bench's circuit at 800 MHz
+in band 1 (vctl 0.86 V, tt, schematic), stage8's delay moved by 0.01 ps at
+most and the line drew 0.10 mW less, while stage9 with no load at all moved
+stage8 by 0.14 ps on the rising edge and 0.26 ps on the falling edge, and ref
+to fb by 0.5 ps. On top of attempt 1 the loop locked with a static error of
+1.12 ps and drew 8.127 mW. Kept. ``model_fit`` counts devices only inside the
+leaf cells, so the four devices are not in ``area.block_um2``.
+
+*Attempt 3 of row power.* To win back the enable transient of attempt 1, the
+mirror that feeds ``pump_bp`` and the ``pump_bp`` reference were doubled, so
+that branch carries a third of the pump current, and the one-eighth devices on
+``pump_bp`` were widened with the up mirror. The transient deck then had the
+up current within 1 uA of its final mismatch 3 ns after the switch. In the
+loop the error after the enable peaked at 14.2 ps, but the run still settled
+only 84.0 ns after ``arm``, with a static error of 1.05 ps, and drew 8.181 mW.
+The model bench on this form gave a smallest gain with the canceller on of
+0.0397 at ss and 0.0661 at ff, and a largest of 0.0932 and 0.277. The settling
+hardly moved for 0.054 mW, so the change was not kept.
+
+The kept form, attempts 1 and 2, was checked on the model bench at each corner
+and on the pump bench at tt and ss (``signoff sim``, schematic). The figures
+of the sign-off run of ``33ce7ad`` stand in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - smallest gain inside the margins, canceller on
+     - 0.0453 (0.0457)
+     - 0.0397 (0.0385)
+     - 0.0665 (0.0779)
+   * - largest gain
+     - 0.172 (0.176)
+     - 0.0936 (0.088)
+     - 0.279 (0.304)
+   * - loop bandwidth over input frequency
+     - 0.027 (0.028)
+     - 0.015 (0.014)
+     - 0.044 (0.048)
+   * - worst static error of the sweep (ps)
+     - 31.6 (28.7)
+     - 25.2 (23.7)
+     - 39.0 (36.9)
+   * - lock time at 400 MHz (us)
+     - 5.98 (5.98)
+     - 4.86 (4.86)
+     - 8.22 (8.22)
+   * - ripple ratio
+     - 0.149 (0.147)
+     - 0.406 (0.413)
+     - not run
+   * - one-cycle charge gain, low / high vctl
+     - 0.81 / 0.60 (0.80 / 0.60)
+     - 0.71 / 0.53 (0.71 / 0.53)
+     - not run
+   * - static offset bypassed / on (ps)
+     - +8.4 / -3.3 (+6.7 / -5.5)
+     - +0.5 / -10.4 (-0.1 / -11.0)
+     - not run
+
+The smallest gain at ff fell by 15 %, more than the pump currents moved, and
+the cause was not examined. The planted fault ``pump_sink_length.patch`` now
+shortens all six units of the sink mirror. On a patched copy the model bench
+at ff (``signoff sim``, schematic) found no lock at 400 MHz within 200 us, and
+272 of 272 starts failed, as before. The loop at ss and ff was not run on the
+kept form. At 8.127 mW the row is still missed by 0.127 mW, and it stays in
+``signoff/pending``.

@@ -28,7 +28,17 @@ xtap6 d6p d6n tap6 phase6 loop6 vdd vss tap_buf
 xtap7 d7p d7n tap7 phase7 loop7 vdd vss tap_buf
 xtap8 d8p d8n tap8 phase8 fb vdd vss tap_buf
 
-* The stage9 tap outputs are left open, so stage9 loads stage8 like every other stage.
-xtap9 d9p d9n tap9 phase9 loop9 vdd vss tap_buf
+* stage9 load
+* Stage9 drives only copies of a tap buffer's input inverter and its dummy, so its input, Miller
+* charge included, loads stage8 as every other stage loads its predecessor. The rest of a tap
+* buffer after them moves stage8 by 0.01 ps at most, and no load at all by 0.14 to 0.26 ps.
+* same as the tap buffer's input inverter
+xpa9 mid9 d9p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* same as the tap buffer's input inverter
+xna9 mid9 d9p vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* same as the tap buffer's dummy on in_n
+xpd9 dummy9 d9n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* same as the tap buffer's dummy on in_n
+xnd9 dummy9 d9n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends delay_line
