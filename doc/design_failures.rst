@@ -1052,7 +1052,7 @@ of the sign-off run of ``33ce7ad`` stand in parentheses.
      - 0.172 (0.176)
      - 0.0936 (0.088)
      - 0.279 (0.304)
-   * - loop bandwidth over input frequency
+   * - loop bandwidth over input frequency, as a / 2 pi before the model held the bias lag
      - 0.027 (0.028)
      - 0.015 (0.014)
      - 0.044 (0.048)
