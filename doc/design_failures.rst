@@ -975,3 +975,115 @@ and 0.52 at the top of the window (``signoff sim`` pump bench at each corner,
 schematic), so the row is met. The charge gain keeps only 0.02 to 0.03 above
 the 0.5 that the drawn canceller's own row will ask, and the threefold
 stretch (0.333) is still missed at ss.
+
+Tap spacing attempts
+--------------------
+
+The sample decks of the sign-off run were rerun at each sample's searched
+vctl with the mismatch of one group of devices removed by ``mult=1e12``,
+which keeps the order of the draws. These decks give the bench's worst step
+again within 0.4 points (development decks in ``/tmp/spacing/study``, tt,
+schematic). Over the five worst samples of the earlier design they gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - rms of the 40 steps (%)
+     - worst step (%)
+   * - every device
+     - 5.85
+     - 11.92
+   * - stage latch without mismatch
+     - 3.56
+     - 9.42
+   * - delay stages without mismatch
+     - 2.37
+     - 6.98
+   * - tap buffers without mismatch
+     - 4.48
+     - 10.28
+   * - tap input inverters without mismatch
+     - 5.50
+     - 12.35
+   * - stage input pair, starvers or band switches without mismatch
+     - 5.28 to 5.83
+     - 10.31 to 12.52
+
+The stage latch holds the largest share, not the tap input inverter. Its
+devices were at minimum size, where the kit's mismatch expressions give a
+threshold spread of about 55 mV for the nfet and 97 mV for the pfet, against
+about 9 mV for the tap input nfet. Inside the tap buffer the input inverter,
+pre-driver, drive stage and output drivers each carry a similar small share.
+
+*Attempt 1 of row tap_spacing.* This attempt came before the decks above and
+aimed at the tap input inverter. The dummy inverter on in_n became a second
+sensing input. Its output passed an inverter of the pre-driver's size and
+drove ``pre`` through a second pre-driver beside the first, so that the tap
+would cross near the mean of both thresholds and of both sides of the stage.
+The worst sample was 14.04 %, 5 of 20 over 8 % and the best 4.37 %, and the
+line's power at tt rose from 4.77 to 4.97 mW (line bench, ``signoff sim`` at
+tt with 20 samples, schematic). The added devices redraw every later device,
+but the spread of the samples did not narrow. Not kept.
+
+*Attempt 2 of row tap_spacing.* The four latch devices of each delay stage
+were lengthened from 0.15 to 0.3 um at minimum width, which halves the
+latch's strength and brings its threshold spread to about 25 mV (nfet) and
+44 mV (pfet). The device count is unchanged, so every sample keeps its draw.
+The worst sample fell from 11.92 to 10.97 % (sample 4), 2 of 20 over 8 %,
+and the best was 2.90 % (line bench, ``signoff sim`` at tt with 20 samples,
+schematic). In the same run the fastest delay at tt moved from 0.898 to
+0.919 ns and the line's power from 4.77 to 4.76 mW. Sample 4 is a sum of
+small shares. Removing the mismatch of the tap buffers, the stage input pair
+or the starvers alone leaves 8.2 to 8.7 % (development decks). Kept, with
+attempt 3 on top.
+
+*Attempt 3 of row tap_spacing.* On top of attempt 2, the tap buffer's
+pre-driver is twice as wide (1.68 and 0.84 um), which about halves its
+threshold spread on the input inverter's edge. The dummy on in_n keeps its
+gates but has its channel ends on its own rail, so it no longer draws
+crossover current, and that pays for the wider pre-driver. Note that in_n
+then lacks the Miller charge of the input inverter's drain and is a little
+lighter than in_p. The worst sample was 10.61 % (sample 4), 1 of 20 over
+8 %, and the best 2.42 %, and the line's power at tt is 4.76 mW (line bench,
+``signoff sim`` at tt with 20 samples, schematic). Kept. The row is still
+missed and stays in ``signoff/pending``.
+
+The line rows of the kept design at the nominal corners (line bench,
+``signoff sim`` at each corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay inside the window (ns)
+     - least band overlap (%)
+     - worst spacing, no mismatch (%)
+     - line power (mW)
+   * - tt
+     - 0.919 to 3.640
+     - 24.5
+     - 1.30
+     - 4.76
+   * - ss
+     - 1.239 to 4.558
+     - 12.2
+     - 1.08
+     - 4.26
+   * - ff
+     - 0.687 to 2.833
+     - 39.3
+     - 1.53
+     - 5.17
+   * - ss, -40 C
+     - 1.156 to 4.502
+     - 14.4
+     - 2.14
+     - 4.02
+
+The tt row comes from the 20-sample run of attempt 3, and the ss, -40 C row
+from the run at ss. The fastest delay at ss keeps 11 ps inside the
+specification's 1.25 ns, against 51 ps before (1.199 ns in the sign-off run
+of ``33ce7ad``). At ss the line draws 4.26 mW against 4.21 mW in that
+sign-off run. The ss power of the earlier design was not rerun in the present
+decks.

@@ -1,27 +1,29 @@
 .subckt tap_buf in_p in_n tap phase loop vdd vss
 
 * input inverter
-* Its threshold offset over the slow starved edge sets most of the tap spacing mismatch. Twice the
-* length and an nfet twice as wide halve that offset for a small loss of speed in the fastest band.
+* Its threshold offset over the slow starved edge becomes time. Twice the length and an nfet
+* twice as wide halve that offset for a small loss of speed in the fastest band.
 * twice minimum length
 xpa mid in_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * two thirds of the pfet, because the nfet offset dominates
 xna mid in_p vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * dummy on in_n
-* same as the input inverter, so in_p and in_n see the same gate load
-xpd dummy in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* Gates only, with the channel ends on their own rail, so in_n carries the input inverter's gate
+* load without its crossover current. That pays for the wider pre-driver.
 * same as the input inverter
-xnd dummy in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpd vdd in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* same as the input inverter
+xnd vss in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * pre-driver
-* The input inverter sees only this small gate. Loads on the three outputs then reach the
+* The input inverter sees only this gate. Loads on the three outputs then reach the
 * slow input node only through two fast stages, so a code change in the interpolators
 * cannot move ref or fb.
-* small, the input inverter's only load
-xpq pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* twice the smallest pair, which about halves its threshold spread on the input inverter's edge
+xpq pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * half the pfet
-xnq pre mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnq pre mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * fanout of about four into the three drivers
 xpr drive pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * half the pfet
