@@ -36,9 +36,9 @@ xtap8 d8p d8n tap8 phase8 fb vdd vss tap_buf
 xpa9 mid9 d9p vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * same as the tap buffer's input inverter
 xna9 mid9 d9p vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* same as the tap buffer's dummy on in_n
-xpd9 dummy9 d9n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* same as the tap buffer's dummy on in_n
-xnd9 dummy9 d9n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* same as the tap buffer's dummy on in_n, gates only
+xpd9 vdd d9n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* same as the tap buffer's dummy on in_n, gates only
+xnd9 vss d9n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .ends delay_line
