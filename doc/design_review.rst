@@ -309,8 +309,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        tt, schematic). The receiver's own mismatch moves no sample by more
        than 0.14 points. Its added devices change the draws of every line
        device after it, and removing the mismatch of either the stages or the
-       tap buffers roughly halves the worst sample. Not fixed, and listed in
-       ``signoff/pending``.
+       tap buffers roughly halves the worst sample. Decks with one group's
+       mismatch removed then showed the stages' minimum-size cross-coupled
+       latch to hold the largest share. Its devices were lengthened to
+       0.3 um, the tap pre-driver widened and the in_n dummy made a gate load
+       alone, which gives 10.61 % worst with one sample over and 2.42 % the
+       best (line bench, ``signoff sim`` at tt with 20 samples, schematic),
+       at the cost of 40 ps of the fastest delay's margin at ss. Not fixed
+       after three recorded attempts, and listed in ``signoff/pending``.
      - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
        in sign-off.
    * - R18
