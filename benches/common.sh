@@ -94,16 +94,21 @@ bench_join() {
     return "$failed"
 }
 
-# one run of DECK a band, each in FOLDER_PREFIX<band>, with EXTRA lines added to its bands.spice;
-# the fastest delay of band b is about 1.5 ns x (1 + 0.3 b) or less at every corner, which sizes
-# the first transient of each run
+# bands.spice of one band's run in FOLDER, with EXTRA lines added; the fastest delay of band b is
+# about 1.5 ns x (1 + 0.3 b) or less at every corner, which sizes the first transient of the run
+bench_band_folder() {
+    local folder=$1 band=$2 extra=${3:-}
+    mkdir -p "$folder"
+    { printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
+        "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')"
+      [ -z "$extra" ] || printf '%s\n' "$extra"; } > "$folder/bands.spice"
+}
+
+# one run of DECK a band, each in FOLDER_PREFIX<band>, with EXTRA lines added to its bands.spice
 bench_spawn_bands() {
     local bench=$1 deck=$2 log=$3 prefix=$4 extra=${5:-} band
     for band in 0 1 2 3 4 5 6 7; do
-        mkdir -p "$prefix$band"
-        { printf '.csparam first_band=%d\n.csparam last_band=%d\n.csparam dfast_start=%s\n' "$band" $((band + 1)) \
-            "$(awk -v b="$band" 'BEGIN { print 1.5e-9 * (1 + 0.3 * b) }')"
-          [ -z "$extra" ] || printf '%s\n' "$extra"; } > "$prefix$band/bands.spice"
+        bench_band_folder "$prefix$band" "$band" "$extra"
         bench_spawn "$bench" "$deck" "$log" "$prefix$band"
     done
 }

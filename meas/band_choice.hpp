@@ -7,12 +7,22 @@
 
 namespace band_choice {
 
-// line delay of every band over the vctl grid of the model bench's line fit
+// line delay of the fitted bands over the vctl grid of the line fit, a row a band
 struct Table {
+    std::vector<int> bands;
     std::vector<double> vctl;
     std::vector<std::vector<double>> delay;
 };
-Table read_table(const std::string& folder, double vdd);
+Table read_table(const std::string& folder, double vdd, const std::vector<int>& bands = {0, 1, 2, 3, 4, 5, 6, 7});
+
+// The bands whose delay at the scan's one vctl point lies nearest the period on either side: the
+// fastest slower than it and the slowest faster, one band where the period lies beyond them all.
+// The band nearest mid-window that holds the period is one of them when the scan sits near
+// mid-window, since the lock point rises with the band.
+std::vector<int> scan(const std::string& folder, double vdd, double period);
+
+// band numbers from a comma-separated list, each 0 to 7, ascending, none repeated
+std::vector<int> parse_bands(const std::string& text);
 
 // each band cut to the window, with points at its two levels
 std::vector<line::Band> window_bands(const Table& table, double low, double high);

@@ -42,6 +42,18 @@ void write_fit(const std::string& folder, const std::vector<double>& middle) {
     }
 }
 
+// a scan at 0.85 V: one record a band with the given delays
+void write_scan(const std::string& folder, const std::vector<double>& delays) {
+    std::system(("rm -rf " + folder + " && mkdir -p " + folder).c_str());
+    std::ofstream(folder + "/line.log") << "line_points = 1\n";
+    for (std::size_t band = 0; band < delays.size(); ++band) {
+        std::ofstream record(folder + "/line_" + std::to_string(100 + 10 * band));
+        record << "time ref fb vctl\n";
+        for (double t = 0; t < 1.5 * ns + delays[band] * ns; t += 5e-12)
+            record << t << " " << step(t, 1 * ns) << " " << step(t, (1 + delays[band]) * ns) << " 0.85\n";
+    }
+}
+
 std::string flags(const std::string& folder, double period = 1.25 * ns) {
     char text[64];
     std::snprintf(text, sizeof text, " --period %g --vdd 1.8 ", period);
@@ -122,6 +134,42 @@ void test_tool(const std::string& tool, const std::string& base) {
     check(run(tool, flags(folder)).status != 0, "window levels out of order fail");
 }
 
+void test_scan(const std::string& tool, const std::string& base) {
+    std::string folder = base + "/scan";
+    write_scan(folder, {1.05, 1.30, 1.55, 1.80, 2.05, 2.30, 2.55, 2.80});
+    auto pair = run(tool, " --scan" + flags(folder));
+    check(pair.status == 0 && pair.output.find("scan_bands = 0 1\n") != std::string::npos,
+          "1.25 ns lies between bands 0 and 1 at the scan point");
+    auto later = run(tool, " --scan" + flags(folder, 2.4 * ns));
+    check(later.output.find("scan_bands = 5 6\n") != std::string::npos, "2.4 ns lies between bands 5 and 6");
+    auto fast = run(tool, " --scan" + flags(folder, 0.9 * ns));
+    check(fast.output.find("scan_bands = 0\n") != std::string::npos, "a period under every band gives band 0 alone");
+    auto slow = run(tool, " --scan" + flags(folder, 3.0 * ns));
+    check(slow.output.find("scan_bands = 7\n") != std::string::npos, "a period over every band gives band 7 alone");
+
+    write_scan(folder, {1.05, 1.30, 1.25, 1.80, 2.05, 2.30, 2.55, 2.80});
+    check(run(tool, " --scan" + flags(folder)).status != 0, "a scan whose delay falls from one band to the next fails");
+    write_scan(folder, {1.05, 1.30, 1.55, 1.80, 2.05, 2.30, 2.55});
+    check(run(tool, " --scan" + flags(folder)).status != 0, "a scan without band 7 fails");
+    check(run(tool, " --scan --vdd 1.8 " + folder).status != 0, "a scan without a period fails");
+
+    // bands 1 and 2 alone of the upper fit: 1.55 ns puts band 2 at 0.85 V and band 1 at 0.60 V
+    folder = base + "/upper";
+    write_fit(folder, {1.05, 1.30, 1.55, 1.80, 2.05, 2.30, 2.55, 2.80});
+    auto some = run(tool, flags(folder, 1.55 * ns) + " --bands 1,2");
+    check(some.status == 0, "a fit of two bands is read");
+    near(figure(some.output, "band"), 2, 0, "the band number of the fitted row, not its index");
+    near(figure(some.output, "lock_vctl_v"), 0.85, 1e-3, "lock point of band 2");
+    auto all = run(tool, flags(folder, 1.55 * ns));
+    near(figure(all.output, "band"), 2, 0, "the whole fit chooses the same band");
+    std::remove((folder + "/line_122").c_str());
+    check(run(tool, flags(folder, 1.55 * ns) + " --bands 1,2").status != 0, "a missing record of a listed band fails");
+    check(run(tool, flags(folder, 1.55 * ns) + " --bands 0,1").status == 0, "a record of a band not listed is not read");
+    for (const char* list : {"2,1", "1,1", "8", "1,,2", "", "one"})
+        check(run(tool, flags(folder, 1.55 * ns) + " --bands '" + list + "'").status != 0,
+              std::string("a garbled band list fails: '") + list + "'");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -131,5 +179,6 @@ int main(int argc, char** argv) {
     }
     test_cut();
     test_tool(argv[1], argv[2]);
+    test_scan(argv[1], argv[2]);
     return finish("band_choice_test");
 }

@@ -23,7 +23,7 @@ plan() {
 # lock search of each rate from the band and lock point of the corner's line fit, with the
 # first sweep deck's sources
 bench_folder "$run"
-fit_line_stage fit
+fit_line_stage fit $(for rate in 800 400; do plan "$rate" | cut -d" " -f1; done)
 rm -rf run_800 run_400
 for rate in 800 400; do
     read -r period write strobe steps _ < <(plan "$rate")

@@ -18,7 +18,7 @@ bench_folder "$run"
 # vctl starts where the fit puts that band's delay a tenth of a period late. The start gate's
 # first DN pulse then takes vctl about 120 mV lower, which a larger offset would carry past the
 # window's low level.
-fit_line_stage fit
+fit_line_stage fit "$period"
 read -r band lock _ start < <(fit_band_choice fit "$period" 0 0.1) ||
     { echo "loop bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
 [ "$start" != none ] || { echo "loop bench: no late start in band $band at $corner" >&2; exit 1; }

@@ -18,7 +18,7 @@ fit_stage() {
 
     bench_folder "$folder"
     rm -f zero_1?? vctl_1??? lag_1?? pump_dc line_reset div8 fit.txt
-    fit_line_spawn full
+    fit_line_spawn
 
     cat > vctl_stimulus.spice <<END
 .param period=$fit_period
@@ -44,13 +44,10 @@ END
     cd "$back"
 }
 
-# the line fit a band a run and the window deck, spawned in the current folder, on the model's
-# full vctl grid or on the short grid that spans the window alone ("band")
+# the line fit a band a run and the window deck, spawned in the current folder
 fit_line_spawn() {
-    local grid=$1 short=0
-    [ "$grid" = band ] && short=1
     rm -rf line_b? line_1?? window
-    bench_spawn_bands model line_fit.sp line.log line_b ".csparam short_grid=$short"
+    bench_spawn_bands model line_fit.sp line.log line_b ".csparam short_grid=0"
     bench_spawn model window_fit.sp window.log .
 }
 
@@ -58,16 +55,35 @@ fit_line_spawn() {
 fit_line_collect() {
     mv line_b?/line_1?? . || return 1
     # every part prints the grid's size, and the fit reads it once
-    cp line_b0/line.log line.log
+    cp "$(ls -d line_b? | head -1)/line.log" line.log
 }
 
-# the line fit on the short grid and the window records alone, in FOLDER, for a bench that needs
-# only its band and lock point
+# For a bench that needs only a band and its lock point: in FOLDER, the window deck and a scan of
+# every band at one vctl, then the line fit on the short grid of the bands that bracket each
+# PERIOD there. FOLDER/bands.txt lists the bands fitted.
 fit_line_stage() {
-    local folder=$1 back=$PWD first=${#bench_jobs[@]}
+    local folder=$1 back=$PWD first=${#bench_jobs[@]} period scan band bands=()
+    shift
     bench_folder "$folder"
-    fit_line_spawn band
+    rm -rf scan line_b? line_1?? window bands.txt
+    mkdir -p scan
+    printf '.csparam first_band=0\n.csparam last_band=8\n.csparam dfast_start=1.5e-9\n.csparam short_grid=2\n' \
+        > scan/bands.spice
+    bench_spawn model line_fit.sp line.log scan
+    bench_spawn model window_fit.sp window.log .
+    bench_join "$first" || return 1
+
+    for period in "$@"; do
+        scan=$("$root/build/bin/band_choice" --scan --period "$period" --vdd "$vdd" scan) || return 1
+        bands+=($(sed -n 's/^scan_bands = //p' <<< "$scan"))
+    done
+    [ ${#bands[@]} -gt 0 ] || { echo "model fit: the scan brackets no period at $corner" >&2; return 1; }
+    for band in $(printf '%s\n' "${bands[@]}" | sort -un); do
+        bench_band_folder "line_b$band" "$band" ".csparam short_grid=1"
+        bench_spawn model line_fit.sp line.log "line_b$band"
+    done
     bench_join "$first" && fit_line_collect || return 1
+    printf '%s\n' "${bands[@]}" | sort -un | paste -sd, > bands.txt
     cd "$back"
 }
 
@@ -77,7 +93,7 @@ fit_line_stage() {
 fit_band_choice() {
     local folder=$1 period=$2 above=${3:-0} late=${4:-0} choice
     choice=$("$root/build/bin/band_choice" --period "$period" --vdd "$vdd" --above "$above" --late "$late" \
-        "$folder") || return 1
+        --bands "$(cat "$folder/bands.txt")" "$folder") || return 1
     awk 'function field(name) { return name in value ? value[name] : "none" }
         { value[$1] = $3 }
         END { print field("band"), field("lock_vctl_v"), field("start_vctl_v"), field("offset_vctl_v") }' <<< "$choice"

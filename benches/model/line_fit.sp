@@ -9,18 +9,23 @@ model fit, line delay from tap0 to tap8 against band and vctl
 .option method=trap klu
 .csparam vddc={vdd}
 * first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay;
-* short_grid: the band choice's grid in place of the model's
+* short_grid: 1 for the band choice's grid, 2 for the scan's one point, 0 for the model's grid
 .include bands.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The short grid spans the window's levels at every corner and serves a band choice alone.
-if short_grid
-  compose vlist values 0.5 0.7 0.85 1.0 1.25
+* The short grid spans the window's levels at every corner and serves a band choice alone, and
+* the scan's one point finds the bands that bracket a period near mid-window.
+if short_grid = 2
+  compose vlist values 0.85
 else
-  compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
+  if short_grid = 1
+    compose vlist values 0.5 0.7 0.85 1.0 1.25
+  else
+    compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
+  end
 end
 let points = length(vlist)
 echo line_points = $&points
@@ -49,7 +54,12 @@ while band < last_band
   let dguess = 1.6*dfast
   let point = points - 1
   while point >= 0
-    let vc = vlist[point]
+    * ngspice holds a one-point list as a scalar, which takes no index
+    if points > 1
+      let vc = vlist[point]
+    else
+      let vc = vlist
+    end
     alter vvctl dc = $&vc
     let stop = 1e-9 + 1.2*dguess
     tran 20p $&stop 0 20p

@@ -20,7 +20,7 @@ bench_folder "$run"
 # Band that holds 1.25 ns nearest mid-window, and vctl 70 mV above the line fit's lock point,
 # since the start gate's first DN pulse lasts nearly a period. The fit times one edge at 100 MHz,
 # and at tt its lock point lies about 20 mV above the vctl at which this loop settles.
-fit_line_stage band
+fit_line_stage band "$period"
 read -r band lock vctl _ < <(fit_band_choice band "$period" 0.07) ||
     { echo "pump bench: no band holds $period s inside the window at $corner" >&2; exit 1; }
 
