@@ -7,16 +7,18 @@ folder with ``build/bin/model_fit``, and then runs the model on it. Each deck
 reads the corner's header and cells from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` and drives the real blocks with stimulus sources only at
 the boundary of the block being measured. The decks and the fit are run by
-``fit_stage`` in ``benches/model/fit.sh``, which the loop bench also calls, in
-the sub-folder ``fit/`` of its run folder beside the transistor deck. The pump
-and interp benches take the line fit and window records alone
-(``fit_line_stage``) to choose their band and start.
+``fit_stage`` in ``benches/model/fit.sh``.
 
 Every bench runs the fit decks that it reads in its own run folder, so no
-bench takes a record that another bench made. The pump and interp benches
-need only a band and its lock point, so their line fit runs on a short grid
-of 0.50, 0.70, 0.85, 1.00 and 1.25 V, which spans the window's levels at
-every corner, in place of the model's seven points.
+bench takes a record that another bench made. The pump, interp and loop
+benches need only a band and its lock point (``fit_line_stage``). They scan
+every band at 0.85 V in one deck, take the two bands whose delay there
+brackets each period they run at, and fit those alone on a short grid of
+0.50, 0.70, 0.85, 1.00 and 1.25 V, which spans the window's levels at every
+corner. The lock point rises with the band, so the band whose lock point
+lies nearest mid-window is one of the two whenever mid-window lies near
+0.85 V. At ff the scan and the whole fit choose the same band and lock
+point within 0.1 mV.
 
 Decks
 -----
