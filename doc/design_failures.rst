@@ -1144,8 +1144,12 @@ and the best was 2.90 % (line bench, ``signoff sim`` at tt with 20 samples,
 schematic). In the same run the fastest delay at tt moved from 0.898 to
 0.919 ns and the line's power from 4.77 to 4.76 mW. Sample 4 is a sum of
 small shares. Removing the mismatch of the tap buffers, the stage input pair
-or the starvers alone leaves 8.2 to 8.7 % (development decks). Kept, with
-attempt 3 on top.
+or the starvers alone leaves 8.2 to 8.7 % (development decks). It was kept at
+first, with attempt 3 on top, and then taken out. The longer latch slowed the
+fastest band at ss to 1.239 ns at the window's top, so the loop bench at ss
+chose band 0 with its 800 MHz lock point at 1.082 V, next to the window's
+high level, the loop did not lock, and the read strobe gave no edge in the
+figure window (clean-clone ``.ci/run`` of ``507dc1e``, schematic).
 
 *Attempt 3 of row tap_spacing.* On top of attempt 2, the tap buffer's
 pre-driver is twice as wide (1.68 and 0.84 um), which about halves its
@@ -1155,11 +1159,13 @@ crossover current, and that pays for the wider pre-driver. Note that in_n
 then lacks the Miller charge of the input inverter's drain and is a little
 lighter than in_p. The worst sample was 10.61 % (sample 4), 1 of 20 over
 8 %, and the best 2.42 %, and the line's power at tt is 4.76 mW (line bench,
-``signoff sim`` at tt with 20 samples, schematic). Kept. The row is still
-missed and stays in ``signoff/pending``.
+``signoff sim`` at tt with 20 samples, schematic). Attempt 3 is kept without
+attempt 2, and its 20 samples on the minimum-size latch are in the README's
+sign-off figures. The row is still missed and stays in ``signoff/pending``.
 
-The line rows of the kept design at the nominal corners (line bench,
-``signoff sim`` at each corner, schematic):
+The line rows of attempts 2 and 3 together at the nominal corners (line
+bench, ``signoff sim`` at each corner, schematic), before attempt 2 was taken
+out:
 
 .. list-table::
    :header-rows: 1

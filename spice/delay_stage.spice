@@ -22,14 +22,16 @@ xnsp snp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 
 
 * cross-coupling
 * The latch runs from the starved rails of the side it drives, so its strength follows vctl and never overrides the main inverters.
-* minimum width at twice minimum length, because a minimum-size latch set most of the spacing mismatch
-xpcn out_n out_p spn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak, a fraction of the main nfet, as long as xpcn
-xncn out_n out_p snn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* as xpcn
-xpcp out_p out_n spp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* as xncn
-xncp out_p out_n snp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum size, although its mismatch sets the largest share of the tap spacing error. Twice the
+* length slowed the fastest band at ss until the 800 MHz lock point sat at the top of the window.
+* minimum size
+xpcn out_n out_p spn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, a fraction of the main nfet
+xncn out_n out_p snn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width, as xpcn
+xpcp out_p out_n spp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, a fraction of the main nfet
+xncp out_p out_n snp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band loads on out_n
 * switch width scaled with its capacitor so every bit has the same time constant
