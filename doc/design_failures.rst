@@ -1009,7 +1009,13 @@ the pump and its bias with static pumps at 0.87 V, band 1, tt, schematic). In
 the loop the error rose to 20.5 ps about 12 ns after the enable, and the run
 settled 87.7 ns after ``arm``, against 30.5 ns in the sign-off run. The stacks
 add 60 transistors to ``replica_bias`` and the repeated mirrors 20 to the
-pump. Kept.
+pump. It was kept at first and then taken out. ``replica_bias`` sits in every
+deck of the line, so the stacks raised the CPU of the line, interp, pump,
+loop and model benches by about a fifth, and the clean-clone ``.ci/run`` of
+``507dc1e`` took 294 core-minutes against the 200 of the budget, while the
+row stays missed either way and the slower bias lengthens the canceller's
+enable transient. A reference at a fraction of the pump current needs a form
+with fewer devices.
 
 *Attempt 2 of row power.* Stage9's tap buffer drove nothing, yet its
 pre-driver and three drivers switched every cycle. Stage9 now drives only
@@ -1019,8 +1025,9 @@ in band 1 (vctl 0.86 V, tt, schematic), stage8's delay moved by 0.01 ps at
 most and the line drew 0.10 mW less, while stage9 with no load at all moved
 stage8 by 0.14 ps on the rising edge and 0.26 ps on the falling edge, and ref
 to fb by 0.5 ps. On top of attempt 1 the loop locked with a static error of
-1.12 ps and drew 8.127 mW. Kept. ``model_fit`` counts devices only inside the
-leaf cells, so the four devices are not in ``area.block_um2``.
+1.12 ps and drew 8.127 mW. Kept, on the earlier pump references once attempt
+1 was taken out. ``model_fit`` counts devices only inside the leaf cells, so
+the four devices are not in ``area.block_um2``.
 
 *Attempt 3 of row power.* To win back the enable transient of attempt 1, the
 mirror that feeds ``pump_bp`` and the ``pump_bp`` reference were doubled, so
@@ -1033,9 +1040,10 @@ The model bench on this form gave a smallest gain with the canceller on of
 0.0397 at ss and 0.0661 at ff, and a largest of 0.0932 and 0.277. The settling
 hardly moved for 0.054 mW, so the change was not kept.
 
-The kept form, attempts 1 and 2, was checked on the model bench at each corner
-and on the pump bench at tt and ss (``signoff sim``, schematic). The figures
-of the sign-off run of ``33ce7ad`` stand in parentheses.
+Attempts 1 and 2 together were checked on the model bench at each corner and
+on the pump bench at tt and ss (``signoff sim``, schematic), before attempt 1
+was taken out. The figures of the sign-off run of ``33ce7ad`` stand in
+parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -1078,12 +1086,11 @@ of the sign-off run of ``33ce7ad`` stand in parentheses.
      - not run
 
 The smallest gain at ff fell by 15 %, more than the pump currents moved, and
-the cause was not examined. The planted fault ``pump_sink_length.patch`` now
-shortens all six units of the sink mirror. On a patched copy the model bench
-at ff (``signoff sim``, schematic) found no lock at 400 MHz within 200 us, and
-272 of 272 starts failed, as before. The loop at ss and ff was not run on the
-kept form. At 8.127 mW the row is still missed by 0.127 mW, and it stays in
-``signoff/pending``.
+the cause was not examined. With both attempts the loop locked at ss and ff
+(loop bench, ``signoff sim`` at each corner, schematic), and the clean-clone
+``.ci/run`` of ``507dc1e`` gave 8.112 mW at tt. The design keeps attempt 2
+alone, and the row stays in ``signoff/pending`` with its figure from the
+sign-off run in the README.
 
 Tap spacing attempts
 --------------------

@@ -1,37 +1,16 @@
 .subckt pump up upb dn dnb pump_bn pump_bp out vdd vss
 
 * sink side
-* The reference runs at a sixth of the pump current, so each mirror and cascode here is six of its reference device.
-xnm1 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnm2 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnm3 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnm4 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnm5 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnm6 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ the reference device, six for a low overdrive at 240 uA
-xnc1 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
-xnc2 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
-xnc3 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
-xnc4 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
-xnc5 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
-xnc6 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.25 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six to keep 0.1 V at out = 0.55 V
+xnm nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 copy of the reference, wide for a low overdrive at 240 uA
+xnc nx ncas nm vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to keep 0.1 V at out = 0.55 V
 xnsw out dnd nx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 150 uA
 xnsr rep dnb nx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the output switch
 
 * source side
 * The cascode gate is tied to vss because the pfet threshold alone puts the
 * mirror drain about 0.6 V below vdd, which is all the headroom left at ss.
-xpm1 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpm2 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpm3 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpm4 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpm5 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpm6 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the reference device, six for drain headroom at the window top
-xpc1 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
-xpc2 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
-xpc3 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
-xpc4 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
-xpc5 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
-xpc6 px vss pm vdd sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ the reference cascode, six for the lowest source-gate drop
+xpm pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1:1 copy of the reference, wide for drain headroom at the window top
+xpc px vss pm vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for the lowest source-gate drop
 xpsw out upb px vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small drop at 150 uA
 xpsr rep upd px vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the output switch
 
@@ -39,7 +18,7 @@ xpsr rep upd px vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * Two wide diodes hold the mirror drain near 0.42 V, about one threshold
 * less the cascode body effect, so the sink current follows the source side
 * over current and temperature.
-xpbn ncas pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a ninth of the pump current against the 45 um up mirror
+xpbn ncas pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one eighth of the pump current
 xnb1 ncas ncas nb vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for near-threshold bias
 xnb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as the upper diode
 
@@ -51,14 +30,14 @@ xnl1 nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xnl2 rep nload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
 
 * replica buffer, pmos pair
-xpt ptail pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a ninth of the pump current against the 45 um up mirror
+xpt ptail pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one eighth of the pump current
 xpi1 pload out ptail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low offset and high ceiling
 xpi2 rep rep ptail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its pair
 xpl1 pload pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for mirror accuracy
 xpl2 rep pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
 
 * replica hold capacitor
-* The buffer sources or sinks only an eighth or a ninth of the pump current, so this
+* The buffer sources or sinks only one eighth of the pump current, so this
 * capacitor carries the off-side current through each pulse.
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -18,10 +18,10 @@ vss vss 0 0
 
 * stand-in for replica_bias
 vmeas_ref vdd ref_supply 0
-iref_n ref_supply pump_bn {icp/6}
-xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-iref_p pump_bp 0 {icp/6}
-xrp pump_bp pump_bp ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+iref_n ref_supply pump_bn {icp}
+xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+iref_p pump_bp 0 {icp}
+xrp pump_bp pump_bp ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * clocks through 50 ohm
 * fb starts at skew_start and moves to skew at tswitch, in a gap where both

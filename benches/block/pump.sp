@@ -10,10 +10,10 @@ rsup vdd_s vdd 2
 vss vss 0 0
 
 * stand-in for replica_bias
-iref_n vdd pump_bn {100u/6}
-xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-iref_p pump_bp 0 {100u/6}
-xrp pump_bp pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+iref_n vdd pump_bn 100u
+xrn pump_bn pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+iref_p pump_bp 0 100u
+xrp pump_bp pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * up on, dn on, both idle
 xup vdd vss vss vdd pump_bn pump_bp out_up vdd vss pump

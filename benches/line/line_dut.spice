@@ -21,20 +21,10 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 
-* pump mirror inputs on the bias outputs, the pump's six units of each mirror
-xpumpn1 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-xpumpn2 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-xpumpn3 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-xpumpn4 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-xpumpn5 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
-xpumpn6 pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.4843 as=0.4843 pd=3.92 ps=3.92
+* pump mirror inputs on the bias outputs, the pump's own device sizes
+xpumpn pump_nd pump_bn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vpumpn pump_nd 0 0.9
-xpumpp1 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpumpp2 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpumpp3 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpumpp4 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpumpp5 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpumpp6 pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpumpp pump_pd pump_bp vload vload sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 vpumpp pump_pd 0 0.9
 
 * pfd on ref and fb, armed

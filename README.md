@@ -134,7 +134,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band and the start come from them, then starts the transistor deck with the other fit decks beside it. These are the bench's own runs of the fit decks, in its own run folder (`doc/model_fit.rst`). After the transistor deck the bench runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period, preset vctl and register writes, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
 
-The loop deck holds about 1,340 transistors: 1,237 in `strobe_dll` (430 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 45 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Registers
 
