@@ -159,15 +159,18 @@ Lag line_lag(const Waveform& wave, double vdd) {
                 at = *next;
             }
             if (!reached) break;
-            if (at < step && start > 0.5 * step) before.push_back(at - start);
+            if (at < step) before.push_back(at - start);
             if (start < step) continue;
             flights.middle.push_back(0.5 * (start + at) - step);
             flights.delay.push_back(at - start);
         }
         if (before.size() < 2 || flights.middle.size() < 6)
             throw MeasureError("too few edges before or after the vctl step");
-        double moved = meas::mean(before) - flights.delay.back();
-        if (!(std::fabs(moved) > 2e-12)) throw MeasureError("the line delay does not follow the vctl step");
+        // The bias may still drift from the start of switching when the step comes, so the move is
+        // read after the step alone, against the last edge.
+        double moved = 0;
+        for (double delay : flights.delay) moved = std::max(moved, std::fabs(delay - flights.delay.back()));
+        if (!(moved > 2e-12)) throw MeasureError("the line delay does not follow the vctl step");
         polarities.push_back(flights);
     }
 

@@ -128,11 +128,11 @@ A bench runs its independent decks side by side while the machine has idle cores
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a tenth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the band of the model bench's line fit at the corner whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by its own window deck (`build/bin/band_choice`), band 1 at tt. The run lasts 470 ns (376 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a tenth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the one whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by the bench's own window deck (`build/bin/band_choice`), band 1 at tt. The bench finds it by a scan of every band at 0.85 V and a line fit of the two bands that bracket 1.25 ns there (`doc/model_fit.rst`). The run lasts 470 ns (376 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The bench runs the model bench's line fit and window deck in the sub-folder `fit/` first, since the band and the start come from them, then starts the transistor deck with the other fit decks beside it. These are the bench's own runs of the fit decks, in its own run folder (`doc/model_fit.rst`). After the transistor deck the bench runs the model from the transistor run's start and compares the settling of both runs (`doc/model.rst`). The model takes the same period, preset vctl and register writes, and at the rise of `arm` takes the transistor run's vctl. The settling time of each run is the time from the rise of `arm` until the error enters a band of a tenth of the start's step around its mean over the last 64 cycles for the last time, and `model_settle_error_pct` is the model's departure from the transistor time. No figure is printed while either run still drifts at its end.
+The loop bench does not compare the model with the transistors at present. The relock starts at D = 1.1 T, beyond the start gate's pairing range, and the canceller's enable moves the pump gain while the start settles, so the earlier comparison of the two settling times measured the start transient rather than the loop's gain (R26 in `doc/design_review.rst`). The comparison on a step of the input period in TRACK is not built yet, and `model_agreement` stands in `signoff/pending`.
 
 The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
 
