@@ -1209,3 +1209,27 @@ specification's 1.25 ns, against 51 ps before (1.199 ns in the sign-off run
 of ``33ce7ad``). At ss the line draws 4.26 mW against 4.21 mW in that
 sign-off run. The ss power of the earlier design was not rerun in the present
 decks.
+
+Bias lag fit at ss
+------------------
+
+The first lag deck read the delay's move as the mean of the edges between
+half the step time and the step against the last edge. At ss the bias was
+still drifting from the start of switching when vctl stepped at 0.80 V, by
+more than the 50 mV step moved the delay, so that move came out under 2 ps
+and the model bench stopped at ss (clean-clone ``.ci/run`` of ``bae7a07``,
+schematic). The move is now read from the edges launched after the step
+alone, against the last one, and the fit gives 6.7, 4.1 and 3.4 ns at
+0.625, 0.825 and 1.025 V at ss from the same records.
+
+Relock comparison taken out of the loop bench
+---------------------------------------------
+
+The loop bench compared the model with the transistors on the settling of
+the relock start. That start lies beyond the start gate's pairing range and
+the canceller's enable changes the pump gain while it settles, so the figure
+measured the start transient (R26), and its fit decks cost about a fifth of
+the bench's CPU once each bench ran its own. The comparison left the loop
+bench until the period step replaces it, and ``model_agreement`` stays in
+``signoff/pending``.
+

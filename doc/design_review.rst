@@ -311,12 +311,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        device after it, and removing the mismatch of either the stages or the
        tap buffers roughly halves the worst sample. Decks with one group's
        mismatch removed then showed the stages' minimum-size cross-coupled
-       latch to hold the largest share. Its devices were lengthened to
-       0.3 um, the tap pre-driver widened and the in_n dummy made a gate load
-       alone, which gives 10.61 % worst with one sample over and 2.42 % the
-       best (line bench, ``signoff sim`` at tt with 20 samples, schematic),
-       at the cost of 40 ps of the fastest delay's margin at ss. Not fixed
-       after three recorded attempts, and listed in ``signoff/pending``.
+       latch to hold the largest share. Its devices at 0.3 um with a wider
+       tap pre-driver gave 10.61 % worst with one sample over (line bench,
+       ``signoff sim`` at tt with 20 samples, schematic), but slowed the
+       fastest band at ss until the loop there no longer locked at 800 MHz,
+       so the latch is back at minimum size. With the wider pre-driver and
+       the in_n dummy as a gate load alone the sign-off run gives 11.73 %,
+       five over. Not fixed after three recorded attempts, and listed in
+       ``signoff/pending``.
      - The row ``tap_spacing`` draws 20 mismatch samples of the line bench
        in sign-off.
    * - R18
@@ -421,10 +423,12 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        band and its lock point, so their line fit runs on five vctl points
        that span the window in place of the model's seven.
      - The model bench's own ngspice CPU at every corner in the sign-off
-       run (300.5 s at tt before the lag deck was added, ``signoff sim`` at
-       tt, schematic), and the pump bench at tt, which chose band 1 and a
-       lock point of 0.869 V as before and gave the same ripple ratio of
-       0.147 (``signoff sim`` at tt, schematic).
+       run of ``CIRUN`` (CPUMODEL s), and the pump, interp and loop benches
+       at each corner, which find their band by a scan of every band at
+       0.85 V and the short grid of the two bands that bracket the period
+       there, with the same band and lock point as the whole fit at ff. The
+       own runs raised the CI run to CICPU core-minutes, over the budget of
+       200 (``ci_budget`` in ``signoff/pending``).
    * - R26
      - The settling comparison measured the relock's start transient: the
        relock starts at D = 1.1 T, beyond the start gate's pairing range, the
@@ -457,8 +461,12 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Smaller phase drivers once every interpolator input is a fixed stage
        (R18), the trailing dummy loaded only as stage 8 needs, and the pump
        reference at a fraction of the pump current by repeated mirror units.
-     - Loop bench ``power_mw`` at tt (``dll:spec:power`` in
-       ``signoff/pending`` while it misses).
+     - Loop bench ``power_mw`` at tt, 8.586 mW with stage9 loaded by the
+       tap buffer's input gates alone in the sign-off run of ``CIRUN``
+       (``dll:spec:power`` in ``signoff/pending`` while it misses). The pump
+       references at a sixth of the pump current, from five-high stacks of
+       the unit device, gave 8.112 mW but were taken out for the CPU that
+       their 60 devices cost in every line deck and for their slower bias.
    * - R29
      - A +1.5 % step of the input period on a copy of the tt loop deck (band
        1, 800 MHz, canceller on, a = 0.17) overshoots by 36 % and settles

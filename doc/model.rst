@@ -233,9 +233,9 @@ at D = 1.1 T, beyond the start gate's pairing range, and the canceller's
 enable moves the pump gain in mid-settling, so the comparison measured the
 start transient rather than the loop's gain (R26 in
 ``doc/design_review.rst``). The comparison on a step of the input period in
-TRACK replaces it, and is not built yet. The tools are kept for the relock
-as a robustness case, with the fit decks of the model bench
-(``benches/model/fit.sh``) run in the same bench.
+TRACK replaces it, and is not built yet. The relock stays a robustness case
+for the model's PFD, and the description below is of the tools as they
+stand, run by hand on a loop run's records and a fit of the same corner.
 
 ``model_settle FIT_FILE --trace trace.txt --writes writes.txt --period SECONDS
 --out RECORD`` builds the model at the run's period, with vctl at its value at

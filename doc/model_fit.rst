@@ -58,10 +58,12 @@ Bias lag
     the edges launched after the step, against the middle of each edge's
     flight, are fitted by least squares as D = final + amplitude ·
     exp(−t / lag), with the final delay and amplitude of each edge polarity
-    free and the lag shared. The lag is a first-order fit of what is at
-    least two poles (``vbn`` follows vctl faster than ``vbp``), and at
-    0.60 V the bias still drifts by about 1 ps a cycle when the step comes,
-    which lengthens the fitted lag there.
+    free and the lag shared. The move of the delay is read after the step
+    alone, because at ss the bias still drifts from the start of switching
+    when the step comes, by more than the step's own move at 0.80 V. The
+    lag is a first-order fit of what is at least two poles (``vbn`` follows
+    vctl faster than ``vbp``), and that drift lengthens the fitted lag at
+    the lowest level.
 
 Pump currents
     Two pumps are held static, one with UP on and one with DN on, with their

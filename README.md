@@ -20,73 +20,72 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `33ce7ad` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line and the line at ss, −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `CIRUN` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| line delay inside the window (ns) | 0.898 to 3.779 | 1.199 to 4.680 | 0.675 to 2.979 | covers 1.25 to 2.5 | line, window read at the corner |
-| least band overlap (%) | 26.7 | 12.4 | 44.1 | ≥ 10 | line, window read at the corner |
-| least band overlap between the margins (%) | 20.8 | 7.8 | 36.4 | not judged | line |
-| band overlap and worst spacing at −40 °C and 1.71 V (%) | | 13.4, 2.09 | | ≥ 10, ≤ 8 (judged at ss) | line |
-| worst tap spacing error, no mismatch, five input conditions (%) | 1.15 | 0.91 | 1.43 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 11.92 (5 of 20 over, best 3.36) | | | ≤ 8 | line |
-| ref to fb buffer skew (ps) | −1.5 | −2.6 | −0.8 | 10 (tap0/tap8 share) | line |
-| receiver, line and tap buffers (mW) | 4.77 | 4.21 | 5.23 | 4.3 share at tt | line |
-| interpolator INL at 800 MHz (steps) | 3.39 | 3.85 | 2.97 | ≤ 1.5 | interp, short decks |
+| line delay inside the window (ns) | 0.897 to 3.771 | 1.200 to 4.664 | 0.674 to 2.974 | covers 1.25 to 2.5 | line, window read at the corner |
+| least band overlap (%) | 26.9 | 12.7 | 44.1 | ≥ 10 | line, window read at the corner |
+| least band overlap between the margins (%) | 21.0 | | | not judged | line |
+| band overlap and worst spacing at −40 °C and 1.71 V (%) | | 13.7, 2.45 | | ≥ 10, ≤ 8 (judged at ss) | line |
+| worst tap spacing error, no mismatch, five input conditions (%) | 1.16 | 1.07 | 1.56 | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 11.73 (5 of 20 over, best 3.26) | | | ≤ 8 | line |
+| ref to fb buffer skew (ps) | −1.3 | | | 10 (tap0/tap8 share) | line |
+| line on its own supply (mW) | 4.67 | 4.11 | 5.12 | 4.3 share with the receiver at tt | line |
+| interpolator INL at 800 MHz (steps) | 3.19 | 3.55 | 2.85 | ≤ 1.5 | interp, short decks |
+| interpolator DNL at 800 MHz (steps) | 4.36 | 5.37 | 3.27 | | interp, short decks |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.8 / 18.9 | 7.3 / 15.4 | 3.2 / 3.2 | | interp, short decks |
-| power of both interpolators (mW) | 1.67 | 1.35 | 2.06 | 1.8 share at tt | interp, short decks |
-| ripple bypassed / canceller on (mV) | 6.17 / 0.91 | 4.65 / 1.92 | 6.10 / 1.77 | | pump |
-| ripple ratio | 0.147 | 0.413 | 0.291 | ≤ 0.5 (0.33 stretch) | pump |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.6 / 19.3 | 7.0 / 16.7 | 2.7 / 3.3 | | interp, short decks |
+| power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp, short decks |
+| ripple bypassed / canceller on (mV) | 6.23 / 0.91 | 4.65 / 1.97 | 6.07 / 1.76 | | pump |
+| ripple ratio | 0.145 | 0.425 | 0.290 | ≤ 0.5 (0.33 stretch) | pump |
+| ripple ratio at −40 °C and 1.71 V | | 1.090 | | ≤ 0.5 (judged at ss) | pump |
 | one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +6.7 / −5.5 | −0.1 / −11.0 | +22.5 / +13.4 | | pump |
+| static offset bypassed / on (ps) | +6.9 / −4.7 | +0.4 / −11.4 | +23.1 / +14.4 | | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 1.3 (fb early) | 12.2 (fb early) | 16.1 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | −0.2 | −11.6 | 17.4 | | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.40 | 0.34 | 0.34 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.48 | 5.13 | 0.45 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.693 | 7.482 | 9.727 | ≤ 8 at tt | loop |
-| phase error at the rise of `arm`, transistors (ps, fb late) | 113.2 | 137.0 | 71.6 | | loop |
-| settling of the start from the rise of `arm`, model / transistors (ns) | none / 30.51 | 62.02 / 97.27 | 19.12 / 81.86 | | loop |
-| model against transistors on that settling (%) | none | 36.24 | 76.64 | ≤ 20 | loop |
-| lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency | 0.028 | 0.014 | 0.048 | ≤ 0.05 | model |
+| static phase error at ref and fb (ps) | 0.8 (fb early) | 11.6 (fb early) | 16.0 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | +0.1 | −11.2 | +17.5 | | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.34 | 0.28 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.74 | 5.52 | 0.64 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.586 | 7.379 | 9.615 | ≤ 8 at tt | loop |
+| lock time from reset at 400 MHz, band search included (µs) | 5.98 | SSLOCK | 8.22 | ≤ 20 | model |
+| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0417 | SSBW | 0.0733 | ≤ 0.05 | model |
+| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 8.19 | SSOVER | 15.34 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 28.7 | 23.7 | 36.9 | ≤ 50 | model |
-| device area of every block (µm²) | 2694 | | | reported | model |
-| smallest per-cycle gain inside the margins, canceller on (largest bypassed) | 0.0457 (0.176) | 0.0385 (0.088) | 0.0779 (0.304) | 0.03 to 0.31 (architecture) | model |
+| worst static phase error over the sweep, both canceller states (ps) | 29.8 | SSSTATIC | 36.8 | ≤ 50 | model |
+| device area of every block (µm²) | 2690 | | | reported | model |
+| smallest per-cycle gain inside the margins (largest), first-order a | 0.0459 (0.167) | SSGAIN | 0.0664 (0.284) | 0.03 and the bound of the loop's delays (architecture) | model |
+| lag of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 5.28 / 2.90 / 2.36 | SSLAG | 6.16 / 2.39 / 1.90 | | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
+The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the lag of the stages' bias behind vctl, fitted at the corner from a 50 mV vctl step deck, and its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. The pump current follows the band and the canceller's state (Loop design below), so the per-cycle gain with the canceller on is at least 0.038 at ss. Power at tt is 9 % over the specification's 8 mW. The model does not follow the relock: at tt its PFD pairs each `fb` edge with the next `ref` edge after its start gate and runs vctl to ground, where the transistor PFD recovers, so no settling figure is printed, and at ff the canceller's enable step lies beyond the transistor run's settling band. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. With the bias lag in the model, a period step overshoots by up to 15 % at ff and 8 % at tt, and the −3 dB bandwidth at ff reaches 0.073 of the input, so the loop is not first order at the largest gains (R29 in `doc/design_review.rst`). The per-cycle gain is not yet designed for the bound that the lag sets, and the transistor period step and the model comparison on it are not built yet. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
-
-The settling figures come from the loop bench itself, which fits the model at its corner beside the transistor deck and runs it from the transistor run's start.
 
 The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the typical loop run and the typical line bench, those committed from the runs of the clean-clone `.ci/run` of `feece37`. Before the relock, at the left of the lock transient, the line sits in band 0 with `arm` low.
 
 ## Run time
 
-`.ci/run` on a clean clone of `33ce7ad` with an empty HOME, on an 8-core machine with nothing else running, took 31.5 minutes of wall time and 11,368 s of CPU (189 core-minutes, user and system time of every process it started), under the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine. The `spec` check took 1529 s and the planted faults 214 s. The run of `feece37`, before the narrower transfer switch, took 33.7 minutes and 191 core-minutes. The flow, the noise bench and the drawn pump and canceller are still to come, so the margin is small. On the 49.2-minute run of `9120630` (303 core-minutes) the loop ran 600 ns from a line reset, each bench ran its own fit decks and the band slip was judged at three corners.
+`.ci/run` on a clean clone of `CIRUN` with an empty HOME, on an 8-core machine with nothing else running, took CIWALL minutes of wall time and CICPUS s of CPU (CICPU core-minutes, user and system time of every process it started). That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. Against the 189 core-minutes of `33ce7ad`, every bench now runs the fit decks that it reads in its own run folder, the model bench adds the bias lag deck, and the pump bench runs a fourth time, at ss and −40 °C. The `spec` check took CISPEC s and the planted faults CIFAULTS s. The flow, the noise bench and the drawn pump and canceller are still to come.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The fit decks of a corner run once for the model, pump, interp and loop benches together (`doc/model_fit.rst`), in whichever of them reaches them first. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 489 to 546, 406 at ss and −40 °C, and 1160 for the 20 samples |
-| interp | rx, line and both interpolators with their output loads; the line fit's records for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 856 to 1136 |
-| pump | the line fit's records for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 364 to 401 |
-| loop | the line fit, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock beside the other fit decks, then the model from the run's start | 847 to 903, of which the transistor deck 749 to 781 |
-| model | the fit records of the corner (line delay at 7 vctl points in 8 bands, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts and the gain sweep of the model | 0 of its own in that run, since the loop bench had run the fit decks, about 10 of model |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | CPULINE |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | CPUINTERP |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | CPUPUMP |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | CPULOOP |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | CPUMODEL |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The faults ran the line bench with the band slip once at ss and −40 °C (396 s) and the model bench with the pump slip at three corners (221 to 329 s each, its own fit decks). No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, before the changes of this run.
+The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
-The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl and the canceller's charge gain takes 30 to 45 % off a:
+The loop is meant to be first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl and the canceller's charge gain takes 30 to 45 % off a:
 
 | bands | units bypassed | units with the canceller on |
 |---|---|---|
@@ -96,15 +95,15 @@ The loop is first order. Each input cycle the phase error shrinks by the factor 
 
 The kit's models are binned by width, so every unit is the same device. Each pump reference carries the cascode of the output it feeds, which holds UP and DN within 4 % of each other over the window at every corner, band and state (DC deck of the pump and its bias, schematic).
 
-The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic; the tt pair again in the loop bench's fit of this change). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner (schematic):
+The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic, sign-off run of `33ce7ad`). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the bias lag in the model (schematic, sign-off run of `CIRUN`):
 
-| corner | smallest a, canceller on | largest a, bypassed | worst loop bandwidth over input frequency |
-|---|---|---|---|
-| tt | 0.0459 | 0.176 | 0.028 |
-| ss | 0.0383 | 0.088 | 0.014 |
-| ff | 0.0759 | 0.304 | 0.048 |
+| corner | smallest a, canceller on | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
+|---|---|---|---|---|
+| tt | 0.0459 | 0.167 | 0.0417 | 8.19 |
+| ss | SSGAINMIN | SSGAINMAX | SSBW | SSOVER |
+| ff | 0.0664 | 0.284 | 0.0733 | 15.34 |
 
-At most 0.31 everywhere keeps the bandwidth under f_in/20, and at least 0.03 with the canceller on keeps the settling inside the lock count. K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
+At least 0.03 with the canceller on keeps the settling inside the lock count. The upper bound of 0.31 came from the bandwidth of a loop without delay and does not hold. The stages' bias trails vctl by 1.9 to 6.7 ns, and with that lag a period step overshoots by more than 5 % wherever a is large (R29). K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
 
 ![delay line tuning](doc/tuning_curves.png)
 
