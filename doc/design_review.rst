@@ -423,11 +423,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        band and its lock point, so their line fit runs on five vctl points
        that span the window in place of the model's seven.
      - The model bench's own ngspice CPU at every corner in the sign-off
-       run of ``CIRUN`` (CPUMODEL s), and the pump, interp and loop benches
+       run of ``2c115ed`` (296 to 449 s), and the pump, interp and loop benches
        at each corner, which find their band by a scan of every band at
        0.85 V and the short grid of the two bands that bracket the period
        there, with the same band and lock point as the whole fit at ff. The
-       own runs raised the CI run to CICPU core-minutes, over the budget of
+       own runs raised the CI run to 236 core-minutes, over the budget of
        200 (``ci_budget`` in ``signoff/pending``).
    * - R26
      - The settling comparison measured the relock's start transient: the
@@ -462,7 +462,7 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        (R18), the trailing dummy loaded only as stage 8 needs, and the pump
        reference at a fraction of the pump current by repeated mirror units.
      - Loop bench ``power_mw`` at tt, 8.586 mW with stage9 loaded by the
-       tap buffer's input gates alone in the sign-off run of ``CIRUN``
+       tap buffer's input gates alone in the sign-off run of ``2c115ed``
        (``dll:spec:power`` in ``signoff/pending`` while it misses). The pump
        references at a sixth of the pump current, from five-high stacks of
        the unit device, gave 8.112 mW but were taken out for the CPU that

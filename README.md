@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `CIRUN` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `2c115ed` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -48,14 +48,14 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.34 | 0.28 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.74 | 5.52 | 0.64 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.586 | 7.379 | 9.615 | ≤ 8 at tt | loop |
-| lock time from reset at 400 MHz, band search included (µs) | 5.98 | SSLOCK | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0417 | SSBW | 0.0733 | ≤ 0.05 | model |
-| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 8.19 | SSOVER | 15.34 | ≤ 5 | model |
+| lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
+| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0417 | 0.0215 | 0.0733 | ≤ 0.05 | model |
+| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 8.19 | 1.81 | 15.34 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 29.8 | SSSTATIC | 36.8 | ≤ 50 | model |
+| worst static phase error over the sweep, both canceller states (ps) | 29.8 | 23.4 | 36.8 | ≤ 50 | model |
 | device area of every block (µm²) | 2690 | | | reported | model |
-| smallest per-cycle gain inside the margins (largest), first-order a | 0.0459 (0.167) | SSGAIN | 0.0664 (0.284) | 0.03 and the bound of the loop's delays (architecture) | model |
-| lag of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 5.28 / 2.90 / 2.36 | SSLAG | 6.16 / 2.39 / 1.90 | | model |
+| smallest per-cycle gain inside the margins (largest), first-order a | 0.0459 (0.167) | 0.0396 (0.0918) | 0.0664 (0.284) | 0.03 and the bound of the loop's delays (architecture) | model |
+| lag of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 5.28 / 2.90 / 2.36 | 6.71 / 4.12 / 3.36 | 6.16 / 2.39 / 1.90 | | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the lag of the stages' bias behind vctl, fitted at the corner from a 50 mV vctl step deck, and its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
@@ -68,17 +68,17 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `CIRUN` with an empty HOME, on an 8-core machine with nothing else running, took CIWALL minutes of wall time and CICPUS s of CPU (CICPU core-minutes, user and system time of every process it started). That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. Against the 189 core-minutes of `33ce7ad`, every bench now runs the fit decks that it reads in its own run folder, the model bench adds the bias lag deck, and the pump bench runs a fourth time, at ss and −40 °C. The `spec` check took CISPEC s and the planted faults CIFAULTS s. The flow, the noise bench and the drawn pump and canceller are still to come.
+`.ci/run` on a clean clone of `2c115ed` with an empty HOME, on an 8-core machine with nothing else running, took 37.2 minutes of wall time and 14,152 s of CPU (236 core-minutes, user and system time of every process it started). That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. Against the 189 core-minutes of `33ce7ad`, every bench now runs the fit decks that it reads in its own run folder, the model bench adds the bias lag deck, and the pump bench runs a fourth time, at ss and −40 °C. The `spec` check took 1830 s and the planted faults 241 s. The flow, the noise bench and the drawn pump and canceller are still to come.
 
 Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | CPULINE |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | CPUINTERP |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | CPUPUMP |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | CPULOOP |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | CPUMODEL |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 529 to 603, 457 at ss and −40 °C, and 1262 for the 20 samples |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 932 to 1318 |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 438 to 507, and 385 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | 886 to 967 |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 296 to 449 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
 The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
@@ -95,12 +95,12 @@ The loop is meant to be first order. Each input cycle the phase error shrinks by
 
 The kit's models are binned by width, so every unit is the same device. Each pump reference carries the cascode of the output it feeds, which holds UP and DN within 4 % of each other over the window at every corner, band and state (DC deck of the pump and its bias, schematic).
 
-The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic, sign-off run of `33ce7ad`). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the bias lag in the model (schematic, sign-off run of `CIRUN`):
+The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic, sign-off run of `33ce7ad`). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the bias lag in the model (schematic, sign-off run of `2c115ed`):
 
 | corner | smallest a, canceller on | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
 |---|---|---|---|---|
 | tt | 0.0459 | 0.167 | 0.0417 | 8.19 |
-| ss | SSGAINMIN | SSGAINMAX | SSBW | SSOVER |
+| ss | 0.0396 | 0.0918 | 0.0215 | 1.81 |
 | ff | 0.0664 | 0.284 | 0.0733 | 15.34 |
 
 At least 0.03 with the canceller on keeps the settling inside the lock count. The upper bound of 0.31 came from the bandwidth of a loop without delay and does not hold. The stages' bias trails vctl by 1.9 to 6.7 ns, and with that lag a period step overshoots by more than 5 % wherever a is large (R29). K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
