@@ -146,7 +146,7 @@ Lag line_lag(const Waveform& wave, double vdd) {
 
         // each ref edge followed to fb, as long as the record holds it
         Flights flights;
-        std::vector<double> before;
+        int before = 0;
         for (double start : meas::crossings(time, wave.column("ref"), vdd / 2, edge)) {
             double at = start;
             bool reached = true;
@@ -159,12 +159,12 @@ Lag line_lag(const Waveform& wave, double vdd) {
                 at = *next;
             }
             if (!reached) break;
-            if (at < step) before.push_back(at - start);
+            if (at < step) ++before;
             if (start < step) continue;
             flights.middle.push_back(0.5 * (start + at) - step);
             flights.delay.push_back(at - start);
         }
-        if (before.size() < 2 || flights.middle.size() < 6)
+        if (before < 2 || flights.middle.size() < 6)
             throw MeasureError("too few edges before or after the vctl step");
         // The bias may still drift from the start of switching when the step comes, so the move is
         // read after the step alone, against the last edge.

@@ -78,12 +78,13 @@ fit_line_stage() {
         bands+=($(sed -n 's/^scan_bands = //p' <<< "$scan"))
     done
     [ ${#bands[@]} -gt 0 ] || { echo "model fit: the scan brackets no period at $corner" >&2; return 1; }
-    for band in $(printf '%s\n' "${bands[@]}" | sort -un); do
+    bands=($(printf '%s\n' "${bands[@]}" | sort -un))
+    for band in "${bands[@]}"; do
         bench_band_folder "line_b$band" "$band" ".csparam short_grid=1"
         bench_spawn model line_fit.sp line.log "line_b$band"
     done
     bench_join "$first" && fit_line_collect || return 1
-    printf '%s\n' "${bands[@]}" | sort -un | paste -sd, > bands.txt
+    (IFS=,; echo "${bands[*]}") > bands.txt
     cd "$back"
 }
 
