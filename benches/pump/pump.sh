@@ -13,7 +13,10 @@ bench_build pump-measure band-choice
 
 period=1.25e-9
 enable_time=150e-9
-stop=450e-9
+# 200 ns after the enable: read at 350 ns in place of 450 ns, the ripple ratio and the offset
+# with the canceller on moved by 0.0003 and 0.10 ps at ss, 0.0006 and 0.004 ps at ff and not at
+# tt (clean-clone sign-off run of 2c115ed, its waveforms cut at 350 ns)
+stop=350e-9
 
 bench_folder "$run"
 
