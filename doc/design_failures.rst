@@ -1233,3 +1233,46 @@ the bench's CPU once each bench ran its own. The comparison left the loop
 bench until the period step replaces it, and ``model_agreement`` stays in
 ``signoff/pending``.
 
+
+Run cost attempts
+-----------------
+
+The clean-clone ``.ci/run`` of ``2c115ed`` took 236 core-minutes against
+the budget of 200. Its ngspice CPU was 3,407 s in the line bench (20
+mismatch samples 1,262 s), 3,244 s in the interp bench, 2,797 s in the
+loop bench, 1,816 s in the pump bench and 1,071 s in the model bench, and
+the faults' patched copies took about 1,440 s more. Each try below was run
+on copies of that run's decks at tt, or read from its waveforms.
+
+1. Step ceilings. The loop deck ran at 51,174 time points for 470 ns, so
+   its 10 ps ceiling, not the edges, sets its cost. At a 20 ps ceiling it
+   took 388 s of CPU in place of 890 s, but the static phase error moved
+   from -0.83 to -4.30 ps and the differential figure from 0.06 to
+   -3.29 ps; at 25 ps it read +1.35 ps, at 15 ps and at 20 ps with
+   ``xtrtol`` 3 or 5 it took longer than 660 s, and at 5 ps ngspice stopped
+   with a time step too small in the logic's supply. A period step of
+   1.5 % moves the error by 19 ps, so a 5 % overshoot is 0.9 ps and the
+   loop deck keeps its 10 ps ceiling. The pump loop at 20 ps took 166 s in
+   place of 391 s but moved the ripple ratio from 0.145 to 0.132 and the
+   bypassed offset from 6.9 to 3.4 ps, so it keeps 10 ps too. The
+   interpolator pieces at 800 MHz at 25 ps in place of 12.5 ps took 314 s
+   in place of 619 s at tt with the INL at 3.179 in place of 3.187 steps,
+   the DNL at 4.331 in place of 4.363 and the duty error at 5.27 in place of
+   5.37 %; the same piece at 400 MHz at 50 ps moved the edge displacement
+   from 2.3 to 8.2 ps, so both rates now use 25 ps.
+2. Shorter runs. Read from the pump loop's waveforms cut at 350 ns, the
+   ripple ratio and the offset with the canceller on moved by at most
+   0.0006 and 0.10 ps at tt, ss and ff, so the pump loop now stops at
+   350 ns. The loop deck cut at 440 ns still locked at every corner, but
+   at ss its error drifted by 1.1 ps over the last 128 cycles, and at
+   410 ns ``locked`` fell to 0, so it keeps 470 ns. The line's lock search
+   read at the 12th to 16th ref edge in place of the 20th moved the delay by
+   up to 1.1 ps while the receiver's common mode still settled, so its runs
+   keep 30 ns.
+3. Fewer search runs. The line's lock search stops within 2e-4 of a period;
+   where only the spacing is read (the mismatch samples and the four
+   corners of the input range) it now stops within 8e-4, which moves each
+   spacing error by at most 0.08 %, and the samples take their first step
+   at band 1's measured delay gain (1.1 ns/V) in place of 1 ns/V. A copy of
+   the first sample's deck at tt without mismatch then took two runs and
+   41 s in place of three runs and 67 s.
