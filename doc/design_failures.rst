@@ -1241,8 +1241,9 @@ The clean-clone ``.ci/run`` of ``2c115ed`` took 236 core-minutes against
 the budget of 200. Its ngspice CPU was 3,407 s in the line bench (20
 mismatch samples 1,262 s), 3,244 s in the interp bench, 2,797 s in the
 loop bench, 1,816 s in the pump bench and 1,071 s in the model bench, and
-the faults' patched copies took about 1,440 s more. Each try below was run
-on copies of that run's decks at tt, or read from its waveforms.
+the faults' patched copies took about 1,440 s more. The tries below were
+first run on copies of that run's decks at tt, or read from its waveforms,
+then together in the clean-clone ``.ci/run`` of ``490f338``.
 
 1. Step ceilings. The loop deck ran at 51,174 time points for 470 ns, so
    its 10 ps ceiling, not the edges, sets its cost. At a 20 ps ceiling it
@@ -1257,22 +1258,38 @@ on copies of that run's decks at tt, or read from its waveforms.
    bypassed offset from 6.9 to 3.4 ps, so it keeps 10 ps too. The
    interpolator pieces at 800 MHz at 25 ps in place of 12.5 ps took 314 s
    in place of 619 s at tt with the INL at 3.179 in place of 3.187 steps,
-   the DNL at 4.331 in place of 4.363 and the duty error at 5.27 in place of
-   5.37 %; the same piece at 400 MHz at 50 ps moved the edge displacement
-   from 2.3 to 8.2 ps, so both rates now use 25 ps.
+   but in the sign-off run the ff pieces took 586 and 575 s in place of 322
+   and 302 s, and the interp bench 3,952 s in all, so the ceiling went back
+   to a hundred steps a cycle.
 2. Shorter runs. Read from the pump loop's waveforms cut at 350 ns, the
    ripple ratio and the offset with the canceller on moved by at most
    0.0006 and 0.10 ps at tt, ss and ff, so the pump loop now stops at
-   350 ns. The loop deck cut at 440 ns still locked at every corner, but
-   at ss its error drifted by 1.1 ps over the last 128 cycles, and at
-   410 ns ``locked`` fell to 0, so it keeps 470 ns. The line's lock search
-   read at the 12th to 16th ref edge in place of the 20th moved the delay by
-   up to 1.1 ps while the receiver's common mode still settled, so its runs
-   keep 30 ns.
-3. Fewer search runs. The line's lock search stops within 2e-4 of a period;
-   where only the spacing is read (the mismatch samples and the four
-   corners of the input range) it now stops within 8e-4, which moves each
-   spacing error by at most 0.08 %, and the samples take their first step
-   at band 1's measured delay gain (1.1 ns/V) in place of 1 ns/V. A copy of
-   the first sample's deck at tt without mismatch then took two runs and
-   41 s in place of three runs and 67 s.
+   350 ns; the sign-off run of ``490f338`` gave the same ripple ratios
+   (0.1453, 0.4246, 0.2902). The loop deck cut at 440 ns still locked at
+   every corner, but at ss its error drifted by 1.1 ps over the last 128
+   cycles, and at 410 ns ``locked`` fell to 0, so it keeps 470 ns. The
+   line's lock search read at the 12th to 16th ref edge in place of the
+   20th moved the delay by up to 1.1 ps while the receiver's common mode
+   still settled, so its runs keep 30 ns.
+3. Fewer search runs. Where only the spacing is read (the mismatch samples
+   and the four corners of the input range), the line's search was let
+   stop within 8e-4 of a period in place of 2e-4. A delay off by a fraction
+   e of the period lands whole on the step from fb to the next tap1, so that
+   step moves by 800 e %, and the ss corners of the input range read
+   1.61 % in place of 1.07 % in the sign-off run of ``490f338``; every
+   search stops within 2e-4 again. The samples keep a first step at band
+   1's measured delay gain (1.1 ns/V) in place of 1 ns/V, which took a copy
+   of the first sample's deck at tt without mismatch to lock in two runs
+   and 41 s in place of three runs and 67 s; over the 20 samples at the
+   2e-4 stop (``signoff sim signoff/dll.toml line --corner tt`` on the
+   current tree) the searches took 3.8 runs on average in place of 4.1, a
+   small gain, with the same worst spacing (11.73 %, 5 of 20 over).
+4. The machine's load. The sign-off run of ``490f338`` took 44.9 minutes of
+   wall time and 16,592 s of CPU (277 core-minutes). Its loop deck at tt ran
+   the same 51,174 time points as in the run of ``2c115ed`` but took 1,195 s
+   of CPU in place of 890 s, while an interpolator piece run alone after it
+   took 90 s against 91 s inside it. The CPU that the same deck reports
+   thus moved by a third from one sign-off run to the next, with a load
+   that the machine's own counters do not show (its steal time stayed
+   near zero); up to 18 ngspice runs went on at once on its 8 cores. No
+   figure here comes from a run on a machine of two cores.

@@ -386,16 +386,22 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        puts the band's delay a tenth of a period late, and a new CTRL bit,
        relock, takes ``dll_ctrl`` from IDLE straight to LOCKING in the
        written band without a line reset, so the run lasts 470 ns in place of
-       600 ns. The fit decks of a corner run once for the model, pump, interp
-       and loop benches together, through a cache keyed by everything they
-       read. The interp searches start from the line fit's band and lock
+       600 ns. The fit decks of a corner first ran once for the model, pump,
+       interp and loop benches together, through a cache, which R25 removed:
+       each bench now runs its own. The interp searches start from the line fit's band and lock
        point, and the sweep steps every six cycles in four decks. The band
        slip is judged at ss and −40 °C alone. In the clean-clone
        ``.ci/run`` of ``feece37`` the loop's transistor deck took 788 to
        897 s of CPU a corner and the interp bench 860 to 1191 s, no deck
        passed 30 minutes, and the whole run took 33.7 minutes on 8 cores and
        191 core-minutes, against 200 (31.5 minutes and 189 core-minutes for
-       ``33ce7ad``). The two-run form is not needed at any corner.
+       ``33ce7ad``). The two-run form is not needed at any corner. With
+       each bench's own fit decks the clean-clone runs of ``2c115ed`` and
+       ``490f338`` took 236 and 277 core-minutes (37.2 and 44.9 minutes on 8
+       cores), the same loop deck taking a third more CPU in the second; the
+       pump loop now stops at 350 ns, and the cuts tried are in
+       ``doc/design_failures.rst`` (run cost attempts). The budget stays
+       open as ``ci_budget``.
      - The clean-clone ``.ci/run`` with its times in the README, the logic
        bench case ``held_vctl_relock`` and the loop runs at tt, ss and ff.
    * - R23

@@ -111,10 +111,9 @@ BEGIN {
     printf "stop %.6e\n", finish > schedule
 
     printf ".csparam period={period}\n.csparam supply={vdd}\n"
-    # A step ceiling of 25 ps at both rates: at 400 MHz a ceiling of 50 ps scattered the edges
-    # of one code by up to 9 ps, which the displacement read as movement, while at 800 MHz
-    # 25 ps gave the INL, DNL and duty error of a 12.5 ps ceiling within 2 % at half the CPU.
-    printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, 25e-12
+    # A hundred steps a cycle at most, because at 25 the edges of one code scattered by up to
+    # 12 ps at 400 MHz, which the displacement read as movement.
+    printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, period / 100
     printf ".csparam search_stop=%.6e\n.csparam search_step=%.6e\n", 5.5 * period, period / 200
 
     printf "vvctl vctl 0 pwl(%s)\n", vctl

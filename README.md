@@ -39,7 +39,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp, short decks |
 | ripple bypassed / canceller on (mV) | 6.23 / 0.91 | 4.65 / 1.97 | 6.07 / 1.76 | | pump |
 | ripple ratio | 0.145 | 0.425 | 0.290 | ≤ 0.5 (0.33 stretch) | pump |
-| ripple ratio at −40 °C and 1.71 V | | 1.090 | | ≤ 0.5 (judged at ss) | pump |
+| ripple ratio at −40 °C and 1.71 V | | 1.103 (run of `490f338`, pump loop read at 350 ns; 1.090 at 450 ns) | | ≤ 0.5 (judged at ss) | pump |
 | one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump |
 | static offset bypassed / on (ps) | +6.9 / −4.7 | +0.4 / −11.4 | +23.1 / +14.4 | | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
@@ -70,6 +70,8 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 `.ci/run` on a clean clone of `2c115ed` with an empty HOME, on an 8-core machine with nothing else running, took 37.2 minutes of wall time and 14,152 s of CPU (236 core-minutes, user and system time of every process it started). That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. Against the 189 core-minutes of `33ce7ad`, every bench now runs the fit decks that it reads in its own run folder, the model bench adds the bias lag deck, and the pump bench runs a fourth time, at ss and −40 °C. The `spec` check took 1830 s and the planted faults 241 s. The flow, the noise bench and the drawn pump and canceller are still to come.
 
+The clean-clone `.ci/run` of `490f338` (same set-up, exit 0, SIGNOFF OPEN, `spec` 18 of 32 in 2180 s, faults 3 of 3) took 44.9 minutes of wall time and 16,592 s of CPU (277 core-minutes). It tried three cuts (`doc/design_failures.rst`, run cost attempts): a 25 ps step ceiling in the interpolator pieces, which doubled their CPU at ff and was taken out again; spacing-only line searches stopping within 8e-4 of a period, which moved the spacing at the corners of the input range by up to 0.54 % and was taken out again; and the pump loop read at 350 ns in place of 450 ns, which kept its ripple ratios to four digits and stays. Its loop deck ran the same time points as in `2c115ed` and took a third more CPU, so the CPU a run reports also follows the load of the machine. The commit after it, with the two cuts taken out, has not been run whole on a clean clone; its line bench at tt with its 20 samples ran under `signoff sim signoff/dll.toml line --corner tt` and gave the rows of `2c115ed` (spacing over the samples 3.27 to 11.73 %, 5 of 20 over; 1.16 % over the five input conditions). The figures in the table above come from the run of `2c115ed`, whose decks are those of the current tree but for the pump loop's shorter run.
+
 Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
@@ -81,7 +83,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 296 to 449 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took about 40 % less CPU but moved the static phase error by 1.8 ps (`doc/design_failures.rst`), so the ceiling stays. `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
