@@ -10,18 +10,16 @@ measure="$root/build/bin/line_measure"
 bench_folder "$run"
 rm -f sweep_1?? lock_1??
 
-# The search stops within 2e-4 of a period (0.25 ps) at every condition. A delay off by a fraction
-# e of the period lands whole on the step from fb to the next tap1, which moves that step's error
-# by 800 e %: at 8e-4 the corners of the input range at ss read up to 0.54 % apart (clean-clone
+# Every search stops within 2e-4 of a period (0.25 ps, in line_lock.sp). A delay off by a fraction
+# e of the period lands whole on the step from fb to the next tap1, moving that step's error by
+# 800 e %: at 8e-4 the corners of the input range at ss read up to 0.54 % apart (clean-clone
 # sign-off run of 490f338), so no search stops earlier.
-tolerance=2e-4
 
 # A mismatch sample measures only the spacing at the default input, from the middle of band 1,
 # with a first step at the delay gain of band 1 near 0.86 V (1.09 to 1.10 ns/V at tt, line bench).
 if [ -n "${SIGNOFF_SEED:-}" ]; then
     printf '.csparam start_band=1\n.csparam start_vctl=0.85\n.csparam start_gain=1.1e-9\n' > start.spice
     printf '.csparam first_condition=0\n.csparam conditions=1\n' >> start.spice
-    printf '.csparam tolerance=%s\n' "$tolerance" >> start.spice
     bench_ngspice line line_lock.sp lock.log
     "$measure" lock --period "$period" --vdd "$vdd" --conditions 1 --edge 20 --spacing-only .
     echo "ngspice_cpu_s = $cpu_total"
@@ -49,8 +47,8 @@ mv sweep_b?/sweep_1?? .
 # the default input (condition 0) and the four corners of the input range, one run each, side by side
 for condition in 0 1 2 3 4; do
     mkdir -p "lock_c$condition"
-    { cat plan.spice; printf '.csparam first_condition=%d\n.csparam conditions=%d\n' "$condition" $((condition + 1))
-      printf '.csparam tolerance=%s\n' "$tolerance"; } > "lock_c$condition/start.spice"
+    { cat plan.spice; printf '.csparam first_condition=%d\n.csparam conditions=%d\n' "$condition" $((condition + 1)); } \
+        > "lock_c$condition/start.spice"
     bench_spawn line line_lock.sp lock.log "lock_c$condition"
 done
 if ! bench_join; then

@@ -1,7 +1,6 @@
 line bench, vctl search for a delay of one period at 800 MHz, then the taps at that point
 * run by benches/line/line.sh in a run folder holding header.spice, cells.spice, start.spice
-* and a link to spice/; start.spice gives the start band and vctl, the conditions to run and
-* the search's tolerance on the delay error, as a fraction of the period
+* and a link to spice/
 
 .include header.spice
 .include cells.spice
@@ -126,7 +125,7 @@ while condition < conditions
       end
       let lastside = -1
     end
-    if abs(err) < tolerance & iteration > 0
+    if abs(err) < 2e-4 & iteration > 0
       break
     end
     if vc > 1.2499 & err > 0
@@ -143,7 +142,7 @@ while condition < conditions
       let vc = 0.45
     end
     * a start already on target still takes a second point 5 mV away, for the delay gain
-    if iteration = 0 & abs(err) < tolerance
+    if iteration = 0 & abs(err) < 2e-4
       let vc = vc + 0.005
     end
     let iteration = iteration + 1
