@@ -7,6 +7,7 @@ vdd=${SIGNOFF_VDD:?}
 header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 cpu_total=0
+nodesets_made=
 
 # corners run side by side, so one build at a time
 bench_build() {
@@ -25,6 +26,26 @@ bench_folder() {
     ln -sfn "$root/benches" benches
     ln -sfn "$root/build" build
     ln -sfn "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" stdcells.spice
+    if [ "$(pwd -P)" = "$(realpath -m "$run")" ]; then
+        [ -n "$nodesets_made" ] || bench_nodesets
+    else
+        cp "$(realpath -m "$run")/nodeset.spice" nodeset.spice
+    fi
+}
+
+# The line's operating point at the corner, written once a bench run as nodesets for every deck
+# on line_dut.spice. Without them each transient of those decks found its operating point by
+# gmin stepping, about 1,500 Newton iterations against 7 to 100 from the nodesets, because the
+# receiver's common-mode loop and the stage latches keep plain Newton from converging.
+bench_nodesets() {
+    rm -f op.txt nodeset.spice
+    bench_ngspice line line_op.sp op.log || return 1
+    awk 'NF == 3 && $2 == "=" && $1 !~ /#/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' op.txt > nodeset.spice
+    if [ "$(wc -l < nodeset.spice)" -lt 100 ]; then
+        echo "bench: the line's operating point gave $(wc -l < nodeset.spice) node voltages at $corner" >&2
+        return 1
+    fi
+    nodesets_made=1
 }
 
 # deck from the bench's folder, run in the current folder; its CPU adds to cpu_total

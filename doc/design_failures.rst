@@ -1293,3 +1293,22 @@ then together in the clean-clone ``.ci/run`` of ``490f338``.
    that the machine's own counters do not show (its steal time stayed
    near zero); up to 18 ngspice runs went on at once on its 8 cores. No
    figure here comes from a run on a machine of two cores.
+5. Operating points. Every transient of a deck on the line's test circuit
+   (line sweep, line lock search, line fit, bias lag) began with an
+   operating point that plain Newton could not find: the receiver's
+   common-mode loop and the stage latches swing from one iteration to the
+   next, so ngspice fell back to gmin stepping at about 1,500 to 4,400
+   Newton iterations (36 points over tt, ss, ff and ss at -40 C, bands 0, 3
+   and 7, vctl 0.35 to 1.4 V), against about 600 for the transient that
+   followed in a line fit deck. Nodesets taken from the block's own
+   published levels were tried first and converged in about 60 iterations
+   at tt and ss but not at ff, where the latches still swung. Each bench
+   run now solves the line's operating point once at its corner
+   (``benches/line/line_op.sp``) and hands every node voltage to its decks
+   as nodesets, which take 7 to 100 iterations at every one of the 36
+   points. The line bench at tt with its 20 samples then gave the same
+   figures to four digits and took 2,159 s of ngspice CPU in place of
+   2,853 s, and the model bench at tt the same figures in 353 s in place
+   of 398 s (``signoff sim`` at tt, schematic). The pump fit deck, whose
+   bias alone was tried with fixed nodesets, saved only 10 to 15 % of its
+   iterations and was left as it was.

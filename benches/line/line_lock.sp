@@ -7,6 +7,7 @@ line bench, vctl search for a delay of one period at 800 MHz, then the taps at t
 .include spice/delay_line.spice
 .param cm=0.75 swing=0.2 period=1.25n
 .include benches/line/line_dut.spice
+.include nodeset.spice
 .include start.spice
 .option method=trap klu
 .csparam vddc={vdd}

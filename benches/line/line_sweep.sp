@@ -7,6 +7,7 @@ line bench, delay of the line against band and vctl
 .include spice/delay_line.spice
 .param cm=0.75 swing=0.2 period=10n
 .include benches/line/line_dut.spice
+.include nodeset.spice
 .option method=trap klu
 .csparam vddc={vdd}
 * first_band, last_band and dfast_start: the bands of this run and a guess at the first one's fastest delay

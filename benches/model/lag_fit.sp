@@ -6,6 +6,7 @@ model fit, line delay trailing a vctl step through the stage bias
 .include spice/delay_line.spice
 .param cm=0.75 swing=0.2 period=1.25n
 .include benches/line/line_dut.spice
+.include nodeset.spice
 .option method=trap klu
 .csparam vddc={vdd}
 
