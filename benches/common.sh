@@ -48,9 +48,10 @@ bench_nodesets() {
     nodesets_made=1
 }
 
-# deck from the bench's folder, run in the current folder; its CPU adds to cpu_total
+# deck from the bench's folder, run in the current folder once a core is free; its CPU adds to cpu_total
 bench_ngspice() {
     local bench=$1 deck=$2 log=$3 cpu wall
+    bench_wait_core
     cp "$root/benches/$bench/$deck" "$deck"
     "$root/benches/run_ngspice.sh" "$deck" "$log" || return 1
     read -r cpu wall < "$log.time"
@@ -58,9 +59,9 @@ bench_ngspice() {
     cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { print a + b }')
 }
 
-# Decks of a bench that do not depend on one another run side by side. The first always
-# starts; each further one waits until fewer ngspice runs than cores are going on the
-# machine, so a bench never takes a core that another bench of the same sign-off holds.
+# Decks of a bench that do not depend on one another run side by side, and every deck waits
+# until fewer ngspice runs than cores are going on the machine, because signoff runs several
+# benches at once and a deck took about a quarter more CPU with twice as many runs as cores.
 # BENCH_JOBS, when set, also caps the bench's own decks at once on a machine shared with others.
 # Every transistor bench runs ngspice through run_ngspice.sh, whose processes are counted
 # by their command line (their name is bash's).
@@ -68,6 +69,19 @@ bench_jobs=()
 
 ngspice_running() {
     grep -las 'benches/run_ngspice[.]sh' /proc/[0-9]*/cmdline | wc -l
+}
+
+# signoff sets OMP_NUM_THREADS=1, which nproc would take for the core count
+bench_cores() {
+    env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc
+}
+
+bench_wait_core() {
+    local cores
+    cores=$(bench_cores)
+    while [ "$(ngspice_running)" -ge "$cores" ]; do
+        sleep 2
+    done
 }
 
 own_running() {
@@ -79,14 +93,13 @@ own_running() {
 }
 
 # deck from the bench's folder, run in the background in FOLDER: "." or a new folder made like
-# the run folder. signoff sets OMP_NUM_THREADS=1, which nproc would take for the core count.
+# the run folder
 bench_spawn() {
-    local bench=$1 deck=$2 log=$3 folder=$4 cores
-    cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-    while [ "$(own_running)" -ge 1 ] &&
-        { [ "$(ngspice_running)" -ge "$cores" ] || [ "$(own_running)" -ge "${BENCH_JOBS:-$cores}" ]; }; do
+    local bench=$1 deck=$2 log=$3 folder=$4
+    while [ "$(own_running)" -ge "${BENCH_JOBS:-$(bench_cores)}" ]; do
         sleep 2
     done
+    bench_wait_core
     # "." is the run folder, set up already, where other decks may be reading
     [ "$folder" = . ] || (bench_folder "$folder")
     cp "$root/benches/$bench/$deck" "$folder/$deck"
