@@ -1312,3 +1312,15 @@ then together in the clean-clone ``.ci/run`` of ``490f338``.
    of 398 s (``signoff sim`` at tt, schematic). The pump fit deck, whose
    bias alone was tried with fixed nodesets, saved only 10 to 15 % of its
    iterations and was left as it was.
+6. Runs beyond the cores. The first deck of each bench run started at once,
+   and the others once fewer ngspice runs than cores were going, so with
+   eight bench runs at a time the machine held up to 18 runs on its 8 cores.
+   Sixteen copies of a line fit deck at once took 24.6 s of CPU each, eight
+   copies 19.3 s. Every deck now waits for a free core. The clean-clone
+   ``.ci/run`` of ``e3a85b1``, with this and the nodesets of item 5, took
+   37.6 minutes of wall time and 14,177 s of CPU (236 core-minutes), as much
+   as the run of ``2c115ed``: the line bench took 1,979 s in place of
+   2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks,
+   which had not changed, took 3,218 s in place of 2,797 s. The CPU that a
+   deck reports on this machine moves by up to a sixth from run to run,
+   about as much as these cuts save, and the budget stays missed.

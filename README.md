@@ -68,22 +68,22 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `2c115ed` with an empty HOME, on an 8-core machine with nothing else running, took 37.2 minutes of wall time and 14,152 s of CPU (236 core-minutes, user and system time of every process it started). That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. Against the 189 core-minutes of `33ce7ad`, every bench now runs the fit decks that it reads in its own run folder, the model bench adds the bias lag deck, and the pump bench runs a fourth time, at ss and −40 °C. The `spec` check took 1830 s and the planted faults 241 s. The flow, the noise bench and the drawn pump and canceller are still to come.
+`.ci/run` on a clean clone of `e3a85b1` with an empty HOME, on an 8-core machine with nothing else running, took 37.6 minutes of wall time and 14,177 s of CPU (236 core-minutes, user and system time of every process it started), with exit 0 and SIGNOFF OPEN. The `spec` check took 1817 s and the planted faults 254 s. That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its figures equal those of the table above, from `2c115ed`, to the precision shown.
 
-The clean-clone `.ci/run` of `490f338` (same set-up, exit 0, SIGNOFF OPEN, `spec` 18 of 32 in 2180 s, faults 3 of 3) took 44.9 minutes of wall time and 16,592 s of CPU (277 core-minutes). It tried three cuts (`doc/design_failures.rst`, run cost attempts): a 25 ps step ceiling in the interpolator pieces, which doubled their CPU at ff and was taken out again; spacing-only line searches stopping within 8e-4 of a period, which moved the spacing at the corners of the input range by up to 0.54 % and was taken out again; and the pump loop read at 350 ns in place of 450 ns, which kept its ripple ratios to four digits and stays. Its loop deck ran the same time points as in `2c115ed` and took a third more CPU, so the CPU a run reports also follows the load of the machine. The commit after it, with the two cuts taken out, has not been run whole on a clean clone; its line bench at tt with its 20 samples ran under `signoff sim signoff/dll.toml line --corner tt` and gave the rows of `2c115ed` (spacing over the samples 3.27 to 11.73 %, 5 of 20 over; 1.16 % over the five input conditions). The figures in the table above come from the run of `2c115ed`, whose decks are those of the current tree but for the pump loop's shorter run.
+Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), but a second deck of a bench starts only while fewer ngspice runs than cores are going on the machine, so a bench never takes a core that another bench of the same sign-off holds. The CPU column is the ngspice CPU of each corner in that run, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `e3a85b1`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 529 to 603, 457 at ss and −40 °C, and 1262 for the 20 samples |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 932 to 1318 |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 438 to 507, and 385 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | 886 to 967 |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 296 to 449 |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 445 to 566, 466 at ss and −40 °C, and 1211 for the 20 samples (33 to 88 each) |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 1001 to 1357 |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 390 to 432, and 343 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | 1055 to 1097 |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 293 to 365 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C (445 s) and the model bench with the pump slip at three corners (890 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
