@@ -400,8 +400,10 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        ``490f338`` took 236 and 277 core-minutes (37.2 and 44.9 minutes on 8
        cores), the same loop deck taking a third more CPU in the second; the
        pump loop now stops at 350 ns, and the cuts tried are in
-       ``doc/design_failures.rst`` (run cost attempts). The budget stays
-       open as ``ci_budget``.
+       ``doc/design_failures.rst`` (run cost attempts). With the line's
+       operating point given to its decks as nodesets and every deck waiting
+       for a free core, the run of ``e3a85b1`` took 236 core-minutes again
+       (37.6 minutes on 8 cores). The budget stays open as ``ci_budget``.
      - The clean-clone ``.ci/run`` with its times in the README, the logic
        bench case ``held_vctl_relock`` and the loop runs at tt, ss and ff.
    * - R23
