@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit settle headers crossings dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit settle model-step headers crossings dev-behavioural clean
 
 all: loop
 
@@ -165,6 +165,12 @@ $(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
 
 settle: $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle
+
+model-step: $(BUILD)/bin/model_step
+
+$(BUILD)/bin/model_step: model/step_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MEAS_SOURCES) $(MEAS_HEADERS) $(MODEL_LOGIC)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/step_run.cpp $(MODEL_SOURCES) $(MEAS_SOURCES) $(MODEL_LOGIC) -pthread
 
 $(BUILD)/bin/model_settle: model/settle_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(SETTLE_SOURCES) $(SETTLE_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)

@@ -1233,6 +1233,24 @@ the bench's CPU once each bench ran its own. The comparison left the loop
 bench until the period step replaces it, and ``model_agreement`` stays in
 ``signoff/pending``.
 
+Attempt 3 of row model_agreement is the period step. The loop bench now runs
+the model's fit decks beside the transistor deck, and once the loop has held
+lock for 128 cycles the input period steps by +1.5 % at 470 ns and the run
+goes on to 630 ns. The model is started at the same band with the canceller
+on, settles at its own lock and is given the same step. The transistors
+settle into 10 % of the step in 45.67 ns at tt, 68.51 ns at ss and 45.67 ns
+at ff, the model in 13.96, 67.24 and 12.69 ns, so the comparison gives 69.44,
+1.85 and 72.22 % (``signoff sim`` at each corner, schematic). Where the gain
+is small (ss, a near 0.04) both are first order and agree. At tt and ff the
+transistors' error holds for about four cycles after the step, then swings
+past its final value by 35 and 49 % of the step and rings with a period of
+about 30 cycles, while the model overshoots by 5.8 and 7.2 % and settles in
+11 and 10 cycles. The model's fitted lag of the stages' bias (2.9 ns at
+0.825 V at tt) and its own delays are too short for that ring, which needs
+about four cycles of delay with a lag of a few cycles at a = 0.17. The next
+step is a fit of the delay and lag from the transistors' own step response
+at each corner, and the gain bound that those delays set (R29).
+
 
 Run cost attempts
 -----------------

@@ -448,7 +448,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        by 1.5 % each way, and compare the decay of the error on transistors
        with the model started from the transistors' state at the step. The
        relock stays as a robustness case for the model's PFD.
-     - Not built yet (``dll:spec:model_agreement`` in ``signoff/pending``).
+     - The loop bench's period step at 470 ns (+1.5 %, canceller on) and
+       ``model_settle_error_pct`` against the model given the same step:
+       69.44 % at tt, 1.85 % at ss and 72.22 % at ff (``signoff sim`` at
+       each corner, schematic), so ``dll:spec:model_agreement`` stays in
+       ``signoff/pending``. The g++ test with half the model's gain fails
+       the 20 % as it should (``tests/meas_test.cpp``). The relock case for
+       the model's PFD, the -1.5 % step and the bypassed state are not built
+       yet.
    * - R27
      - At ss, -40 C and 1.71 V the canceller raises the ripple (ratio 1.107,
        pump bench there): phi4 ends after ref and phi1 opens late, so the pump
@@ -494,6 +501,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        and 1.025 V), 0.12 % and 0.021 at ss, and 15.2 % and 0.073 at ff
        (``signoff sim`` at each corner, schematic), so ``loop_bandwidth``
        misses at ff once the lag and the exact -3 dB point are counted. The
-       circuit changes and the transistor period step are not built yet
+       loop bench's period step overshoots by 35.12 % at tt, 0.57 % at ss
+       and 48.63 % at ff (``signoff sim`` at each corner, schematic), far
+       more than the model shows. The circuit changes are not built yet
        (``dll:spec:step_overshoot``, ``dll:spec:step_overshoot_sweep`` and
        ``dll:spec:loop_bandwidth`` in ``signoff/pending``).

@@ -18,11 +18,19 @@ struct Options {
     double settle_limit = 2e-12;
     std::size_t figure_cycles = 64;
     std::size_t lock_cycles = 128;
+    double step_time = 0;  // none when zero
+    double step_ratio = 0;
+    std::size_t pattern_cycles = 8;
+    std::size_t final_cycles = 32;
+    std::size_t step_cycles = 96;
+    double model_settle = 0;  // the model's settling after the same step, none when zero
 };
 
 Options parse(int argc, char** argv) {
     auto line = meas::parse_command_line(
-        argc, argv, 1, {"--period", "--vdd", "--lock-limit", "--settle-limit", "--figure-cycles", "--lock-cycles"},
+        argc, argv, 1,
+        {"--period", "--vdd", "--lock-limit", "--settle-limit", "--figure-cycles", "--lock-cycles", "--step-time",
+         "--step-ratio", "--model-settle-ns"},
         {"--bypass"});
     Options options;
     options.file = line.positional;
@@ -33,11 +41,18 @@ Options parse(int argc, char** argv) {
     options.settle_limit = line.number("--settle-limit", options.settle_limit);
     options.figure_cycles = static_cast<std::size_t>(line.number("--figure-cycles", options.figure_cycles));
     options.lock_cycles = static_cast<std::size_t>(line.number("--lock-cycles", options.lock_cycles));
+    options.step_time = line.number("--step-time", options.step_time);
+    options.step_ratio = line.number("--step-ratio", options.step_ratio);
+    options.model_settle = line.number("--model-settle-ns", 0) * 1e-9;
     if (options.file.empty()) throw meas::MeasureError("no waveform file given");
     if (options.period <= 0) throw meas::MeasureError("--period must be positive");
     if (options.vdd <= 0) throw meas::MeasureError("--vdd must be positive");
     if (options.figure_cycles < 2 || options.lock_cycles < options.figure_cycles)
         throw meas::MeasureError("cycle counts must satisfy 2 <= figure cycles <= lock cycles");
+    if (options.step_time < 0 || (options.step_time > 0) != (options.step_ratio != 0))
+        throw meas::MeasureError("--step-time and --step-ratio come together, with a positive time");
+    if (options.model_settle < 0 || (options.model_settle > 0 && options.step_time == 0))
+        throw meas::MeasureError("--model-settle-ns must be positive and needs the period step");
     return options;
 }
 
@@ -77,6 +92,56 @@ double high_share(const std::vector<double>& time, const std::vector<double>& fl
     return static_cast<double>(high) / inside;
 }
 
+// The input period steps at step_time, right after the lock window (BEFORE). Each error after
+// the step is corrected by the error's own pattern over pattern_cycles (the divided clock's
+// period), read across that window, and the overshoot is the largest excursion past the final
+// error against the step.
+struct StepFigures {
+    double jump = 0;         // first error after the step less the mean before it
+    double overshoot = 0;    // share of the step
+    double settle_time = 0;  // into 10 % of the step around the final error
+    double final_shift = 0;  // final error less the mean before the step
+};
+
+StepFigures step_response(const std::vector<double>& before, const std::vector<double>& after, double step,
+                          double period_after, const Options& options) {
+    if (after.size() < options.step_cycles)
+        throw meas::MeasureError("only " + std::to_string(after.size()) + " cycles after the period step, fewer than " +
+                                 std::to_string(options.step_cycles));
+    if (before.size() < options.pattern_cycles) throw meas::MeasureError("too few cycles before the period step");
+    double level = meas::mean(before);
+    std::vector<double> pattern(options.pattern_cycles, 0.0);
+    std::vector<std::size_t> count(options.pattern_cycles, 0);
+    std::size_t first = before.size() - before.size() / options.pattern_cycles * options.pattern_cycles;
+    for (std::size_t i = first; i < before.size(); ++i) {
+        pattern[(i - first) % options.pattern_cycles] += before[i] - level;
+        ++count[(i - first) % options.pattern_cycles];
+    }
+    for (std::size_t j = 0; j < pattern.size(); ++j) pattern[j] /= count[j];
+
+    // the first cycle after the step follows the last one before it in the pattern
+    std::vector<double> corrected;
+    for (std::size_t k = 0; k < after.size(); ++k) corrected.push_back(after[k] - pattern[k % options.pattern_cycles]);
+    double final_error = meas::mean(tail(corrected, options.final_cycles));
+
+    StepFigures figures;
+    figures.jump = corrected.front() - level;
+    // a longer period leaves the line short, so the error first jumps by minus the step
+    if (std::fabs(figures.jump + step) > 0.5 * std::fabs(step))
+        throw meas::MeasureError("the error jumped by " + std::to_string(figures.jump * 1e12) +
+                                 " ps at the period step, not by about " + std::to_string(-step * 1e12) + " ps");
+    double sign = step > 0 ? 1 : -1;
+    double worst = 0;
+    for (double e : corrected) worst = std::max(worst, sign * (e - final_error));
+    figures.overshoot = worst / std::fabs(step);
+    std::size_t last_outside = 0;
+    for (std::size_t k = 0; k < corrected.size(); ++k)
+        if (std::fabs(corrected[k] - final_error) > 0.1 * std::fabs(step)) last_outside = k;
+    figures.settle_time = (last_outside + 1) * period_after;
+    figures.final_shift = final_error - level;
+    return figures;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -89,9 +154,25 @@ int main(int argc, char** argv) {
             return meas::crossings(time, wave.column(name), level, meas::Edge::rising);
         };
 
-        // phase error at the CMOS taps that the PFD and the interpolators use
+        // phase error at the CMOS taps that the PFD and the interpolators use; with a period step, the
+        // lock and figure windows end at the step and the cycles after it are paired at the new period
         auto tap0 = rising("tap0", half);
-        auto phase = meas::pair_one_period(tap0, rising("tap8", half), options.period);
+        auto tap8 = rising("tap8", half);
+        std::vector<double> tap0_before = tap0, tap0_after;
+        double step = options.period * options.step_ratio;
+        if (options.step_time > 0) {
+            // Each tap0 edge is taken for the cycle of the input edge before it, so a tap0 delay
+            // of less than a period is assumed; the error's jump at the step checks it.
+            std::vector<double> offsets;
+            for (double t : tap0)
+                if (t < options.step_time) offsets.push_back(std::fmod(t, options.period));
+            if (offsets.empty()) throw meas::MeasureError("no tap0 edge before the period step");
+            std::nth_element(offsets.begin(), offsets.begin() + offsets.size() / 2, offsets.end());
+            double boundary = options.step_time + offsets[offsets.size() / 2] - options.period / 2;
+            tap0_before.clear();
+            for (double t : tap0) (t < boundary ? tap0_before : tap0_after).push_back(t);
+        }
+        auto phase = meas::pair_one_period(tap0_before, tap8, options.period);
         if (phase.error.size() < options.lock_cycles)
             throw meas::MeasureError("only " + std::to_string(phase.error.size()) +
                                      " paired cycles, fewer than the lock window");
@@ -103,7 +184,12 @@ int main(int argc, char** argv) {
         double stop = std::min(phase.reference.back() + options.period, time.back());
 
         // the same at the differential outputs of stage0 and stage8
-        auto differential = meas::pair_one_period(rising("d0", 0.0), rising("d8", 0.0), options.period);
+        auto d0 = rising("d0", 0.0);
+        if (options.step_time > 0) {
+            double last = phase.reference.back();
+            d0.erase(std::remove_if(d0.begin(), d0.end(), [&](double t) { return t > last; }), d0.end());
+        }
+        auto differential = meas::pair_one_period(d0, rising("d8", 0.0), options.period);
         if (differential.error.size() < options.figure_cycles)
             throw meas::MeasureError("too few paired differential cycles");
         double differential_offset = meas::mean(tail(differential.error, options.figure_cycles));
@@ -155,6 +241,28 @@ int main(int argc, char** argv) {
         std::printf("strobe_dj_pp_ps = %.3f\n", meas::peak_to_peak(tie) * 1e12);
         std::printf("strobe_duty_error_pct = %.3f\n", std::fabs(duty - 0.5) * 100);
         std::printf("power_mw = %.4f\n", power * 1e3);
+
+        if (options.step_time > 0) {
+            double period_after = options.period + step;
+            auto response = meas::pair_one_period(tap0_after, tap8, period_after);
+            for (std::size_t k = 1; k < response.reference.size(); ++k)
+                if (std::fabs(response.reference[k] - response.reference[k - 1] - period_after) > period_after / 4)
+                    throw meas::MeasureError("a cycle after the period step found no partner");
+            if (response.reference.size() < 2) throw meas::MeasureError("no cycles after the period step");
+            double spacing = (response.reference.back() - response.reference.front()) / (response.reference.size() - 1);
+            if (std::fabs(spacing - period_after) > std::fabs(step) / 4)
+                throw meas::MeasureError("tap0 runs at " + std::to_string(spacing * 1e9) + " ns after the step, not " +
+                                         std::to_string(period_after * 1e9) + " ns");
+            auto figures = step_response(lock_window, response.error, step, period_after, options);
+            std::printf("step_size_ps = %.3f\n", step * 1e12);
+            std::printf("step_jump_ps = %.3f\n", figures.jump * 1e12);
+            std::printf("step_overshoot_pct = %.2f\n", figures.overshoot * 100);
+            std::printf("step_settle_ns = %.2f\n", figures.settle_time * 1e9);
+            std::printf("step_final_shift_ps = %.3f\n", figures.final_shift * 1e12);
+            if (options.model_settle > 0)
+                std::printf("model_settle_error_pct = %.2f\n",
+                            100 * std::fabs(options.model_settle - figures.settle_time) / figures.settle_time);
+        }
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "loop_measure: " << error.what() << "\n";

@@ -198,6 +198,10 @@ StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool can
     for (std::size_t k = error.size() - 64; k < error.size(); ++k) settled += error[k] / 64;
     double step = loop.period_ns() - 1e9 / frequency_hz;
     response.overshoot_pct = overshoot_pct(error, settled, step);
+    std::size_t last_outside = 0;
+    for (std::size_t k = 0; k < error.size(); ++k)
+        if (std::fabs(error[k] - settled) > 0.1 * step) last_outside = k;
+    response.settle_ns = (last_outside + 1) * loop.period_ns();
     response.bandwidth_ratio = tracking_bandwidth(delay);
     if (outside(fit, loop.vctl_v())) response.outside_window = true;
     return response;

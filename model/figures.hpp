@@ -49,6 +49,7 @@ struct StepResponse {
     double vctl_v = 0;
     double overshoot_pct = 0;
     double bandwidth_ratio = 0;
+    double settle_ns = 0;  // from the step into 10 % of the step around the settled error
     bool outside_window = false;  // settled beyond a window comparator, so no step was applied
 };
 

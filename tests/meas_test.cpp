@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -275,6 +276,123 @@ void test_tool(const std::string& tool, const std::string& folder) {
     check(run(tool, folder + "/no_flags.txt" + flags).status != 0, "record without the logic's flags fails");
 }
 
+// a loop record with the input period stepped by RATIO after cycle 200, and the error after the
+// step given by RESPONSE of the cycle count from the step; PATTERN adds an error of period 8
+struct StepRecord {
+    double ratio = 0.015;
+    std::function<double(int)> response;
+    std::function<double(int)> pattern = [](int) { return 0.0; };
+    int cycles_after = 128;
+};
+
+std::string write_step_record(const std::string& path, const StepRecord& record) {
+    const int before = 200;
+    const double base = 0.45e-9;
+    const double step = 4 * ps;
+    const double vdd = 1.8;
+    // rising and falling edges of tap0, tap2, tap4, tap8 and dqs by cycle
+    std::vector<double> start, length, error;
+    double t = 0;
+    for (int cycle = 0; cycle < before + record.cycles_after + 2; ++cycle) {
+        double cycle_length = cycle < before ? period : period * (1 + record.ratio);
+        start.push_back(t);
+        length.push_back(cycle_length);
+        error.push_back(record.pattern(cycle) + (cycle < before ? 0.0 : record.response(cycle - before)));
+        t += cycle_length;
+    }
+    auto clock = [&](double now, const std::function<double(std::size_t)>& rise, double high) {
+        // level of a clock whose cycle k rises at rise(k) and stays high for high * period, 20 ps edges
+        std::size_t k = static_cast<std::size_t>(std::upper_bound(start.begin(), start.end(), now) - start.begin());
+        double level = 0;
+        for (std::size_t j = (k > 3 ? k - 3 : 0); j < std::min(k + 1, start.size()); ++j) {
+            double up = rise(j), down = up + high * length[j];
+            double edge = 20 * ps;
+            if (now >= up && now < up + edge) level = std::max(level, (now - up) / edge);
+            else if (now >= up + edge && now < down) level = 1;
+            else if (now >= down && now < down + edge) level = std::max(level, 1 - (now - down) / edge);
+        }
+        return level * vdd;
+    };
+    std::ofstream out(path);
+    out << "time d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en\n";
+    double stop = start.back();
+    for (double now = 0; now < stop; now += step) {
+        auto tap = [&](int share) {
+            return clock(now, [&](std::size_t j) { return start[j] + base + share * (length[j] + error[j]) / 8; }, 0.5);
+        };
+        double tap0 = tap(0), tap8 = tap(8);
+        out << now << " " << tap0 - vdd / 2 << " " << tap8 - vdd / 2 << " " << tap0 << " " << tap(2) << " "
+            << tap(4) << " " << tap8 << " " << clock(now, [&](std::size_t j) { return start[j] + 0.3e-9; }, 0.5)
+            << " 4.5e-3 " << vdd << " 0 " << vdd << "\n";
+    }
+    return path;
+}
+
+void test_step(const std::string& tool, const std::string& folder) {
+    const double size = 0.015 * period;
+    auto measure = [&](const std::string& name, const StepRecord& record, const std::string& flags) {
+        return run(tool, write_step_record(folder + "/" + name + ".txt", record) + " --period 1.25e-9 --vdd 1.8" + flags);
+    };
+    std::string plus = " --step-time 250e-9 --step-ratio 0.015";
+
+    // first order, a = 0.2: no overshoot, 10 % reached after ln 0.1 / ln 0.8 = 10.3 cycles
+    StepRecord first_order;
+    first_order.response = [=](int k) { return -size * std::pow(0.8, k); };
+    auto result = measure("step_first_order", first_order, plus);
+    check(result.status == 0, "tool runs on a period step");
+    near(figure(result.output, "step_overshoot_pct"), 0, 0.5, "first-order response does not overshoot");
+    near(figure(result.output, "step_jump_ps"), -size / ps, 0.3, "error jumps by minus the step");
+    near(figure(result.output, "step_settle_ns"), 11 * period * 1.015 * 1e9, 0.05, "first order settles in 11 cycles");
+    near(figure(result.output, "locked"), 1, 0, "lock window before the step is locked");
+
+    // a ring of twelve cycles decaying to 0.3 in six: its largest swing past zero is cos(5 pi / 6) 0.3^(5/6)
+    StepRecord ringing;
+    ringing.response = [=](int k) { return -size * std::cos(M_PI * k / 6) * std::pow(0.3, k / 6.0); };
+    near(figure(measure("step_ringing", ringing, plus).output, "step_overshoot_pct"),
+         100 * std::cos(M_PI / 6) * std::pow(0.3, 5 / 6.0), 0.3, "ringing response overshoots by 31.7 %");
+
+    // a shorter period: the error jumps up and swings down past zero by cos(5 pi / 6) 0.2^(5/6)
+    StepRecord shorter;
+    shorter.ratio = -0.015;
+    shorter.response = [=](int k) { return size * std::cos(M_PI * k / 6) * std::pow(0.2, k / 6.0); };
+    auto short_run = measure("step_shorter", shorter, " --step-time 250e-9 --step-ratio -0.015");
+    near(figure(short_run.output, "step_overshoot_pct"), 100 * std::cos(M_PI / 6) * std::pow(0.2, 5 / 6.0), 0.3,
+         "a shorter period overshoots by 22.7 %");
+    near(figure(short_run.output, "step_jump_ps"), size / ps, 0.3, "error jumps up for a shorter period");
+
+    // a relock transient long before the step leaves the figures alone
+    StepRecord relock = first_order;
+    relock.pattern = [](int cycle) { return cycle < 40 ? -40 * ps * std::pow(0.9, cycle) : 0.0; };
+    auto relock_run = measure("step_relock", relock, plus);
+    near(figure(relock_run.output, "step_jump_ps"), -size / ps, 0.3, "jump read against the lock window");
+    near(figure(relock_run.output, "step_overshoot_pct"), 0, 0.5, "an early relock transient is no overshoot");
+
+    // the divided clock's pattern of 3 ps on every eighth cycle is no overshoot
+    StepRecord patterned = first_order;
+    patterned.pattern = [](int cycle) { return cycle % 8 == 3 ? 3 * ps : 0.0; };
+    near(figure(measure("step_pattern", patterned, plus).output, "step_overshoot_pct"), 0, 0.5,
+         "a steady pattern is taken out of the response");
+
+    // the model against the transistors: a model with half the transistors' gain settles in
+    // ln 0.1 / ln 0.9 = 21.9 cycles against 10.3, so the comparison must fail the row's 20 %
+    auto settle_at = [](double gain) { return (std::ceil(std::log(0.1) / std::log(1 - gain))) * period * 1.015; };
+    double half_gain = settle_at(0.1);
+    auto half = measure("step_half_gain", first_order, plus + " --model-settle-ns " + std::to_string(half_gain * 1e9));
+    check(figure(half.output, "model_settle_error_pct") > 20,
+          "a model with half the gain fails the comparison: " + std::to_string(figure(half.output, "model_settle_error_pct")) + " %");
+    near(figure(half.output, "model_settle_error_pct"), 100, 1, "half the gain settles in twice the time");
+    auto same = measure("step_same_gain", first_order, plus + " --model-settle-ns " + std::to_string(settle_at(0.2) * 1e9));
+    near(figure(same.output, "model_settle_error_pct"), 0, 0.5, "a model with the same gain agrees");
+    check(measure("step_model_alone", first_order, " --model-settle-ns 14").status != 0,
+          "a model settling time without the step fails");
+    check(measure("step_sign", first_order, " --step-time 250e-9 --step-ratio -0.015").status != 0,
+          "a step of the wrong sign fails");
+    StepRecord short_record = first_order;
+    short_record.cycles_after = 60;
+    check(measure("step_short", short_record, plus).status != 0, "too few cycles after the step fails");
+    check(measure("step_no_ratio", first_order, " --step-time 250e-9").status != 0, "a step time alone fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -291,5 +409,6 @@ int main(int argc, char** argv) {
     test_option_number();
     test_command_line();
     test_tool(argv[1], argv[2]);
+    test_step(argv[1], argv[2]);
     return finish("meas");
 }

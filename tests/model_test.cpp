@@ -462,6 +462,12 @@ void test_period_step() {
     auto gain = strobe::measure_gain(without_lag(), 1, 800e6, true);
     near(first_order.bandwidth_ratio, gain.measured / (2 * M_PI), 0.15 * gain.measured / (2 * M_PI),
          "without the lag the period step's bandwidth is a / 2 pi");
+    // a first-order loop is inside 10 % after ln 0.1 / ln (1 - a) cycles, within two cycles of delay
+    double cycles = std::log(0.1) / std::log(1 - gain.measured);
+    double period_after = 1.25 * 1.015;
+    check(first_order.settle_ns > cycles * period_after && first_order.settle_ns < (cycles + 3) * period_after,
+          "first-order settling " + std::to_string(first_order.settle_ns) + " ns against " +
+              std::to_string(cycles * period_after) + " ns from its gain");
 
     // the lag five times the fit's puts several cycles between pump and delay
     auto slow = parse(fit_text);

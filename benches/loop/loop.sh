@@ -9,7 +9,7 @@ if [ -n "${SIGNOFF_SEED:-}" ]; then
     exit 1
 fi
 
-bench_build cosim measure band-choice
+bench_build cosim measure band-choice model-fit model-step
 
 period=1.25e-9
 bench_folder "$run"
@@ -25,7 +25,17 @@ read -r band lock _ start < <(fit_band_choice fit "$period" 0 0.1) ||
 "$root/benches/loop/stimulus.sh" "$period" "$band" "$start" > stimulus.spice
 echo "loop bench: band $band, lock point $lock V, start $start V" >&2
 
-bench_ngspice loop loop.sp ngspice.log
+# the transistor run beside the model's own fit at the corner
+bench_spawn loop loop.sp ngspice.log .
+fit_stage model
+bench_join
 echo "ngspice_cpu_s = $cpu_total"
 
-"$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd"
+# the model from its own lock at the run's band, given the same period step
+read -r step_time step_ratio < <("$root/benches/loop/stimulus.sh" "$period" "$band" "$start" step)
+model_step=$("$root/build/bin/model_step" model/fit.txt --band "$band" --period "$period" --fraction "$step_ratio")
+echo "$model_step"
+model_settle=$(sed -n 's/^model_step_settle_ns = //p' <<< "$model_step")
+[ -n "$model_settle" ] || { echo "loop bench: the model printed no settling time" >&2; exit 1; }
+"$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd" --step-time "$step_time" \
+    --step-ratio "$step_ratio" --model-settle-ns "$model_settle"

@@ -18,9 +18,7 @@ rsup supply vdd 2
 vlogic logic_supply 0 {vdd}
 rlogic logic_supply vdd_logic 2
 
-* DRAM clock at 0.75 V common mode, 200 mV on each side, 50 ohm per side, 80 ps edges
-vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
-vck_n ck_n_source 0 pulse(0.85 0.65 0 80p 80p {period/2-80p} {period})
+* DRAM clock from the stimulus, 50 ohm per side
 rck_p ck_p_source ck_p 50
 rck_n ck_n_source ck_n 50
 

@@ -45,6 +45,8 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | locked | 1 | 1 | 1 | 1 | loop |
 | static phase error at ref and fb (ps) | 0.8 (fb early) | 11.6 (fb early) | 16.0 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | +0.1 | −11.2 | +17.5 | | loop |
+| overshoot of a +1.5 % period step, transistors (%) | 35.12 | 0.57 | 48.63 | ≤ 5 | loop, `signoff sim` after `907d276` |
+| 10 % settling after that step, transistors / model (ns) | 45.67 / 13.96 | 68.51 / 67.24 | 45.67 / 12.69 | difference ≤ 20 % | loop, `signoff sim` after `907d276` |
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.34 | 0.28 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.74 | 5.52 | 0.64 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.586 | 7.379 | 9.615 | ≤ 8 at tt | loop |
@@ -60,7 +62,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the lag of the stages' bias behind vctl, fitted at the corner from a 50 mV vctl step deck, and its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. With the bias lag in the model, a period step overshoots by up to 15 % at ff and 8 % at tt, and the −3 dB bandwidth at ff reaches 0.073 of the input, so the loop is not first order at the largest gains (R29 in `doc/design_review.rst`). The per-cycle gain is not yet designed for the bound that the lag sets, and the transistor period step and the model comparison on it are not built yet. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. With the bias lag in the model, a period step overshoots by up to 15 % at ff and 8 % at tt, and the −3 dB bandwidth at ff reaches 0.073 of the input, so the loop is not first order at the largest gains (R29 in `doc/design_review.rst`). The per-cycle gain is not yet designed for the bound that the lag sets, and the transistor period step overshoots by 35 % at tt and 49 % at ff, where the model shows 6 and 7 %. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -79,7 +81,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 445 to 566, 466 at ss and −40 °C, and 1211 for the 20 samples (33 to 88 each) |
 | interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 1001 to 1357 |
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 390 to 432, and 343 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim for 470 ns from the relock | 1055 to 1097 |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock, for 470 ns in the run of `e3a85b1` and now for 630 ns with the period step at 470 ns, beside the model bench's fit decks | 1055 to 1097 (the transistor deck alone 1,326 s at ss and 1,498 s at ff for 630 ns, `signoff sim`) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 293 to 365 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
@@ -129,11 +131,11 @@ A bench runs its independent decks side by side while the machine has idle cores
 
 ## Closed-loop run
 
-The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a tenth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the one whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by the bench's own window deck (`build/bin/band_choice`), band 1 at tt. The bench finds it by a scan of every band at 0.85 V and a line fit of the two bands that bracket 1.25 ns there (`doc/model_fit.rst`). The run lasts 470 ns (376 input cycles) with a 10 ps step ceiling, and the figures come from the last 64 cycles.
+The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a tenth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the one whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by the bench's own window deck (`build/bin/band_choice`), band 1 at tt. The bench finds it by a scan of every band at 0.85 V and a line fit of the two bands that bracket 1.25 ns there (`doc/model_fit.rst`). The loop holds lock through a 128-cycle window that ends at 470 ns (376 input cycles), and the lock figures come from its last 64 cycles. The input period then steps by +1.5 % and the run goes on to 630 ns with a 10 ps step ceiling, so that `loop_measure` reads the step response: the error first jumps by minus the step (18.75 ps), and the overshoot and the 10 % settling time are read after the error's own pattern over eight cycles, taken from the lock window, has been subtracted.
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop bench does not compare the model with the transistors at present. The relock starts at D = 1.1 T, beyond the start gate's pairing range, and the canceller's enable moves the pump gain while the start settles, so the earlier comparison of the two settling times measured the start transient rather than the loop's gain (R26 in `doc/design_review.rst`). The comparison on a step of the input period in TRACK is not built yet, and `model_agreement` stands in `signoff/pending`.
+The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step from its own lock at the same band with the canceller on. `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one. At ss, where the per-cycle gain is about 0.04, both settle in about 68 ns and agree within 1.85 %. At tt and ff the transistors' error holds for about four cycles, then overshoots by 35 and 49 % and rings with a period of about 30 cycles, while the model overshoots by 6 and 7 % and settles three to four times sooner, so the model still leaves out part of the loop's delay and lag (R26 and R29 in `doc/design_review.rst`, `doc/design_failures.rst`). These figures come from `signoff sim signoff/dll.toml loop` at each corner on the tree after `907d276` (schematic).
 
 The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
 
