@@ -72,6 +72,8 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 `.ci/run` on a clean clone of `e3a85b1` with an empty HOME, on an 8-core machine with nothing else running, took 37.6 minutes of wall time and 14,177 s of CPU (236 core-minutes, user and system time of every process it started), with exit 0 and SIGNOFF OPEN. The `spec` check took 1817 s and the planted faults 254 s. That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its figures equal those of the table above, from `2c115ed`, to the precision shown.
 
+The clean-clone `.ci/run` of `acd9517`, which adds the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, took 52.5 minutes of wall time and 17,725 s of CPU (295 core-minutes), with exit 0 and SIGNOFF OPEN, `spec` 18 of 32 in 2680 s and faults 3 of 3 in 284 s. Its loop bench took 1,865 to 2,036 s of ngspice CPU a corner, of which the transistor deck 1,529 to 1,636 s, under the 30 minutes that a deck may take, and its step figures equal those of the table.
+
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
 Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `e3a85b1`, with the machine full, where a deck takes more CPU than on an idle machine.
