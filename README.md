@@ -139,7 +139,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step from its own lock at the same band with the canceller on. `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one. At ss, where the per-cycle gain is about 0.04, both settle in about 68 ns and agree within 1.85 %. At tt and ff the transistors' error holds for about four cycles, then overshoots by 35 and 49 % and rings with a period of about 30 cycles, while the model overshoots by 6 and 7 % and settles three to four times sooner, so the model still leaves out part of the loop's delay and lag (R26 and R29 in `doc/design_review.rst`, `doc/design_failures.rst`). These figures come from `signoff sim signoff/dll.toml loop` at each corner on the tree after `907d276` (schematic).
 
-The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 749 to 781 s of CPU a corner for the 470 ns run in the clean-clone CI run, and loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,529 to 1,636 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `acd9517`, and loading the kit models and expanding the netlist takes about 40 s of it.
 
 ## Registers
 
