@@ -94,108 +94,166 @@ double line_delay(const Waveform& wave, double vdd) {
     return *after - ref.front();
 }
 
+double cascade_remaining(double t, double short_lag, double long_lag) {
+    if (t <= 0) return 1;
+    if (!(long_lag > 0)) return 0;
+    double slow = std::exp(-t / long_lag);
+    if (!(short_lag > 0)) return slow;
+    if (long_lag - short_lag < 1e-6 * long_lag) return (1 + t / long_lag) * slow;
+    return (long_lag * slow - short_lag * std::exp(-t / short_lag)) / (long_lag - short_lag);
+}
+
 namespace {
 
-// delays of the edges of one polarity launched after the step, against the middle of their flight
+// each ref edge of one polarity followed tap by tap to fb, as long as the record holds it
 struct Flights {
-    std::vector<double> middle;
+    std::vector<double> start;
     std::vector<double> delay;
 };
 
-// sum of squares left by D = final + amplitude exp(-middle / lag), final and amplitude fitted
-double lag_residual(const Flights& flights, double lag) {
-    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
-    for (std::size_t k = 0; k < flights.middle.size(); ++k) {
-        double x = std::exp(-flights.middle[k] / lag), y = flights.delay[k];
-        n += 1;
-        sx += x;
-        sy += y;
-        sxx += x * x;
-        sxy += x * y;
+Flights follow_edges(const Waveform& wave, double vdd, Edge edge) {
+    const auto& time = wave.time();
+    std::vector<std::vector<double>> taps;
+    for (const char* name : {"tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"})
+        taps.push_back(meas::crossings(time, wave.column(name), vdd / 2, edge));
+    Flights flights;
+    for (double start : meas::crossings(time, wave.column("ref"), vdd / 2, edge)) {
+        double at = start;
+        for (const auto& edges : taps) {
+            auto next = std::upper_bound(edges.begin(), edges.end(), at);
+            if (next == edges.end()) return flights;
+            at = *next;
+        }
+        flights.start.push_back(start);
+        flights.delay.push_back(at - start);
     }
-    double determinant = n * sxx - sx * sx;
-    if (!(determinant > 0)) return INFINITY;
-    double amplitude = (n * sxy - sx * sy) / determinant;
-    double final = (sy - amplitude * sx) / n;
-    double sum = 0;
-    for (std::size_t k = 0; k < flights.middle.size(); ++k) {
-        double error = flights.delay[k] - final - amplitude * std::exp(-flights.middle[k] / lag);
-        sum += error * error;
+    return flights;
+}
+
+// the moves of one polarity's edges against the held run, launched from start (against the step)
+struct Moves {
+    double held = 0;  // mean delay of the held run's edges
+    std::vector<double> start;
+    std::vector<double> move;
+};
+
+// move of an edge launched at start, at the speed of each moment by the midpoint rule, over the
+// settled move taken (in ps); near that move the edge's own is close to proportional to it
+double unit_move(double held, double settled, double start, double short_lag, double long_lag) {
+    const int steps = 200;
+    double dt = held / steps;
+    double t = start, progress = 0;
+    while (true) {
+        double middle = t + 0.5 * dt;
+        double delay = held + settled * 1e-12 * (1 - cascade_remaining(middle, short_lag, long_lag));
+        double gained = dt / delay;
+        if (progress + gained >= 1) return (t + (1 - progress) * delay - start - held) * 1e12 / settled;
+        progress += gained;
+        t += dt;
     }
-    return sum;
+}
+
+// least squares of the moves over both polarities, each with its own settled move
+struct LagFit {
+    double residual = INFINITY;
+    std::vector<double> settled;
+};
+
+LagFit fit_moves(const std::vector<Moves>& polarities, double short_lag, double long_lag) {
+    LagFit fit;
+    fit.residual = 0;
+    for (const auto& moves : polarities) {
+        double product = 0, norm = 0, squares = 0;
+        for (std::size_t k = 0; k < moves.start.size(); ++k) {
+            double unit = unit_move(moves.held, moves.move.back(), moves.start[k], short_lag, long_lag);
+            product += unit * moves.move[k];
+            norm += unit * unit;
+            squares += moves.move[k] * moves.move[k];
+        }
+        if (!(norm > 0)) return LagFit{};
+        fit.settled.push_back(product / norm);
+        fit.residual += squares - product * product / norm;
+    }
+    return fit;
 }
 
 }  // namespace
 
-Lag line_lag(const Waveform& wave, double vdd) {
-    const auto& time = wave.time();
-    const auto& vctl = wave.column("vctl");
+Lag line_lag(const Waveform& stepped, const Waveform& held, double vdd) {
+    const auto& time = stepped.time();
+    const auto& vctl = stepped.column("vctl");
     double low = vctl.front(), high = vctl.back();
     if (!(std::fabs(high - low) > 1e-3)) throw MeasureError("vctl does not step");
     auto steps = meas::crossings(time, vctl, 0.5 * (low + high), high > low ? Edge::rising : Edge::falling);
     if (steps.size() != 1) throw MeasureError("vctl must cross its midpoint once");
     double step = steps.front();
+    const auto& held_vctl = held.column("vctl");
+    if (std::fabs(held_vctl.front() - low) > 1e-4 || std::fabs(held_vctl.back() - low) > 1e-4)
+        throw MeasureError("the held run does not stay at the stepped run's lower level");
 
-    // Rising and falling edges keep their own final delay and amplitude, since the two may differ
-    // by a few ps, and share the lag, which halves the time between samples.
-    std::vector<Flights> polarities;
+    // Rising and falling edges keep their own settled moves, since the two may differ by a few
+    // ps, and share the lags, which halves the time between samples.
+    std::vector<Moves> polarities;
     for (Edge edge : {Edge::rising, Edge::falling}) {
-        std::vector<std::vector<double>> taps;
-        for (const char* name : {"tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "fb"})
-            taps.push_back(meas::crossings(time, wave.column(name), vdd / 2, edge));
-
-        // each ref edge followed to fb, as long as the record holds it
-        Flights flights;
+        auto moving = follow_edges(stepped, vdd, edge);
+        auto still = follow_edges(held, vdd, edge);
+        Moves moves;
         int before = 0;
-        for (double start : meas::crossings(time, wave.column("ref"), vdd / 2, edge)) {
-            double at = start;
-            bool reached = true;
-            for (const auto& edges : taps) {
-                auto next = std::upper_bound(edges.begin(), edges.end(), at);
-                if (next == edges.end()) {
-                    reached = false;
-                    break;
-                }
-                at = *next;
+        double largest = 0;
+        // ref is stage0's tap and moves with the bias too, so the runs' edges pair by their count
+        for (std::size_t k = 0; k < std::min(moving.start.size(), still.start.size()); ++k) {
+            double apart = std::fabs(moving.start[k] - still.start[k]);
+            if (apart > (moving.start[k] < step ? 0.05e-12 : 0.1e-9))
+                throw MeasureError("the held run's edges do not launch with the stepped run's");
+            double move = moving.delay[k] - still.delay[k];
+            if (moving.start[k] + moving.delay[k] < step) {
+                if (std::fabs(move) > 0.05e-12) throw MeasureError("the runs differ before the vctl step");
+                ++before;
+                continue;
             }
-            if (!reached) break;
-            if (at < step) ++before;
-            if (start < step) continue;
-            flights.middle.push_back(0.5 * (start + at) - step);
-            flights.delay.push_back(at - start);
+            moves.held += still.delay[k];
+            moves.start.push_back(moving.start[k] - step);
+            moves.move.push_back(move * 1e12);
+            largest = std::max(largest, std::fabs(move));
         }
-        if (before < 2 || flights.middle.size() < 6)
-            throw MeasureError("too few edges before or after the vctl step");
-        // The bias may still drift from the start of switching when the step comes, so the move is
-        // read after the step alone, against the last edge.
-        double moved = 0;
-        for (double delay : flights.delay) moved = std::max(moved, std::fabs(delay - flights.delay.back()));
-        if (!(moved > 2e-12)) throw MeasureError("the line delay does not follow the vctl step");
-        polarities.push_back(flights);
+        if (before < 2 || moves.start.size() < 6) throw MeasureError("too few edges before or after the vctl step");
+        if (!(largest > 2e-12)) throw MeasureError("the line delay does not follow the vctl step");
+        moves.held /= static_cast<double>(moves.start.size());
+        polarities.push_back(moves);
     }
 
-    // the lag of least residual, on a logarithmic scan from 50 ps to 50 ns and then by golden section
-    auto residual = [&](double lag) {
-        double sum = 0;
-        for (const auto& flights : polarities) sum += lag_residual(flights, lag);
-        return sum;
+    // a scan of both lags on a logarithmic grid from 10 ps to 50 ns, the shorter also at zero,
+    // then two finer scans around the best pair
+    const double floor = 10e-12, ceiling = 50e-9;
+    double best_short = 0, best_long = floor;
+    LagFit best;
+    auto consider = [&](double short_lag, double long_lag) {
+        if (short_lag > long_lag || long_lag < floor || long_lag > ceiling) return;
+        auto candidate = fit_moves(polarities, short_lag, long_lag);
+        if (candidate.residual < best.residual) {
+            best = candidate;
+            best_short = short_lag;
+            best_long = long_lag;
+        }
     };
-    double best = 50e-12, least = INFINITY;
-    for (double lag = 50e-12; lag <= 50e-9; lag *= 1.05) {
-        double value = residual(lag);
-        if (value < least) {
-            least = value;
-            best = lag;
+    for (double long_lag = floor; long_lag <= ceiling; long_lag *= 1.1) {
+        consider(0, long_lag);
+        for (double short_lag = floor; short_lag <= long_lag; short_lag *= 1.1) consider(short_lag, long_lag);
+    }
+    for (double ratio : {1.01, 1.001}) {
+        double centre_short = best_short, centre_long = best_long, span = std::pow(ratio, 10);
+        for (int i = -10; i <= 10; ++i) {
+            double long_lag = centre_long * std::pow(ratio, i);
+            if (centre_short == 0) consider(0, long_lag);
+            double first = centre_short == 0 ? floor : centre_short / span;
+            for (int j = 0; j <= 20; ++j) consider(first * std::pow(ratio, j), long_lag);
         }
     }
-    if (best <= 50e-12 * 1.05 || best >= 50e-9 / 1.05) throw MeasureError("the delay's lag lies outside 50 ps to 50 ns");
-    double a = best / 1.05, b = best * 1.05;
-    const double ratio = 0.5 * (std::sqrt(5.0) - 1);
-    for (int k = 0; k < 60; ++k) {
-        double c = b - ratio * (b - a), d = a + ratio * (b - a);
-        (residual(c) < residual(d) ? b : a) = (residual(c) < residual(d) ? d : c);
-    }
-    return Lag{0.5 * (a + b), 0.5 * (low + high)};
+    if (best_long <= floor * 1.1 || best_long >= ceiling / 1.1)
+        throw MeasureError("the delay's lag lies outside 10 ps to 50 ns");
+    double move = 0;
+    for (double settled : best.settled) move += settled * 1e-12 / static_cast<double>(best.settled.size());
+    return Lag{best_short < floor * 1.1 ? 0 : best_short, best_long, move, 0.5 * (low + high)};
 }
 
 double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
@@ -272,17 +330,26 @@ Reset reset_settling(const Waveform& wave, double vdd, double band) {
     return reset;
 }
 
+KickRecord kick_record(const Waveform& wave, double before, double after, double last) {
+    const auto& vctl = wave.column("vctl");
+    if (wave.time().back() < last) throw MeasureError("the record ends before its last transfer");
+    double level = meas::sample(wave.time(), vctl, before);
+    return KickRecord{level, meas::sample(wave.time(), vctl, after) - level,
+                      meas::sample(wave.time(), vctl, last) - level};
+}
+
 CancellerPoint canceller_point(const CancellerSteps& steps, double charge) {
     if (!(charge > 0)) throw MeasureError("the known charge must be positive");
     if (!(steps.direct_bypass > 0) || !(steps.direct_on > 0))
         throw MeasureError("the known charge did not raise vctl");
-    if (!(steps.kick_bypass > 0)) throw MeasureError("the late fb kick did not raise vctl while bypassed");
+    if (!(steps.kick_bypass > 0) || !(steps.kick_bypass_end > 0))
+        throw MeasureError("the late fb kick did not raise vctl while bypassed");
     CancellerPoint point;
     point.level = steps.level;
     point.cap_bypass = charge / steps.direct_bypass;
     point.cap_on = charge / steps.direct_on;
-    double packet = steps.kick_bypass * point.cap_bypass;
-    point.charge_gain = steps.kick_on * point.cap_on / packet;
+    point.charge_gain = steps.kick_on * point.cap_on / (steps.kick_bypass * point.cap_bypass);
+    point.settled_gain = steps.kick_on_end * point.cap_on / (steps.kick_bypass_end * point.cap_bypass);
     point.pedestal = steps.idle_drift * point.cap_on;
     return point;
 }
@@ -473,11 +540,12 @@ struct Options {
     double period = NAN;
     double charge = NAN;
     double cycle = NAN;
+    double transfers = NAN;
 };
 
 Options parse(int argc, char** argv) {
     if (argc < 2) throw MeasureError("usage: model_fit FOLDER --corner NAME --vdd V --period S --charge C "
-                                     "--cycle N --cells A,B,... --netlist CELLS,HIERARCHY,... --out FILE");
+                                     "--cycle N --transfers N --cells A,B,... --netlist CELLS,HIERARCHY,... --out FILE");
     Options options;
     options.folder = argv[1];
     for (int i = 2; i < argc; ++i) {
@@ -493,11 +561,14 @@ Options parse(int argc, char** argv) {
         else if (flag == "--period") options.period = meas::option_number(value, flag);
         else if (flag == "--charge") options.charge = meas::option_number(value, flag);
         else if (flag == "--cycle") options.cycle = meas::option_number(value, flag);
+        else if (flag == "--transfers") options.transfers = meas::option_number(value, flag);
         else throw MeasureError("unknown option " + flag);
     }
     if (options.corner.empty() || options.out.empty() || options.cells.empty() || options.netlists.empty() ||
-        !(options.vdd > 0) || !(options.period > 0) || !(options.charge > 0) || !(options.cycle >= 2))
-        throw MeasureError("--corner, --vdd, --period, --charge, --cycle, --cells, --netlist and --out are all needed");
+        !(options.vdd > 0) || !(options.period > 0) || !(options.charge > 0) || !(options.cycle >= 2) ||
+        !(options.transfers >= 2) || options.transfers != std::floor(options.transfers))
+        throw MeasureError("--corner, --vdd, --period, --charge, --cycle, --transfers, --cells, --netlist and --out "
+                           "are all needed");
     return options;
 }
 
@@ -566,20 +637,23 @@ int run(const Options& options) {
 
     // lag of the delay behind vctl, at each level of the lag deck
     int lag_points = count_of(fit::read_figures(folder + "lag.log"), "lag_points", "lag.log");
-    std::vector<double> lag_levels, lags;
+    std::vector<double> lag_levels, short_lags, long_lags;
     for (int point = 0; point < lag_points; ++point) {
         std::string name = "lag_" + std::to_string(100 + point);
         try {
-            auto lag = fit::line_lag(meas::Waveform::read(folder + name), vdd);
+            auto lag = fit::line_lag(meas::Waveform::read(folder + name),
+                                     meas::Waveform::read(folder + "lag_held_" + std::to_string(100 + point)), vdd);
             lag_levels.push_back(lag.level);
-            lags.push_back(lag.lag);
+            short_lags.push_back(lag.short_lag);
+            long_lags.push_back(lag.long_lag);
         } catch (const MeasureError& error) {
             throw MeasureError(name + ": " + error.what());
         }
     }
     require_ascending(lag_levels, "lag vctl levels");
     out << "line.lag_vctl_v = " << list(lag_levels, 1) << "\n";
-    out << "line.lag_ns = " << list(lags, 1e9) << "\n";
+    out << "line.lag_short_ns = " << list(short_lags, 1e9) << "\n";
+    out << "line.lag_long_ns = " << list(long_lags, 1e9) << "\n";
 
     auto reset = fit::reset_settling(meas::Waveform::read(folder + "line_reset"), vdd, 10e-3);
     line("line.reset_vctl_v", reset.level);
@@ -621,18 +695,18 @@ int run(const Options& options) {
     out << "pump.scale_on = " << list(scales.on, 1) << "\n";
     line("pfd.reset_ps", reset_width * 1e12);
 
-    // canceller and vctl, sampled before the kick cycle's edge and a quarter period into the next
+    // canceller and vctl, sampled before the kick cycle's edge, a quarter period into the next
+    // and a quarter period into the last cycle of the record
     double before = options.cycle * period - 50e-12;
     double after = (options.cycle + 1) * period + period / 4;
+    double last = (options.cycle + options.transfers) * period + period / 4;
     std::vector<fit::CancellerPoint> ends;
     for (int end = 0; end < 2; ++end) {
         auto step = [&](int state, int run) {
             std::string name = "vctl_" + std::to_string(1000 + 100 * end + 10 * state + run);
-            auto wave = meas::Waveform::read(folder + name);
-            const auto& vctl = wave.column("vctl");
             try {
-                return std::make_pair(meas::sample(wave.time(), vctl, before),
-                                      meas::sample(wave.time(), vctl, after) - meas::sample(wave.time(), vctl, before));
+                // the direct and idle runs stop after the first transfer
+                return fit::kick_record(meas::Waveform::read(folder + name), before, after, run <= 2 ? last : after);
             } catch (const MeasureError& error) {
                 throw MeasureError(name + ": " + error.what());
             }
@@ -640,12 +714,16 @@ int run(const Options& options) {
         fit::CancellerSteps steps;
         auto base_bypass = step(0, 1);
         auto base_on = step(1, 1);
-        steps.level = base_bypass.first;
-        steps.kick_bypass = step(0, 2).second - base_bypass.second;
-        steps.direct_bypass = step(0, 3).second - base_bypass.second;
-        steps.kick_on = step(1, 2).second - base_on.second;
-        steps.direct_on = step(1, 3).second - base_on.second;
-        steps.idle_drift = step(1, 4).second;
+        auto kick_bypass = step(0, 2);
+        auto kick_on = step(1, 2);
+        steps.level = base_bypass.level;
+        steps.kick_bypass = kick_bypass.first - base_bypass.first;
+        steps.kick_bypass_end = kick_bypass.settled - base_bypass.settled;
+        steps.direct_bypass = step(0, 3).first - base_bypass.first;
+        steps.kick_on = kick_on.first - base_on.first;
+        steps.kick_on_end = kick_on.settled - base_on.settled;
+        steps.direct_on = step(1, 3).first - base_on.first;
+        steps.idle_drift = step(1, 4).first;
         ends.push_back(fit::canceller_point(steps, options.charge));
     }
     if (!(ends[1].level > ends[0].level)) throw MeasureError("canceller window ends are not ascending");
@@ -656,6 +734,7 @@ int run(const Options& options) {
     out << "# one-cycle vctl step with the canceller on over the bypassed step: " << list(ratio, 1) << "\n";
     out << "canceller.vctl_v = " << list({ends[0].level, ends[1].level}, 1) << "\n";
     out << "canceller.charge_gain = " << list({ends[0].charge_gain, ends[1].charge_gain}, 1) << "\n";
+    out << "canceller.settled_gain = " << list({ends[0].settled_gain, ends[1].settled_gain}, 1) << "\n";
     out << "canceller.pedestal_fc = " << list({ends[0].pedestal, ends[1].pedestal}, 1e15) << "\n";
 
     // guard

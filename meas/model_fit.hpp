@@ -24,15 +24,22 @@ PumpScales pump_scales(const std::map<std::string, double>& figures, int bands, 
 // first rising edge of ref, then the first rising edge of fb after it
 double line_delay(const meas::Waveform& wave, double vdd);
 
-// Lag of the line's delay behind a vctl step: each ref edge is followed tap by tap to fb, and
-// the delays of the edges launched after the step, against the middle of each edge's flight, are
-// fitted by least squares as D = final + amplitude exp(-t / lag). Returns the lag in seconds and
-// the mean vctl of the step.
+// Lag of the line's delay behind a vctl step: each ref edge is followed tap by tap to fb, in the
+// stepped run and in a run held at the lower level, whose delay each edge's is read against.
+// The move runs from zero before the step to a fitted settled move as the bias trails vctl
+// through two lags in cascade, and each edge takes the time that it needs at the speed of the
+// moment. The two lags of least squares are returned in seconds, the shorter first (zero for a
+// single lag), with the settled move and the mean vctl of the step.
 struct Lag {
-    double lag = 0;
+    double short_lag = 0;
+    double long_lag = 0;
+    double move = 0;
     double level = 0;
 };
-Lag line_lag(const meas::Waveform& wave, double vdd);
+Lag line_lag(const meas::Waveform& stepped, const meas::Waveform& held, double vdd);
+
+// share of a unit step still ahead at time t through two lags in cascade (either may be zero)
+double cascade_remaining(double t, double short_lag, double long_lag);
 
 // net charge per cycle, from the current integrated over whole cycles from start
 double charge_per_cycle(const std::vector<double>& time, const std::vector<double>& current, double start,
@@ -53,19 +60,34 @@ struct Reset {
 Reset reset_settling(const meas::Waveform& wave, double vdd, double band);
 
 // one window end of the canceller runs: vctl steps over one cycle, each against the base run
+// vctl of one run of the canceller deck before the kick cycle, and its steps from there to a
+// quarter period after the first phi4 that follows the kick and to the record's last sample time
+struct KickRecord {
+    double level = 0;
+    double first = 0;
+    double settled = 0;
+};
+KickRecord kick_record(const meas::Waveform& wave, double before, double after, double last);
+
+// The kick steps are read after the first phi4 that follows the kick and again at the record's
+// end, after five more; the settled gain compares the two states at the end, where the pump's
+// own response to the higher vctl has moved both alike.
 struct CancellerSteps {
-    double level = 0;          // vctl before the kick, base run bypassed
-    double kick_bypass = 0;    // step of the 20 ps kick, bypassed
-    double direct_bypass = 0;  // step of the known charge, bypassed
+    double level = 0;              // vctl before the kick, base run bypassed
+    double kick_bypass = 0;        // step of the 20 ps kick, bypassed
+    double kick_bypass_end = 0;
+    double direct_bypass = 0;      // step of the known charge, bypassed
     double kick_on = 0;
+    double kick_on_end = 0;
     double direct_on = 0;
-    double idle_drift = 0;     // vctl change per cycle with the pump idle, canceller on
+    double idle_drift = 0;         // vctl change per cycle with the pump idle, canceller on
 };
 struct CancellerPoint {
     double level = 0;
     double cap_bypass = 0;
     double cap_on = 0;
-    double charge_gain = 0;
+    double charge_gain = 0;   // share of the packet on vctl after the first phi4
+    double settled_gain = 0;  // after every later one
     double pedestal = 0;
 };
 CancellerPoint canceller_point(const CancellerSteps& steps, double charge);

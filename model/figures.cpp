@@ -233,7 +233,7 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     for (const auto& cycle : loop.record()) error.push_back(cycle.error_ns);
     gain.measured = decay_gain(error, settled_ns);
 
-    double charge_gain = canceller ? fit.charge_gain(gain.vctl_v) : 1.0;
+    double charge_gain = canceller ? fit.settled_gain(gain.vctl_v) : 1.0;
     double capacitance = canceller ? fit.cap_on_pf : fit.cap_bypass_pf;
     gain.analytic = fit.up_ua(gain.vctl_v) * fit.pump_scale(band, canceller) * kdl * charge_gain / capacitance * 1e-3;
     return gain;

@@ -24,8 +24,8 @@ struct Gain {
     double frequency_hz = 0;
     bool canceller = false;
     double vctl_v = 0;
-    double measured = 0;
-    double analytic = 0;
+    double measured = 0;  // decay of the model's error
+    double analytic = 0;  // settled per-cycle gain from the fit
     bool outside_window = false;  // settled beyond a window comparator, so no step was applied
 };
 

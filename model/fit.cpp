@@ -161,9 +161,14 @@ double Fit::kdl_ns_per_v(int band, double vctl_v) const {
     return -slope(line_vctl_v, line_delay_ns[band], vctl_v);
 }
 
-double Fit::lag_ns(double vctl_v) const {
-    if (line_lag_ns.size() == 1) return line_lag_ns.front();
-    return interpolate(line_lag_vctl_v, line_lag_ns, vctl_v, Ends::clamp);
+double Fit::lag_short_ns(double vctl_v) const {
+    if (line_lag_short_ns.size() == 1) return line_lag_short_ns.front();
+    return interpolate(line_lag_vctl_v, line_lag_short_ns, vctl_v, Ends::clamp);
+}
+
+double Fit::lag_long_ns(double vctl_v) const {
+    if (line_lag_long_ns.size() == 1) return line_lag_long_ns.front();
+    return interpolate(line_lag_vctl_v, line_lag_long_ns, vctl_v, Ends::clamp);
 }
 
 double Fit::up_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_up_ua, vctl_v, Ends::clamp); }
@@ -180,6 +185,16 @@ double Fit::pump_scale(int band, bool cancel_on) const {
 
 double Fit::charge_gain(double vctl_v) const {
     return interpolate(canceller_vctl_v, canceller_charge_gain, vctl_v, Ends::clamp);
+}
+
+double Fit::settled_gain(double vctl_v) const {
+    return interpolate(canceller_vctl_v, canceller_settled_gain, vctl_v, Ends::clamp);
+}
+
+// A transfer moves the first share of what the canceller holds and leaves the residue for the
+// next, so a packet reaches vctl in shares first, first r, first r^2 ... that add up to settled.
+double Fit::residue_share(double vctl_v) const {
+    return std::max(0.0, 1 - charge_gain(vctl_v) / settled_gain(vctl_v));
 }
 
 double Fit::pedestal_fc(double vctl_v) const {
@@ -221,8 +236,13 @@ Fit parse_fit(std::istream& input, const std::string& name) {
     reader.require(fit.line_reset_vctl_v > 0.47, "line.reset_vctl_v", "must lie above the 0.45 V start of its settling");
     reader.require(fit.line_reset_settle_ns > 0, "line.reset_settle_ns", "must be positive");
     fit.line_lag_vctl_v = reader.grid("line.lag_vctl_v", 1);
-    fit.line_lag_ns = reader.list("line.lag_ns", fit.line_lag_vctl_v.size());
-    for (double lag : fit.line_lag_ns) reader.require(lag >= 0, "line.lag_ns", "must not be negative");
+    fit.line_lag_short_ns = reader.list("line.lag_short_ns", fit.line_lag_vctl_v.size());
+    fit.line_lag_long_ns = reader.list("line.lag_long_ns", fit.line_lag_vctl_v.size());
+    for (std::size_t i = 0; i < fit.line_lag_vctl_v.size(); ++i) {
+        reader.require(fit.line_lag_short_ns[i] >= 0, "line.lag_short_ns", "must not be negative");
+        reader.require(fit.line_lag_long_ns[i] >= fit.line_lag_short_ns[i], "line.lag_long_ns",
+                       "must not be shorter than line.lag_short_ns");
+    }
 
     fit.pump_vctl_v = reader.grid("pump.vctl_v", 5);
     std::size_t points = fit.pump_vctl_v.size();
@@ -251,9 +271,12 @@ Fit parse_fit(std::istream& input, const std::string& name) {
 
     fit.canceller_vctl_v = reader.grid("canceller.vctl_v", 2);
     fit.canceller_charge_gain = reader.list("canceller.charge_gain", fit.canceller_vctl_v.size());
+    fit.canceller_settled_gain = reader.list("canceller.settled_gain", fit.canceller_vctl_v.size());
     fit.canceller_pedestal_fc = reader.list("canceller.pedestal_fc", fit.canceller_vctl_v.size());
-    for (double gain : fit.canceller_charge_gain)
-        reader.require(gain > 0, "canceller.charge_gain", "must be positive");
+    for (std::size_t i = 0; i < fit.canceller_vctl_v.size(); ++i) {
+        reader.require(fit.canceller_charge_gain[i] > 0, "canceller.charge_gain", "must be positive");
+        reader.require(fit.canceller_settled_gain[i] > 0, "canceller.settled_gain", "must be positive");
+    }
 
     fit.guard_early_ps = reader.number("guard.early_ps");
     fit.guard_late_ps = reader.number("guard.late_ps");

@@ -39,9 +39,10 @@ struct Fit {
     std::array<std::vector<double>, band_count> line_delay_ns;
     double line_reset_vctl_v = 0;
     double line_reset_settle_ns = 0;
-    // first-order lag of the stages' bias behind vctl, at vctl levels of the window
+    // the stages' bias behind vctl as two lags in cascade, at vctl levels of the window
     std::vector<double> line_lag_vctl_v;
-    std::vector<double> line_lag_ns;
+    std::vector<double> line_lag_short_ns;
+    std::vector<double> line_lag_long_ns;
 
     std::vector<double> pump_vctl_v;
     std::vector<double> pump_up_ua;
@@ -55,6 +56,7 @@ struct Fit {
     double cap_on_pf = 0;
     std::vector<double> canceller_vctl_v;
     std::vector<double> canceller_charge_gain;
+    std::vector<double> canceller_settled_gain;
     std::vector<double> canceller_pedestal_fc;
 
     double guard_early_ps = 0;
@@ -74,8 +76,9 @@ struct Fit {
     // line, extended beyond the grid
     double delay_ns(int band, double vctl_v) const;
     double kdl_ns_per_v(int band, double vctl_v) const;
-    // bias lag, clamped at the ends of its levels
-    double lag_ns(double vctl_v) const;
+    // bias lags, clamped at the ends of their levels
+    double lag_short_ns(double vctl_v) const;
+    double lag_long_ns(double vctl_v) const;
 
     // pump and canceller, clamped at the grid ends
     double up_ua(double vctl_v) const;
@@ -83,7 +86,11 @@ struct Fit {
     double zero_skew_fc(double vctl_v) const;
     // pump current of a band and canceller state over the swept one
     double pump_scale(int band, bool cancel_on) const;
+    // share of a packet on vctl after its first phi4, and after every later one
     double charge_gain(double vctl_v) const;
+    double settled_gain(double vctl_v) const;
+    // share of the packet that the canceller still holds after a transfer
+    double residue_share(double vctl_v) const;
     double pedestal_fc(double vctl_v) const;
 
     // vctl inside the grid at which the band's delay equals delay_ns, NAN when out of reach

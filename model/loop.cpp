@@ -54,7 +54,9 @@ struct Loop::State {
     std::deque<Edge> edges;
     std::array<bool, taps> settled_level{};
     double vctl = 0;
-    double bias_vctl = 0;  // the vctl that the stages' bias has reached
+    // the stages' bias trails vctl through two lags in cascade, as a vctl it has reached
+    double bias_inner = 0;
+    double bias_vctl = 0;
     std::function<Drift(double)> drift_source;
     Drift drift;
 
@@ -95,7 +97,7 @@ struct Loop::State {
         next_rise = start.clock_phase * period;
         divider_count = ((start.divider_phase % fit.div8_ratio) + fit.div8_ratio) % fit.div8_ratio;
         vctl = start.vctl_v;
-        bias_vctl = vctl;
+        hold_bias();
         window = Window{vctl < fit.window_low_v, vctl < fit.window_margin_low_v, vctl > fit.window_margin_high_v,
                         vctl > fit.window_high_v};
         last.period_ns = period;
@@ -166,11 +168,40 @@ struct Loop::State {
         window.vctl_high = above(window.vctl_high, fit.window_high_v);
     }
 
+    void hold_bias() {
+        bias_inner = vctl;
+        bias_vctl = vctl;
+    }
+
     // without a lag the bias follows vctl at once
     void set_vctl(double value) {
         vctl = std::clamp(value, 0.0, fit.vdd_v);
-        if (!(fit.lag_ns(vctl) > 0)) bias_vctl = vctl;
+        if (!(fit.lag_long_ns(vctl) > 0)) hold_bias();
         update_window();
+    }
+
+    // both lags over span with vctl held, exact for a step
+    void follow_bias(double span) {
+        double fast = fit.lag_short_ns(vctl), slow = fit.lag_long_ns(vctl);
+        if (!(slow > 0)) {
+            hold_bias();
+            return;
+        }
+        double inner = bias_inner - vctl, outer = bias_vctl - vctl;
+        double decay_slow = std::exp(-span / slow);
+        if (!(fast > 0)) {
+            outer *= decay_slow;
+            inner = 0;
+        } else if (slow - fast < 1e-6 * slow) {
+            outer = (outer + inner * span / slow) * decay_slow;
+            inner *= decay_slow;
+        } else {
+            double decay_fast = std::exp(-span / fast);
+            outer = outer * decay_slow + inner * fast / (fast - slow) * (decay_fast - decay_slow);
+            inner *= decay_fast;
+        }
+        bias_inner = vctl + inner;
+        bias_vctl = vctl + outer;
     }
 
     // pump charge, line reset, bias lag and drift from now to t
@@ -178,8 +209,7 @@ struct Loop::State {
         if (t < now) t = now;
         freeze(t);
         double span = t - now;
-        double lag = fit.lag_ns(vctl);
-        if (lag > 0) bias_vctl = vctl + (bias_vctl - vctl) * std::exp(-span / lag);
+        follow_bias(span);
         double pump = drift.pump_scale * fit.pump_scale(band(), cancel_on);
         pending_fc += (fit.up_ua(vctl) * (up ? 1 : 0) - fit.dn_ua(vctl) * (dn ? 1 : 0)) * pump * span;
         now = t;
@@ -316,11 +346,12 @@ struct Loop::State {
         if (callback) callback(cycle);
     }
 
-    // phase 4 opens on tap4: the canceller hands its packet to the loop capacitor
+    // phase 4 opens on tap4: the canceller hands the first share of what it holds to the loop
+    // capacitor and keeps the residue for the next transfer
     void transfer() {
         if (!cancel_on) return;
         double charge = fit.charge_gain(vctl) * packet_fc + fit.pedestal_fc(vctl);
-        packet_fc = 0;
+        packet_fc *= fit.residue_share(vctl);
         set_vctl(vctl + charge / fit.cap_on_pf * 1e-3);
     }
 
@@ -512,7 +543,7 @@ void Loop::set_vctl(double vctl_v) {
     auto& s = *state_;
     s.advance(s.now);
     s.set_vctl(vctl_v);
-    s.bias_vctl = s.vctl;
+    s.hold_bias();
 }
 
 void Loop::set_drift(std::function<Drift(double)> drift) {

@@ -41,13 +41,30 @@ int main(int argc, char** argv) {
                          cold_start_limit_us, cold.cal_fail ? "cal_fail" : "still searching", cold.band);
         print("lock_time_us", cold.lock_time_us);
 
-        // loop gain over the sweep, as the first-order gain a: the bias lag is left out here and
-        // enters the period steps below
+        // the canceller's charge gain after the first phi4 and once settled, at both window ends
+        for (std::size_t end = 0; end < fit.canceller_vctl_v.size(); ++end) {
+            std::string side = end == 0 ? "low" : "high";
+            std::fprintf(stderr, "canceller_first_gain_%s: at %.3f V\n", side.c_str(), fit.canceller_vctl_v[end]);
+            print("canceller_first_gain_" + side, fit.canceller_charge_gain[end]);
+            print("canceller_settled_gain_" + side, fit.canceller_settled_gain[end]);
+            print("canceller_first_share_" + side, fit.canceller_charge_gain[end] / fit.canceller_settled_gain[end]);
+        }
+
+        // the stages' bias behind vctl, two lags in cascade at each level of the lag deck
+        for (std::size_t level = 0; level < fit.line_lag_vctl_v.size(); ++level) {
+            std::string at = std::to_string(static_cast<int>(std::lround(fit.line_lag_vctl_v[level] * 1e3))) + "mv";
+            print("bias_lag_short_ns_" + at, fit.line_lag_short_ns[level]);
+            print("bias_lag_long_ns_" + at, fit.line_lag_long_ns[level]);
+        }
+
+        // loop gain over the sweep: the settled per-cycle gain a, with the decay of the model's
+        // error beside it; the bias lags are left out here and enter the period steps below
         strobe::Fit first_order = fit;
-        first_order.line_lag_ns.assign(first_order.line_lag_ns.size(), 0.0);
+        first_order.line_lag_short_ns.assign(first_order.line_lag_short_ns.size(), 0.0);
+        first_order.line_lag_long_ns.assign(first_order.line_lag_long_ns.size(), 0.0);
         strobe::Gain worst;
         strobe::Gain weakest;
-        weakest.measured = INFINITY;
+        weakest.analytic = INFINITY;
         int outside = 0;
         for (int step = 0; step < sweep_steps; ++step) {
             double frequency = sweep_frequency(step);
@@ -63,21 +80,22 @@ int main(int argc, char** argv) {
                                      band, frequency * 1e-6, canceller ? "on" : "bypassed", gain.vctl_v);
                         continue;
                     }
-                    if (gain.measured > worst.measured) worst = gain;
+                    if (gain.analytic > worst.analytic) worst = gain;
                     // the logic moves a lock beyond the margin comparators to the next band
                     bool inside_margins = fit.window_margin_low_v <= gain.vctl_v && gain.vctl_v <= fit.window_margin_high_v;
-                    if (inside_margins && gain.measured < weakest.measured) weakest = gain;
+                    if (inside_margins && gain.analytic < weakest.analytic) weakest = gain;
                 }
         }
-        if (worst.measured == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
-        std::fprintf(stderr, "loop_gain_max: largest a = %.4f (analytic %.4f) at band %d, %.0f MHz, canceller %s\n",
-                     worst.measured, worst.analytic, worst.band, worst.frequency_hz * 1e-6,
+        if (worst.analytic == 0) throw strobe::FigureError("no band settles inside the window at any frequency");
+        std::fprintf(stderr, "loop_gain_max: largest settled a = %.4f (decay of the model's error %.4f) at band %d, %.0f MHz, canceller %s\n",
+                     worst.analytic, worst.measured, worst.band, worst.frequency_hz * 1e-6,
                      worst.canceller ? "on" : "bypassed");
-        if (!std::isfinite(weakest.measured)) throw strobe::FigureError("no band settles inside the margin comparators");
-        std::fprintf(stderr, "loop_gain_min: smallest a inside the margins at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
-                     weakest.band, weakest.frequency_hz * 1e-6, weakest.vctl_v, weakest.canceller ? "on" : "bypassed");
-        print("loop_gain_max", worst.measured);
-        print("loop_gain_min", weakest.measured);
+        if (!std::isfinite(weakest.analytic)) throw strobe::FigureError("no band settles inside the margin comparators");
+        std::fprintf(stderr, "loop_gain_min: smallest settled a = %.4f (decay %.4f) inside the margins at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
+                     weakest.analytic, weakest.measured, weakest.band, weakest.frequency_hz * 1e-6, weakest.vctl_v,
+                     weakest.canceller ? "on" : "bypassed");
+        print("loop_gain_max", worst.analytic);
+        print("loop_gain_min", weakest.analytic);
         print("gain_points_outside_window", outside);
 
         // a +1.5 % step of the input period over the same sweep, with the bias lag and the loop's delays

@@ -1,3 +1,4 @@
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -43,48 +44,107 @@ void test_line_delay() {
     throws([&] { fit::line_delay(wave(falling.str()), vdd); }, "a falling fb is no delay");
 }
 
-// A line at 800 MHz whose delay moves from 1.30 to 1.25 ns after vctl steps at 15 ns, the move
-// decaying as exp(-t / lag) against the middle of each edge's flight. Rising and falling edges
-// alternate every half period, and tap k is crossed at k/8 of the edge's delay.
-std::string lag_record(double lag, bool stepped = true, bool moving = true, bool with_tap3 = true) {
-    const double period = 1.25 * ns, at = 15 * ns;
-    std::vector<double> launches, delays;
+// A line at 800 MHz whose delay settles from 1.31 ns towards 1.30 ns after its start and moves
+// to 1.25 ns after vctl steps at 15 ns, as its bias trails vctl through lags of first and second
+// (second zero for one lag). A held record keeps vctl and the delay's start drift alone. Each
+// edge runs at the speed of the moment in 0.1 ps steps. Rising and falling edges alternate every
+// half period, and tap k is crossed when the edge has gone k/8 of the way.
+struct LagCase {
+    double first = 2.5e-9;
+    double second = 0;
+    bool stepped = true;
+    bool moving = true;
+    bool with_tap3 = true;
+    double drift = 10e-12;
+};
+
+std::string lag_record(const LagCase& record) {
+    const double period = 1.25 * ns, at = 15 * ns, dt = 0.1 * ps;
+    auto delay_at = [&](double t) {
+        double delay = 1.30 * ns + record.drift * std::exp(-t / (4 * ns));
+        if (!record.moving || !record.stepped || t < at) return delay;
+        double x = (t - at) / record.first, remaining = std::exp(-x);
+        if (record.second > 0) {
+            double y = (t - at) / record.second;
+            remaining = record.first == record.second
+                            ? (1 + x) * std::exp(-x)
+                            : (record.first * std::exp(-x) - record.second * std::exp(-y)) / (record.first - record.second);
+        }
+        return delay - 0.05 * ns * (1 - remaining);
+    };
+    std::vector<std::array<double, 9>> crossed;
     for (double launch = 0.2 * ns; launch < 28 * ns; launch += 0.5 * period) {
-        double delay = 1.30 * ns;
-        if (moving)
-            for (int k = 0; k < 30; ++k) {
-                double middle = launch + 0.5 * delay - at;
-                delay = 1.25 * ns + (middle > 0 ? 0.05 * ns * std::exp(-middle / lag) : 0.05 * ns);
+        std::array<double, 9> taps{};
+        taps[0] = launch;
+        double progress = 0, t = launch;
+        for (std::size_t tap = 1; tap <= 8; ++tap) {
+            while (progress < tap / 8.0) {
+                progress += dt / delay_at(t + 0.5 * dt);
+                t += dt;
             }
-        launches.push_back(launch);
-        delays.push_back(delay);
+            taps[tap] = t;
+        }
+        crossed.push_back(taps);
     }
-    auto level = [&](double t, double share) {
+    auto level = [&](double t, std::size_t tap) {
         double value = 0;
-        for (std::size_t k = 0; k < launches.size(); ++k)
-            value += (k % 2 == 0 ? 1 : -1) * step(t, launches[k] + share * delays[k]);
+        for (std::size_t k = 0; k < crossed.size(); ++k) value += (k % 2 == 0 ? 1 : -1) * step(t, crossed[k][tap]);
         return value;
     };
     std::ostringstream text;
-    text << "time ref tap1 tap2 " << (with_tap3 ? "tap3 " : "") << "tap4 tap5 tap6 tap7 fb vctl\n";
+    text << "time ref tap1 tap2 " << (record.with_tap3 ? "tap3 " : "") << "tap4 tap5 tap6 tap7 fb vctl\n";
     for (double t = 0; t < 28 * ns; t += 2 * ps) {
         text << t;
-        for (int tap = 0; tap <= 8; ++tap)
-            if (tap != 3 || with_tap3) text << " " << level(t, tap / 8.0);
-        text << " " << (stepped && t > at ? 0.85 : 0.80) << "\n";
+        for (std::size_t tap = 0; tap <= 8; ++tap)
+            if (tap != 3 || record.with_tap3) text << " " << level(t, tap);
+        text << " " << (record.stepped && t > at ? 0.85 : 0.80) << "\n";
     }
     return text.str();
 }
 
+fit::Lag lag_of(const LagCase& record) {
+    LagCase held = record;
+    held.stepped = false;
+    return fit::line_lag(wave(lag_record(record)), wave(lag_record(held)), vdd);
+}
+
 void test_line_lag() {
-    auto lag = fit::line_lag(wave(lag_record(2.5 * ns)), vdd);
-    near(lag.lag, 2.5 * ns, 0.15 * ns, "lag of the delay behind the vctl step");
-    near(lag.level, 0.825, 1e-6, "level of the lag is the step's middle");
-    near(fit::line_lag(wave(lag_record(1.2 * ns)), vdd).lag, 1.2 * ns, 0.1 * ns, "a lag shorter than a period");
-    near(fit::line_lag(wave(lag_record(5 * ns)), vdd).lag, 5 * ns, 0.3 * ns, "a lag longer than the record's settling");
-    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, false)), vdd); }, "a record whose vctl does not step");
-    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, true, false)), vdd); }, "a delay that does not follow vctl");
-    throws([&] { fit::line_lag(wave(lag_record(2.5 * ns, true, true, false)), vdd); }, "a record without tap3");
+    LagCase two;
+    two.first = 1.5 * ns;
+    two.second = 2.3 * ns;
+    auto cascade = lag_of(two);
+    near(cascade.short_lag, 1.5 * ns, 0.15 * ns, "shorter of two lags in cascade");
+    near(cascade.long_lag, 2.3 * ns, 0.23 * ns, "longer of two lags in cascade");
+    near(cascade.move, -50 * ps, 1 * ps, "settled move of the delay");
+    near(cascade.level, 0.825, 1e-6, "level of the lag is the step's middle");
+    std::swap(two.first, two.second);
+    auto swapped = lag_of(two);
+    near(swapped.short_lag, 1.5 * ns, 0.15 * ns, "the shorter lag first whatever the order of the cascade");
+    near(swapped.long_lag, 2.3 * ns, 0.23 * ns, "the longer lag second whatever the order of the cascade");
+
+    LagCase one;
+    auto single = lag_of(one);
+    near(single.long_lag, 2.5 * ns, 0.1 * ns, "a single lag");
+    check(single.short_lag < 0.1 * ns, "a single lag comes back as one: " + std::to_string(single.short_lag * 1e9) + " ns");
+    one.first = 1.2 * ns;
+    near(lag_of(one).long_lag, 1.2 * ns, 0.06 * ns, "a lag shorter than a period");
+    one.first = 5 * ns;
+    near(lag_of(one).long_lag, 5 * ns, 0.25 * ns, "a lag longer than the record's settling");
+
+    LagCase flat;
+    flat.stepped = false;
+    throws([&] { lag_of(flat); }, "a record whose vctl does not step");
+    LagCase still;
+    still.moving = false;
+    throws([&] { lag_of(still); }, "a delay that does not follow vctl");
+    LagCase short_of_tap;
+    short_of_tap.with_tap3 = false;
+    throws([&] { lag_of(short_of_tap); }, "a record without tap3");
+    LagCase other = one;
+    other.stepped = false;
+    other.drift = 20 * ps;
+    throws([&] { fit::line_lag(wave(lag_record(one)), wave(lag_record(other)), vdd); },
+           "a held run that differs before the step");
 }
 
 void test_charge() {
@@ -150,6 +210,21 @@ void test_reset() {
     throws([&] { fit::reset_settling(wave(ramp.str()), vdd, 10e-3); }, "a vctl still moving has not settled");
 }
 
+// vctl of a canceller run at 800 MHz: 0.55 V, then a step of first at 8.5 periods and of first
+// times share^k at each later period, to 15 periods
+std::string kick_wave(double first, double share, double start = 8.5) {
+    const double period = 1.25 * ns;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time vctl\n";
+    for (double t = 0; t < 15 * period; t += 5 * ps) {
+        double vctl = 0.55, part = first;
+        for (double edge = start * period; edge < t; edge += period, part *= share) vctl += part;
+        text << t << " " << vctl << "\n";
+    }
+    return text.str();
+}
+
 void test_canceller() {
     // 10 fC on 1 pF bypassed and 0.8 pF on, a 1 fC packet of which 0.7 arrives, 0.08 fC of pedestal
     fit::CancellerSteps steps;
@@ -157,15 +232,43 @@ void test_canceller() {
     steps.direct_bypass = 10e-3;
     steps.direct_on = 12.5e-3;
     steps.kick_bypass = 1e-3;
+    steps.kick_bypass_end = 1e-3;
     steps.kick_on = 0.875e-3;
+    steps.kick_on_end = 0.875e-3;
     steps.idle_drift = 0.1e-3;
     auto point = fit::canceller_point(steps, 10e-15);
     near(point.cap_bypass, 1e-12, 1e-16, "bypassed capacitance");
     near(point.cap_on, 0.8e-12, 1e-16, "capacitance with the canceller on");
     near(point.charge_gain, 0.7, 1e-6, "charge gain");
+    near(point.settled_gain, 0.7, 1e-6, "a packet that arrives at once settles at its first share");
     near(point.pedestal, 0.08e-15, 1e-19, "pedestal");
     steps.direct_on = -12.5e-3;
     throws([&] { fit::canceller_point(steps, 10e-15); }, "a known charge that lowers vctl");
+
+    // the packet of 1 fC in shares of 0.56 and 0.3 of each rest on 0.8 pF, bypassed at once on 1 pF
+    const double period = 1.25 * ns, before = 8 * period - 50 * ps, after = 9.25 * period, last = 14.25 * period;
+    auto base = fit::kick_record(wave(kick_wave(0, 0)), before, after, last);
+    auto bypassed = fit::kick_record(wave(kick_wave(1e-3, 0, 8.2)), before, after, last);
+    auto trailing = fit::kick_record(wave(kick_wave(0.7e-3, 0.3)), before, after, last);
+    auto at_once = fit::kick_record(wave(kick_wave(0.7e-3, 0)), before, after, last);
+    near(base.level, 0.55, 1e-9, "level before the kick");
+    near(bypassed.first, 1e-3, 1e-9, "bypassed step after the first phi4");
+    near(trailing.first, 0.7e-3, 1e-9, "first share of the packet");
+    near(trailing.settled, 1e-3 * (1 - std::pow(0.3, 6)), 1e-9, "six shares of the packet");
+    steps.direct_on = 12.5e-3;
+    steps.kick_bypass = bypassed.first - base.first;
+    steps.kick_bypass_end = bypassed.settled - base.settled;
+    steps.kick_on = trailing.first - base.first;
+    steps.kick_on_end = trailing.settled - base.settled;
+    auto rising = fit::canceller_point(steps, 10e-15);
+    near(rising.charge_gain, 0.56, 1e-6, "first-transfer gain of a vctl that keeps rising");
+    near(rising.settled_gain, 0.8, 1e-3, "settled gain of a vctl that keeps rising");
+    steps.kick_on = at_once.first - base.first;
+    steps.kick_on_end = at_once.settled - base.settled;
+    auto settled = fit::canceller_point(steps, 10e-15);
+    near(settled.settled_gain, settled.charge_gain, 1e-9, "a record that settles at once has equal gains");
+    throws([&] { fit::kick_record(wave(kick_wave(0.7e-3, 0.3)), before, after, 16 * period); },
+           "a record that ends before its last transfer");
 }
 
 void test_window() {
@@ -257,7 +360,7 @@ void test_pump_scales(const std::string& folder) {
 }
 
 void test_tool(const std::string& tool, const std::string& folder) {
-    std::string flags = " --corner tt --vdd 1.8 --period 1.25e-9 --charge 1e-14 --cycle 5 --cells pair"
+    std::string flags = " --corner tt --vdd 1.8 --period 1.25e-9 --charge 1e-14 --cycle 5 --transfers 6 --cells pair"
                         " --netlist tests/cases/model_fit_area.spice --top top --out " + folder + "/fit.txt";
     auto empty = run(tool, folder + "/empty" + flags);
     check(empty.status != 0, "a folder without the decks' output fails");

@@ -115,12 +115,21 @@ void test_fit_reader() {
         check(true, "missing file refused");
     }
 
-    near(fit.lag_ns(0.825), 2.4, 1e-12, "bias lag at a level of the fit");
-    near(fit.lag_ns(0.725), 2.3, 1e-12, "bias lag between levels");
-    near(fit.lag_ns(0.3), 2.2, 1e-12, "bias lag held below the lowest level");
-    refused(replaced("line.lag_ns", ""), "missing bias lag");
-    refused(replaced("line.lag_ns", "line.lag_ns = 2.2 2.4"), "bias lag one level short");
-    refused(replaced("line.lag_ns", "line.lag_ns = 2.2 -2.4 2.0"), "negative bias lag");
+    near(fit.lag_long_ns(0.825), 2.4, 1e-12, "bias lag at a level of the fit");
+    near(fit.lag_long_ns(0.725), 2.3, 1e-12, "bias lag between levels");
+    near(fit.lag_long_ns(0.3), 2.2, 1e-12, "bias lag held below the lowest level");
+    near(fit.lag_short_ns(1.2), 0.6, 1e-12, "shorter bias lag held above the highest level");
+    refused(replaced("line.lag_long_ns", ""), "missing bias lag");
+    refused(replaced("line.lag_long_ns", "line.lag_long_ns = 2.2 2.4"), "bias lag one level short");
+    refused(replaced("line.lag_short_ns", "line.lag_short_ns = 0.7 -0.7 0.6"), "negative bias lag");
+    refused(replaced("line.lag_short_ns", "line.lag_short_ns = 0.7 2.5 0.6"), "shorter lag over the longer");
+
+    near(fit.residue_share(0.55), 1 - 0.78 / 0.95, 1e-12, "residue share at the window's low end");
+    near(fit.settled_gain(0.85), 0.935, 1e-12, "settled gain between the window ends");
+    refused(replaced("canceller.settled_gain", ""), "missing settled gain");
+    refused(replaced("canceller.settled_gain", "canceller.settled_gain = 0.95 0"), "settled gain of zero");
+    auto prompt = parse(replaced("canceller.settled_gain", "canceller.settled_gain = 0.7 0.5"));
+    near(prompt.residue_share(0.55), 0, 1e-12, "no residue where the settled gain is below the first");
 
     auto commented = parse("# header only\n\n" + fit_text + "   # trailing comment\n");
     near(commented.pfd_reset_ps, 180, 1e-12, "comments and blank lines skipped");
@@ -315,9 +324,11 @@ void test_pfd() {
 }
 
 
-// vctl step of one pulse against Q(e) of the fit, vctl sampled 0.35 T after each ref edge
+// vctl step of one pulse against Q(e) of the fit, vctl sampled 0.35 T after each ref edge, with
+// a canceller that delivers each packet at its first transfer
 void test_charge(const std::string& text) {
     auto fit = parse(text);
+    fit.canceller_settled_gain = fit.canceller_charge_gain;
     const double delay = 1.2346;
     for (bool canceller : {false, true})
         for (double skew : {+0.050, -0.050}) {
@@ -350,6 +361,35 @@ void test_charge(const std::string& text) {
             check((step > 0) == (skew > 0), name + ": vctl moves " + (skew > 0 ? "up" : "down"));
             near(step, expected, 0.01 * std::fabs(expected), name + ": vctl step in mV");
         }
+}
+
+// The same pulse every cycle with vctl held: the canceller's step grows from the first share of
+// the charge to the settled share as the residues of earlier packets arrive.
+void test_residue(const std::string& text) {
+    auto fit = parse(text);
+    const double delay = 1.2346, skew = 0.050, vctl = 0.85;
+    strobe::Start start;
+    start.frequency_hz = 1e9 / (delay - skew);
+    start.vctl_v = vctl;
+    strobe::Loop loop(fit, start);
+    loop.set_override(strobe::Override{1, true, true, false});
+    loop.run_cycles(4);
+    loop.set_vctl(vctl);
+
+    std::vector<double> steps;
+    for (int i = 0; i < 24; ++i) {
+        loop.run_cycles(1);
+        loop.run_ns(0.75 * loop.period_ns());
+        steps.push_back((loop.vctl_v() - vctl) * 1e3);
+        loop.set_vctl(vctl);
+    }
+    double e = loop.error_ns();
+    double charge = (fit.zero_skew_fc(vctl) + fit.up_ua(vctl) * e) * fit.pump_scale(1, true);
+    double settled = (fit.settled_gain(vctl) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
+    double first = (fit.charge_gain(vctl) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
+    near(steps.back(), settled, 0.005 * settled, "steady step with the canceller's residues in mV");
+    check(steps.back() > 1.2 * first, "the residues add to the first share: " + std::to_string(steps.back()) +
+                                          " mV against " + std::to_string(first) + " mV");
 }
 
 void test_port() {
@@ -391,7 +431,8 @@ void test_lock_800() {
 // the fit with the bias lag removed, for figures of a first-order loop
 strobe::Fit without_lag() {
     auto fit = parse(fit_text);
-    fit.line_lag_ns.assign(fit.line_lag_ns.size(), 0.0);
+    fit.line_lag_short_ns.assign(fit.line_lag_short_ns.size(), 0.0);
+    fit.line_lag_long_ns.assign(fit.line_lag_long_ns.size(), 0.0);
     return fit;
 }
 
@@ -471,7 +512,8 @@ void test_period_step() {
 
     // the lag five times the fit's puts several cycles between pump and delay
     auto slow = parse(fit_text);
-    for (auto& lag : slow.line_lag_ns) lag *= 5;
+    for (auto& lag : slow.line_lag_short_ns) lag *= 5;
+    for (auto& lag : slow.line_lag_long_ns) lag *= 5;
     auto lagging = strobe::period_step(slow, 1, 800e6, true);
     check(lagging.overshoot_pct > first_order.overshoot_pct + 5,
           "a longer bias lag overshoots: " + std::to_string(lagging.overshoot_pct) + " %");
@@ -666,6 +708,7 @@ int main(int argc, char** argv) {
     test_guard();
     test_pfd();
     test_charge(fit_text);
+    test_residue(fit_text);
     {
         std::regex bypass("pump\\.scale_bypass =[^\n]*");
         std::regex on("pump\\.scale_on =[^\n]*");

@@ -2,6 +2,8 @@
 
 fit_period=1.25e-9
 fit_kick_cycle=8
+# the kick's packet is read after its first phi4 and after this many
+fit_transfers=6
 fit_direct_current=100e-6
 fit_direct_width=100e-12
 
@@ -17,14 +19,15 @@ fit_stage() {
     fi
 
     bench_folder "$folder"
-    rm -f zero_1?? vctl_1??? lag_1?? pump_dc line_reset div8 fit.txt
+    rm -f zero_1?? vctl_1??? lag_1?? lag_held_1?? pump_dc line_reset div8 fit.txt
     fit_line_spawn
 
     cat > vctl_stimulus.spice <<END
 .param period=$fit_period
 .param kick_cycle=$fit_kick_cycle
 .param direct_current=$fit_direct_current direct_width=$fit_direct_width
-.csparam stop=$(awk -v p="$fit_period" -v k="$fit_kick_cycle" 'BEGIN { print (k + 1.5) * p }')
+.csparam stop=$(awk -v p="$fit_period" -v k="$fit_kick_cycle" -v n="$fit_transfers" 'BEGIN { print (k + n + 0.5) * p }')
+.csparam stop_first=$(awk -v p="$fit_period" -v k="$fit_kick_cycle" 'BEGIN { print (k + 1.5) * p }')
 .csparam low_start=0.59
 .csparam high_start=1.19
 END
@@ -37,6 +40,7 @@ END
     bench_join "$first" && fit_line_collect || return 1
 
     "$root/build/bin/model_fit" . --corner "$corner" --vdd "$vdd" --period "$fit_period" --cycle "$fit_kick_cycle" \
+        --transfers "$fit_transfers" \
         --charge "$(awk -v i="$fit_direct_current" -v w="$fit_direct_width" 'BEGIN { print i * w }')" \
         --cells "$cells" --netlist "cells.spice,$root/spice/delay_line.spice,$root/spice/strobe_dll.spice" \
         --out fit.txt

@@ -72,6 +72,7 @@ save v(vctl) v(line_reset)
 
 * runs at each window end: base, 20 ps kick and direct charge in both states, idle pump with the canceller on
 * file vctl_1JSR: window end J (0 low, 1 high), state S (0 bypassed, 1 on), run R (1 base, 2 kick, 3 direct, 4 idle)
+* The base and kick runs go on through the transfers that follow the kick, the others stop after the first.
 let starts = vector(2)
 let starts[0] = $&low_start
 let starts[1] = $&high_start
@@ -82,6 +83,7 @@ let charge = 0
 let pump = 0
 let state = 0
 let start = 0
+let until = 0
 let j = 0
 while j < 2
   let start = starts[j]
@@ -99,8 +101,9 @@ while j < 2
       alterparam kick = $&delay
       alterparam direct = $&charge
       alterparam armed = $&pump
+      let until = (run le 2)*stop + (run gt 2)*stop_first
       reset
-      tran 5p $&stop 0 5p
+      tran 5p $&until 0 5p
       wrdata vctl_$&code vctl
       destroy all
       let run = run + 1 + (run eq 3)*(state eq 0)
