@@ -69,7 +69,7 @@ measure: $(BUILD)/bin/loop_measure
 pump-measure: $(BUILD)/bin/pump_measure
 
 MEAS_SOURCES := meas/waveform.cpp meas/window.cpp
-MEAS_HEADERS := meas/waveform.hpp meas/window.hpp
+MEAS_HEADERS := meas/waveform.hpp meas/window.hpp meas/step_response.hpp
 
 $(BUILD)/bin/loop_measure: meas/loop_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
@@ -150,7 +150,7 @@ VERILATOR ?= verilator
 MODEL_OBJ := $(BUILD)/model/obj
 MODEL_LOGIC := $(MODEL_OBJ)/libVdll_ctrl.a $(MODEL_OBJ)/libverilated.a
 MODEL_SOURCES := model/fit.cpp model/loop.cpp model/figures.cpp
-MODEL_HEADERS := model/fit.hpp model/loop.hpp model/figures.hpp
+MODEL_HEADERS := model/fit.hpp model/loop.hpp model/figures.hpp meas/step_response.hpp meas/waveform.hpp
 MODEL_FLAGS = -isystem $(MODEL_OBJ) -isystem $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 
 model: $(BUILD)/bin/model_run

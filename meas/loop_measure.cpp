@@ -5,6 +5,7 @@
 #include <iostream>
 #include <string>
 
+#include "step_response.hpp"
 #include "waveform.hpp"
 
 namespace {
@@ -130,14 +131,9 @@ StepFigures step_response(const std::vector<double>& before, const std::vector<d
     if (std::fabs(figures.jump + step) > 0.5 * std::fabs(step))
         throw meas::MeasureError("the error jumped by " + std::to_string(figures.jump * 1e12) +
                                  " ps at the period step, not by about " + std::to_string(-step * 1e12) + " ps");
-    double sign = step > 0 ? 1 : -1;
-    double worst = 0;
-    for (double e : corrected) worst = std::max(worst, sign * (e - final_error));
-    figures.overshoot = worst / std::fabs(step);
-    std::size_t last_outside = 0;
-    for (std::size_t k = 0; k < corrected.size(); ++k)
-        if (std::fabs(corrected[k] - final_error) > 0.1 * std::fabs(step)) last_outside = k;
-    figures.settle_time = (last_outside + 1) * period_after;
+    auto settling = meas::settling(corrected, final_error, step);
+    figures.overshoot = settling.overshoot;
+    figures.settle_time = settling.cycles * period_after;
     figures.final_shift = final_error - level;
     return figures;
 }

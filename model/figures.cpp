@@ -4,6 +4,7 @@
 #include <cmath>
 #include <numeric>
 
+#include "../meas/step_response.hpp"
 #include "loop.hpp"
 
 namespace strobe {
@@ -73,20 +74,7 @@ std::vector<int> bands_holding(const Fit& fit, double period_ns) {
 
 double overshoot_pct(const std::vector<double>& error, double settled, double step) {
     if (!(step > 0)) throw FigureError("overshoot: the step must be positive");
-    double sign = 0;
-    double largest = 0;
-    for (std::size_t k = 0; k < error.size(); ++k) {
-        if (!std::isfinite(error[k])) throw FigureError("overshoot: error sample " + std::to_string(k) + " is not finite");
-        double deviation = error[k] - settled;
-        // the first deviation of over half the step gives its side
-        if (sign == 0) {
-            if (std::fabs(deviation) > 0.5 * step) sign = deviation > 0 ? 1 : -1;
-            continue;
-        }
-        largest = std::max(largest, -sign * deviation);
-    }
-    if (sign == 0) throw FigureError("overshoot: the error never moves by half the step");
-    return largest / step * 100;
+    return meas::settling<FigureError>(error, settled, step).overshoot * 100;
 }
 
 double tracking_bandwidth(const std::vector<double>& delay) {
@@ -197,11 +185,9 @@ StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool can
     double settled = 0;
     for (std::size_t k = error.size() - 64; k < error.size(); ++k) settled += error[k] / 64;
     double step = loop.period_ns() - 1e9 / frequency_hz;
-    response.overshoot_pct = overshoot_pct(error, settled, step);
-    std::size_t last_outside = 0;
-    for (std::size_t k = 0; k < error.size(); ++k)
-        if (std::fabs(error[k] - settled) > 0.1 * step) last_outside = k;
-    response.settle_ns = (last_outside + 1) * loop.period_ns();
+    auto settling = meas::settling<FigureError>(error, settled, step);
+    response.overshoot_pct = settling.overshoot * 100;
+    response.settle_ns = settling.cycles * loop.period_ns();
     response.bandwidth_ratio = tracking_bandwidth(delay);
     if (outside(fit, loop.vctl_v())) response.outside_window = true;
     return response;

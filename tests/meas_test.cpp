@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "../meas/step_response.hpp"
 #include "../meas/waveform.hpp"
 #include "check.hpp"
 
@@ -276,6 +277,45 @@ void test_tool(const std::string& tool, const std::string& folder) {
     check(run(tool, folder + "/no_flags.txt" + flags).status != 0, "record without the logic's flags fails");
 }
 
+void test_settling() {
+    // first order, a = 0.2, from 2 ps under 3 ps: 2 * 0.8^k lies over 0.2 up to k = 10
+    std::vector<double> decay;
+    for (int k = 0; k < 40; ++k) decay.push_back((3 - 2 * std::pow(0.8, k)) * ps);
+    auto first_order = meas::settling(decay, 3 * ps, 2 * ps);
+    near(first_order.overshoot, 0, 1e-12, "first-order decay does not overshoot");
+    check(first_order.cycles == 11, "first-order decay settles in 11 cycles: got " + std::to_string(first_order.cycles));
+
+    // 4 ps under 10 ps, then 1.4 ps past it, the last cycle beyond 0.4 ps at k = 5
+    std::vector<double> ringing, mirrored;
+    for (double value : {10.0, 6.0, 7.0, 9.2, 11.4, 10.6, 10.15, 9.7, 10.1, 10.0}) {
+        ringing.push_back(value * ps);
+        mirrored.push_back((20 - value) * ps);
+    }
+    auto rung = meas::settling(ringing, 10 * ps, 4 * ps);
+    near(rung.overshoot, 0.35, 1e-9, "ringing overshoots by 35 % of the step");
+    check(rung.cycles == 6, "ringing settles in 6 cycles: got " + std::to_string(rung.cycles));
+    auto negative = meas::settling(mirrored, 10 * ps, -4 * ps);
+    near(negative.overshoot, 0.35, 1e-9, "a negative step overshoots as the mirrored positive one");
+    check(negative.cycles == 6, "a negative step settles as the mirrored positive one: got " +
+                                    std::to_string(negative.cycles));
+
+    // two swings past the settled value, the larger one first and then second
+    auto swings = [](double first, double second) {
+        return meas::settling({0, -4 * ps, first * ps, -1 * ps, second * ps, 0, 0}, 0, 4 * ps).overshoot;
+    };
+    near(swings(1.2, 0.8), 0.3, 1e-9, "overshoot from the larger swing first");
+    near(swings(0.8, 1.2), 0.3, 1e-9, "overshoot from the larger swing second");
+    near(meas::settling({0, 1.5 * ps, -4 * ps, 1 * ps, 0, 0}, 0, 4 * ps).overshoot, 0.25, 1e-9,
+         "a swing under half the step does not set the side");
+
+    throws([] { meas::settling({10 * ps, 6 * ps, NAN, 10 * ps}, 10 * ps, 4 * ps); }, "a NaN sample is refused");
+    throws([&] { meas::settling(ringing, NAN, 4 * ps); }, "a NaN settled error is refused");
+    throws([&] { meas::settling(ringing, 10 * ps, 0); }, "a zero step is refused");
+    throws([] { meas::settling({10 * ps, 8.5 * ps, 10.5 * ps, 10 * ps}, 10 * ps, 4 * ps); },
+           "an error that never moves by half the step is refused");
+    throws([] { meas::settling({}, 0, 4 * ps); }, "an empty record is refused");
+}
+
 // a loop record with the input period stepped by RATIO after cycle 200, and the error after the
 // step given by RESPONSE of the cycle count from the step; PATTERN adds an error of period 8
 struct StepRecord {
@@ -408,6 +448,7 @@ int main(int argc, char** argv) {
     test_parse();
     test_option_number();
     test_command_line();
+    test_settling();
     test_tool(argv[1], argv[2]);
     test_step(argv[1], argv[2]);
     return finish("meas");
