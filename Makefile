@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit settle model-step headers crossings dev-behavioural clean
+.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit model-step headers crossings dev-behavioural clean
 
 all: loop
 
@@ -34,9 +34,9 @@ check: test cosim measure
 test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure \
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
       $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run $(BUILD)/bin/logic_bench \
-      $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare \
-      $(BUILD)/bin/model_settle $(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice lint logic-cases logic-reset
-	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit $(BUILD)/test/settle \
+      $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit \
+      $(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice lint logic-cases logic-reset
+	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit \
 	    $(BUILD)/test/band_choice
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
 	$(BUILD)/bin/interp_measure_test $(BUILD)/bin/interp_measure $(BUILD)/test
@@ -44,7 +44,6 @@ test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measu
 	$(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/test
 	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 	$(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/test/model_fit
-	$(BUILD)/bin/settle_test $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle tests/cases $(BUILD)/test/settle
 	$(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice $(BUILD)/test/band_choice
 
 lint:
@@ -129,18 +128,6 @@ $(BUILD)/bin/model_fit_test: tests/model_fit_test.cpp tests/check.hpp tests/wind
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -DMODEL_FIT_NO_MAIN -o $@ tests/model_fit_test.cpp meas/model_fit.cpp $(MEAS_SOURCES)
 
-# settling of the loop run's start, model against transistors
-SETTLE_SOURCES := meas/settle.cpp $(MEAS_SOURCES)
-SETTLE_HEADERS := meas/settle.hpp $(MEAS_HEADERS)
-
-$(BUILD)/bin/settle_compare: meas/settle_compare.cpp $(SETTLE_SOURCES) $(SETTLE_HEADERS)
-	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ meas/settle_compare.cpp $(SETTLE_SOURCES)
-
-$(BUILD)/bin/settle_test: tests/settle_test.cpp tests/check.hpp $(SETTLE_SOURCES) $(SETTLE_HEADERS)
-	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tests/settle_test.cpp $(SETTLE_SOURCES)
-
 $(BUILD)/bin/meas_test: tests/meas_test.cpp tests/check.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ tests/meas_test.cpp $(MEAS_SOURCES)
@@ -164,17 +151,11 @@ $(BUILD)/bin/model_run: model/model_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/model_run.cpp $(MODEL_SOURCES) $(MODEL_LOGIC) -pthread
 
-settle: $(BUILD)/bin/settle_compare $(BUILD)/bin/model_settle
-
 model-step: $(BUILD)/bin/model_step
 
 $(BUILD)/bin/model_step: model/step_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(MEAS_SOURCES) $(MEAS_HEADERS) $(MODEL_LOGIC)
 	mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/step_run.cpp $(MODEL_SOURCES) $(MEAS_SOURCES) $(MODEL_LOGIC) -pthread
-
-$(BUILD)/bin/model_settle: model/settle_run.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(SETTLE_SOURCES) $(SETTLE_HEADERS) $(MODEL_LOGIC)
-	mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ model/settle_run.cpp $(MODEL_SOURCES) $(SETTLE_SOURCES) $(MODEL_LOGIC) -pthread
 
 # logic bench around the model
 logic-bench: $(BUILD)/bin/logic_bench

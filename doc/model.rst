@@ -226,78 +226,17 @@ the model's a lies within 10 % of the analytic value at 800 MHz.
 Settling against transistors
 ----------------------------
 
-``build/bin/model_settle`` runs the model from a transistor loop run's relock
-start, and ``build/bin/settle_compare`` measures the settling of both runs in
-the same way. The loop bench does not run them at present. The relock starts
-at D = 1.1 T, beyond the start gate's pairing range, and the canceller's
-enable moves the pump gain in mid-settling, so the comparison measured the
-start transient rather than the loop's gain (R26 in
-``doc/design_review.rst``). The comparison on a step of the input period in
-TRACK replaces it, and is not built yet. The relock stays a robustness case
-for the model's PFD, and the description below is of the tools as they
-stand, run by hand on a loop run's records and a fit of the same corner.
+The model is compared with the transistors on a +1.5 % step of the input
+period in TRACK, which the loop bench gives both (``build/bin/model_step``
+and ``model_settle_error_pct`` of ``loop_measure``). Both take the overshoot
+and the 10 % settling time from the same rule in ``meas/step_response.hpp``.
 
-``model_settle FIT_FILE --trace trace.txt --writes writes.txt --period SECONDS
---out RECORD`` builds the model at the run's period, with vctl at its value at
-time zero in ``trace.txt``, and takes the register writes of
-``benches/loop/stimulus.sh`` (``stimulus.sh PERIOD BAND VCTL writes``, one
-``ns address data`` line each) at their times. The logic therefore relocks
-from IDLE into LOCKING with the same TIMING and CTRL values as on
-transistors. The model's ``clk_div`` has its own phase, so ``arm`` rises a
-few ns apart in the two runs, and each run is timed from its own rise of
-``arm``. At that rise the model's vctl is set to the transistor run's, read
-from ``trace.txt``, because the first clock edges of the transistor run move
-the held vctl by some tens of mV before ``arm`` rises (0.769 V to 0.804 V
-at tt). Both runs then start from the same band, vctl and counts, and from
-nearly the same phase error, since the fitted delay at that vctl is close to
-the line's. The band is read 1 ns after the rise of ``arm``, because a
-relock sets it on the same ``clk_div`` edge. ``model_settle`` stops when that
-band differs from the run's, and runs the model as long after ``arm`` as the
-transistor run lasts.
-
-The record file has the columns ``time`` and ``error`` in seconds. Its first
-row is the rise of ``arm``, carrying the error of the first cycle, and each
-further row is a cycle whose ``ref`` edge is at or after that rise, with
-e = t8 − t0 − T. On transistors ``settle_compare`` takes t0 and t8 at the CMOS
-tap0 and tap8 of ``loop.txt``, where the PFD reads them, as ``loop_measure``
-does.
-
-For each run, with e_arm the error of the first cycle and e_final the mean
-over the last 64 cycles, the settling time t_s is the time from the rise of
-``arm`` until the error enters the band
-``|e − e_final| ≤ 0.1 · |e_arm − e_final|`` for the last time, interpolated
-linearly between the last cycle outside the band and the next. The figure is
-``100 · |t_s(model) − t_s(transistors)| / t_s(transistors)``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - figure
-     - meaning
-   * - ``transistor_settle_ns``, ``model_settle_ns``
-     - t_s of each run, printed only when that run has settled
-   * - ``transistor_step_ps``, ``model_step_ps``
-     - e_arm − e_final, negative when ``fb`` is early at the start
-   * - ``model_settle_error_pct``
-     - printed only when both runs have settled
-
-A run has settled when it stays inside its band up to its end and its mean
-error over the last 32 of its last 128 cycles lies within 2 ps of the mean
-over the first 32, the test ``loop_measure`` applies for ``locked``. When
-either run has not settled, ``settle_compare`` prints no
-``model_settle_error_pct`` and says why on standard error, so the row fails
-and the reason stays in the log. A missing, empty or garbled input or a
-record shorter than 128 cycles stops it with a non-zero exit.
-
-The canceller is enabled about 180 ns after ``arm`` (SETTLE 8, DECIDE 8 and
-LOCKING 2 ``clk_div`` cycles), so e_final is the error with the canceller on
-while the start settles bypassed. The definition holds as long as the
-canceller's move of the static error stays inside the band. In the last
-sign-off records it moved the error by −5.8 ps against a band of 17.1 ps at
-tt and by +1.9 ps against 33.7 ps at ff, so the time measured there is the
-start's. At ss the start is only about −8 ps from e_final and the canceller
-moves the error by −14.7 ps, so the time would be that of the canceller's own
-step. That run has not settled, and no figure is printed for it.
-``settle_compare`` prints the canceller's move and notes on standard error
-when the move lies beyond the band.
+The loop run's relock start is no longer compared. It starts at D = 1.1 T,
+beyond the start gate's pairing range, and the canceller's enable moves the
+pump gain in mid-settling, so the comparison measured the start transient
+rather than the loop's gain (R26 in ``doc/design_review.rst``). The start
+stays a robustness case for the model's PFD. ``strobe::replay_start`` runs
+the model from the run's period, preset vctl and register writes, and the
+model tests check on the hand-made typical set that it locks before the run's
+lock window, with the error inside 50 ps and D within a tenth of T, and that
+its first pump pulse after ``arm`` is DN, as on transistors.

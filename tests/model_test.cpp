@@ -462,7 +462,7 @@ void test_period_step() {
     auto gain = strobe::measure_gain(without_lag(), 1, 800e6, true);
     near(first_order.bandwidth_ratio, gain.measured / (2 * M_PI), 0.15 * gain.measured / (2 * M_PI),
          "without the lag the period step's bandwidth is a / 2 pi");
-    // a first-order loop is inside 10 % after ln 0.1 / ln (1 - a) cycles, within two cycles of delay
+    // a first-order loop is inside 10 % after ln 0.1 / ln (1 - a) cycles, within three cycles of delay
     double cycles = std::log(0.1) / std::log(1 - gain.measured);
     double period_after = 1.25 * 1.015;
     check(first_order.settle_ns > cycles * period_after && first_order.settle_ns < (cycles + 3) * period_after,
@@ -532,6 +532,79 @@ void test_replay() {
             check(true, what);
         }
     }
+}
+
+// band whose lock point lies nearest mid-window, as the loop bench chooses it
+int bench_band(const strobe::Fit& fit, double period_ns) {
+    double middle = (fit.window_low_v + fit.window_high_v) / 2;
+    int chosen = -1;
+    double nearest = 1e9;
+    for (int band : strobe::bands_holding(fit, period_ns)) {
+        double distance = std::fabs(fit.vctl_for_delay(band, period_ns) - middle);
+        if (distance < nearest) {
+            nearest = distance;
+            chosen = band;
+        }
+    }
+    return chosen;
+}
+
+// The loop run's relock from D = 1.1 T, with TIMING at lock count 4 and settle count 4 and then
+// CTRL with relock. On transistors it locks before its lock window, the 128 cycles before the
+// period step at 470 ns, and its first pump pulse is DN.
+void test_relock() {
+    auto fit = parse(fit_text);
+    const double period = 1.25;
+    const double step_ns = 470;
+    int band = bench_band(fit, period);
+    check(band == 1, "the loop bench's band at 800 MHz: got " + std::to_string(band));
+    double late = fit.vctl_for_delay(band, 1.1 * period);
+    check(!std::isnan(late), "the band reaches D = 1.1 T");
+    if (band < 0 || std::isnan(late)) return;
+
+    strobe::RunStart start;
+    start.period_ns = period;
+    start.vctl_v = late;
+    int relock = strobe::ctrl::enable | strobe::ctrl::band_override | strobe::ctrl::band(band) | strobe::ctrl::relock;
+    start.writes = {{50, strobe::reg::timing, (3 << 4) | 1}, {95, strobe::reg::ctrl, relock}};
+    start.arm_band = band;
+    start.span_ns = step_ns - 95;
+    auto replay = strobe::replay_start(fit, start);
+    near(replay.reset_vctl_v, late, 1e-3, "relock: vctl held at its preset up to arm");
+
+    // lock and its error through the run's lock window
+    double window_ns = step_ns - 128 * period;
+    long to_lock = -1;
+    bool held = true;
+    double worst_ps = 0, worst_delay = 0;
+    for (std::size_t k = 0; k < replay.cycles.size() && replay.cycles[k].ref_ns < step_ns; ++k) {
+        const auto& cycle = replay.cycles[k];
+        if (cycle.logic.locked && to_lock < 0) to_lock = static_cast<long>(k);
+        if (cycle.ref_ns < window_ns) continue;
+        held = held && cycle.logic.locked;
+        worst_ps = std::max(worst_ps, std::fabs(cycle.error_ns) * 1e3);
+        worst_delay = std::max(worst_delay, std::fabs(cycle.delay_ns / period - 1));
+    }
+    long bound = std::lround((window_ns - replay.arm_ns) / period);
+    check(to_lock >= 0 && to_lock < bound, "relock: locked within " + std::to_string(bound) + " cycles of arm: after " +
+                                               std::to_string(to_lock));
+    check(held, "relock: locked through the lock window");
+    check(worst_ps < 50, "relock: error inside 50 ps through the lock window: " + std::to_string(worst_ps) + " ps");
+    check(worst_delay < 0.1, "relock: delay within a tenth of one period: " + std::to_string(worst_delay));
+
+    // the same start by hand, watched from the rise of arm
+    strobe::Start power_up;
+    power_up.frequency_hz = 1e9 / period;
+    power_up.vctl_v = late;
+    strobe::Loop loop(fit, power_up);
+    for (const auto& write : start.writes) {
+        loop.run_ns(write.time_ns - loop.time_ns());
+        loop.post_write(write.address, write.data);
+    }
+    check(loop.run_until([](const strobe::Loop& l) { return l.logic().arm; }, 4096), "relock: arm rises");
+    near(loop.time_ns(), replay.arm_ns, 1e-9, "relock: arm rises as in the replay");
+    auto pulses = watch_pfd(loop, 8);
+    check(pulses.first == 'd', "relock: the first pump pulse after arm is DN");
 }
 
 void test_tool(const std::string& tool, const std::string& fit_path, const std::string& scratch) {
@@ -683,6 +756,7 @@ int main(int argc, char** argv) {
     test_tracking();
     test_harmonic();
     test_replay();
+    test_relock();
     test_tool(argv[3], argv[1], argv[4]);
     return finish("model");
 }

@@ -214,7 +214,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
-| `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_settle` |
+| `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_step` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list and, under `signoff/crossings/`, the configuration of the crossings |
