@@ -506,3 +506,69 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        more than the model shows. The circuit changes are not built yet
        (``dll:spec:step_overshoot``, ``dll:spec:step_overshoot_sweep`` and
        ``dll:spec:loop_bandwidth`` in ``signoff/pending``).
+   * - R30
+     - The canceller hands each packet to vctl over four to five cycles, and
+       the model drops all but the first share. A copy of the vctl fit deck
+       at tt (vctl 0.85 V, fb 20 ps late in cycle 8) run on to 14 T settles
+       3 % above the bypassed step in shares of about
+       1 : 0.31 : 0.12 : 0.06 : 0.03 per phi4, so the charge is delayed, not
+       lost. The fit stops after one transfer, so ``charge_gain`` reads a
+       40 % loss, the five extra pump units for the canceller were sized to
+       make it up, and the model loses 35 % of every correction at tt (its a
+       of 0.169 is the first transfer against a settled 0.26). In a
+       reduced-order loop the tail alone raises the overshoot from 6.0 to
+       27.5 %. With the canceller bypassed the tt period step overshoots by
+       0.07 % and settles within 10 % in 20.3 ns, against 35 % and 45.7 ns
+       with it on.
+     - critical
+     - The canceller delivers at least 90 % of each packet by the end of the
+       phi4 that follows its pulse at every corner and window end, with the
+       pump node taking part in the transfer and ``n13`` settled within phi4
+       at ss, together with the timing of R27. Its pump units are sized from
+       the settled gain. The fit runs to kick + 6.5 periods and writes the
+       first and the settled step, and the model carries the residue on the
+       pump node and ``n13`` with fitted sharing and reports a as the
+       settled gain.
+     - The model bench's settled and first-transfer charge gain at every
+       corner and a g++ record whose vctl keeps rising after the first phi4.
+       These checks and the circuit change are not built yet
+       (``dll:spec:step_overshoot`` and ``dll:spec:step_overshoot_sweep`` in
+       ``signoff/pending``).
+   * - R31
+     - The lag fit hides the bias path's dead time. Its one-pole fit at tt
+       gives 5.28, 2.90 and 2.36 ns, but the free amplitude is 1.21 to 1.33
+       times the delay's real move (83.7 against 63.0 ps at 0.825 V) and is
+       then dropped, so the model starts the exponential at the step. The
+       first edge after the step still has 76 % of its move ahead of it,
+       against 56 % in the model. Held to the real move, the records fit as
+       dead time plus lag (1.50 + 4.45 ns at 0.625 V, 0.75 + 2.90 ns at
+       0.825 V and 0.55 + 2.40 ns at 1.025 V), and after a 10 mV step vbn
+       and vbp follow as two poles in cascade (about 1.5 and 2.3 ns).
+     - major
+     - Fit two cascaded lags, or dead time and lag, with the amplitude held
+       to the delay's mean move, and give the model's bias two state
+       variables.
+     - A g++ two-pole record (1.5 and 2.3 ns) that the fit must recover,
+       not built yet, and ``model_settle_error_pct`` at every corner
+       (``dll:spec:model_agreement`` in ``signoff/pending``).
+   * - R32
+     - With the present bias path and canceller, no a of 0.03 or more keeps
+       the loop first order. In a reduced-order loop built from the measured
+       pieces, a +1.5 % period step at 800 MHz overshoots by 0, 0, 4.1, 11.0
+       and 21.9 % at a first-transfer a of 0.03, 0.05, 0.07, 0.09 and 0.12
+       with the tail and the bias at 0.825 V, and by 0, 4.0, 13.6, 23.6 and
+       38.1 % at 0.625 V. Without the tail and with a bias path of 0.3 ns
+       dead time and 1.0 ns lag it stays at 0 % up to a = 0.12 and reaches
+       8.0 % at 0.28. The window for a is therefore 0.03 to 0.05 at tt and
+       narrower at ss (lag 6.71 ns at 0.625 V), while the model's a spans
+       0.040 to 0.284.
+     - critical
+     - Remove the canceller's tail (R30) and make the bias path about three
+       times faster, aiming at 0.3 ns dead time and 1 ns lag at the window's
+       low end at ss, with the vbn diode and mirror at half a stage and the
+       vbp replica at a full stage (about 0.2 to 0.3 mW, which a pump
+       reference at a quarter of I_cp pays back, R28). Pump units follow
+       K_dl across the window, so that a stays between 0.03 and 0.2 at every
+       corner, band and frequency.
+     - Not built yet (``dll:spec:step_overshoot`` and
+       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).
