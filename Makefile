@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit model-step headers crossings dev-behavioural clean
+.PHONY: all loop plots step-cases check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit model-step headers crossings dev-behavioural clean
 
 all: loop
 
@@ -27,6 +27,10 @@ plots:
 	test -f $(LOOP_RUN)/loop.txt || $(MAKE) loop
 	test -f $(LINE_RUN)/command.log || signoff sim signoff/dll.toml line --corner tt --samples 0
 	python3 doc/plots/plots.py $(LOOP_RUN) $(LINE_RUN)/command.log doc
+
+# the loop's period step down and with the canceller bypassed at every corner, outside sign-off
+step-cases: measure cosim
+	bash benches/loop/step_cases.sh $(BUILD)/step_cases doc/step_cases.rst
 
 check: test cosim measure
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

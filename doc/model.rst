@@ -22,14 +22,16 @@ Blocks
        ``ref`` is the input clock (tap0).
    * - line
      - Every input edge, rising and falling, travels the line at the speed
-       1/D(band, vctl), where D comes from the fit, interpolated in vctl and
-       extended beyond the grid (never below half of the band's smallest
-       delay). Tap j is reached at progress j/8. A change of vctl, band or
-       drift acts on the rest of each edge's path, so an edge in flight sees
-       part of a vctl step. D follows the stages' bias, which trails vctl as
-       a first-order lag of ``line.lag_ns`` at the present vctl. A vctl set
-       from outside (``set_vctl()``) is a held state, which the bias has
-       already reached.
+       1/D(band, vctl), where D comes from the fit through a monotone cubic
+       in vctl (Fritsch and Carlson), so that K_dl has no step at the grid
+       points, and is extended straight beyond the grid (never below half of
+       the band's smallest delay). Tap j is reached at progress j/8. A change
+       of vctl, band or drift acts on the rest of each edge's path, so an
+       edge in flight sees part of a vctl step. D follows the stages' bias,
+       which trails vctl through two lags in cascade,
+       ``line.lag_short_ns`` and ``line.lag_long_ns`` at the present vctl.
+       A vctl set from outside (``set_vctl()``) is a held state, which the
+       bias has already reached.
    * - PFD
      - UP is set by a ``ref`` edge and DN by a ``fb`` (tap8) edge; both clear
        ``pfd.reset_ps`` after both are high, and edges during the reset are
@@ -44,9 +46,16 @@ Blocks
        ``pump.scale_on``, which follows the retimed canceller state.
    * - canceller
      - Bypassed, pump charge goes straight onto ``vctl.cap_bypass_pf``. On,
-       it is held as a packet and passed at each tap4 edge (start of φ4) as
-       (charge_gain · packet + pedestal) onto ``vctl.cap_on_pf``.
-       ``cancel_en`` takes effect at a tap7 edge (end of φ4).
+       it is held as a packet. At each tap7 edge (end of φ4) the canceller
+       passes (g1 · packet + pedestal) onto ``vctl.cap_on_pf`` and keeps
+       r · packet for the next transfer, with r = 1 − g1 / g∞, so each
+       packet arrives in shares g1, g1 r, g1 r² ... that add up to the
+       settled gain g∞. The transfer switch settles late in φ4 on
+       transistors, which is why the packet arrives at its end. g1 and g∞
+       are interpolated in vctl between the window ends and, by the band's
+       pump current, between the five-unit and the fifteen-unit tables.
+       ``cancel_en`` takes effect at the same tap7 edge, after the
+       transfer.
    * - line reset
      - While ``line_reset`` is high, vctl relaxes exponentially towards
        ``line.reset_vctl_v`` with the time constant that brings 0.45 V within
@@ -113,9 +122,10 @@ the leaves.
    * - ``line.lag_vctl_v``
      - L ≥ 1, ascending
      - vctl levels of the bias lag
-   * - ``line.lag_ns``
-     - L, not negative
-     - time constant of the stages' bias behind vctl, held beyond the levels
+   * - ``line.lag_short_ns``, ``line.lag_long_ns``
+     - L each, not negative, short not over long
+     - the two lags in cascade of the stages' bias behind vctl (the shorter
+       zero for a single lag), held beyond the levels
    * - ``pump.vctl_v``
      - M ≥ 5, ascending
      - vctl grid of the pump
@@ -140,10 +150,20 @@ the leaves.
      - vctl points of the canceller
    * - ``canceller.charge_gain``
      - K
-     - share of a pump packet that reaches vctl in one 800 MHz cycle
+     - g1, share of a pump packet on vctl after the first φ4 that follows
+       it, five pump units
+   * - ``canceller.settled_gain``
+     - K
+     - g∞, share on vctl after every later φ4, five pump units
    * - ``canceller.pedestal_fc``
      - K
      - charge the canceller adds a cycle with no pump charge
+   * - ``canceller.full_pump_scale``
+     - 1, over 1
+     - pump current of fifteen units over that of five
+   * - ``canceller.full_vctl_v``, ``canceller.full_charge_gain``, ``canceller.full_settled_gain``
+     - 2 or more each
+     - vctl points, g1 and g∞ with fifteen pump units
    * - ``guard.early_ps``, ``guard.late_ps``
      - 1 each
      - fb lead and lag beyond which early and late read 1
@@ -185,13 +205,19 @@ exit and no line for that figure.
    * - ``loop_gain_min``, ``loop_gain_max``
      - Every band that holds T between 0.55 and 1.15 V, 400 to 800 MHz in
        25 MHz steps, bypassed and with the canceller on. The loop is held at
-       the band with ``set_override()``, preset to D = 0.8 T and settled, then
-       vctl and the bias are stepped for a 20 ps late phase step. The
-       per-cycle gain a comes from a log-linear fit of the decay of e between
-       90 % and 5 % of the step, on the fit with its bias lag set to zero,
-       so that a is the first-order gain that the pump units are designed
-       for. The smallest a counts only where the loop settles inside the
-       margin comparators.
+       the band with ``set_override()``, preset to D = 0.8 T and settled.
+       The figure is the settled per-cycle gain a = g∞ · I · K_dl / C at the
+       lock point (g∞ = 1 bypassed), which the pump units are designed for.
+       Beside it the log notes the decay of the model's own e after a 20 ps
+       late phase step, fitted between 90 % and 5 % of the step, on the fit
+       with its bias lags set to zero. The smallest a counts only where the
+       loop settles inside the margin comparators.
+   * - ``canceller_first_gain_*``, ``canceller_settled_gain_*``, ``canceller_first_share_*``
+     - g1, g∞ and g1 / g∞ at both window ends (``low``, ``high``) with five
+       and fifteen pump units.
+   * - ``bias_lag_short_ns_*``, ``bias_lag_long_ns_*``
+     - The fit's two bias lags at each level of the lag deck, named by its
+       vctl in mV.
    * - ``bandwidth_ratio``
      - The same bands, frequencies and canceller states, settled in the same
        way, after which the input period steps by +1.5 %. The per-cycle
@@ -217,11 +243,12 @@ exit and no line for that figure.
    * - ``block_area_um2``, ``area_LEAF_um2``
      - The fit's areas.
 
-The measured a exceeds the analytic a = I_up · K_dl · g / C by the loop's own
-latency. A vctl change reaches only the part of the line that an edge has not
-yet passed. With the canceller on, the charge lands at tap4, half a cycle
-after the pulse, so the measured a is about a + a²/2. On the hand-made set,
-the model's a lies within 10 % of the analytic value at 800 MHz.
+The decay of the model's e exceeds the analytic a by the loop's own latency.
+A vctl change reaches only the part of the line that an edge has not yet
+passed, and with the canceller on the charge lands at the end of φ4, most of
+a cycle after the pulse. The canceller's residue delays part of each packet
+further. On the hand-made set with a canceller that delivers at once, the
+decay lies within 10 % of the analytic value at 800 MHz.
 
 Settling against transistors
 ----------------------------

@@ -29,7 +29,7 @@ deck                blocks                                           fit keys
 ``line_fit.sp``     rx, delay line, tap buffers, PFD, tap loads      ``line.vctl_v``, ``line.delay_ns.b0`` to ``b7``
 ``pump_fit.sp``     replica_bias, two static pumps, PFD with pump    ``pump.*``, ``pfd.reset_ps``
 ``vctl_fit.sp``     replica_bias, PFD, pump, canceller, window       ``vctl.*``, ``canceller.*``, ``line.reset_*``
-``lag_fit.sp``      rx, delay line, tap buffers, PFD, tap loads      ``line.lag_vctl_v``, ``line.lag_ns``
+``lag_fit.sp``      rx, delay line, tap buffers, PFD, tap loads      ``line.lag_*``
 ``guard_fit.sp``    guard with synchronizer input loads              ``guard.early_ps``, ``guard.late_ps``
 ``window_fit.sp``   window with synchronizer input loads             ``window.*``
 ``div8_fit.sp``     div8                                             ``div8.ratio``
@@ -52,18 +52,18 @@ Line delay
 
 Bias lag
     The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a
-    source that steps by 50 mV at 0.60, 0.80 and 1.00 V, once the bias has
-    settled from the start of switching (24, 15 and 15 ns). Each ``ref``
-    edge, rising and falling, is followed tap by tap to ``fb``. The delays of
-    the edges launched after the step, against the middle of each edge's
-    flight, are fitted by least squares as D = final + amplitude ·
-    exp(−t / lag), with the final delay and amplitude of each edge polarity
-    free and the lag shared. The move of the delay is read after the step
-    alone, because at ss the bias still drifts from the start of switching
-    when the step comes, by more than the step's own move at 0.80 V. The
-    lag is a first-order fit of what is at least two poles (``vbn`` follows
-    vctl faster than ``vbp``), and that drift lengthens the fitted lag at
-    the lowest level.
+    source that steps by 50 mV at 0.60, 0.80 and 1.00 V (at 24, 12 and
+    10 ns), beside a run held at the lower level. At ss the line passes no
+    edge to ``fb`` before about 19 ns at 0.60 V. Each ``ref`` edge, rising
+    and falling, is followed tap by tap to ``fb`` in both runs, and each
+    edge's move is its delay less that of the same edge in the held run,
+    which takes out the bias's drift from the start of switching. The move
+    is zero before the step and runs to a settled move through two lags in
+    cascade, and each edge takes the time that it needs at the speed of the
+    moment. A scan of both lags from 10 ps to 50 ns, with the settled move
+    of each polarity by least squares, gives the pair of least residual.
+    The settled move is fitted because at the lowest level at ss the delay
+    has not settled by the end of the record.
 
 Pump currents
     Two pumps are held static, one with UP on and one with DN on, with their
@@ -87,14 +87,20 @@ Capacitance and charge gain
     Each window end (``vctl`` released at 0.59 V and 1.19 V) gets a base run,
     a run with ``fb`` 20 ps late in one cycle, and a run with 10 fC placed
     straight on ``vctl`` (100 uA for 100 ps, early in phase 2), bypassed and
-    with the canceller on. Steps are read from 50 ps before the kicked edge
-    to a quarter period into the next cycle, each against the base run. The
+    with the canceller on, with the pump reference at five units. The base
+    and kick runs go on through six transfers, and are repeated with fifteen
+    units, because a larger packet leaves more on the pump node and C1 to
+    C3. Steps are read from 50 ps before the kicked edge to a quarter period
+    into the next cycle and into the last, each against the base run. The
     capacitance in each state is 10 fC over the step of the known charge,
-    and the two window ends are averaged. The charge gain is the charge that
-    the kick delivers with the canceller on over the charge it delivers
-    bypassed, so the step ratio that the pump bench reports equals
-    ``charge_gain * cap_bypass_pf / cap_on_pf``. ``model_fit`` prints that
-    ratio as a comment line.
+    and the two window ends are averaged. The first-transfer gain g1 is the
+    charge that the kick delivers with the canceller on after the first φ4
+    over the charge it delivers bypassed, so the step ratio that the pump
+    bench reports equals ``charge_gain * cap_bypass_pf / cap_on_pf``
+    (``model_fit`` prints that ratio as a comment line). The settled gain g∞
+    is the same ratio at the record's end. The bypassed step falls by a
+    quarter to a third over those cycles as the pump answers the higher
+    vctl, and the ratio takes that out, since it moves both states alike.
 
 Pedestal
     A further run with the canceller on keeps ``arm`` low, so the PFD sends

@@ -199,7 +199,7 @@ int main(int argc, char** argv) {
         double logic_locked = high_share(time, wave.column("locked"), half, lock_start, stop);
         double cal_fail = high_share(time, wave.column("cal_fail"), half, lock_start, stop);
         double canceller_on = high_share(time, wave.column("cancel_en"), half, lock_start, stop);
-        bool logic_good = logic_locked == 1 && cal_fail == 0 && (options.bypass || canceller_on == 1);
+        bool logic_good = logic_locked == 1 && cal_fail == 0 && canceller_on == (options.bypass ? 0 : 1);
 
         // settled: the error no longer drifts across the lock window
         double drift = meas::window_drift(lock_window, options.lock_cycles);

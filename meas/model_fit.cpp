@@ -700,33 +700,43 @@ int run(const Options& options) {
     double before = options.cycle * period - 50e-12;
     double after = (options.cycle + 1) * period + period / 4;
     double last = (options.cycle + options.transfers) * period + period / 4;
-    std::vector<fit::CancellerPoint> ends;
-    for (int end = 0; end < 2; ++end) {
-        auto step = [&](int state, int run) {
-            std::string name = "vctl_" + std::to_string(1000 + 100 * end + 10 * state + run);
-            try {
-                // the direct and idle runs stop after the first transfer
-                return fit::kick_record(meas::Waveform::read(folder + name), before, after, run <= 2 ? last : after);
-            } catch (const MeasureError& error) {
-                throw MeasureError(name + ": " + error.what());
+    // five units at both window ends, then fifteen with the capacitances of the five
+    std::vector<fit::CancellerPoint> ends, full;
+    for (int units : {1, 2})
+        for (int end = 0; end < 2; ++end) {
+            auto step = [&](int state, int run) {
+                std::string name = "vctl_" + std::to_string(1000 * units + 100 * end + 10 * state + run);
+                try {
+                    // the direct and idle runs stop after the first transfer
+                    return fit::kick_record(meas::Waveform::read(folder + name), before, after,
+                                            run <= 2 ? last : after);
+                } catch (const MeasureError& error) {
+                    throw MeasureError(name + ": " + error.what());
+                }
+            };
+            fit::CancellerSteps steps;
+            auto base_bypass = step(0, 1);
+            auto base_on = step(1, 1);
+            auto kick_bypass = step(0, 2);
+            auto kick_on = step(1, 2);
+            steps.level = base_bypass.level;
+            steps.kick_bypass = kick_bypass.first - base_bypass.first;
+            steps.kick_bypass_end = kick_bypass.settled - base_bypass.settled;
+            steps.kick_on = kick_on.first - base_on.first;
+            steps.kick_on_end = kick_on.settled - base_on.settled;
+            if (units == 1) {
+                steps.direct_bypass = step(0, 3).first - base_bypass.first;
+                steps.direct_on = step(1, 3).first - base_on.first;
+                steps.idle_drift = step(1, 4).first;
+                ends.push_back(fit::canceller_point(steps, options.charge));
+            } else {
+                steps.direct_bypass = options.charge / ends[static_cast<std::size_t>(end)].cap_bypass;
+                steps.direct_on = options.charge / ends[static_cast<std::size_t>(end)].cap_on;
+                full.push_back(fit::canceller_point(steps, options.charge));
             }
-        };
-        fit::CancellerSteps steps;
-        auto base_bypass = step(0, 1);
-        auto base_on = step(1, 1);
-        auto kick_bypass = step(0, 2);
-        auto kick_on = step(1, 2);
-        steps.level = base_bypass.level;
-        steps.kick_bypass = kick_bypass.first - base_bypass.first;
-        steps.kick_bypass_end = kick_bypass.settled - base_bypass.settled;
-        steps.direct_bypass = step(0, 3).first - base_bypass.first;
-        steps.kick_on = kick_on.first - base_on.first;
-        steps.kick_on_end = kick_on.settled - base_on.settled;
-        steps.direct_on = step(1, 3).first - base_on.first;
-        steps.idle_drift = step(1, 4).first;
-        ends.push_back(fit::canceller_point(steps, options.charge));
-    }
-    if (!(ends[1].level > ends[0].level)) throw MeasureError("canceller window ends are not ascending");
+        }
+    for (const auto* points : {&ends, &full})
+        if (!((*points)[1].level > (*points)[0].level)) throw MeasureError("canceller window ends are not ascending");
     line("vctl.cap_bypass_pf", 0.5 * (ends[0].cap_bypass + ends[1].cap_bypass) * 1e12);
     line("vctl.cap_on_pf", 0.5 * (ends[0].cap_on + ends[1].cap_on) * 1e12);
     std::vector<double> ratio;
@@ -736,6 +746,10 @@ int run(const Options& options) {
     out << "canceller.charge_gain = " << list({ends[0].charge_gain, ends[1].charge_gain}, 1) << "\n";
     out << "canceller.settled_gain = " << list({ends[0].settled_gain, ends[1].settled_gain}, 1) << "\n";
     out << "canceller.pedestal_fc = " << list({ends[0].pedestal, ends[1].pedestal}, 1e15) << "\n";
+    line("canceller.full_pump_scale", scales.on[0]);
+    out << "canceller.full_vctl_v = " << list({full[0].level, full[1].level}, 1) << "\n";
+    out << "canceller.full_charge_gain = " << list({full[0].charge_gain, full[1].charge_gain}, 1) << "\n";
+    out << "canceller.full_settled_gain = " << list({full[0].settled_gain, full[1].settled_gain}, 1) << "\n";
 
     // guard
     auto guard = fit::read_figures(folder + "guard.log");

@@ -153,7 +153,8 @@ bool outside(const Fit& fit, double vctl) { return vctl < fit.window_low_v || vc
 }  // namespace
 
 StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction) {
-    if (!(fraction > 0 && fraction < 0.2)) throw FigureError("period step: the fraction must lie between 0 and 0.2");
+    if (!(std::fabs(fraction) < 0.2) || fraction == 0)
+        throw FigureError("period step: the fraction must lie between -0.2 and 0.2 and not be zero");
     StepResponse response;
     response.band = band;
     response.frequency_hz = frequency_hz;
@@ -219,7 +220,7 @@ Gain measure_gain(const Fit& fit, int band, double frequency_hz, bool canceller,
     for (const auto& cycle : loop.record()) error.push_back(cycle.error_ns);
     gain.measured = decay_gain(error, settled_ns);
 
-    double charge_gain = canceller ? fit.settled_gain(gain.vctl_v) : 1.0;
+    double charge_gain = canceller ? fit.settled_gain(gain.vctl_v, fit.pump_scale(band, true)) : 1.0;
     double capacitance = canceller ? fit.cap_on_pf : fit.cap_bypass_pf;
     gain.analytic = fit.up_ua(gain.vctl_v) * fit.pump_scale(band, canceller) * kdl * charge_gain / capacitance * 1e-3;
     return gain;

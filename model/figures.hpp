@@ -54,7 +54,7 @@ struct StepResponse {
 };
 
 // The loop is held at band with the logic's controls overridden and settled as for measure_gain,
-// then the input period steps by the fraction given.
+// then the input period steps by the fraction given, up or down.
 StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction = 0.015);
 
 // bands whose delay holds the period inside the control window

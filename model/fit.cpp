@@ -147,18 +147,56 @@ double slope(const std::vector<double>& x, const std::vector<double>& y, double 
     return (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
 }
 
+Curve monotone_cubic(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    if (x.size() < 2 || x.size() != y.size()) throw FitError("monotone cubic: grid needs two points and equal lengths");
+    std::size_t n = x.size();
+    if (at <= x.front() || at >= x.back()) {
+        double end = slope(x, y, at);
+        double from = at <= x.front() ? x.front() : x.back(), base = at <= x.front() ? y.front() : y.back();
+        return Curve{base + end * (at - from), end};
+    }
+
+    // slopes at the points: the mean of the neighbouring secants, zero at a turn, and limited so
+    // that no segment overshoots
+    std::vector<double> secant(n - 1), tangent(n);
+    for (std::size_t i = 0; i + 1 < n; ++i) secant[i] = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+    tangent.front() = secant.front();
+    tangent.back() = secant.back();
+    for (std::size_t i = 1; i + 1 < n; ++i)
+        tangent[i] = secant[i - 1] * secant[i] <= 0 ? 0 : 0.5 * (secant[i - 1] + secant[i]);
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        if (secant[i] == 0) {
+            tangent[i] = tangent[i + 1] = 0;
+            continue;
+        }
+        double alpha = tangent[i] / secant[i], beta = tangent[i + 1] / secant[i], size = std::hypot(alpha, beta);
+        if (size > 3) {
+            tangent[i] = 3 * alpha / size * secant[i];
+            tangent[i + 1] = 3 * beta / size * secant[i];
+        }
+    }
+
+    std::size_t i = segment(x, at);
+    double width = x[i + 1] - x[i], u = (at - x[i]) / width;
+    double h00 = (1 + 2 * u) * (1 - u) * (1 - u), h10 = u * (1 - u) * (1 - u), h01 = u * u * (3 - 2 * u),
+           h11 = u * u * (u - 1);
+    double d00 = 6 * u * u - 6 * u, d10 = 3 * u * u - 4 * u + 1, d01 = 6 * u - 6 * u * u, d11 = 3 * u * u - 2 * u;
+    return Curve{h00 * y[i] + h10 * width * tangent[i] + h01 * y[i + 1] + h11 * width * tangent[i + 1],
+                 (d00 * y[i] + d01 * y[i + 1]) / width + d10 * tangent[i] + d11 * tangent[i + 1]};
+}
+
 double Fit::delay_ns(int band, double vctl_v) const {
     if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
     const auto& delay = line_delay_ns[band];
     // A straight extension above the grid would reach zero delay, so hold it at half the band's
     // smallest delay. The stage current saturates there in the circuit as well.
     double floor = 0.5 * *std::min_element(delay.begin(), delay.end());
-    return std::max(floor, interpolate(line_vctl_v, delay, vctl_v, Ends::extend));
+    return std::max(floor, monotone_cubic(line_vctl_v, delay, vctl_v).value);
 }
 
 double Fit::kdl_ns_per_v(int band, double vctl_v) const {
     if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
-    return -slope(line_vctl_v, line_delay_ns[band], vctl_v);
+    return -monotone_cubic(line_vctl_v, line_delay_ns[band], vctl_v).slope;
 }
 
 double Fit::lag_short_ns(double vctl_v) const {
@@ -183,18 +221,31 @@ double Fit::pump_scale(int band, bool cancel_on) const {
     return cancel_on ? pump_scale_on[band] : pump_scale_bypass[band];
 }
 
-double Fit::charge_gain(double vctl_v) const {
-    return interpolate(canceller_vctl_v, canceller_charge_gain, vctl_v, Ends::clamp);
+namespace {
+
+// linear between the five-unit and the fifteen-unit tables, held beyond them
+double between_units(const Fit& fit, const std::vector<double>& five, const std::vector<double>& fifteen,
+                     double vctl_v, double pump_scale) {
+    double low = interpolate(fit.canceller_vctl_v, five, vctl_v, Ends::clamp);
+    double high = interpolate(fit.canceller_full_vctl_v, fifteen, vctl_v, Ends::clamp);
+    double share = std::clamp((pump_scale - 1) / (fit.canceller_full_pump_scale - 1), 0.0, 1.0);
+    return low + (high - low) * share;
 }
 
-double Fit::settled_gain(double vctl_v) const {
-    return interpolate(canceller_vctl_v, canceller_settled_gain, vctl_v, Ends::clamp);
+}  // namespace
+
+double Fit::charge_gain(double vctl_v, double pump_scale) const {
+    return between_units(*this, canceller_charge_gain, canceller_full_charge_gain, vctl_v, pump_scale);
+}
+
+double Fit::settled_gain(double vctl_v, double pump_scale) const {
+    return between_units(*this, canceller_settled_gain, canceller_full_settled_gain, vctl_v, pump_scale);
 }
 
 // A transfer moves the first share of what the canceller holds and leaves the residue for the
 // next, so a packet reaches vctl in shares first, first r, first r^2 ... that add up to settled.
-double Fit::residue_share(double vctl_v) const {
-    return std::max(0.0, 1 - charge_gain(vctl_v) / settled_gain(vctl_v));
+double Fit::residue_share(double vctl_v, double pump_scale) const {
+    return std::max(0.0, 1 - charge_gain(vctl_v, pump_scale) / settled_gain(vctl_v, pump_scale));
 }
 
 double Fit::pedestal_fc(double vctl_v) const {
@@ -276,6 +327,15 @@ Fit parse_fit(std::istream& input, const std::string& name) {
     for (std::size_t i = 0; i < fit.canceller_vctl_v.size(); ++i) {
         reader.require(fit.canceller_charge_gain[i] > 0, "canceller.charge_gain", "must be positive");
         reader.require(fit.canceller_settled_gain[i] > 0, "canceller.settled_gain", "must be positive");
+    }
+    fit.canceller_full_pump_scale = reader.number("canceller.full_pump_scale");
+    reader.require(fit.canceller_full_pump_scale > 1, "canceller.full_pump_scale", "must exceed one");
+    fit.canceller_full_vctl_v = reader.grid("canceller.full_vctl_v", 2);
+    fit.canceller_full_charge_gain = reader.list("canceller.full_charge_gain", fit.canceller_full_vctl_v.size());
+    fit.canceller_full_settled_gain = reader.list("canceller.full_settled_gain", fit.canceller_full_vctl_v.size());
+    for (std::size_t i = 0; i < fit.canceller_full_vctl_v.size(); ++i) {
+        reader.require(fit.canceller_full_charge_gain[i] > 0, "canceller.full_charge_gain", "must be positive");
+        reader.require(fit.canceller_full_settled_gain[i] > 0, "canceller.full_settled_gain", "must be positive");
     }
 
     fit.guard_early_ps = reader.number("guard.early_ps");

@@ -31,6 +31,14 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 // slope of the segment that holds at (end segments beyond the grid)
 double slope(const std::vector<double>& x, const std::vector<double>& y, double at);
 
+// monotone cubic through the points (Fritsch and Carlson), its value and slope, and straight
+// beyond the grid along the end segments
+struct Curve {
+    double value = 0;
+    double slope = 0;
+};
+Curve monotone_cubic(const std::vector<double>& x, const std::vector<double>& y, double at);
+
 struct Fit {
     std::string corner;
     double vdd_v = 0;
@@ -57,6 +65,11 @@ struct Fit {
     std::vector<double> canceller_vctl_v;
     std::vector<double> canceller_charge_gain;
     std::vector<double> canceller_settled_gain;
+    // the same with fifteen pump units, whose current is full_pump_scale times the five's
+    double canceller_full_pump_scale = 0;
+    std::vector<double> canceller_full_vctl_v;
+    std::vector<double> canceller_full_charge_gain;
+    std::vector<double> canceller_full_settled_gain;
     std::vector<double> canceller_pedestal_fc;
 
     double guard_early_ps = 0;
@@ -86,11 +99,12 @@ struct Fit {
     double zero_skew_fc(double vctl_v) const;
     // pump current of a band and canceller state over the swept one
     double pump_scale(int band, bool cancel_on) const;
-    // share of a packet on vctl after its first phi4, and after every later one
-    double charge_gain(double vctl_v) const;
-    double settled_gain(double vctl_v) const;
+    // share of a packet on vctl after its first phi4, and after every later one, at a pump
+    // current of pump_scale times the five units', linear between five and fifteen units
+    double charge_gain(double vctl_v, double pump_scale) const;
+    double settled_gain(double vctl_v, double pump_scale) const;
     // share of the packet that the canceller still holds after a transfer
-    double residue_share(double vctl_v) const;
+    double residue_share(double vctl_v, double pump_scale) const;
     double pedestal_fc(double vctl_v) const;
 
     // vctl inside the grid at which the band's delay equals delay_ns, NAN when out of reach

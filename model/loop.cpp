@@ -346,18 +346,21 @@ struct Loop::State {
         if (callback) callback(cycle);
     }
 
-    // phase 4 opens on tap4: the canceller hands the first share of what it holds to the loop
-    // capacitor and keeps the residue for the next transfer
+    // The canceller hands the first share of what it holds to the loop capacitor and keeps the
+    // residue for the next transfer. The transfer switch settles late in phase 4 (tap4 to tap7),
+    // so the packet is taken to arrive at its end.
     void transfer() {
         if (!cancel_on) return;
-        double charge = fit.charge_gain(vctl) * packet_fc + fit.pedestal_fc(vctl);
-        packet_fc *= fit.residue_share(vctl);
+        double pump = drift.pump_scale * fit.pump_scale(band(), true);
+        double charge = fit.charge_gain(vctl, pump) * packet_fc + fit.pedestal_fc(vctl);
+        packet_fc *= fit.residue_share(vctl, pump);
         set_vctl(vctl + charge / fit.cap_on_pf * 1e-3);
     }
 
     // cancel_en takes effect at the end of phase 4
     void on_tap7(Edge& edge) {
         edge.retimed = true;
+        transfer();
         if (cancel_en() == cancel_on) return;
         if (cancel_on && packet_fc != 0) {
             set_vctl(vctl + packet_fc / fit.cap_bypass_pf * 1e-3);
@@ -368,7 +371,6 @@ struct Loop::State {
 
     void on_tap4(Edge& edge) {
         edge.divided = true;
-        transfer();
         divider_count = (divider_count + 1) % fit.div8_ratio;
         if (divider_count == 0) {
             bool armed = arm();

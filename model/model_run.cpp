@@ -42,13 +42,17 @@ int main(int argc, char** argv) {
         print("lock_time_us", cold.lock_time_us);
 
         // the canceller's charge gain after the first phi4 and once settled, at both window ends
-        for (std::size_t end = 0; end < fit.canceller_vctl_v.size(); ++end) {
-            std::string side = end == 0 ? "low" : "high";
-            std::fprintf(stderr, "canceller_first_gain_%s: at %.3f V\n", side.c_str(), fit.canceller_vctl_v[end]);
-            print("canceller_first_gain_" + side, fit.canceller_charge_gain[end]);
-            print("canceller_settled_gain_" + side, fit.canceller_settled_gain[end]);
-            print("canceller_first_share_" + side, fit.canceller_charge_gain[end] / fit.canceller_settled_gain[end]);
-        }
+        // with five and with fifteen pump units
+        for (std::size_t end = 0; end < 2; ++end)
+            for (bool full : {false, true}) {
+                std::string name = std::string(full ? "fifteen_" : "five_") + (end == 0 ? "low" : "high");
+                double vctl = (full ? fit.canceller_full_vctl_v : fit.canceller_vctl_v).at(end);
+                double scale = full ? fit.canceller_full_pump_scale : 1.0;
+                std::fprintf(stderr, "canceller_first_gain_%s: at %.3f V\n", name.c_str(), vctl);
+                print("canceller_first_gain_" + name, fit.charge_gain(vctl, scale));
+                print("canceller_settled_gain_" + name, fit.settled_gain(vctl, scale));
+                print("canceller_first_share_" + name, fit.charge_gain(vctl, scale) / fit.settled_gain(vctl, scale));
+            }
 
         // the stages' bias behind vctl, two lags in cascade at each level of the lag deck
         for (std::size_t level = 0; level < fit.line_lag_vctl_v.size(); ++level) {

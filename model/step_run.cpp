@@ -14,7 +14,7 @@ int main(int argc, char** argv) {
         double period = line.number("--period", 0);
         double fraction = line.number("--fraction", 0);
         if (line.positional.empty() || band < 0 || band > 7 || band != std::floor(band) || !(period > 0) ||
-            !(fraction > 0))
+            fraction == 0)
             throw meas::MeasureError(
                 "usage: model_step FIT_FILE --band BAND --period SECONDS --fraction STEP [--bypass]");
 

@@ -265,6 +265,8 @@ void test_tool(const std::string& tool, const std::string& folder) {
     near(figure(measure("bypassed", bypassed).output, "locked"), 0, 0, "canceller off without bypass is not locked");
     near(figure(measure("bypassed_written", bypassed, " --bypass").output, "locked"), 1, 0,
          "canceller off with bypass written is locked");
+    near(figure(measure("bypass_ignored", Record(), " --bypass").output, "locked"), 0, 0,
+         "canceller on where bypass was written is not locked");
 
     Record no_strobe;
     no_strobe.with_strobe = false;

@@ -124,12 +124,17 @@ void test_fit_reader() {
     refused(replaced("line.lag_short_ns", "line.lag_short_ns = 0.7 -0.7 0.6"), "negative bias lag");
     refused(replaced("line.lag_short_ns", "line.lag_short_ns = 0.7 2.5 0.6"), "shorter lag over the longer");
 
-    near(fit.residue_share(0.55), 1 - 0.78 / 0.95, 1e-12, "residue share at the window's low end");
-    near(fit.settled_gain(0.85), 0.935, 1e-12, "settled gain between the window ends");
+    near(fit.residue_share(0.55, 1), 1 - 0.78 / 0.95, 1e-12, "residue share at the window's low end");
+    near(fit.settled_gain(0.85, 1), 0.935, 1e-12, "settled gain between the window ends");
+    near(fit.charge_gain(0.8, 2.8), 0.56, 1e-12, "charge gain with fifteen units");
+    near(fit.charge_gain(0.8, 5.0), 0.56, 1e-12, "charge gain held beyond fifteen units");
+    near(fit.charge_gain(0.8, 1.9), 0.5 * (0.56 + 0.78 - 0.2 * 0.25 / 0.6), 1e-12, "charge gain between five and fifteen units");
+    refused(replaced("canceller.full_pump_scale", "canceller.full_pump_scale = 1"), "fifteen units no stronger than five");
+    refused(replaced("canceller.full_settled_gain", ""), "missing settled gain with fifteen units");
     refused(replaced("canceller.settled_gain", ""), "missing settled gain");
     refused(replaced("canceller.settled_gain", "canceller.settled_gain = 0.95 0"), "settled gain of zero");
     auto prompt = parse(replaced("canceller.settled_gain", "canceller.settled_gain = 0.7 0.5"));
-    near(prompt.residue_share(0.55), 0, 1e-12, "no residue where the settled gain is below the first");
+    near(prompt.residue_share(0.55, 1), 0, 1e-12, "no residue where the settled gain is below the first");
 
     auto commented = parse("# header only\n\n" + fit_text + "   # trailing comment\n");
     near(commented.pfd_reset_ps, 180, 1e-12, "comments and blank lines skipped");
@@ -148,15 +153,37 @@ void test_interpolation() {
     near(strobe::interpolate(x, y, 4, Ends::clamp), 0, 1e-12, "clamped above the grid");
     near(strobe::slope(x, y, 2.5), -10, 1e-12, "slope of the second segment");
 
+    // x^3 on 0 to 3: the tangent at 2 is the mean of the secants, 13, and the one at 1, the mean
+    // 4, is cut to 3 * 4 / sqrt(17) so that the first segment does not overshoot
+    std::vector<double> cube_x = {0, 1, 2, 3}, cube_y = {0, 1, 8, 27};
+    double cut = 12 / std::sqrt(17.0);
+    near(strobe::monotone_cubic(cube_x, cube_y, 2).value, 8, 1e-12, "monotone cubic on a grid point");
+    near(strobe::monotone_cubic(cube_x, cube_y, 2).slope, 13, 1e-12, "slope at a grid point");
+    near(strobe::monotone_cubic(cube_x, cube_y, 1).slope, cut, 1e-12, "slope cut against overshoot");
+    near(strobe::monotone_cubic(cube_x, cube_y, 1.5).value, 4.5 + 0.125 * (cut - 13), 1e-12,
+         "monotone cubic between points");
+    near(strobe::monotone_cubic(cube_x, cube_y, 1.5).slope, 10.5 - 0.25 * (cut + 13), 1e-12,
+         "slope of the monotone cubic");
+    near(strobe::monotone_cubic(cube_x, cube_y, 4).value, 46, 1e-12, "straight beyond the grid");
+    std::vector<double> stair = {0, 0, 1, 1};
+    for (double at : {1.1, 1.5, 1.9}) {
+        double value = strobe::monotone_cubic(cube_x, stair, at).value;
+        check(value >= 0 && value <= 1, "a step between flat segments does not overshoot at " + std::to_string(at));
+    }
+    near(strobe::monotone_cubic(cube_x, stair, 0.5).value, 0, 1e-12, "flat where the points are level");
+
     auto fit = parse(fit_text);
-    near(fit.delay_ns(1, 0.90), 0.5 * (1.2346 + 1.1621), 1e-9, "line delay between grid points");
+    near(fit.delay_ns(1, 0.85), 1.2346, 1e-12, "line delay on a grid point");
+    double between = fit.delay_ns(1, 0.90);
+    check(between < 1.2346 && between > 1.1621 && std::fabs(between - 0.5 * (1.2346 + 1.1621)) < 2e-3,
+          "line delay between grid points: " + std::to_string(between));
     near(fit.delay_ns(0, 1.35), 0.8557 - (0.8980 - 0.8557), 1e-9, "line extended above its grid");
     near(fit.delay_ns(7, 0.35), 4.1283 + (4.1283 - 3.7781), 1e-9, "line extended below its grid");
     check(fit.delay_ns(0, 5.0) > 0, "line delay stays positive far above the grid");
-    near(fit.kdl_ns_per_v(1, 0.80), (1.3187 - 1.2346) / 0.1, 1e-9, "delay gain is positive for a falling delay");
+    near(fit.kdl_ns_per_v(1, 0.85), 0.5 * (1.3187 - 1.1621) / 0.1, 1e-9, "delay gain is positive for a falling delay");
     near(fit.up_ua(0.2), 56.6, 1e-9, "pump clamped below its grid");
     near(fit.dn_ua(2.0), 91.4, 1e-9, "pump clamped above its grid");
-    near(fit.charge_gain(0.85), 0.68, 1e-9, "charge gain at mid-window");
+    near(fit.charge_gain(0.85, 1), 0.68, 1e-9, "charge gain at mid-window");
     near(fit.pedestal_fc(0.40), 0.50, 1e-9, "pedestal clamped below its grid");
     double vctl = fit.vctl_for_delay(1, 1.25);
     near(fit.delay_ns(1, vctl), 1.25, 1e-9, "vctl search hits the delay");
@@ -329,6 +356,7 @@ void test_pfd() {
 void test_charge(const std::string& text) {
     auto fit = parse(text);
     fit.canceller_settled_gain = fit.canceller_charge_gain;
+    fit.canceller_full_settled_gain = fit.canceller_full_charge_gain;
     const double delay = 1.2346;
     for (bool canceller : {false, true})
         for (double skew : {+0.050, -0.050}) {
@@ -350,12 +378,13 @@ void test_charge(const std::string& text) {
                 vctl.push_back(loop.vctl_v());
                 error.push_back(loop.error_ns());
             }
-            // The canceller passes a pulse on at tap4, after the next sample.
+            // The canceller passes a pulse on at the end of phase 4, after the next sample.
             double e = canceller ? error[1] : error[2];
             double v = vctl[1];
             check((e > 0) == (skew > 0) && std::fabs(e) > 0.02, name + ": phase error seen " + std::to_string(e));
             double charge = (fit.zero_skew_fc(v) + (e > 0 ? fit.up_ua(v) : fit.dn_ua(v)) * e) * fit.pump_scale(1, canceller);
-            double expected = canceller ? (fit.charge_gain(v) * charge + fit.pedestal_fc(v)) / fit.cap_on_pf
+            double first = fit.charge_gain(v, fit.pump_scale(1, true));
+            double expected = canceller ? (first * charge + fit.pedestal_fc(v)) / fit.cap_on_pf
                                         : charge / fit.cap_bypass_pf;
             double step = (vctl[2] - vctl[1]) * 1e3;
             check((step > 0) == (skew > 0), name + ": vctl moves " + (skew > 0 ? "up" : "down"));
@@ -379,14 +408,15 @@ void test_residue(const std::string& text) {
     std::vector<double> steps;
     for (int i = 0; i < 24; ++i) {
         loop.run_cycles(1);
-        loop.run_ns(0.75 * loop.period_ns());
+        loop.run_ns(0.95 * loop.period_ns());
         steps.push_back((loop.vctl_v() - vctl) * 1e3);
         loop.set_vctl(vctl);
     }
     double e = loop.error_ns();
     double charge = (fit.zero_skew_fc(vctl) + fit.up_ua(vctl) * e) * fit.pump_scale(1, true);
-    double settled = (fit.settled_gain(vctl) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
-    double first = (fit.charge_gain(vctl) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
+    double scale = fit.pump_scale(1, true);
+    double settled = (fit.settled_gain(vctl, scale) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
+    double first = (fit.charge_gain(vctl, scale) * charge + fit.pedestal_fc(vctl)) / fit.cap_on_pf;
     near(steps.back(), settled, 0.005 * settled, "steady step with the canceller's residues in mV");
     check(steps.back() > 1.2 * first, "the residues add to the first share: " + std::to_string(steps.back()) +
                                           " mV against " + std::to_string(first) + " mV");
@@ -436,8 +466,12 @@ strobe::Fit without_lag() {
     return fit;
 }
 
+// The decay of a first-order loop is its gain a, so the canceller here delivers each packet at
+// its first transfer; the residue's own test is test_residue.
 void test_gain() {
     auto fit = without_lag();
+    fit.canceller_settled_gain = fit.canceller_charge_gain;
+    fit.canceller_full_settled_gain = fit.canceller_full_charge_gain;
     for (bool canceller : {false, true})
         for (int band : {0, 1}) {
             auto gain = strobe::measure_gain(fit, band, 800e6, canceller);

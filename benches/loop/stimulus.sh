@@ -2,6 +2,8 @@
 # register writes of the loop run: TIMING, then CTRL with relock and band_override
 # usage: stimulus.sh PERIOD BAND VCTL [writes|step]; with "writes", the writes alone as "ns address data"
 # lines, with "step", the period step's time and relative size
+# LOOP_STEP_RATIO (0.015 when unset) sizes the period step and LOOP_CANCELLER=bypassed writes
+# cancel_bypass, for the recorded step cases.
 set -euo pipefail
 period=$1
 band=$2
@@ -10,6 +12,11 @@ mode=${4:-spice}
 
 timing=$(( (3 << 4) | 1 ))                            # lock count 4, settle count 4
 ctrl=$(( 1 | (1 << 2) | (band << 3) | (1 << 6) ))      # enable, band_override, band, relock
+case ${LOOP_CANCELLER:-on} in
+    on) ;;
+    bypassed) ctrl=$(( ctrl | (1 << 1) )) ;;
+    *) echo "stimulus: LOOP_CANCELLER must be on or bypassed" >&2; exit 1 ;;
+esac
 # A toggle counts only when the synchroniser first samples it after the third
 # clk_div edge that follows rst_n (41.6 ns at tt), so the first one is at 50 ns.
 writes=("50 4 $timing" "95 0 $ctrl")
@@ -17,7 +24,7 @@ writes=("50 4 $timing" "95 0 $ctrl")
 # about 80 ns after TRACK, once the canceller's enable step has settled, and ends at the
 # period step, after which 128 cycles leave the slowest corner's loop time to settle.
 step_time=470e-9
-step_ratio=0.015
+step_ratio=${LOOP_STEP_RATIO:-0.015}
 stop=630e-9
 
 if [ "$mode" = writes ]; then

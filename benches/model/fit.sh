@@ -19,7 +19,7 @@ fit_stage() {
     fi
 
     bench_folder "$folder"
-    rm -f zero_1?? vctl_1??? lag_1?? lag_held_1?? pump_dc line_reset div8 fit.txt
+    rm -f zero_1?? vctl_[12]??? lag_1?? lag_held_1?? pump_dc line_reset div8 fit.txt
     fit_line_spawn
 
     cat > vctl_stimulus.spice <<END

@@ -5,7 +5,7 @@ model fit, charge on vctl through the canceller, vctl capacitance, pedestal and 
 .include cells.spice
 .include vctl_stimulus.spice
 * line_reset rises only in the reset run, so elsewhere its rise is put at 1 s
-.param vctl_start=0.85 enable=0 kick=0 direct=0 armed=1 reset_time=1
+.param vctl_start=0.85 enable=0 kick=0 direct=0 armed=1 reset_time=1 full=0
 .option method=trap klu
 
 vsup supply 0 {vdd}
@@ -41,9 +41,11 @@ idirect 0 vctl pwl(0 0 {direct_start} 0 {direct_start+20p} {direct*direct_curren
 + {direct_start+direct_width} {direct*direct_current} {direct_start+direct_width+20p} 0)
 
 * pump bias from vctl through the line's replica, whose stage gates are estimated
-* The pump reference stays at its five fixed units in both canceller states, so the steps
-* compare the canceller states alone.
-xbias vctl vdd vdd vdd vbn vbp pump_bn pump_bp vdd 0 replica_bias
+* The pump reference holds its units in both canceller states, so the steps compare the
+* canceller states alone: five units (bands 4 to 7 bypassed) or fifteen (bands 0 and 1 on),
+* since the canceller hands a larger packet over more slowly.
+vunits units 0 {(1-full)*vdd}
+xbias vctl units units units vbn vbp pump_bn pump_bp vdd 0 replica_bias
 cvbn vbn 0 600f
 cvbp vbp 0 1.2p
 
@@ -70,8 +72,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vctl) v(line_reset)
 
-* runs at each window end: base, 20 ps kick and direct charge in both states, idle pump with the canceller on
-* file vctl_1JSR: window end J (0 low, 1 high), state S (0 bypassed, 1 on), run R (1 base, 2 kick, 3 direct, 4 idle)
+* runs at each window end with five units: base, 20 ps kick and direct charge in both states, idle
+* pump with the canceller on; with fifteen units the base and kick runs alone
+* file vctl_UJSR: units U (1 five, 2 fifteen), window end J (0 low, 1 high), state S (0 bypassed,
+* 1 on), run R (1 base, 2 kick, 3 direct, 4 idle)
 * The base and kick runs go on through the transfers that follow the kick, the others stop after the first.
 let starts = vector(2)
 let starts[0] = $&low_start
@@ -84,8 +88,14 @@ let pump = 0
 let state = 0
 let start = 0
 let until = 0
+let units = 0
+let last = 0
 let j = 0
-while j < 2
+while units < 2
+ alterparam full = $&units
+ let last = 4 - 2*units
+ let j = 0
+ while j < 2
   let start = starts[j]
   alterparam vctl_start = $&start
   alterparam reset_time = 1
@@ -93,8 +103,8 @@ while j < 2
   while state < 2
     alterparam enable = $&state
     let run = 1
-    while run < 5
-      let code = 1000 + 100*j + 10*state + run
+    while run le last
+      let code = 1000*(units + 1) + 100*j + 10*state + run
       let delay = 20e-12*(run eq 2)
       let charge = 1*(run eq 3)
       let pump = 1 - (run eq 4)
@@ -111,7 +121,10 @@ while j < 2
     let state = state + 1
   end
   let j = j + 1
+ end
+ let units = units + 1
 end
+alterparam full = 0
 
 * line reset from 0.45 V, canceller bypassed and pump idle
 alterparam vctl_start = 0.45
