@@ -37,6 +37,8 @@ git diff --quiet HEAD -- spice benches meas model rtl || run="$run with local ch
     echo
     echo "   * - case"
     echo "     - corner"
+    echo "     - step (ps)"
+    echo "     - canceller on share"
     echo "     - locked"
     echo "     - overshoot, transistors / model (%)"
     echo "     - 10 % settling, transistors / model (ns)"
@@ -47,9 +49,9 @@ git diff --quiet HEAD -- spice benches meas model rtl || run="$run with local ch
             log="$out/${name}_$corner/spec/loop/$corner/command.log"
             locked=$(figure "$log" locked)
             if [ -z "$locked" ]; then
-                cells=("no figure" "" "" "")
+                cells=("no figure" "" "" "" "" "")
             else
-                cells=("$locked"
+                cells=("$(figure "$log" step_size_ps)" "$(figure "$log" canceller_on_share)" "$locked"
                     "$(figure "$log" step_overshoot_pct) / $(figure "$log" model_step_overshoot_pct)"
                     "$(figure "$log" step_settle_ns) / $(figure "$log" model_step_settle_ns)"
                     "$(figure "$log" model_settle_error_pct)")
