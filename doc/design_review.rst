@@ -380,8 +380,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        3743 s at ff, and CI took 96.7 minutes on 8 cores.
      - major
      - Short decks side by side, the two-run form where a corner still needs
-       it, and faults on short benches.
-     - The loop deck starts near lock: vctl, the pump node and the
+       it, and faults on short benches. The loop deck starts near lock:
+       vctl, the pump node and the
        canceller's capacitors start by initial condition where the line fit
        puts the band's delay a tenth of a period late, and a new CTRL bit,
        relock, takes ``dll_ctrl`` from IDLE straight to LOCKING in the

@@ -220,6 +220,7 @@ int main(int argc, char** argv) {
         auto tie = meas::time_interval_error(strobe_window, options.period);
         double duty = meas::duty_cycle(strobe_rise, strobe_fall, start, stop);
         double power = meas::time_average(time, wave.column("psup"), start, stop);
+        double lock_vctl = meas::time_average(time, wave.column("vctl"), start, stop);
 
         std::printf("locked = %d\n", inside && one_period && logic_good && settled ? 1 : 0);
         std::printf("lock_error_max_ps = %.3f\n", worst * 1e12);
@@ -237,6 +238,7 @@ int main(int argc, char** argv) {
         std::printf("strobe_dj_pp_ps = %.3f\n", meas::peak_to_peak(tie) * 1e12);
         std::printf("strobe_duty_error_pct = %.3f\n", std::fabs(duty - 0.5) * 100);
         std::printf("power_mw = %.4f\n", power * 1e3);
+        std::printf("lock_vctl_v = %.4f\n", lock_vctl);
 
         if (options.step_time > 0) {
             double period_after = options.period + step;

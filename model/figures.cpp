@@ -152,7 +152,8 @@ bool outside(const Fit& fit, double vctl) { return vctl < fit.window_low_v || vc
 
 }  // namespace
 
-StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction) {
+StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction,
+                         double lock_vctl_v) {
     if (!(std::fabs(fraction) < 0.2) || fraction == 0)
         throw FigureError("period step: the fraction must lie between -0.2 and 0.2 and not be zero");
     StepResponse response;
@@ -164,6 +165,18 @@ StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool can
     start.frequency_hz = frequency_hz;
     Loop loop(fit, start);
     settle_held(loop, fit, band, canceller, "period step");
+
+    // The model's static error moves its lock too, so the scale is corrected from each settled vctl.
+    double scale = 1;
+    for (int round = 0; round < 6 && !std::isnan(lock_vctl_v) && std::fabs(loop.vctl_v() - lock_vctl_v) > 0.5e-3;
+         ++round) {
+        scale *= fit.delay_ns(band, loop.vctl_v()) / fit.delay_ns(band, lock_vctl_v);
+        if (!(scale > 0.8 && scale < 1.25))
+            throw FigureError("period step: band " + std::to_string(band) + " is over a fifth away from the period at " +
+                              std::to_string(lock_vctl_v) + " V");
+        loop.set_drift([scale](double) { return Drift{scale, 1}; });
+        settle_held(loop, fit, band, canceller, "period step");
+    }
     response.vctl_v = loop.vctl_v();
     if (outside(fit, response.vctl_v)) {
         response.outside_window = true;

@@ -55,7 +55,10 @@ struct StepResponse {
 
 // The loop is held at band with the logic's controls overridden and settled as for measure_gain,
 // then the input period steps by the fraction given, up or down.
-StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction = 0.015);
+// With lock_vctl_v given, the band's delay is scaled so that the loop locks there, as the
+// transistors do, and the step starts from the transistors' state.
+StepResponse period_step(const Fit& fit, int band, double frequency_hz, bool canceller, double fraction = 0.015,
+                         double lock_vctl_v = NAN);
 
 // bands whose delay holds the period inside the control window
 std::vector<int> bands_holding(const Fit& fit, double period_ns);

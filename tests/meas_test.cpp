@@ -167,13 +167,15 @@ struct Record {
     std::function<bool(int)> locked = [](int) { return true; };
     std::function<bool(int)> cal_fail = [](int) { return false; };
     std::function<bool(int)> cancel_en = [](int) { return true; };
+    std::function<double(int)> vctl = [](int cycle) { return cycle < 200 ? 0.7 : 0.9; };
     bool with_strobe = true;
+    bool with_vctl = true;
 };
 
 std::string write_record(const std::string& path, const Record& record) {
     std::ofstream out(path);
     out << "time d0 d8 tap0 tap2 tap4 tap8" << (record.with_strobe ? " dqs" : "")
-        << " psup locked cal_fail cancel_en\n";
+        << " psup locked cal_fail cancel_en" << (record.with_vctl ? " vctl" : "") << "\n";
     const int cycles = 300;
     const double step = 4 * ps;
     const double base = 0.2e-9;
@@ -187,7 +189,9 @@ std::string write_record(const std::string& path, const Record& record) {
         for (int tap : {0, 2, 4, 8}) out << " " << square(t, base + tap * delay / 8, 0.5, vdd);
         if (record.with_strobe) out << " " << square(t, 0.3e-9 + (cycle % 2 ? 3 : -3) * ps, 0.49, vdd);
         out << " " << 4.5e-3 << " " << level(record.locked(cycle)) << " " << level(record.cal_fail(cycle)) << " "
-            << level(record.cancel_en(cycle)) << "\n";
+            << level(record.cancel_en(cycle));
+        if (record.with_vctl) out << " " << record.vctl(cycle);
+        out << "\n";
     }
     return path;
 }
@@ -267,6 +271,10 @@ void test_tool(const std::string& tool, const std::string& folder) {
          "canceller off with bypass written is locked");
     near(figure(measure("bypass_ignored", Record(), " --bypass").output, "locked"), 0, 0,
          "canceller on where bypass was written is not locked");
+    near(figure(measure("vctl", Record()).output, "lock_vctl_v"), 0.9, 1e-4, "vctl over the figure window");
+    Record no_vctl;
+    no_vctl.with_vctl = false;
+    check(measure("no_vctl", no_vctl).status != 0, "a record without vctl fails");
 
     Record no_strobe;
     no_strobe.with_strobe = false;
@@ -356,7 +364,7 @@ std::string write_step_record(const std::string& path, const StepRecord& record)
         return level * vdd;
     };
     std::ofstream out(path);
-    out << "time d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en\n";
+    out << "time d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en vctl\n";
     double stop = start.back();
     for (double now = 0; now < stop; now += step) {
         auto tap = [&](int share) {
@@ -365,7 +373,8 @@ std::string write_step_record(const std::string& path, const StepRecord& record)
         double tap0 = tap(0), tap8 = tap(8);
         out << now << " " << tap0 - vdd / 2 << " " << tap8 - vdd / 2 << " " << tap0 << " " << tap(2) << " "
             << tap(4) << " " << tap8 << " " << clock(now, [&](std::size_t j) { return start[j] + 0.3e-9; }, 0.5)
-            << " 4.5e-3 " << vdd << " 0 " << vdd << "\n";
+            << " 4.5e-3 " << vdd << " 0 " << vdd << " " << (now < start[100] ? 0.7 : now < start[before + 2] ? 0.85 : 1.0)
+            << "\n";
     }
     return path;
 }
@@ -384,6 +393,7 @@ void test_step(const std::string& tool, const std::string& folder) {
     check(result.status == 0, "tool runs on a period step");
     near(figure(result.output, "step_overshoot_pct"), 0, 0.5, "first-order response does not overshoot");
     near(figure(result.output, "step_jump_ps"), -size / ps, 0.3, "error jumps by minus the step");
+    near(figure(result.output, "lock_vctl_v"), 0.85, 1e-4, "vctl over the figure window before the step");
     near(figure(result.output, "step_settle_ns"), 11 * period * 1.015 * 1e9, 0.05, "first order settles in 11 cycles");
     near(figure(result.output, "locked"), 1, 0, "lock window before the step is locked");
 

@@ -552,6 +552,15 @@ void test_period_step() {
     check(lagging.overshoot_pct > first_order.overshoot_pct + 5,
           "a longer bias lag overshoots: " + std::to_string(lagging.overshoot_pct) + " %");
     figure_refused([&] { strobe::period_step(parse(fit_text), 1, 800e6, true, 0.5); }, "a step of half the period");
+
+    // started from a lock point 40 mV above the model's own
+    auto own = strobe::period_step(parse(fit_text), 1, 800e6, true);
+    auto moved = strobe::period_step(parse(fit_text), 1, 800e6, true, 0.015, own.vctl_v + 0.04);
+    near(moved.vctl_v, own.vctl_v + 0.04, 1e-3, "the period step starts from the lock point given");
+    auto down = strobe::period_step(parse(fit_text), 1, 800e6, true, -0.015);
+    check(!down.outside_window && down.settle_ns > 0, "a step of the period down settles");
+    figure_refused([&] { strobe::period_step(parse(fit_text), 1, 800e6, true, 0.015, 1.4); },
+                   "a lock point that the band's delay misses by over a fifth");
 }
 
 // the loop run's start: TIMING with settle 8 and lock 2, COUNTS with reset 2, CTRL at band 1

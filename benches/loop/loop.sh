@@ -31,14 +31,18 @@ fit_stage model
 bench_join
 echo "ngspice_cpu_s = $cpu_total"
 
-# the model from its own lock at the run's band, given the same period step and canceller state
+# the model from the transistors' lock point at the run's band, given the same period step and
+# canceller state
 read -r step_time step_ratio < <("$root/benches/loop/stimulus.sh" "$period" "$band" "$start" step)
 bypass=()
 [ "${LOOP_CANCELLER:-on}" = on ] || bypass=(--bypass)
+measure=("$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd" --step-time "$step_time"
+    --step-ratio "$step_ratio" "${bypass[@]}")
+lock_vctl=$("${measure[@]}" | sed -n 's/^lock_vctl_v = //p')
+[ -n "$lock_vctl" ] || { echo "loop bench: the transistor run gave no lock vctl" >&2; exit 1; }
 model_step=$("$root/build/bin/model_step" model/fit.txt --band "$band" --period "$period" --fraction "$step_ratio" \
-    "${bypass[@]}")
+    --vctl "$lock_vctl" "${bypass[@]}")
 echo "$model_step"
 model_settle=$(sed -n 's/^model_step_settle_ns = //p' <<< "$model_step")
 [ -n "$model_settle" ] || { echo "loop bench: the model printed no settling time" >&2; exit 1; }
-"$root/build/bin/loop_measure" loop.txt --period "$period" --vdd "$vdd" --step-time "$step_time" \
-    --step-ratio "$step_ratio" --model-settle-ns "$model_settle" "${bypass[@]}"
+"${measure[@]}" --model-settle-ns "$model_settle"

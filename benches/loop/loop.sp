@@ -54,9 +54,10 @@ let tap0 = v(xdll.ref)
 let tap2 = v(xdll.tap2)
 let tap4 = v(xdll.tap4)
 let tap8 = v(xdll.fb)
+let vctl = v(xdll.vctl)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en
+wrdata loop.txt d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en vctl
 wrdata trace.txt v(xdll.vctl) line_reset arm cancel_en clk_en locked cal_fail b0 b1 b2 wck clk_div
 quit
 .endc
