@@ -125,6 +125,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 | `make model` | builds the loop model `build/bin/model_run FIT_FILE`, which prints the model bench's figures from a fit file (`doc/model.rst`) |
 | `make dev-behavioural` | the behavioural loop deck `benches/dev/loop_behavioural.sp`, used to set C_L, m and the per-cycle gain |
 | `make headers` | corner headers in `build/corner/` for the block decks under `benches/block/` |
+| `make step-cases` | runs the loop bench at tt, ss and ff with the input period stepped down by 1.5 % and with the canceller bypassed, outside sign-off, six runs side by side (about 40 minutes on 8 cores), and rewrites `doc/step_cases.rst` from them |
 | `make crossings` | runs the line, interpolator and pump benches once at each crossing of the specification's ranges, outside sign-off, and rewrites `doc/crossings.rst` with every figure against its limit. A bench that stops there is a row of that table, not a failure of the command |
 
 The development decks under `benches/block` (PFD, pump, canceller, window, guard and divider) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`.
@@ -205,7 +206,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 |---|---|
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
-| `benches/loop/` | the closed-loop bench of sign-off, its stimulus and estimated wire loads |
+| `benches/loop/` | the closed-loop bench of sign-off, its stimulus, estimated wire loads and the runner of `make step-cases` |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
 | `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage that the loop bench also runs and whose line fit the pump and interp benches run on a short grid (`doc/model_fit.rst`) |
