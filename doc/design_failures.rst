@@ -678,6 +678,16 @@ so about one cycle of lag is still missing there. At ss the transistors fit
 a = 0.040 and the model 0.055, and the transistor loop locks at 1.035 V where
 the model's fit puts the lock point at 0.945 V.
 
+*Attempt 6 of row model_agreement.* The model now starts from the transistors'
+lock point: its period step scales the band's delay until the model settles at
+the vctl that ``loop_measure`` reads over the figure window. The comparison
+gives 36.11, 42.59 and 5.55 % at tt, ss and ff, with the model overshooting by
+21.67, 0 and 54.71 % against 35.12, 0.57 and 48.63 % (loop bench in the
+clean-clone ``.ci/run`` of ``53e3f11``, schematic). Bypassed and with the
+period stepped down, the model settles within 3.7 to 10.7 % of the transistors
+except the step down at ss, 33.3 % (``doc/step_cases.rst``). The row stays in
+``signoff/pending`` with these figures.
+
 Run cost attempts
 -----------------
 

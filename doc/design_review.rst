@@ -430,13 +430,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        and the cache is removed. The pump and interp benches need only a
        band and its lock point, so their line fit runs on five vctl points
        that span the window in place of the model's seven.
-     - The model bench's own ngspice CPU at every corner in the sign-off
-       run of ``2c115ed`` (296 to 449 s), and the pump, interp and loop benches
-       at each corner, which find their band by a scan of every band at
-       0.85 V and the short grid of the two bands that bracket the period
-       there, with the same band and lock point as the whole fit at ff. The
-       own runs raised the CI run to 236 core-minutes, over the budget of
-       200 (``ci_budget`` in ``signoff/pending``).
+     - The model bench's own ngspice CPU at every corner, 361 to 438 s in
+       the clean-clone ``.ci/run`` of ``53e3f11``, and the pump, interp and
+       loop benches at each corner, which find their band by a scan of every
+       band at 0.85 V and the short grid of the two bands that bracket the
+       period there, with the same band and lock point as the whole fit at
+       ff. No bench reads a record of another. The CI run takes 264
+       core-minutes, over the budget of 200 (``ci_budget`` in
+       ``signoff/pending``).
    * - R26
      - The settling comparison measured the relock's start transient: the
        relock starts at D = 1.1 T, beyond the start gate's pairing range, the
@@ -453,9 +454,13 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        69.44 % at tt, 1.85 % at ss and 72.22 % at ff (``signoff sim`` at
        each corner, schematic), so ``dll:spec:model_agreement`` stays in
        ``signoff/pending``. The g++ test with half the model's gain fails
-       the 20 % as it should (``tests/meas_test.cpp``). The relock case for
-       the model's PFD, the -1.5 % step and the bypassed state are not built
-       yet.
+       the 20 % as it should (``tests/meas_test.cpp``). With the loop's
+       delays in the model and the model started from the transistors' lock
+       point, the clean-clone ``.ci/run`` of ``53e3f11`` gives 36.11, 42.59
+       and 5.55 %. ``make step-cases`` records the -1.5 % step and the
+       bypassed state at every corner (``doc/step_cases.rst``), and the
+       model tests replay the relock start from D = 1.1 T, where the model
+       locks and its first pump pulse is DN, as on transistors.
    * - R27
      - At ss, -40 C and 1.71 V the canceller raises the ripple (ratio 1.107,
        pump bench there): phi4 ends after ref and phi1 opens late, so the pump
@@ -502,10 +507,14 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        (``signoff sim`` at each corner, schematic), so ``loop_bandwidth``
        misses at ff once the lag and the exact -3 dB point are counted. The
        loop bench's period step overshoots by 35.12 % at tt, 0.57 % at ss
-       and 48.63 % at ff (``signoff sim`` at each corner, schematic), far
-       more than the model shows. The circuit changes are not built yet
-       (``dll:spec:step_overshoot``, ``dll:spec:step_overshoot_sweep`` and
-       ``dll:spec:loop_bandwidth`` in ``signoff/pending``).
+       and 48.63 % at ff (``signoff sim`` at each corner, schematic). With
+       the canceller's residue, the transfer at the end of phase 4 and two
+       bias lags (R30, R31), the model's sweep overshoots by 41.09, 19.90
+       and 66.85 % and its bandwidth reaches 0.066, 0.045 and 0.096 of the
+       input at tt, ss and ff (clean-clone ``.ci/run`` of ``53e3f11``). The
+       circuit changes are not built yet (``dll:spec:step_overshoot``,
+       ``dll:spec:step_overshoot_sweep`` and ``dll:spec:loop_bandwidth`` in
+       ``signoff/pending``).
    * - R30
      - The canceller hands each packet to vctl over four to five cycles, and
        the model drops all but the first share. A copy of the vctl fit deck
@@ -529,11 +538,19 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        first and the settled step, and the model carries the residue on the
        pump node and ``n13`` with fitted sharing and reports a as the
        settled gain.
-     - The model bench's settled and first-transfer charge gain at every
-       corner and a g++ record whose vctl keeps rising after the first phi4.
-       These checks and the circuit change are not built yet
-       (``dll:spec:step_overshoot`` and ``dll:spec:step_overshoot_sweep`` in
-       ``signoff/pending``).
+     - Model part: the canceller deck runs through six transfers with five
+       and with fifteen pump units, and the model keeps the residue from
+       transfer to transfer and passes each packet at the end of phase 4,
+       where the transistor run's vctl moves. The model bench prints the
+       first-transfer and settled gains at both window ends, at tt 0.716 and
+       0.904 at the low end and 0.511 and 0.812 at the high end with five
+       units (clean-clone ``.ci/run`` of ``53e3f11``), and its loop gains
+       are the settled a. A g++ record whose vctl keeps rising after the
+       first phi4 gives the settled gain, one that settles at once gives
+       equal gains (``tests/model_fit_test.cpp``), and the model's step grows
+       to the settled share (``tests/model_test.cpp``). The circuit change
+       is not built yet (``dll:spec:step_overshoot`` and
+       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).
    * - R31
      - The lag fit hides the bias path's dead time. Its one-pole fit at tt
        gives 5.28, 2.90 and 2.36 ns, but the free amplitude is 1.21 to 1.33
@@ -548,9 +565,16 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Fit two cascaded lags, or dead time and lag, with the amplitude held
        to the delay's mean move, and give the model's bias two state
        variables.
-     - A g++ two-pole record (1.5 and 2.3 ns) that the fit must recover,
-       not built yet, and ``model_settle_error_pct`` at every corner
-       (``dll:spec:model_agreement`` in ``signoff/pending``).
+     - Each stepped run of the lag deck has a run held at its lower level
+       beside it, whose edges take the bias's start drift out, and the fit
+       returns two lags in cascade: 1.32 and 1.99 ns at 0.825 V at tt, 1.01
+       and 3.28 ns at ss, 1.06 and 1.72 ns at ff (clean-clone ``.ci/run`` of
+       ``53e3f11``). The model's bias has two state variables. A g++ record
+       with lags of 1.5 and 2.3 ns comes back within 10 %, in either order
+       of the cascade, and a one-lag record as one lag
+       (``tests/model_fit_test.cpp``). ``model_settle_error_pct`` stays
+       open at tt and ss (``dll:spec:model_agreement`` in
+       ``signoff/pending``).
    * - R32
      - With the present bias path and canceller, no a of 0.03 or more keeps
        the loop first order. In a reduced-order loop built from the measured

@@ -20,7 +20,7 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `2c115ed` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `53e3f11` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -39,30 +39,33 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp, short decks |
 | ripple bypassed / canceller on (mV) | 6.23 / 0.91 | 4.65 / 1.97 | 6.07 / 1.76 | | pump |
 | ripple ratio | 0.145 | 0.425 | 0.290 | ≤ 0.5 (0.33 stretch) | pump |
-| ripple ratio at −40 °C and 1.71 V | | 1.103 (run of `490f338`, pump loop read at 350 ns; 1.090 at 450 ns) | | ≤ 0.5 (judged at ss) | pump |
+| ripple ratio at −40 °C and 1.71 V | | 1.103 | | ≤ 0.5 (judged at ss) | pump |
 | one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump |
 | static offset bypassed / on (ps) | +6.9 / −4.7 | +0.4 / −11.4 | +23.1 / +14.4 | | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
 | static phase error at ref and fb (ps) | 0.8 (fb early) | 11.6 (fb early) | 16.0 (fb late) | ≤ 50 | loop |
 | same, differential stage0 to stage8 (ps) | +0.1 | −11.2 | +17.5 | | loop |
-| overshoot of a +1.5 % period step, transistors (%) | 35.12 | 0.57 | 48.63 | ≤ 5 | loop, `signoff sim` after `907d276` |
-| 10 % settling after that step, transistors / model (ns) | 45.67 / 13.96 | 68.51 / 67.24 | 45.67 / 12.69 | difference ≤ 20 % | loop, `signoff sim` after `907d276` |
+| overshoot of a +1.5 % period step, transistors / model (%) | 35.12 / 21.67 | 0.57 / 0 | 48.63 / 54.71 | ≤ 5 (transistors) | loop |
+| 10 % settling after that step, transistors / model (ns) | 45.67 / 29.18 | 68.51 / 39.33 | 45.67 / 48.21 | | loop |
+| model against transistors on that settling (%) | 36.11 | 42.59 | 5.55 | ≤ 20 | loop |
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.34 | 0.28 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.74 | 5.52 | 0.64 | ≤ 2 (stretch) | loop |
 | power at 800 MHz (mW) | 8.586 | 7.379 | 9.615 | ≤ 8 at tt | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0417 | 0.0215 | 0.0733 | ≤ 0.05 | model |
-| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 8.19 | 1.81 | 15.34 | ≤ 5 | model |
+| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0665 | 0.0447 | 0.0964 | ≤ 0.05 | model |
+| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 41.09 | 19.90 | 66.85 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 29.8 | 23.4 | 36.8 | ≤ 50 | model |
+| worst static phase error over the sweep, both canceller states (ps) | 29.2 | 23.8 | 36.7 | ≤ 50 | model |
 | device area of every block (µm²) | 2690 | | | reported | model |
-| smallest per-cycle gain inside the margins (largest), first-order a | 0.0459 (0.167) | 0.0396 (0.0918) | 0.0664 (0.284) | 0.03 and the bound of the loop's delays (architecture) | model |
-| lag of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 5.28 / 2.90 / 2.36 | 6.71 / 4.12 / 3.36 | 6.16 / 2.39 / 1.90 | | model |
+| smallest settled per-cycle gain a inside the margins (largest) | 0.0396 (0.212) | 0.0370 (0.148) | 0.0837 (0.369) | 0.03 and the bound of the loop's delays (architecture) | model |
+| two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 2.79 + 2.79 / 1.32 + 1.99 / 0.71 + 2.14 | 2.82 + 2.83 / 1.01 + 3.28 / 0.76 + 2.74 | 3.15 + 3.15 / 1.06 + 1.72 / 0.62 + 1.60 | | model |
+| canceller's first-transfer / settled gain, five pump units, low and high window end | 0.716 / 0.904, 0.511 / 0.812 | 0.602 / 0.850, 0.443 / 0.710 | 0.760 / 0.886, 0.444 / 0.800 | | model |
+| the same with fifteen pump units | 0.705 / 0.964, 0.403 / 0.724 | 0.569 / 0.895, 0.421 / 0.693 | 0.714 / 0.925, 0.418 / 0.981 | | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the lag of the stages' bias behind vctl, fitted at the corner from a 50 mV vctl step deck, and its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
+The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. With the bias lag in the model, a period step overshoots by up to 15 % at ff and 8 % at tt, and the −3 dB bandwidth at ff reaches 0.073 of the input, so the loop is not first order at the largest gains (R29 in `doc/design_review.rst`). The per-cycle gain is not yet designed for the bound that the lag sets, and the transistor period step overshoots by 35 % at tt and 49 % at ff, where the model shows 6 and 7 %. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 35 % at tt and 49 % at ff on transistors, and with the canceller's residue and the bias lags in the model its sweep overshoots by up to 41 % at tt and 67 % at ff, with a −3 dB bandwidth of up to 0.096 of the input, so the loop is not first order (R29 to R32 in `doc/design_review.rst`). Bypassed, the same step overshoots by 0.07 % at tt. The canceller, bias path and pump units that bound the gain are not built yet. The model now follows the transistors' step within 5.6 % at ff but settles 36 % and 43 % sooner at tt and ss. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -70,28 +73,28 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `e3a85b1` with an empty HOME, on an 8-core machine with nothing else running, took 37.6 minutes of wall time and 14,177 s of CPU (236 core-minutes, user and system time of every process it started), with exit 0 and SIGNOFF OPEN. The `spec` check took 1817 s and the planted faults 254 s. That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its figures equal those of the table above, from `2c115ed`, to the precision shown.
+`.ci/run` on a clean clone of `53e3f11` with an empty HOME, on an 8-core machine with nothing else running, took 44.6 minutes of wall time and 15,835 s of CPU (264 core-minutes, user and system time of every process it started), with exit 0 and SIGNOFF OPEN: `spec` 18 of 32 in 2153 s and the planted faults 3 of 3 in 356 s. That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,540 to 1,726 s of ngspice CPU a corner, of which the transistor deck 1,169 to 1,280 s, under the 30 minutes that a deck may take. The model's canceller deck now runs through six transfers and again with fifteen pump units, and its lag deck beside held runs, and they took 121 to 147 s and 71 to 89 s of CPU against about 61 and 47 s before, in the model bench and again in the loop bench of each corner.
 
-The clean-clone `.ci/run` of `acd9517`, which adds the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, took 52.5 minutes of wall time and 17,725 s of CPU (295 core-minutes), with exit 0 and SIGNOFF OPEN, `spec` 18 of 32 in 2680 s and faults 3 of 3 in 284 s. Its loop bench took 1,865 to 2,036 s of ngspice CPU a corner, of which the transistor deck 1,529 to 1,636 s, under the 30 minutes that a deck may take, and its step figures equal those of the table.
+The clean-clone runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `e3a85b1`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `53e3f11`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 445 to 566, 466 at ss and −40 °C, and 1211 for the 20 samples (33 to 88 each) |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 1001 to 1357 |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 390 to 432, and 343 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock, for 470 ns in the run of `e3a85b1` and now for 630 ns with the period step at 470 ns, beside the model bench's fit decks | 1055 to 1097 (the transistor deck alone 1,326 s at ss and 1,498 s at ff for 630 ns, `signoff sim`) |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lag at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and charge gain, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 293 to 365 |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 427 to 533, 426 at ss and −40 °C, and 1150 for the 20 samples (32 to 77 each) |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 895 to 1281 |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 374 to 394, and 321 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1540 to 1726 (the transistor deck 1169 to 1280) |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 361 to 438 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
-The faults ran the line bench with the band slip once at ss and −40 °C (445 s) and the model bench with the pump slip at three corners (890 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
-The loop is meant to be first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's one-cycle charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl and the canceller's charge gain takes 30 to 45 % off a:
+The loop is meant to be first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's settled charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl. The five extra units with the canceller on were sized to make up a loss that is really a delay (R30): the canceller hands each packet over in a first share of 0.40 to 0.76 after the end of phase 4 and the rest over the next cycles, and settles at 0.69 to 0.98 of it on the loop capacitor.
 
 | bands | units bypassed | units with the canceller on |
 |---|---|---|
@@ -101,15 +104,15 @@ The loop is meant to be first order. Each input cycle the phase error shrinks by
 
 The kit's models are binned by width, so every unit is the same device. Each pump reference carries the cascode of the output it feeds, which holds UP and DN within 4 % of each other over the window at every corner, band and state (DC deck of the pump and its bias, schematic).
 
-The loop capacitor is 0.6 pF, and vctl carries 0.943 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.830 pF with the canceller on, 1.064 and 0.900 pF at ss and 0.821 and 0.728 pF at ff, measured from a known 10 fC charge by the model bench's fit decks (schematic, sign-off run of `33ce7ad`). The model bench sweeps a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the bias lag in the model (schematic, sign-off run of `2c115ed`):
+The loop capacitor is 0.6 pF, and vctl carries 0.932 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.814 pF with the canceller on, 1.053 and 0.884 pF at ss and 0.817 and 0.715 pF at ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `53e3f11`):
 
-| corner | smallest a, canceller on | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
+| corner | smallest a inside the margins | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
 |---|---|---|---|---|
-| tt | 0.0459 | 0.167 | 0.0417 | 8.19 |
-| ss | 0.0396 | 0.0918 | 0.0215 | 1.81 |
-| ff | 0.0664 | 0.284 | 0.0733 | 15.34 |
+| tt | 0.0396 | 0.212 | 0.0665 | 41.09 |
+| ss | 0.0370 | 0.148 | 0.0447 | 19.90 |
+| ff | 0.0837 | 0.369 | 0.0964 | 66.85 |
 
-At least 0.03 with the canceller on keeps the settling inside the lock count. The upper bound of 0.31 came from the bandwidth of a loop without delay and does not hold. The stages' bias trails vctl by 1.9 to 6.7 ns, and with that lag a period step overshoots by more than 5 % wherever a is large (R29). K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
+At least 0.03 keeps the settling inside the lock count. The upper bound of 0.31 came from the bandwidth of a loop without delay and does not hold. The stages' bias trails vctl through two lags of 0.6 to 3.3 ns, and with them and the canceller's residue a period step overshoots by more than 5 % wherever a is large (R29, R32). K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
 
 ![delay line tuning](doc/tuning_curves.png)
 
@@ -136,9 +139,9 @@ A bench runs its independent decks side by side while the machine has idle cores
 
 The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock from preset codes and a preset vctl, as a relock after a clock or power state in which vctl was held. vctl starts from an initial condition where the line fit at the corner puts the delay of the chosen band a tenth of a period late, and the bench writes TIMING (lock 4, settle 4) and then CTRL with enable, band_override and relock through the register port, toggling `reg_write` at 50 and 95 ns after `rst_n` rises at 20 ns. The relock takes `dll_ctrl` from IDLE straight to LOCKING in that band, without the line reset, SETTLE or DECIDE, and after four good samples into TRACK, where the logic enables the canceller. Cold start and band search are run by the model (`doc/model.rst`). The band is the one whose lock point for 1.25 ns lies nearest the middle of the window, between the window levels measured by the bench's own window deck (`build/bin/band_choice`), band 1 at tt. The bench finds it by a scan of every band at 0.85 V and a line fit of the two bands that bracket 1.25 ns there (`doc/model_fit.rst`). The loop holds lock through a 128-cycle window that ends at 470 ns (376 input cycles), and the lock figures come from its last 64 cycles. The input period then steps by +1.5 % and the run goes on to 630 ns with a 10 ps step ceiling, so that `loop_measure` reads the step response: the error first jumps by minus the step (18.75 ps), and the overshoot and the 10 % settling time are read after the error's own pattern over eight cycles, taken from the lock window, has been subtracted.
 
-`locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high, and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
+`locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high (low throughout where CTRL bypasses the canceller), and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step from its own lock at the same band with the canceller on. `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one. At ss, where the per-cycle gain is about 0.04, both settle in about 68 ns and agree within 1.85 %. At tt and ff the transistors' error holds for about four cycles, then overshoots by 35 and 49 % and rings with a period of about 30 cycles, while the model overshoots by 6 and 7 % and settles three to four times sooner, so the model still leaves out part of the loop's delay and lag (R26 and R29 in `doc/design_review.rst`, `doc/design_failures.rst`). These figures come from `signoff sim signoff/dll.toml loop` at each corner on the tree after `907d276` (schematic).
+The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `53e3f11` (schematic) the transistors overshoot by 35.12, 0.57 and 48.63 % at tt, ss and ff and the model by 21.67, 0 and 54.71 %, and the settling times differ by 36.11, 42.59 and 5.55 %. A fit of a loop with a gain, a pure delay and a lag to the error after the step gives three cycles of delay in both at tt, with a lag of 2.9 cycles on transistors against 2.0 in the model, and at ss a gain of 0.040 on transistors against 0.055 in the model (`doc/design_failures.rst`, the model with the loop's own delays). `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`): bypassed, the model settles within 5.1 to 10.0 % of the transistors, and with the step down within 3.7 and 10.7 % at tt and ff and 33.3 % at ss.
 
 The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,529 to 1,636 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `acd9517`, and loading the kit models and expanding the netlist takes about 40 s of it.
 
@@ -219,4 +222,4 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 | `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list and, under `signoff/crossings/`, the configuration of the crossings |
-| `doc/` | design review table, design failure notes, the model's reference and the model fit notes |
+| `doc/` | design review table, design failure notes, the model's reference, the model fit notes and the recorded step cases |
