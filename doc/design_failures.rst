@@ -632,16 +632,10 @@ schematic), and at tt and ff the transistors overshoot by 35 and 49 % against
 Bias lag against a held run
 ---------------------------
 
-One lag with a free amplitude fitted the lag deck's delays with an amplitude
-1.21 to 1.33 times the delay's real move, which hid the bias path's dead time
-(R31). Held to the real move, the fit needs the move before the step, and the
-bias still drifts from the start of switching there. Each stepped run now has a
-held run beside it, and the fit takes two lags in cascade: 1.32 and 2.03 ns at
-0.825 V at tt with a settled move of -63.4 ps (``signoff sim`` model bench at
-tt, schematic). Pairing the two runs' edges by launch time failed, because
-``ref`` is stage0's tap and moves by 15 ps with a 50 mV step, so the edges pair
-by their count. At ss the line passes no edge to ``fb`` before about 19 ns at
-0.60 V, so the step there stays at 24 ns.
+One lag with a free amplitude overstated the delay's move by 21 to 33 % and hid
+the bias path's dead time (R31). The fit now takes two lags in cascade, each
+step read against a run held at the lower level to remove the start-up drift,
+with edges paired by count because ``ref`` moves 15 ps with a 50 mV step.
 
 Canceller fit step ceiling
 --------------------------
@@ -660,23 +654,13 @@ overshoots by 29.4 % against 35.1 % on transistors, and settles in 24.1 ns
 against 45.67 ns, 47.22 % apart (``signoff sim`` loop bench at tt on the tree
 of ``79154e4``, schematic).
 
-*Attempt 5 of row model_agreement.* The transistor run's vctl moves late in
-phase 4, most of a cycle after the pump pulse, and its first step after the
-period step is 62 % of the model's. The model now passes the packet at the end
-of phase 4, takes its gains from a second canceller table with fifteen pump
-units (the canceller hands a larger packet over more slowly, first share 0.556
-against 0.629 at the window's top at tt), and reads the line on a monotone
-cubic, whose K_dl has no step at the grid points (the straight segments gave
-1.40 ns/V below the tt lock point and 0.82 ns/V above it). Against the
-transistor runs of ``signoff sim`` at each corner the model's own step gives
-38.9, 38.9 and 30.6 % at tt, ss and ff (model on fits of the same corners,
-schematic), and overshoots by 28.8, 0 and 56.9 % against 35.1, 0.57 and
-48.6 %. A least-squares fit of a loop with gain a, a pure delay of d cycles
-and a lag of tau cycles to the error after the step gives a = 0.175, d = 3,
-tau = 2.9 on transistors at tt and a = 0.170, d = 3, tau = 2.0 in the model,
-so about one cycle of lag is still missing there. At ss the transistors fit
-a = 0.040 and the model 0.055, and the transistor loop locks at 1.035 V where
-the model's fit puts the lock point at 0.945 V.
+*Attempt 5 of row model_agreement.* On transistors vctl moves late in phase 4
+and the first step after the period step is 62 % of the model's. The model now
+passes each packet at the end of phase 4, takes its gains also from a
+fifteen-unit canceller table, and reads the line on a monotone cubic. It gave
+38.9, 38.9 and 30.6 % at tt, ss and ff (``signoff sim`` loop runs, schematic);
+fitted to a gain, delay and lag, the transistors still show about one cycle
+more lag at tt and a lower gain at ss (0.040 against 0.055).
 
 *Attempt 6 of row model_agreement.* The model now starts from the transistors'
 lock point: its period step scales the band's delay until the model settles at
