@@ -1,16 +1,28 @@
 .subckt pump up upb dn dnb pump_bn pump_bp out vdd vss
 
 * sink side
-xnm nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 copy of the reference, wide for a low overdrive at 240 uA
-xnc nx ncas nm vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide to keep 0.1 V at out = 0.55 V
+xnm1 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one unit, the reference is one more
+xnm2 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as xnm1
+xnm3 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as xnm1
+xnm4 nm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as xnm1
+xnc1 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of a cascode wide enough to keep 0.1 V at out = 0.55 V
+xnc2 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xnc1
+xnc3 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xnc1
+xnc4 nx ncas nm vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xnc1
 xnsw out dnd nx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 150 uA
 xnsr rep dnb nx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the output switch
 
 * source side
 * The cascode gate is tied to vss because the pfet threshold alone puts the
 * mirror drain about 0.6 V below vdd, which is all the headroom left at ss.
-xpm pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1:1 copy of the reference, wide for drain headroom at the window top
-xpc px vss pm vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for the lowest source-gate drop
+xpm1 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, wide for drain headroom at the window top
+xpm2 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xpm1
+xpm3 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xpm1
+xpm4 pm pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xpm1
+xpc1 px vss pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a quarter of a cascode wide for the lowest source-gate drop
+xpc2 px vss pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpc1
+xpc3 px vss pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpc1
+xpc4 px vss pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpc1
 xpsw out upb px vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small drop at 150 uA
 xpsr rep upd px vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the output switch
 

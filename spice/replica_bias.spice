@@ -31,58 +31,76 @@ xnrs rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.
 
 * pump reference, I_cp = m I_stage
 * The models are binned by width, so the ratios come from repeating one unit, never from a wider device.
+* Each unit is a stack of two narrow devices that passes a quarter of a 0.7/0.3 pfet's current, since the
+* references carry a quarter of the pump current. A single longer device tracked vbp worse over the window.
 * The groups follow the delay gain of the bands and the canceller's charge gain, to hold the per-cycle gain in every band and state.
 * always on, five units
-xpu1 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu2 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu3 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu4 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu5 pump_bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu1a pu1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu1b pump_bn vbp pu1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu2a pu2s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu2b pump_bn vbp pu2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu3a pu3s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu3b pump_bn vbp pu3s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu4a pu4s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu4b pump_bn vbp pu4s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu5a pu5s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu5b pump_bn vbp pu5s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 
 * one unit in bands 0 to 3
-xpu6 ps6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu6a pu6s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu6b ps6 vbp pu6s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xsw6 ps6 b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * four units in bands 0 and 1
-xpu7 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu8 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu9 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu10 ps4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu7a pu7s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu7b ps4 vbp pu7s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu8a pu8s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu8b ps4 vbp pu8s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu9a pu9s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu9b ps4 vbp pu9s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu10a pu10s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu10b ps4 vbp pu10s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xsw4a ps4 b1 ps4x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 xsw4b ps4x b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * two units with the canceller on
-xpu11 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu12 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu11a pu11s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu11b ps1 vbp pu11s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu12a pu12s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu12b ps1 vbp pu12s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xsw1 ps1 cancel_on_b pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * two units with the canceller on in bands 0 to 3
-xpu13 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
-xpu14 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu13a pu13s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu13b ps3 vbp pu13s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu14a pu14s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu14b ps3 vbp pu14s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xsw3a ps3 cancel_on_b ps3x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 xsw3b ps3x b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * one unit with the canceller on in bands 0 and 1
-xpu15 ps5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one unit, 0.047 of a stage pfet starver
+xpu15a pu15s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu15b ps5 vbp pu15s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xsw5a ps5 cancel_on_b ps5x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 xsw5b ps5x b1 ps5y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 xsw5c ps5y b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
 * pump references
 * Each reference carries the cascode of the output it feeds, at the same gate bias, so the
-* mirror drains sit where the pump's own mirror drains sit at every current.
-* same as the pump sink mirror
-xnbn nbr pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* same as the pump sink cascode
-xncr pump_bn ncas nbr vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* mirror drains sit where the pump's own mirror drains sit at every current. Each is one unit
+* of the four that make each pump mirror, so the references draw half the pump current in all.
+* one unit of the pump sink mirror
+xnbn nbr pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* one unit of the pump sink cascode
+xncr pump_bn ncas nbr vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as xnbn, carries the reference current out of pump_bp
-xnbm nbm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnbm nbm pump_bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * same as xncr
-xncm pump_bp ncas nbm vss sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* same as the pump source mirror
-xpbp pbr pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* same as the pump source cascode, gate on vss as there
-xpcr pump_bp vss pbr vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xncm pump_bp ncas nbm vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one unit of the pump source mirror
+xpbp pbr pump_bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one unit of the pump source cascode, gate on vss as there
+xpcr pump_bp vss pbr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias, a copy of the pump's
 * The references and this bias can hold each other off with pump_bp high, so a trickle
