@@ -1,33 +1,62 @@
 .subckt replica_bias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss
 
 * degenerated v-to-i
-* long channel, so the source resistor sets the transconductance; half width at half the current
+* long channel, so the source resistor sets the transconductance
 xnvi ref vctl deg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* degeneration, twice the length for half the reference current, G at the stages unchanged
+* sets G at the stages through the mirror gain of three and the half-width diode
 xrdeg deg vss vss sky130_fd_pr__res_high_po_0p35 l=8.54
 
-* reference mirror
-* long channel for matching with xpm
-xpref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* same as xpref, one to one
-xpm vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a sixth of a stage nfet starver, so a stage side runs at six times the reference current
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* floor current straight into the diode, so the line keeps running with vctl low; twice the length for the narrower diode
-xrfloor vdd vbn vss sky130_fd_pr__res_high_po_0p35 l=42.66
+* floor current
+* The floor is drawn through the reference mirror, so the mirror never runs on the v-to-i's
+* few microamps at the window's low end, where its pole would be the slowest of the path.
+* It comes from a copy of one diode unit, so it follows vdd and the nfet corner as the diode does.
+* sets the floor, the line's speed with vctl low
+xrkeep vdd keep vss sky130_fd_pr__res_high_po_0p35 l=39
+* one diode unit
+xnkd keep keep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* one diode unit, copies the floor into the reference
+xnks ref keep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* replica half-stage
-* The stack is diode-connected at its midpoint, so vbp settles where the pfet starver passes exactly the nfet starver current.
-* The half-stage is half of one stage side, which halves its current. Its transconductance alone
-* drives the 20 pfet starver gates on vbp, and by estimate half a stage side keeps that pole near 100 MHz.
+* reference mirror, one to three
+* long channel for matching, narrow to keep the mirror pole fast
+xpref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as xpref
+xpm1 vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as xpref
+xpm2 vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as xpref
+xpm3 vbn ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbn diode
+* Three units of a sixth of a stage nfet starver, each at the reference current, so a stage
+* side still runs at six times it. The diode's current sets the vbn pole.
+* a sixth of a stage nfet starver
+xnd1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* same as xnd1
+xnd2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* same as xnd1
+xnd3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* replica stage side
+* The stack is diode-connected at its midpoint, so vbp settles where the pfet starver passes
+* exactly the nfet starver current. Its transconductance alone drives the 22 pfet starver gates
+* on vbp, so it is two half-stage units in parallel, a whole stage side.
 * half a stage pfet starver
-xprs rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xprs1 rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * half a stage pfet, held on
-xprw vbp vss rps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xprw1 vbp vss rps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * half a stage nfet, held on
-xnrw vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnrw1 vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * half a stage nfet starver
-xnrs rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnrs1 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* same as xprs1
+xprs2 rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* same as xprw1
+xprw2 vbp vss rps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* same as xnrw1
+xnrw2 vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* same as xnrs1
+xnrs2 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * pump reference, I_cp = m I_stage
 * The models are binned by width, so the ratios come from repeating one unit, never from a wider device.
