@@ -703,3 +703,37 @@ together in the clean-clone ``.ci/run`` of ``490f338``.
    item 5 the clean-clone ``.ci/run`` of ``e3a85b1`` took 236 core-minutes, as
    much as that of ``2c115ed``. The CPU that a deck reports moves by up to a
    sixth from run to run, about as much as these cuts save.
+
+Bias path speed
+---------------
+
+The vbn diode and the replica were sped up and the pump references cut to a
+quarter of the pump current in ``replica_bias``. Lags are the model fit's two
+lags at 0.625, 0.825 and 1.025 V, on a copy of ``lag_fit.sp`` that also records
+vbn, vbp and the mirror node; currents are from a DC sweep of ``replica_bias``
+with the pump, all at ss unless said otherwise.
+
+1. A diode of half a stage (2.5/0.3) in place of three units of the 0.84/0.3
+   diode sits in another width bin: the nfet starver current fell by 10 to
+   17 % at tt. The diode is three units of the old one, the replica two of the
+   old half-stage.
+2. The floor three times larger into the diode, the v-to-i as before: 2.13 +
+   2.14, 1.21 + 1.21 and 0.95 + 0.96 ns. At 0.625 V the mirror runs on the
+   v-to-i's 1.7 uA, and its node became the slowest of the path.
+3. The floor as a resistor from the mirror node to vss: 1.15 + 1.15, 0.96 +
+   1.16 and 0.91 + 0.91 ns, but that floor follows the pfet's source-gate
+   voltage, and the stage current moved by +3.7 to +10.8 % at ss and -9.1 to
+   -5.2 % at ff against the old one. Mirror devices of 2 and 1 um lost 9 to 41 %
+   of the mirror gain. The floor now comes from a copy of one diode unit.
+4. Quarter-current pump units: one 0.42/0.72 device gave -2.4 to +8.0 % of the
+   old pump current over the window at tt, stacks of four 0.7/0.3 devices -18.5
+   to -13.3 %, of three 0.5/0.3 -14.1 to -10.5 %; two 0.42/0.38 gave -1.9 to
+   +1.1 %.
+5. More diode units: five (two more mirror units on the mirror node) gave 0.90
+   + 1.10, 0.56 + 1.35 and 0.80 + 0.80 ns, four 1.01 + 1.01, 0.57 + 1.37 and
+   0.74 + 0.90 ns for 31 uA more at tt.
+6. A replica of one and a half stage sides: 0.94 + 0.94, 0.74 + 1.05 and 0.79 +
+   0.79 ns, with half the floor through the mirror 0.99 + 0.99, 0.91 + 0.92 and
+   0.78 + 0.79 ns, but the bias then drew 47 and about 25 uA more than the old
+   one at tt in band 1 with the canceller on, where the design kept saves
+   37 uA.
