@@ -737,3 +737,9 @@ with the pump, all at ss unless said otherwise.
    0.78 + 0.79 ns, but the bias then drew 47 and about 25 uA more than the old
    one at tt in band 1 with the canceller on, where the design kept saves
    37 uA.
+7. At ss, -40 C and 1.71 V the floor copy ``xnks`` has its drain on the mirror
+   node at 0.40 V against 0.93 V on its diode and passes 10 % less, so the
+   stage current at the window's low end is about 6 % under the old one (line
+   bench at that crossing: band 0 delay at 0.55 V 1.631 against 1.535 ns, least
+   band overlap 19.2 against 13.7 %). Mirror devices of 8 um brought it to 5 %
+   and moved tt and ss by up to 6 %, so they were not kept.
