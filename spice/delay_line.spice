@@ -1,7 +1,7 @@
 .subckt delay_line line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd vss
 
-xbias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss replica_bias
+xbias vctl b0 b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss replica_bias
 
 * stages, lead, stage0 and stage9 dummies
 * The receiver's rail-to-rail edges are faster than a starved stage's, so a lead stage shapes them before stage0 and tap0 sees the edge of every later tap.

@@ -1,4 +1,4 @@
-.subckt replica_bias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss
+.subckt replica_bias vctl b0 b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss
 
 * degenerated v-to-i
 * long channel, so the source resistor sets the transconductance
@@ -58,61 +58,91 @@ xnrw2 vbp vdd rns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * same as xnrs1
 xnrs2 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* pump reference, I_cp = m I_stage
+* pump reference units
 * The models are binned by width, so the ratios come from repeating one unit, never from a wider device.
-* Each unit is a stack of two narrow devices that passes a quarter of a 0.7/0.3 pfet's current, since the
-* references carry a quarter of the pump current. A single longer device tracked vbp worse over the window.
-* The groups follow the delay gain of the bands and the canceller's charge gain, to hold the per-cycle gain in every band and state.
+* Each unit is a stack of two narrow devices that passes a quarter of a 0.7/0.3 pfet's current. A single
+* longer device tracked vbp worse over the window.
+* The band groups follow the band's delay gain, 5, 6, 6, 7, 9, 10, 12 and 15 units from band 7 down to band 0.
 * always on, five units
 xpu1a pu1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu1b pump_bn vbp pu1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu1b pump_in vbp pu1s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu2a pu2s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu2b pump_bn vbp pu2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu2b pump_in vbp pu2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu3a pu3s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu3b pump_bn vbp pu3s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu3b pump_in vbp pu3s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu4a pu4s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu4b pump_bn vbp pu4s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu4b pump_in vbp pu4s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu5a pu5s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu5b pump_bn vbp pu5s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu5b pump_in vbp pu5s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 
-* one unit in bands 0 to 3
+* one unit with b0 low
 xpu6a pu6s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu6b ps6 vbp pu6s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xsw6 ps6 b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xpu6b pg0 vbp pu6s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xsw0 pg0 b0 pump_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
-* four units in bands 0 and 1
+* one unit with b1 low
 xpu7a pu7s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu7b ps4 vbp pu7s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu7b pg1 vbp pu7s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xsw1 pg1 b1 pump_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+
+* four units in bands 0 to 3
 xpu8a pu8s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu8b ps4 vbp pu8s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu8b pg2 vbp pu8s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu9a pu9s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu9b ps4 vbp pu9s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu9b pg2 vbp pu9s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu10a pu10s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu10b ps4 vbp pu10s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xsw4a ps4 b1 ps4x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-xsw4b ps4x b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-
-* two units with the canceller on
+xpu10b pg2 vbp pu10s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu11a pu11s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu11b ps1 vbp pu11s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xpu11b pg2 vbp pu11s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xsw2 pg2 b2 pump_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+
+* two units in bands 0 and 1
 xpu12a pu12s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu12b ps1 vbp pu12s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xsw1 ps1 cancel_on_b pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-
-* two units with the canceller on in bands 0 to 3
+xpu12b pg21 vbp pu12s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu13a pu13s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu13b ps3 vbp pu13s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xpu14a pu14s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu14b ps3 vbp pu14s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xsw3a ps3 cancel_on_b ps3x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-xsw3b ps3x b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xpu13b pg21 vbp pu13s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xsw21a pg21 b1 pg21x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xsw21b pg21x b2 pump_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
 
-* one unit with the canceller on in bands 0 and 1
+* two units in band 0
+xpu14a pu14s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
+xpu14b pg210 vbp pu14s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
 xpu15a pu15s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, upper half
-xpu15b ps5 vbp pu15s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
-xsw5a ps5 cancel_on_b ps5x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-xsw5b ps5x b1 ps5y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
-xsw5c ps5y b2 pump_bn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xpu15b pg210 vbp pu15s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.375 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit, lower half
+xsw210a pg210 b0 pg210x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xsw210b pg210x b1 pg210y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+xsw210c pg210y b2 pump_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, wide for a small drop
+
+* gain shaper
+* The delay gain falls about threefold from mid-window to the window's top, so the pump
+* current is raised there. A pair steers a tail of 1.5 times the base current into the
+* reference as vctl passes a level at 0.555 of the supply, where the window sits too.
+* unit of the units' diode, long for matching
+xnsd1 pump_in pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnsd2 pump_in pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnsd3 pump_in pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnsd4 pump_in pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+* base copy, half the units' current
+xnsb1 shape_sum pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnsb2 shape_sum pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+* tail, three quarters of the units' current
+xnst1 shape_tail pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnst2 shape_tail pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+xnst3 shape_tail pump_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one diode unit
+* pair in moderate inversion, so the steering spreads over about 0.3 V of vctl
+xnsa shape_sum vctl shape_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* same as xnsa
+xnsr vdd shape_ref shape_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* level divider, a few microamps
+xrs1 vdd shape_ref vss sky130_fd_pr__res_high_po_0p35 l=20
+* lower leg
+xrs2 shape_ref vss vss sky130_fd_pr__res_high_po_0p35 l=25
+* output mirror, twice the summed current into the pump references
+xpsd shape_sum shape_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xpsd
+xpso1 pump_bn shape_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xpsd
+xpso2 pump_bn shape_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pump references
 * Each reference carries the cascode of the output it feeds, at the same gate bias, so the

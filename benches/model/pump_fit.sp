@@ -10,11 +10,12 @@ vsup supply 0 {vdd}
 rsup supply vdd 2
 
 vvctl vctl 0 0.85
+vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vcancel_on_b cancel_on_b 0 {vdd}
 * the sweep and the switched runs take the five fixed units, the band and canceller points scale them
-xbias vctl b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd 0 replica_bias
+xbias vctl b0 b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd 0 replica_bias
 
 * static pumps, up on and dn on, outputs held at vctl
 xup vdd 0 0 vdd pump_bn pump_bp out_up vdd 0 pump
@@ -55,8 +56,10 @@ set level = "$&supply_level"
 let base = (i(vmeas_up) + i(vmeas_dn)) * 0.5e6
 echo pump_dc_base_ua = $&base
 foreach band 0 1 2 3 4 5 6 7
+  let b0_level = ($band - 2 * floor($band / 2)) * $level
   let b1_level = (floor($band / 2) - 2 * floor($band / 4)) * $level
   let b2_level = floor($band / 4) * $level
+  alter vb0 dc = $&b0_level
   alter vb1 dc = $&b1_level
   alter vb2 dc = $&b2_level
   alter vcancel_on_b dc = $level
@@ -68,12 +71,13 @@ foreach band 0 1 2 3 4 5 6 7
   let current = (i(vmeas_up) + i(vmeas_dn)) * 0.5e6
   echo pump_dc_on_ua_$band = $&current
 end
+alter vb0 dc = $level
 alter vb1 dc = $level
 alter vb2 dc = $level
 alter vcancel_on_b dc = $level
 destroy all
 
-compose vlist values 0.35 0.55 0.7 0.85 1.0 1.15 1.4
+compose vlist values 0.35 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25 1.4
 let points = length(vlist)
 echo zero_skew_points = $&points
 let point = 0

@@ -38,7 +38,7 @@ vline_reset line_reset 0 0
 * pump bias from vctl through the line's replica, whose stage gates are estimated
 * The pump reference stays at its five fixed units in both canceller states, so the steps
 * compare the canceller states alone.
-xbias vctl vdd vdd vdd vbn vbp pump_bn pump_bp vdd 0 replica_bias
+xbias vctl vdd vdd vdd vdd vbn vbp pump_bn pump_bp vdd 0 replica_bias
 cvbn vbn 0 600f
 cvbp vbp 0 1.2p
 
