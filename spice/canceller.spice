@@ -7,12 +7,12 @@ xcl1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xcl2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * canceller capacitors
-* 25 um^2, small so the transfer settles within phi4
-xc1 n13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 6 um^2 units, small so that small transfer switches settle them within phi4
+xc1 n13 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * same as xc1
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * same as xc1
-xc3 n13 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc3 n13 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * enable retiming
 * C2MOS master and slave clocked by tap7 and tap3, which are in antiphase, so en changes only at the tap7 rising edge that ends phi4.
@@ -32,7 +32,7 @@ xps2 en tap3 s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xns2 en tap7 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size
 xns1 s2 master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* drives the bypass gate and two logic inputs
+* drives the bypass and pump switch gates and the phi4 logic
 xpenb en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half the pfet width for a centred threshold
 xnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -41,61 +41,8 @@ xpon cancel_on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * half the pfet width
 xnon cancel_on_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* phase 1, tap7 rising to tap7 falling
-* parallel pull-up of the gated tap7 nand
-xpg7a g7 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* same as xpg7a
-xpg7b g7 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* series pull-down, twice the single width
-xng7a g7 tap7 g7x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* same as xng7a
-xng7b g7x en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Phase 1 also waits for phi4 to fall, so the pump node never meets vctl whatever the skew between tap3 and tap7.
-* Phase 1 ends at the fall of tap7, not at tap2, because at ss the UP and DN pulses end 130 to 230 ps after tap2.
-* two series pull-ups, wide enough for a sharp start
-xpp1a p1a g7 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* same as xpp1a
-xpp1c phi1 phi4 p1a vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* parallel pull-down
-xnp1a phi1 g7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* same as xnp1a
-xnp1c phi1 phi4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* drives the pfet of the pump switch
-xpp1i phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the pfet width
-xnp1i phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* phase 2, tap2 to tap3
-* long channel delays the start of phase 2
-xpt2 t2b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* long channel, as xpt2
-xnt2 t2b tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* series pull-up
-xpp2a p2a g7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as xpp2a
-xpp2b phi2 t2b p2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* parallel pull-down
-xnp2a phi2 g7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* same as xnp2a
-xnp2b phi2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* small switch, small gate load
-xpp2i phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* half the pfet width
-xnp2i phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* join, tap7 falling to tap7 rising, held on while bypassed
-* Since tap3 is the complement of tap7, the gated tap7 nand already marks phases 3 and 4.
-* weak pull-down holds the join off until phase 2 has ended
-xpjb join_b g7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long channel, slow on purpose
-xnjb join_b g7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* drives the join nfet
-xpji join join_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half the pfet width
-xnji join join_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
 * phase 4, tap4 to tap7, held on while bypassed
-* aoi21 pull-up, wide so that phi4 ends before the pump pulse starts at ss
+* aoi21 pull-up, wide so that phi4 ends well before the pump pulse at ss and -40 C
 xpp4e p4e en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as xpp4e
 xpp4a phi4_early tap3 p4e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -107,25 +54,26 @@ xnp4a phi4_early tap3 p4x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xnp4b p4x tap4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * single pull-down for the bypass term
 xnp4e phi4_early en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The transfer switch gates must cross together, or the switch and its dummies leave a charge doublet on vctl.
-* phi4 comes through a pass gate and one inverter and phi4b through two inverters, and a weak cross-coupled pair pulls the two crossings together.
+
+* complementary drive
+* phi4 comes through a pass gate and one inverter and phi4b through two inverters, and a weak
+* cross-coupled pair pulls the two crossings together.
 * first inverter of the phi4b path
 xpp4i phi4x phi4_early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half the pfet width
 xnp4i phi4x phi4_early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pass gate with the delay of xpp4i and xnp4i
-xnp4d phi4d vdd phi4_early vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass gate, sized so that phi4 and phi4b cross together at ss
+xnp4d phi4d vdd phi4_early vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * pfet of the pass gate, twice the nfet
-xpp4d phi4d vss phi4_early vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Both drivers are small. Slow gate edges spread the charge that the switch and its dummies exchange with vctl, which lowers the doublet left by their unequal thresholds.
-* drives the transfer nfet, the dummy pfet and the phase 1 interlock
-xpp4k phi4 phi4d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpp4d phi4d vss phi4_early vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* ends phi4 before the pump pulse at ss and -40 C, drives the transfer nfets and the dummy pfet
+xpp4k phi4 phi4d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the pfet width
-xnp4k phi4 phi4d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* drives the transfer pfet and the dummy nfet, same as xpp4k
-xpp4j phi4b phi4x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnp4k phi4 phi4d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives the transfer pfets and the dummy nfet, same as xpp4k
+xpp4j phi4b phi4x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the pfet width
-xnp4j phi4b phi4x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnp4j phi4b phi4x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak cross-coupled pair, phi4b to phi4
 xpx4a phi4 phi4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum size, loses to the drivers
@@ -135,36 +83,42 @@ xpx4b phi4b phi4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * minimum size, loses to the drivers
 xnx4b phi4b phi4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pump switch, phase 1
-* passes 100 uA pulses with under 0.1 V drop over the window
-xns13 in phi1 n13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* three times the nfet, since the pfet carries the pulse near the top of the window
-xps13 in phi1b n13 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pump switches, on while the canceller is on
+* While bypassed they are open, and C1 to C3 follow vctl through the transfer switches.
+* low threshold, static, so its injection does not matter
+xnp13 in en n13 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold, conducts at the top of the window
+xpp13 in en_b n13 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xnp13
+xnp2 in en n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xpp13
+xpp2 in en_b n2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sample switch, phase 2
-* joins C2 to the pump node for the last part of phase 1
-xnsam in phi2 n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* twice the nfet
-xpsam in phi2b n2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* join switch, phases 3 and 4
-* C2 settles onto C1 and C3 within phases 3 and 4
-xnj n2 join n13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four times the nfet, since the pfet carries the join near the top of the window
-xpj n2 join_b n13 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* transfer switch, phase 4
-* kept narrow, the nfet adds injection and little conductance near the top of the window
-xnt13 n13 phi4 vctl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* three times the nfet, settles C1 to C3 onto vctl within phase 4 over the window with a smaller hump at each phi4 edge
-xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* transfer switches, phase 4
+* The pump node and each capacitor node have their own switch, widths in proportion to their
+* capacitance, so that all of them settle onto vctl together within phi4 and nothing is left
+* for a later cycle.
+* low threshold, so that the nfet conducts up to about 0.9 V at ss and -40 C
+xntp in phi4 vctl vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* low threshold, the only half that conducts at the top of the window
+xptp in phi4b vctl vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* C1 and C3 with their wiring, a little under the pump node
+xnt13 n13 phi4 vctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as xnt13
+xpt13 n13 phi4b vctl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half of xnt13
+xnt2 n2 phi4 vctl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* half of xpt13
+xpt2 n2 phi4b vctl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dummies on vctl
-* Half-width devices with drain and source on vctl, clocked in antiphase, take back the channel charge that the transfer switch leaves on vctl.
-* Switch pfet wells stay on vdd. A well tied to vctl or n13 couples the gate swing into that node through the gate-to-well capacitance.
-xndum vctl phi4b vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half of xpt13
-xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Drain and source on vctl, clocked in antiphase, they take back the share of the switches'
+* channel charge that lands on vctl, which is about half of it.
+* Switch pfet wells stay on vdd. A well tied to vctl or a capacitor node couples the gate swing into that node.
+* half of the transfer nfets
+xndum vctl phi4b vctl vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* half of the transfer pfets
+xpdum vctl phi4 vctl vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bypass switch
 * wide, the pump sees vctl through about 300 ohm
