@@ -1,10 +1,15 @@
 .subckt canceller in vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd vss
 
 * loop capacitor
-* two plates of 149 um^2, about 0.6 pF, so vctl carries about 1.1 pF while bypassed at tt
+* four plates of 149 um^2, about 1.2 pF, which puts the per-cycle gain near 0.1 at 800 MHz
+* with the pump current that keeps the bypassed ripple above the switches' own injection
 xcl1 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* second half of the loop capacitor
+* same as xcl1
 xcl2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* same as xcl1
+xcl3 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* same as xcl1
+xcl4 vctl vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * canceller capacitors
 * 6 um^2 units, small so that small transfer switches settle them within phi4
