@@ -42,8 +42,8 @@ idirect 0 vctl pwl(0 0 {direct_start} 0 {direct_start+20p} {direct*direct_curren
 
 * pump bias from vctl through the line's replica, whose stage gates are estimated
 * The pump reference holds its units in both canceller states, so the steps compare the
-* canceller states alone: five units (bands 4 to 7 bypassed) or fifteen (bands 0 and 1 on),
-* since the canceller hands a larger packet over more slowly.
+* canceller states alone: five units (band 7) or fifteen (band 0), since the canceller may
+* hand a larger packet over more slowly.
 vunits units 0 {(1-full)*vdd}
 xbias vctl units units units units vbn vbp pump_bn pump_bp vdd 0 replica_bias
 cvbn vbn 0 600f
