@@ -743,3 +743,38 @@ with the pump, all at ss unless said otherwise.
    bench at that crossing: band 0 delay at 0.55 V 1.631 against 1.535 ns, least
    band overlap 19.2 against 13.7 %). Mirror devices of 8 um brought it to 5 %
    and moved tt and ss by up to 6 %, so they were not kept.
+
+Canceller within one cycle
+--------------------------
+
+The canceller lost part of each packet to later cycles, because the pump node
+and C2 kept charge after phase 4 (R30). It now hangs C1 to C3 on the pump node
+through static switches while on, and the pump node, C1 and C3, and C2 each
+meet vctl through their own low-threshold switch in phase 4, so every node ends
+the phase at vctl. Attempts on the way, model bench and pump bench at the
+corner, with the loop capacitor at two plates:
+
+1. The pump node tied straight to the capacitors, with no nodes n13 and n2,
+   cannot run: the benches set initial conditions on both nodes.
+2. 4 x 4 um units with 6 and 3 um low-threshold switches and half-size dummies
+   gave first shares of 0.98 and 0.93 at ss and -40 C, but 5.4 mV of ripple
+   with the canceller on against 1.3 mV before, from the large dummies' humps
+   at the phase 4 edges.
+3. A 690 ohm resistor between the switches and vctl, with the dummies on its
+   far node, gave 3.1 to 6.3 mV of ripple with the pump idle and a first gain
+   of 0.51 at the top of the window at ss.
+4. Larger pass gates (2/4 and 3/6 um) and dummies (2.5 to 4 um) gave 4.7 to
+   10.4 mV with the pump idle, and doubled transfer pfets 7.0 mV with a first
+   gain of 0.55 at the top at ss.
+5. 4 x 4 um units with the switches 1.5 times wider gave 1.6 and 5.1 mV idle and
+   a first gain of 0.49 at the top at ss. There the pump loses headroom as the
+   small stack rises during the pulse, and wider switches do not help.
+
+Pump gain shaper
+----------------
+
+The first shaper had a 0.5/1 um pair and 2/0.5 um copies at the full reference
+current. Its tail ran out of drain voltage, and the pump current rose only from
+0.93 to 1.07 of the unshaped one across the window at tt (DC deck of the pump
+and its bias). Wider copies (8/0.5 um) and an 8/0.5 um pair steered it fully,
+and the shaper now runs at a quarter of the pump current.
