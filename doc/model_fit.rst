@@ -69,9 +69,10 @@ Pump currents
     Two pumps are held static, one with UP on and one with DN on, with their
     outputs and the input of ``replica_bias`` on the same swept source. The
     DC sweep runs from 0.3 to 1.45 V in 10 mV steps and is interpolated at
-    the grid of the zero-skew runs. The sweep and the zero-skew runs hold
-    the pump reference at its five fixed units (``b1``, ``b2`` and
-    ``cancel_on_b`` high). Operating points at 0.85 V then give the mean of
+    the grid of the zero-skew runs, which is 0.1 V apart from 0.55 to 1.25 V
+    so that it follows the gain shaper's rise toward the window's top. The
+    sweep and the zero-skew runs hold the pump reference at its five fixed
+    units (``b0``, ``b1``, ``b2`` and ``cancel_on_b`` high). Operating points at 0.85 V then give the mean of
     the UP and DN currents in every band and canceller state, and
     ``pump.scale_bypass`` and ``pump.scale_on`` are those currents over the
     swept state's.
