@@ -1,4 +1,4 @@
-canceller testbench: reset, charge gain, ripple bypassed and on, enable step, phase gaps
+canceller testbench: reset, charge gain, ripple bypassed and on, enable step, phase 4 timing
 * run from the repository root: ngspice -b benches/block/canceller.sp
 * other corners: sed 's/corner\/tt/corner\/ss/' benches/block/canceller.sp > /tmp/run/canceller/ss.sp, then run that copy from the root
 
@@ -146,32 +146,46 @@ meas tran ea find v(vctl) at=$&ta
 meas tran eb find v(vctl) at=$&tb
 let enable_step_low_mv=(eb-ea)*1e3
 
-* non-overlap gaps at 50 % of the supply, cycle 30
+* phase 4 edges in cycle 30, 50 % of the supply and the point where phi4 and phi4b cross
 let half=supply/2
-let t0=30.7*period
-let t1=31.1*period
-meas tran p4n_off when v(xc.phi4)=$&half fall=1 td=$&t0
-meas tran p4p_off when v(xc.phi4b)=$&half rise=1 td=$&t0
-meas tran p1n_on when v(xc.phi1)=$&half rise=1 td=$&t0
-meas tran p1p_on when v(xc.phi1b)=$&half fall=1 td=$&t0
-meas tran p1n_off when v(xc.phi1)=$&half fall=1 td=$&t1
-meas tran p1p_off when v(xc.phi1b)=$&half rise=1 td=$&t1
-meas tran p2n_on when v(xc.phi2)=$&half rise=1 td=$&t1
-meas tran p2p_on when v(xc.phi2b)=$&half fall=1 td=$&t1
-meas tran p2n_off when v(xc.phi2)=$&half fall=1 td=$&t1
-meas tran p2p_off when v(xc.phi2b)=$&half rise=1 td=$&t1
-meas tran jn_on when v(xc.join)=$&half rise=1 td=$&t1
-meas tran jp_on when v(xc.join_b)=$&half fall=1 td=$&t1
-let gap_41_ps=(min(p1n_on,p1p_on)-max(p4n_off,p4p_off))*1e12
-let gap_12_ps=(min(p2n_on,p2p_on)-max(p1n_off,p1p_off))*1e12
-let gap_23_ps=(min(jn_on,jp_on)-max(p2n_off,p2p_off))*1e12
+let t0=30.2*period
+let t1=30.7*period
+meas tran p4n_on when v(xc.phi4)=$&half rise=1 td=$&t0
+meas tran p4p_on when v(xc.phi4b)=$&half fall=1 td=$&t0
+meas tran p4n_off when v(xc.phi4)=$&half fall=1 td=$&t1
+meas tran p4p_off when v(xc.phi4b)=$&half rise=1 td=$&t1
+meas tran cross_on when v(xc.phi4)=v(xc.phi4b) cross=1 td=$&t0
+meas tran cross_off when v(xc.phi4)=v(xc.phi4b) cross=1 td=$&t1
+meas tran cross_on_v find v(xc.phi4) at=$&cross_on
+meas tran cross_off_v find v(xc.phi4) at=$&cross_off
+let phi4_start_ps=(cross_on-30*period)*1e12
+let phi4_end_ps=(max(p4n_off,p4p_off)-31*period)*1e12
+let skew_on_ps=(p4n_on-p4p_on)*1e12
+let skew_off_ps=(p4n_off-p4p_off)*1e12
+
+* gaps to the stand-in pump pulses on either side of phase 4
+let pulse_start=100e-12
+let pulse_end=320e-12
+let gap_pulse_phi4_ps=(min(p4n_on,p4p_on)-30*period-pulse_end)*1e12
+let gap_phi4_pulse_ps=(31*period+pulse_start-max(p4n_off,p4p_off))*1e12
+
+* pump switch enable after cancel_en, and the end of the held phase 4 it releases,
+* both against the nearest period start
+let t2=23.3*period
+meas tran en_on when v(xc.en)=$&half rise=1 td=$&t2
+meas tran held_p4n_off when v(xc.phi4)=$&half fall=1 td=$&t2
+meas tran held_p4p_off when v(xc.phi4b)=$&half rise=1 td=$&t2
+let held_off=max(held_p4n_off,held_p4p_off)
+let enable_ps=(en_on-floor(en_on/period+0.5)*period)*1e12
+let held_phi4_end_ps=(held_off-floor(held_off/period+0.5)*period)*1e12
 
 print ripple_off_high_mv ripple_on_high_mv ripple_ratio_high
 print ripple_off_low_mv ripple_on_low_mv ripple_ratio_low
 print vctl_high_level vctl_low_level bypass_step_high_mv bypass_step_low_mv
 print charge_gain_high charge_gain_low charge_gain_five_high charge_gain_five_low
 print enable_step_high_mv enable_step_low_mv
-print gap_41_ps gap_12_ps gap_23_ps
-wrdata /tmp/run/canceller/wave v(vctl) v(in) v(xc.n13) v(xc.n2) v(xc.phi1) v(xc.phi2) v(xc.join) v(xc.phi4) v(xc.en)
+print phi4_start_ps phi4_end_ps skew_on_ps skew_off_ps cross_on_v cross_off_v
+print gap_pulse_phi4_ps gap_phi4_pulse_ps enable_ps held_phi4_end_ps
+wrdata /tmp/run/canceller/wave v(vctl) v(in) v(xc.n13) v(xc.n2) v(xc.phi4) v(xc.phi4b) v(xc.en)
 .endc
 .end
