@@ -778,3 +778,34 @@ current. Its tail ran out of drain voltage, and the pump current rose only from
 0.93 to 1.07 of the unshaped one across the window at tt (DC deck of the pump
 and its bias). Wider copies (8/0.5 um) and an 8/0.5 um pair steered it fully,
 and the shaper now runs at a quarter of the pump current.
+
+Canceller within one cycle, second pass
+---------------------------------------
+
+With the loop capacitor at four plates, the design kept misses three aims at
+ss: a first share of 0.59 and 0.60 at the window's top (five and fifteen pump
+units, model bench), a one-cycle charge gain of 0.45 there (pump bench), and
+phase 4 ending about 79 ps after the period start at ss (block deck), within
+the PFD's pulse delay but with little margin. Three more designs were tried
+on the same benches:
+
+1. C1 to C3 of 3.5 x 3.5 um, 6 um pump switches, transfer pfets four times as
+   wide and the old phase 4 drivers: charge gain 0.90 and 0.66 at ss, but a
+   ripple ratio of 0.65 there (3.57 mV on), from humps of 4 to 5 mV at both
+   phase 4 edges, because the wide pfet turns off early in the phi4b edge
+   while its dummy turns on late in the phi4 edge.
+2. The same with phase 4 drivers that pull down harder than up, so phi4 and
+   phi4b cross near 0.3 V: ripple ratios 0.33 at ss, 0.35 at ss and -40 C and
+   0.52 at ff.
+3. Narrower transfer nfets and a wider phase 4 pull-up: first shares 0.91 to
+   0.99 at tt and ff, 0.81 to 0.88 at ss, charge gains 0.66 to 0.93 at every
+   corner, phase 4 ending 77 ps after the period start at ss and -40 C, but
+   ripple ratios of 0.525 at tt, 0.457 at ss and 0.487 at ff.
+
+Standard-threshold transfer pfets halved the ripple but gave a share of 0.58
+and a gain of 0.50 at the top at ss and -40 C. A separate drive for the pfet
+dummy shifted the phase 4 edges by up to 40 ps. At the top at ss a large part
+of the shortfall is the pump's own drift, which the small pump node holds
+back while the canceller is on, rather than the switches' settling. None of
+the three was kept, because each raises the ripple ratio toward or past the
+specification's 0.5 that the design kept meets with margin.
