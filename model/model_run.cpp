@@ -102,25 +102,40 @@ int main(int argc, char** argv) {
         print("loop_gain_min", weakest.analytic);
         print("gain_points_outside_window", outside);
 
-        // a +1.5 % step of the input period over the same sweep, with the bias lag and the loop's delays
+        // a +1.5 % step of the input period over the same sweep, with the bias lag and the loop's delays;
+        // a point whose step response cannot be read leaves both figures unmeasured
         strobe::StepResponse widest, ringing;
+        int unread = 0;
         for (int step = 0; step < sweep_steps; ++step) {
             double frequency = sweep_frequency(step);
             for (int band : strobe::bands_holding(fit, 1e9 / frequency))
                 for (bool canceller : {false, true}) {
-                    auto response = strobe::period_step(fit, band, frequency, canceller);
+                    strobe::StepResponse response;
+                    try {
+                        response = strobe::period_step(fit, band, frequency, canceller);
+                    } catch (const strobe::FigureError& error) {
+                        ++unread;
+                        std::fprintf(stderr, "period step: band %d, %.0f MHz, canceller %s: %s\n", band,
+                                     frequency * 1e-6, canceller ? "on" : "bypassed", error.what());
+                        continue;
+                    }
                     if (response.outside_window) continue;
                     if (response.bandwidth_ratio > widest.bandwidth_ratio) widest = response;
                     if (response.overshoot_pct > ringing.overshoot_pct || ringing.frequency_hz == 0) ringing = response;
                 }
         }
-        if (ringing.frequency_hz == 0) throw strobe::FigureError("no period step stays inside the window");
-        std::fprintf(stderr, "bandwidth_ratio: -3 dB of the period step's response, widest at band %d, %.0f MHz, canceller %s\n",
-                     widest.band, widest.frequency_hz * 1e-6, widest.canceller ? "on" : "bypassed");
-        std::fprintf(stderr, "step_overshoot_max_pct: largest at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
-                     ringing.band, ringing.frequency_hz * 1e-6, ringing.vctl_v, ringing.canceller ? "on" : "bypassed");
-        print("bandwidth_ratio", widest.bandwidth_ratio);
-        print("step_overshoot_max_pct", ringing.overshoot_pct);
+        if (unread > 0 || ringing.frequency_hz == 0) {
+            std::fprintf(stderr, "bandwidth_ratio, step_overshoot_max_pct: %d period steps could not be read and %s, "
+                                 "so neither is printed\n",
+                         unread, ringing.frequency_hz == 0 ? "none stays inside the window" : "the others do");
+        } else {
+            std::fprintf(stderr, "bandwidth_ratio: -3 dB of the period step's response, widest at band %d, %.0f MHz, canceller %s\n",
+                         widest.band, widest.frequency_hz * 1e-6, widest.canceller ? "on" : "bypassed");
+            std::fprintf(stderr, "step_overshoot_max_pct: largest at band %d, %.0f MHz, vctl %.3f V, canceller %s\n",
+                         ringing.band, ringing.frequency_hz * 1e-6, ringing.vctl_v, ringing.canceller ? "on" : "bypassed");
+            print("bandwidth_ratio", widest.bandwidth_ratio);
+            print("step_overshoot_max_pct", ringing.overshoot_pct);
+        }
 
         // cold starts over the sweep
         int runs = 0;
