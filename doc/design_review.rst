@@ -471,7 +471,15 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        transfer nfet and its dummy on ``nfet_01v8_lvt`` with dummies sized
        from the measured charge split, and phase 4 over and phase 1 closed
        before the PFD pulse there.
-     - Not built yet (``dll:spec:ripple_ratio_cold`` in ``signoff/pending``).
+     - The canceller hangs C1 to C3 on the pump node while on and ends phase 4 on
+       all of them through low-threshold switches, with phi4 and phi4b from
+       one node crossing within 3.3 ps (canceller block deck).
+       ``ripple_ratio_cold`` reads 0.165 at ss, -40 C and 1.71 V (3.56 mV
+       bypassed, 0.59 mV on) with a one-cycle charge gain of 0.75 and 0.70
+       at the window's ends there (clean-clone ``.ci/run`` of ``328b3b8``,
+       schematic). Phase 4 ends 79 ps after the period start at ss in the
+       block deck, 20.6 ps before its stand-in pump pulse
+       (``canceller_phase_gaps`` in ``signoff/pending``).
    * - R28
      - The loop draws 8.69 mW at tt against 8 mW, and the tap buffers draw
        3.10 mW against their 0.9 mW share, about 1.4 mW of it into the
@@ -481,12 +489,12 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Smaller phase drivers once every interpolator input is a fixed stage
        (R18), the trailing dummy loaded only as stage 8 needs, and the pump
        reference at a fraction of the pump current by repeated mirror units.
-     - Loop bench ``power_mw`` at tt, 8.586 mW with stage9 loaded by the
-       tap buffer's input gates alone in the sign-off run of ``2c115ed``
-       (``dll:spec:power`` in ``signoff/pending`` while it misses). The pump
-       references at a sixth of the pump current, from five-high stacks of
-       the unit device, gave 8.112 mW but were taken out for the CPU that
-       their 60 devices cost in every line deck and for their slower bias.
+     - The pump references carry a quarter of the pump current, from four-unit pump
+       mirrors. Loop bench ``power_mw`` at tt is 8.487 mW (clean-clone
+       ``.ci/run`` of ``328b3b8``, schematic), because the faster bias path
+       of R32 draws more in the bypassed bands, so ``dll:spec:power`` stays
+       in ``signoff/pending``. The tap and interpolator parts of the fix are
+       not built yet.
    * - R29
      - A +1.5 % step of the input period on a copy of the tt loop deck (band
        1, 800 MHz, canceller on, a = 0.17) overshoots by 36 % and settles
@@ -501,20 +509,13 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        narrower bands. The model carries the lag, fitted at the corner from
        a 50 mV vctl step deck (``lag_fit.sp``), and its bandwidth and
        overshoot come from a simulated step of the input period.
-     - The model bench's ``step_overshoot_max_pct`` and ``bandwidth_ratio``:
-       8.67 % and 0.042 at tt (lags of 5.4, 2.9 and 2.3 ns at 0.625, 0.825
-       and 1.025 V), 0.12 % and 0.021 at ss, and 15.2 % and 0.073 at ff
-       (``signoff sim`` at each corner, schematic), so ``loop_bandwidth``
-       misses at ff once the lag and the exact -3 dB point are counted. The
-       loop bench's period step overshoots by 35.12 % at tt, 0.57 % at ss
-       and 48.63 % at ff (``signoff sim`` at each corner, schematic). With
-       the canceller's residue, the transfer at the end of phase 4 and two
-       bias lags (R30, R31), the model's sweep overshoots by 41.09, 19.90
-       and 66.85 % and its bandwidth reaches 0.066, 0.045 and 0.096 of the
-       input at tt, ss and ff (clean-clone ``.ci/run`` of ``53e3f11``). The
-       circuit changes are not built yet (``dll:spec:step_overshoot``,
-       ``dll:spec:step_overshoot_sweep`` and ``dll:spec:loop_bandwidth`` in
-       ``signoff/pending``).
+     - The model bench's ``step_overshoot_max_pct`` is at most 0.97 % and
+       ``bandwidth_ratio`` 0.030, 0.015 and 0.048 at tt, ss and ff, with the
+       settled a between 0.064 and 0.137 at tt, 0.047 and 0.084 at ss and
+       0.096 and 0.190 at ff. The loop bench's period step overshoots by
+       0.03, 0.08 and 0.36 % on transistors (clean-clone ``.ci/run`` of
+       ``328b3b8``, schematic), so ``step_overshoot``,
+       ``step_overshoot_sweep`` and ``loop_bandwidth`` are met.
    * - R30
      - The canceller hands each packet to vctl over four to five cycles, and
        the model drops all but the first share. A copy of the vctl fit deck
@@ -538,19 +539,19 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        first and the settled step, and the model carries the residue on the
        pump node and ``n13`` with fitted sharing and reports a as the
        settled gain.
-     - Model part: the canceller deck runs through six transfers with five
-       and with fifteen pump units, and the model keeps the residue from
-       transfer to transfer and passes each packet at the end of phase 4,
-       where the transistor run's vctl moves. The model bench prints the
-       first-transfer and settled gains at both window ends, at tt 0.716 and
-       0.904 at the low end and 0.511 and 0.812 at the high end with five
-       units (clean-clone ``.ci/run`` of ``53e3f11``), and its loop gains
-       are the settled a. A g++ record whose vctl keeps rising after the
-       first phi4 gives the settled gain, one that settles at once gives
-       equal gains (``tests/model_fit_test.cpp``), and the model's step grows
-       to the settled share (``tests/model_test.cpp``). The circuit change
-       is not built yet (``dll:spec:step_overshoot`` and
-       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).
+     - The canceller ends phase 4 with the pump node, C1 to C3 and vctl at one
+       voltage, so no charge waits for a later cycle apart from what the
+       switches leave unsettled. The model bench's first share is 0.93 and
+       0.88 at the low end with five and fifteen units at tt and 0.73 and
+       0.88 at the high end, 0.89 and 0.84, 0.59 and 0.60 at ss, and 0.88 to
+       0.96 at ff (clean-clone ``.ci/run`` of ``328b3b8``, schematic), under
+       the 0.90 aimed at near the top (``canceller_first_share`` in
+       ``signoff/pending``, with three further designs in
+       ``doc/design_failures.rst``). The pump has no extra units with the
+       canceller on. The model part is as before: the canceller deck runs
+       through six transfers with five and fifteen units and the model keeps
+       the residue from transfer to transfer (``tests/model_fit_test.cpp``,
+       ``tests/model_test.cpp``).
    * - R31
      - The lag fit hides the bias path's dead time. Its one-pole fit at tt
        gives 5.28, 2.90 and 2.36 ns, but the free amplitude is 1.21 to 1.33
@@ -565,15 +566,13 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - Fit two cascaded lags, or dead time and lag, with the amplitude held
        to the delay's mean move, and give the model's bias two state
        variables.
-     - Each stepped run of the lag deck has a run held at its lower level
-       beside it, whose edges take the bias's start drift out, and the fit
-       returns two lags in cascade: 1.32 and 1.99 ns at 0.825 V at tt, 1.01
-       and 3.28 ns at ss, 1.06 and 1.72 ns at ff (clean-clone ``.ci/run`` of
-       ``53e3f11``). The model's bias has two state variables. A g++ record
-       with lags of 1.5 and 2.3 ns comes back within 10 %, in either order
-       of the cascade, and a one-lag record as one lag
-       (``tests/model_fit_test.cpp``). ``model_settle_error_pct`` stays
-       open at tt and ss (``dll:spec:model_agreement`` in
+     - Each stepped run of the lag deck has a run held at its lower level beside
+       it, and the fit returns two lags in cascade, with the model's bias in
+       two state variables (``tests/model_fit_test.cpp``). With the faster
+       bias path of R32 they are 0.99 and 0.99 ns at 0.625 V at tt, 1.07 and
+       1.07 ns at ss and 0.90 and 0.90 ns at ff (clean-clone ``.ci/run`` of
+       ``328b3b8``, schematic). ``model_settle_error_pct`` is 0.00 % at tt
+       and ff and 31.43 % at ss (``dll:spec:model_agreement`` in
        ``signoff/pending``).
    * - R32
      - With the present bias path and canceller, no a of 0.03 or more keeps
@@ -594,5 +593,13 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        reference at a quarter of I_cp pays back, R28). Pump units follow
        K_dl across the window, so that a stays between 0.03 and 0.2 at every
        corner, band and frequency.
-     - Not built yet (``dll:spec:step_overshoot`` and
-       ``dll:spec:step_overshoot_sweep`` in ``signoff/pending``).
+     - The vbn diode is three units fed by a one-to-three mirror with the floor
+       drawn through it, and the replica is a whole stage side, which gives
+       two lags of about 1.07 ns at the window's low end at ss in place of
+       2.8 ns, slower than the 0.3 ns and 1 ns aimed at, but the model's
+       sweep then overshoots by at most 0.97 %. Band groups on all three
+       band bits and a gain shaper that raises the pump current toward the
+       window's top hold the settled a between 0.047 and 0.190 at every
+       corner, band and frequency inside the margins, and the loop capacitor
+       is four plates (clean-clone ``.ci/run`` of ``328b3b8``, schematic).
+       No fourth band bit was needed.

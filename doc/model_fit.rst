@@ -90,7 +90,7 @@ Capacitance and charge gain
     straight on ``vctl`` (100 uA for 100 ps, early in phase 2), bypassed and
     with the canceller on, with the pump reference at five units. The base
     and kick runs go on through six transfers, and are repeated with fifteen
-    units, because a larger packet leaves more on the pump node and C1 to
+    units, because a larger packet may leave more on the pump node and C1 to
     C3. Steps are read from 50 ps before the kicked edge to a quarter period
     into the next cycle and into the last, each against the base run. The
     capacitance in each state is 10 fC over the step of the known charge,

@@ -11,7 +11,7 @@ Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`
                       |     | up dn               | replica_bias <-- vctl          +--> interp (phase1..8) --> wck
                       |     v                     |   | pump bias                  +--> interp (phase1..8) --> dqs
                       |    pump --> canceller --> vctl --> window --> vctl_low/high, margin_low/high
-                      |              ^ phases from tap7 tap2 tap3 tap4
+                      |              ^ phase 4 from tap3 tap4 tap7   
                       +--> guard <-- tap0..tap8 --> coarse[5:0] early late
                       +--> div8 (tap4) --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
 ```
@@ -20,52 +20,52 @@ Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD al
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `53e3f11` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `328b3b8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| line delay inside the window (ns) | 0.897 to 3.771 | 1.200 to 4.664 | 0.674 to 2.974 | covers 1.25 to 2.5 | line, window read at the corner |
-| least band overlap (%) | 26.9 | 12.7 | 44.1 | ≥ 10 | line, window read at the corner |
-| least band overlap between the margins (%) | 21.0 | | | not judged | line |
-| band overlap and worst spacing at −40 °C and 1.71 V (%) | | 13.7, 2.45 | | ≥ 10, ≤ 8 (judged at ss) | line |
-| worst tap spacing error, no mismatch, five input conditions (%) | 1.16 | 1.07 | 1.56 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 11.73 (5 of 20 over, best 3.26) | | | ≤ 8 | line |
-| ref to fb buffer skew (ps) | −1.3 | | | 10 (tap0/tap8 share) | line |
-| line on its own supply (mW) | 4.67 | 4.11 | 5.12 | 4.3 share with the receiver at tt | line |
-| interpolator INL at 800 MHz (steps) | 3.19 | 3.55 | 2.85 | ≤ 1.5 | interp, short decks |
-| interpolator DNL at 800 MHz (steps) | 4.36 | 5.37 | 3.27 | | interp, short decks |
+| line delay inside the window (ns) | 0.899 to 3.845 | 1.198 to 4.706 | 0.679 to 3.056 | covers 1.25 to 2.5 | line, window read at the corner |
+| least band overlap (%) | 28.6 | 13.4 | 46.5 | ≥ 10 | line, window read at the corner |
+| least band overlap between the margins (%) | 22.8 |  |  | not judged | line |
+| band overlap and worst spacing at −40 °C and 1.71 V (%) |  | 19.1, 2.43 |  | ≥ 10, ≤ 8 (judged at ss) | line |
+| worst tap spacing error, no mismatch, five input conditions (%) | 1.17 | 1.11 | 1.61 | ≤ 8 | line |
+| worst tap spacing error, 20 mismatch samples (%) | 14.80 (11 of 20 over, best 2.29) |  |  | ≤ 8 | line |
+| ref to fb buffer skew (ps) | −1.3 |  |  | 10 (tap0/tap8 share) | line |
+| line on its own supply (mW) | 4.94 | 4.46 | 5.57 | 4.3 share with the receiver at tt | line |
+| interpolator INL at 800 MHz (steps) | 2.91 | 3.43 | 2.56 | ≤ 1.5 | interp, short decks |
+| interpolator DNL at 800 MHz (steps) | 4.31 | 5.33 | 3.24 |  | interp, short decks |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.6 / 19.3 | 7.0 / 16.7 | 2.7 / 3.3 | | interp, short decks |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.5 / 20.0 | 7.0 / 17.1 | 2.6 / 3.0 |  | interp, short decks |
 | power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp, short decks |
-| ripple bypassed / canceller on (mV) | 6.23 / 0.91 | 4.65 / 1.97 | 6.07 / 1.76 | | pump |
-| ripple ratio | 0.145 | 0.425 | 0.290 | ≤ 0.5 (0.33 stretch) | pump |
-| ripple ratio at −40 °C and 1.71 V | | 1.103 | | ≤ 0.5 (judged at ss) | pump |
-| one-cycle charge gain, low / high vctl | 0.80 / 0.60 | 0.71 / 0.53 | 0.84 / 0.52 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +6.9 / −4.7 | +0.4 / −11.4 | +23.1 / +14.4 | | pump |
+| ripple bypassed / canceller on (mV) | 5.15 / 1.15 | 4.85 / 0.92 | 5.77 / 1.40 |  | pump |
+| ripple ratio | 0.223 | 0.190 | 0.242 | ≤ 0.5 (0.33 stretch) | pump |
+| ripple ratio at −40 °C and 1.71 V |  | 0.165 |  | ≤ 0.5 (judged at ss) | pump |
+| one-cycle charge gain, low / high vctl | 0.85 / 0.64 | 0.82 / 0.45 | 0.83 / 0.83 | 0.5 to 1 | pump |
+| static offset bypassed / on (ps) | +6.7 / −0.2 | +10.4 / +5.0 | +16.2 / +13.3 |  | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 0.8 (fb early) | 11.6 (fb early) | 16.0 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | +0.1 | −11.2 | +17.5 | | loop |
-| overshoot of a +1.5 % period step, transistors / model (%) | 35.12 / 21.67 | 0.57 / 0 | 48.63 / 54.71 | ≤ 5 (transistors) | loop |
-| 10 % settling after that step, transistors / model (ns) | 45.67 / 29.18 | 68.51 / 39.33 | 45.67 / 48.21 | | loop |
-| model against transistors on that settling (%) | 36.11 | 42.59 | 5.55 | ≤ 20 | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.34 | 0.28 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.74 | 5.52 | 0.64 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.586 | 7.379 | 9.615 | ≤ 8 at tt | loop |
+| static phase error at ref and fb (ps) | 0.1 (fb early) | 5.3 (fb late) | 11.3 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | +0.8 | +5.7 | +12.4 |  | loop |
+| overshoot of a +1.5 % period step, transistors / model (%) | 0.03 / 0 | 0.08 / 0 | 0.36 / 0.72 | ≤ 5 (transistors) | loop |
+| 10 % settling after that step, transistors / model (ns) | 26.64 / 26.64 | 44.41 / 58.36 | 13.96 / 13.96 |  | loop |
+| model against transistors on that settling (%) | 0.00 | 31.43 | 0.00 | ≤ 20 | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.30 | 0.28 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.74 | 5.49 | 0.68 | ≤ 2 (stretch) | loop |
+| power at 800 MHz (mW) | 8.487 | 7.603 | 9.720 | ≤ 8 at tt | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0665 | 0.0447 | 0.0964 | ≤ 0.05 | model |
-| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 41.09 | 19.90 | 66.85 | ≤ 5 | model |
+| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0300 | 0.0154 | 0.0477 | ≤ 0.05 | model |
+| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 0.97 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 29.2 | 23.8 | 36.7 | ≤ 50 | model |
-| device area of every block (µm²) | 2690 | | | reported | model |
-| smallest settled per-cycle gain a inside the margins (largest) | 0.0396 (0.212) | 0.0370 (0.148) | 0.0837 (0.369) | 0.03 and the bound of the loop's delays (architecture) | model |
-| two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 2.79 + 2.79 / 1.32 + 1.99 / 0.71 + 2.14 | 2.82 + 2.83 / 1.01 + 3.28 / 0.76 + 2.74 | 3.15 + 3.15 / 1.06 + 1.72 / 0.62 + 1.60 | | model |
-| canceller's first-transfer / settled gain, five pump units, low and high window end | 0.716 / 0.904, 0.511 / 0.812 | 0.602 / 0.850, 0.443 / 0.710 | 0.760 / 0.886, 0.444 / 0.800 | | model |
-| the same with fifteen pump units | 0.705 / 0.964, 0.403 / 0.724 | 0.569 / 0.895, 0.421 / 0.693 | 0.714 / 0.925, 0.418 / 0.981 | | model |
+| worst static phase error over the sweep, both canceller states (ps) | 33.7 | 27.4 | 44.0 | ≤ 50 | model |
+| device area of every block (µm²) | 2925 |  |  | reported | model |
+| smallest settled per-cycle gain a inside the margins (largest) | 0.0640 (0.137) | 0.0466 (0.0839) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
+| two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.99 + 0.99 / 0.84 + 0.84 / 0.72 + 0.73 | 1.07 + 1.07 / 0.61 + 1.45 / 0.74 + 1.00 | 0.90 + 0.90 / 0.67 + 0.75 / 0.58 + 0.58 |  | model |
+| canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
+| the same with fifteen pump units | 0.716 / 0.815, 0.810 / 0.923 | 0.721 / 0.857, 0.483 / 0.799 | 0.660 / 0.747, 0.883 / 0.920 |  | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 35 % at tt and 49 % at ff on transistors, and with the canceller's residue and the bias lags in the model its sweep overshoots by up to 41 % at tt and 67 % at ff, with a −3 dB bandwidth of up to 0.096 of the input, so the loop is not first order (R29 to R32 in `doc/design_review.rst`). Bypassed, the same step overshoots by 0.07 % at tt. The canceller, bias path and pump units that bound the gain are not built yet. The model now follows the transistors' step within 5.6 % at ff but settles 36 % and 43 % sooner at tt and ss. Power at tt is 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.03, 0.08 and 0.36 % at tt, ss and ff on transistors, and by at most 0.97 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.048 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 31 % slower at ss. Power at tt is 6 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -73,46 +73,51 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `53e3f11` with an empty HOME, on an 8-core machine with nothing else running, took 44.6 minutes of wall time and 15,835 s of CPU (264 core-minutes, user and system time of every process it started), with exit 0 and SIGNOFF OPEN: `spec` 18 of 32 in 2153 s and the planted faults 3 of 3 in 356 s. That is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,540 to 1,726 s of ngspice CPU a corner, of which the transistor deck 1,169 to 1,280 s, under the 30 minutes that a deck may take. The model's canceller deck now runs through six transfers and again with fifteen pump units, and its lag deck beside held runs, and they took 121 to 147 s and 71 to 89 s of CPU against about 61 and 47 s before, in the model bench and again in the loop bench of each corner.
+`.ci/run` on a clean clone of `328b3b8` with an empty HOME, on an 8-core machine with nothing else running, took 50.1 minutes of wall time and 17,005 s of CPU (283 core-minutes, user and system time of every process it started): `spec` in 2416 s and the planted faults 3 of 3 in 421 s. It ended SIGNOFF FAIL, and only because four rows that it now meets (`ripple_ratio_cold`, `step_overshoot`, `step_overshoot_sweep` and `loop_bandwidth`) still stood in `signoff/pending`, which signoff reports as a row to remove; every other failing item was on the list. The commit after it removes those rows and changes nothing else that the run reads; `.ci/run` has not been run on it. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,709 to 1,982 s of ngspice CPU a corner, of which the transistor deck 1,275 to 1,457 s, under the 30 minutes that a deck may take.
 
-The clean-clone runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
+The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall time, with loop decks of 1,169 to 1,280 s. The runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `53e3f11`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `328b3b8`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 427 to 533, 426 at ss and −40 °C, and 1150 for the 20 samples (32 to 77 each) |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 895 to 1281 |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 374 to 394, and 321 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1540 to 1726 (the transistor deck 1169 to 1280) |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 361 to 438 |
+| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 870 to 1250 |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
 | logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
 The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
-The loop is meant to be first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's settled charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The pump current is a multiple m of a unit fraction of the stage current through `replica_bias`. The logic's band bits and the canceller's own copy of its retimed enable (`cancel_on_b`) switch identical units in and out, because the slow bands have the smallest K_dl. The five extra units with the canceller on were sized to make up a loss that is really a delay (R30): the canceller hands each packet over in a first share of 0.40 to 0.76 after the end of phase 4 and the rest over the next cycles, and settles at 0.69 to 0.98 of it on the loop capacitor.
+The loop is first order. Each input cycle the phase error shrinks by the factor (1 − a), with a = g_c · I_cp · K_dl / C_vctl, where g_c is the canceller's settled charge gain (1 when bypassed) and C_vctl is every capacitance on vctl. The loop also carries about three cycles of pure delay and the stages' bias behind vctl, so a must stay between 0.03 and the bound that those delays set, about 0.2 with the present bias path, in both canceller states at every corner, band and frequency (R29 to R32 in `doc/design_review.rst`).
 
-| bands | units bypassed | units with the canceller on |
-|---|---|---|
-| 0 and 1 | 10 | 15 |
-| 2 and 3 | 6 | 10 |
-| 4 to 7 | 5 | 7 |
+The pump current is set by repeated units of a quarter of a 0.7/0.3 pfet on vbp, so it follows the stage current. The band bits switch units in and out, because K_dl of a band grows with its delay at the same vctl:
 
-The kit's models are binned by width, so every unit is the same device. Each pump reference carries the cascode of the output it feeds, which holds UP and DN within 4 % of each other over the window at every corner, band and state (DC deck of the pump and its bias, schematic).
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| units | 15 | 12 | 10 | 9 | 7 | 6 | 6 | 5 |
+| pump current over band 7's at 0.85 V, tt | 2.84 | 2.30 | 1.94 | 1.75 | 1.38 | 1.19 | 1.19 | 1 |
 
-The loop capacitor is 0.6 pF, and vctl carries 0.932 pF at tt while bypassed (C1 to C3 follow vctl then) and 0.814 pF with the canceller on, 1.053 and 0.884 pF at ss and 0.817 and 0.715 pF at ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `53e3f11`):
+Inside a band K_dl falls about threefold from mid-window to the window's top. A gain shaper in `replica_bias` therefore raises the pump current there: a differential pair steers a tail of 1.5 times the units' base current into the pump reference as vctl passes 0.555 of the supply, where the window levels sit too, which takes the UP current with five units from 53 µA at 0.85 V to 141 µA at 1.15 V at tt (model bench's pump fit). The canceller now delivers most of each packet in the φ4 after its pulse, so the pump has no extra units with the canceller on. The kit's models are binned by width, so every unit is the same device. UP and DN stayed within 4 % of each other over the window at tt, ss and ff in a DC deck of the pump and its bias (development run, schematic).
+
+The stages' bias follows vctl through the vbn diode, three units of a sixth of a stage nfet starver fed by a one-to-three mirror with the floor current drawn through it, and a replica of a whole stage side for vbp. Its two lags are about 1 ns each at the window's low end, against 2.8 ns before (model bench lag fit, Results). The pump references carry a quarter of the pump current each, since the pump's mirrors are four units of theirs.
+
+The canceller keeps the pump's pulses off vctl: while it is on, C1 to C3 hang on the pump node through static switches and take the pulse, and in phase 4 (tap4 to tap7, after the pulse) the pump node, C1 and C3, and C2 each meet vctl through their own low-threshold switch, with half-size dummies on vctl, so every node of the stack ends the phase at vctl. Bypassed, the pump node and C1 to C3 sit on vctl. The enable is retimed to the end of phase 4.
+
+The loop capacitor is four plates of 149 µm², and vctl carries 1.419 and 1.379 pF, 1.600 and 1.545 pF, and 1.278 and 1.224 pF (bypassed, with the canceller on) at tt, ss and ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `328b3b8`):
 
 | corner | smallest a inside the margins | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
 |---|---|---|---|---|
-| tt | 0.0396 | 0.212 | 0.0665 | 41.09 |
-| ss | 0.0370 | 0.148 | 0.0447 | 19.90 |
-| ff | 0.0837 | 0.369 | 0.0964 | 66.85 |
+| tt | 0.0640 | 0.137 | 0.0300 | 0.00 |
+| ss | 0.0466 | 0.0839 | 0.0154 | 0.00 |
+| ff | 0.0956 | 0.190 | 0.0477 | 0.97 |
 
-At least 0.03 keeps the settling inside the lock count. The upper bound of 0.31 came from the bandwidth of a loop without delay and does not hold. The stages' bias trails vctl through two lags of 0.6 to 3.3 ns, and with them and the canceller's residue a period step overshoots by more than 5 % wherever a is large (R29, R32). K_dl still falls by 2 to 3 times from the bottom to the top of the window inside a band (line bench, `kdl_bB_low_ns_per_v` and `kdl_bB_high_ns_per_v`), which the units do not follow.
+At ss the 800 MHz lock sits at 0.97 V on the shaper's steepest rise, and the model settles 31 % slower than the transistors there; its pump current there would have to be about 28 % higher to agree (`dll:spec:model_agreement` in `signoff/pending`). The canceller's first transfer still leaves 40 % of a packet for later cycles at the top of the window at ss, against the 10 % aimed at, and its one-cycle charge gain there is 0.447 (`canceller_first_share` and `canceller_charge_gain_ss`), while the loop's period step overshoots by at most 0.36 % on transistors.
 
 ![delay line tuning](doc/tuning_curves.png)
 
@@ -141,9 +146,9 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high (low throughout where CTRL bypasses the canceller), and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `53e3f11` (schematic) the transistors overshoot by 35.12, 0.57 and 48.63 % at tt, ss and ff and the model by 21.67, 0 and 54.71 %, and the settling times differ by 36.11, 42.59 and 5.55 %. A fit of a loop with a gain, a pure delay and a lag to the error after the step gives three cycles of delay in both at tt, with a lag of 2.9 cycles on transistors against 2.0 in the model, and at ss a gain of 0.040 on transistors against 0.055 in the model (`doc/design_failures.rst`, the model with the loop's own delays). `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`): bypassed, the model settles within 5.1 to 10.0 % of the transistors, and with the step down within 3.7 and 10.7 % at tt and ff and 33.3 % at ss.
+The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,260 transistors: 1,157 in `strobe_dll` (370 in the line with its replica bias, 438 in the two interpolators, 110 in the guard, 68 in the canceller, 43 in the window, 38 in the PFD, 37 in the divider, 28 in the receiver and 25 in the pump), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,529 to 1,636 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `acd9517`, and loading the kit models and expanding the netlist takes about 40 s of it.
+The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
 ## Registers
 
