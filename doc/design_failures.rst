@@ -707,105 +707,40 @@ together in the clean-clone ``.ci/run`` of ``490f338``.
 Bias path speed
 ---------------
 
-The vbn diode and the replica were sped up and the pump references cut to a
-quarter of the pump current in ``replica_bias``. Lags are the model fit's two
-lags at 0.625, 0.825 and 1.025 V, on a copy of ``lag_fit.sp`` that also records
-vbn, vbp and the mirror node; currents are from a DC sweep of ``replica_bias``
-with the pump, all at ss unless said otherwise.
-
-1. A diode of half a stage (2.5/0.3) in place of three units of the 0.84/0.3
-   diode sits in another width bin: the nfet starver current fell by 10 to
-   17 % at tt. The diode is three units of the old one, the replica two of the
-   old half-stage.
-2. The floor three times larger into the diode, the v-to-i as before: 2.13 +
-   2.14, 1.21 + 1.21 and 0.95 + 0.96 ns. At 0.625 V the mirror runs on the
-   v-to-i's 1.7 uA, and its node became the slowest of the path.
-3. The floor as a resistor from the mirror node to vss: 1.15 + 1.15, 0.96 +
-   1.16 and 0.91 + 0.91 ns, but that floor follows the pfet's source-gate
-   voltage, and the stage current moved by +3.7 to +10.8 % at ss and -9.1 to
-   -5.2 % at ff against the old one. Mirror devices of 2 and 1 um lost 9 to 41 %
-   of the mirror gain. The floor now comes from a copy of one diode unit.
-4. Quarter-current pump units: one 0.42/0.72 device gave -2.4 to +8.0 % of the
-   old pump current over the window at tt, stacks of four 0.7/0.3 devices -18.5
-   to -13.3 %, of three 0.5/0.3 -14.1 to -10.5 %; two 0.42/0.38 gave -1.9 to
-   +1.1 %.
-5. More diode units: five (two more mirror units on the mirror node) gave 0.90
-   + 1.10, 0.56 + 1.35 and 0.80 + 0.80 ns, four 1.01 + 1.01, 0.57 + 1.37 and
-   0.74 + 0.90 ns for 31 uA more at tt.
-6. A replica of one and a half stage sides: 0.94 + 0.94, 0.74 + 1.05 and 0.79 +
-   0.79 ns, with half the floor through the mirror 0.99 + 0.99, 0.91 + 0.92 and
-   0.78 + 0.79 ns, but the bias then drew 47 and about 25 uA more than the old
-   one at tt in band 1 with the canceller on, where the design kept saves
-   37 uA.
-7. At ss, -40 C and 1.71 V the floor copy ``xnks`` has its drain on the mirror
-   node at 0.40 V against 0.93 V on its diode and passes 10 % less, so the
-   stage current at the window's low end is about 6 % under the old one (line
-   bench at that crossing: band 0 delay at 0.55 V 1.631 against 1.535 ns, least
-   band overlap 19.2 against 13.7 %). Mirror devices of 8 um brought it to 5 %
-   and moved tt and ss by up to 6 %, so they were not kept.
+The bias lagged vctl by two poles of about 2.8 ns at the window's low end.
+A diode of half a stage (2.5/0.3 um) fell into another width bin and cut the
+stage current by 10 to 17 % at tt, and a larger floor into the diode left the
+mirror starved on the v-to-i's 1.7 uA (2.1 + 2.1 ns at ss). The fix is three
+units of the old diode on a one-to-three mirror with the floor drawn through
+it, and a replica of a whole stage side: 1.07 + 1.07 ns at ss (model bench lag
+fit, clean-clone .ci/run of 328b3b8). At ss, -40 C
+and 1.71 V the floor copy passes 10 % less than its diode, so band 0 is 6 %
+slower at 0.55 V (line bench there, overlap 19.1 %).
 
 Canceller within one cycle
 --------------------------
 
-The canceller lost part of each packet to later cycles, because the pump node
-and C2 kept charge after phase 4 (R30). It now hangs C1 to C3 on the pump node
-through static switches while on, and the pump node, C1 and C3, and C2 each
-meet vctl through their own low-threshold switch in phase 4, so every node ends
-the phase at vctl. Attempts on the way, model bench and pump bench at the
-corner, with the loop capacitor at two plates:
-
-1. The pump node tied straight to the capacitors, with no nodes n13 and n2,
-   cannot run: the benches set initial conditions on both nodes.
-2. 4 x 4 um units with 6 and 3 um low-threshold switches and half-size dummies
-   gave first shares of 0.98 and 0.93 at ss and -40 C, but 5.4 mV of ripple
-   with the canceller on against 1.3 mV before, from the large dummies' humps
-   at the phase 4 edges.
-3. A 690 ohm resistor between the switches and vctl, with the dummies on its
-   far node, gave 3.1 to 6.3 mV of ripple with the pump idle and a first gain
-   of 0.51 at the top of the window at ss.
-4. Larger pass gates (2/4 and 3/6 um) and dummies (2.5 to 4 um) gave 4.7 to
-   10.4 mV with the pump idle, and doubled transfer pfets 7.0 mV with a first
-   gain of 0.55 at the top at ss.
-5. 4 x 4 um units with the switches 1.5 times wider gave 1.6 and 5.1 mV idle and
-   a first gain of 0.49 at the top at ss. There the pump loses headroom as the
-   small stack rises during the pulse, and wider switches do not help.
+The pump node and C2 kept charge after phase 4, which reached vctl in later
+cycles (R30). C1 to C3 now hang on the pump node while the canceller is on,
+and every node meets vctl through its own switch in phase 4. Larger units,
+wider switches or dummies raised the ripple from the dummies' humps at the
+phase 4 edges to 3 to 10 mV with the pump idle, and a resistor before vctl
+did not help. At the top of the window at ss the pump loses headroom on the
+small stack, which caps the first share near 0.6 and the gain near 0.45.
 
 Pump gain shaper
 ----------------
 
-The first shaper had a 0.5/1 um pair and 2/0.5 um copies at the full reference
-current. Its tail ran out of drain voltage, and the pump current rose only from
-0.93 to 1.07 of the unshaped one across the window at tt (DC deck of the pump
-and its bias). Wider copies (8/0.5 um) and an 8/0.5 um pair steered it fully,
-and the shaper now runs at a quarter of the pump current.
+The first shaper's 0.5/1 um pair and 2/0.5 um copies ran out of drain voltage,
+and the pump current rose only from 0.93 to 1.07 of the unshaped one across
+the window at tt. Wider copies and an 8/0.5 um pair steer the tail fully.
 
 Canceller within one cycle, second pass
 ---------------------------------------
 
-With the loop capacitor at four plates, the design kept misses three aims at
-ss: a first share of 0.59 and 0.60 at the window's top (five and fifteen pump
-units, model bench), a one-cycle charge gain of 0.45 there (pump bench), and
-phase 4 ending about 79 ps after the period start at ss (block deck), within
-the PFD's pulse delay but with little margin. Three more designs were tried
-on the same benches:
-
-1. C1 to C3 of 3.5 x 3.5 um, 6 um pump switches, transfer pfets four times as
-   wide and the old phase 4 drivers: charge gain 0.90 and 0.66 at ss, but a
-   ripple ratio of 0.65 there (3.57 mV on), from humps of 4 to 5 mV at both
-   phase 4 edges, because the wide pfet turns off early in the phi4b edge
-   while its dummy turns on late in the phi4 edge.
-2. The same with phase 4 drivers that pull down harder than up, so phi4 and
-   phi4b cross near 0.3 V: ripple ratios 0.33 at ss, 0.35 at ss and -40 C and
-   0.52 at ff.
-3. Narrower transfer nfets and a wider phase 4 pull-up: first shares 0.91 to
-   0.99 at tt and ff, 0.81 to 0.88 at ss, charge gains 0.66 to 0.93 at every
-   corner, phase 4 ending 77 ps after the period start at ss and -40 C, but
-   ripple ratios of 0.525 at tt, 0.457 at ss and 0.487 at ff.
-
-Standard-threshold transfer pfets halved the ripple but gave a share of 0.58
-and a gain of 0.50 at the top at ss and -40 C. A separate drive for the pfet
-dummy shifted the phase 4 edges by up to 40 ps. At the top at ss a large part
-of the shortfall is the pump's own drift, which the small pump node holds
-back while the canceller is on, rather than the switches' settling. None of
-the three was kept, because each raises the ripple ratio toward or past the
-specification's 0.5 that the design kept meets with margin.
+Three further designs (3.5 um units, 6 um pump switches, transfer pfets four
+times as wide, drivers that cross low, narrower transfer nfets) brought the
+first share at ss to 0.81 to 0.88 and the charge gain to 0.66 or more, but
+raised the ripple ratio to 0.46 to 0.65, because the wide pfet turns off early
+in the phi4b edge while its dummy turns on late in the phi4 edge. None was
+kept.
