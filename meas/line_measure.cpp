@@ -90,7 +90,7 @@ std::vector<double> sweep_points(const Levels& levels) {
 }
 
 Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outputs, double level,
-                std::size_t first_rise, bool previous) {
+                std::size_t first_rise) {
     if (first_rise == 0) throw meas::MeasureError("edges count from 1");
     if (outputs.size() != taps) throw meas::MeasureError("an edge is tracked over nine outputs");
     const auto& time = wave.time();
@@ -106,12 +106,6 @@ Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outp
         // a stage that lost the edge would hand the tracker the next one, a cycle later
         if (first.size() > first_rise && edge.tap.back() - edge.tap[k - 1] > first[first_rise] - first[first_rise - 1])
             throw meas::MeasureError(outputs[k] + " lags " + outputs[k - 1] + " by more than a cycle");
-        if (previous && k == taps - 1) {
-            auto found = std::lower_bound(rising.begin(), rising.end(), edge.tap[1]);
-            if (found == rising.begin())
-                throw meas::MeasureError(outputs[k] + " has no edge before " + outputs[1] + "'s");
-            edge.previous_last = *(found - 1);
-        }
     }
     return edge;
 }
@@ -124,13 +118,17 @@ std::vector<std::string> phase_outputs() {
     return {"ref", "phase1", "phase2", "phase3", "phase4", "phase5", "phase6", "phase7", "phase8"};
 }
 
+std::vector<std::string> tap_outputs() {
+    return {"tap_out0", "tap_out1", "tap_out2", "tap_out3", "tap_out4", "tap_out5", "tap_out6", "tap_out7",
+            "tap_out0"};
+}
+
 std::vector<double> spacing_errors(const Edge& edge, double period) {
     if (period <= 0) throw meas::MeasureError("period must be positive");
     if (edge.tap.size() != taps) throw meas::MeasureError("an edge needs nine tap times");
     double step = period / 8;
     std::vector<double> errors;
-    errors.push_back((edge.tap[1] - edge.previous_last - step) / step * 100);
-    for (int k = 1; k < 8; ++k) errors.push_back((edge.tap[k + 1] - edge.tap[k] - step) / step * 100);
+    for (int k = 0; k < 8; ++k) errors.push_back((edge.tap[k + 1] - edge.tap[k] - step) / step * 100);
     return errors;
 }
 
@@ -396,11 +394,13 @@ void lock(const Options& options) {
         if (last.empty()) throw meas::MeasureError("no search record for input " + std::to_string(c));
         auto wave = meas::Waveform::read(last);
         auto edge = line::track_edge(wave, line::loop_outputs(), level, options.edge);
-        auto phases = line::track_edge(wave, line::phase_outputs(), level, options.edge, true);
+        auto phases = line::track_edge(wave, line::phase_outputs(), level, options.edge);
+        // the eighth step ends on tap output 0 of the next cycle, one input period after its own edge
+        auto outputs = line::track_edge(wave, line::tap_outputs(), level, options.edge);
         if (std::fabs(edge.delay() - options.period) > tolerance * options.period)
             throw meas::MeasureError("the search ended " + std::to_string((edge.delay() - options.period) * 1e12) +
                                      " ps from one period for input " + std::to_string(c));
-        auto errors = line::spacing_errors(phases, options.period);
+        auto errors = line::spacing_errors(outputs, options.period);
         double signed_error = line::worst_signed(errors);
         if (std::fabs(signed_error) > worst) {
             worst = std::fabs(signed_error);

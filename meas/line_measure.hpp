@@ -10,23 +10,24 @@ namespace line {
 
 constexpr int taps = 9;
 
-// rising crossings of one edge at nine outputs, followed stage by stage from the given rise of the
-// first, and the edge of the last output one cycle earlier when asked for
+// rising crossings of one edge at nine outputs, followed output by output from the given rise of
+// the first
 struct Edge {
     std::vector<double> tap;
-    double previous_last = 0;
     double delay() const { return tap.at(taps - 1) - tap.at(0); }
 };
 
 Edge track_edge(const meas::Waveform& wave, const std::vector<std::string>& outputs, double level,
-                std::size_t first_rise, bool previous = false);
+                std::size_t first_rise);
 
 // the loop's ref, taps 1 to 7 and fb, and the interpolator phases after ref
 std::vector<std::string> loop_outputs();
 std::vector<std::string> phase_outputs();
 
-// error of the eight steps from the previous edge of the last output through outputs 1 to 8,
-// against period / 8, in percent
+// the IP's tap outputs 0 to 7, then tap output 0 again, whose edge is then the next cycle's
+std::vector<std::string> tap_outputs();
+
+// error of the eight steps between the nine times of an edge, against period / 8, in percent
 std::vector<double> spacing_errors(const Edge& edge, double period);
 
 // the value of largest magnitude, with its sign

@@ -1,5 +1,6 @@
 .subckt delay_line line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd vss
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 pump_bn pump_bp vdd vss
 
 xbias vctl b0 b1 b2 cancel_on_b vbn vbp pump_bn pump_bp vdd vss replica_bias
 
@@ -17,15 +18,18 @@ xstage7 d6p d6n vbn vbp b0 b1 b2 d7p d7n vdd vss delay_stage
 xstage8 d7p d7n vbn vbp b0 b1 b2 d8p d8n vdd vss delay_stage
 xstage9 d8p d8n vbn vbp b0 b1 b2 d9p d9n vdd vss delay_stage
 
-* taps, ref and fb from the loop outputs of tap0 and tap8
-xtap0 d0p d0n tap0 phase0 ref vdd vss tap_buf
-xtap1 d1p d1n tap1 phase1 loop1 vdd vss tap_buf
-xtap2 d2p d2n tap2 phase2 loop2 vdd vss tap_buf
-xtap3 d3p d3n tap3 phase3 loop3 vdd vss tap_buf
-xtap4 d4p d4n tap4 phase4 loop4 vdd vss tap_buf
-xtap5 d5p d5n tap5 phase5 loop5 vdd vss tap_buf
-xtap6 d6p d6n tap6 phase6 loop6 vdd vss tap_buf
-xtap7 d7p d7n tap7 phase7 loop7 vdd vss tap_buf
+* taps
+* Tap0 gives ref and the first tap output, taps 1 to 7 a phase and a tap output, and tap8 the
+* interpolators' phase 0 and fb. Ref and fb come from the same driver of their buffers, and so
+* do the phases.
+xtap0 d0p d0n tap0 tap_out0 ref vdd vss tap_buf
+xtap1 d1p d1n tap1 phase1 tap_out1 vdd vss tap_buf
+xtap2 d2p d2n tap2 phase2 tap_out2 vdd vss tap_buf
+xtap3 d3p d3n tap3 phase3 tap_out3 vdd vss tap_buf
+xtap4 d4p d4n tap4 phase4 tap_out4 vdd vss tap_buf
+xtap5 d5p d5n tap5 phase5 tap_out5 vdd vss tap_buf
+xtap6 d6p d6n tap6 phase6 tap_out6 vdd vss tap_buf
+xtap7 d7p d7n tap7 phase7 tap_out7 vdd vss tap_buf
 xtap8 d8p d8n tap8 phase8 fb vdd vss tap_buf
 
 * stage9 load

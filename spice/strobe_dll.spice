@@ -1,12 +1,14 @@
 .subckt strobe_dll ck_p ck_n b0 b1 b2 arm line_reset cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5
 + clk_div coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late
-+ vctl_low vctl_high margin_low margin_high wck dqs vdd vss
++ vctl_low vctl_high margin_low margin_high wck dqs
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 vdd vss
 
 * receiver and line
 xrx ck_p ck_n line_p line_n vdd vss rx
 xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd vss delay_line
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 pump_bn pump_bp vdd vss delay_line
 
 * phase detector, pump and loop filter
 xpfd ref fb arm up upb dn dnb vdd vss pfd

@@ -1,4 +1,4 @@
-.subckt tap_buf in_p in_n tap phase loop vdd vss
+.subckt tap_buf in_p in_n tap clock_a clock_b vdd vss
 
 * input inverter
 * Its threshold offset over the slow starved edge becomes time. Twice the length and an nfet
@@ -17,9 +17,8 @@ xpd vdd in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.
 xnd vss in_n vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * pre-driver
-* The input inverter sees only this gate. Loads on the three outputs then reach the
-* slow input node only through two fast stages, so a code change in the interpolators
-* cannot move ref or fb.
+* The input inverter sees only this gate. Loads on the outputs then reach the slow input node
+* only through two fast stages, so a code change in the interpolators cannot move ref or fb.
 * twice the smallest pair, which about halves its threshold spread on the input inverter's edge
 xpq pre mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * half the pfet
@@ -35,17 +34,17 @@ xpt tap drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * half the pfet
 xnt tap drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase driver, both interpolators
-* The interpolator's tap mux moves 20 to 150 fF onto its input with the code, so the
-* interpolators get a driver of their own.
-xpp phase drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half the pfet, edges near 100 ps into 55 fF
-xnp phase drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* loop driver, one pfd input, strong so the small load difference between the pfd inputs moves it little
-* ref and fb come from this output on tap0 and tap8, so both carry exactly one pfd input
-xpl loop drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two matched clock drivers
+* Every tap uses both, for its phase, its tap output, ref or fb, so no driver switches into an
+* open node and every pre-driver carries the same gates. A tap output then comes from either
+* driver without a systematic skew between taps.
+* edges near 100 ps into 55 fF, the larger of a phase and a tap output
+xpca clock_a drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the pfet
-xnl loop drive vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnca clock_a drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as clock_a
+xpcb clock_b drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as clock_a
+xncb clock_b drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tap_buf

@@ -29,8 +29,9 @@ double clock(double t, double delay, double clock_period) {
     return 0;
 }
 
-// output k (ref, tap1 to tap7, fb) rises at start + k * step + extra[k], and phase k a further
-// phase_delay + phase_extra[k] later (half-level crossings 20 ps after the edge starts)
+// output k (ref, tap1 to tap7, fb) rises at start + k * step + extra[k], phase k a further
+// phase_delay + phase_extra[k] later and tap output k (0 to 7) out_delay + out_extra[k] later
+// (half-level crossings 20 ps after the edge starts)
 struct Record {
     double start = 1e-9;
     double step = period / 8;
@@ -39,6 +40,9 @@ struct Record {
     std::vector<double> extra = std::vector<double>(9, 0.0);
     std::vector<double> phase_extra = std::vector<double>(9, 0.0);
     double phase_delay = 30 * ps;
+    std::vector<double> out_extra = std::vector<double>(8, 0.0);
+    double out_delay = 25 * ps;
+    bool with_outputs = true;
     double stop = 6e-9;
     double buffer = 0;   // stage outputs d0 and d8 this long before ref and fb
     double fb_skew = 0;  // and d8 this much earlier again
@@ -51,12 +55,16 @@ std::string write(const std::string& path, const Record& r) {
     for (int k = 1; k < 8; ++k) out << " tap" << k;
     out << " fb";
     for (int k = 1; k < 9; ++k) out << " phase" << k;
+    if (r.with_outputs)
+        for (int k = 0; k < 8; ++k) out << " tap_out" << k;
     out << " d0 d8 vctl supply current\n";
     for (double t = 0; t <= r.stop + 0.5 * ps; t += r.sample_step) {
         out << t;
         for (int k = 0; k < 9; ++k) out << " " << clock(t, r.start + k * r.step + r.extra[k], r.clock_period);
         for (int k = 1; k < 9; ++k)
             out << " " << clock(t, r.start + k * r.step + r.extra[k] + r.phase_delay + r.phase_extra[k], r.clock_period);
+        for (int k = 0; k < 8 && r.with_outputs; ++k)
+            out << " " << clock(t, r.start + k * r.step + r.extra[k] + r.out_delay + r.out_extra[k], r.clock_period);
         double d0 = clock(t + r.buffer, r.start + r.extra[0], r.clock_period);
         double d8 = clock(t + r.buffer + r.fb_skew, r.start + 8 * r.step + r.extra[8], r.clock_period);
         out << " " << d0 << " " << d8 << " " << r.vctl << " " << vdd << " " << 1e-3 << "\n";
@@ -86,28 +94,39 @@ void test_spacing(const std::string& base) {
     std::string folder = base + "/unit";
     std::system(("mkdir -p " + folder).c_str());
     auto loop = line::loop_outputs();
-    auto phases = line::phase_outputs();
+    auto outputs = line::tap_outputs();
     Record r;
-    r.phase_extra[3] = 10 * ps;  // phase3 late: step 2 is 10 ps long, step 3 10 ps short
+    r.out_extra[3] = 10 * ps;  // tap output 3 late: step 2 is 10 ps long, step 3 10 ps short
     auto wave = meas::Waveform::read(write(folder + "/late3", r));
     auto edge = line::track_edge(wave, loop, vdd / 2, 1);
     near(edge.tap[0], r.start + 20 * ps, 0.1 * ps, "ref crosses half way up its edge");
     near(edge.delay(), period, 0.1 * ps, "delay of an even line is one period");
-    auto phase_edge = line::track_edge(wave, phases, vdd / 2, 2, true);
-    near(phase_edge.tap[8] - phase_edge.previous_last, period, 0.1 * ps, "the previous phase8 edge is one period back");
-    auto errors = line::spacing_errors(phase_edge, period);
+    auto output_edge = line::track_edge(wave, outputs, vdd / 2, 2);
+    near(output_edge.tap[0], r.start + period + r.out_delay + 20 * ps, 0.1 * ps, "the second edge of tap output 0");
+    near(output_edge.delay(), period, 0.1 * ps, "the last time is tap output 0 one period later");
+    auto errors = line::spacing_errors(output_edge, period);
     check(errors.size() == 8, "eight steps, wrap included");
-    near(errors[2], 10 * ps / (period / 8) * 100, 0.05, "a late phase lengthens the step before it");
+    near(errors[2], 10 * ps / (period / 8) * 100, 0.05, "a late output lengthens the step before it");
     near(errors[3], -10 * ps / (period / 8) * 100, 0.05, "and shortens the step after it");
     near(errors[0], 0, 0.05, "other steps are even");
+    near(errors[7], 0, 0.05, "the wrap step is even");
 
-    // the wrap step runs from the previous phase8 edge to phase1, so a late phase8 shortens it
+    // tap output 0 starts the first step and ends the wrap step, so a late one shortens the first
     Record wrap;
-    wrap.phase_extra[8] = 30 * ps;
+    wrap.out_extra[0] = 30 * ps;
     auto wrapped = line::spacing_errors(
-        line::track_edge(meas::Waveform::read(write(folder + "/wrap", wrap)), phases, vdd / 2, 2, true), period);
-    near(wrapped[0], -30 * ps / (period / 8) * 100, 0.05, "a late phase8 shortens the wrap step");
-    near(wrapped[7], 30 * ps / (period / 8) * 100, 0.05, "and lengthens the step into it");
+        line::track_edge(meas::Waveform::read(write(folder + "/wrap", wrap)), outputs, vdd / 2, 2), period);
+    near(wrapped[0], -30 * ps / (period / 8) * 100, 0.05, "a late tap output 0 shortens the first step");
+    near(wrapped[7], 30 * ps / (period / 8) * 100, 0.05, "and lengthens the wrap step");
+
+    // a line longer than one period with the tap outputs following it: the wrap step takes up the rest
+    Record long_line;
+    long_line.step = 1.04 * period / 8;
+    auto stretched = line::spacing_errors(
+        line::track_edge(meas::Waveform::read(write(folder + "/long", long_line)), outputs, vdd / 2, 2), period);
+    near(stretched[1], 4, 0.05, "a slow stage lengthens an inner step");
+    near(stretched[7], -28, 0.05, "the wrap step is what is left of the period");
+    throws([] { line::spacing_errors(line::Edge{{0, 1, 2}}, period); }, "an edge of three times fails");
 
     // a line slower than one period still pairs each tap with the same edge
     Record slow;
@@ -353,7 +372,8 @@ void test_tool(const std::string& tool, const std::string& base) {
     check(text.find("start_gain=") != std::string::npos, "the start point carries its delay gain");
     near(fast.slope_at(0.7, 0.55, 1.15) * 1e9, (1.3 - 1.0) / 0.25, 1e-9, "gain of the window segment");
 
-    // lock folder: a search of three iterations ending on D = T, phase4 3 ps late and phase5 8 ps early
+    // lock folder: a search of three iterations ending on D = T, tap output 4 3 ps late and tap output 5
+    // 8 ps early
     std::string lock = base + "/lock";
     std::system(("rm -rf " + lock + " && mkdir -p " + lock).c_str());
     std::vector<double> steps = {1.30e-9 / 8, 1.24e-9 / 8, period / 8};
@@ -362,8 +382,9 @@ void test_tool(const std::string& tool, const std::string& base) {
         Record r;
         r.step = steps[i];
         r.vctl = levels[i];
-        r.phase_extra[4] = 3 * ps;
-        r.phase_extra[5] = -8 * ps;
+        r.out_extra[4] = 3 * ps;
+        r.out_extra[5] = -8 * ps;
+        r.phase_extra[4] = 12 * ps;
         r.buffer = 150 * ps;
         r.fb_skew = 4 * ps;
         r.stop = 9e-9;
@@ -373,8 +394,8 @@ void test_tool(const std::string& tool, const std::string& base) {
     check(status == 0, "lock runs");
     near(figures["tap_spacing_error_pct"], 11 * ps / (period / 8) * 100, 0.05, "worst step is a magnitude");
     near(figures["tap_spacing_signed_pct"], -11 * ps / (period / 8) * 100, 0.05, "the worst step is short");
-    near(figures["tap_step3_error_pct"], 3 * ps / (period / 8) * 100, 0.05, "a late phase4 lengthens step 3");
-    near(figures["tap_step5_error_pct"], 8 * ps / (period / 8) * 100, 0.05, "an early phase5 lengthens step 5");
+    near(figures["tap_step3_error_pct"], 3 * ps / (period / 8) * 100, 0.05, "a late tap output 4 lengthens step 3");
+    near(figures["tap_step5_error_pct"], 8 * ps / (period / 8) * 100, 0.05, "an early tap output 5 lengthens step 5");
     near(figures["lock_delay_ns"], 1.25, 0.0005, "delay at the end of the search");
     near(figures["kdl_lock_ns_per_v"], (1.24 - 1.25) / (0.852 - 0.86) , 0.01, "gain near the lock point");
     near(figures["buffer_delay_ref_ps"], 150, 0.5, "ref buffer delay");
@@ -393,6 +414,16 @@ void test_tool(const std::string& tool, const std::string& base) {
     run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + lock, status);
     check(status != 0, "a garbled record fails");
     std::system(("rm -f " + lock + "/lock_102").c_str());
+    std::string bare = base + "/bare";
+    std::system(("rm -rf " + bare + " && mkdir -p " + bare).c_str());
+    Record no_outputs;
+    no_outputs.with_outputs = false;
+    no_outputs.stop = 9e-9;
+    write(bare + "/lock_100", no_outputs);
+    run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + bare, status);
+    check(status != 0, "a record without the tap outputs fails");
+    run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 --spacing-only " + bare, status);
+    check(status != 0, "and fails a mismatch sample too");
     run(tool + " lock --period 1.25e-9 --vdd 1.8 --conditions 1 " + base + "/nothing", status);
     check(status != 0, "an empty folder fails");
     run(tool + " lock --period 1.0e-9 --vdd 1.8 --conditions 1 " + lock, status);

@@ -1,3 +1,5 @@
+.include stdcells.spice
+
 * supplies through 2 ohm, the line on its own so its power is read apart
 vsrx srx 0 {vdd}
 rsrx srx vrx 2
@@ -14,7 +16,8 @@ rckn ckns ck_n 50
 
 xrx ck_p ck_n line_p line_n vrx 0 rx
 xline line_p line_n vctl b0 b1 b2 vline tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vline 0 delay_line
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 pump_bn pump_bp vline 0 delay_line
 
 vvctl vctl 0 0.85
 vb0 b0 0 0
@@ -40,6 +43,14 @@ cw_tap5 tap5 0 10f
 cw_tap6 tap6 0 10f
 cw_tap7 tap7 0 10f
 cw_tap8 tap8 0 10f
+cw_tap_out0 tap_out0 0 10f
+cw_tap_out1 tap_out1 0 10f
+cw_tap_out2 tap_out2 0 10f
+cw_tap_out3 tap_out3 0 10f
+cw_tap_out4 tap_out4 0 10f
+cw_tap_out5 tap_out5 0 10f
+cw_tap_out6 tap_out6 0 10f
+cw_tap_out7 tap_out7 0 10f
 cw_phase1 phase1 0 10f
 cw_phase2 phase2 0 10f
 cw_phase3 phase3 0 10f
@@ -97,3 +108,21 @@ xi5 phase5 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xi6 phase6 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xi7 phase7 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xi8 phase8 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+
+* tap outputs into the chip's clock buffers, as wck and dqs in the loop bench
+ctap_out0 tap_out0 0 30f
+xtap_out0_load tap_out0 0 0 vload vload tap_out0_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out1 tap_out1 0 30f
+xtap_out1_load tap_out1 0 0 vload vload tap_out1_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out2 tap_out2 0 30f
+xtap_out2_load tap_out2 0 0 vload vload tap_out2_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out3 tap_out3 0 30f
+xtap_out3_load tap_out3 0 0 vload vload tap_out3_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out4 tap_out4 0 30f
+xtap_out4_load tap_out4 0 0 vload vload tap_out4_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out5 tap_out5 0 30f
+xtap_out5_load tap_out5 0 0 vload vload tap_out5_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out6 tap_out6 0 30f
+xtap_out6_load tap_out6 0 0 vload vload tap_out6_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out7 tap_out7 0 30f
+xtap_out7_load tap_out7 0 0 vload vload tap_out7_buffered sky130_fd_sc_hd__clkbuf_4

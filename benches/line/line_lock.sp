@@ -89,7 +89,8 @@ while condition < conditions
     let supply = v(vline)
     let current = -i(vsline)
     let index = 100 + 10*condition + iteration
-    wrdata lock_$&index ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 d0 d8 vctl supply current
+    wrdata lock_$&index ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 fb phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 d0 d8 vctl supply current
 
     * a band whose mid-window delay is more than a band step from T is left first
     if iteration = 0 & moves < 4 & abs(vc - 0.85) < 0.01

@@ -25,7 +25,8 @@ rck_n ck_n_source ck_n 50
 xdll ck_p ck_n b0 b1 b2 arm line_reset cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5
 + clk_div coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late
-+ vctl_low vctl_high margin_low margin_high wck dqs vdd 0 strobe_dll
++ vctl_low vctl_high margin_low margin_high wck dqs
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 vdd 0 strobe_dll
 
 xctrl clk_div rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 reg_write
 + coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late vctl_low vctl_high margin_low margin_high
@@ -37,6 +38,24 @@ cwck wck 0 30f
 xwck_load wck 0 0 vdd_logic vdd_logic wck_buffered sky130_fd_sc_hd__clkbuf_4
 cdqs dqs 0 30f
 xdqs_load dqs 0 0 vdd_logic vdd_logic dqs_buffered sky130_fd_sc_hd__clkbuf_4
+
+* tap outputs into the chip's clock buffers
+ctap_out0 tap_out0 0 30f
+xtap_out0_load tap_out0 0 0 vdd_logic vdd_logic tap_out0_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out1 tap_out1 0 30f
+xtap_out1_load tap_out1 0 0 vdd_logic vdd_logic tap_out1_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out2 tap_out2 0 30f
+xtap_out2_load tap_out2 0 0 vdd_logic vdd_logic tap_out2_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out3 tap_out3 0 30f
+xtap_out3_load tap_out3 0 0 vdd_logic vdd_logic tap_out3_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out4 tap_out4 0 30f
+xtap_out4_load tap_out4 0 0 vdd_logic vdd_logic tap_out4_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out5 tap_out5 0 30f
+xtap_out5_load tap_out5 0 0 vdd_logic vdd_logic tap_out5_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out6 tap_out6 0 30f
+xtap_out6_load tap_out6 0 0 vdd_logic vdd_logic tap_out6_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out7 tap_out7 0 30f
+xtap_out7_load tap_out7 0 0 vdd_logic vdd_logic tap_out7_buffered sky130_fd_sc_hd__clkbuf_4
 
 .control
 set num_threads=1

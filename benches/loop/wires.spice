@@ -9,6 +9,15 @@ cw_tap5 xdll.tap5 0 10f
 cw_tap6 xdll.tap6 0 10f
 cw_tap7 xdll.tap7 0 10f
 cw_tap8 xdll.tap8 0 10f
+* tap outputs run to the IP's edge (about 100 um each)
+cw_tap_out0 tap_out0 0 10f
+cw_tap_out1 tap_out1 0 10f
+cw_tap_out2 tap_out2 0 10f
+cw_tap_out3 tap_out3 0 10f
+cw_tap_out4 tap_out4 0 10f
+cw_tap_out5 tap_out5 0 10f
+cw_tap_out6 tap_out6 0 10f
+cw_tap_out7 tap_out7 0 10f
 * phases run to both interpolators (about 100 um each)
 cw_phase1 xdll.phase1 0 10f
 cw_phase2 xdll.phase2 0 10f

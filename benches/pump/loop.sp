@@ -5,6 +5,7 @@ pump and canceller in the closed loop, bypassed then on
 .include header.spice
 .include cells.spice
 .include spice/delay_line.spice
+.include stdcells.spice
 .include loop_stimulus.spice
 * Default solver, because KLU fails the first time step from some operating
 * points of this deck.
@@ -18,6 +19,8 @@ rsup supply vdd 2
 vpfd_pin vdd vdd_pfd 0
 vpump_pin vdd vdd_pump 0
 vcanceller_pin vdd vdd_canceller 0
+vload load_supply 0 {vdd}
+rload load_supply vload 2
 
 * DRAM clock, 50 ohm per side, 80 ps edges
 vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
@@ -36,7 +39,8 @@ vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
 * loop
 xrx ck_p ck_n line_p line_n vdd 0 rx
 xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
++ phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb
++ tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 pump_bn pump_bp vdd 0 delay_line
 xpfd ref fb arm up upb dn dnb vdd_pfd 0 pfd
 xpump up upb dn dnb pump_bn pump_bp pump_out vdd_pump 0 pump
 xcanceller pump_out vctl tap2 tap3 tap4 tap7 cancel_en line_reset cancel_on_b vdd_canceller 0 canceller
@@ -64,6 +68,32 @@ cphase7 phase7 0 40f
 cphase8 phase8 0 40f
 cw_ref ref 0 3f
 cw_fb fb 0 3f
+
+* tap outputs into the chip's clock buffers with their routes, as in the loop bench
+ctap_out0 tap_out0 0 30f
+xtap_out0_load tap_out0 0 0 vload vload tap_out0_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out1 tap_out1 0 30f
+xtap_out1_load tap_out1 0 0 vload vload tap_out1_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out2 tap_out2 0 30f
+xtap_out2_load tap_out2 0 0 vload vload tap_out2_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out3 tap_out3 0 30f
+xtap_out3_load tap_out3 0 0 vload vload tap_out3_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out4 tap_out4 0 30f
+xtap_out4_load tap_out4 0 0 vload vload tap_out4_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out5 tap_out5 0 30f
+xtap_out5_load tap_out5 0 0 vload vload tap_out5_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out6 tap_out6 0 30f
+xtap_out6_load tap_out6 0 0 vload vload tap_out6_buffered sky130_fd_sc_hd__clkbuf_4
+ctap_out7 tap_out7 0 30f
+xtap_out7_load tap_out7 0 0 vload vload tap_out7_buffered sky130_fd_sc_hd__clkbuf_4
+cw_tap_out0 tap_out0 0 10f
+cw_tap_out1 tap_out1 0 10f
+cw_tap_out2 tap_out2 0 10f
+cw_tap_out3 tap_out3 0 10f
+cw_tap_out4 tap_out4 0 10f
+cw_tap_out5 tap_out5 0 10f
+cw_tap_out6 tap_out6 0 10f
+cw_tap_out7 tap_out7 0 10f
 
 * wire loads of the loop nodes, as in the loop run
 cw_vctl vctl 0 5f
