@@ -417,9 +417,18 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
    * - R24
      - ``strobe_dll`` brings out only ``wck`` and ``dqs``, not the eight taps.
      - major
-     - Eight tap outputs with drivers of their own, loaded like ``wck`` and
-       ``dqs``, with the spacing rows judged there.
-     - Not built yet (``tap_outputs`` in ``signoff/pending``).
+     - Every ``tap_buf`` has a ``tap`` driver and two equal clock drivers,
+       all of them loaded. Tap0's give ``tap_out0`` and ref, those of taps 1
+       to 7 a phase and ``tap_out1`` to ``tap_out7`` (the drivers that were
+       left open), and tap8's phase 0 of the interpolators and fb. Every
+       bench loads each tap output like ``wck`` and ``dqs``, and the line
+       bench reads the spacing between the tap outputs, the eighth step
+       ending on ``tap_out0`` one cycle later.
+     - Line bench ``tap_spacing_error_pct`` at the tap outputs, 1.45 % at tt
+       without mismatch (``signoff sim`` at tt on ``e8d47b4``, schematic).
+       The outputs add about 0.95 mW on the IP's supply at tt (the same run
+       reads 5.886 mW on the line's supply against 4.94 mW before), and the
+       loop bench has not been rerun with them.
    * - R25
      - The model, pump, interp and loop benches of a corner took the fit
        records of whichever ran first from ``build/fit_cache``, so the model
@@ -493,8 +502,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        mirrors. Loop bench ``power_mw`` at tt is 8.487 mW (clean-clone
        ``.ci/run`` of ``328b3b8``, schematic), because the faster bias path
        of R32 draws more in the bypassed bands, so ``dll:spec:power`` stays
-       in ``signoff/pending``. The tap and interpolator parts of the fix are
-       not built yet.
+       in ``signoff/pending``. The open ``loop`` drivers of taps 1 to 7 now
+       drive tap outputs (R24). The interpolator part of the fix is not built
+       yet.
    * - R29
      - A +1.5 % step of the input period on a copy of the tt loop deck (band
        1, 800 MHz, canceller on, a = 0.17) overshoots by 36 % and settles

@@ -7,6 +7,7 @@ Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`
 ```
  ck_p/ck_n -> rx -> lead (dummy) -> stage0 (dummy) -> stage1 .. stage8 -> stage9 (dummy)
                                      | d0 -> tap_buf: ref, tap0    ^ vbn vbp    | d1..d8 -> tap_buf: tap, phase, fb
+                                     | tap_buf (d0..d7) --> tap_out0..tap_out7
                       +--> pfd (ref, fb) ------------------------------------------+
                       |     | up dn               | replica_bias <-- vctl          +--> interp (phase1..8) --> wck
                       |     v                     |   | pump bias                  +--> interp (phase1..8) --> dqs
@@ -16,7 +17,13 @@ Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`
                       +--> div8 (tap4) --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
 ```
 
-Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD alone (tap0 and tap8), `tap` for the guard, the canceller and the divider, and `phase` for the two interpolators. The PFD's inputs therefore carry equal loads whatever the interpolator codes do.
+Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the canceller and the divider, and two equal clock drivers. Every driver of every tap has a load, so each pre-driver carries the same gates, and the PFD's ref and fb come from the same driver of tap0 and tap8 and carry equal loads whatever the interpolator codes do. The eight tap outputs of the IP, 45° apart, come from clock drivers that no internal block uses. They are sized for the load that every testbench gives them, as it gives `wck` and `dqs`: 30 fF, the input of a `sky130_fd_sc_hd__clkbuf_4` on the load supply and 10 fF of route.
+
+| tap buffer | `tap` | `clock_a` | `clock_b` |
+|---|---|---|---|
+| tap0 | guard clock | `tap_out0` | `ref` |
+| tap1 to tap7 | guard, canceller, divider | `phase1` to `phase7` | `tap_out1` to `tap_out7` |
+| tap8 | guard | `phase8` (the interpolators' phase 0) | `fb` |
 
 ## Results
 
@@ -83,7 +90,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
+| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
 | interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 870 to 1250 |
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
@@ -148,7 +155,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
+The loop deck holds about 1,370 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
 ## Registers
 
