@@ -27,7 +27,7 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `328b3b8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The rows of the line bench without mismatch come instead from `signoff sim signoff/dll.toml line --corner CORNER --samples 0` on `e8d47b4`, the first commit with the eight tap outputs, and read the spacing at those outputs. The loop rows predate the tap outputs, which add about 0.95 mW at tt on the IP's supply (line bench). The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `328b3b8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The rows of the line bench without mismatch come instead from `signoff sim signoff/dll.toml line --corner CORNER --samples 0` on `e8d47b4`, the first commit with the eight tap outputs, and read the spacing at those outputs. The 20 mismatch samples at the same commit come from the line bench's sample path run outside `signoff` with the headers that `signoff` writes for seeds 1 to 20. The loop rows predate the tap outputs, which add about 0.95 mW at tt on the IP's supply (line bench). The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | least band overlap between the margins (%) | 22.7 |  |  | not judged | line |
 | band overlap and worst spacing at −40 °C and 1.71 V (%) |  | 19.0, 2.37 |  | ≥ 10, ≤ 8 (judged at ss) | line |
 | worst tap spacing error at the tap outputs, no mismatch, five input conditions (%) | 1.45 | 1.53 | 1.59 | ≤ 8 | line |
-| worst tap spacing error, 20 mismatch samples (%) | 14.80 (11 of 20 over, best 2.29) |  |  | ≤ 8 | line |
+| worst tap spacing error at the tap outputs, 20 mismatch samples (%) | 11.12 (3 of 20 over, best 3.75) |  |  | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −0.27 |  |  | 10 (tap0/tap8 share) | line |
 | line on its own supply, tap outputs included (mW) | 5.89 | 5.32 | 6.61 | 4.3 share with the receiver at tt | line |
 | interpolator INL at 800 MHz (steps) | 2.91 | 3.43 | 2.56 | ≤ 1.5 | interp, short decks |
