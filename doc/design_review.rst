@@ -425,7 +425,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        bench reads the spacing between the tap outputs, the eighth step
        ending on ``tap_out0`` one cycle later.
      - Line bench ``tap_spacing_error_pct`` at the tap outputs, 1.45 % at tt
-       without mismatch (``signoff sim`` at tt on ``e8d47b4``, schematic).
+       without mismatch (``signoff sim`` at tt on ``e8d47b4``, schematic) and
+       11.12 % in the worst of 20 mismatch samples, 3 of them over 8 % (the
+       bench's sample path at seeds 1 to 20 on the same commit, schematic).
        The outputs add about 0.95 mW on the IP's supply at tt (the same run
        reads 5.886 mW on the line's supply against 4.94 mW before), and the
        loop bench has not been rerun with them.
