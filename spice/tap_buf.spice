@@ -36,8 +36,9 @@ xnt tap drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * two matched clock drivers
 * Every tap uses both, for its phase, its tap output, ref or fb, so no driver switches into an
-* open node and every pre-driver carries the same gates. A tap output then comes from either
-* driver without a systematic skew between taps.
+* open node and every pre-driver carries the same gates. Tap0 takes its tap output from clock_a
+* beside the light ref, which leaves it about 1.5 ps later through the buffer than the other tap
+* outputs at tt, a 1 % share of the spacing error.
 * edges near 100 ps into 55 fF, the larger of a phase and a tap output
 xpca clock_a drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half the pfet
