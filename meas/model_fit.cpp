@@ -383,6 +383,44 @@ int division_ratio(const Waveform& wave, double vdd) {
     return ratio;
 }
 
+Survival pulse_survival(const Waveform& wave, double vdd, double expected) {
+    auto ref = meas::crossings(wave.time(), wave.column("ref"), vdd / 2, Edge::rising);
+    auto fb = meas::crossings(wave.time(), wave.column("fb"), vdd / 2, Edge::rising);
+    auto receiver = meas::crossings(wave.time(), wave.column("logic_clk"), vdd / 2, Edge::rising);
+    if (ref.size() < 4) throw MeasureError("fewer than four rising edges of ref");
+    if (fb.empty()) throw MeasureError("no rising edge of fb");
+    if (!(expected > 0)) throw MeasureError("the expected delay is not positive");
+
+    Survival result;
+    result.receiver_edges = static_cast<int>(receiver.size());
+    result.ref_edges = static_cast<int>(ref.size());
+    result.delay = fb.front() - ref.front();
+    if (std::fabs(result.delay - expected) > 0.25 * expected)
+        throw MeasureError("the first fb edge is not the first pulse's (delay " + std::to_string(result.delay * 1e9) +
+                           " ns against " + std::to_string(expected * 1e9) + " ns)");
+
+    // ref's last whole period before its own first loss
+    std::size_t usable = 1;
+    while (usable + 1 < ref.size() && ref[usable + 1] - ref[usable] < 1.01 * (ref[usable] - ref[usable - 1]))
+        ++usable;
+
+    double last_delay = result.delay;
+    result.period = ref[1] - ref[0];
+    for (std::size_t k = 1; k < usable; ++k) {
+        double period = ref[k + 1] - ref[k];
+        bool arrived = k < fb.size() && std::fabs(fb[k] - ref[k] - last_delay) < period / 3;
+        if (!arrived) {
+            // a pulse launched so late that the record ends before it could land is no loss
+            if (k >= fb.size() && ref[k] + last_delay + period / 3 > wave.time().back()) break;
+            result.lost = true;
+            return result;
+        }
+        last_delay = fb[k] - ref[k];
+        result.period = period;
+    }
+    return result;
+}
+
 Netlist read_netlist(const std::vector<std::string>& paths) {
     Netlist netlist;
     for (const auto& path : paths) {
@@ -634,6 +672,39 @@ int run(const Options& options) {
     out << "line.vctl_v = " << list(grid, 1) << "\n";
     for (int band = 0; band < 8; ++band)
         out << "line.delay_ns.b" << band << " = " << list(delays[static_cast<std::size_t>(band)], 1e9) << "\n";
+
+    // shortest input period that the line passes, a band a run at each level
+    int survival_points = count_of(fit::read_figures(folder + "survival.log"), "survival_points", "survival.log");
+    if (survival_points < 1) throw MeasureError("survival.log: no vctl level");
+    std::vector<double> survival_levels(static_cast<std::size_t>(survival_points));
+    std::vector<std::vector<double>> survival(8);
+    int receiver_least = -1;
+    for (int band = 0; band < 8; ++band) {
+        for (int point = 0; point < survival_points; ++point) {
+            std::string name = "survival_" + std::to_string(100 + 10 * band + point);
+            try {
+                auto wave = meas::Waveform::read(folder + name);
+                double held = meas::mean(wave.column("vctl"));
+                auto p = static_cast<std::size_t>(point);
+                if (band == 0) survival_levels[p] = held;
+                else if (std::fabs(held - survival_levels[p]) > 1e-3) throw MeasureError("vctl differs from band 0");
+                double expected = fit::interpolate(grid, delays[static_cast<std::size_t>(band)], held);
+                auto result = fit::pulse_survival(wave, vdd, expected);
+                if (result.receiver_edges < result.ref_edges)
+                    throw MeasureError("the receiver's logic clock lost an edge that ref kept");
+                if (receiver_least < 0 || result.receiver_edges < receiver_least) receiver_least = result.receiver_edges;
+                survival[static_cast<std::size_t>(band)].push_back(result.period);
+            } catch (const MeasureError& error) {
+                throw MeasureError(name + ": " + error.what());
+            }
+        }
+    }
+    require_ascending(survival_levels, "survival vctl levels");
+    out << "# the receiver's logic clock kept every input edge, at least " << receiver_least << " a run\n";
+    out << "line.survival_vctl_v = " << list(survival_levels, 1) << "\n";
+    for (int band = 0; band < 8; ++band)
+        out << "line.survival_period_ns.b" << band << " = " << list(survival[static_cast<std::size_t>(band)], 1e9)
+            << "\n";
 
     // lag of the delay behind vctl, at each level of the lag deck
     int lag_points = count_of(fit::read_figures(folder + "lag.log"), "lag_points", "lag.log");

@@ -105,6 +105,21 @@ Window window_thresholds(const meas::Waveform& wave, double vdd);
 // ref edges in each clk_div period after the first, which must all agree
 int division_ratio(const meas::Waveform& wave, double vdd);
 
+// Survival of the line's pulses under an input period that falls cycle by cycle: fb's k-th
+// rising edge belongs to ref's k-th until a pulse is lost, after which fb lags by a further
+// period. The shortest ref period whose pulse reached fb is returned, with the delay of the
+// first edge, which must lie within a quarter of expected (the line fit's delay), so a lost
+// first pulse fails. Where no pulse is lost, the shortest period of the record is returned and
+// lost is false. The record ends where ref itself loses a pulse, since its period then grows.
+struct Survival {
+    double period = 0;
+    double delay = 0;
+    bool lost = false;
+    int receiver_edges = 0;
+    int ref_edges = 0;
+};
+Survival pulse_survival(const meas::Waveform& wave, double vdd, double expected);
+
 // device area of every cell instantiated under the top, by leaf, in um2
 // This is the sum of W*L over the devices, never the layout area.
 struct Netlist {

@@ -209,6 +209,19 @@ double Fit::lag_long_ns(double vctl_v) const {
     return interpolate(line_lag_vctl_v, line_lag_long_ns, vctl_v, Ends::clamp);
 }
 
+double Fit::survival_ratio(int band, double vctl_v) const {
+    if (band < 0 || band >= band_count) throw FitError("band " + std::to_string(band) + " out of range");
+    std::vector<double> ratio;
+    for (std::size_t i = 0; i < line_survival_vctl_v.size(); ++i)
+        ratio.push_back(delay_ns(band, line_survival_vctl_v[i]) / line_survival_period_ns[band][i]);
+    if (ratio.size() == 1) return ratio.front();
+    return interpolate(line_survival_vctl_v, ratio, vctl_v, Ends::clamp);
+}
+
+bool Fit::passes(int band, double vctl_v, double delay_ns, double period_ns) const {
+    return delay_ns <= survival_ratio(band, vctl_v) * period_ns;
+}
+
 double Fit::up_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_up_ua, vctl_v, Ends::clamp); }
 double Fit::dn_ua(double vctl_v) const { return interpolate(pump_vctl_v, pump_dn_ua, vctl_v, Ends::clamp); }
 
@@ -293,6 +306,13 @@ Fit parse_fit(std::istream& input, const std::string& name) {
         reader.require(fit.line_lag_short_ns[i] >= 0, "line.lag_short_ns", "must not be negative");
         reader.require(fit.line_lag_long_ns[i] >= fit.line_lag_short_ns[i], "line.lag_long_ns",
                        "must not be shorter than line.lag_short_ns");
+    }
+
+    fit.line_survival_vctl_v = reader.grid("line.survival_vctl_v", 1);
+    for (int band = 0; band < band_count; ++band) {
+        std::string key = "line.survival_period_ns.b" + std::to_string(band);
+        fit.line_survival_period_ns[band] = reader.list(key, fit.line_survival_vctl_v.size());
+        for (double period : fit.line_survival_period_ns[band]) reader.require(period > 0, key, "must be positive");
     }
 
     fit.pump_vctl_v = reader.grid("pump.vctl_v", 5);

@@ -51,6 +51,9 @@ struct Fit {
     std::vector<double> line_lag_vctl_v;
     std::vector<double> line_lag_short_ns;
     std::vector<double> line_lag_long_ns;
+    // shortest input period that each band passes without losing a pulse, at vctl levels
+    std::vector<double> line_survival_vctl_v;
+    std::array<std::vector<double>, band_count> line_survival_period_ns;
 
     std::vector<double> pump_vctl_v;
     std::vector<double> pump_up_ua;
@@ -92,6 +95,12 @@ struct Fit {
     // bias lags, clamped at the ends of their levels
     double lag_short_ns(double vctl_v) const;
     double lag_long_ns(double vctl_v) const;
+
+    // Largest delay over the input period at which the line keeps every pulse, from the
+    // survival periods against the line's delay at their levels, clamped at the levels' ends.
+    // A pulse is lost where the delay over the period exceeds it.
+    double survival_ratio(int band, double vctl_v) const;
+    bool passes(int band, double vctl_v, double delay_ns, double period_ns) const;
 
     // pump and canceller, clamped at the grid ends
     double up_ua(double vctl_v) const;

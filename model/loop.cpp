@@ -28,7 +28,6 @@ struct Edge {
     double progress = 0;
     double last_ns = 0;
     std::array<double, taps> crossed;
-    bool divided = false;
     bool retimed = false;
     bool compared = false;
 };
@@ -49,6 +48,9 @@ struct Loop::State {
     double next_rise = none;
     double next_fall = none;
     long rises = 0;
+    // the pulse that the last rising edge began is lost in the line
+    bool swallowing = false;
+    long lost_pulses = 0;
 
     // line
     std::deque<Edge> edges;
@@ -74,8 +76,10 @@ struct Loop::State {
     Guard guard;
     Window window;
 
-    // div8 and logic
+    // div8 on the receiver, the fb divider and logic
     long divider_count = 0;
+    long fb_divider_count = 0;
+    bool fb_div = false;
     long logic_edges = 0;
     Logic outputs;
     std::optional<Override> override_controls;
@@ -89,6 +93,7 @@ struct Loop::State {
     bool recording = false;
     std::vector<Cycle> cycles;
     std::function<void(const Cycle&)> callback;
+    std::function<void()> logic_callback;
 
     State(const Fit& source, const Start& start) : fit(source) {
         if (!(start.frequency_hz > 0)) throw std::invalid_argument("start frequency must be positive");
@@ -241,6 +246,7 @@ struct Loop::State {
         logic_model.vctl_high = window.vctl_high;
         logic_model.margin_low = window.margin_low;
         logic_model.margin_high = window.margin_high;
+        logic_model.fb_div = fb_div;
     }
 
     void read_outputs() {
@@ -293,6 +299,18 @@ struct Loop::State {
         if (arm() && !hold && reset_at == none) up = true;
         both_high();
 
+        clock_divider();
+        clock_high = true;
+        next_fall = now + 0.5 * period;
+        next_rise = running ? now + period : none;
+        ++rises;
+
+        // A line slower than the survival limit loses the pulse, rising and falling edge alike.
+        swallowing = !fit.passes(band(), bias_vctl, line_delay(), period);
+        if (swallowing) {
+            ++lost_pulses;
+            return;
+        }
         Edge edge;
         edge.rising = true;
         edge.launch_ns = now;
@@ -301,14 +319,12 @@ struct Loop::State {
         edge.crossed.fill(NAN);
         edge.crossed[0] = now;
         edges.push_back(edge);
-        ++rises;
-
-        clock_high = true;
-        next_fall = now + 0.5 * period;
-        next_rise = running ? now + period : none;
     }
 
     void on_fall() {
+        clock_high = false;
+        next_fall = none;
+        if (swallowing) return;
         Edge edge;
         edge.rising = false;
         edge.launch_ns = now;
@@ -316,14 +332,15 @@ struct Loop::State {
         edge.last_ns = now;
         edge.crossed.fill(NAN);
         edge.crossed[0] = now;
-        edge.divided = edge.retimed = edge.compared = true;
+        edge.retimed = edge.compared = true;
         edges.push_back(edge);
-        clock_high = false;
-        next_fall = none;
     }
 
     void on_fb(Edge& edge) {
         edge.compared = true;
+        // two div8 in series on tap8
+        fb_divider_count = (fb_divider_count + 1) % (fit.div8_ratio * fit.div8_ratio / 2);
+        if (fb_divider_count == 0) fb_div = !fb_div;
         if (arm() && reset_at == none) {
             dn = true;
             hold = false;
@@ -369,8 +386,7 @@ struct Loop::State {
         cancel_on = cancel_en();
     }
 
-    void on_tap4(Edge& edge) {
-        edge.divided = true;
+    void clock_divider() {
         divider_count = (divider_count + 1) % fit.div8_ratio;
         if (divider_count == 0) {
             bool armed = arm();
@@ -380,6 +396,7 @@ struct Loop::State {
             read_outputs();
             ++logic_edges;
             controls_changed(armed);
+            if (logic_callback) logic_callback();
         }
         if (divider_count == fit.div8_ratio / 2) {
             logic_model.clk = 0;
@@ -389,7 +406,7 @@ struct Loop::State {
 
     // runs the next event before limit, or up to limit when there is none
     bool step(double limit) {
-        enum Kind { nothing, pfd_reset, rise, fall, fb, tap4, tap7 } kind = nothing;
+        enum Kind { nothing, pfd_reset, rise, fall, fb, tap7 } kind = nothing;
         double when = limit;
         Edge* target = nullptr;
         auto consider = [&](double t, Kind k, Edge* edge) {
@@ -406,7 +423,6 @@ struct Loop::State {
         for (auto& edge : edges) {
             if (!edge.rising) continue;
             if (!edge.compared) consider(crossing(edge, 8, delay), fb, &edge);
-            if (!edge.divided) consider(crossing(edge, 4, delay), tap4, &edge);
             if (!edge.retimed) consider(crossing(edge, 7, delay), tap7, &edge);
         }
         if (kind == nothing || when > limit) {
@@ -420,7 +436,6 @@ struct Loop::State {
             case rise: on_rise(); break;
             case fall: on_fall(); break;
             case fb: on_fb(*target); break;
-            case tap4: on_tap4(*target); break;
             case tap7: on_tap7(*target); break;
             case nothing: break;
         }
@@ -564,6 +579,7 @@ void Loop::set_override(std::optional<Override> controls) {
 }
 
 void Loop::on_cycle(std::function<void(const Cycle&)> callback) { state_->callback = std::move(callback); }
+void Loop::on_logic_cycle(std::function<void()> callback) { state_->logic_callback = std::move(callback); }
 void Loop::set_recording(bool on) { state_->recording = on; }
 const std::vector<Cycle>& Loop::record() const { return state_->cycles; }
 void Loop::clear_record() { state_->cycles.clear(); }
@@ -598,6 +614,18 @@ int Loop::status() {
     s.logic_model.eval();
     return value;
 }
+
+int Loop::flags() {
+    auto& s = *state_;
+    s.logic_model.reg_addr = reg::flags;
+    s.logic_model.eval();
+    int value = s.logic_model.reg_rdata;
+    s.drive_inputs();
+    s.logic_model.eval();
+    return value;
+}
+
+long Loop::lost_pulses() const { return state_->lost_pulses; }
 
 const Fit& Loop::fit() const { return state_->fit; }
 

@@ -17,6 +17,7 @@ constexpr int rcode = 2;
 constexpr int status = 3;
 constexpr int timing = 4;
 constexpr int counts = 5;
+constexpr int flags = 6;
 }  // namespace reg
 
 namespace ctrl {
@@ -35,6 +36,10 @@ constexpr int cal_fail = 1 << 3;
 constexpr int canceller_on = 1 << 4;
 constexpr int band(int value) { return (value >> 5) & 7; }
 }  // namespace status
+
+namespace flags {
+constexpr int fb_lost = 1 << 0;
+}  // namespace flags
 
 // outputs of dll_ctrl as left by the last clk_div edge
 struct Logic {
@@ -96,7 +101,7 @@ struct Override {
 struct Start {
     double frequency_hz = 800e6;
     double clock_phase = 0;  // first input rising edge, in periods after time zero
-    int divider_phase = 0;   // tap4 edges already counted by div8
+    int divider_phase = 0;   // input edges already counted by div8
     double vctl_v = 0.45;
 };
 
@@ -135,6 +140,8 @@ public:
     void set_override(std::optional<Override> controls);
 
     void on_cycle(std::function<void(const Cycle&)> callback);
+    // after the logic's outputs change on each clk_div edge, fb edges or not
+    void on_logic_cycle(std::function<void()> callback);
     void set_recording(bool on);
     const std::vector<Cycle>& record() const;
     void clear_record();
@@ -160,6 +167,9 @@ public:
     Logic logic() const;
     int reg_rdata() const;
     int status();
+    int flags();
+    // input pulses that the line lost
+    long lost_pulses() const;
 
     const Fit& fit() const;
 

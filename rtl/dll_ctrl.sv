@@ -14,6 +14,7 @@ module dll_ctrl (
     input  logic       vctl_high,
     input  logic       margin_low,
     input  logic       margin_high,
+    input  logic       fb_div,
     output logic [2:0] band,
     output logic       line_reset,
     output logic       arm,
@@ -31,6 +32,7 @@ module dll_ctrl (
   localparam logic [2:0] ADDR_STATUS = 3'd3;
   localparam logic [2:0] ADDR_TIMING = 3'd4;
   localparam logic [2:0] ADDR_COUNTS = 3'd5;
+  localparam logic [2:0] ADDR_FLAGS  = 3'd6;
 
   localparam logic [2:0] LAST_BAND = 3'd7;
   localparam logic [5:0] GOOD = 6'b000111;
@@ -38,6 +40,8 @@ module dll_ctrl (
   localparam int SETTLE_RETRIES = 4;
   localparam int LOCK_TIMEOUT = 64;
   localparam int STOP_CYCLES = 2;
+  // fb_div toggles every 4 clk_div cycles while fb runs at the input's rate
+  localparam int FB_QUIET_CYCLES = 16;
   localparam logic [1:0] STEP_NONE = 2'd0;
   localparam logic [1:0] STEP_UP = 2'd1;
   localparam logic [1:0] STEP_DOWN = 2'd2;
@@ -67,22 +71,22 @@ module dll_ctrl (
   end
 
   // input synchronisers
-  logic [12:0] sync_meta, sync_out;
+  logic [13:0] sync_meta, sync_out;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       sync_meta <= '0;
       sync_out  <= '0;
     end else begin
-      sync_meta <= {reg_write, margin_high, margin_low, vctl_high, vctl_low, late, early, coarse};
+      sync_meta <= {fb_div, reg_write, margin_high, margin_low, vctl_high, vctl_low, late, early, coarse};
       sync_out  <= sync_meta;
     end
   end
 
   logic [5:0] coarse_s;
-  logic early_s, late_s, vctl_low_s, vctl_high_s, margin_low_s, margin_high_s, write_s;
+  logic early_s, late_s, vctl_low_s, vctl_high_s, margin_low_s, margin_high_s, write_s, fb_div_s;
 
-  assign {write_s, margin_high_s, margin_low_s, vctl_high_s, vctl_low_s, late_s, early_s, coarse_s} =
+  assign {fb_div_s, write_s, margin_high_s, margin_low_s, vctl_high_s, vctl_low_s, late_s, early_s, coarse_s} =
       sync_out;
 
   // write strobe
@@ -106,9 +110,10 @@ module dll_ctrl (
 
   assign write_pulse = write_ready[2] && (write_s != write_last);
 
-  logic write_ctrl, write_status;
+  logic write_ctrl, write_status, write_flags;
   assign write_ctrl   = write_pulse && (reg_addr == ADDR_CTRL);
   assign write_status = write_pulse && (reg_addr == ADDR_STATUS);
+  assign write_flags  = write_pulse && (reg_addr == ADDR_FLAGS);
 
   // register file
   logic [6:0] ctrl;
@@ -147,9 +152,10 @@ module dll_ctrl (
   // A harmonic or out-of-window start then times out of LOCKING into the band search.
   assign start_relock = reg_wdata[6] && reg_wdata[2];
 
-  logic clear_lost, clear_harmonic;
+  logic clear_lost, clear_harmonic, clear_fb_lost;
   assign clear_lost     = reg_wdata[1];
   assign clear_harmonic = reg_wdata[2];
+  assign clear_fb_lost  = reg_wdata[0];
 
   // sequence lengths
   logic [6:0] reset_cycles, settle_cycles, lock_cycles;
@@ -169,6 +175,13 @@ module dll_ctrl (
     sample_bad  = !is_good || early_s || late_s;
   end
 
+  // fb monitor
+  // A slow band can swallow every edge before fb while the receiver still clocks the logic.
+  // fb_quiet counts the active cycles since fb_div last changed.
+  logic       fb_last;
+  logic [4:0] fb_quiet, fb_quiet_next;
+  logic       fb_stopped;
+
   // state registers
   state_t     state, state_next;
   logic [2:0] band_q, band_next;
@@ -181,6 +194,7 @@ module dll_ctrl (
   logic       harmonic, harmonic_next;
   logic [1:0] margin_step, margin_step_next;
   logic       band0_wrong, band0_wrong_next;
+  logic       fb_lost, fb_lost_next;
 
   // decide tallies
   logic [3:0] short_count, short_count_next;
@@ -234,9 +248,11 @@ module dll_ctrl (
     harmonic_next    = harmonic;
     margin_step_next = margin_step;
     band0_wrong_next = band0_wrong;
+    fb_lost_next     = fb_lost;
 
     if (write_status && clear_lost) lock_lost_next = 1'b0;
     if (write_status && clear_harmonic) harmonic_next = 1'b0;
+    if (write_flags && clear_fb_lost) fb_lost_next = 1'b0;
 
     case (state)
       IDLE: begin
@@ -285,7 +301,9 @@ module dll_ctrl (
             end else begin
               state_next = LOCKING;
             end
-          end else if (any_late && (any_vhigh || any_mhigh)) begin
+          end else if (any_vhigh || (any_late && any_mhigh)) begin
+            // Held above the window the band is too slow, even with a good pattern. A line that
+            // lost pulses while settling can leave the loop there without a late sample.
             if (band_q == 3'd0) state_next = FAIL;
             else begin
               state_next = RESET;
@@ -369,6 +387,27 @@ module dll_ctrl (
       default: state_next = IDLE;
     endcase
 
+    // fb stopped: the line restarts from band 0, whose fastest delay passes every input rate;
+    // TRACK first stops the output clocks
+    if (fb_stopped) begin
+      fb_lost_next = 1'b1;
+      if (state == TRACK) begin
+        lock_lost_next   = 1'b1;
+        state_next       = STOP;
+        stop_target_next = RESET;
+        stop_band_next   = 3'd0;
+      end else if (state == STOP) begin
+        if (stop_target != IDLE) begin
+          stop_target_next = RESET;
+          stop_band_next   = 3'd0;
+        end
+      end else begin
+        state_next = RESET;
+        band_next  = 3'd0;
+        count_next = '0;
+      end
+    end
+
     // disable from a running state
     if (write_ctrl && !start_enable && state != IDLE && state != FAIL) begin
       if (state == TRACK) begin
@@ -394,6 +433,12 @@ module dll_ctrl (
       band0_wrong_next = 1'b0;
     end
     if (state_next == RESET) retries_next = '0;
+  end
+
+  always_comb begin
+    fb_stopped    = (state != IDLE) && (state != FAIL) && (fb_quiet >= 5'(FB_QUIET_CYCLES - 1));
+    fb_quiet_next = fb_quiet + 5'd1;
+    if (state == IDLE || state == FAIL || fb_div_s != fb_last || fb_stopped) fb_quiet_next = '0;
   end
 
   // tallies and monitors restart on every entry
@@ -457,6 +502,9 @@ module dll_ctrl (
       bad_history <= '0;
       low_run     <= '0;
       high_run    <= '0;
+      fb_lost     <= 1'b0;
+      fb_last     <= 1'b0;
+      fb_quiet    <= '0;
     end else begin
       state       <= state_next;
       band_q      <= band_next;
@@ -481,6 +529,9 @@ module dll_ctrl (
       bad_history <= bad_history_next;
       low_run     <= low_run_next;
       high_run    <= high_run_next;
+      fb_lost     <= fb_lost_next;
+      fb_last     <= fb_div_s;
+      fb_quiet    <= fb_quiet_next;
     end
   end
 
@@ -547,6 +598,7 @@ module dll_ctrl (
       ADDR_STATUS: reg_rdata = {band, cancel_en, cal_fail, harmonic, lock_lost, locked};
       ADDR_TIMING: reg_rdata = timing;
       ADDR_COUNTS: reg_rdata = {4'b0000, counts};
+      ADDR_FLAGS:  reg_rdata = {7'b0000000, fb_lost};
       default:     reg_rdata = 8'h00;
     endcase
   end

@@ -1,4 +1,4 @@
-.subckt rx ck_p ck_n line_p line_n vdd vss
+.subckt rx ck_p ck_n line_p line_n logic_clk vdd vss
 
 * n-pair gate shift
 * The n pair takes its gates from a divider that lifts each input to about 0.9 to 1.1 V, because at ss, -40 C and 1.71 V it is nearly off at the input's own levels. The capacitor across the input leg passes the edges at about 0.75 of their size.
@@ -99,5 +99,22 @@ xnyp line_p line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xpyn line_n line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * same as xnyp
 xnyn line_n line_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* logic clock buffer
+* div8 is clocked here rather than from a tap, because a slow band at 800 MHz swallows every
+* edge before tap4 while the receiver's output still toggles. A small inverter senses line_p
+* and an equal dummy loads line_n, so the lead stage sees both sides alike.
+* about 1.5 fF on line_p, small against the lead stage and the route
+xplc logic_mid line_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half the pfet
+xnlc logic_mid line_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* same as xplc, gates only
+xpld vdd line_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* same as xnlc, gates only
+xnld vss line_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fanout of about three into div8's first stage and its route
+xpbc logic_clk logic_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* half the pfet
+xnbc logic_clk logic_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends rx

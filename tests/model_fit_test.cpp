@@ -4,6 +4,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "../meas/model_fit.hpp"
 #include "check.hpp"
@@ -310,6 +311,89 @@ void test_divider() {
     throws([&] { fit::division_ratio(wave(divider_record(8, 29)), vdd); }, "a slipped divider is not a ratio");
 }
 
+// A chirped input whose period falls by 6 % a cycle from 2.8 ns, through a line of the given
+// delay whose pulses are lost from the given cycle on (none when negative). The receiver's
+// clock keeps every edge unless told to lose one, and ref loses its pulses from cycle ref_lost.
+struct ChirpCase {
+    double delay = 2.0e-9;
+    int lost = -1;
+    int ref_lost = -1;
+    bool receiver_slip = false;
+    bool with_fb = true;
+};
+
+std::string chirp_record(const ChirpCase& c) {
+    std::vector<double> starts;
+    double t = 1e-9, period = 2.8e-9;
+    for (int k = 0; k < 18; ++k) {
+        starts.push_back(t);
+        t += period;
+        period *= 0.94;
+    }
+    double stop = t + 5e-9;
+    auto pulse = [&](double at, int first_lost, double shift) {
+        double level = 0;
+        for (std::size_t k = 0; k < starts.size(); ++k) {
+            if (first_lost >= 0 && static_cast<int>(k) >= first_lost) break;
+            double width = (k + 1 < starts.size() ? starts[k + 1] : stop) - starts[k];
+            level += step(at, starts[k] + shift) - step(at, starts[k] + shift + width / 2);
+        }
+        return level;
+    };
+    std::ostringstream text;
+    text << "time ref " << (c.with_fb ? "fb " : "") << "logic_clk vctl\n";
+    for (double at = 0; at < stop; at += 5 * ps) {
+        text << at << " " << pulse(at, c.ref_lost, 0);
+        if (c.with_fb) text << " " << pulse(at, c.lost, c.delay);
+        text << " " << pulse(at, c.receiver_slip ? 3 : -1, -20 * ps) << " 0.55\n";
+    }
+    return text.str();
+}
+
+void test_survival() {
+    // periods of the chirp, cycle k lasting 2.8 ns x 0.94^k
+    auto period = [](int k) { return 2.8e-9 * std::pow(0.94, k); };
+
+    ChirpCase lost;
+    lost.lost = 9;
+    auto result = fit::pulse_survival(wave(chirp_record(lost)), vdd, 2.1e-9);
+    check(result.lost, "a lost pulse is found");
+    near(result.period, period(8), 2 * ps, "the shortest period passed is the one before the loss");
+    near(result.delay, 2.0e-9, 1 * ps, "delay of the first edge");
+
+    ChirpCase early = lost;
+    early.lost = 4;
+    near(fit::pulse_survival(wave(chirp_record(early)), vdd, 2.1e-9).period, period(3), 2 * ps,
+         "an earlier loss gives a longer period");
+
+    ChirpCase kept;
+    result = fit::pulse_survival(wave(chirp_record(kept)), vdd, 2.1e-9);
+    check(!result.lost, "a line that keeps every pulse loses none");
+    near(result.period, period(16), 2 * ps, "the record's shortest whole period when none is lost");
+    check(result.receiver_edges == 18 && result.ref_edges == 18, "every edge counted at ref and the receiver");
+
+    ChirpCase ref_first = kept;
+    ref_first.ref_lost = 12;
+    ref_first.lost = 12;
+    result = fit::pulse_survival(wave(chirp_record(ref_first)), vdd, 2.1e-9);
+    check(!result.lost, "a loss at ref ends the record without a loss at fb");
+
+    ChirpCase slow = lost;
+    slow.delay = 3.3e-9;
+    throws([&] { fit::pulse_survival(wave(chirp_record(slow)), vdd, 2.1e-9); },
+           "a first fb edge far from the expected delay");
+    ChirpCase slip = kept;
+    slip.receiver_slip = true;
+    check(fit::pulse_survival(wave(chirp_record(slip)), vdd, 2.1e-9).receiver_edges < 18,
+          "a receiver clock that loses pulses counts fewer edges");
+    ChirpCase no_fb = kept;
+    no_fb.with_fb = false;
+    throws([&] { fit::pulse_survival(wave(chirp_record(no_fb)), vdd, 2.1e-9); }, "a record without fb");
+    ChirpCase none = kept;
+    none.lost = 0;
+    throws([&] { fit::pulse_survival(wave(chirp_record(none)), vdd, 2.1e-9); }, "fb without a rising edge");
+}
+
 void test_area(const std::string& cases) {
     auto netlist = fit::read_netlist({cases + "/model_fit_area.spice"});
     near(fit::device_area(netlist, "pair"), 104.5, 1e-9, "nfet, mim and resistor area");
@@ -391,6 +475,7 @@ int main(int argc, char** argv) {
     test_canceller();
     test_window();
     test_divider();
+    test_survival();
     test_area("tests/cases");
     test_figures(argv[2]);
     test_pump_scales(argv[2]);

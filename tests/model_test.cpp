@@ -797,6 +797,62 @@ void test_tracking() {
 
 
 // band 0 slower than T at its fastest: the start gate pairs wrongly, the line runs to 2T and
+// The tt set passes a pulse while the delay is at most 2.3 periods, so band 7 loses an 800 MHz
+// clock at 0.6 V and keeps it at the line reset level.
+void test_survival() {
+    auto fit = parse(fit_text);
+    near(fit.survival_ratio(7, 0.55), 3.7781 / 1.6427, 1e-9, "survival ratio at the low level");
+    near(fit.survival_ratio(7, 0.85), 0.5 * (3.7781 / 1.6427 + 2.5683 / 1.1167), 1e-9, "survival ratio between levels");
+    near(fit.survival_ratio(7, 0.3), fit.survival_ratio(7, 0.55), 1e-12, "survival ratio held below the lowest level");
+    check(!fit.passes(7, 0.6, fit.delay_ns(7, 0.6), 1.25), "band 7 at 0.6 V loses an 800 MHz pulse");
+    check(fit.passes(7, 1.15, fit.delay_ns(7, 1.15), 1.25), "band 7 at the line reset level keeps it");
+    check(fit.passes(7, 0.6, fit.delay_ns(7, 0.6), 2.5), "band 7 at 0.6 V keeps a 400 MHz pulse");
+    check(fit.passes(1, 0.85, fit.delay_ns(1, 0.85), 1.25), "band 1 keeps an 800 MHz pulse");
+    refused(replaced("line.survival_period_ns.b4", ""), "missing survival period");
+    refused(replaced("line.survival_period_ns.b4", "line.survival_period_ns.b4 = 1.0470 O.7117"), "garbled survival period");
+    refused(replaced("line.survival_period_ns.b4", "line.survival_period_ns.b4 = 1.0470"), "survival period one level short");
+    refused(replaced("line.survival_period_ns.b4", "line.survival_period_ns.b4 = 1.0470 0"), "zero survival period");
+    refused(replaced("line.survival_vctl_v", ""), "missing survival levels");
+    refused(replaced("line.survival_vctl_v", "line.survival_vctl_v = 1.15 0.55"), "survival levels not ascending");
+
+    // the model's line, vctl held and the pfd off
+    for (int band : {7, 1}) {
+        strobe::Start start;
+        start.vctl_v = 0.6;
+        strobe::Loop loop(fit, start);
+        strobe::Override controls;
+        controls.band = band;
+        controls.arm = false;
+        loop.set_override(controls);
+        long edges = 0;
+        loop.on_cycle([&](const strobe::Cycle&) { ++edges; });
+        loop.run_cycles(64);
+        if (band == 7)
+            check(edges == 0 && loop.lost_pulses() == 64, "band 7 at 0.6 V: no fb edge of 64 cycles, " +
+                                                              std::to_string(edges) + " seen");
+        else
+            check(edges >= 60 && loop.lost_pulses() == 0, "band 1 at 0.6 V: every pulse reaches fb");
+    }
+
+    // A band 7 that loses 800 MHz at every vctl stops fb, and the logic restarts at band 0 with
+    // fb_lost set.
+    auto slow = parse(replaced("line.survival_period_ns.b7", "line.survival_period_ns.b7 = 2.0 2.0"));
+    strobe::Loop loop(slow);
+    loop.reset();
+    check(loop.flags() == 0, "FLAGS clear after reset");
+    loop.write(strobe::reg::ctrl, strobe::ctrl::enable | strobe::ctrl::band_override | strobe::ctrl::band(7));
+    loop.run_logic_cycles(2);
+    long waited = 0;
+    while (!(loop.logic().line_reset && loop.logic().band == 0) && waited < 64) {
+        loop.run_logic_cycles(1);
+        ++waited;
+    }
+    check(waited < 30, "line reset at band 0 within 30 clk_div cycles of the write: " + std::to_string(waited));
+    check(loop.lost_pulses() > 0, "band 7 lost pulses");
+    check((loop.flags() & strobe::flags::fb_lost) != 0, "FLAGS.fb_lost set");
+    check(!loop.logic().cancel_en, "canceller bypassed in the restart");
+}
+
 // the logic reads the harmonic pattern and never locks
 void test_harmonic() {
     auto fit = parse(scaled_line(2.0));
@@ -841,6 +897,7 @@ int main(int argc, char** argv) {
     test_period_step();
     test_tracking();
     test_harmonic();
+    test_survival();
     test_replay();
     test_relock();
     test_tool(argv[3], argv[1], argv[4]);

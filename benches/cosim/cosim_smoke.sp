@@ -35,6 +35,10 @@ rw2 w2_source w2 50
 vw4 w4_source 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0)
 rw4 w4_source w4 50
 
+* fb divider stand-in, toggling every four clk cycles as fb divided by 64 does
+vfb fb_source 0 pulse(0 {vdd} 22n 80p 80p 39.92n 80n)
+rfb fb_source fb_div 50
+
 * stand-in guard and window
 * c2 follows band bit b0, so coarse reads short (000011) in even bands and
 * good (000111) in odd bands, and the search steps once before locking.
@@ -42,7 +46,7 @@ rhigh vdd tie_high 50
 rlow vss tie_low 50
 
 xctrl clk rst_n a0 a1 a2 w0 w1 w2 tie_low w4 tie_low tie_low tie_low reg_write
-+ tie_low tie_low tie_low b0 tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_low
++ tie_low tie_low tie_low b0 tie_high tie_high tie_low tie_low tie_low tie_low tie_low tie_low fb_div
 + r0 r1 r2 r3 r4 r5 r6 r7 b0 b1 b2 line_reset arm cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5 locked cal_fail vdd vss dll_ctrl_cosim
 

@@ -11,15 +11,15 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends dll_ctrl_driver
 
 .subckt dll_ctrl_cosim clk rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 reg_write
-+ c5 c4 c3 c2 c1 c0 early late vctl_low vctl_high margin_low margin_high
++ c5 c4 c3 c2 c1 c0 early late vctl_low vctl_high margin_low margin_high fb_div
 + r0 r1 r2 r3 r4 r5 r6 r7 b0 b1 b2 line_reset arm cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5 locked cal_fail vdd vss
 
 * input bridges
 ain [clk rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 reg_write
-+ c5 c4 c3 c2 c1 c0 early late vctl_low vctl_high margin_low margin_high]
++ c5 c4 c3 c2 c1 c0 early late vctl_low vctl_high margin_low margin_high fb_div]
 + [dclk drst_n da0 da1 da2 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dreg_write
-+ dc5 dc4 dc3 dc2 dc1 dc0 dearly dlate dvctl_low dvctl_high dmargin_low dmargin_high]
++ dc5 dc4 dc3 dc2 dc1 dc0 dearly dlate dvctl_low dvctl_high dmargin_low dmargin_high dfb_div]
 + dll_ctrl_in
 * A single threshold keeps the bridge from passing an unknown state, which
 * the Verilator shim would read as 1.
@@ -27,7 +27,7 @@ ain [clk rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 reg_write
 
 * logic
 acore [dclk drst_n da0 da1 da2 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dreg_write
-+ dc5 dc4 dc3 dc2 dc1 dc0 dearly dlate dvctl_low dvctl_high dmargin_low dmargin_high]
++ dc5 dc4 dc3 dc2 dc1 dc0 dearly dlate dvctl_low dvctl_high dmargin_low dmargin_high dfb_div]
 + [dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 db0 db1 db2 dline_reset darm dcancel_en dclk_en
 + dwg0 dwg1 dwg2 dwg3 dwg4 dwg5 drg0 drg1 drg2 drg3 drg4 drg5 dlocked dcal_fail]
 + dll_ctrl_logic

@@ -3,7 +3,7 @@
 // The first node of a d_cosim port list lands on the most significant bit of
 // the vector, so both vectors are unpacked in subcircuit port order.
 module dll_ctrl_cosim (
-    input  logic [25:0] din,
+    input  logic [26:0] din,
     output logic [28:0] dout
 );
 
@@ -11,7 +11,7 @@ module dll_ctrl_cosim (
   logic [2:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic [5:0] coarse, wgray, rgray;
-  logic       early, late, vctl_low, vctl_high, margin_low, margin_high;
+  logic       early, late, vctl_low, vctl_high, margin_low, margin_high, fb_div;
   logic [2:0] band;
   logic       line_reset, arm, cancel_en, clk_en, locked, cal_fail;
 
@@ -20,7 +20,7 @@ module dll_ctrl_cosim (
           reg_wdata[0], reg_wdata[1], reg_wdata[2], reg_wdata[3],
           reg_wdata[4], reg_wdata[5], reg_wdata[6], reg_wdata[7],
           reg_write, coarse,
-          early, late, vctl_low, vctl_high, margin_low, margin_high} = din;
+          early, late, vctl_low, vctl_high, margin_low, margin_high, fb_div} = din;
 
   assign dout = {reg_rdata[0], reg_rdata[1], reg_rdata[2], reg_rdata[3],
                  reg_rdata[4], reg_rdata[5], reg_rdata[6], reg_rdata[7],
@@ -44,6 +44,7 @@ module dll_ctrl_cosim (
       .vctl_high,
       .margin_low,
       .margin_high,
+      .fb_div,
       .band,
       .line_reset,
       .arm,

@@ -18,7 +18,9 @@ rck_p ck_p_source ck_p 50
 rck_n ck_n_source ck_n 50
 
 * receiver and line
-xrx ck_p ck_n line_p line_n vdd 0 rx
+xrx ck_p ck_n line_p line_n logic_clk vdd 0 rx
+* div8's input and its route
+clogic_clk logic_clk 0 8f
 xline line_p line_n vctl b0 b1 b2 vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
 

@@ -12,7 +12,7 @@ vckn ckns 0 pulse({cm+swing/2} {cm-swing/2} 0.2n 80p 80p {period/2-80p} {period}
 rckp ckps ck_p 50
 rckn ckns ck_n 50
 
-xrx ck_p ck_n line_p line_n vrx 0 rx
+xrx ck_p ck_n line_p line_n logic_clk vrx 0 rx
 xline line_p line_n vctl b0 b1 b2 vline tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vline 0 delay_line
 
@@ -52,11 +52,14 @@ cw_ref ref 0 5f
 cw_fb fb 0 5f
 cw_line_p line_p 0 3f
 cw_line_n line_n 0 3f
+cw_logic_clk logic_clk 0 5f
 
 * input gates of the tap consumers, copied from their first devices
-* divider on tap4, guard clock on tap0
-xdiv_p1 vload tap4 vload vload sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
-xdiv_n1 0 tap4 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
+* logic clock divider on the receiver, fb divider on tap8, guard clock on tap0
+xdiv_p1 vload logic_clk vload vload sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xdiv_n1 0 logic_clk 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
+xfbdiv_p1 vload tap8 vload vload sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xfbdiv_n1 0 tap8 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
 xgref_p vload tap0 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgref_n 0 tap0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -32,19 +32,19 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0) {
     return text;
 }
 
-// Rules that hold on every clk_div cycle of every case, checked on the first fb edge after
-// each clk_div edge, so the cycles run inside Loop::write and Loop::read are seen too. A rule
-// is reported once, with the count of cycles that broke it.
+// Rules that hold on every clk_div cycle of every case, checked on each clk_div edge, so the
+// cycles run inside Loop::write and Loop::read, and those while the line loses every pulse,
+// are seen too. A rule is reported once, with the count of cycles that broke it.
 class Monitor {
 public:
     explicit Monitor(Loop& loop) : loop_(loop), previous_(loop.logic()), seen_(loop.logic_cycles()) {
-        loop_.on_cycle([this](const Cycle&) {
+        loop_.on_logic_cycle([this] {
             if (!active_ || loop_.logic_cycles() == seen_) return;
             seen_ = loop_.logic_cycles();
             step();
         });
     }
-    ~Monitor() { loop_.on_cycle(nullptr); }
+    ~Monitor() { loop_.on_logic_cycle(nullptr); }
     Monitor(const Monitor&) = delete;
     Monitor& operator=(const Monitor&) = delete;
 
@@ -252,6 +252,7 @@ std::vector<std::string> cold_start(double frequency_hz) {
         if (start_and_lock(loop, monitor, ctrl::enable, where, problems) &&
             (loop.status() & (status::lock_lost | status::harmonic)))
             problems.push_back(where + ": lock_lost or harmonic set by a plain cold start");
+        if (loop.flags() & flags::fb_lost) problems.push_back(where + ": fb_lost set by a plain cold start");
         monitor.report(problems);
     }
     return problems;
@@ -368,6 +369,7 @@ std::vector<std::string> harmonic_start() {
         !monitor.band_after(7, 0))
         problems.push_back("the search did not restart at band 0 after band 7");
     if (!(loop.status() & status::harmonic)) problems.push_back("STATUS.harmonic not set");
+    if (loop.flags() & flags::fb_lost) problems.push_back("fb_lost set by a harmonic start");
     monitor.report(problems);
     return problems;
 }
@@ -478,6 +480,69 @@ std::vector<std::string> held_relock() {
         }
         monitor.report(problems);
     }
+    return problems;
+}
+
+// After a slow band has swallowed the clock, the logic must restart the line at band 0 with the
+// canceller bypassed and fb_lost set, then lock in a fast band. The monitor's rules run on fb
+// edges, so the restart is looked for on every clk_div cycle here.
+void recover(Loop& loop, Monitor& monitor, long lost_before, double since_ns, std::vector<std::string>& problems) {
+    bool restarted = false;
+    monitor.run_until(
+        [&] {
+            Logic now = loop.logic();
+            restarted = now.line_reset && now.band == 0 && !now.cancel_en && (loop.flags() & flags::fb_lost);
+            return restarted;
+        },
+        logic_cycles_in(loop, lock_limit_us));
+    if (loop.lost_pulses() == lost_before) problems.push_back("the line lost no pulse");
+    if (!restarted) {
+        problems.push_back("no line reset at band 0 with fb_lost set, band " + std::to_string(loop.band()));
+        return;
+    }
+    if (!wait_lasting_lock(loop, monitor, true, since_ns, "recovery", problems)) return;
+    if (loop.band() > 2) problems.push_back("locked in band " + std::to_string(loop.band()) + ", not a fast band");
+    if (!(loop.flags() & flags::fb_lost)) problems.push_back("FLAGS.fb_lost did not hold");
+    loop.write(reg::flags, 0);
+    if (!(loop.flags() & flags::fb_lost)) problems.push_back("FLAGS.fb_lost cleared by writing 0");
+    loop.write(reg::flags, flags::fb_lost);
+    if (loop.flags() & flags::fb_lost) problems.push_back("FLAGS.fb_lost not cleared by writing 1");
+}
+
+// band_override at band 7, which loses every pulse of an 800 MHz clock at the ss-like set
+std::vector<std::string> swallowed_override() {
+    std::vector<std::string> problems;
+    Fit fit = load("fit_ss_like.txt");
+    Loop loop(fit);
+    Monitor monitor(loop);
+    loop.reset();
+    monitor.begin();
+    double written = loop.time_ns();
+    loop.write(reg::ctrl, ctrl::enable | ctrl::band_override | ctrl::band(7));
+    recover(loop, monitor, 0, written, problems);
+    monitor.report(problems);
+    return problems;
+}
+
+// locked at 400 MHz in a slow band, whose delay is two 800 MHz periods, then stepped to 800 MHz
+std::vector<std::string> swallowed_step() {
+    std::vector<std::string> problems;
+    Fit fit = load("fit_ss_like.txt");
+    Start start;
+    start.frequency_hz = 400e6;
+    Loop loop(fit, start);
+    Monitor monitor(loop);
+    if (!start_and_lock(loop, monitor, ctrl::enable, "400 MHz", problems)) {
+        monitor.report(problems);
+        return problems;
+    }
+    if (loop.band() < 3) problems.push_back("locked at 400 MHz in band " + std::to_string(loop.band()) + ", not a slow band");
+    if (loop.lost_pulses() > 0) problems.push_back("the line lost pulses at 400 MHz");
+
+    loop.set_frequency(800e6);
+    recover(loop, monitor, loop.lost_pulses(), loop.time_ns(), problems);
+    if (!(loop.status() & status::lock_lost)) problems.push_back("STATUS.lock_lost not set by the step");
+    monitor.report(problems);
     return problems;
 }
 
@@ -605,6 +670,8 @@ int main(int argc, char** argv) {
         {"no_calibration_1500mhz", [] { return no_calibration(1.5e9); }},
         {"loss_of_lock_relock", loss_and_relock},
         {"held_vctl_relock", held_relock},
+        {"swallowed_band_override_800mhz_ss", swallowed_override},
+        {"swallowed_frequency_step_400_800mhz_ss", swallowed_step},
         {"registers_and_sticky_bits", registers},
     };
 

@@ -24,11 +24,11 @@ rck_n ck_n_source ck_n 50
 
 xdll ck_p ck_n b0 b1 b2 arm line_reset cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5
-+ clk_div coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late
++ clk_div fb_div coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late
 + vctl_low vctl_high margin_low margin_high wck dqs vdd 0 strobe_dll
 
 xctrl clk_div rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 reg_write
-+ coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late vctl_low vctl_high margin_low margin_high
++ coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 early late vctl_low vctl_high margin_low margin_high fb_div
 + r0 r1 r2 r3 r4 r5 r6 r7 b0 b1 b2 line_reset arm cancel_en clk_en
 + wg0 wg1 wg2 wg3 wg4 wg5 rg0 rg1 rg2 rg3 rg4 rg5 locked cal_fail vdd_logic 0 dll_ctrl_cosim
 
@@ -44,7 +44,7 @@ set xtrtol=7
 save v(xdll.xline.d0p) v(xdll.xline.d0n) v(xdll.xline.d8p) v(xdll.xline.d8n) v(dqs) v(wck)
 + v(xdll.ref) v(xdll.tap2) v(xdll.tap4) v(xdll.fb)
 + v(supply) i(vsup) v(xdll.vctl) v(line_reset) v(arm) v(cancel_en) v(clk_en) v(locked) v(cal_fail)
-+ v(b0) v(b1) v(b2) v(clk_div)
++ v(b0) v(b1) v(b2) v(clk_div) v(fb_div) v(r0)
 tran $&step $&stop 0 $&step
 let d0 = v(xdll.xline.d0p) - v(xdll.xline.d0n)
 let d8 = v(xdll.xline.d8p) - v(xdll.xline.d8n)
@@ -58,7 +58,7 @@ let vctl = v(xdll.vctl)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt d0 d8 tap0 tap2 tap4 tap8 dqs psup locked cal_fail cancel_en vctl
-wrdata trace.txt v(xdll.vctl) line_reset arm cancel_en clk_en locked cal_fail b0 b1 b2 wck clk_div
+wrdata trace.txt v(xdll.vctl) line_reset arm cancel_en clk_en locked cal_fail b0 b1 b2 wck clk_div fb_div r0
 quit
 .endc
 .end

@@ -20,7 +20,9 @@ fit_stage() {
 
     bench_folder "$folder"
     rm -f zero_1?? vctl_[12]??? lag_1?? lag_held_1?? pump_dc line_reset div8 fit.txt
+    rm -rf survival_b? survival_1??
     fit_line_spawn
+    bench_spawn_bands model survival_fit.sp survival.log survival_b
 
     cat > vctl_stimulus.spice <<END
 .param period=$fit_period
@@ -37,7 +39,7 @@ END
     bench_spawn model pump_fit.sp pump.log .
     bench_spawn model guard_fit.sp guard.log .
     bench_spawn model div8_fit.sp div8.log .
-    bench_join "$first" && fit_line_collect || return 1
+    bench_join "$first" && fit_line_collect && fit_survival_collect || return 1
 
     "$root/build/bin/model_fit" . --corner "$corner" --vdd "$vdd" --period "$fit_period" --cycle "$fit_kick_cycle" \
         --transfers "$fit_transfers" \
@@ -60,6 +62,12 @@ fit_line_collect() {
     mv line_b?/line_1?? . || return 1
     # every part prints the grid's size, and the fit reads it once
     cp "$(ls -d line_b? | head -1)/line.log" line.log
+}
+
+# the survival decks' records gathered in the current folder
+fit_survival_collect() {
+    mv survival_b?/survival_1?? . || return 1
+    cp survival_b0/survival.log survival.log
 }
 
 # For a bench that needs only a band and its lock point: in FOLDER, the window deck and a scan of
@@ -87,7 +95,7 @@ fit_line_stage() {
         bench_band_folder "line_b$band" "$band" ".csparam short_grid=1"
         bench_spawn model line_fit.sp line.log "line_b$band"
     done
-    bench_join "$first" && fit_line_collect || return 1
+    bench_join "$first" && fit_line_collect && fit_survival_collect || return 1
     (IFS=,; echo "${bands[*]}") > bands.txt
     cd "$back"
 }

@@ -34,7 +34,9 @@ varm arm 0 pwl(0 0 {arm_time} 0 {arm_time+100p} {vdd})
 vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
 
 * loop
-xrx ck_p ck_n line_p line_n vdd 0 rx
+xrx ck_p ck_n line_p line_n logic_clk vdd 0 rx
+* div8's input and its route
+clogic_clk logic_clk 0 8f
 xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb pump_bn pump_bp vdd 0 delay_line
 xpfd ref fb arm up upb dn dnb vdd_pfd 0 pfd

@@ -10,6 +10,14 @@ logic [2:0] band;
 logic       line_reset, arm, cancel_en, clk_en, locked, cal_fail;
 logic [5:0] wgray, rgray;
 
+// fb divided by 64 toggles every 4 clk_div cycles while the line passes the clock
+logic       fb_div = 1'b0;
+bit         fb_running = 1'b1;
+always begin
+  repeat (4) @(posedge clk);
+  #3 if (fb_running) fb_div = ~fb_div;
+end
+
 task automatic cycles(input int count);
   repeat (count) @(posedge clk);
 endtask

@@ -47,7 +47,7 @@ module review_cases;
   endtask
 
   bit seen;
-  time clk_en_fell, reset_rose;
+  time clk_en_fell, reset_rose, stopped_at;
 
   initial begin
     // harmonic pattern with vctl_low in the last band aborts to band 0, never FAIL
@@ -101,6 +101,48 @@ module review_cases;
     margin_high = 1'b0;
     wait_locked(80, seen);
     check(seen && band == 3'd3, "the faster band locks");
+
+    // fb stopped in TRACK: the output clocks stop, then the line restarts at band 0 bypassed
+    start(3'd2);
+    wait_locked(80, seen);
+    cycles(100);
+    @(negedge clk) reg_addr = 3'd6;
+    #1 check(reg_rdata == 8'h00, "a lock that holds leaves fb_lost clear");
+    fb_running = 1'b0;
+    stopped_at = $time;
+    @(negedge clk_en) clk_en_fell = $time;
+    @(posedge line_reset) reset_rose = $time;
+    check(band == 3'd0 && !cancel_en && !arm, "fb stopped in TRACK restarts at band 0 with the canceller bypassed");
+    check(reset_rose - clk_en_fell >= 20, "line_reset rises at least two cycles after clk_en falls");
+    check(reset_rose - stopped_at <= 300, "the restart comes within 30 cycles of fb stopping");
+    #1 check(reg_rdata[0], "fb_lost is set");
+    @(negedge clk) reg_addr = 3'd3;
+    #1 check(reg_rdata[1], "a lock lost to fb stopping sets lock_lost");
+    fb_running = 1'b1;
+    wait_locked(200, seen);
+    check(seen && band == 3'd0, "the loop locks again once fb runs");
+    @(negedge clk) reg_addr = 3'd6;
+    #1 check(reg_rdata[0], "fb_lost holds");
+    write(3'd6, 8'h00);
+    #1 check(reg_rdata[0], "writing 0 leaves fb_lost set");
+    write(3'd6, 8'h01);
+    #1 check(!reg_rdata[0], "writing 1 clears fb_lost");
+
+    // fb stopped from the start in a slow band: the search restarts at band 0
+    fb_running = 1'b0;
+    start(3'd7);
+    wait_band(3'd0, 40, seen);
+    check(seen, "fb stopped in band 7 restarts at band 0");
+    @(negedge clk) reg_addr = 3'd6;
+    #1 check(reg_rdata[0], "fb_lost is set after the restart from band 7");
+
+    // the monitor sleeps in IDLE
+    rst_n = 1'b0;
+    cycles(2);
+    @(negedge clk) rst_n = 1'b1;
+    cycles(60);
+    check(!line_reset && !arm && reg_rdata == 8'h00, "fb stopped in IDLE leaves the logic idle and fb_lost clear");
+    fb_running = 1'b1;
 
     $display("logic review cases: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "review cases failed");
