@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include benches/cosim/cosim.mk
 
-.PHONY: all loop plots step-cases check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice model model-fit model-step headers crossings dev-behavioural clean
+.PHONY: all loop plots step-cases check test lint logic-cases logic-reset logic-bench measure interp-measure line-measure pump-measure band-choice recovery-measure model model-fit model-step headers crossings dev-behavioural clean
 
 all: loop
 
@@ -39,7 +39,8 @@ test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measu
       $(BUILD)/bin/line_measure_test $(BUILD)/bin/line_measure \
       $(BUILD)/bin/pump_measure_test $(BUILD)/bin/pump_measure $(BUILD)/bin/model_test $(BUILD)/bin/model_run $(BUILD)/bin/logic_bench \
       $(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit \
-      $(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice lint logic-cases logic-reset
+      $(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice \
+      $(BUILD)/bin/recovery_measure_test $(BUILD)/bin/recovery_measure lint logic-cases logic-reset
 	mkdir -p $(BUILD)/test $(BUILD)/test/line $(BUILD)/test/model $(BUILD)/test/model_fit \
 	    $(BUILD)/test/band_choice
 	$(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/test
@@ -49,6 +50,7 @@ test: $(BUILD)/bin/meas_test $(BUILD)/bin/loop_measure $(BUILD)/bin/interp_measu
 	$(BUILD)/bin/model_test tests/cases/fit_tt.txt signoff/dll.toml $(BUILD)/bin/model_run $(BUILD)/test/model
 	$(BUILD)/bin/model_fit_test $(BUILD)/bin/model_fit $(BUILD)/test/model_fit
 	$(BUILD)/bin/band_choice_test $(BUILD)/bin/band_choice $(BUILD)/test/band_choice
+	$(BUILD)/bin/recovery_measure_test $(BUILD)/bin/recovery_measure
 
 lint:
 	verilator --lint-only -Wall rtl/dll_ctrl.sv
@@ -108,6 +110,17 @@ $(BUILD)/bin/pump_measure_test: tests/pump_measure_test.cpp tests/check.hpp
 	$(CXX) $(CXXFLAGS) -o $@ tests/pump_measure_test.cpp
 
 band-choice: $(BUILD)/bin/band_choice
+
+# the recovery run's figures, from the logic's outputs and the fb edges
+recovery-measure: $(BUILD)/bin/recovery_measure
+
+$(BUILD)/bin/recovery_measure: meas/recovery_measure.cpp meas/recovery_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ meas/recovery_measure.cpp $(MEAS_SOURCES)
+
+$(BUILD)/bin/recovery_measure_test: tests/recovery_measure_test.cpp tests/check.hpp meas/recovery_measure.cpp meas/recovery_measure.hpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -DRECOVERY_MEASURE_NO_MAIN -o $@ tests/recovery_measure_test.cpp meas/recovery_measure.cpp $(MEAS_SOURCES)
 
 # the band and start of the pump and loop benches, from the line fit and the window levels
 BAND_SOURCES := meas/band_choice.cpp meas/line_measure.cpp meas/model_fit.cpp $(MEAS_SOURCES)

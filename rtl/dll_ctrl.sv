@@ -387,8 +387,8 @@ module dll_ctrl (
       default: state_next = IDLE;
     endcase
 
-    // fb stopped: the line restarts from band 0, whose fastest delay passes every input rate;
-    // TRACK first stops the output clocks
+    // With fb stopped the line restarts from band 0, whose fastest delay passes every input
+    // rate. TRACK stops the output clocks first.
     if (fb_stopped) begin
       fb_lost_next = 1'b1;
       if (state == TRACK) begin

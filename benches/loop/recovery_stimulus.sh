@@ -1,0 +1,68 @@
+#!/usr/bin/env bash
+# register writes of the recovery run: CTRL with band_override at band 7, COUNTS, TIMING, then
+# the address held at FLAGS so that reg_rdata[0] shows fb_lost
+# usage: recovery_stimulus.sh PERIOD VCTL [writes]; with "writes", the port's steps as
+# "ns address data toggle" lines
+set -euo pipefail
+period=$1
+vctl=$2
+mode=${3:-spice}
+
+counts=1                                   # reset count 2
+ctrl=$(( 1 | (1 << 2) | (7 << 3) ))        # enable, band_override, band 7
+timing=$(( (3 << 4) | 6 ))                 # lock count 4, settle count 24
+# The quiet count runs from band 7 on, whatever the state, so COUNTS and TIMING follow CTRL and
+# shorten the restart after it. The settle count outlasts the 16 quiet clk_div cycles, so band 7
+# is left through the fb monitor and not through a decision with vctl above the window.
+steps=("50 0 $ctrl 1" "95 5 $counts 1" "140 4 $timing 1" "185 6 0 0")
+flags_ns=190
+stop=320e-9
+
+if [ "$mode" = writes ]; then
+    printf '%s\n' "${steps[@]}"
+    exit 0
+fi
+if [ "$mode" = flags ]; then
+    echo "$flags_ns"
+    exit 0
+fi
+
+# a 20 ps ceiling is enough to count edges and read levels
+cat <<END
+.param period=$period
+.csparam step=20e-12
+.csparam stop=$stop
+.ic v(xdll.vctl)=$vctl v(xdll.pump_out)=$vctl v(xdll.xcanceller.n13)=$vctl v(xdll.xcanceller.n2)=$vctl
+vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
+vck_n ck_n_source 0 pulse(0.85 0.65 0 80p 80p {period/2-80p} {period})
+END
+
+# each bit is a pwl with 100 ps edges, set 10 ns before its toggle and held until the next
+level() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }
+pwl_bit() {
+    local name=$1 field=$2 bit=$3
+    local points="0 0" value=0 when address data toggle new
+    for entry in "${steps[@]}"; do
+        read -r when address data toggle <<<"$entry"
+        if [ "$field" = addr ]; then new=$(( (address >> bit) & 1 )); else new=$(( (data >> bit) & 1 )); fi
+        if [ "$new" -ne "$value" ]; then
+            points="$points $((when - 10))n $(level $value) $((when - 10)).1n $(level $new)"
+            value=$new
+        fi
+    done
+    echo "v$name $name 0 pwl($points)"
+}
+for bit in 0 1 2; do pwl_bit "a$bit" addr "$bit"; done
+for bit in 0 1 2 3 4 5 6 7; do pwl_bit "w$bit" data "$bit"; done
+
+points="0 0"
+value=0
+for entry in "${steps[@]}"; do
+    read -r when address data toggle <<<"$entry"
+    [ "$toggle" -eq 1 ] || continue
+    new=$(( 1 - value ))
+    points="$points ${when}n $(level $value) ${when}.1n $(level $new)"
+    value=$new
+done
+echo "vreg_write reg_write 0 pwl($points)"
+echo "vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})"
