@@ -744,3 +744,25 @@ first share at ss to 0.81 to 0.88 and the charge gain to 0.66 or more, but
 raised the ripple ratio to 0.46 to 0.65, because the wide pfet turns off early
 in the phi4b edge while its dummy turns on late in the phi4 edge. None was
 kept.
+
+Logic clock
+-----------
+
+``div8`` was clocked from tap4, and at ss in band 7 at 800 MHz no edge reached
+tap4, so ``clk_div`` stopped and ``dll_ctrl`` froze (R19). Tap0 was not taken
+in its place: in the survival deck at ss, band 7 at 0.55 V, ``ref`` itself lost
+its pulses once the period fell below about 1.2 ns (development run,
+schematic), 4 % from 800 MHz. ``div8`` now runs from a small buffer on the
+receiver's output, which kept every edge down to 1.0 ns there.
+
+With the line's survival limit in the model, the logic bench's step from 400
+to 700 MHz at the ff-like set ended in ``cal_fail`` in band 7. In band 6 the
+start gate's first DN pulse pulled the line past 1.8 periods, it lost five
+pulses, and the pump then held ``vctl`` above the window with a good pattern
+and no late flag, so DECIDE retried and moved to the slower band. DECIDE now
+moves to the faster band whenever ``vctl_high`` was seen.
+
+The logic bench checked its rules on the first ``fb`` edge after each
+``clk_div`` edge. While the line lost every pulse no rule was checked, and the
+clock gating rule then counted too few cycles after ``clk_en`` fell. The
+rules are now checked on every ``clk_div`` edge.

@@ -31,7 +31,14 @@ Blocks
        which trails vctl through two lags in cascade,
        ``line.lag_short_ns`` and ``line.lag_long_ns`` at the present vctl.
        A vctl set from outside (``set_vctl()``) is a held state, which the
-       bias has already reached.
+       bias has already reached. A pulse launched while D over the input
+       period exceeds the survival ratio of the band at the bias's vctl is
+       lost whole, rising and falling edge, so no tap past tap0 sees it and
+       ``fb`` and the fb divider stop. The ratio is D over the survival period
+       at each of the fit's levels, linear in vctl between them and held
+       beyond, because the measured limit follows D (1.68 to 1.76 at ss in
+       bands 4 and 7 at 0.55 and 1.15 V, development run of the survival deck,
+       schematic).
    * - PFD
      - UP is set by a ``ref`` edge and DN by a ``fb`` (tap8) edge; both clear
        ``pfd.reset_ps`` after both are high, and edges during the reset are
@@ -70,9 +77,14 @@ Blocks
        for rising vctl, and the falling ones lie ``window.hysteresis_mv``
        lower.
    * - div8
-     - One ``clk_div`` rising edge every ``div8.ratio`` tap4 rising edges.
-       The logic's inputs are driven from the guard flops and comparators at
-       that edge, and its outputs act on the analog blocks at once.
+     - One ``clk_div`` rising edge every ``div8.ratio`` input rising edges,
+       since ``div8`` runs from the receiver and keeps running while the line
+       loses pulses. The logic's inputs are driven from the guard flops and
+       comparators at that edge, and its outputs act on the analog blocks at
+       once.
+   * - fb divider
+     - Two ``div8`` in series on tap8: ``fb_div`` changes level every
+       ``div8.ratio``²/2 ``fb`` edges.
    * - register port
      - ``reg_write`` toggles. ``write()`` and ``read()`` hold the address and
        data for 4 ``clk_div`` cycles. ``reset()`` pulses ``rst_n`` for 2
@@ -119,6 +131,13 @@ the leaves.
    * - ``line.reset_settle_ns``
      - 1
      - time from 0.45 V to within 10 mV of it
+   * - ``line.survival_vctl_v``
+     - S ≥ 1, ascending
+     - vctl levels of the survival periods
+   * - ``line.survival_period_ns.b0`` to ``b7``
+     - S each, positive
+     - shortest input period at which the band passed every pulse to
+       ``fb``, vctl held
    * - ``line.lag_vctl_v``
      - L ≥ 1, ascending
      - vctl levels of the bias lag

@@ -33,6 +33,7 @@ deck                blocks                                           fit keys
 ``guard_fit.sp``    guard with synchronizer input loads              ``guard.early_ps``, ``guard.late_ps``
 ``window_fit.sp``   window with synchronizer input loads             ``window.*``
 ``div8_fit.sp``     div8                                             ``div8.ratio``
+``survival_fit.sp`` rx, delay line, tap buffers, PFD, tap loads      ``line.survival_*``
 =================== ================================================ =====================================================
 
 The area keys do not come from a deck. ``model_fit`` sums the device area of
@@ -49,6 +50,19 @@ Line delay
     (the CMOS tap8) at half the supply. The grid is 0.35, 0.55, 0.70, 0.85,
     1.00, 1.15 and 1.40 V, and the line passes edges at both ends in every
     band at tt, ss and ff.
+
+Pulse survival
+    The line bench's circuit runs one deck a band, with ``vctl`` held at
+    0.55 V and then at 1.15 V, two levels of the line's grid. The input
+    period falls by 6 % a cycle from 2.8 to 1.0 ns. ``fb``'s k-th rising
+    edge belongs to ``ref``'s k-th until a pulse is lost, when ``fb`` falls
+    a further period behind. The survival period is the shortest ``ref``
+    period whose pulse reached ``fb``, or the shortest of the record where
+    none was lost. The first edge's delay must lie within a quarter of the
+    line fit's at that level, so a lost first pulse fails the fit, and the
+    receiver's logic clock must keep every edge that ``ref`` kept. ``ref``
+    itself loses pulses near 1.2 ns in the slowest band at ss, where the
+    record ends.
 
 Bias lag
     The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a

@@ -13,10 +13,11 @@ Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`
                       |    pump --> canceller --> vctl --> window --> vctl_low/high, margin_low/high
                       |              ^ phase 4 from tap3 tap4 tap7   
                       +--> guard <-- tap0..tap8 --> coarse[5:0] early late
-                      +--> div8 (tap4) --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
+ rx --> div8 --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
+ tap8 --> div8 --> div8 --> fb_div --^
 ```
 
-Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD alone (tap0 and tap8), `tap` for the guard, the canceller and the divider, and `phase` for the two interpolators. The PFD's inputs therefore carry equal loads whatever the interpolator codes do.
+Each tap buffer has a pre-driver and three outputs: `ref` or `fb` for the PFD alone (tap0 and tap8), `tap` for the guard, the canceller and the fb divider, and `phase` for the two interpolators. The PFD's inputs therefore carry equal loads whatever the interpolator codes do.
 
 ## Results
 
@@ -88,7 +89,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
-| logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+| logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
 
 The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
@@ -162,16 +163,19 @@ The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the l
 | 3 | STATUS | [0] locked, [1] lock_lost, [2] harmonic, [3] cal_fail, [4] canceller_on, [7:5] band; bits 1 and 2 sticky, cleared by writing 1 |
 | 4 | TIMING | [3:0] settle count / 4 (reset 8), [7:4] lock count − 1 (reset 15) |
 | 5 | COUNTS | [3:0] reset count / 2 (reset 8) |
+| 6 | FLAGS | [0] fb_lost; sticky, cleared by writing 1; reset 0 |
+
+`clk_div` comes from `div8` on a small buffer at the receiver's output, so the logic keeps its clock while a slow band swallows the input clock before tap4 (R19 in `doc/design_review.rst`). Two more `div8` in series divide tap8's `tap` output by 64 into `fb_div`, which changes level every 4 `clk_div` cycles while fb runs and enters through a two-flop synchroniser. When `fb_div` stays still for 16 `clk_div` cycles in RESET, SETTLE, DECIDE, LOCKING or TRACK, the logic sets FLAGS.fb_lost and restarts the search from RESET at band 0, whose fastest delay passes every input rate, with the canceller bypassed. From TRACK it goes through STOP, so the output clocks stop two cycles before the line reset, and sets lock_lost. A lock, a harmonic lock and a line that loses a few pulses near its limit keep `fb_div` changing. In DECIDE, `vctl_high` moves to the next faster band even with a good pattern.
 
 A write of CTRL with enable, band_override and relock set leaves IDLE for LOCKING in the written band without resetting the line, so the loop starts from the vctl that was held, for example after the input clock was stopped with CTRL cleared. A relock in a band that cannot hold the period leaves LOCKING on a held window flag or at its timeout of 64 cycles, into the band search. relock without band_override is a plain enable.
 
 ## Logic bench
 
-The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement.
+The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement. Their survival periods let a band pass a pulse while its delay is at most 2.3, 1.7 and 1.8 periods (the ss-like figure near the survival decks at ss).
 
 The reset test resets `dll_ctrl` at power-up with every input at 0, then again from TRACK with CTRL data on the port, `reg_write` held high and the guard and window inputs unknown. After each reset it checks every output bit and `reg_rdata` at all eight addresses for X or Z (`unknown_outputs`) and against the reset values of the register map (`reset_failures`). A write toggle is taken only when the synchroniser first samples it after the third `clk_div` edge that follows `rst_n`, so a level held through reset writes nothing.
 
-Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` cycle of every case the bench also checks that:
+Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` edge of every case, whether or not fb edges arrive, the bench also checks that:
 
 - `clk_en` is high only while `locked` is high, and `locked` and `cal_fail` are never high together,
 - `line_reset` never rises and the band never changes less than two `clk_div` cycles after `clk_en` falls,
@@ -192,6 +196,8 @@ A lock counts when it holds for 512 input cycles with the mean error of the last
 | no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | pass |
 | loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
 | held_vctl_relock | typical set, 800 MHz, locked, CTRL cleared and vctl moved 50 mV; a relock at the band it held must lock within 16 `clk_div` cycles with no line reset, and a relock written at band 7 must find its band through the search | pass |
+| swallowed_band_override_800mhz_ss | ss-like set, 800 MHz, band_override at band 7, which loses every pulse; must restart at band 0 with the canceller bypassed and fb_lost set, then lock in band 0 to 2, and fb_lost must clear only on a 1 written | pass |
+| swallowed_frequency_step_400_800mhz_ss | ss-like set, locked at 400 MHz in band 3 or slower, input stepped to 800 MHz, where the band loses every pulse; the same restart and lock, with lock_lost set | pass |
 | registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
 
 The first run of the bench missed two cases, both in the logic, and `doc/design_failures.rst` has the notes. At 1.5 GHz every DECIDE in band 0 saw a harmonic pattern and aborted to band 0 again, so the search never ended in FAIL; a second wrong reading in band 0 in a row now ends in FAIL. After the step to 700 MHz, LOCKING returned to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING did not look at the window; it now counts a sample with a window flag as bad and moves the band when a flag is held for eight cycles, as TRACK does.
