@@ -766,3 +766,11 @@ The logic bench checked its rules on the first ``fb`` edge after each
 ``clk_div`` edge. While the line lost every pulse no rule was checked, and the
 clock gating rule then counted too few cycles after ``clk_en`` fell. The
 rules are now checked on every ``clk_div`` edge.
+
+The survival deck first started its chirp from a 6 ns cycle. An edge after a
+long rest crosses a starved stage slower, so the rising edge after its 3 ns low
+trailed the falling edge behind it, and band 7 at ss and 0.55 V lost that pulse
+at 2.6 ns while a running clock passed 2.2 ns (development run, schematic). A
+chirp from a plain 3.0 ns cycle lost its first pulse the same way, since the
+first edge out of the operating point is about 0.5 ns late there. The first
+pulse is now held high for 2.5 ns and followed by plain cycles.

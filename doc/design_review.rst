@@ -28,7 +28,7 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The ``window`` block flags vctl below 0.55 V and above 1.15 V. DECIDE
        reads the coarse thermometer first, steps up a band on a short pattern
        or ``vctl_low``, and counts early and late only with coarse 000111
-       inside the window. FAIL needs ``vctl_high`` with late at band 0.
+       inside the window. FAIL needs ``vctl_high`` at band 0.
      - ``window`` and ``dll_ctrl`` are in the closed loop at every corner.
        The logic bench cases ``no_calibration_200mhz`` (no band reaches T)
        and ``no_calibration_1500mhz`` (band 0 holds only 2T) end in
@@ -337,10 +337,18 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        point at ss) passes no edge to tap4 or fb, so ``clk_div`` stops and
        ``dll_ctrl`` freezes with STATUS unchanged.
      - major
-     - ``div8`` from a point that toggles whenever the input does, a logic
-       return to RESET at band 0 when ref edges come without fb edges, and a
-       fitted pulse-survival limit in the model.
-     - Not built yet (``slow_band_clock_loss`` in ``signoff/pending``).
+     - ``div8`` runs from a small buffer on the receiver's output. Two
+       ``div8`` in series divide tap8's ``tap`` output by 64 into ``fb_div``,
+       and ``dll_ctrl`` restarts at band 0 with the canceller bypassed and
+       FLAGS.fb_lost set when ``fb_div`` stays still for 16 ``clk_div``
+       cycles in an active state. The model loses every pulse launched while
+       D exceeds a survival ratio of the period, fitted per band at 0.55 and
+       1.15 V by a deck that chirps the input period.
+     - The row ``clock_recovery`` (recovery bench at ss, a band override to 7
+       at 800 MHz on the closed transistor loop), the logic bench cases
+       ``swallowed_band_override_800mhz_ss`` and
+       ``swallowed_frequency_step_400_800mhz_ss``, the logic's review cases
+       and the model tests.
    * - R20
      - At ss, -40 C and 1.71 V the receiver does not toggle, so the line
        bench sees no edge at ref in any band.

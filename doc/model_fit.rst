@@ -53,8 +53,9 @@ Line delay
 
 Pulse survival
     The line bench's circuit runs one deck a band, with ``vctl`` held at
-    0.55 V and then at 1.15 V, two levels of the line's grid. The input
-    period falls by 6 % a cycle from 2.8 to 1.0 ns. ``fb``'s k-th rising
+    0.55 V and then at 1.15 V, two levels of the line's grid. After a first
+    pulse 2.5 ns high and 1.5 ns low, the input period falls by 6 % a cycle
+    from 3.0 to 1.1 ns. ``fb``'s k-th rising
     edge belongs to ``ref``'s k-th until a pulse is lost, when ``fb`` falls
     a further period behind. The survival period is the shortest ``ref``
     period whose pulse reached ``fb``, or the shortest of the record where
@@ -62,7 +63,9 @@ Pulse survival
     line fit's at that level, so a lost first pulse fails the fit, and the
     receiver's logic clock must keep every edge that ``ref`` kept. ``ref``
     itself loses pulses near 1.2 ns in the slowest band at ss, where the
-    record ends.
+    record ends. The survival period is read against the line fit's delay,
+    which is that of a first edge out of the operating point and lies 10 to
+    15 % above the delay of a running clock in band 7 at ss.
 
 Bias lag
     The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a

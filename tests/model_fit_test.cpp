@@ -311,7 +311,8 @@ void test_divider() {
     throws([&] { fit::division_ratio(wave(divider_record(8, 29)), vdd); }, "a slipped divider is not a ratio");
 }
 
-// A chirped input whose period falls by 6 % a cycle from 2.8 ns, through a line of the given
+// A chirped input as in the survival deck, a first pulse 2.5 ns high and 1.5 ns low, then
+// periods falling by 6 % a cycle from 3.0 ns, through a line of the given
 // delay whose pulses are lost from the given cycle on (none when negative). The receiver's
 // clock keeps every edge unless told to lose one, and ref loses its pulses from cycle ref_lost.
 struct ChirpCase {
@@ -324,19 +325,20 @@ struct ChirpCase {
 
 std::string chirp_record(const ChirpCase& c) {
     std::vector<double> starts;
-    double t = 1e-9, period = 2.8e-9;
-    for (int k = 0; k < 18; ++k) {
+    std::vector<double> highs;
+    double t = 1e-9;
+    for (int k = 0; k < 17; ++k) {
+        double period = k == 0 ? 4.0e-9 : 3.0e-9 * std::pow(0.94, k - 1);
         starts.push_back(t);
+        highs.push_back(k == 0 ? 2.5e-9 : period / 2);
         t += period;
-        period *= 0.94;
     }
     double stop = t + 5e-9;
     auto pulse = [&](double at, int first_lost, double shift) {
         double level = 0;
         for (std::size_t k = 0; k < starts.size(); ++k) {
             if (first_lost >= 0 && static_cast<int>(k) >= first_lost) break;
-            double width = (k + 1 < starts.size() ? starts[k + 1] : stop) - starts[k];
-            level += step(at, starts[k] + shift) - step(at, starts[k] + shift + width / 2);
+            level += step(at, starts[k] + shift) - step(at, starts[k] + shift + highs[k]);
         }
         return level;
     };
@@ -351,8 +353,8 @@ std::string chirp_record(const ChirpCase& c) {
 }
 
 void test_survival() {
-    // periods of the chirp, cycle k lasting 2.8 ns x 0.94^k
-    auto period = [](int k) { return 2.8e-9 * std::pow(0.94, k); };
+    // periods of the chirp, cycle k after the first lasting 3.0 ns x 0.94^(k - 1)
+    auto period = [](int k) { return k == 0 ? 4.0e-9 : 3.0e-9 * std::pow(0.94, k - 1); };
 
     ChirpCase lost;
     lost.lost = 9;
@@ -366,11 +368,17 @@ void test_survival() {
     near(fit::pulse_survival(wave(chirp_record(early)), vdd, 2.1e-9).period, period(3), 2 * ps,
          "an earlier loss gives a longer period");
 
+    ChirpCase second = lost;
+    second.lost = 1;
+    result = fit::pulse_survival(wave(chirp_record(second)), vdd, 2.1e-9);
+    check(result.lost, "a loss at the second pulse is found");
+    near(result.period, period(0), 2 * ps, "a loss at the second pulse leaves the first period");
+
     ChirpCase kept;
     result = fit::pulse_survival(wave(chirp_record(kept)), vdd, 2.1e-9);
     check(!result.lost, "a line that keeps every pulse loses none");
-    near(result.period, period(16), 2 * ps, "the record's shortest whole period when none is lost");
-    check(result.receiver_edges == 18 && result.ref_edges == 18, "every edge counted at ref and the receiver");
+    near(result.period, period(15), 2 * ps, "the record's shortest whole period when none is lost");
+    check(result.receiver_edges == 17 && result.ref_edges == 17, "every edge counted at ref and the receiver");
 
     ChirpCase ref_first = kept;
     ref_first.ref_lost = 12;
@@ -384,7 +392,7 @@ void test_survival() {
            "a first fb edge far from the expected delay");
     ChirpCase slip = kept;
     slip.receiver_slip = true;
-    check(fit::pulse_survival(wave(chirp_record(slip)), vdd, 2.1e-9).receiver_edges < 18,
+    check(fit::pulse_survival(wave(chirp_record(slip)), vdd, 2.1e-9).receiver_edges < 17,
           "a receiver clock that loses pulses counts fewer edges");
     ChirpCase no_fb = kept;
     no_fb.with_fb = false;

@@ -22,17 +22,22 @@ compose vlist values 0.55 1.15
 let levels = length(vlist)
 echo survival_points = $&levels
 
-* The input period falls by 6 % a cycle from 2.8 to 1.0 ns, so one run finds the period at
+* The input period falls by 6 % a cycle from 3.0 to 1.1 ns, so one run finds the period at
 * which the line first loses a pulse. The stop leaves the slowest band's edges time to land.
-let first = 2.8e-9
+* An edge after a long rest crosses the line slower, so the first rising edge, out of the
+* operating point, is about 0.5 ns late in band 7 at ss and its pulse shrinks. The first pulse
+* is therefore held high for 2.5 ns, and the cycles after it are plain.
+let first = 3.0e-9
+let first_high = 2.5e-9
 let ratio = 0.94
-let cycles = 18
+let cycles = 17
 let edge = 80e-12
 let points = 8*cycles + 4
 let wave_p = vector(points)
 let wave_n = vector(points)
 let t = 1e-9
 let tp = first
+let high_time = first_high
 let k = 0
 let i = 2
 let wave_p[0] = 0
@@ -44,20 +49,23 @@ while k < cycles
   let wave_p[i+1] = low
   let wave_p[i+2] = t + edge
   let wave_p[i+3] = high
-  let wave_p[i+4] = t + tp/2
+  let wave_p[i+4] = t + high_time
   let wave_p[i+5] = high
-  let wave_p[i+6] = t + tp/2 + edge
+  let wave_p[i+6] = t + high_time + edge
   let wave_p[i+7] = low
   let wave_n[i] = t
   let wave_n[i+1] = high
   let wave_n[i+2] = t + edge
   let wave_n[i+3] = low
-  let wave_n[i+4] = t + tp/2
+  let wave_n[i+4] = t + high_time
   let wave_n[i+5] = low
-  let wave_n[i+6] = t + tp/2 + edge
+  let wave_n[i+6] = t + high_time + edge
   let wave_n[i+7] = high
-  let t = t + tp
-  let tp = tp*ratio
+  let t = t + high_time + tp/2
+  if k > 0
+    let tp = tp*ratio
+  end
+  let high_time = tp/2
   let k = k + 1
   let i = i + 8
 end

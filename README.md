@@ -63,6 +63,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
 | the same with fifteen pump units | 0.716 / 0.815, 0.810 / 0.923 | 0.721 / 0.857, 0.483 / 0.799 | 0.660 / 0.747, 0.883 / 0.920 |  | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
+| recovery after a band override to 7 at 800 MHz: restored, restart after band 7 (ns) |  | 1, 160 |  | 1 (judged at ss) | recovery, `signoff sim` of the branch's commit `19184c1` with the stimulus of 320 ns |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
@@ -90,6 +91,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
 | logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 656 under `signoff sim` beside other work, not yet in a CI run |
 
 The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
@@ -149,7 +151,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
+The loop deck holds about 1,370 transistors: 1,267 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. The transistor deck's CPU below is for the deck before the fb dividers. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
 ## Registers
 
@@ -165,7 +167,7 @@ The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the l
 | 5 | COUNTS | [3:0] reset count / 2 (reset 8) |
 | 6 | FLAGS | [0] fb_lost; sticky, cleared by writing 1; reset 0 |
 
-`clk_div` comes from `div8` on a small buffer at the receiver's output, so the logic keeps its clock while a slow band swallows the input clock before tap4 (R19 in `doc/design_review.rst`). Two more `div8` in series divide tap8's `tap` output by 64 into `fb_div`, which changes level every 4 `clk_div` cycles while fb runs and enters through a two-flop synchroniser. When `fb_div` stays still for 16 `clk_div` cycles in RESET, SETTLE, DECIDE, LOCKING or TRACK, the logic sets FLAGS.fb_lost and restarts the search from RESET at band 0, whose fastest delay passes every input rate, with the canceller bypassed. From TRACK it goes through STOP, so the output clocks stop two cycles before the line reset, and sets lock_lost. A lock, a harmonic lock and a line that loses a few pulses near its limit keep `fb_div` changing. In DECIDE, `vctl_high` moves to the next faster band even with a good pattern.
+`clk_div` comes from `div8` on a small buffer at the receiver's output, so the logic keeps its clock while a slow band swallows the input clock before tap4 (R19 in `doc/design_review.rst`). The buffer and its dummy delay the receiver's edges into the lead stage by 2.2 ps on line_p and 2.0 ps on line_n, and ref by 2.8 ps, at tt and 800 MHz (development deck on the line bench's circuit, schematic). Two more `div8` in series divide tap8's `tap` output by 64 into `fb_div`, which changes level every 4 `clk_div` cycles while fb runs and enters through a two-flop synchroniser. When `fb_div` stays still for 16 `clk_div` cycles in RESET, SETTLE, DECIDE, LOCKING or TRACK, the logic sets FLAGS.fb_lost and restarts the search from RESET at band 0, whose fastest delay passes every input rate, with the canceller bypassed. From TRACK it goes through STOP, so the output clocks stop two cycles before the line reset, and sets lock_lost. A lock, a harmonic lock and a line that loses a few pulses near its limit keep `fb_div` changing. In DECIDE, `vctl_high` moves to the next faster band even with a good pattern.
 
 A write of CTRL with enable, band_override and relock set leaves IDLE for LOCKING in the written band without resetting the line, so the loop starts from the vctl that was held, for example after the input clock was stopped with CTRL cleared. A relock in a band that cannot hold the period leaves LOCKING on a held window flag or at its timeout of 64 cycles, into the band search. relock without band_override is a plain enable.
 
