@@ -153,6 +153,8 @@ The loop bench also runs the model bench's fit decks at the corner beside the tr
 
 The loop deck holds about 1,370 transistors: 1,267 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. The transistor deck's CPU below is for the deck before the fb dividers. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
+The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the run of `19184c1` under `signoff sim` at ss (schematic), band 7 came at 71.5 ns and fb kept 2 of 120 edges while the pump raised vctl to 1.64 V, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 650 s of CPU.
+
 ## Registers
 
 `dll_ctrl` takes writes through a toggle on `reg_write`, synchronised to `clk_div`, with `reg_addr` and `reg_wdata` held for 4 `clk_div` cycles.
@@ -222,7 +224,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 |---|---|
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
-| `benches/loop/` | the closed-loop bench of sign-off, its stimulus, estimated wire loads and the runner of `make step-cases` |
+| `benches/loop/` | the closed-loop bench of sign-off, its stimulus, estimated wire loads, the recovery bench with its own stimulus and the runner of `make step-cases` |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
 | `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage that the loop bench also runs and whose line fit the pump and interp benches run on a short grid (`doc/model_fit.rst`) |
@@ -232,7 +234,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_step` |
-| `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
+| `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power, pulse survival, recovery) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list and, under `signoff/crossings/`, the configuration of the crossings |
 | `doc/` | design review table, design failure notes, the model's reference, the model fit notes and the recorded step cases |
