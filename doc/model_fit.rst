@@ -55,7 +55,7 @@ Pulse survival
     The line bench's circuit runs one deck a band, with ``vctl`` held at
     0.55 V and then at 1.15 V, two levels of the line's grid. After a first
     pulse 2.5 ns high and 1.5 ns low, the input period falls by 6 % a cycle
-    from 3.0 to 1.1 ns. ``fb``'s k-th rising
+    from 3.0 to 1.0 ns. ``fb``'s k-th rising
     edge belongs to ``ref``'s k-th until a pulse is lost, when ``fb`` falls
     a further period behind. The survival period is the shortest ``ref``
     period whose pulse reached ``fb``, or the shortest of the record where

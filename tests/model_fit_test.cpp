@@ -327,7 +327,7 @@ std::string chirp_record(const ChirpCase& c) {
     std::vector<double> starts;
     std::vector<double> highs;
     double t = 1e-9;
-    for (int k = 0; k < 17; ++k) {
+    for (int k = 0; k < 20; ++k) {
         double period = k == 0 ? 4.0e-9 : 3.0e-9 * std::pow(0.94, k - 1);
         starts.push_back(t);
         highs.push_back(k == 0 ? 2.5e-9 : period / 2);
@@ -377,8 +377,8 @@ void test_survival() {
     ChirpCase kept;
     result = fit::pulse_survival(wave(chirp_record(kept)), vdd, 2.1e-9);
     check(!result.lost, "a line that keeps every pulse loses none");
-    near(result.period, period(15), 2 * ps, "the record's shortest whole period when none is lost");
-    check(result.receiver_edges == 17 && result.ref_edges == 17, "every edge counted at ref and the receiver");
+    near(result.period, period(18), 2 * ps, "the record's shortest whole period when none is lost");
+    check(result.receiver_edges == 20 && result.ref_edges == 20, "every edge counted at ref and the receiver");
 
     ChirpCase ref_first = kept;
     ref_first.ref_lost = 12;
@@ -392,7 +392,7 @@ void test_survival() {
            "a first fb edge far from the expected delay");
     ChirpCase slip = kept;
     slip.receiver_slip = true;
-    check(fit::pulse_survival(wave(chirp_record(slip)), vdd, 2.1e-9).receiver_edges < 17,
+    check(fit::pulse_survival(wave(chirp_record(slip)), vdd, 2.1e-9).receiver_edges < 20,
           "a receiver clock that loses pulses counts fewer edges");
     ChirpCase no_fb = kept;
     no_fb.with_fb = false;

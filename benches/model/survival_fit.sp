@@ -22,7 +22,7 @@ compose vlist values 0.55 1.15
 let levels = length(vlist)
 echo survival_points = $&levels
 
-* The input period falls by 6 % a cycle from 3.0 to 1.1 ns, so one run finds the period at
+* The input period falls by 6 % a cycle from 3.0 to 1.0 ns, so one run finds the period at
 * which the line first loses a pulse. The stop leaves the slowest band's edges time to land.
 * An edge after a long rest crosses the line slower, so the first rising edge, out of the
 * operating point, is about 0.5 ns late in band 7 at ss and its pulse shrinks. The first pulse
@@ -30,7 +30,7 @@ echo survival_points = $&levels
 let first = 3.0e-9
 let first_high = 2.5e-9
 let ratio = 0.94
-let cycles = 17
+let cycles = 20
 let edge = 80e-12
 let points = 8*cycles + 4
 let wave_p = vector(points)
