@@ -67,6 +67,20 @@ Pulse survival
     which is that of a first edge out of the operating point and lies 10 to
     15 % above the delay of a running clock in band 7 at ss.
 
+    Under ``signoff sim`` of the model bench at ``512ce35`` (schematic), band 7
+    passed periods down to 1.93 and 1.26 ns at tt and to 2.17 and 1.71 ns at
+    ss, at 0.55 and 1.15 V, while bands 0 and 1 lost no pulse down to about
+    1.04 ns, the end of the record. The model's limit then agrees with the
+    line where the line was run at 800 MHz with vctl held (R19): at ss band 7
+    sits at 2.66 periods at the line reset level against a ratio of 1.94, and
+    band 4 at 1.0 V at 1.94 against 1.88, where the line dropped 2 of 24
+    edges; at tt band 7 at 0.6 V sits at 2.95 against 1.99. The eight decks
+    took 248 s of ngspice CPU at tt and 187 s at ss, and the whole bench 689
+    and 617 s. Lock time, harmonic locks and lock failures read as in the
+    clean-clone run of ``328b3b8`` before the limit (5.98 and 4.86 us, none
+    and none), and the worst static error 33.99 and 27.41 ps against 33.7
+    and 27.4 ps.
+
 Bias lag
     The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a
     source that steps by 50 mV at 0.60, 0.80 and 1.00 V (at 24, 12 and

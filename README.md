@@ -57,7 +57,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 0.97 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | worst static phase error over the sweep, both canceller states (ps) | 33.7 | 27.4 | 44.0 | ≤ 50 | model |
-| device area of every block (µm²) | 2925 |  |  | reported | model |
+| device area of every block (µm²) | 2936 |  |  | reported | model, `signoff sim` at `512ce35` with the two fb dividers |
 | smallest settled per-cycle gain a inside the margins (largest) | 0.0640 (0.137) | 0.0466 (0.0839) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
 | two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.99 + 0.99 / 0.84 + 0.84 / 0.72 + 0.73 | 1.07 + 1.07 / 0.61 + 1.45 / 0.74 + 1.00 | 0.90 + 0.90 / 0.67 + 0.75 / 0.58 + 0.58 |  | model |
 | canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
