@@ -175,7 +175,7 @@ A write of CTRL with enable, band_override and relock set leaves IDLE for LOCKIN
 
 ## Logic bench
 
-The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement. Their survival periods let a band pass a pulse while its delay is at most 2.3, 1.7 and 1.8 periods (the ss-like figure near the survival decks at ss).
+The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement. Their survival periods let a band pass a pulse while its delay is at most 2.3, 1.7 and 1.8 periods, where the survival decks gave 1.87 to 2.00 at tt and 1.91 to 2.14 at ss in band 7 against the line fit's delay (`doc/model_fit.rst`). The tt set's 2.3 keeps band 7 passing 800 MHz at the line reset level, so that `harmonic_start_aborts` still reaches the harmonic pattern.
 
 The reset test resets `dll_ctrl` at power-up with every input at 0, then again from TRACK with CTRL data on the port, `reg_write` held high and the guard and window inputs unknown. After each reset it checks every output bit and `reg_rdata` at all eight addresses for X or Z (`unknown_outputs`) and against the reset values of the register map (`reset_failures`). A write toggle is taken only when the synchroniser first samples it after the third `clk_div` edge that follows `rst_n`, so a level held through reset writes nothing.
 
