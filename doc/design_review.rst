@@ -345,8 +345,9 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        D exceeds a survival ratio of the period, fitted per band at 0.55 and
        1.15 V by a deck that chirps the input period.
      - The row ``clock_recovery`` (recovery bench at ss, a band override to 7
-       at 800 MHz on the closed transistor loop), the logic bench cases
-       ``swallowed_band_override_800mhz_ss`` and
+       at 800 MHz on the closed transistor loop, 1 with the restart 160 ns
+       after band 7 under ``signoff sim`` at ``19184c1``, schematic), the
+       logic bench cases ``swallowed_band_override_800mhz_ss`` and
        ``swallowed_frequency_step_400_800mhz_ss``, the logic's review cases
        and the model tests.
    * - R20
