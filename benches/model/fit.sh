@@ -95,7 +95,7 @@ fit_line_stage() {
         bench_band_folder "line_b$band" "$band" ".csparam short_grid=1"
         bench_spawn model line_fit.sp line.log "line_b$band"
     done
-    bench_join "$first" && fit_line_collect && fit_survival_collect || return 1
+    bench_join "$first" && fit_line_collect || return 1
     (IFS=,; echo "${bands[*]}") > bands.txt
     cd "$back"
 }
