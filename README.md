@@ -151,6 +151,8 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
+With the logic clock buffer and the two fb dividers, the tt loop bench under `signoff sim` at `823ff4e` (schematic) stayed locked with a static error of 0.38 ps, 8.560 mW, a step overshoot of 0.09 % and a 10 % settling of 30.45 ns against the model's 26.64 ns (12.5 %), and its transistor deck took 1,301 s of CPU.
+
 The loop deck holds about 1,370 transistors: 1,267 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. The transistor deck's CPU below is for the deck before the fb dividers. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
 The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the run of `19184c1` under `signoff sim` at ss (schematic), band 7 came at 71.5 ns and fb kept 2 of 120 edges while the pump raised vctl to 1.64 V, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 650 s of CPU.
