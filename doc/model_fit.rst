@@ -33,6 +33,7 @@ deck                blocks                                           fit keys
 ``guard_fit.sp``    guard with synchronizer input loads              ``guard.early_ps``, ``guard.late_ps``
 ``window_fit.sp``   window with synchronizer input loads             ``window.*``
 ``div8_fit.sp``     div8                                             ``div8.ratio``
+``survival_fit.sp`` rx, delay line, tap buffers, PFD, tap loads      ``line.survival_*``
 =================== ================================================ =====================================================
 
 The area keys do not come from a deck. ``model_fit`` sums the device area of
@@ -49,6 +50,36 @@ Line delay
     (the CMOS tap8) at half the supply. The grid is 0.35, 0.55, 0.70, 0.85,
     1.00, 1.15 and 1.40 V, and the line passes edges at both ends in every
     band at tt, ss and ff.
+
+Pulse survival
+    The line bench's circuit runs one deck a band, with ``vctl`` held at
+    0.55 V and then at 1.15 V, two levels of the line's grid. After a first
+    pulse 2.5 ns high and 1.5 ns low, the input period falls by 6 % a cycle
+    from 3.0 to 1.0 ns. ``fb``'s k-th rising
+    edge belongs to ``ref``'s k-th until a pulse is lost, when ``fb`` falls
+    a further period behind. The survival period is the shortest ``ref``
+    period whose pulse reached ``fb``, or the shortest of the record where
+    none was lost. The first edge's delay must lie within a quarter of the
+    line fit's at that level, so a lost first pulse fails the fit, and the
+    receiver's logic clock must keep every edge that ``ref`` kept. ``ref``
+    itself loses pulses near 1.2 ns in the slowest band at ss, where the
+    record ends. The survival period is read against the line fit's delay,
+    which is that of a first edge out of the operating point and lies 10 to
+    15 % above the delay of a running clock in band 7 at ss.
+
+    Under ``signoff sim`` of the model bench at ``512ce35`` (schematic), band 7
+    passed periods down to 1.93 and 1.26 ns at tt and to 2.17 and 1.71 ns at
+    ss, at 0.55 and 1.15 V, while bands 0 and 1 lost no pulse down to about
+    1.04 ns, the end of the record. The model's limit then agrees with the
+    line where the line was run at 800 MHz with vctl held (R19): at ss band 7
+    sits at 2.66 periods at the line reset level against a ratio of 1.94, and
+    band 4 at 1.0 V at 1.94 against 1.88, where the line dropped 2 of 24
+    edges; at tt band 7 at 0.6 V sits at 2.95 against 1.99. The eight decks
+    took 248 s of ngspice CPU at tt and 187 s at ss, and the whole bench 689
+    and 617 s. Lock time, harmonic locks and lock failures read as in the
+    clean-clone run of ``328b3b8`` before the limit (5.98 and 4.86 us, none
+    and none), and the worst static error 33.99 and 27.41 ps against 33.7
+    and 27.4 ps.
 
 Bias lag
     The line bench's circuit runs at 800 MHz in band 1 with ``vctl`` from a

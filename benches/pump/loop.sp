@@ -37,7 +37,9 @@ varm arm 0 pwl(0 0 {arm_time} 0 {arm_time+100p} {vdd})
 vcancel_en cancel_en 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
 
 * loop
-xrx ck_p ck_n line_p line_n vdd 0 rx
+xrx ck_p ck_n line_p line_n logic_clk vdd 0 rx
+* div8's input and its route
+clogic_clk logic_clk 0 8f
 xline line_p line_n vctl b0 b1 b2 cancel_on_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 ref fb
 + tap_out0 tap_out1 tap_out2 tap_out3 tap_out4 tap_out5 tap_out6 tap_out7 pump_bn pump_bp vdd 0 delay_line

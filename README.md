@@ -14,16 +14,17 @@ Every analog block is a hand-written ngspice subcircuit on the PDK's `nfet_01v8`
                       |    pump --> canceller --> vctl --> window --> vctl_low/high, margin_low/high
                       |              ^ phase 4 from tap3 tap4 tap7   
                       +--> guard <-- tap0..tap8 --> coarse[5:0] early late
-                      +--> div8 (tap4) --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
+ rx --> div8 --> clk_div --> dll_ctrl --> band, line_reset, arm, cancel_en, clk_en, Gray codes
+ tap8 --> div8 --> div8 --> fb_div --^
 ```
 
-Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the canceller and the divider, and two equal clock drivers. Every driver of every tap has a load, so each pre-driver carries the same gates, and the PFD's ref and fb come from the same driver of tap0 and tap8 and carry equal loads whatever the interpolator codes do. The eight tap outputs of the IP, 45° apart, come from clock drivers that no internal block uses. They are sized for the load that every testbench gives them, as it gives `wck` and `dqs`: 30 fF, the input of a `sky130_fd_sc_hd__clkbuf_4` on the load supply and 10 fF of route.
+Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the canceller and the fb divider, and two equal clock drivers. Every driver of every tap has a load, so each pre-driver carries the same gates, and the PFD's ref and fb come from the same driver of tap0 and tap8 and carry equal loads whatever the interpolator codes do. The eight tap outputs of the IP, 45° apart, come from clock drivers that no internal block uses. They are sized for the load that every testbench gives them, as it gives `wck` and `dqs`: 30 fF, the input of a `sky130_fd_sc_hd__clkbuf_4` on the load supply and 10 fF of route.
 
 | tap buffer | `tap` | `clock_a` | `clock_b` |
 |---|---|---|---|
 | tap0 | guard clock | `tap_out0` | `ref` |
-| tap1 to tap7 | guard, canceller, divider | `phase1` to `phase7` | `tap_out1` to `tap_out7` |
-| tap8 | guard | `phase8` (the interpolators' phase 0) | `fb` |
+| tap1 to tap7 | guard, canceller | `phase1` to `phase7` | `tap_out1` to `tap_out7` |
+| tap8 | guard, fb divider | `phase8` (the interpolators' phase 0) | `fb` |
 
 ## Results
 
@@ -63,12 +64,13 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 0.97 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | worst static phase error over the sweep, both canceller states (ps) | 33.7 | 27.4 | 44.0 | ≤ 50 | model |
-| device area of every block (µm²) | 2925 |  |  | reported | model |
+| device area of every block (µm²) | 2936 |  |  | reported | model, `signoff sim` at `512ce35` with the two fb dividers |
 | smallest settled per-cycle gain a inside the margins (largest) | 0.0640 (0.137) | 0.0466 (0.0839) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
 | two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.99 + 0.99 / 0.84 + 0.84 / 0.72 + 0.73 | 1.07 + 1.07 / 0.61 + 1.45 / 0.74 + 1.00 | 0.90 + 0.90 / 0.67 + 0.75 / 0.58 + 0.58 |  | model |
 | canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
 | the same with fifteen pump units | 0.716 / 0.815, 0.810 / 0.923 | 0.721 / 0.857, 0.483 / 0.799 | 0.660 / 0.747, 0.883 / 0.920 |  | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
+| recovery after a band override to 7 at 800 MHz: restored, restart after band 7 (ns) |  | 1, 160 |  | 1 (judged at ss) | recovery, `signoff sim` of the branch's commit `19184c1` with the stimulus of 320 ns |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
@@ -95,7 +97,8 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
-| logic | Icarus reset test of `dll_ctrl`, then twelve self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+| logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
+| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 656 under `signoff sim` beside other work, not yet in a CI run |
 
 The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
@@ -155,7 +158,11 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,370 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
+With the logic clock buffer and the two fb dividers, the tt loop bench under `signoff sim` at `823ff4e` (schematic) stayed locked with a static error of 0.38 ps, 8.560 mW, a step overshoot of 0.09 % and a 10 % settling of 30.45 ns against the model's 26.64 ns (12.5 %), and its transistor deck took 1,301 s of CPU.
+
+The loop deck holds about 1,450 transistors: 1,267 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. The transistor deck's CPU below is for the deck before the fb dividers. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
+
+The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the run of `19184c1` under `signoff sim` at ss (schematic), band 7 came at 71.5 ns and fb kept 2 of 120 edges while the pump raised vctl to 1.64 V, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 650 s of CPU.
 
 ## Registers
 
@@ -169,16 +176,19 @@ The loop deck holds about 1,370 transistors: 1,187 in `strobe_dll` (408 in the l
 | 3 | STATUS | [0] locked, [1] lock_lost, [2] harmonic, [3] cal_fail, [4] canceller_on, [7:5] band; bits 1 and 2 sticky, cleared by writing 1 |
 | 4 | TIMING | [3:0] settle count / 4 (reset 8), [7:4] lock count − 1 (reset 15) |
 | 5 | COUNTS | [3:0] reset count / 2 (reset 8) |
+| 6 | FLAGS | [0] fb_lost; sticky, cleared by writing 1; reset 0 |
+
+`clk_div` comes from `div8` on a small buffer at the receiver's output, so the logic keeps its clock while a slow band swallows the input clock before tap4 (R19 in `doc/design_review.rst`). The buffer and its dummy delay the receiver's edges into the lead stage by 2.2 ps on line_p and 2.0 ps on line_n, and ref by 2.8 ps, at tt and 800 MHz (development deck on the line bench's circuit, schematic). Two more `div8` in series divide tap8's `tap` output by 64 into `fb_div`, which changes level every 4 `clk_div` cycles while fb runs and enters through a two-flop synchroniser. When `fb_div` stays still for 16 `clk_div` cycles in RESET, SETTLE, DECIDE, LOCKING or TRACK, the logic sets FLAGS.fb_lost and restarts the search from RESET at band 0, whose fastest delay passes every input rate, with the canceller bypassed. From TRACK it goes through STOP, so the output clocks stop two cycles before the line reset, and sets lock_lost. A lock, a harmonic lock and a line that loses a few pulses near its limit keep `fb_div` changing. In DECIDE, `vctl_high` moves to the next faster band even with a good pattern.
 
 A write of CTRL with enable, band_override and relock set leaves IDLE for LOCKING in the written band without resetting the line, so the loop starts from the vctl that was held, for example after the input clock was stopped with CTRL cleared. A relock in a band that cannot hold the period leaves LOCKING on a held window flag or at its timeout of 64 cycles, into the band search. relock without band_override is a plain enable.
 
 ## Logic bench
 
-The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement.
+The logic bench (`benches/logic/logic.sh`) runs the Icarus reset test `tests/logic/reset_test.sv` and then `build/bin/logic_bench`, which closes the logic's loops around the event model of `model/loop.hpp` on the hand-made parameter sets in `tests/cases/`. `fit_ss_like.txt` and `fit_ff_like.txt` are made from `fit_tt.txt` by scaling its line delays, pump currents and window levels, and none of the three is a measurement. Their survival periods let a band pass a pulse while its delay is at most 2.3, 1.7 and 1.8 periods, where the survival decks gave 1.87 to 2.00 at tt and 1.91 to 2.14 at ss in band 7 against the line fit's delay (`doc/model_fit.rst`). The tt set's 2.3 keeps band 7 passing 800 MHz at the line reset level, so that `harmonic_start_aborts` still reaches the harmonic pattern.
 
 The reset test resets `dll_ctrl` at power-up with every input at 0, then again from TRACK with CTRL data on the port, `reg_write` held high and the guard and window inputs unknown. After each reset it checks every output bit and `reg_rdata` at all eight addresses for X or Z (`unknown_outputs`) and against the reset values of the register map (`reset_failures`). A write toggle is taken only when the synchroniser first samples it after the third `clk_div` edge that follows `rst_n`, so a level held through reset writes nothing.
 
-Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` cycle of every case the bench also checks that:
+Each case prints its name and pass or MISS, with the reasons, on stderr. `failures` is the count of missed cases plus `reset_failures`. On every `clk_div` edge of every case, whether or not fb edges arrive, the bench also checks that:
 
 - `clk_en` is high only while `locked` is high, and `locked` and `cal_fail` are never high together,
 - `line_reset` never rises and the band never changes less than two `clk_div` cycles after `clk_en` falls,
@@ -199,6 +209,8 @@ A lock counts when it holds for 512 input cycles with the mean error of the last
 | no_calibration_1500mhz | typical set, only 2T fits in band 0; must end in `cal_fail`, never locked | pass |
 | loss_of_lock_relock | typical set, 800 MHz, line made 20 % faster and held; lock lost, relock in a slower band, lock_lost set | pass |
 | held_vctl_relock | typical set, 800 MHz, locked, CTRL cleared and vctl moved 50 mV; a relock at the band it held must lock within 16 `clk_div` cycles with no line reset, and a relock written at band 7 must find its band through the search | pass |
+| swallowed_band_override_800mhz_ss | ss-like set, 800 MHz, band_override at band 7, which loses every pulse; must restart at band 0 with the canceller bypassed and fb_lost set, then lock in band 0 to 2, and fb_lost must clear only on a 1 written | pass |
+| swallowed_frequency_step_400_800mhz_ss | ss-like set, locked at 400 MHz in band 3 or slower, input stepped to 800 MHz, where the band loses every pulse; the same restart and lock, with lock_lost set | pass |
 | registers_and_sticky_bits | reset values, write and read back at all addresses, WCODE 0 to 40 and RCODE 16 to 10 stepping in Gray code, lock_lost and harmonic set, held and cleared only by writing 1, cancel_bypass | pass |
 
 The first run of the bench missed two cases, both in the logic, and `doc/design_failures.rst` has the notes. At 1.5 GHz every DECIDE in band 0 saw a harmonic pattern and aborted to band 0 again, so the search never ended in FAIL; a second wrong reading in band 0 in a row now ends in FAIL. After the step to 700 MHz, LOCKING returned to TRACK in band 7 with `vctl` at 1.74 V, beyond `vctl_high`, because LOCKING did not look at the window; it now counts a sample with a window flag as bad and moves the band when a flag is held for eight cycles, as TRACK does.
@@ -221,7 +233,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 |---|---|
 | `spice/` | one subcircuit a file: the eleven leaf blocks, `delay_line` and the top level `strobe_dll` |
 | `rtl/dll_ctrl.sv` | control logic |
-| `benches/loop/` | the closed-loop bench of sign-off, its stimulus, estimated wire loads and the runner of `make step-cases` |
+| `benches/loop/` | the closed-loop bench of sign-off, its stimulus, estimated wire loads, the recovery bench with its own stimulus and the runner of `make step-cases` |
 | `benches/logic/` | the logic bench: its script and the cases around the model |
 | `benches/line/`, `benches/interp/`, `benches/pump/` | the line, interpolator and pump benches of sign-off |
 | `benches/model/` | the model bench's script, its fit decks, one a leaf block or group, and the fit stage that the loop bench also runs and whose line fit the pump and interp benches run on a short grid (`doc/model_fit.rst`) |
@@ -231,7 +243,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 | `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
 | `benches/dev/` | the behavioural loop deck |
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_step` |
-| `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power) |
+| `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power, pulse survival, recovery) |
 | `tests/` | tests of the measurement code and the model, the logic's review cases and reset test (`tests/logic/`), hand-made parameter sets of the model (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list and, under `signoff/crossings/`, the configuration of the crossings |
 | `doc/` | design review table, design failure notes, the model's reference, the model fit notes and the recorded step cases |
