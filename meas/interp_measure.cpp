@@ -16,12 +16,22 @@ namespace interp {
 using meas::MeasureError;
 
 constexpr int codes = 64;
+constexpr int taps = 8;
+constexpr int pairs = 8;
 
-// edges inside this many periods after a code change belong to the step
+// edges inside this many periods after a code change belong to the step, unless the schedule says
 constexpr double step_cycles = 3;
 
 struct Hold {
     double start = 0;
+    int write_code = 0;
+    int strobe_code = 0;
+};
+
+// a window with both codes held in which the phase outputs were written
+struct PhaseWindow {
+    double start = 0;
+    double stop = 0;
     int write_code = 0;
     int strobe_code = 0;
 };
@@ -33,8 +43,10 @@ struct Schedule {
     double origin = 0;
     double enable = -1;
     double stop = -1;
+    double settle = step_cycles;
     std::vector<Hold> holds;
     std::vector<std::pair<double, double>> disabled;
+    std::vector<PhaseWindow> phases;
 };
 
 double field_number(std::istringstream& row, const std::string& where) {
@@ -76,6 +88,18 @@ Schedule parse_schedule(std::istream& in, const std::string& origin) {
         else if (key == "origin") schedule.origin = field_number(row, where);
         else if (key == "enable") schedule.enable = field_number(row, where);
         else if (key == "stop") schedule.stop = field_number(row, where);
+        else if (key == "settle") {
+            schedule.settle = field_number(row, where);
+            if (schedule.settle < 1 || schedule.settle > 16) throw MeasureError(where + ": settle out of range");
+        } else if (key == "phases") {
+            PhaseWindow window;
+            window.start = field_number(row, where);
+            window.stop = field_number(row, where);
+            window.write_code = field_code(row, where);
+            window.strobe_code = field_code(row, where);
+            if (window.stop <= window.start) throw MeasureError(where + ": empty phase window");
+            schedule.phases.push_back(window);
+        }
         else if (key == "hold") {
             Hold hold;
             hold.start = field_number(row, where);
@@ -175,7 +199,7 @@ double duty_in(const Edges& edges, double start, double stop, double period) {
 
 std::vector<Settled> settle_holds(const Edges& edges, const Schedule& schedule) {
     std::vector<Settled> result;
-    double settle = step_cycles * schedule.period;
+    double settle = schedule.settle * schedule.period;
     for (std::size_t m = 0; m < schedule.holds.size(); ++m) {
         double start = schedule.holds[m].start + settle;
         double stop = hold_end(schedule, m);
@@ -256,7 +280,7 @@ double displacement(const std::vector<double>& times, const std::vector<double>&
                     const std::vector<double>& settled_new, const std::vector<double>& step_start,
                     const Schedule& schedule) {
     double worst = 0;
-    double window = step_cycles * schedule.period;
+    double window = schedule.settle * schedule.period;
     for (std::size_t m = 0; m < step_start.size(); ++m) {
         double old_phase = settled_old[m];
         double new_phase = wrap_near(settled_new[m], old_phase, schedule.period);
@@ -294,6 +318,74 @@ Displacement step_displacement(const Edges& edges, const std::vector<Settled>& s
             displacement(edges.falling, fall_old, fall_new, start, schedule), static_cast<int>(start.size())};
 }
 
+// Largest move of one output's settled edges over the steps of the other output's code alone,
+// and which pair boundaries those steps crossed; boundary k lies between codes 8k - 1 and 8k,
+// and boundary 0 between 63 and 0.
+struct Crosstalk {
+    double shift = 0;
+    int steps = 0;
+    std::vector<bool> crossed = std::vector<bool>(pairs, false);
+};
+
+void other_code_steps(Crosstalk& result, const std::vector<Settled>& settled, const Schedule& schedule,
+                      bool strobe) {
+    for (std::size_t m = 1; m < schedule.holds.size(); ++m) {
+        const auto& before = schedule.holds[m - 1];
+        const auto& after = schedule.holds[m];
+        if (hold_end(schedule, m - 1) < after.start) continue;
+        int own_before = strobe ? before.strobe_code : before.write_code;
+        int own_after = strobe ? after.strobe_code : after.write_code;
+        int other_before = strobe ? before.write_code : before.strobe_code;
+        int other_after = strobe ? after.write_code : after.strobe_code;
+        if (own_before != own_after || other_before == other_after) continue;
+        double rise = wrap_near(settled[m].rise - settled[m - 1].rise, 0, schedule.period);
+        double fall = wrap_near(settled[m].fall - settled[m - 1].fall, 0, schedule.period);
+        result.shift = std::max({result.shift, std::fabs(rise), std::fabs(fall)});
+        ++result.steps;
+        int upper = other_after == (other_before + 1) % codes   ? other_after
+                    : other_before == (other_after + 1) % codes ? other_before
+                                                                 : -1;
+        if (upper >= 0 && upper % 8 == 0) result.crossed[upper / 8] = true;
+    }
+}
+
+struct PhaseSpacing {
+    int write_code = 0;
+    int strobe_code = 0;
+    double error_pct = 0;
+    std::vector<double> phase;  // phase8 (tap 0 of the interpolators) first, then phase1 to phase7
+};
+
+// spacing of the eight phase outputs in each window of a piece, against T/8
+std::vector<PhaseSpacing> phase_spacing(const meas::Waveform& wave, const Schedule& schedule, double vdd) {
+    std::vector<PhaseSpacing> result;
+    double eighth = schedule.period / taps;
+    for (const auto& window : schedule.phases) {
+        PhaseSpacing spacing;
+        spacing.write_code = window.write_code;
+        spacing.strobe_code = window.strobe_code;
+        for (int k = 0; k < taps; ++k) {
+            std::string name = "phase" + std::to_string(k == 0 ? taps : k);
+            auto rising = meas::crossings(wave.time(), wave.column(name), vdd / 2, meas::Edge::rising);
+            spacing.phase.push_back(settled_phase(rising, window.start, window.stop, schedule));
+        }
+        for (int k = 0; k < taps; ++k) {
+            double gap = spacing.phase[(k + 1) % taps] - spacing.phase[k];
+            gap = wrap_near(gap, eighth, schedule.period);
+            spacing.error_pct = std::max(spacing.error_pct, std::fabs(gap - eighth) / eighth * 100);
+        }
+        result.push_back(spacing);
+    }
+    return result;
+}
+
+// largest move of one phase output between two windows
+double phase_shift(const PhaseSpacing& a, const PhaseSpacing& b, double period) {
+    double worst = 0;
+    for (int k = 0; k < taps; ++k) worst = std::max(worst, std::fabs(wrap_near(a.phase[k] - b.phase[k], 0, period)));
+    return worst;
+}
+
 // complete high and low pulses inside [start, stop] shorter than the limit
 int short_pulses(const Edges& edges, double start, double stop, double limit) {
     std::vector<std::pair<double, int>> transitions;
@@ -324,6 +416,9 @@ struct Figures {
     Displacement displacement;
     double strobe_duty_error = 0;
     double power = -1;
+    Crosstalk strobe_on_write;
+    Crosstalk write_on_strobe;
+    std::vector<PhaseSpacing> spacing;
 };
 
 struct Piece {
@@ -376,6 +471,7 @@ Figures measure_pieces(const std::vector<Piece>& pieces, double vdd) {
             auto settled = settle_holds(edges, schedule);
             for (std::size_t m = 0; m < settled.size(); ++m)
                 held.push_back({strobe ? schedule.holds[m].strobe_code : schedule.holds[m].write_code, settled[m].rise});
+            other_code_steps(strobe ? figures.strobe_on_write : figures.write_on_strobe, settled, schedule, strobe);
             auto moved = step_displacement(edges, settled, schedule);
             figures.displacement.rise = std::max(figures.displacement.rise, moved.rise);
             figures.displacement.fall = std::max(figures.displacement.fall, moved.fall);
@@ -393,6 +489,8 @@ Figures measure_pieces(const std::vector<Piece>& pieces, double vdd) {
         }
     }
     if (steps == 0) throw MeasureError("no code step in the schedules");
+    for (const Piece* piece : order)
+        for (auto& spacing : phase_spacing(piece->wave, piece->schedule, vdd)) figures.spacing.push_back(spacing);
 
     // time average over the holds of every piece
     double energy = 0;
@@ -440,11 +538,22 @@ int main(int argc, char** argv) {
         auto fast = interp::measure_pieces(rates.begin()->second, vdd);
         auto slow = interp::measure_pieces(rates.rbegin()->second, vdd);
         if (fast.inl < 0) throw meas::MeasureError("the fast run does not hold all 64 codes on both outputs");
+        if (slow.inl < 0) throw meas::MeasureError("the slow run does not hold all 64 codes on both outputs");
+        for (int k = 0; k < interp::pairs; ++k)
+            if (!fast.strobe_on_write.crossed[k])
+                throw meas::MeasureError("the fast run does not step the write code alone across pair boundary " +
+                                         std::to_string(k));
+        if (fast.write_on_strobe.steps == 0)
+            throw meas::MeasureError("the fast run does not step the strobe code alone");
+        if (fast.spacing.size() != 2 || !slow.spacing.empty())
+            throw meas::MeasureError("the fast run must hold two phase windows and the slow run none");
 
         double worst = std::max({fast.displacement.rise, fast.displacement.fall, slow.displacement.rise,
                                  slow.displacement.fall});
         std::printf("inl_steps = %.3f\n", fast.inl);
         std::printf("dnl_steps = %.3f\n", fast.dnl);
+        std::printf("inl_400mhz_steps = %.3f\n", slow.inl);
+        std::printf("dnl_400mhz_steps = %.3f\n", slow.dnl);
         std::printf("glitches = %d\n", fast.glitches + slow.glitches);
         std::printf("pulses_while_disabled = %d\n", fast.stray + slow.stray);
         std::printf("edge_displacement_ps = %.3f\n", worst * 1e12);
@@ -452,6 +561,16 @@ int main(int argc, char** argv) {
         std::printf("edge_displacement_fall_800_ps = %.3f\n", fast.displacement.fall * 1e12);
         std::printf("edge_displacement_rise_400_ps = %.3f\n", slow.displacement.rise * 1e12);
         std::printf("edge_displacement_fall_400_ps = %.3f\n", slow.displacement.fall * 1e12);
+        std::printf("dqs_shift_on_wcode_ps = %.3f\n", fast.strobe_on_write.shift * 1e12);
+        std::printf("wck_shift_on_rcode_ps = %.3f\n", fast.write_on_strobe.shift * 1e12);
+        for (const auto& spacing : fast.spacing) {
+            std::string codes = spacing.write_code == spacing.strobe_code
+                                    ? std::to_string(spacing.write_code)
+                                    : std::to_string(spacing.write_code) + "_" + std::to_string(spacing.strobe_code);
+            std::printf("phase_spacing_error_code%s_pct = %.3f\n", codes.c_str(), spacing.error_pct);
+        }
+        std::printf("phase_shift_by_code_ps = %.3f\n",
+                    interp::phase_shift(fast.spacing[0], fast.spacing[1], rates.begin()->first) * 1e12);
         std::printf("duty_error_pct = %.3f\n", fast.strobe_duty_error);
         std::printf("duty_error_400_pct = %.3f\n", slow.strobe_duty_error);
         std::printf("interp_power_mw = %.4f\n", fast.power * 1e3);

@@ -27,8 +27,13 @@ struct Synthetic {
     int first_write = 0;
     int first_strobe = 63;
     int steps = 63;
+    bool split_pairs = false;                // the write code steps alone into each new pair
+    bool wrap = false;                       // and at last from its last code to the next
+    int settle = 3;                          // settle cycles, written to the schedule when not 3
     double high = 0.5;                       // duty of both outputs
     std::map<int, double> write_error;       // extra phase of the write clock at a code
+    std::map<int, double> strobe_by_pair;    // extra phase of the strobe while the write code is in a pair
+    std::vector<std::vector<double>> tap_error;  // phase windows after the holds, extra phase of each tap
     double write_shift = 0;                  // extra shift past the new code on each step cycle
     double strobe_shift = 0;
     double runt_at = -1;                     // a 100 ps low pulse cut into the read strobe
@@ -36,13 +41,44 @@ struct Synthetic {
     int piece = 1;
     int pieces = 1;
 
+    // kept with the fields it was made from, since a copy may change them
+    mutable std::vector<int> made_from;
+    mutable std::vector<std::pair<int, int>> made;
+
+    const std::vector<std::pair<int, int>>& codes() const {
+        std::vector<int> key = {first_write, first_strobe, steps, split_pairs, wrap};
+        if (key == made_from) return made;
+        std::vector<std::pair<int, int>> result = {{first_write, first_strobe}};
+        int write = first_write;
+        int strobe = first_strobe;
+        for (int m = 1; m <= steps; ++m) {
+            if (split_pairs && (write + 1) % 8 == 0) result.push_back({write + 1, strobe});
+            result.push_back({++write, --strobe});
+        }
+        if (wrap) result.push_back({(write + 1) % 64, strobe});
+        made = result;
+        made_from = key;
+        return made;
+    }
+    int holds() const { return static_cast<int>(codes().size()); }
     double hold_start(int m) const { return origin + (4 + hold * m) * period; }
-    double stop() const { return hold_start(steps + 1); }
+    double holds_end() const { return hold_start(holds()); }
+    double window_start(std::size_t n) const { return holds_end() + (1 + 6 * n) * period; }
+    double stop() const { return holds_end() + 6 * tap_error.size() * period; }
 
     double phase_of(int m, bool strobe) const {
-        int code = strobe ? first_strobe - m : first_write + m;
-        double phase = origin + base + code * period / 64;
-        if (!strobe && write_error.count(code)) phase += write_error.at(code);
+        const auto& code = codes()[m];
+        double phase = origin + base + (strobe ? code.second : code.first) * period / 64;
+        if (!strobe && write_error.count(code.first)) phase += write_error.at(code.first);
+        if (strobe && strobe_by_pair.count(code.first / 8)) phase += strobe_by_pair.at(code.first / 8);
+        return phase;
+    }
+
+    // tap k (column phase8 for tap 0) at k/8 of a period, shifted inside the phase windows
+    double tap_phase(int k, double t) const {
+        double phase = origin + 200 * ps + k * period / 8;
+        for (std::size_t n = 0; n < tap_error.size(); ++n)
+            if (t >= window_start(n) - period && t < window_start(n) + 5 * period) phase += tap_error[n][k];
         return phase;
     }
 
@@ -58,15 +94,20 @@ struct Synthetic {
         std::ostringstream out;
         out.precision(12);
         out << "piece " << piece << " " << pieces << "\nperiod " << period << "\norigin " << origin << "\nenable " << hold_start(0) << "\n";
-        for (int m = 0; m <= steps; ++m)
-            out << "hold " << hold_start(m) << " " << first_write + m << " " << first_strobe - m << "\n";
+        if (settle != 3) out << "settle " << settle << "\n";
+        const auto& list = codes();
+        for (std::size_t m = 0; m < list.size(); ++m)
+            out << "hold " << hold_start(m) << " " << list[m].first << " " << list[m].second << "\n";
+        for (std::size_t n = 0; n < tap_error.size(); ++n)
+            out << "phases " << window_start(n) << " " << window_start(n) + 4 * period << " " << 16 * n << " " << 16 * n
+                << "\n";
         out << "stop " << stop() << "\n";
         return out.str();
     }
 
     int hold_at(double t, bool strobe) const {
         int m = 0;
-        while (m < steps && t >= switch_time(m + 1, strobe)) ++m;
+        while (m + 1 < holds() && t >= switch_time(m + 1, strobe)) ++m;
         return m;
     }
 
@@ -93,9 +134,16 @@ struct Synthetic {
     std::string waveform() const {
         std::ostringstream out;
         out.precision(12);
-        out << "time wck dqs pint\n";
-        for (double t = 0; t < stop(); t += 2.5 * ps)
-            out << t << " " << output(t, false) << " " << output(t, true) << " " << power << "\n";
+        out << "time wck dqs pint";
+        if (!tap_error.empty())
+            for (int k = 1; k <= 8; ++k) out << " phase" << k;
+        out << "\n";
+        for (double t = 0; t < stop(); t += 2.5 * ps) {
+            out << t << " " << output(t, false) << " " << output(t, true) << " " << power;
+            if (!tap_error.empty())
+                for (int k = 1; k <= 8; ++k) out << " " << level(t, tap_phase(k % 8, t));
+            out << "\n";
+        }
         return out.str();
     }
 
@@ -121,6 +169,10 @@ std::vector<Synthetic> split(const Synthetic& whole, const std::vector<int>& ste
         piece.steps = steps[n];
         piece.piece = static_cast<int>(n) + 1;
         piece.pieces = static_cast<int>(steps.size());
+        if (n + 1 < steps.size()) {
+            piece.wrap = false;
+            piece.tap_error.clear();
+        }
         done += steps[n];
         result.push_back(piece);
     }
@@ -143,6 +195,12 @@ void test_schedule() {
     check(good.piece == 2 && good.pieces == 3, "piece number read");
     auto single = schedule_from("piece 1 1\nperiod 1.25e-9\norigin 0\nenable 1e-9\nhold 1e-9 63 0\nstop 3e-9\n");
     check(single.holds.size() == 1, "a piece may hold one code");
+    near(single.settle, 3, 0, "three settle cycles unless the schedule says");
+    auto windows = schedule_from("piece 1 1\nperiod 1.25e-9\nenable 1e-9\nsettle 2\nhold 1e-9 0 0\n"
+                                 "phases 2e-9 3e-9 0 0\nphases 4e-9 5e-9 16 17\nstop 6e-9\n");
+    near(windows.settle, 2, 0, "settle cycles read");
+    check(windows.phases.size() == 2 && windows.phases[1].write_code == 16 && windows.phases[1].strobe_code == 17,
+          "phase windows read with their codes");
 
     const std::vector<std::pair<std::string, std::string>> bad = {
         {"period 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\n", "a schedule without a piece number fails"},
@@ -156,6 +214,12 @@ void test_schedule() {
         {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nhold 2e-9 1 1\nstop 3e-9\nband 2\n", "an unknown key fails"},
         {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0 7\nhold 2e-9 1 1\nstop 3e-9\n", "a trailing field fails"},
         {"", "an empty schedule fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nsettle 0\nhold 1e-9 0 0\nstop 3e-9\n", "no settle cycle fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nsettle x\nhold 1e-9 0 0\nstop 3e-9\n", "a garbled settle fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nphases 3e-9 2e-9 0 0\nstop 3e-9\n",
+         "an empty phase window fails"},
+        {"piece 1 1\nperiod 1.25e-9\nenable 1e-9\nhold 1e-9 0 0\nphases 2e-9 3e-9 0\nstop 3e-9\n",
+         "a phase window without its strobe code fails"},
     };
     for (const auto& [text, what] : bad) throws([&] { schedule_from(text); }, what);
 }
@@ -275,6 +339,79 @@ void test_synthetic_run() {
            "a waveform without the strobe column fails");
 }
 
+void test_other_code() {
+    // the strobe moves 5 ps while the write code is in pair 3 and -8 ps in pair 5, in both orders
+    for (int order = 0; order < 2; ++order) {
+        Synthetic coupled;
+        coupled.split_pairs = true;
+        coupled.wrap = true;
+        coupled.strobe_by_pair[3] = (order ? -8 : 5) * ps;
+        coupled.strobe_by_pair[5] = (order ? 5 : -8) * ps;
+        auto figures = coupled.measure();
+        near(figures.strobe_on_write.shift / ps, 8, 0.1, "the strobe's largest move on a write step, order " +
+                                                             std::to_string(order));
+        check(figures.strobe_on_write.steps == 8, "eight write steps alone, order " + std::to_string(order));
+        check(std::all_of(figures.strobe_on_write.crossed.begin(), figures.strobe_on_write.crossed.end(),
+                          [](bool c) { return c; }),
+              "the write steps alone cross every pair boundary, 63 to 0 included");
+        near(figures.write_on_strobe.shift / ps, 0, 0.1, "the write clock stays on the strobe steps alone");
+        check(figures.write_on_strobe.steps == 7, "seven strobe steps alone");
+    }
+
+    Synthetic plain;
+    auto figures = plain.measure();
+    check(figures.strobe_on_write.steps == 0 && !figures.strobe_on_write.crossed[0],
+          "steps of both codes are no step of one alone");
+
+    // two settle cycles with four-cycle holds read the same ramp
+    Synthetic short_holds;
+    short_holds.hold = 4;
+    short_holds.settle = 2;
+    short_holds.write_error[20] = 10 * ps;
+    near(short_holds.measure().inl, 10.0 / 19.53125 - 10.0 / 19.53125 / 64, 0.02, "a bend reads with two settle cycles");
+}
+
+void test_phase_spacing() {
+    // tap 0 10 ps late at the first codes and tap 2 4 ps early at the second, in both orders
+    for (int order = 0; order < 2; ++order) {
+        Synthetic loaded;
+        loaded.steps = 4;
+        loaded.tap_error = {std::vector<double>(8, 0), std::vector<double>(8, 0)};
+        loaded.tap_error[order][0] = 10 * ps;
+        loaded.tap_error[1 - order][2] = -4 * ps;
+        auto run = loaded.read();
+        auto spacing = interp::phase_spacing(run.wave, run.schedule, vdd);
+        check(spacing.size() == 2 && spacing[1].write_code == 16, "two windows with their codes, order " + std::to_string(order));
+        near(spacing[order].error_pct, 10 / 156.25 * 100, 0.05, "a tap 10 ps late reads in % of T/8");
+        near(spacing[1 - order].error_pct, 4 / 156.25 * 100, 0.05, "a tap 4 ps early reads in % of T/8");
+        near(interp::phase_shift(spacing[0], spacing[1], period) / ps, 10, 0.05,
+             "the largest move of one tap between the windows, order " + std::to_string(order));
+    }
+
+    // phase1 and phase2 written in each other's place give gaps of two eighths and minus one
+    Synthetic swapped;
+    swapped.steps = 4;
+    swapped.tap_error = {std::vector<double>(8, 0), std::vector<double>(8, 0)};
+    std::string text = swapped.waveform();
+    auto header_end = text.find('\n');
+    std::string header = text.substr(0, header_end);
+    header.replace(header.find("phase1"), 6, "phaseX");
+    header.replace(header.find("phase2"), 6, "phase1");
+    header.replace(header.find("phaseX"), 6, "phase2");
+    std::istringstream swapped_text(header + text.substr(header_end));
+    auto wave = meas::Waveform::parse(swapped_text, "swapped");
+    auto spacing = interp::phase_spacing(wave, schedule_from(swapped.schedule()), vdd);
+    near(spacing[0].error_pct, 200, 0.1, "swapped phase outputs read as a gap of minus one eighth");
+
+    Synthetic missing;
+    missing.steps = 4;
+    std::string schedule = missing.schedule();
+    schedule.insert(schedule.find("stop"), "phases 1e-8 2e-8 0 0\n");
+    auto run = missing.read();
+    throws([&] { interp::phase_spacing(run.wave, schedule_from(schedule), vdd); },
+           "a phase window without phase outputs in the waveform fails");
+}
+
 void same_figures(const interp::Figures& a, const interp::Figures& b, double tolerance, const std::string& what) {
     near(a.inl, b.inl, tolerance, what + ": integral error");
     near(a.dnl, b.dnl, tolerance, what + ": differential error");
@@ -360,12 +497,14 @@ int run(const std::string& command) { return std::system((command + " > /dev/nul
 
 void test_command(const std::string& binary, const std::string& folder) {
     Synthetic fast;
+    fast.split_pairs = true;
+    fast.wrap = true;
+    fast.tap_error = {std::vector<double>(8, 0), std::vector<double>(8, 0)};
+    fast.tap_error[0][0] = 3 * ps;
     Synthetic slow;
     slow.period = 2.5e-9;
     slow.base = 600 * ps;
-    slow.first_write = 12;
-    slow.first_strobe = 36;
-    slow.steps = 24;
+    slow.write_error[40] = 39.0625 * ps;
     auto write = [&](const std::string& name, const std::string& text) {
         std::ofstream(folder + "/" + name) << text;
         return folder + "/" + name;
@@ -377,7 +516,7 @@ void test_command(const std::string& binary, const std::string& folder) {
     auto fast_split = split(fast, {16, 16, 16, 15, 0});
     for (std::size_t n = 0; n < fast_split.size(); ++n)
         fast_pieces.push_back(write_run("interp_fast_" + std::to_string(n + 1), fast_split[n]));
-    auto slow_split = split(slow, {12, 12});
+    auto slow_split = split(slow, {32, 31});
     for (std::size_t n = 0; n < slow_split.size(); ++n)
         slow_pieces.push_back(write_run("interp_slow_" + std::to_string(n + 1), slow_split[n]));
     auto join = [](const std::vector<std::string>& parts) {
@@ -402,6 +541,13 @@ void test_command(const std::string& binary, const std::string& folder) {
     check(figures.find("inl_steps = 0.0") != std::string::npos, "the command prints inl_steps");
     check(figures.find("glitches = 0\n") != std::string::npos, "the command prints glitches");
     check(figures.find("interp_power_mw = 1.2000\n") != std::string::npos, "the command prints the power");
+    check(figures.find("inl_400mhz_steps = 0.98") != std::string::npos, "the command prints the slow run's inl");
+    check(figures.find("dnl_400mhz_steps = 1.000\n") != std::string::npos, "the command prints the slow run's dnl");
+    check(figures.find("dqs_shift_on_wcode_ps = 0.0") != std::string::npos, "the command prints the strobe's shift");
+    check(figures.find("phase_spacing_error_code0_pct = 1.920\n") != std::string::npos &&
+              figures.find("phase_spacing_error_code16_pct = 0.000\n") != std::string::npos,
+          "the command prints the phase spacing at both settings");
+    check(figures.find("phase_shift_by_code_ps = 3.000\n") != std::string::npos, "the command prints the phase shift");
     check(!figures.empty() && printed(ordered) == figures, "pieces in order print the figures of the whole runs");
     check(!figures.empty() && printed(join(mixed)) == figures, "pieces out of order print the same figures");
 
@@ -429,6 +575,22 @@ void test_command(const std::string& binary, const std::string& folder) {
     half.steps = 31;
     check(run(binary + " 1.8 " + write_run("interp_half", half) + join(slow_pieces)) != 0,
           "a fast run without all 64 codes fails");
+    Synthetic slow_half = slow;
+    slow_half.steps = 40;
+    check(run(binary + " 1.8" + join(fast_pieces) + " " + write_run("interp_slow_half", slow_half)) != 0,
+          "a slow run without all 64 codes fails");
+    Synthetic unwrapped = fast;
+    unwrapped.wrap = false;
+    check(run(binary + " 1.8 " + write_run("interp_unwrapped", unwrapped) + join(slow_pieces)) != 0,
+          "a fast run whose write code never steps alone from 63 to 0 fails");
+    Synthetic unsplit = fast;
+    unsplit.split_pairs = false;
+    check(run(binary + " 1.8 " + write_run("interp_unsplit", unsplit) + join(slow_pieces)) != 0,
+          "a fast run without write steps alone into each pair fails");
+    Synthetic no_phases = fast;
+    no_phases.tap_error.clear();
+    check(run(binary + " 1.8 " + write_run("interp_no_phases", no_phases) + join(slow_pieces)) != 0,
+          "a fast run without the phase windows fails");
 }
 
 }  // namespace
@@ -443,6 +605,8 @@ int main(int argc, char** argv) {
     test_pulses();
     test_displacement();
     test_synthetic_run();
+    test_other_code();
+    test_phase_spacing();
     test_split_run();
     test_command(argv[1], argv[2]);
     return finish("interp_measure_test");
