@@ -16,7 +16,7 @@ stimulus="$root/benches/interp/stimulus.sh"
 plan() {
     case $1 in
         800) echo 1.25e-9 0 63 63 32 ;;
-        400) echo 2.5e-9 16 32 16 16 ;;
+        400) echo 2.5e-9 0 63 63 32 ;;
     esac
 }
 
@@ -52,26 +52,30 @@ for rate in 800 400; do
     [ -n "${vctl[$rate]:-}" ] || { echo "interp bench: no lock point at $rate MHz" >&2; exit 1; }
 done
 
-# The sweep runs in pieces of a few steps, each deck presetting its first code with en low,
-# and the band change and line reset at the last code run as the last piece at 800 MHz.
+# The sweep runs in pieces of a few steps, each deck presetting its first code with en low. The
+# code lands up to about 1.4 periods after a step at 800 MHz and 1.2 at 400 MHz, so the
+# measurement skips two and one and a half periods and reads two settled edges after them. At
+# 800 MHz the write code steps alone where it enters a new tap pair and at last from 63 to 0, so
+# the strobe shows what the write code's pair change does to it, and the last piece goes on to
+# the phase outputs at two code settings, the band change and the line reset with en low.
 folders=()
 for rate in 800 400; do
     read -r period write strobe steps per_deck < <(plan "$rate")
     decks=$(((steps + per_deck - 1) / per_deck))
-    [ "$rate" = 800 ] && decks=$((decks + 1))
     for ((piece = 1; piece <= decks; piece++)); do
         first=$(((piece - 1) * per_deck))
         count=$((steps - first < per_deck ? steps - first : per_deck))
-        events=()
-        if [ "$first" -ge "$steps" ]; then
-            first=$steps
-            count=0
-            events=(--events)
+        options=(--spacing 3.5 --settle 1.5)
+        launched=$first
+        if [ "$rate" = 800 ]; then
+            options=(--spacing 4 --settle 2 --split)
+            launched=$((first + first / 8))
+            [ "$piece" -lt "$decks" ] || options+=(--wrap --events --phases 0 0 16 16)
         fi
         folder="run_$rate/piece_$piece"
         mkdir -p "$folder"
         bash "$stimulus" --period "$period" --write $((write + first)) --strobe $((strobe - first)) \
-            --steps "$count" --first-step $((first + 1)) "${events[@]}" --lock "${band[$rate]}" "${vctl[$rate]}" \
+            --steps "$count" --first-step $((launched + 1)) "${options[@]}" --lock "${band[$rate]}" "${vctl[$rate]}" \
             --piece "$piece" "$decks" --schedule "$folder/schedule.txt" > "$folder/stimulus.spice"
         bench_spawn interp piece.sp ngspice.log "$folder"
         folders+=("$folder")

@@ -1,14 +1,22 @@
 #!/usr/bin/env bash
 # code, enable, band and vctl sources of one interp deck, and its schedule for interp_measure
-# usage: stimulus.sh --period P --write CODE --strobe CODE --steps N [--first-step M] [--events]
+# usage: stimulus.sh --period P --write CODE --strobe CODE --steps N [--first-step M] [--spacing CYCLES]
+#        [--settle CYCLES] [--split] [--wrap] [--events [--phases WRITE STROBE WRITE STROBE]]
 #        [--lock BAND VCTL] [--piece K N] --schedule FILE > stimulus.spice
+# --split steps the write code alone where it enters a new tap pair, then the strobe code;
+# --wrap ends with the write code alone from its last code to the next, 63 to 0 included
 set -euo pipefail
 period=
 write_first=
 strobe_first=
 steps=
 first_step=1
+spacing=6
+settle=3
+split=0
+wrap=0
 events=0
+phases=
 band=0
 vctl=0.85
 piece=1
@@ -21,7 +29,12 @@ while [ $# -gt 0 ]; do
         --strobe) strobe_first=$2; shift 2 ;;
         --steps) steps=$2; shift 2 ;;
         --first-step) first_step=$2; shift 2 ;;
+        --spacing) spacing=$2; shift 2 ;;
+        --settle) settle=$2; shift 2 ;;
+        --split) split=1; shift ;;
+        --wrap) wrap=1; shift ;;
         --events) events=1; shift ;;
+        --phases) phases="$2 $3 $4 $5"; shift 5 ;;
         --lock) band=$2; vctl=$3; shift 3 ;;
         --piece) piece=$2; pieces=$3; shift 3 ;;
         --schedule) schedule=$2; shift 2 ;;
@@ -35,18 +48,32 @@ if [ $((write_first + steps)) -gt 63 ] || [ $((strobe_first - steps)) -lt 0 ]; t
     echo "stimulus: $steps steps run a code past 0 to 63" >&2
     exit 1
 fi
+if [ -n "$phases" ] && [ "$events" = 0 ]; then
+    echo "stimulus: --phases runs inside the disabled interval of --events" >&2
+    exit 1
+fi
 
 awk -v period="$period" -v write_first="$write_first" -v strobe_first="$strobe_first" -v steps="$steps" \
-    -v first_step="$first_step" -v events="$events" -v band="$band" -v vctl_lock="$vctl" \
+    -v first_step="$first_step" -v spacing="$spacing" -v settle="$settle" -v split_pairs="$split" -v wrap="$wrap" \
+    -v events="$events" -v phases="$phases" -v band="$band" -v vctl_lock="$vctl" \
     -v piece="$piece" -v pieces="$pieces" -v schedule="$schedule" '
 function bit(n, k) { return int(n / 2 ^ k) % 2 }
 function gray(n,    k, g) { g = 0; for (k = 0; k < 6; k++) g += ((bit(n, k) + bit(n, k + 1)) % 2) * 2 ^ k; return g }
 function level(v) { return v ? "{vdd}" : "0" }
 function launch(cycle) { return origin + cycle * period + period / 16 }
 function toggle(name, t, from, to) { points[name] = points[name] sprintf(" %.5e %s %.5e %s", t, from, t + edge, to) }
+function move(t, write_to, strobe_to,    k) {
+    for (k = 0; k < 6; k++) {
+        if (bit(gray(write), k) != bit(gray(write_to), k))
+            toggle("w" k, t, level(bit(gray(write), k)), level(bit(gray(write_to), k)))
+        if (bit(gray(strobe), k) != bit(gray(strobe_to), k))
+            toggle("r" k, t, level(bit(gray(strobe), k)), level(bit(gray(strobe_to), k)))
+    }
+    write = write_to
+    strobe = strobe_to
+}
 BEGIN {
     edge = 100e-12
-    spacing = 6
     delay = 100e-12
     origin = delay + 40e-12
 
@@ -56,14 +83,15 @@ BEGIN {
     printf ".param bit0={band_set-2*floor(band_set/2)} bit1={floor(band_set/2)-2*floor(band_set/4)} bit2={floor(band_set/4)}\n"
     printf ".param alt0={band_alt-2*floor(band_alt/2)} alt1={floor(band_alt/2)-2*floor(band_alt/4)} alt2={floor(band_alt/4)}\n"
 
-    # Start-up with en low, then a step every six input cycles at eight launch phases. The
-    # logic steps a code once a clk_div cycle (eight input cycles), and six leave the three
-    # cycles that the measurement skips after each step and two settled edges at least.
-    # The outputs take about six cycles after en rises to settle, so the first code counts
-    # from eight cycles after the enable. Step n of the whole sweep launches at phase
-    # (n - 1) mod 8, so a deck that starts the sweep further on steps at the phases the whole sweep would.
+    # Start-up with en low, then a step every few input cycles at eight launch phases. The logic
+    # steps a code once a clk_div cycle (eight input cycles); the measurement skips the settle
+    # cycles after each step and needs two settled edges. The outputs take about six cycles after
+    # en rises to settle, so the first code counts from eight cycles after the enable. Step n of
+    # the whole sweep launches at phase (n - 1) mod 8, so a deck that starts the sweep further on
+    # steps at the phases the whole sweep would.
     enable = launch(5)
     counted = launch(13)
+    first_launch = 18
     write = write_first
     strobe = strobe_first
     for (k = 0; k < 6; k++) {
@@ -72,23 +100,32 @@ BEGIN {
     }
     points["en"] = "0 0"
     toggle("en", enable, 0, "{vdd}")
-    printf "piece %d %d\nperiod %.6e\norigin %.6e\nenable %.6e\n", piece, pieces, period, origin, enable + edge / 2 > schedule
+    printf "piece %d %d\nperiod %.6e\norigin %.6e\nenable %.6e\nsettle %g\n", piece, pieces, period, origin,
+        enable + edge / 2, settle > schedule
     printf "hold %.6e %d %d\n", counted + edge / 2, write, strobe > schedule
+
+    count = 0
+    w = write
+    r = strobe
     for (m = 1; m <= steps; m++) {
-        t = launch(24 + spacing * (m - 1)) + ((first_step + m - 2) % 8) * period / 8
-        next_write = write + 1
-        next_strobe = strobe - 1
-        for (k = 0; k < 6; k++) {
-            if (bit(gray(write), k) != bit(gray(next_write), k))
-                toggle("w" k, t, level(bit(gray(write), k)), level(bit(gray(next_write), k)))
-            if (bit(gray(strobe), k) != bit(gray(next_strobe), k))
-                toggle("r" k, t, level(bit(gray(strobe), k)), level(bit(gray(next_strobe), k)))
+        if (split_pairs && (w + 1) % 8 == 0) {
+            count++; target_write[count] = w + 1; target_strobe[count] = r
         }
-        write = next_write
-        strobe = next_strobe
+        count++; target_write[count] = w + 1; target_strobe[count] = r - 1
+        w++
+        r--
+    }
+    if (wrap) {
+        count++; target_write[count] = (w + 1) % 64; target_strobe[count] = r
+    }
+    # Each step lands an eighth of a period later in the cycle than the one before, without
+    # going back, so no hold is shorter than the spacing.
+    for (m = 1; m <= count; m++) {
+        t = launch(first_launch + (spacing + 1 / 8) * (m - 1)) + ((first_step - 1) % 8) * period / 8
+        move(t, target_write[m], target_strobe[m])
         printf "hold %.6e %d %d\n", t + edge / 2, write, strobe > schedule
     }
-    finish = launch(24 + spacing * steps)
+    finish = launch(first_launch + (spacing + 1 / 8) * count) + ((first_step - 1) % 8) * period / 8
 
     # band change and line reset with en low, as the control logic sequences them
     vctl = "0 {vctl_set}"
@@ -96,6 +133,19 @@ BEGIN {
     if (events) {
         stop_time = finish
         toggle("en", stop_time, "{vdd}", 0)
+
+        # phase outputs under two code settings while the outputs are off, then the held codes back
+        if (phases != "") {
+            split(phases, code, " ")
+            held_write = write
+            held_strobe = strobe
+            move(stop_time + 2 * period, code[1], code[2])
+            printf "phases %.6e %.6e %d %d\n", stop_time + 4 * period, stop_time + 8 * period, write, strobe > schedule
+            move(stop_time + 8 * period, code[3], code[4])
+            printf "phases %.6e %.6e %d %d\n", stop_time + 10 * period, stop_time + 15 * period, write, strobe > schedule
+            move(stop_time + 24 * period, held_write, held_strobe)
+        }
+
         change = stop_time + 16 * period
         for (k = 0; k < 3; k++) toggle("b" k, change, "{vdd*bit" k "}", "{vdd*alt" k "}")
         reset = stop_time + 24 * period
@@ -110,7 +160,7 @@ BEGIN {
     }
     printf "stop %.6e\n", finish > schedule
 
-    printf ".csparam period={period}\n.csparam supply={vdd}\n"
+    printf ".csparam period={period}\n.csparam supply={vdd}\n.csparam phases_written=%d\n", phases != ""
     # A hundred steps a cycle at most, because at 25 the edges of one code scattered by up to
     # 12 ps at 400 MHz, which the displacement read as movement.
     printf ".csparam stop=%.6e\n.csparam step_max=%.6e\n", finish, period / 100
