@@ -31,18 +31,18 @@ xnx2d mid_low code2_b tail_even vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43
 * even tail to the even tap's pair
 * The even and odd tails and the pair unit change pair only where they carry no current,
 * or between two taps in the same state, so no switch here sees a tap edge.
-xnte3 even26 code3 tail_even vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to seven units at under 100 mV
-xnte3b even04 code3_b tail_even vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to seven units at under 100 mV
+xnte26 even26 code3 tail_even vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to seven units at under 100 mV
+xnte04 even04 code3_b tail_even vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to seven units at under 100 mV
 xnte2 tail2 code5_b even26 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first level
 xnte6 tail6 code5 even26 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first level
 xnte0 tail0 code4_b even04 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first level
 xnte4 tail4 code4 even04 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the first level
 
 * odd tail to the odd tap's pair
-xnto5 odd57 code5 tail_odd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
-xnto5b odd13 code5_b tail_odd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
+xnto57 odd57 code5 tail_odd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
+xnto13 odd13 code5_b tail_odd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
 xnto7 tail7 code4_b odd57 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
-xnto5s tail5 code4 odd57 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
+xnto5 tail5 code4 odd57 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
 xnto1 tail1 code4_b odd13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
 xnto3 tail3 code4 odd13 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the even tail
 
@@ -66,7 +66,7 @@ xnq3t7 tail7 code3_b steer10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * Every tap drives the gates of two pairs whatever the code, and only the tail current moves,
 * which leaves the tap's load near a constant. The drains of all eight pairs meet, so each
 * side sees the gate coupling of all eight taps and the code cannot change it.
-xnpa0 pair_n p0 tail0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a few fF on the tap, switches eight units with the tail near 0.9 V
+xnpa0 pair_n p0 tail0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a few fF on the tap, still switches eight units fully
 xnpb0 pair_p p4 tail0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pair 0
 xnpa1 pair_n p1 tail1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pair 0
 xnpb1 pair_p p5 tail1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as pair 0
@@ -93,8 +93,8 @@ xcloadp out_p vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ sets the load time co
 xcloadn out_n vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ sets the load time constant near the tap spacing
 
 * sampling tap, the later tap of the pair
-* The code reaches the steering 210 to 500 ps after this edge over corners, which puts it after the
-* output's rising edge and ahead of its falling edge at 800 MHz. Tap k+2 lands on the falling edge.
+* The code reaches the steering after the output's rising edge and ahead of its falling edge at
+* 800 MHz. From tap k+2 it lands on the falling edge.
 * Each tap drives one clocked inverter, enabled or not, so the selected tap carries no more than
 * the others; the mux and the pulse generator hang on the inverters' outputs.
 xpki1 sample_top1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, input at the rail so its gate sees the same nodes enabled or not
