@@ -744,3 +744,28 @@ first share at ss to 0.81 to 0.88 and the charge gain to 0.66 or more, but
 raised the ripple ratio to 0.46 to 0.65, because the wide pfet turns off early
 in the phi4b edge while its dummy turns on late in the phi4 edge. None was
 kept.
+
+Interpolator fixed input load
+-----------------------------
+
+Figures in this section come from a development deck made of the interp
+bench's last 800 MHz piece cut to eight code steps (tt, band 1, schematic), in
+which both interpolators of the earlier design drew 1.46 mW.
+
+*Clocked inverters as wide as the old sampling mux.* Every tap drives its own
+pair and one clocked inverter, so the taps no longer charge the sampling path
+or the pulse generator's input. With the enable devices, the mux and the
+inverter after it as wide as the old mux, both interpolators drew 2.13 mW.
+The sampling path was cut to minimum size.
+
+*Inputs beside the output.* Clocked inverters with their enable devices at the
+rails drew 1.83 mW, but tap 0 moved 2.7 ps and tap 2 2.6 ps between codes 0
+and 16, because an idle inverter leaves its input device's channel floating
+and the tap's load then follows the sampling code. The inputs are at the rails
+again, which holds every phase output within 0.2 ps between the two codes.
+
+*Power over the share.* At minimum size the deck drew 1.67 mW, and the interp
+bench at tt reads 1.893 mW against the 1.8 mW share (``signoff sim`` of
+``6163846``, schematic). The 0.2 mW added is the sampling path and the pulse
+generator's input, which the phase drivers charged before, so the tap buffers
+save more than this once their phase drivers are sized for the fixed load.

@@ -328,10 +328,16 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        2.96 steps at tt, ss and ff, against 1.04 on ideal taps.
      - critical
      - Every phase output carries a load that no code changes.
-     - Not fixed. The interp bench prints ``inl_steps`` and ``dnl_steps`` at
-       every corner. The spacing at extreme codes and
-       ``dqs_shift_on_wcode_ps`` are not built yet
-       (``phase_loads_by_code`` in ``signoff/pending``).
+     - Every tap drives the gates of two fixed pairs (as itself against tap
+       k+4 and as the complement of tap k+4) and one clocked inverter of the
+       sampling mux, and the even, odd and pair-unit tails are steered to
+       the pairs' tails in the current domain. The interp bench gives INL
+       0.546, 0.594 and 0.558 steps and DNL 0.466, 0.459 and 0.575 at tt, ss
+       and ff; ``dqs`` moves at most 0.73, 2.00 and 0.53 ps when the write
+       code alone crosses each tap pair; between both codes at 0 and both at
+       16 no phase output moves more than 0.34, 0.58 and 0.31 ps
+       (``signoff sim`` of ``6163846`` at tt and ``2878776`` at ss and ff,
+       schematic). The row ``interp_dnl`` holds DNL to 1 step.
    * - R19
      - At 800 MHz a slow band (band 7 at ss and tt, band 4 above its lock
        point at ss) passes no edge to tap4 or fb, so ``clk_div`` stops and

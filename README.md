@@ -32,11 +32,14 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | worst tap spacing error, 20 mismatch samples (%) | 14.80 (11 of 20 over, best 2.29) |  |  | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −1.3 |  |  | 10 (tap0/tap8 share) | line |
 | line on its own supply (mW) | 4.94 | 4.46 | 5.57 | 4.3 share with the receiver at tt | line |
-| interpolator INL at 800 MHz (steps) | 2.91 | 3.43 | 2.56 | ≤ 1.5 | interp, short decks |
-| interpolator DNL at 800 MHz (steps) | 4.31 | 5.33 | 3.24 |  | interp, short decks |
-| interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 4.5 / 20.0 | 7.0 / 17.1 | 2.6 / 3.0 |  | interp, short decks |
-| power of both interpolators (mW) | 1.67 | 1.36 | 2.06 | 1.8 share at tt | interp, short decks |
+| interpolator INL at 800 MHz (steps) | 0.546 | 0.594 | 0.558 | ≤ 1.5 | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| interpolator DNL at 800 MHz (steps) | 0.466 | 0.459 | 0.575 | ≤ 1 (project row) | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| interpolator INL / DNL at 400 MHz (steps) | 1.021 / 1.117 | 0.650 / 0.800 | 1.287 / 1.705 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| interpolator glitches | 0 | 0 | 0 | 0 | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 1.05 / 7.91 | 2.95 / 24.38 | 0.95 / 1.23 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| largest move of `dqs` when the write code alone crosses a tap pair, 800 MHz (ps) | 0.73 | 2.00 | 0.53 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| phase output spacing error with both codes at 0 / at 16 (%), largest phase move between them (ps) | 7.77 / 7.80, 0.34 | 13.54 / 13.82, 0.58 | 4.60 / 4.62, 0.31 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
+| power of both interpolators (mW) | 1.893 | 1.580 | 2.287 | 1.8 share at tt | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
 | ripple bypassed / canceller on (mV) | 5.15 / 1.15 | 4.85 / 0.92 | 5.77 / 1.40 |  | pump |
 | ripple ratio | 0.223 | 0.190 | 0.242 | ≤ 0.5 (0.33 stretch) | pump |
 | ripple ratio at −40 °C and 1.71 V |  | 0.165 |  | ≤ 0.5 (judged at ss) | pump |
@@ -65,7 +68,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.03, 0.08 and 0.36 % at tt, ss and ff on transistors, and by at most 0.97 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.048 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 31 % slower at ss. Power at tt is 6 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing and the interpolator's INL also miss. Each miss stands in `signoff/pending` with its figures.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.03, 0.08 and 0.36 % at tt, ss and ff on transistors, and by at most 0.97 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.048 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 31 % slower at ss. Power at tt is 6 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing also miss. Each miss stands in `signoff/pending` with its figures. Every phase output now carries a load that no code changes: each tap drives two fixed pairs and one clocked inverter in each interpolator, and the interpolators' INL at 800 MHz is 0.55 to 0.59 steps at the three corners.
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -84,7 +87,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then the 64-code sweep with Gray stepping every six cycles at 8 launch phases in two decks from preset codes, the band change and line reset with en low, and one 400 MHz deck, all side by side | 870 to 1250 |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 870 to 1250 before the 400 MHz sweep covered all 64 codes; with it 1492, 1164 and 1533 at tt, ss and ff (`signoff sim` with the machine full: fits and searches 256, 163 and 204, the two 800 MHz decks 298 + 388, 249 + 323 and 233 + 313, the two 400 MHz decks 291 + 260, 218 + 212 and 400 + 383) |
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
@@ -148,7 +151,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,290 transistors: 1,187 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 438 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
+The loop deck holds about 1,242 transistors: 1,139 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 390 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 37 in the divider and 28 in the receiver), 84 in the logic's output drivers and 20 in the two `clkbuf_4` loads. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
 
 ## Registers
 
