@@ -769,3 +769,12 @@ bench at tt reads 1.893 mW against the 1.8 mW share (``signoff sim`` of
 ``6163846``, schematic). The 0.2 mW added is the sampling path and the pulse
 generator's input, which the phase drivers charged before, so the tap buffers
 save more than this once their phase drivers are sized for the fixed load.
+
+*Comparator at two units and the reference at half a unit.* This cut both
+interpolators to 1.790 mW at tt and 1.477 mW at ss, but the read-strobe
+duty-cycle error rose from 2.44 to 3.98 % at tt and from 5.97 to 8.44 % at ss,
+and ``dqs`` moved 2.00 and 4.59 ps on write steps alone against 0.73 and
+2.00 ps (interp bench on a copy of ``2878776``, ``signoff sim`` at tt and ss,
+schematic). It was not kept. The same bench on that copy took 954 s of CPU at
+tt on a lighter machine, against 1492 s for the kept design with the machine
+full, so the interp bench's CPU moves by half with the load.
