@@ -777,4 +777,5 @@ and ``dqs`` moved 2.00 and 4.59 ps on write steps alone against 0.73 and
 2.00 ps (interp bench on a copy of ``2878776``, ``signoff sim`` at tt and ss,
 schematic). It was not kept. The same bench on that copy took 954 s of CPU at
 tt on a lighter machine, against 1492 s for the kept design with the machine
-full, so the interp bench's CPU moves by half with the load.
+full and 891 s with the machine idle, so the interp bench's CPU moves by half
+with the load.
