@@ -87,7 +87,7 @@ Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
 | line | rx, line, tap buffers with the real PFD and copies of the other tap loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 891 and 905 at tt and ss on a lightly loaded machine (`signoff sim` of `2878776`: fits and searches 140 and 136, the two 800 MHz decks 177 + 224 and 205 + 273, the two 400 MHz decks 158 + 192 and 153 + 137); with the machine full 1492, 1164 and 1533 at tt, ss and ff (`signoff sim` of `6163846` and `2878776`); 870 to 1250 in CI before the 400 MHz sweep covered all 64 codes |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 891, 905 and 1464 at tt, ss and ff on a lightly loaded machine (`signoff sim` of `2878776`: fits and searches 140, 136 and 207, the two 800 MHz decks 177 + 224, 205 + 273 and 231 + 308, the two 400 MHz decks 158 + 192, 153 + 137 and 392 + 326); with the machine full 1492, 1164 and 1533 at tt, ss and ff (`signoff sim` of `6163846` and `2878776`); 870 to 1250 in CI before the 400 MHz sweep covered all 64 codes |
 | pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
 | loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
 | model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
