@@ -774,3 +774,38 @@ at 2.6 ns while a running clock passed 2.2 ns (development run, schematic). A
 chirp from a plain 3.0 ns cycle lost its first pulse the same way, since the
 first edge out of the operating point is about 0.5 ns late there. The first
 pulse is now held high for 2.5 ns and followed by plain cycles.
+
+Interpolator fixed input load
+-----------------------------
+
+Figures in this section come from a development deck made of the interp
+bench's last 800 MHz piece cut to eight code steps (tt, band 1, schematic), in
+which both interpolators of the earlier design drew 1.46 mW.
+
+*Clocked inverters as wide as the old sampling mux.* Every tap drives its own
+pair and one clocked inverter, so the taps no longer charge the sampling path
+or the pulse generator's input. With the enable devices, the mux and the
+inverter after it as wide as the old mux, both interpolators drew 2.13 mW.
+The sampling path was cut to minimum size.
+
+*Inputs beside the output.* Clocked inverters with their enable devices at the
+rails drew 1.83 mW, but tap 0 moved 2.7 ps and tap 2 2.6 ps between codes 0
+and 16, because an idle inverter leaves its input device's channel floating
+and the tap's load then follows the sampling code. The inputs are at the rails
+again, which holds every phase output within 0.2 ps between the two codes.
+
+*Power over the share.* At minimum size the deck drew 1.67 mW, and the interp
+bench at tt reads 1.893 mW against the 1.8 mW share (``signoff sim`` of
+``6163846``, schematic). The 0.2 mW added is the sampling path and the pulse
+generator's input, which the phase drivers charged before, so the tap buffers
+save more than this once their phase drivers are sized for the fixed load.
+
+*Comparator at two units and the reference at half a unit.* This cut both
+interpolators to 1.790 mW at tt and 1.477 mW at ss, but the read-strobe
+duty-cycle error rose from 2.44 to 3.98 % at tt and from 5.97 to 8.44 % at ss,
+and ``dqs`` moved 2.00 and 4.59 ps on write steps alone against 0.73 and
+2.00 ps (interp bench on a copy of ``2878776``, ``signoff sim`` at tt and ss,
+schematic). It was not kept. The same bench on that copy took 954 s of CPU at
+tt on a lighter machine, against 1492 s for the kept design with the machine
+full and 891 s with the machine idle, so the interp bench's CPU moves by half
+with the load.
