@@ -332,12 +332,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        k+4 and as the complement of tap k+4) and one clocked inverter of the
        sampling mux, and the even, odd and pair-unit tails are steered to
        the pairs' tails in the current domain. The interp bench gives INL
-       0.546, 0.594 and 0.558 steps and DNL 0.466, 0.459 and 0.575 at tt, ss
-       and ff; ``dqs`` moves at most 0.73, 2.00 and 0.53 ps when the write
+       0.540, 0.598 and 0.583 steps and DNL 0.475, 0.448 and 0.583 at tt, ss
+       and ff; ``dqs`` moves at most 0.75, 2.01 and 0.50 ps when the write
        code alone crosses each tap pair; between both codes at 0 and both at
-       16 no phase output moves more than 0.34, 0.58 and 0.31 ps
-       (``signoff sim`` of ``6163846`` at tt and ``2878776`` at ss and ff,
-       schematic). The row ``interp_dnl`` holds DNL to 1 step.
+       16 no phase output moves more than 0.34, 0.61 and 0.28 ps
+       (clean-clone ``.ci/run`` of ``942fbba``, schematic). The row ``interp_dnl`` holds DNL to 1 step.
    * - R19
      - At 800 MHz a slow band (band 7 at ss and tt, band 4 above its lock
        point at ss) passes no edge to tap4 or fb, so ``clk_div`` stops and
@@ -352,7 +351,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        1.15 V by a deck that chirps the input period.
      - The row ``clock_recovery`` (recovery bench at ss, a band override to 7
        at 800 MHz on the closed transistor loop, 1 with the restart 160 ns
-       after band 7 under ``signoff sim`` at ``19184c1``, schematic), the
+       after band 7 and 70 fb edges after it in the clean-clone ``.ci/run``
+       of ``942fbba``, schematic), the
        logic bench cases ``swallowed_band_override_800mhz_ss`` and
        ``swallowed_frequency_step_400_800mhz_ss``, the logic's review cases
        and the model tests.
@@ -439,13 +439,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        bench loads each tap output like ``wck`` and ``dqs``, and the line
        bench reads the spacing between the tap outputs, the eighth step
        ending on ``tap_out0`` one cycle later.
-     - Line bench ``tap_spacing_error_pct`` at the tap outputs, 1.45 % at tt
-       without mismatch (``signoff sim`` at tt on ``e8d47b4``, schematic) and
-       11.12 % in the worst of 20 mismatch samples, 3 of them over 8 % (the
-       bench's sample path at seeds 1 to 20 on the same commit, schematic).
-       The outputs add about 0.95 mW on the IP's supply at tt (the same run
-       reads 5.886 mW on the line's supply against 4.94 mW before), and the
-       loop bench has not been rerun with them.
+     - Line bench ``tap_spacing_error_pct`` at the tap outputs, 1.48, 1.53
+       and 1.52 % at tt, ss and ff without mismatch and 12.04 % in the worst
+       of 20 mismatch samples, 6 of them over 8 % (clean-clone ``.ci/run`` of
+       ``942fbba``, schematic). The loop bench's power includes the tap
+       outputs, 8.562 mW at tt in the same run.
    * - R25
      - The model, pump, interp and loop benches of a corner took the fit
        records of whichever ran first from ``build/fit_cache``, so the model
@@ -516,12 +514,13 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        (R18), the trailing dummy loaded only as stage 8 needs, and the pump
        reference at a fraction of the pump current by repeated mirror units.
      - The pump references carry a quarter of the pump current, from four-unit pump
-       mirrors. Loop bench ``power_mw`` at tt is 8.487 mW (clean-clone
-       ``.ci/run`` of ``328b3b8``, schematic), because the faster bias path
-       of R32 draws more in the bypassed bands, so ``dll:spec:power`` stays
-       in ``signoff/pending``. The open ``loop`` drivers of taps 1 to 7 now
-       drive tap outputs (R24). The interpolator part of the fix is not built
-       yet.
+       mirrors. The open ``loop`` drivers of taps 1 to 7 now
+       drive tap outputs (R24), and every interpolator input is a fixed
+       stage (R18), which takes about as much off the phase drivers as the
+       tap outputs add. Loop bench ``power_mw`` at tt is 8.562 mW with the
+       tap outputs loaded (clean-clone ``.ci/run`` of ``942fbba``,
+       schematic), so ``dll:spec:power`` stays in ``signoff/pending``. The
+       phase drivers are not made smaller yet.
    * - R29
      - A +1.5 % step of the input period on a copy of the tt loop deck (band
        1, 800 MHz, canceller on, a = 0.17) overshoots by 36 % and settles

@@ -28,56 +28,56 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `328b3b8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, and the line and the pump bench at ss and −40 °C), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The rows of the line bench without mismatch come instead from `signoff sim signoff/dll.toml line --corner CORNER --samples 0` on `e8d47b4`, the first commit with the eight tap outputs, and read the spacing at those outputs. The 20 mismatch samples at the same commit come from the line bench's sample path run outside `signoff` with the headers that `signoff` writes for seeds 1 to 20. The loop rows predate the tap outputs, which add about 0.95 mW at tt on the IP's supply (line bench). The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `942fbba` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line and the pump bench at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
 | line delay inside the window (ns) | 0.901 to 3.848 | 1.200 to 4.709 | 0.680 to 3.058 | covers 1.25 to 2.5 | line, window read at the corner |
 | least band overlap (%) | 28.5 | 13.4 | 46.4 | ≥ 10 | line, window read at the corner |
 | least band overlap between the margins (%) | 22.7 |  |  | not judged | line |
-| band overlap and worst spacing at −40 °C and 1.71 V (%) |  | 19.0, 2.37 |  | ≥ 10, ≤ 8 (judged at ss) | line |
-| worst tap spacing error at the tap outputs, no mismatch, five input conditions (%) | 1.45 | 1.53 | 1.59 | ≤ 8 | line |
-| worst tap spacing error at the tap outputs, 20 mismatch samples (%) | 11.12 (3 of 20 over, best 3.75) |  |  | ≤ 8 | line |
-| ref to fb buffer skew (ps) | −0.27 |  |  | 10 (tap0/tap8 share) | line |
+| band overlap and worst spacing at −40 °C and 1.71 V (%) |  | 19.0, 2.47 |  | ≥ 10, ≤ 8 (judged at ss) | line |
+| worst tap spacing error at the tap outputs, no mismatch, five input conditions (%) | 1.48 | 1.53 | 1.52 | ≤ 8 | line |
+| worst tap spacing error at the tap outputs, 20 mismatch samples (%) | 12.04 (6 of 20 over, best 3.37) |  |  | ≤ 8 | line |
+| ref to fb buffer skew (ps) | −0.28 |  |  | 10 (tap0/tap8 share) | line |
 | line on its own supply, tap outputs included (mW) | 5.89 | 5.32 | 6.61 | 4.3 share with the receiver at tt | line |
-| interpolator INL at 800 MHz (steps) | 0.546 | 0.594 | 0.558 | ≤ 1.5 | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| interpolator DNL at 800 MHz (steps) | 0.466 | 0.459 | 0.575 | ≤ 1 (project row) | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| interpolator INL / DNL at 400 MHz (steps) | 1.021 / 1.117 | 0.650 / 0.800 | 1.287 / 1.705 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| interpolator glitches | 0 | 0 | 0 | 0 | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 1.05 / 7.91 | 2.95 / 24.38 | 0.95 / 1.23 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| largest move of `dqs` when the write code alone crosses a tap pair, 800 MHz (ps) | 0.73 | 2.00 | 0.53 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| phase output spacing error with both codes at 0 / at 16 (%), largest phase move between them (ps) | 7.77 / 7.80, 0.34 | 13.54 / 13.82, 0.58 | 4.60 / 4.62, 0.31 |  | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| power of both interpolators (mW) | 1.893 | 1.580 | 2.287 | 1.8 share at tt | interp (`signoff sim` of `6163846` at tt, `2878776` at ss and ff) |
-| ripple bypassed / canceller on (mV) | 5.15 / 1.15 | 4.85 / 0.92 | 5.77 / 1.40 |  | pump |
-| ripple ratio | 0.223 | 0.190 | 0.242 | ≤ 0.5 (0.33 stretch) | pump |
-| ripple ratio at −40 °C and 1.71 V |  | 0.165 |  | ≤ 0.5 (judged at ss) | pump |
+| interpolator INL at 800 MHz (steps) | 0.540 | 0.598 | 0.583 | ≤ 1.5 | interp |
+| interpolator DNL at 800 MHz (steps) | 0.475 | 0.448 | 0.583 | ≤ 1 (project row) | interp |
+| interpolator INL / DNL at 400 MHz (steps) | 0.937 / 1.133 | 0.639 / 0.791 | 1.345 / 1.672 |  | interp |
+| interpolator glitches | 0 | 0 | 0 | 0 | interp |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 1.12 / 7.88 | 2.92 / 24.33 | 0.83 / 1.28 |  | interp |
+| largest move of `dqs` when the write code alone crosses a tap pair, 800 MHz (ps) | 0.75 | 2.01 | 0.50 |  | interp |
+| phase output spacing error with both codes at 0 / at 16 (%), largest phase move between them (ps) | 8.41 / 8.41, 0.34 | 14.32 / 14.62, 0.61 | 5.11 / 5.12, 0.28 |  | interp |
+| power of both interpolators (mW) | 1.890 | 1.577 | 2.284 | 1.8 share at tt | interp |
+| ripple bypassed / canceller on (mV) | 5.16 / 1.24 | 4.82 / 0.93 | 5.78 / 1.34 |  | pump |
+| ripple ratio | 0.240 | 0.193 | 0.232 | ≤ 0.5 (0.33 stretch) | pump |
+| ripple ratio at −40 °C and 1.71 V |  | 0.224 |  | ≤ 0.5 (judged at ss) | pump |
 | one-cycle charge gain, low / high vctl | 0.85 / 0.64 | 0.82 / 0.45 | 0.83 / 0.83 | 0.5 to 1 | pump |
-| static offset bypassed / on (ps) | +6.7 / −0.2 | +10.4 / +5.0 | +16.2 / +13.3 |  | pump |
+| static offset bypassed / on (ps) | +6.3 / −0.4 | +10.5 / +5.7 | +16.3 / +11.6 |  | pump |
 | locked | 1 | 1 | 1 | 1 | loop |
-| static phase error at ref and fb (ps) | 0.1 (fb early) | 5.3 (fb late) | 11.3 (fb late) | ≤ 50 | loop |
-| same, differential stage0 to stage8 (ps) | +0.8 | +5.7 | +12.4 |  | loop |
-| overshoot of a +1.5 % period step, transistors / model (%) | 0.03 / 0 | 0.08 / 0 | 0.36 / 0.72 | ≤ 5 (transistors) | loop |
-| 10 % settling after that step, transistors / model (ns) | 26.64 / 26.64 | 44.41 / 58.36 | 13.96 / 13.96 |  | loop |
-| model against transistors on that settling (%) | 0.00 | 31.43 | 0.00 | ≤ 20 | loop |
-| read-strobe deterministic jitter, noiseless (ps pp) | 0.41 | 0.30 | 0.28 | ≤ 12 | loop |
-| read-strobe duty-cycle error (%) | 2.74 | 5.49 | 0.68 | ≤ 2 (stretch) | loop |
-| power at 800 MHz (mW) | 8.487 | 7.603 | 9.720 | ≤ 8 at tt | loop |
+| static phase error at ref and fb (ps) | 0.8 (fb early) | 5.3 (fb late) | 11.9 (fb late) | ≤ 50 | loop |
+| same, differential stage0 to stage8 (ps) | −0.9 | +4.4 | +12.5 |  | loop |
+| overshoot of a +1.5 % period step, transistors / model (%) | 0.13 / 0 | 0.25 / 0 | 0.24 / 0.77 | ≤ 5 (transistors) | loop |
+| 10 % settling after that step, transistors / model (ns) | 27.91 / 27.91 | 43.14 / 57.09 | 13.96 / 13.96 |  | loop |
+| model against transistors on that settling (%) | 0.00 | 32.35 | 0.00 | ≤ 20 | loop |
+| read-strobe deterministic jitter, noiseless (ps pp) | 0.55 | 0.32 | 0.67 | ≤ 12 | loop |
+| read-strobe duty-cycle error (%) | 2.38 | 6.06 | 0.18 | ≤ 2 (stretch) | loop |
+| power at 800 MHz, the eight tap outputs loaded (mW) | 8.562 | 7.624 | 9.881 | ≤ 8 at tt | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
-| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0300 | 0.0154 | 0.0477 | ≤ 0.05 | model |
-| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 0.97 | ≤ 5 | model |
+| loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0300 | 0.0153 | 0.0481 | ≤ 0.05 | model |
+| overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 1.07 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| worst static phase error over the sweep, both canceller states (ps) | 33.7 | 27.4 | 44.0 | ≤ 50 | model |
-| device area of every block (µm²) | 2936 |  |  | reported | model, `signoff sim` at `512ce35` with the two fb dividers |
-| smallest settled per-cycle gain a inside the margins (largest) | 0.0640 (0.137) | 0.0466 (0.0839) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
-| two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.99 + 0.99 / 0.84 + 0.84 / 0.72 + 0.73 | 1.07 + 1.07 / 0.61 + 1.45 / 0.74 + 1.00 | 0.90 + 0.90 / 0.67 + 0.75 / 0.58 + 0.58 |  | model |
+| worst static phase error over the sweep, both canceller states (ps) | 34.0 | 27.4 | 44.0 | ≤ 50 | model |
+| device area of every block (µm²) | 2907 |  |  | reported | model |
+| smallest settled per-cycle gain a inside the margins (largest) | 0.0784 (0.136) | 0.0466 (0.0837) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
+| two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.98 + 0.98 / 0.84 + 0.84 / 0.73 + 0.73 | 1.07 + 1.07 / 0.60 + 1.44 / 0.74 + 0.99 | 0.89 + 0.89 / 0.67 + 0.74 / 0.55 + 0.61 |  | model |
 | canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
 | the same with fifteen pump units | 0.716 / 0.815, 0.810 / 0.923 | 0.721 / 0.857, 0.483 / 0.799 | 0.660 / 0.747, 0.883 / 0.920 |  | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
-| recovery after a band override to 7 at 800 MHz: restored, restart after band 7 (ns) |  | 1, 160 |  | 1 (judged at ss) | recovery, `signoff sim` of the branch's commit `19184c1` with the stimulus of 320 ns |
+| recovery after a band override to 7 at 800 MHz: restored, restart after band 7 (ns), fb edges after it | | 1, 160, 70 |  | 1 (judged at ss) | recovery |
 
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.03, 0.08 and 0.36 % at tt, ss and ff on transistors, and by at most 0.97 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.048 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 31 % slower at ss. Power at tt is 6 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing also miss. Each miss stands in `signoff/pending` with its figures. Every phase output now carries a load that no code changes: each tap drives two fixed pairs and one clocked inverter in each interpolator, and the interpolators' INL at 800 MHz is 0.55 to 0.59 steps at the three corners.
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.13, 0.25 and 0.24 % at tt, ss and ff on transistors, and by at most 1.07 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.049 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 32 % slower at ss. Every phase output carries a load that no code changes, because each tap drives two fixed pairs and one clocked inverter in each interpolator, and the interpolators' INL at 800 MHz is 0.54 to 0.60 steps with DNL under 0.6 steps at the three corners. The eight tap outputs are loaded like `wck` and `dqs`, and with them the IP draws 8.562 mW at tt, 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing also miss. Each miss stands in `signoff/pending` with its figures. A band override to 7 at 800 MHz at ss, which swallows every pulse before fb, ends with the logic back in RESET at band 0 and fb running again (recovery bench).
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -85,25 +85,25 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `328b3b8` with an empty HOME, on an 8-core machine with nothing else running, took 50.1 minutes of wall time and 17,005 s of CPU (283 core-minutes, user and system time of every process it started): `spec` in 2416 s and the planted faults 3 of 3 in 421 s. It ended SIGNOFF FAIL, and only because four rows that it now meets (`ripple_ratio_cold`, `step_overshoot`, `step_overshoot_sweep` and `loop_bandwidth`) still stood in `signoff/pending`, which signoff reports as a row to remove; every other failing item was on the list. The commit after it removes those rows and changes nothing else that the run reads; `.ci/run` has not been run on it. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,709 to 1,982 s of ngspice CPU a corner, of which the transistor deck 1,275 to 1,457 s, under the 30 minutes that a deck may take.
+`.ci/run` on a clean clone of `942fbba` with an empty HOME, on an 8-core machine with nothing else running, took 47.4 minutes of wall time and 19,569 s of CPU (326 core-minutes, user and system time of every process it started): `spec` in 2161 s and the planted faults 3 of 3 in 506 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,655 to 2,025 s of ngspice CPU a corner, of which the transistor deck 1,096 to 1,247 s, under the 30 minutes that a deck may take. The clean-clone run of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, took 283 core-minutes and 50.1 minutes of wall time.
 
 The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall time, with loop decks of 1,169 to 1,280 s. The runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `328b3b8`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `942fbba`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 375 to 538, 503 at ss and −40 °C, and 1230 for the 20 samples (32 to 82 each) |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 891, 905 and 1464 at tt, ss and ff on a lightly loaded machine (`signoff sim` of `2878776`: fits and searches 140, 136 and 207, the two 800 MHz decks 177 + 224, 205 + 273 and 231 + 308, the two 400 MHz decks 158 + 192, 153 + 137 and 392 + 326); with the machine full 1492, 1164 and 1533 at tt, ss and ff (`signoff sim` of `6163846` and `2878776`); 870 to 1250 in CI before the 400 MHz sweep covered all 64 codes |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 340 to 431, and 365 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1709 to 1982 (the transistor deck 1275 to 1457) |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 401 to 472 |
+| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 570, 506 and 693 at tt, ss and ff, 490 at ss and −40 °C, and 1508 for the 20 samples |
+| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 1044, 931 and 1074 at tt, ss and ff |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 460, 427 and 476 at tt, ss and ff, and 376 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1815, 1655 and 2025 at tt, ss and ff (the transistor deck 1155, 1096 and 1247) |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the pulse survival of each band under a falling input period, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 619, 551 and 740 at tt, ss and ff |
 | logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
-| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 656 under `signoff sim` beside other work, not yet in a CI run |
+| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 328 at ss |
 
-The faults ran the line bench with the band slip once at ss and −40 °C (435 s) and the model bench with the pump slip at three corners (1,166 s), each with its own fit decks. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks, in 506 s of wall time. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
@@ -122,15 +122,15 @@ The stages' bias follows vctl through the vbn diode, three units of a sixth of a
 
 The canceller keeps the pump's pulses off vctl: while it is on, C1 to C3 hang on the pump node through static switches and take the pulse, and in phase 4 (tap4 to tap7, after the pulse) the pump node, C1 and C3, and C2 each meet vctl through their own low-threshold switch, with half-size dummies on vctl, so every node of the stack ends the phase at vctl. Bypassed, the pump node and C1 to C3 sit on vctl. The enable is retimed to the end of phase 4.
 
-The loop capacitor is four plates of 149 µm², and vctl carries 1.419 and 1.379 pF, 1.600 and 1.545 pF, and 1.278 and 1.224 pF (bypassed, with the canceller on) at tt, ss and ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `328b3b8`):
+The loop capacitor is four plates of 149 µm², and vctl carries 1.419 and 1.379 pF, 1.600 and 1.545 pF, and 1.278 and 1.224 pF (bypassed, with the canceller on) at tt, ss and ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `942fbba`):
 
 | corner | smallest a inside the margins | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
 |---|---|---|---|---|
-| tt | 0.0640 | 0.137 | 0.0300 | 0.00 |
-| ss | 0.0466 | 0.0839 | 0.0154 | 0.00 |
-| ff | 0.0956 | 0.190 | 0.0477 | 0.97 |
+| tt | 0.0784 | 0.136 | 0.0300 | 0.00 |
+| ss | 0.0466 | 0.0837 | 0.0153 | 0.00 |
+| ff | 0.0956 | 0.190 | 0.0481 | 1.07 |
 
-At ss the 800 MHz lock sits at 0.97 V on the shaper's steepest rise, and the model settles 31 % slower than the transistors there; its pump current there would have to be about 28 % higher to agree (`dll:spec:model_agreement` in `signoff/pending`). The canceller's first transfer still leaves 40 % of a packet for later cycles at the top of the window at ss, against the 10 % aimed at, and its one-cycle charge gain there is 0.447 (`canceller_first_share` and `canceller_charge_gain_ss`), while the loop's period step overshoots by at most 0.36 % on transistors.
+At ss the 800 MHz lock sits at 0.97 V on the shaper's steepest rise, and the model settles 32 % slower than the transistors there; its pump current there would have to be about 28 % higher to agree (`dll:spec:model_agreement` in `signoff/pending`). The canceller's first transfer still leaves 40 % of a packet for later cycles at the top of the window at ss, against the 10 % aimed at, and its one-cycle charge gain there is 0.447 (`canceller_first_share` and `canceller_charge_gain_ss`), while the loop's period step overshoots by at most 0.25 % on transistors.
 
 ![delay line tuning](doc/tuning_curves.png)
 
@@ -159,13 +159,11 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high (low throughout where CTRL bypasses the canceller), and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `328b3b8` (schematic) the transistors overshoot by 0.03, 0.08 and 0.36 % at tt, ss and ff and the model by 0, 0 and 0.72 %, and the settling times differ by 0.00, 31.43 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
+The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `942fbba` (schematic) the transistors overshoot by 0.13, 0.25 and 0.24 % at tt, ss and ff and the model by 0, 0 and 0.77 %, and the settling times differ by 0.00, 32.35 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-With the logic clock buffer and the two fb dividers, the tt loop bench under `signoff sim` at `823ff4e` (schematic) stayed locked with a static error of 0.38 ps, 8.560 mW, a step overshoot of 0.09 % and a 10 % settling of 30.45 ns against the model's 26.64 ns (12.5 %), and its transistor deck took 1,301 s of CPU.
+The loop deck holds about 1,400 transistors: 1,219 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 390 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,096 to 1,247 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `942fbba`.
 
-The loop deck holds about 1,400 transistors: 1,219 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 390 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. The transistor deck's CPU below is for the deck before the fb dividers. That is over the architecture's budget of 1,000. Its transistor deck took 1,212 to 1,318 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `328b3b8`.
-
-The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the run of `19184c1` under `signoff sim` at ss (schematic), band 7 came at 71.5 ns and fb kept 2 of 120 edges while the pump raised vctl to 1.64 V, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 650 s of CPU.
+The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the clean-clone `.ci/run` of `942fbba` at ss (schematic), band 7 came at 71.5 ns and fb kept none of 120 ref edges, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 326 s of CPU.
 
 ## Registers
 
