@@ -57,7 +57,8 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The line bench's ``delay_min_ns``, ``delay_max_ns`` and
        ``band_overlap_pct`` at tt, ss and ff, and ``make crossings`` at
        four crossings (``doc/crossings.rst``). At ss transistors with low R
-       and C the least overlap is 6.61 %, not mended yet and listed.
+       and C the least overlap is 7.95 % (``make crossings`` on ``79f1e54``),
+       not mended yet and listed.
    * - R4
      - tap0 and stage 1 were driven by the receiver and stage 8 by nothing,
        so the tap0 and tap8 buffers differ by 20 to 60 ps and the last
@@ -498,10 +499,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The canceller hangs C1 to C3 on the pump node while on and ends phase 4 on
        all of them through low-threshold switches, with phi4 and phi4b from
        one node crossing within 3.3 ps (canceller block deck).
-       ``ripple_ratio_cold`` reads 0.165 at ss, -40 C and 1.71 V (3.56 mV
-       bypassed, 0.59 mV on) with a one-cycle charge gain of 0.75 and 0.70
-       at the window's ends there (clean-clone ``.ci/run`` of ``328b3b8``,
-       schematic). Phase 4 ends 79 ps after the period start at ss in the
+       ``ripple_ratio_cold`` reads 0.224 at ss, -40 C and 1.71 V (3.50 mV
+       bypassed, 0.78 mV on) with a one-cycle charge gain of 0.75 and 0.70
+       at the window's ends there (clean-clone ``.ci/run`` of ``942fbba``,
+       schematic), and ``make crossings`` gives ripple ratios of 0.14 to
+       0.29 at all four crossings. Phase 4 ends 79 ps after the period start at ss in the
        block deck, 20.6 ps before its stand-in pump pulse
        (``canceller_phase_gaps`` in ``signoff/pending``).
    * - R28

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 CONFIG = "signoff/crossings/crossings.toml"
-LIMITS = "signoff/dll.limits.toml"
+LIMITS = ["signoff/dll.limits.toml", "signoff/dll.toml"]
 BENCHES = ["line", "interp", "pump"]
 
 
@@ -18,8 +18,11 @@ def crossings(root):
 
 
 def limits(root):
-    with open(root / LIMITS, "rb") as file:
-        return {row["name"]: row for row in tomllib.load(file)["spec"]}
+    rows = {}
+    for path in LIMITS:
+        with open(root / path, "rb") as file:
+            rows.update({row["name"]: row for row in tomllib.load(file).get("spec", [])})
+    return rows
 
 
 def read_run(folder):
@@ -129,7 +132,7 @@ crossings are corners of ``{CONFIG}``, which includes
 ``signoff/dll.toml`` and adds only corners, so sign-off is unchanged. This file
 is written by ``benches/crossings/table.py`` from the run folders under
 ``build/crossings``, and each figure is compared with the limit of its row in
-``{LIMITS}``.
+``{LIMITS[0]}`` or, for the project's own rows, ``{LIMITS[1]}``.
 
 {table(["crossing", "process", "vdd (V)", "temp (C)", "res", "cap"], corner_rows)}
 

@@ -28,7 +28,7 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `942fbba` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line and the pump bench at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The same benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from an earlier design.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `942fbba` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line and the pump bench at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `79f1e54` (the circuits of `942fbba`): every row is met there except the band overlap at ss with low R and C (7.95 %) and the interpolator's 800 MHz INL and DNL at ss and −40 °C, where one code step reads a whole period late.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
