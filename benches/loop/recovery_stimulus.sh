@@ -37,32 +37,4 @@ vck_p ck_p_source 0 pulse(0.65 0.85 0 80p 80p {period/2-80p} {period})
 vck_n ck_n_source 0 pulse(0.85 0.65 0 80p 80p {period/2-80p} {period})
 END
 
-# each bit is a pwl with 100 ps edges, set 10 ns before its toggle and held until the next
-level() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }
-pwl_bit() {
-    local name=$1 field=$2 bit=$3
-    local points="0 0" value=0 when address data toggle new
-    for entry in "${steps[@]}"; do
-        read -r when address data toggle <<<"$entry"
-        if [ "$field" = addr ]; then new=$(( (address >> bit) & 1 )); else new=$(( (data >> bit) & 1 )); fi
-        if [ "$new" -ne "$value" ]; then
-            points="$points $((when - 10))n $(level $value) $((when - 10)).1n $(level $new)"
-            value=$new
-        fi
-    done
-    echo "v$name $name 0 pwl($points)"
-}
-for bit in 0 1 2; do pwl_bit "a$bit" addr "$bit"; done
-for bit in 0 1 2 3 4 5 6 7; do pwl_bit "w$bit" data "$bit"; done
-
-points="0 0"
-value=0
-for entry in "${steps[@]}"; do
-    read -r when address data toggle <<<"$entry"
-    [ "$toggle" -eq 1 ] || continue
-    new=$(( 1 - value ))
-    points="$points ${when}n $(level $value) ${when}.1n $(level $new)"
-    value=$new
-done
-echo "vreg_write reg_write 0 pwl($points)"
-echo "vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})"
+printf '%s\n' "${steps[@]}" | bash "$(dirname "$0")/register_port.sh"

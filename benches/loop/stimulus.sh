@@ -67,31 +67,4 @@ BEGIN {
     printf "vck_p ck_p_source 0 pwl(%s)\nvck_n ck_n_source 0 pwl(%s)\n", line["p"], line["n"]
 }'
 
-# each bit is a pwl with 100 ps edges, set 10 ns before its toggle and held until the next
-level() { [ "$1" -eq 1 ] && echo '{vdd}' || echo 0; }
-pwl_bit() {
-    local name=$1 field=$2 bit=$3
-    local points="0 0" value=0 when address data toggle
-    for entry in "${writes[@]}"; do
-        read -r when address data <<<"$entry"
-        if [ "$field" = addr ]; then new=$(( (address >> bit) & 1 )); else new=$(( (data >> bit) & 1 )); fi
-        if [ "$new" -ne "$value" ]; then
-            points="$points $((when - 10))n $(level $value) $((when - 10)).1n $(level $new)"
-            value=$new
-        fi
-    done
-    echo "v$name $name 0 pwl($points)"
-}
-for bit in 0 1 2; do pwl_bit "a$bit" addr "$bit"; done
-for bit in 0 1 2 3 4 5 6 7; do pwl_bit "w$bit" data "$bit"; done
-
-toggle="0 0"
-value=0
-for entry in "${writes[@]}"; do
-    read -r when address data <<<"$entry"
-    new=$(( 1 - value ))
-    toggle="$toggle ${when}n $(level $value) ${when}.1n $(level $new)"
-    value=$new
-done
-echo "vreg_write reg_write 0 pwl($toggle)"
-echo "vrst_n rst_n 0 pwl(0 0 20n 0 20.1n {vdd})"
+printf '%s 1\n' "${writes[@]}" | bash "$(dirname "$0")/register_port.sh"
