@@ -748,64 +748,40 @@ kept.
 Logic clock
 -----------
 
-``div8`` was clocked from tap4, and at ss in band 7 at 800 MHz no edge reached
-tap4, so ``clk_div`` stopped and ``dll_ctrl`` froze (R19). Tap0 was not taken
-in its place: in the survival deck at ss, band 7 at 0.55 V, ``ref`` itself lost
-its pulses once the period fell below about 1.2 ns (development run,
-schematic), 4 % from 800 MHz. ``div8`` now runs from a small buffer on the
-receiver's output, which kept every edge down to 1.0 ns there.
+*Divider on tap4.* At ss in band 7 at 800 MHz no edge reached tap4, so
+``clk_div`` stopped and ``dll_ctrl`` froze (R19). Tap0 also lost pulses below
+about 1.2 ns there (survival deck, development run, schematic). ``div8`` now
+runs from a buffer on the receiver's output.
 
-With the line's survival limit in the model, the logic bench's step from 400
-to 700 MHz at the ff-like set ended in ``cal_fail`` in band 7. In band 6 the
-start gate's first DN pulse pulled the line past 1.8 periods, it lost five
-pulses, and the pump then held ``vctl`` above the window with a good pattern
-and no late flag, so DECIDE retried and moved to the slower band. DECIDE now
-moves to the faster band whenever ``vctl_high`` was seen.
+*DECIDE on vctl_high.* With the survival limit in the model, a step from 400
+to 700 MHz at the ff-like set ended in ``cal_fail``: a band that lost pulses
+held vctl above the window with a good pattern and no late flag, and DECIDE
+stepped to the slower band. DECIDE now steps to the faster band on
+``vctl_high``.
 
-The logic bench checked its rules on the first ``fb`` edge after each
-``clk_div`` edge. While the line lost every pulse no rule was checked, and the
-clock gating rule then counted too few cycles after ``clk_en`` fell. The
-rules are now checked on every ``clk_div`` edge.
+*Rules checked on fb edges.* The logic bench checked its rules after each
+``fb`` edge, so none was checked while fb was lost. They are now checked on
+every ``clk_div`` edge.
 
-The survival deck first started its chirp from a 6 ns cycle. An edge after a
-long rest crosses a starved stage slower, so the rising edge after its 3 ns low
-trailed the falling edge behind it, and band 7 at ss and 0.55 V lost that pulse
-at 2.6 ns while a running clock passed 2.2 ns (development run, schematic). A
-chirp from a plain 3.0 ns cycle lost its first pulse the same way, since the
-first edge out of the operating point is about 0.5 ns late there. The first
-pulse is now held high for 2.5 ns and followed by plain cycles.
+*Survival chirp from a long first cycle.* The first edge after a rest, or out
+of the operating point, crosses a starved stage late and lost a pulse that a
+running clock passed. The chirp now starts with a 2.5 ns high pulse followed
+by plain cycles.
 
 Interpolator fixed input load
 -----------------------------
 
-Figures in this section come from a development deck made of the interp
-bench's last 800 MHz piece cut to eight code steps (tt, band 1, schematic), in
-which both interpolators of the earlier design drew 1.46 mW.
+*Wide sampling path.* Clocked inverters as wide as the old sampling mux
+raised both interpolators to 2.13 mW against 1.46 mW (development deck at tt,
+schematic). The sampling path was cut to minimum size.
 
-*Clocked inverters as wide as the old sampling mux.* Every tap drives its own
-pair and one clocked inverter, so the taps no longer charge the sampling path
-or the pulse generator's input. With the enable devices, the mux and the
-inverter after it as wide as the old mux, both interpolators drew 2.13 mW.
-The sampling path was cut to minimum size.
+*Inputs beside the output.* With the enable devices at the rails, an idle
+clocked inverter left its input device's channel floating, so tap 0 moved
+2.7 ps between codes 0 and 16. The inputs are at the rails again, which holds
+every phase output within 0.2 ps.
 
-*Inputs beside the output.* Clocked inverters with their enable devices at the
-rails drew 1.83 mW, but tap 0 moved 2.7 ps and tap 2 2.6 ps between codes 0
-and 16, because an idle inverter leaves its input device's channel floating
-and the tap's load then follows the sampling code. The inputs are at the rails
-again, which holds every phase output within 0.2 ps between the two codes.
-
-*Power over the share.* At minimum size the deck drew 1.67 mW, and the interp
-bench at tt reads 1.893 mW against the 1.8 mW share (``signoff sim`` of
-``6163846``, schematic). The 0.2 mW added is the sampling path and the pulse
-generator's input, which the phase drivers charged before, so the tap buffers
-save more than this once their phase drivers are sized for the fixed load.
-
-*Comparator at two units and the reference at half a unit.* This cut both
-interpolators to 1.790 mW at tt and 1.477 mW at ss, but the read-strobe
-duty-cycle error rose from 2.44 to 3.98 % at tt and from 5.97 to 8.44 % at ss,
-and ``dqs`` moved 2.00 and 4.59 ps on write steps alone against 0.73 and
-2.00 ps (interp bench on a copy of ``2878776``, ``signoff sim`` at tt and ss,
-schematic). It was not kept. The same bench on that copy took 954 s of CPU at
-tt on a lighter machine, against 1492 s for the kept design with the machine
-full and 891 s with the machine idle, so the interp bench's CPU moves by half
-with the load.
+*Smaller comparator and reference.* Two comparator units and half a reference
+unit gave 1.790 mW at tt, but the read-strobe duty-cycle error rose to 3.98 %
+at tt and 8.44 % at ss and ``dqs`` moved up to 4.59 ps on write steps (interp
+bench on a copy of ``2878776``, schematic). It was not kept, and the kept
+design draws 1.890 mW at tt (``interp_power`` in ``signoff/pending``).
