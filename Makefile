@@ -195,7 +195,7 @@ crossings:
 	python3 benches/crossings/table.py $(BUILD)/crossings doc/crossings.rst
 
 # corner headers for the block decks under benches/block
-headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice
+headers: $(BUILD)/corner/tt.spice $(BUILD)/corner/ss.spice $(BUILD)/corner/ff.spice $(BUILD)/corner/ss_cold.spice
 
 $(BUILD)/corner/%.spice: benches/corner.sh
 	mkdir -p $(@D)

@@ -6,6 +6,7 @@ case "$1" in
     tt) fet=tt res=nom cap=nom rescap=res_typical__cap_typical vdd=1.8 temp=27 ;;
     ss) fet=ss res=high cap=high rescap=res_high__cap_high vdd=1.71 temp=105 ;;
     ff) fet=ff res=low cap=low rescap=res_low__cap_low vdd=1.89 temp=-40 ;;
+    ss_cold) fet=ss res=high cap=high rescap=res_high__cap_high vdd=1.71 temp=-40 ;;
     *) echo "corner.sh: unknown corner $1" >&2; exit 1 ;;
 esac
 cat <<END

@@ -239,6 +239,19 @@ Linearity linearity(const std::vector<double>& phase_by_code, double period) {
     return result;
 }
 
+// Code steps, 63 to 0 included, that move the output back or by less than a tenth of a step. A
+// code that never loads repeats the phase of another, so it reads as a stalled step.
+int nonmonotonic_steps(const std::vector<double>& phase_by_code, double period) {
+    if (phase_by_code.size() != codes) throw MeasureError("monotonic stepping needs all 64 codes");
+    double step = period / codes;
+    int count = 0;
+    for (int c = 0; c < codes; ++c) {
+        double move = wrap_near(phase_by_code[(c + 1) % codes] - phase_by_code[c], 0, period);
+        if (move < 0.1 * step) ++count;
+    }
+    return count;
+}
+
 struct CodePhase {
     int code = 0;
     double phase = 0;
@@ -411,6 +424,7 @@ int stray_pulses(const Edges& edges, const Schedule& schedule) {
 struct Figures {
     double inl = -1;
     double dnl = -1;
+    int nonmonotonic = -1;
     int glitches = 0;
     int stray = 0;
     Displacement displacement;
@@ -483,9 +497,11 @@ Figures measure_pieces(const std::vector<Piece>& pieces, double vdd) {
                     figures.strobe_duty_error = std::max(figures.strobe_duty_error, std::fabs(s.duty - 0.5) * 100);
         }
         if (linear) {
-            auto result = linearity(phase_by_code(held, period), period);
+            auto phases = phase_by_code(held, period);
+            auto result = linearity(phases, period);
             figures.inl = std::max(figures.inl, result.inl);
             figures.dnl = std::max(figures.dnl, result.dnl);
+            figures.nonmonotonic = std::max(figures.nonmonotonic, 0) + nonmonotonic_steps(phases, period);
         }
     }
     if (steps == 0) throw MeasureError("no code step in the schedules");
@@ -554,6 +570,8 @@ int main(int argc, char** argv) {
         std::printf("dnl_steps = %.3f\n", fast.dnl);
         std::printf("inl_400mhz_steps = %.3f\n", slow.inl);
         std::printf("dnl_400mhz_steps = %.3f\n", slow.dnl);
+        std::printf("nonmonotonic_steps = %d\n", fast.nonmonotonic);
+        std::printf("nonmonotonic_400mhz_steps = %d\n", slow.nonmonotonic);
         std::printf("glitches = %d\n", fast.glitches + slow.glitches);
         std::printf("pulses_while_disabled = %d\n", fast.stray + slow.stray);
         std::printf("edge_displacement_ps = %.3f\n", worst * 1e12);

@@ -255,6 +255,35 @@ void test_linearity() {
     throws([&] { interp::linearity(std::vector<double>(63, 0), period); }, "fewer than 64 codes fail");
 }
 
+void test_monotonic() {
+    std::vector<double> ramp(64);
+    for (int c = 0; c < 64; ++c) ramp[c] = std::fmod(0.9e-9 + c * step, period);
+    check(interp::nonmonotonic_steps(ramp, period) == 0, "a ramp wrapping the period steps forward");
+
+    std::vector<double> double_slope(64);
+    for (int c = 0; c < 64; ++c) double_slope[c] = c * 2 * step;
+    check(interp::nonmonotonic_steps(double_slope, period) == 0, "a doubled slope still steps forward");
+
+    std::vector<double> descending(64);
+    for (int c = 0; c < 64; ++c) descending[c] = 0.9e-9 - c * step;
+    check(interp::nonmonotonic_steps(descending, period) == 64, "a reversed ramp steps back at every code");
+
+    // codes 8 to 15 retrace 7 to 0, as when bit 3 never loads
+    auto retraced = ramp;
+    for (int j = 0; j < 8; ++j) retraced[8 + j] = ramp[7 - j];
+    check(interp::nonmonotonic_steps(retraced, period) == 8, "a stalled step and seven steps back count 8");
+
+    // a twentieth of a step counts as stalled and a fifth does not, in both places
+    for (int order = 0; order < 2; ++order) {
+        auto small = ramp;
+        for (int c = 21; c < 64; ++c) small[c] -= (order ? 0.95 : 0.8) * step;
+        for (int c = 41; c < 64; ++c) small[c] -= (order ? 0.8 : 0.95) * step;
+        check(interp::nonmonotonic_steps(small, period) == 1, "one step of 0.05 counts, order " + std::to_string(order));
+    }
+
+    throws([&] { interp::nonmonotonic_steps(std::vector<double>(63, 0), period); }, "fewer than 64 codes fail");
+}
+
 void test_pulses() {
     interp::Edges edges;
     edges.rising = {1.0e-9, 2.25e-9, 3.5e-9, 4.75e-9};
@@ -307,6 +336,15 @@ void test_synthetic_run() {
     Synthetic bent;
     bent.write_error[20] = 15 * ps;
     near(bent.measure().inl, 15.0 / 19.53125 - 15.0 / 19.53125 / 64, 0.02, "a 15 ps bend at one code reads in steps");
+
+    check(figures.nonmonotonic == 0, "synthetic ramps step forward on both outputs");
+    for (int order = 0; order < 2; ++order) {
+        Synthetic stalled;
+        stalled.write_error[order ? 40 : 8] = -step;
+        stalled.write_error[order ? 8 : 40] = -0.5 * step;
+        check(stalled.measure().nonmonotonic == 1, "a code that repeats the one before counts once, order " +
+                                                       std::to_string(order));
+    }
 
     Synthetic duty;
     duty.high = 0.45;
@@ -543,6 +581,10 @@ void test_command(const std::string& binary, const std::string& folder) {
     check(figures.find("interp_power_mw = 1.2000\n") != std::string::npos, "the command prints the power");
     check(figures.find("inl_400mhz_steps = 0.98") != std::string::npos, "the command prints the slow run's inl");
     check(figures.find("dnl_400mhz_steps = 1.000\n") != std::string::npos, "the command prints the slow run's dnl");
+    check(figures.find("nonmonotonic_steps = 0\n") != std::string::npos, "the command prints the stalled steps");
+    // the slow run's code 40 sits a whole step late, so the step after it stalls
+    check(figures.find("nonmonotonic_400mhz_steps = 1\n") != std::string::npos,
+          "the command prints the slow run's stalled steps");
     check(figures.find("dqs_shift_on_wcode_ps = 0.0") != std::string::npos, "the command prints the strobe's shift");
     check(figures.find("phase_spacing_error_code0_pct = 1.920\n") != std::string::npos &&
               figures.find("phase_spacing_error_code16_pct = 0.000\n") != std::string::npos,
@@ -602,6 +644,7 @@ int main(int argc, char** argv) {
     }
     test_schedule();
     test_linearity();
+    test_monotonic();
     test_pulses();
     test_displacement();
     test_synthetic_run();

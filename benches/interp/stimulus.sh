@@ -169,9 +169,10 @@ BEGIN {
     printf "vvctl vctl 0 pwl(%s)\n", vctl
     for (k = 0; k < 3; k++) printf "vb%d b%d 0 pwl(%s)\n", k, k, points["b" k]
     printf "ven en 0 pwl(%s)\n", points["en"]
-    # code lines from the control logic, with a short route
+    # code lines from buf_2 output cells of the control logic on the IP supply, with a short route
+    # The write must not lean on the route, so it is the least that a neighbouring cell gives.
     for (k = 0; k < 6; k++) {
-        printf "vw%d wg%d_drive 0 pwl(%s)\nrw%d wg%d_drive wg%d 500\ncw%d wg%d 0 20f\n", k, k, points["w" k], k, k, k, k, k
-        printf "vr%d rg%d_drive 0 pwl(%s)\nrr%d rg%d_drive rg%d 500\ncr%d rg%d 0 20f\n", k, k, points["r" k], k, k, k, k, k
+        printf "vw%d wg%d_drive 0 pwl(%s)\nxw%d wg%d_drive 0 0 vdd vdd wg%d sky130_fd_sc_hd__buf_2\ncw%d wg%d 0 5f\n", k, k, points["w" k], k, k, k, k, k
+        printf "vr%d rg%d_drive 0 pwl(%s)\nxr%d rg%d_drive 0 0 vdd vdd rg%d sky130_fd_sc_hd__buf_2\ncr%d rg%d 0 5f\n", k, k, points["r" k], k, k, k, k, k
     }
 }'

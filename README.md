@@ -149,7 +149,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 | `make step-cases` | runs the loop bench at tt, ss and ff with the input period stepped down by 1.5 % and with the canceller bypassed, outside sign-off, six runs side by side (about 40 minutes on 8 cores), and rewrites `doc/step_cases.rst` from them |
 | `make crossings` | runs the line, interpolator and pump benches once at each crossing of the specification's ranges, outside sign-off, and rewrites `doc/crossings.rst` with every figure against its limit. A bench that stops there is a row of that table, not a failure of the command |
 
-The development decks under `benches/block` (PFD, pump, canceller, window, guard and divider) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`.
+The development decks under `benches/block` (PFD, pump, canceller, window, guard, divider and the interpolator's code loading from standard cells) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`, which also writes the header `ss_cold` (slow process, 1.71 V, −40 °C).
 
 A bench runs its independent decks side by side while the machine has idle cores. On a machine shared with other work, `BENCH_JOBS=2 signoff sim ...` holds each bench to two decks at once.
 
@@ -241,7 +241,7 @@ The band slip is judged on the one corner of `band_overlap_cold`, so its copy ru
 | `benches/crossings/` | the runner of `make crossings` and the script that writes `doc/crossings.rst` |
 | `benches/run_ngspice.sh` | the ngspice runner of every bench |
 | `benches/cosim/` | the d_cosim wrapper, its build and the harness subcircuit with transistor output drivers |
-| `benches/block/` | development decks of the PFD, pump, canceller, window, guard and divider |
+| `benches/block/` | development decks of the PFD, pump, canceller, window, guard, divider and interpolator code loading |
 | `benches/dev/` | the behavioural loop deck |
 | `model/` | event model of the loop around the Verilated `dll_ctrl`, its fit file reader, `model_run` and `model_step` |
 | `meas/` | measurement code of the benches (edge times, phase error, lock, settling, spacing, INL, ripple, jitter, duty cycle, power, pulse survival, recovery) |
