@@ -631,3 +631,11 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
        corner, band and frequency inside the margins, and the loop capacitor
        is four plates (clean-clone ``.ci/run`` of ``328b3b8``, schematic).
        No fourth band bit was needed.
+   * - R33
+     - From ``sky130_fd_sc_hd__buf_2`` code drivers, no code bit loads at ss,
+       −40 °C, 1.71 V, and bits 3 to 5 not at ff.
+     - critical
+     - Input inverters, clocked keepers, and a pulse NAND driving one
+       inverter.
+     - Rows ``interp_monotonic``, ``interp_inl_cold``,
+       ``interp_monotonic_cold``.
