@@ -28,7 +28,7 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `942fbba` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line and the pump bench at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `79f1e54` (the circuits of `942fbba`): every row is met there except the band overlap at ss with low R and C (7.95 %) and the interpolator's 800 MHz INL and DNL at ss and −40 °C, where one code step reads a whole period late.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9a56ce8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line, interpolator and pump benches at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `79f1e54`, before the present code latches of the interpolators. Every row is met there except the band overlap at ss with low R and C (7.95 %) and the interpolator's 800 MHz INL and DNL at ss and −40 °C, where the code latches of that design failed to load. The present latches are judged at ss and −40 °C in sign-off, and `make crossings` has not been rerun on them.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -40,14 +40,16 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | worst tap spacing error at the tap outputs, 20 mismatch samples (%) | 12.04 (6 of 20 over, best 3.37) |  |  | ≤ 8 | line |
 | ref to fb buffer skew (ps) | −0.28 |  |  | 10 (tap0/tap8 share) | line |
 | line on its own supply, tap outputs included (mW) | 5.89 | 5.32 | 6.61 | 4.3 share with the receiver at tt | line |
-| interpolator INL at 800 MHz (steps) | 0.540 | 0.598 | 0.583 | ≤ 1.5 | interp |
-| interpolator DNL at 800 MHz (steps) | 0.475 | 0.448 | 0.583 | ≤ 1 (project row) | interp |
-| interpolator INL / DNL at 400 MHz (steps) | 0.937 / 1.133 | 0.639 / 0.791 | 1.345 / 1.672 |  | interp |
+| interpolator INL at 800 MHz (steps) | 0.546 | 0.593 | 0.587 | ≤ 1.5 | interp |
+| interpolator DNL at 800 MHz (steps) | 0.476 | 0.462 | 0.586 | ≤ 1 (project row) | interp |
+| stalled or backward code steps at 800 MHz, both outputs | 0 | 0 | 0 | 0 (project row) | interp |
+| interpolator INL at 800 MHz (steps), stalled or backward steps, at −40 °C and 1.71 V |  | 0.688, 0 |  | ≤ 1.5, 0 (project rows, judged at ss) | interp |
+| interpolator INL / DNL at 400 MHz (steps) | 0.935 / 1.134 | 0.638 / 0.790 | 1.339 / 1.728 |  | interp |
 | interpolator glitches | 0 | 0 | 0 | 0 | interp |
-| edge displacement on code steps at 800 MHz, rise / fall (ps) | 1.12 / 7.88 | 2.92 / 24.33 | 0.83 / 1.28 |  | interp |
-| largest move of `dqs` when the write code alone crosses a tap pair, 800 MHz (ps) | 0.75 | 2.01 | 0.50 |  | interp |
-| phase output spacing error with both codes at 0 / at 16 (%), largest phase move between them (ps) | 8.41 / 8.41, 0.34 | 14.32 / 14.62, 0.61 | 5.11 / 5.12, 0.28 |  | interp |
-| power of both interpolators (mW) | 1.890 | 1.577 | 2.284 | 1.8 share at tt | interp |
+| edge displacement on code steps at 800 MHz, rise / fall (ps) | 1.34 / 10.80 | 3.47 / 23.89 | 0.88 / 0.88 |  | interp |
+| largest move of `dqs` when the write code alone crosses a tap pair, 800 MHz (ps) | 0.78 | 2.05 | 0.66 |  | interp |
+| phase output spacing error with both codes at 0 / at 16 (%), largest phase move between them (ps) | 8.42 / 8.41, 0.46 | 14.24 / 14.65, 0.91 | 5.12 / 5.06, 0.20 |  | interp |
+| power of both interpolators (mW) | 1.941 | 1.632 | 2.334 | 1.8 share at tt | interp |
 | ripple bypassed / canceller on (mV) | 5.16 / 1.24 | 4.82 / 0.93 | 5.78 / 1.34 |  | pump |
 | ripple ratio | 0.240 | 0.193 | 0.232 | ≤ 0.5 (0.33 stretch) | pump |
 | ripple ratio at −40 °C and 1.71 V |  | 0.224 |  | ≤ 0.5 (judged at ss) | pump |
@@ -61,13 +63,13 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | model against transistors on that settling (%) | 0.00 | 32.35 | 0.00 | ≤ 20 | loop |
 | read-strobe deterministic jitter, noiseless (ps pp) | 0.55 | 0.32 | 0.67 | ≤ 12 | loop |
 | read-strobe duty-cycle error (%) | 2.38 | 6.06 | 0.18 | ≤ 2 (stretch) | loop |
-| power at 800 MHz, the eight tap outputs loaded (mW) | 8.562 | 7.624 | 9.881 | ≤ 8 at tt | loop |
+| power at 800 MHz, the eight tap outputs loaded (mW) | 8.616 | 7.684 | 9.934 | ≤ 8 at tt | loop |
 | lock time from reset at 400 MHz, band search included (µs) | 5.98 | 4.86 | 8.22 | ≤ 20 | model |
 | loop bandwidth over input frequency, worst band and frequency (−3 dB of the period step's response) | 0.0300 | 0.0153 | 0.0481 | ≤ 0.05 | model |
 | overshoot of a +1.5 % period step, worst band, frequency and canceller state (%) | 0.00 | 0.00 | 1.07 | ≤ 5 | model |
 | harmonic locks, lock failures (272 starts, 400 to 800 MHz) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | worst static phase error over the sweep, both canceller states (ps) | 34.0 | 27.4 | 44.0 | ≤ 50 | model |
-| device area of every block (µm²) | 2907 |  |  | reported | model |
+| device area of every block (µm²) | 2908 |  |  | reported | model |
 | smallest settled per-cycle gain a inside the margins (largest) | 0.0784 (0.136) | 0.0466 (0.0837) | 0.0956 (0.190) | 0.03 and the bound of the loop's delays (architecture) | model |
 | two lags of the stages' bias behind vctl at 0.625 / 0.825 / 1.025 V (ns) | 0.98 + 0.98 / 0.84 + 0.84 / 0.73 + 0.73 | 1.07 + 1.07 / 0.60 + 1.44 / 0.74 + 0.99 | 0.89 + 0.89 / 0.67 + 0.74 / 0.55 + 0.61 |  | model |
 | canceller's first-transfer / settled gain, five pump units, low and high window end | 0.824 / 0.884, 0.615 / 0.839 | 0.803 / 0.897, 0.429 / 0.729 | 0.809 / 0.852, 0.787 / 0.851 |  | model |
@@ -75,9 +77,11 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 | recovery after a band override to 7 at 800 MHz: restored, restart after band 7 (ns), fb edges after it | | 1, 160, 70 |  | 1 (judged at ss) | recovery |
 
+The interpolator rows hold with every code input (`wg0` to `wg5`, `rg0` to `rg5`, each the gate of one inverter) driven by a `sky130_fd_sc_hd__buf_2` on the IP supply through 5 fF of route, the standard cell that the code inputs are specified with.
+
 The model is an event simulation of edges on fits measured by the model bench at the same corner (`doc/model.rst`), not a transistor run, and its static error leaves out the tap buffers' skew. It carries the loop's own delays: the stages' bias behind vctl through two lags in cascade, fitted from 50 mV vctl steps against held runs, and the canceller's residue, each packet reaching vctl in a first share at the end of phase 4 and the rest over later transfers. Its bandwidth and overshoot come from a simulated +1.5 % step of the input period (`doc/model.rst`). The logic bench runs the logic around the model on hand-made parameter sets, so no corner bears on it.
 
-The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.13, 0.25 and 0.24 % at tt, ss and ff on transistors, and by at most 1.07 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.049 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 32 % slower at ss. Every phase output carries a load that no code changes, because each tap drives two fixed pairs and one clocked inverter in each interpolator, and the interpolators' INL at 800 MHz is 0.54 to 0.60 steps with DNL under 0.6 steps at the three corners. The eight tap outputs are loaded like `wck` and `dqs`, and with them the IP draws 8.562 mW at tt, 7 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing also miss. Each miss stands in `signoff/pending` with its figures. A band override to 7 at 800 MHz at ss, which swallows every pulse before fb, ends with the logic back in RESET at band 0 and fb running again (recovery bench).
+The loop relocks from a preset vctl a tenth of a period late and holds lock at tt, ss and ff through the canceller's enable, and the logic's flags agree. A +1.5 % step of the input period overshoots by 0.13, 0.25 and 0.24 % at tt, ss and ff on transistors, and by at most 1.07 % in the model's sweep of every band, frequency and canceller state, whose −3 dB bandwidth stays under 0.049 of the input, so the loop is first order (R29 to R32 in `doc/design_review.rst`). The model settles with the transistors at tt and ff and 32 % slower at ss. Every phase output carries a load that no code changes, because each tap drives two fixed pairs and one clocked inverter in each interpolator, and the interpolators' INL at 800 MHz is 0.55 to 0.59 steps with DNL under 0.6 steps at the three corners, and 0.69 steps at ss and −40 °C, with every code step moving forward. The eight tap outputs are loaded like `wck` and `dqs`, and with them the IP draws 8.616 mW at tt, 8 % over the specification's 8 mW. The 20 mismatch samples of the tap spacing also miss. Each miss stands in `signoff/pending` with its figures. A band override to 7 at 800 MHz at ss, which swallows every pulse before fb, ends with the logic back in RESET at band 0 and fb running again (recovery bench).
 
 ![lock transient at tt](doc/lock_transient.png)
 
@@ -85,25 +89,25 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `942fbba` with an empty HOME, on an 8-core machine with nothing else running, took 47.4 minutes of wall time and 19,569 s of CPU (326 core-minutes, user and system time of every process it started): `spec` in 2161 s and the planted faults 3 of 3 in 506 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The commits after it change the documents, the reasons of pending rows and the generator of `doc/crossings.rst`, and give both loop stimuli one generator of the register port sources whose output is byte for byte the same; `.ci/run` has not been run on them. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,655 to 2,025 s of ngspice CPU a corner, of which the transistor deck 1,096 to 1,247 s, under the 30 minutes that a deck may take. The clean-clone run of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, took 283 core-minutes and 50.1 minutes of wall time.
+`.ci/run` on a clean clone of `9a56ce8` with an empty HOME, on an 8-core machine with nothing else running, took 52.9 minutes of wall time and 22,221 s of CPU (370 core-minutes, user and system time of every process it started): `spec` in 2539 s and the planted faults 3 of 3 in 462 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The commit after it changes the documents and the reasons and figures of pending rows alone, and `.ci/run` has not been run on it. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 2,011 to 2,222 s of ngspice CPU a corner, of which the transistor deck 1,400 to 1,439 s, under the 30 minutes that a deck may take. The clean-clone run of `942fbba`, before the present code latches of the interpolators and the interp bench at ss and −40 °C, took 326 core-minutes and 47.4 minutes of wall time, with transistor decks of 1,096 to 1,247 s, and that of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, 283 core-minutes and 50.1 minutes.
 
 The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall time, with loop decks of 1,169 to 1,280 s. The runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `942fbba`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `9a56ce8`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 570, 506 and 693 at tt, ss and ff, 490 at ss and −40 °C, and 1508 for the 20 samples |
-| interp | rx, line and both interpolators with their output loads; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 1044, 931 and 1074 at tt, ss and ff |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 460, 427 and 476 at tt, ss and ff, and 376 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 1815, 1655 and 2025 at tt, ss and ff (the transistor deck 1155, 1096 and 1247) |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the pulse survival of each band under a falling input period, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 619, 551 and 740 at tt, ss and ff |
+| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 560, 497 and 692 at tt, ss and ff, 523 at ss and −40 °C, and 1544 for the 20 samples |
+| interp | rx, line and both interpolators with their output loads, every code line from a `sky130_fd_sc_hd__buf_2` with 5 fF of route; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 1329, 1167 and 1454 at tt, ss and ff, and 1029 at ss and −40 °C |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 403, 403 and 469 at tt, ss and ff, and 429 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 2095, 2011 and 2222 at tt, ss and ff (the transistor deck 1439, 1413 and 1400) |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the pulse survival of each band under a falling input period, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 632, 574 and 745 at tt, ss and ff |
 | logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
-| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 328 at ss |
+| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 426 at ss |
 
-The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks, in 506 s of wall time. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks, in 462 s of wall time. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
 
 ## Loop design
 
@@ -122,7 +126,7 @@ The stages' bias follows vctl through the vbn diode, three units of a sixth of a
 
 The canceller keeps the pump's pulses off vctl: while it is on, C1 to C3 hang on the pump node through static switches and take the pulse, and in phase 4 (tap4 to tap7, after the pulse) the pump node, C1 and C3, and C2 each meet vctl through their own low-threshold switch, with half-size dummies on vctl, so every node of the stack ends the phase at vctl. Bypassed, the pump node and C1 to C3 sit on vctl. The enable is retimed to the end of phase 4.
 
-The loop capacitor is four plates of 149 µm², and vctl carries 1.419 and 1.379 pF, 1.600 and 1.545 pF, and 1.278 and 1.224 pF (bypassed, with the canceller on) at tt, ss and ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `942fbba`):
+The loop capacitor is four plates of 149 µm², and vctl carries 1.419 and 1.379 pF, 1.600 and 1.545 pF, and 1.278 and 1.224 pF (bypassed, with the canceller on) at tt, ss and ff, measured from a known 10 fC charge by the model bench's fit decks. The model bench sweeps the settled a over 400 to 800 MHz, both canceller states and every vctl inside the margin comparators on the fit of its own corner, and steps the input period by +1.5 % at each point of the same sweep with the loop's delays in the model (schematic, clean-clone `.ci/run` of `9a56ce8`):
 
 | corner | smallest a inside the margins | largest a | −3 dB bandwidth over input frequency | overshoot of the period step (%) |
 |---|---|---|---|---|
@@ -159,11 +163,11 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 `locked` is 1 only when, through the last 128 cycles, the error at ref and fb stays inside 50 ps, tap2 and tap4 sit a quarter and half a period after ref within a sixteenth of a period (so a line holding 2T or 3T fails), the logic's `locked` is high, `cal_fail` low and `cancel_en` high (low throughout where CTRL bypasses the canceller), and the mean error of the last 32 cycles is within 2 ps of that of the first 32. Every bench runs ngspice through `benches/run_ngspice.sh`, which fails on an error, an aborted transient or a failed measure.
 
-The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `942fbba` (schematic) the transistors overshoot by 0.13, 0.25 and 0.24 % at tt, ss and ff and the model by 0, 0 and 0.77 %, and the settling times differ by 0.00, 32.35 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
+The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `9a56ce8` (schematic) the transistors overshoot by 0.13, 0.25 and 0.24 % at tt, ss and ff and the model by 0, 0 and 0.77 %, and the settling times differ by 0.00, 32.35 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,400 transistors: 1,219 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 390 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,096 to 1,247 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `942fbba`.
+The loop deck holds about 1,450 transistors: 1,271 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 442 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,400 to 1,439 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `9a56ce8`.
 
-The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the clean-clone `.ci/run` of `942fbba` at ss (schematic), band 7 came at 71.5 ns and fb kept none of 120 ref edges, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 326 s of CPU.
+The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the clean-clone `.ci/run` of `9a56ce8` at ss (schematic), band 7 came at 71.5 ns and fb kept none of 120 ref edges, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 423 s of CPU.
 
 ## Registers
 
