@@ -789,17 +789,9 @@ design draws 1.890 mW at tt (``interp_power`` in ``signoff/pending``).
 Interpolator code latches from standard cells
 ---------------------------------------------
 
-From ``sky130_fd_sc_hd__buf_2`` cells with 5 fF of route, code bits 3 to 5 did
-not load at ff and no bit loaded at ss, −40 °C and 1.71 V (interp bench on
-``5cac80d``: INL 26.8 and 32.2 steps). Each pass gate had to overpower its
-keeper through the cell, and the pulse NAND, loaded by every pass gate, left
-pulse_b 0.3 V above ground, and gave no pulse at 1.62 V because its delay
-inverter could not recover within the short low phase of ``sample``. Each code
-line now drives an inverter that writes the store node from the IP supply, the
-keeper is clocked off in the pulse, the NAND drives one inverter and the delay
-inverter recovers through a short pfet. Every bit loads from ``buf_2`` and
-``buf_1`` at tt, ss, ff and ss at −40 °C down to 1.55 V
-(``benches/block/interp_code.sp``). A buffer between the store node and the
-code drivers kept the store node light but delayed the code by 60 to 100 ps
-after the sampling edge, and raised the falling-edge displacement at tt from
-7.9 to 14.0 ps (interp bench), so the store node drives the code inverter.
+From ``sky130_fd_sc_hd__buf_2`` cells, bits 3 to 5 did not load at ff and no bit
+loaded at ss and −40 °C (interp bench on ``5cac80d``), because each pass gate
+fought its keeper through the cell and the overloaded pulse NAND left pulse_b
+0.3 V above ground. An input inverter per code line now writes the store node,
+the keeper is clocked off in the pulse and the NAND drives one inverter
+(``benches/block/interp_code.sp``: every bit loads down to 1.55 V at ss, −40 °C).
