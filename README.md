@@ -89,7 +89,7 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `9a56ce8` with an empty HOME, on an 8-core machine with nothing else running, took 52.9 minutes of wall time and 22,221 s of CPU (370 core-minutes, user and system time of every process it started): `spec` in 2539 s and the planted faults 3 of 3 in 462 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The commit after it changes the documents and the reasons and figures of pending rows alone, and `.ci/run` has not been run on it. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 2,011 to 2,222 s of ngspice CPU a corner, of which the transistor deck 1,400 to 1,439 s, under the 30 minutes that a deck may take. The clean-clone run of `942fbba`, before the present code latches of the interpolators and the interp bench at ss and −40 °C, took 326 core-minutes and 47.4 minutes of wall time, with transistor decks of 1,096 to 1,247 s, and that of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, 283 core-minutes and 50.1 minutes.
+`.ci/run` on a clean clone of `9a56ce8` with an empty HOME, on an 8-core machine with nothing else running, took 52.9 minutes of wall time and 22,221 s of CPU (370 core-minutes, user and system time of every process it started): `spec` in 2539 s and the planted faults 3 of 3 in 462 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The commits after it change the documents and the reasons and figures of pending rows alone. `.ci/run` on a clean clone of `8d23525` with a copy of the shared folder beside it ended SIGNOFF OPEN with the lock check passed and the same figures, in 49.7 minutes of wall time and 21,182 s of CPU (353 core-minutes). The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 2,011 to 2,222 s of ngspice CPU a corner, of which the transistor deck 1,400 to 1,439 s, under the 30 minutes that a deck may take. The clean-clone run of `942fbba`, before the present code latches of the interpolators and the interp bench at ss and −40 °C, took 326 core-minutes and 47.4 minutes of wall time, with transistor decks of 1,096 to 1,247 s, and that of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, 283 core-minutes and 50.1 minutes.
 
 The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall time, with loop decks of 1,169 to 1,280 s. The runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
