@@ -61,14 +61,17 @@ bench_ngspice() {
 
 # Decks of a bench that do not depend on one another run side by side, and every deck waits
 # until fewer ngspice runs than cores are going on the machine, because signoff runs several
-# benches at once and a deck took about a quarter more CPU with twice as many runs as cores.
+# benches at once and a deck took about a quarter more CPU with twice as many runs as cores,
+# and until the machine has memory free for it (memory_free_mb).
 # BENCH_JOBS, when set, also caps the bench's own decks at once on a machine shared with others.
 # Every transistor bench runs ngspice through run_ngspice.sh, whose processes are counted
 # by their command line (their name is bash's).
 bench_jobs=()
 
+# grep exits 1 when none runs and 2 when a process ends while it reads, so the count alone
+# is the answer
 ngspice_running() {
-    grep -las 'benches/run_ngspice[.]sh' /proc/[0-9]*/cmdline | wc -l
+    grep -las 'benches/run_ngspice[.]sh' /proc/[0-9]*/cmdline | wc -l || true
 }
 
 # signoff sets OMP_NUM_THREADS=1, which nproc would take for the core count
@@ -76,18 +79,58 @@ bench_cores() {
     env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc
 }
 
+# Memory that a new deck may take, in MB: the kernel's MemAvailable, or less where the bench's
+# memory cgroup (v2 or v1) has a limit, with its inactive file pages counted as free.
+memory_free_mb() {
+    local free path="" dir="" limit="" used=0 inactive=0 bound
+    free=$(awk '/^MemAvailable:/ { print int($2 / 1024) }' /proc/meminfo)
+    path=$(sed -n 's/^0::\(.*\)$/\1/p' /proc/self/cgroup 2>/dev/null || true)
+    if [ -n "$path" ] && [ -r "/sys/fs/cgroup$path/memory.max" ]; then
+        dir=/sys/fs/cgroup$path
+        limit=$(cat "$dir/memory.max") used=$(cat "$dir/memory.current")
+        inactive=$(awk '$1 == "inactive_file" { print $2 }' "$dir/memory.stat")
+    else
+        path=$(sed -n 's/^[0-9]*:memory:\(.*\)$/\1/p' /proc/self/cgroup 2>/dev/null || true)
+        if [ -n "$path" ] && [ -r "/sys/fs/cgroup/memory$path/memory.limit_in_bytes" ]; then
+            dir=/sys/fs/cgroup/memory$path
+            limit=$(cat "$dir/memory.limit_in_bytes") used=$(cat "$dir/memory.usage_in_bytes")
+            inactive=$(awk '$1 == "total_inactive_file" { print $2 }' "$dir/memory.stat")
+        fi
+    fi
+    # an unlimited cgroup shows "max" (v2) or a number near 2^63 (v1)
+    if [[ "$limit" =~ ^[0-9]+$ ]] && [ ${#limit} -lt 16 ]; then
+        bound=$(( (limit - used + ${inactive:-0}) / 1048576 ))
+        [ "$bound" -ge "$free" ] || free=$bound
+    fi
+    echo "$free"
+}
+
+# The loop deck holds about 1.5 GB and the other decks 0.5 to 0.9 GB, so a deck starts only with
+# this much memory free, unless no deck is running, so that nothing waits for ever.
+bench_memory_mb=2048
+
 bench_wait_core() {
-    local cores
+    local cores running
     cores=$(bench_cores)
-    while [ "$(ngspice_running)" -ge "$cores" ]; do
+    while :; do
+        running=$(ngspice_running)
+        if [ "$running" -lt "$cores" ]; then
+            [ "$running" -gt 0 ] || break
+            [ "$(memory_free_mb)" -lt "$bench_memory_mb" ] || break
+        fi
         sleep 2
     done
 }
 
+# A spawned deck writes its exit status to LOG.rc when it ends. The status file, not the pid,
+# says whether a deck is still running and how it ended: once a deck has ended, the kernel may
+# give its pid to another process, and bash drops the saved status of a background pid that its
+# own later fork reuses, after which "wait PID" reports that fork instead.
 own_running() {
-    local entry n=0
+    local entry path n=0
     for entry in "${bench_jobs[@]}"; do
-        kill -0 "${entry%%|*}" 2>/dev/null && n=$((n + 1))
+        IFS='|' read -r _ path _ <<< "$entry"
+        [ -e "$path.rc" ] || n=$((n + 1))
     done
     echo "$n"
 }
@@ -103,20 +146,27 @@ bench_spawn() {
     # "." is the run folder, set up already, where other decks may be reading
     [ "$folder" = . ] || (bench_folder "$folder")
     cp "$root/benches/$bench/$deck" "$folder/$deck"
-    (cd "$folder" && exec "$root/benches/run_ngspice.sh" "$deck" "$log") &
+    rm -f "$folder/$log.rc"
+    (cd "$folder" || exit 1
+     status=0
+     "$root/benches/run_ngspice.sh" "$deck" "$log" || status=$?
+     echo "$status" > "$log.rc") &
     bench_jobs+=("$!|$(realpath -m "$folder/$log")|$bench|$deck")
     # long enough for the run to show in the count before the next one asks
     sleep 0.2
 }
 
 # waits for every spawned deck, or for those from index FIRST of bench_jobs on, which leaves the
-# earlier ones running; adds their CPU to cpu_total; fails if any failed
+# earlier ones running; adds their CPU to cpu_total; fails if any failed or left no status
 bench_join() {
-    local first=${1:-0} entry pid path bench deck cpu wall failed=0
+    local first=${1:-0} entry pid path bench deck cpu wall status failed=0
     for entry in "${bench_jobs[@]:$first}"; do
         IFS='|' read -r pid path bench deck <<< "$entry"
-        if ! wait "$pid"; then
-            echo "$bench bench: $deck failed at $corner, see $path" >&2
+        # the deck has ended once wait returns, whatever status wait gives for a reused pid
+        wait "$pid" 2>/dev/null || true
+        status=$(cat "$path.rc" 2>/dev/null || echo none)
+        if [ "$status" != 0 ]; then
+            echo "$bench bench: $deck failed at $corner (exit status $status), see $path" >&2
             failed=1
             continue
         fi

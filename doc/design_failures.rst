@@ -703,6 +703,11 @@ together in the clean-clone ``.ci/run`` of ``490f338``.
    item 5 the clean-clone ``.ci/run`` of ``e3a85b1`` took 236 core-minutes, as
    much as that of ``2c115ed``. The CPU that a deck reports moves by up to a
    sixth from run to run, about as much as these cuts save.
+7. Device bypass. ``.option bypass=1`` in the loop deck cut its CPU at tt from
+   1,314 to 1,142 s, but ``locked`` fell to 0 at tt and the step overshoot rose
+   from 0.13 to 2.65 % at tt and from 0.24 to 2.52 % at ff (loop bench at tt,
+   ss and ff on a copy of ``57c342a``, schematic), so every device is still
+   evaluated at every step.
 
 Bias path speed
 ---------------
@@ -795,3 +800,18 @@ fought its keeper through the cell and the overloaded pulse NAND left pulse_b
 0.3 V above ground. An input inverter per code line now writes the store node,
 the keeper is clocked off in the pulse and the NAND drives one inverter
 (``benches/block/interp_code.sp``: every bit loads down to 1.55 V at ss, −40 °C).
+
+Loop bench in CI
+----------------
+
+The CI run of ``f855078`` ended SIGNOFF FAIL with no figure of the loop bench
+at any corner, and the tail of the log that CI keeps did not show why. The same
+code ended SIGNOFF OPEN on clean clones of ``9a56ce8`` and ``8d23525`` here,
+and the loop bench printed the same figures with glibc's FMA and AVX paths
+turned off, so the cause was not seen. Two faults of the bench runner were
+mended: a deck's status was read by pid, which bash forgets once its own later
+fork reuses that pid (a script here showed it after 32,348 forks, with pid_max
+at 32768), and decks started with no regard to memory. Each deck now writes its
+status to a file and starts only while 2 GB of memory is free or no other deck
+runs, and ``.ci/run`` prints every failure that no pending row carries, with
+the end of its log.
