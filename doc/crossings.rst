@@ -28,18 +28,20 @@ ss_cold    line   line_delay_min       1.12152  at most 1.25 ns   met, schematic
 ss_cold    line   line_delay_max       4.84918  at least 2.5 ns   met, schematic           line.ss_cold
 ss_cold    line   band_overlap         19.0232  at least 10 %     met, schematic           line.ss_cold
 ss_cold    line   tap_spacing_corners  2.47208  at most 8 %       met, schematic           line.ss_cold
-ss_cold    interp interp_inl           32.173   at most 1.5 steps missed, schematic        interp.ss_cold
+ss_cold    interp interp_inl           0.688    at most 1.5 steps met, schematic           interp.ss_cold
 ss_cold    interp interp_glitches      0        at most 0         met, schematic           interp.ss_cold
-ss_cold    interp interp_dnl           63       at most 1 steps   missed, schematic        interp.ss_cold
+ss_cold    interp interp_dnl           0.504    at most 1 steps   met, schematic           interp.ss_cold
+ss_cold    interp interp_monotonic     0        at most 0         met, schematic           interp.ss_cold
 ss_cold    pump   ripple_ratio         0.2237   at most 0.5       met, schematic           pump.ss_cold
 ss_cold    pump   ripple_ratio_stretch 0.2237   at most 0.3333    met (stretch), schematic pump.ss_cold
 ff_hot_low line   line_delay_min       0.923222 at most 1.25 ns   met, schematic           line.ff_hot_low
 ff_hot_low line   line_delay_max       3.49237  at least 2.5 ns   met, schematic           line.ff_hot_low
 ff_hot_low line   band_overlap         30.8954  at least 10 %     met, schematic           line.ff_hot_low
 ff_hot_low line   tap_spacing_corners  1.79517  at most 8 %       met, schematic           line.ff_hot_low
-ff_hot_low interp interp_inl           0.477    at most 1.5 steps met, schematic           interp.ff_hot_low
+ff_hot_low interp interp_inl           0.475    at most 1.5 steps met, schematic           interp.ff_hot_low
 ff_hot_low interp interp_glitches      0        at most 0         met, schematic           interp.ff_hot_low
-ff_hot_low interp interp_dnl           0.48     at most 1 steps   met, schematic           interp.ff_hot_low
+ff_hot_low interp interp_dnl           0.481    at most 1 steps   met, schematic           interp.ff_hot_low
+ff_hot_low interp interp_monotonic     0        at most 0         met, schematic           interp.ff_hot_low
 ff_hot_low pump   ripple_ratio         0.2893   at most 0.5       met, schematic           pump.ff_hot_low
 ff_hot_low pump   ripple_ratio_stretch 0.2893   at most 0.3333    met (stretch), schematic pump.ff_hot_low
 ss_low_rc  line   line_delay_min       1.16048  at most 1.25 ns   met, schematic           line.ss_low_rc
@@ -48,16 +50,18 @@ ss_low_rc  line   band_overlap         7.94992  at least 10 %     missed, schema
 ss_low_rc  line   tap_spacing_corners  1.52567  at most 8 %       met, schematic           line.ss_low_rc
 ss_low_rc  interp interp_inl           0.507    at most 1.5 steps met, schematic           interp.ss_low_rc
 ss_low_rc  interp interp_glitches      0        at most 0         met, schematic           interp.ss_low_rc
-ss_low_rc  interp interp_dnl           0.46     at most 1 steps   met, schematic           interp.ss_low_rc
+ss_low_rc  interp interp_dnl           0.472    at most 1 steps   met, schematic           interp.ss_low_rc
+ss_low_rc  interp interp_monotonic     0        at most 0         met, schematic           interp.ss_low_rc
 ss_low_rc  pump   ripple_ratio         0.1424   at most 0.5       met, schematic           pump.ss_low_rc
 ss_low_rc  pump   ripple_ratio_stretch 0.1424   at most 0.3333    met (stretch), schematic pump.ss_low_rc
 ff_high_rc line   line_delay_min       0.740272 at most 1.25 ns   met, schematic           line.ff_high_rc
 ff_high_rc line   line_delay_max       4.81392  at least 2.5 ns   met, schematic           line.ff_high_rc
 ff_high_rc line   band_overlap         62.3692  at least 10 %     met, schematic           line.ff_high_rc
 ff_high_rc line   tap_spacing_corners  2.05558  at most 8 %       met, schematic           line.ff_high_rc
-ff_high_rc interp interp_inl           0.548    at most 1.5 steps met, schematic           interp.ff_high_rc
+ff_high_rc interp interp_inl           0.555    at most 1.5 steps met, schematic           interp.ff_high_rc
 ff_high_rc interp interp_glitches      0        at most 0         met, schematic           interp.ff_high_rc
-ff_high_rc interp interp_dnl           0.393    at most 1 steps   met, schematic           interp.ff_high_rc
+ff_high_rc interp interp_dnl           0.392    at most 1 steps   met, schematic           interp.ff_high_rc
+ff_high_rc interp interp_monotonic     0        at most 0         met, schematic           interp.ff_high_rc
 ff_high_rc pump   ripple_ratio         0.2563   at most 0.5       met, schematic           pump.ff_high_rc
 ff_high_rc pump   ripple_ratio_stretch 0.2563   at most 0.3333    met (stretch), schematic pump.ff_high_rc
 ========== ====== ==================== ======== ================= ======================== =================
@@ -65,15 +69,15 @@ ff_high_rc pump   ripple_ratio_stretch 0.2563   at most 0.3333    met (stretch),
 Runs
 ----
 
-- ``line.ss_cold``: ``signoff sim signoff/crossings/crossings.toml line --corner ss_cold --samples 0`` at commit ``79f1e54``
-- ``interp.ss_cold``: ``signoff sim signoff/crossings/crossings.toml interp --corner ss_cold --samples 0`` at commit ``79f1e54``
-- ``pump.ss_cold``: ``signoff sim signoff/crossings/crossings.toml pump --corner ss_cold --samples 0`` at commit ``79f1e54``
-- ``line.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml line --corner ff_hot_low --samples 0`` at commit ``79f1e54``
-- ``interp.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml interp --corner ff_hot_low --samples 0`` at commit ``79f1e54``
-- ``pump.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml pump --corner ff_hot_low --samples 0`` at commit ``79f1e54``
-- ``line.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml line --corner ss_low_rc --samples 0`` at commit ``79f1e54``
-- ``interp.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml interp --corner ss_low_rc --samples 0`` at commit ``79f1e54``
-- ``pump.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml pump --corner ss_low_rc --samples 0`` at commit ``79f1e54``
-- ``line.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml line --corner ff_high_rc --samples 0`` at commit ``79f1e54``
-- ``interp.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml interp --corner ff_high_rc --samples 0`` at commit ``79f1e54``
-- ``pump.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml pump --corner ff_high_rc --samples 0`` at commit ``79f1e54``
+- ``line.ss_cold``: ``signoff sim signoff/crossings/crossings.toml line --corner ss_cold --samples 0`` at commit ``57c342a``
+- ``interp.ss_cold``: ``signoff sim signoff/crossings/crossings.toml interp --corner ss_cold --samples 0`` at commit ``57c342a``
+- ``pump.ss_cold``: ``signoff sim signoff/crossings/crossings.toml pump --corner ss_cold --samples 0`` at commit ``57c342a``
+- ``line.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml line --corner ff_hot_low --samples 0`` at commit ``57c342a``
+- ``interp.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml interp --corner ff_hot_low --samples 0`` at commit ``57c342a``
+- ``pump.ff_hot_low``: ``signoff sim signoff/crossings/crossings.toml pump --corner ff_hot_low --samples 0`` at commit ``57c342a``
+- ``line.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml line --corner ss_low_rc --samples 0`` at commit ``57c342a``
+- ``interp.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml interp --corner ss_low_rc --samples 0`` at commit ``57c342a``
+- ``pump.ss_low_rc``: ``signoff sim signoff/crossings/crossings.toml pump --corner ss_low_rc --samples 0`` at commit ``57c342a``
+- ``line.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml line --corner ff_high_rc --samples 0`` at commit ``57c342a``
+- ``interp.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml interp --corner ff_high_rc --samples 0`` at commit ``0d097cc``
+- ``pump.ff_high_rc``: ``signoff sim signoff/crossings/crossings.toml pump --corner ff_high_rc --samples 0`` at commit ``0d097cc``

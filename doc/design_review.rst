@@ -57,7 +57,7 @@ is not built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The line bench's ``delay_min_ns``, ``delay_max_ns`` and
        ``band_overlap_pct`` at tt, ss and ff, and ``make crossings`` at
        four crossings (``doc/crossings.rst``). At ss transistors with low R
-       and C the least overlap is 7.95 % (``make crossings`` on ``79f1e54``),
+       and C the least overlap is 7.95 % (``make crossings`` on ``57c342a``),
        not mended yet and listed.
    * - R4
      - tap0 and stage 1 were driven by the receiver and stage 8 by nothing,

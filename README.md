@@ -28,7 +28,7 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9a56ce8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line, interpolator and pump benches at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `79f1e54`, before the present code latches of the interpolators. Every row is met there except the band overlap at ss with low R and C (7.95 %) and the interpolator's 800 MHz INL and DNL at ss and −40 °C, where the code latches of that design failed to load. The present latches are judged at ss and −40 °C in sign-off, and `make crossings` has not been rerun on them.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9a56ce8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line, interpolator and pump benches at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `57c342a`, with the interpolator and pump benches at ff with high R and C rerun on `0d097cc`. Every row is met there except the band overlap at ss with low R and C (7.95 %). The interpolators' INL at 800 MHz is 0.48 to 0.69 steps and their DNL 0.39 to 0.50 steps at the four crossings, with every code step moving forward.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall 
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), and each deck starts only while fewer ngspice runs than cores are going on the machine. The CPU column is the ngspice CPU of each corner in the run of `9a56ce8`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), each deck starts only while fewer ngspice runs than cores are going on the machine and 2 GB of memory is free (the peak resident memory of a deck of `57c342a`, read while it ran, was about 1.5 GB for the loop deck and 0.5 to 0.9 GB for the line, interp and pump decks), and each writes its exit status to a file beside its log, which the bench reads when it joins it. The CPU column is the ngspice CPU of each corner in the run of `9a56ce8`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
@@ -155,7 +155,7 @@ The project needs the `signoff` command of this machine image, ngspice with XSPI
 
 The development decks under `benches/block` (PFD, pump, canceller, window, guard, divider and the interpolator's code loading from standard cells) run from the repository root, for example `ngspice -b benches/block/guard.sp`, after `make headers`, which also writes the header `ss_cold` (slow process, 1.71 V, −40 °C).
 
-A bench runs its independent decks side by side while the machine has idle cores. On a machine shared with other work, `BENCH_JOBS=2 signoff sim ...` holds each bench to two decks at once.
+A bench runs its independent decks side by side while the machine has idle cores. On a machine shared with other work, `BENCH_JOBS=2 signoff sim ...` holds each bench to two decks at once. `.ci/run` keeps the output of `make check` in `build/ci.log` as well, and when it fails it prints, after `signoff/pending`, every failed item that no pending row carries, with the end of the log that the item names.
 
 ## Closed-loop run
 
