@@ -28,7 +28,7 @@ Each tap buffer has a pre-driver that feeds a `tap` driver for the guard, the ca
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9a56ce8` (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line, interpolator and pump benches at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `57c342a`, with the interpolator and pump benches at ff with high R and C rerun on `0d097cc`. Every row is met there except the band overlap at ss with low R and C (7.95 %). The interpolators' INL at 800 MHz is 0.48 to 0.69 steps and their DNL 0.39 to 0.50 steps at the four crossings, with every code step moving forward.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). Unless a row says otherwise, it comes from the full sign-off run of `.ci/run` on a clean clone of commit `9a56ce8`, whose every row figure the clean-clone run of `efe9e06` repeated to the printed digit (`signoff run signoff/dll.toml`, every bench at tt, ss and ff, 20 mismatch samples of the line, the line, interpolator and pump benches at ss and −40 °C, and the recovery bench at ss), with the DRAM clock at 0.75 V common mode and 200 mV on each side. The noise and flow benches are not built yet, so their rows stand in `signoff/pending`. The line, interpolator and pump benches at four crossings of the specification's ranges are in `doc/crossings.rst`, from `make crossings` on `57c342a`, with the interpolator and pump benches at ff with high R and C rerun on `0d097cc`. Every row is met there except the band overlap at ss with low R and C (7.95 %). The interpolators' INL at 800 MHz is 0.48 to 0.69 steps and their DNL 0.39 to 0.50 steps at the four crossings, with every code step moving forward.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -89,25 +89,25 @@ The plots under `doc/` are made by `make plots` (`doc/plots/plots.py`) from the 
 
 ## Run time
 
-`.ci/run` on a clean clone of `9a56ce8` with an empty HOME, on an 8-core machine with nothing else running, took 52.9 minutes of wall time and 22,221 s of CPU (370 core-minutes, user and system time of every process it started): `spec` in 2539 s and the planted faults 3 of 3 in 462 s. It ended SIGNOFF OPEN: every failing item is on the pending list. The commits after it change the documents and the reasons and figures of pending rows alone. `.ci/run` on a clean clone of `8d23525` with a copy of the shared folder beside it ended SIGNOFF OPEN with the lock check passed and the same figures, in 49.7 minutes of wall time and 21,182 s of CPU (353 core-minutes). The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 2,011 to 2,222 s of ngspice CPU a corner, of which the transistor deck 1,400 to 1,439 s, under the 30 minutes that a deck may take. The clean-clone run of `942fbba`, before the present code latches of the interpolators and the interp bench at ss and −40 °C, took 326 core-minutes and 47.4 minutes of wall time, with transistor decks of 1,096 to 1,247 s, and that of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, 283 core-minutes and 50.1 minutes.
+`.ci/run` on a clean clone of `efe9e06` with an empty HOME and a copy of the shared folder beside it, on an 8-core machine with nothing else running but a memory probe, took 53.8 minutes of wall time and 22,306 s of CPU (372 core-minutes, user and system time of every process it started): `spec` in 2616 s and the planted faults 3 of 3 in 430 s. It ended SIGNOFF OPEN with the lock check passed: every failing item is on the pending list. The commit after it changes the README and the figures of pending rows alone. At most 12 ngspice runs went on at once, holding 7.96 GB between them, and the machine never had less than 15.7 GB available. The run is over the budget of 200 core-minutes that keeps it inside CI's 120 minutes on a 2-core machine, and it stands in `signoff/pending` as `ci_budget`. The flow, the noise bench and the drawn pump and canceller are still to come. Its loop bench took 1,922 to 2,292 s of ngspice CPU a corner, of which the transistor deck 1,327 to 1,453 s, under the 30 minutes that a deck may take on this machine. The clean-clone runs of `9a56ce8` and `8d23525`, with the same code latches, took 370 and 353 core-minutes and 52.9 and 49.7 minutes of wall time; that of `942fbba`, before the present code latches of the interpolators and the interp bench at ss and −40 °C, took 326 core-minutes and 47.4 minutes, with transistor decks of 1,096 to 1,247 s, and that of `328b3b8`, before the tap outputs, the fixed-load interpolators, the fb monitor and the recovery bench, 283 core-minutes and 50.1 minutes.
 
 The clean-clone run of `53e3f11` took 264 core-minutes and 44.6 minutes of wall time, with loop decks of 1,169 to 1,280 s. The runs of `2c115ed` and `e3a85b1` took 236 core-minutes, and that of `acd9517`, the first with the loop bench's period step (its deck runs to 630 ns in place of 470 ns) and the model's fit decks beside it, 295 core-minutes and 52.5 minutes of wall time, with the same loop deck taking a quarter more CPU than in the run of `53e3f11`.
 
 Since `2c115ed` (also 236 core-minutes), each bench solves the line's operating point once at its corner and gives it to every deck on the line's test circuit as nodesets, in place of gmin stepping before each of their transients, and every deck waits for a free core. On `signoff sim` at tt the first cut took the line bench with its samples from 2,853 to 2,159 s of ngspice CPU with the same figures, and with 16 copies of a line fit deck at once on the 8 cores each took a quarter more CPU than with 8. In the whole run the line bench took 1,979 s in place of 2,145 s and its samples 1,211 s in place of 1,262 s, while the loop decks, which did not change, took 3,218 s in place of 2,797 s: the CPU that a deck reports moves by up to a sixth from one run to the next on this machine, as much as these cuts save. The attempts are in `doc/design_failures.rst`, run cost attempts.
 
-Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), each deck starts only while fewer ngspice runs than cores are going on the machine and 2 GB of memory is free (the peak resident memory of a deck of `57c342a`, read while it ran, was about 1.5 GB for the loop deck and 0.5 to 0.9 GB for the line, interp and pump decks), and each writes its exit status to a file beside its log, which the bench reads when it joins it. The CPU column is the ngspice CPU of each corner in the run of `9a56ce8`, with the machine full, where a deck takes more CPU than on an idle machine.
+Every bench runs ngspice single-threaded through `benches/run_ngspice.sh`. Decks that do not depend on one another run side by side (`bench_spawn` in `benches/common.sh`), each deck starts only while fewer ngspice runs than cores are going on the machine and 2 GB of memory is free (the peak resident memory of a deck of `57c342a`, read while it ran, was about 1.5 GB for the loop deck and 0.5 to 0.9 GB for the line, interp and pump decks), and each writes its exit status to a file beside its log, which the bench reads when it joins it. The CPU column is the ngspice CPU of each corner in the run of `efe9e06`, with the machine full, where a deck takes more CPU than on an idle machine.
 
 | bench | contents | ngspice CPU a corner in CI (s) |
 |---|---|---|
-| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 560, 497 and 692 at tt, ss and ff, 523 at ss and −40 °C, and 1544 for the 20 samples |
-| interp | rx, line and both interpolators with their output loads, every code line from a `sky130_fd_sc_hd__buf_2` with 5 fF of route; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 1329, 1167 and 1454 at tt, ss and ff, and 1029 at ss and −40 °C |
-| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 403, 403 and 469 at tt, ss and ff, and 429 at ss and −40 °C |
-| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 2095, 2011 and 2222 at tt, ss and ff (the transistor deck 1439, 1413 and 1400) |
-| model | its own fit decks (line delay at 7 vctl points in 8 bands, the pulse survival of each band under a falling input period, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 632, 574 and 745 at tt, ss and ff |
+| line | rx, line, tap buffers with the real PFD, copies of the other tap loads and the tap outputs' `clkbuf_4` loads; the window deck for the corner's flag levels, then a delay sweep of 8 bands at the table points and the four levels, a run a band; vctl search for D = T at five input conditions, a run each; a mismatch sample searches and measures the spacing alone | 610, 537 and 688 at tt, ss and ff, 583 at ss and −40 °C, and 1623 for the 20 samples |
+| interp | rx, line and both interpolators with their output loads, every code line from a `sky130_fd_sc_hd__buf_2` with 5 fF of route; a band scan and the line fit of the bracketing bands for the band and start of a vctl search a rate, then at each rate the 64-code sweep with Gray stepping every four cycles (three and a half at 400 MHz) at 8 launch phases in two decks from preset codes, at 800 MHz with the write code stepping alone into every tap pair and from 63 to 0, the last 800 MHz deck going on to the phase outputs at codes 0 and 16 and the band change and line reset with en low, all side by side | 1268, 1203 and 1507 at tt, ss and ff, and 1030 at ss and −40 °C |
+| pump | a band scan and the line fit of the bracketing bands for the band and start, then rx, line, PFD, pump, canceller and window in a closed loop, bypassed then on, beside a charge-gain deck with a 20 ps kick at both window ends | 397, 408 and 443 at tt, ss and ff, and 442 at ss and −40 °C |
+| loop | a band scan and the line fit of the bracketing bands, then the whole `strobe_dll` with `dll_ctrl` in d_cosim from the relock for 630 ns with the period step at 470 ns, beside the model bench's fit decks, then the model's same step from the transistors' lock point | 2104, 1922 and 2292 at tt, ss and ff (the transistor deck 1415, 1327 and 1453) |
+| model | its own fit decks (line delay at 7 vctl points in 8 bands, the pulse survival of each band under a falling input period, the bias lags at three levels, pump currents in every band and canceller state and zero-skew charge, vctl capacitance and the canceller's gains over six transfers with five and fifteen pump units, guard window, window thresholds, divider), then 272 cold starts, the gain sweep and the period steps of the model | 626, 589 and 809 at tt, ss and ff |
 | logic | Icarus reset test of `dll_ctrl`, then fourteen self-checking cases of the logic around the event model | about 1, and 1 minute for the first build |
-| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 426 at ss |
+| recovery | the loop deck with its own stimulus at ss alone: CTRL with band_override at band 7 at 800 MHz, then COUNTS and TIMING, for 320 ns | 385 at ss |
 
-The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks, in 462 s of wall time. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 60 minutes of wall time with two crossings at a time beside other runs, on an earlier design.
+The faults ran the line bench with the band slip once at ss and −40 °C and the model bench with the pump slip at three corners, each with its own fit decks, in 430 s of wall time. No deck passed 30 minutes of CPU, so no corner needs the two-run form. A loop deck with a 20 ps step ceiling in place of 10 ps took 56 % less CPU but moved the static phase error at tt from −0.83 to −4.30 ps, against a period step whose 5 % overshoot is 0.9 ps, so the ceiling stays (`doc/design_failures.rst`, run cost attempts). `make crossings` runs outside CI and took about 75 minutes of wall time on `57c342a`, one bench at a time beside other runs, each bench also running its copy at −40 °C that the cold rows ask for.
 
 ## Loop design
 
@@ -165,7 +165,7 @@ The loop bench (`benches/loop/loop.sh`) starts the transistor loop near lock fro
 
 The loop bench also runs the model bench's fit decks at the corner beside the transistor deck, and gives the model (`build/bin/model_step`) the same +1.5 % period step at the same band and canceller state, started from the transistors' lock point: the model scales the band's delay until it settles at the vctl that `loop_measure` reads over the figure window (`lock_vctl_v`). `model_settle_error_pct` is the difference of the two 10 % settling times over the transistors' one, and the bench prints the model's overshoot beside the transistors'. In the clean-clone `.ci/run` of `9a56ce8` (schematic) the transistors overshoot by 0.13, 0.25 and 0.24 % at tt, ss and ff and the model by 0, 0 and 0.77 %, and the settling times differ by 0.00, 32.35 and 0.00 %. `make step-cases` runs the same bench with the period stepped down and with the canceller bypassed at every corner (`doc/step_cases.rst`); its table comes from the loop before the present canceller, bias path and pump units and was not rerun.
 
-The loop deck holds about 1,450 transistors: 1,271 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 442 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,400 to 1,439 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `9a56ce8`.
+The loop deck holds about 1,450 transistors: 1,271 in `strobe_dll` (408 in the line with its replica bias and gain shaper, 442 in the two interpolators, 110 in the guard, 48 in the canceller, 43 in the window, 38 in the PFD, 37 in the pump, 111 in the logic clock divider and the two fb dividers and 34 in the receiver), 84 in the logic's output drivers and 100 in the ten `clkbuf_4` loads of `wck`, `dqs` and the tap outputs. That is over the architecture's budget of 1,000. Its transistor deck took 1,327 to 1,453 s of CPU a corner for the 630 ns run in the clean-clone `.ci/run` of `efe9e06`.
 
 The recovery bench (`benches/loop/recovery.sh`) runs the same deck at ss with a stimulus of its own (`benches/loop/recovery_stimulus.sh`) for 320 ns at 800 MHz. From IDLE with vctl at 0.9 V it writes CTRL with band_override at band 7 at 50 ns, then COUNTS (reset count 2) and TIMING (settle count 24, lock count 4), and holds the address at FLAGS from 175 ns, so that `reg_rdata[0]` shows fb_lost. `build/bin/recovery_measure` reads the band, `line_reset`, `cancel_en` and `reg_rdata[0]` from `trace.txt` and the ref and fb edges from `loop.txt`. `fb_restored` is 1 when fb kept at most a quarter of ref's edges in band 7, the logic then reset the line at band 0 with the canceller bypassed, fb_lost read 0 before that and 1 after, and at least 16 fb edges followed. In the clean-clone `.ci/run` of `9a56ce8` at ss (schematic), band 7 came at 71.5 ns and fb kept none of 120 ref edges, the restart came 160 ns (16 `clk_div` cycles) later, and 70 fb edges followed. The deck took 423 s of CPU.
 
