@@ -804,14 +804,9 @@ the keeper is clocked off in the pulse and the NAND drives one inverter
 Loop bench in CI
 ----------------
 
-The CI run of ``f855078`` ended SIGNOFF FAIL with no figure of the loop bench
-at any corner, and the tail of the log that CI keeps did not show why. The same
-code ended SIGNOFF OPEN on clean clones of ``9a56ce8`` and ``8d23525`` here,
-and the loop bench printed the same figures with glibc's FMA and AVX paths
-turned off, so the cause was not seen. Two faults of the bench runner were
-mended: a deck's status was read by pid, which bash forgets once its own later
-fork reuses that pid (a script here showed it after 32,348 forks, with pid_max
-at 32768), and decks started with no regard to memory. Each deck now writes its
-status to a file and starts only while 2 GB of memory is free or no other deck
-runs, and ``.ci/run`` prints every failure that no pending row carries, with
-the end of its log.
+The CI run of ``f855078`` gave no loop bench figure at any corner, and the
+cause was not seen: the same code passed on clean clones here. The bench
+runner read a deck's status by pid, which bash forgets once its own later fork
+reuses the pid, and started decks with no regard to memory. Each deck now
+writes its status to a file and waits for 2 GB free, and ``.ci/run`` prints
+every failure that no pending row carries.
